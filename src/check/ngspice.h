@@ -1,0 +1,50 @@
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace refin::check {
+
+struct NgspiceError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// The kit files a deck is built from, and the run's conditions.
+struct NgspiceSetup {
+  std::string kit_netlist;   // $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_L.sp
+  std::string model_card;    // $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
+  std::string osdi;          // $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+  std::string template_folder;  // templates/ngspice
+  std::string run_folder;    // one folder a worker; created if missing
+  double vdd = 0.7;
+  double temperature = 25;   // Celsius
+};
+
+// One timing point: the input edge is given as (time in ps, share of the swing) pairs.
+struct ArcPoint {
+  std::string cell;                      // INVx8_ASAP7_75t_L
+  std::vector<std::string> ports;        // subckt port order, as in the kit netlist
+  std::string input_pin;
+  std::string output_pin;
+  bool input_rises = true;
+  std::map<std::string, bool> side_inputs;  // other inputs held at a rail
+  std::vector<std::pair<double, double>> edge;
+  double load_ff = 0;
+  double input_threshold = 0.5, output_threshold = 0.5;
+  double slew_lower = 0.1, slew_upper = 0.9;
+};
+
+struct ArcResult {
+  double delay_ps = 0;
+  double transition_ps = 0;
+  double seconds = 0;          // wall time of the ngspice run
+  std::string deck;            // path of the deck that was run
+  bool output_rises = false;   // the edge the output made, read from the run
+};
+
+ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point);
+
+}  // namespace refin::check

@@ -1,0 +1,328 @@
+#include "cli/corner.h"
+
+#include <unistd.h>
+
+#include <algorithm>
+#include <cctype>
+#include <chrono>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iomanip>
+#include <optional>
+#include <iostream>
+#include <nlohmann/json.hpp>
+#include <sstream>
+#include <thread>
+
+#include "liberty/reader.h"
+#include "liberty/writer.h"
+#include "measure/library.h"
+#include "spice/corner_netlist.h"
+
+namespace fs = std::filesystem;
+
+namespace refin::cli {
+
+namespace {
+
+struct Flavour {
+  std::string name;          // L
+  std::string threshold;     // LVT, as the shipped file names it
+  std::string cell_suffix;   // _ASAP7_75t_L
+  std::string netlist;       // asap7sc7p5t_28_L.sp
+};
+
+Flavour flavour_of(const std::string& name) {
+  if (name == "L") return {"L", "LVT", "_ASAP7_75t_L", "asap7sc7p5t_28_L.sp"};
+  if (name == "R") return {"R", "RVT", "_ASAP7_75t_R", "asap7sc7p5t_28_R.sp"};
+  if (name == "SL") return {"SL", "SLVT", "_ASAP7_75t_SL", "asap7sc7p5t_28_SL.sp"};
+  throw std::runtime_error("unknown flavour '" + name + "' (L, R or SL)");
+}
+
+std::string process_card(const std::string& process) {
+  if (process == "tt") return "7nm_TT.pm";
+  if (process == "ff") return "7nm_FF.pm";
+  if (process == "ss") return "7nm_SS.pm";
+  throw std::runtime_error("unknown process '" + process + "' (tt, ff or ss)");
+}
+
+std::string upper(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::toupper(c); });
+  return text;
+}
+
+std::string environment(const char* name) {
+  const char* value = std::getenv(name);
+  if (!value || !*value) throw std::runtime_error(std::string(name) + " is not set");
+  return value;
+}
+
+void require_file(const std::string& path, const std::string& what) {
+  if (!fs::is_regular_file(path)) throw std::runtime_error(what + " not found: " + path);
+}
+
+std::vector<std::string> read_cell_list(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read cell list " + path);
+  std::vector<std::string> cells;
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    auto hash = line.find('#');
+    if (hash != std::string::npos) line.erase(hash);
+    std::istringstream words(line);
+    std::string name, extra;
+    if (!(words >> name)) continue;
+    if (words >> extra) throw std::runtime_error(path + ":" + std::to_string(number) + ": one cell name a line");
+    cells.push_back(name);
+  }
+  if (cells.empty()) throw std::runtime_error("cell list " + path + " names no cell");
+  return cells;
+}
+
+double number_attribute(const liberty::Group& group, const std::string& name) {
+  std::vector<double> values = liberty::parse_list(group.value(name));
+  if (values.size() != 1) throw std::runtime_error("attribute " + name + " is not one number");
+  return values.front();
+}
+
+const liberty::Group* find_template(const liberty::Group& library, const std::string& name) {
+  for (const char* type : {"lu_table_template", "power_lut_template"})
+    if (const liberty::Group* found = library.child(type, name)) return found;
+  return nullptr;
+}
+
+// CONDITIONS FROM THE SHIPPED HEADER
+measure::Conditions read_conditions(const liberty::Group& library) {
+  measure::Conditions conditions;
+  conditions.vdd = number_attribute(library, "nom_voltage");
+  conditions.temperature = number_attribute(library, "nom_temperature");
+  auto share = [&](const std::string& name) { return number_attribute(library, name) / 100; };
+  conditions.input_threshold_rise = share("input_threshold_pct_rise");
+  conditions.input_threshold_fall = share("input_threshold_pct_fall");
+  conditions.output_threshold_rise = share("output_threshold_pct_rise");
+  conditions.output_threshold_fall = share("output_threshold_pct_fall");
+  conditions.slew_lower_rise = share("slew_lower_threshold_pct_rise");
+  conditions.slew_upper_rise = share("slew_upper_threshold_pct_rise");
+  conditions.slew_lower_fall = share("slew_lower_threshold_pct_fall");
+  conditions.slew_upper_fall = share("slew_upper_threshold_pct_fall");
+  conditions.slew_derate = number_attribute(library, "slew_derate_from_library");
+  return conditions;
+}
+
+measure::DriverWaveform driver_waveform(const liberty::Group& library, const std::string& name) {
+  for (const liberty::Group* group : library.children("normalized_driver_waveform")) {
+    const liberty::Attribute* label = group->attribute("driver_waveform_name");
+    if (label && !label->values.empty() && label->values.front() == name) {
+      const liberty::Group* shape = group->args.empty() ? nullptr : find_template(library, group->args.front());
+      return measure::DriverWaveform(name, liberty::read_table(*group, shape));
+    }
+  }
+  throw std::runtime_error("the shipped header has no normalized_driver_waveform named " + name);
+}
+
+// CELL SPECIFICATION FROM THE SHIPPED CELL
+measure::CellSpec cell_spec(const liberty::ShippedCell& shipped) {
+  const liberty::Group& cell = *shipped.cell;
+  measure::CellSpec spec;
+  spec.name = cell.args.at(0);
+  spec.area = number_attribute(cell, "area");
+  for (const liberty::Group* pin : cell.children("pin")) {
+    std::string name = pin->args.at(0);
+    std::string direction = pin->value("direction");
+    if (direction == "input") {
+      spec.inputs.push_back(name);
+      if (pin->attribute("max_transition")) spec.max_transition[name] = number_attribute(*pin, "max_transition");
+      const liberty::Attribute* rise = pin->attribute("driver_waveform_rise");
+      const liberty::Attribute* fall = pin->attribute("driver_waveform_fall");
+      if (!rise || !fall) throw std::runtime_error("pin " + name + " of " + spec.name + " names no driver waveform");
+      spec.driver_waveforms[name] = {rise->values.at(0), fall->values.at(0)};
+    } else if (direction == "output") {
+      spec.functions[name] = pin->value("function");
+      if (pin->attribute("max_capacitance")) spec.max_capacitance[name] = number_attribute(*pin, "max_capacitance");
+      for (const liberty::Group* timing : pin->children("timing")) {
+        const liberty::Group* table = nullptr;
+        for (const char* kind : {"cell_rise", "cell_fall"})
+          if (!table && !timing->children(kind).empty()) table = timing->children(kind).front();
+        if (!table) continue;
+        const liberty::Group* shape = table->args.empty() ? nullptr : find_template(shipped.library, table->args.front());
+        liberty::Table grid = liberty::read_table(*table, shape);
+        if (spec.slews.empty()) {
+          spec.slews = grid.index_1;
+          spec.loads = grid.index_2;
+        } else if (spec.slews != grid.index_1 || spec.loads != grid.index_2) {
+          throw std::runtime_error("the shipped tables of " + spec.name + " use more than one grid");
+        }
+      }
+    } else {
+      throw std::runtime_error("pin " + name + " of " + spec.name + " has direction " + direction);
+    }
+  }
+  if (spec.inputs.empty() || spec.functions.empty() || spec.slews.size() < 2 || spec.loads.size() < 2)
+    throw std::runtime_error("the shipped cell " + spec.name + " lacks pins or timing grids");
+  return spec;
+}
+
+std::string fixed(double value, int digits) {
+  std::ostringstream out;
+  out << std::fixed << std::setprecision(digits) << value;
+  return out.str();
+}
+
+}  // namespace
+
+int run_corner(const CornerOptions& options) {
+  auto started = std::chrono::steady_clock::now();
+  Flavour flavour = flavour_of(options.flavour);
+  std::string card_name = process_card(options.process);
+  std::string corner = flavour.name + "_" + options.process;
+  std::string library_name = "refin_asap7_" + corner;
+
+  // KIT FILES
+  std::string pdk = environment("PDK_ROOT");
+  std::string flow = environment("FLOW_HOME");
+  std::string netlist_path = pdk + "/asap7/netlist/" + flavour.netlist;
+  std::string card_path = pdk + "/asap7/models/ngspice/" + card_name;
+  std::string osdi_path = pdk + "/asap7/models/osdi/bsimcmg.osdi";
+  std::string nldm = flow + "/platforms/asap7/lib/NLDM";
+  require_file(netlist_path, "kit netlist");
+  require_file(card_path, "model card");
+  require_file(osdi_path, "OSDI model");
+  if (!fs::is_directory(nldm)) throw std::runtime_error("shipped Liberty folder not found: " + nldm);
+
+  std::vector<std::string> cells = read_cell_list(options.cells_file);
+  spice::Library kit_netlist = spice::Library::read(netlist_path);
+  spice::Library kit_cards = spice::Library::read(card_path);
+  std::shared_ptr<const osdi::Module> module = osdi::Module::load(osdi_path, "bsimcmg_va");
+  for (const std::string& cell : cells)
+    if (!kit_netlist.find(cell + flavour.cell_suffix))
+      throw std::runtime_error("unknown cell " + cell + ": " + flavour.netlist + " has no " + cell + flavour.cell_suffix);
+
+  // FOLDERS
+  fs::path target = fs::absolute(options.output);
+  fs::path partial = target.parent_path() / (target.filename().string() + ".partial." + std::to_string(getpid()));
+  fs::create_directories(target.parent_path());
+  fs::remove_all(partial);
+  fs::create_directories(partial / "netlists");
+
+  int workers = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+  spice::CornerOverrides overrides;
+  overrides.suffix = corner;
+  auto known = [&](const std::string& name) { return module->parameter_id(name) >= 0; };
+
+  liberty::Library library;
+  library.name = library_name;
+  library.comments.push_back("Characterised by refin corner: flavour " + flavour.name + ", process " + options.process +
+                             ", no parameter overrides.");
+  std::optional<liberty::Group> header;
+  std::string header_file;
+  nlohmann::json manifest;
+  nlohmann::json left_out = nlohmann::json::array();
+  std::vector<std::string> dropped;
+  std::ostringstream cell_rows;
+
+  for (const std::string& short_name : cells) {
+    std::string name = short_name + flavour.cell_suffix;
+    try {
+      liberty::ShippedCell shipped = liberty::find_shipped_cell(nldm, flavour.threshold, upper(options.process), name);
+      if (!header) {
+        header = shipped.library;
+        header_file = shipped.file.path;
+      }
+      measure::Conditions conditions = read_conditions(shipped.library);
+      measure::CellSpec spec = cell_spec(shipped);
+      const auto& waveform_names = spec.driver_waveforms.begin()->second;
+      conditions.rise = driver_waveform(shipped.library, waveform_names.first);
+      conditions.fall = driver_waveform(shipped.library, waveform_names.second);
+
+      // the one netlist that refin and signoff both simulate
+      spice::CornerNetlist written = spice::write_corner_netlist(kit_netlist, kit_cards, name, overrides, known);
+      for (const std::string& parameter : written.dropped_params)
+        if (std::find(dropped.begin(), dropped.end(), parameter) == dropped.end()) dropped.push_back(parameter);
+      fs::path netlist_file = partial / "netlists" / (name + ".sp");
+      std::ofstream(netlist_file) << written.text;
+      spice::Library corner_netlist = spice::Library::read(netlist_file.string());
+
+      std::vector<std::string> outputs;
+      for (const auto& [output, function] : spec.functions) outputs.push_back(output);
+      measure::BenchMaker make_bench = [&, name, outputs, spec, conditions]() {
+        return std::make_unique<measure::Bench>(corner_netlist, name, spec.inputs, outputs, module, conditions);
+      };
+      measure::CellOutcome outcome =
+          measure::characterise_cell(spec, make_bench, conditions, measure::RefineRule{}, workers);
+      library.cells.push_back(outcome.cell);
+
+      manifest["cells"][name] = {{"shipped_file", shipped.file.path},
+                                 {"transients", outcome.transients},
+                                 {"steps", outcome.steps},
+                                 {"seconds", outcome.seconds},
+                                 {"probes", outcome.probes},
+                                 {"added_slews", outcome.added_slews},
+                                 {"added_loads", outcome.added_loads},
+                                 {"probe_misses_left", outcome.probe_misses_left},
+                                 {"worst_probe_error_percent", outcome.worst_probe_error_percent}};
+      cell_rows << "| " << name << " | " << outcome.transients << " | " << outcome.steps << " | "
+                << fixed(outcome.seconds, 1) << " | " << outcome.slews.size() << "x" << outcome.loads.size() << " | "
+                << outcome.probe_misses_left << " | " << fixed(outcome.worst_probe_error_percent, 2) << " |\n";
+      std::cerr << "refin: " << name << " done, " << outcome.transients << " transients in "
+                << fixed(outcome.seconds, 1) << " s\n";
+    } catch (const std::exception& error) {
+      std::cerr << "refin: " << name << " left out: " << error.what() << "\n";
+      left_out.push_back({{"cell", name}, {"reason", error.what()}});
+    }
+  }
+
+  if (library.cells.empty()) {
+    fs::remove_all(partial);
+    throw std::runtime_error("no cell passed; nothing written");
+  }
+
+  // LIBERTY, MANIFEST AND REPORT
+  std::ofstream(partial / (library_name + ".lib")) << liberty::write(library, *header);
+
+  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  manifest["library"] = library_name;
+  manifest["corner"] = corner;
+  manifest["flavour"] = flavour.name;
+  manifest["process"] = options.process;
+  manifest["overrides"] = nlohmann::json::object();
+  manifest["vdd"] = read_conditions(*header).vdd;
+  manifest["temperature"] = read_conditions(*header).temperature;
+  manifest["kit"] = {{"netlist", netlist_path}, {"card", card_path}, {"osdi", osdi_path}, {"header", header_file}};
+  manifest["dropped_card_parameters"] = dropped;
+  manifest["left_out"] = left_out;
+  manifest["workers"] = workers;
+  manifest["seconds"] = seconds;
+  std::ofstream(partial / "corner.json") << manifest.dump(2) << "\n";
+
+  std::ofstream report(partial / "report.md");
+  report << "# Corner " << corner << "\n\n"
+         << "Library `" << library_name << "`, flavour " << flavour.name << ", card " << card_name
+         << ", no parameter overrides. Header, grids, pins and functions from the shipped Liberty; "
+         << "every figure from refin's own transients on the corner netlists in `netlists/`.\n\n"
+         << "| cell | transients | steps | seconds | grid | probe misses left | worst probe error (% of bound term) |\n"
+         << "|---|---|---|---|---|---|---|\n"
+         << cell_rows.str() << "\n"
+         << "The run took " << fixed(seconds, 1) << " s on " << workers << " worker threads.\n";
+  if (!dropped.empty()) {
+    report << "\nCard parameters the compiled model does not know, dropped as ngspice drops them:";
+    for (const auto& parameter : dropped) report << " " << parameter;
+    report << ".\n";
+  }
+  if (!left_out.empty()) {
+    report << "\n## Left out\n\n| cell | reason |\n|---|---|\n";
+    for (const auto& entry : left_out)
+      report << "| " << entry["cell"].get<std::string>() << " | " << entry["reason"].get<std::string>() << " |\n";
+  }
+  report.close();
+
+  // PUT IN PLACE
+  fs::remove_all(target);
+  fs::rename(partial, target);
+  std::cout << target.string() << "\n";
+  return left_out.empty() ? 0 : 2;
+}
+
+}  // namespace refin::cli

@@ -1,0 +1,18 @@
+#pragma once
+
+#include <string>
+
+namespace refin::cli {
+
+struct CornerOptions {
+  std::string flavour = "L";
+  std::string process = "tt";
+  std::string cells_file;
+  std::string output;
+  int jobs = 0;                 // 0: one a core
+};
+
+// Builds the corner folder; returns the process exit status.
+int run_corner(const CornerOptions& options);
+
+}  // namespace refin::cli

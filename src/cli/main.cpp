@@ -1,0 +1,28 @@
+#include <CLI/CLI.hpp>
+
+#include <iostream>
+
+#include "cli/corner.h"
+
+int main(int argc, char** argv) {
+  CLI::App app{"refin: ASAP7 library corners rebuilt from BSIM-CMG parameters"};
+  app.require_subcommand(1);
+
+  refin::cli::CornerOptions corner;
+  CLI::App* corner_command = app.add_subcommand("corner", "characterise a cell list at one corner into a Liberty folder");
+  corner_command->add_option("--flavour", corner.flavour, "threshold flavour: L, R or SL")->capture_default_str();
+  corner_command->add_option("--process", corner.process, "base card: tt, ff or ss")->capture_default_str();
+  corner_command->add_option("--cells", corner.cells_file, "file with one kit cell name a line (INVx8)")->required();
+  corner_command->add_option("-o,--output", corner.output, "corner folder to write")->required();
+  corner_command->add_option("--jobs", corner.jobs, "worker threads (default: one a core)");
+
+  CLI11_PARSE(app, argc, argv);
+
+  try {
+    if (corner_command->parsed()) return refin::cli::run_corner(corner);
+  } catch (const std::exception& error) {
+    std::cerr << "refin: " << error.what() << "\n";
+    return 1;
+  }
+  return 1;
+}

@@ -1,0 +1,277 @@
+#include "measure/library.h"
+
+#include <algorithm>
+#include <atomic>
+#include <chrono>
+#include <cmath>
+#include <mutex>
+#include <set>
+#include <stdexcept>
+#include <thread>
+#include <tuple>
+
+namespace refin::measure {
+
+namespace {
+
+struct PointKey {
+  size_t arc, state;
+  bool input_rises;
+  double slew, load;
+  bool operator<(const PointKey& other) const {
+    return std::tie(arc, state, input_rises, slew, load) <
+           std::tie(other.arc, other.state, other.input_rises, other.slew, other.load);
+  }
+};
+
+using Job = std::function<void(Bench&)>;
+
+// Runs jobs on up to `workers` threads, one bench a thread; the first failure is rethrown.
+void run_jobs(const std::vector<Job>& jobs, std::vector<std::unique_ptr<Bench>>& benches, const BenchMaker& make_bench) {
+  std::atomic<size_t> next{0};
+  std::atomic<bool> failed{false};
+  std::mutex error_mutex;
+  std::string first_error;
+  auto work = [&](size_t worker) {
+    try {
+      while (!failed) {
+        size_t k = next++;
+        if (k >= jobs.size()) return;
+        if (!benches[worker]) benches[worker] = make_bench();
+        jobs[k](*benches[worker]);
+      }
+    } catch (const std::exception& error) {
+      std::lock_guard<std::mutex> lock(error_mutex);
+      if (!failed) first_error = error.what();
+      failed = true;
+    }
+  };
+  std::vector<std::thread> threads;
+  size_t count = std::min(benches.size(), std::max<size_t>(jobs.size(), 1));
+  for (size_t w = 1; w < count; ++w) threads.emplace_back(work, w);
+  work(0);
+  for (auto& thread : threads) thread.join();
+  if (failed) throw std::runtime_error(first_error);
+}
+
+std::vector<double> midpoints(const std::vector<double>& axis) {
+  std::vector<double> centres;
+  for (size_t k = 0; k + 1 < axis.size(); ++k) centres.push_back(0.5 * (axis[k] + axis[k + 1]));
+  return centres;
+}
+
+bool output_rises(const cell::ArcState& state, bool input_rises) { return state.positive == input_rises; }
+
+}  // namespace
+
+double bound_ratio(double table_value, double simulated, double percent, double picoseconds) {
+  double allowed = std::max(percent / 100 * std::fabs(simulated), picoseconds);
+  return std::fabs(table_value - simulated) / allowed;
+}
+
+CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench, const Conditions& conditions,
+                              const RefineRule& rule, int workers) {
+  auto started = std::chrono::steady_clock::now();
+  CellOutcome outcome;
+  double vdd = conditions.vdd;
+
+  // FUNCTION AND PLAN
+  std::map<std::string, cell::Function> functions;
+  for (const auto& [output, text] : spec.functions) functions.emplace(output, cell::Function::parse(text));
+  cell::Plan plan = cell::plan_cell(spec.inputs, functions);
+  if (plan.arcs.empty()) throw std::runtime_error("cell " + spec.name + " has no timing arc");
+
+  std::vector<std::unique_ptr<Bench>> benches(static_cast<size_t>(std::max(workers, 1)));
+  benches[0] = make_bench();
+  Bench& main_bench = *benches[0];
+
+  // DC TRUTH TABLE AND LEAKAGE
+  for (const cell::State& state : plan.leakage) {
+    for (const auto& [output, function] : functions) {
+      double voltage = main_bench.output_voltage(output, state);
+      if (voltage > 0.1 * vdd && voltage < 0.9 * vdd)
+        throw std::runtime_error("cell " + spec.name + ": output " + output + " sits at " + std::to_string(voltage) +
+                                 " V in state " + cell::when_condition(state) + ", between the rails");
+      bool level = voltage >= 0.9 * vdd;
+      if (level != function.evaluate(state))
+        throw std::runtime_error("cell " + spec.name + ": the DC truth table contradicts function \"" +
+                                 function.text() + "\" of " + output + " in state " + cell::when_condition(state));
+    }
+    double power = main_bench.leakage_power(state);
+    outcome.cell.leakage.push_back({cell::when_condition(state), power * 1e12});
+  }
+  double leakage_sum = 0;
+  for (const auto& state : outcome.cell.leakage) leakage_sum += state.value;
+  outcome.cell.cell_leakage_power = leakage_sum / static_cast<double>(outcome.cell.leakage.size());
+
+  // ARC POINTS
+  std::map<PointKey, ArcResult> results;
+  std::mutex results_mutex;
+  auto measure = [&](const std::vector<PointKey>& keys, std::map<PointKey, ArcResult>& into) {
+    std::vector<Job> jobs;
+    for (const PointKey& key : keys) {
+      if (into.count(key)) continue;
+      jobs.push_back([&, key](Bench& bench) {
+        const cell::Arc& arc = plan.arcs[key.arc];
+        ArcResult result = bench.arc(arc.input, arc.output, key.input_rises, arc.states[key.state].side, key.slew,
+                                     key.load);
+        std::lock_guard<std::mutex> lock(results_mutex);
+        into[key] = result;
+      });
+    }
+    run_jobs(jobs, benches, make_bench);
+    outcome.transients += static_cast<long>(jobs.size());
+  };
+  auto grid_keys = [&](const std::vector<double>& slews, const std::vector<double>& loads) {
+    std::vector<PointKey> keys;
+    for (size_t a = 0; a < plan.arcs.size(); ++a)
+      for (size_t s = 0; s < plan.arcs[a].states.size(); ++s)
+        for (bool rises : {true, false})
+          for (double slew : slews)
+            for (double load : loads) keys.push_back({a, s, rises, slew, load});
+    return keys;
+  };
+  auto table = [&](size_t arc, size_t state, bool rises, bool delay, const std::vector<double>& slews,
+                   const std::vector<double>& loads) {
+    liberty::Table t{slews, loads, {}};
+    for (double slew : slews)
+      for (double load : loads) {
+        const ArcResult& r = results.at({arc, state, rises, slew, load});
+        t.values.push_back(delay ? r.delay : r.transition);
+      }
+    return t;
+  };
+
+  std::vector<double> slews = spec.slews, loads = spec.loads;
+  measure(grid_keys(slews, loads), results);
+
+  // GRID REFINEMENT BY PROBES
+  for (int round = 0;; ++round) {
+    std::map<PointKey, ArcResult> probes;
+    std::vector<double> slew_centres = midpoints(slews), load_centres = midpoints(loads);
+    measure(grid_keys(slew_centres, load_centres), probes);
+    outcome.probes += static_cast<int>(probes.size());
+
+    std::set<size_t> slew_misses, load_misses;
+    double worst = 0;
+    int misses = 0;
+    for (const auto& [key, probe] : probes) {
+      for (bool delay : {true, false}) {
+        liberty::Table t = table(key.arc, key.state, key.input_rises, delay, slews, loads);
+        double simulated = delay ? probe.delay : probe.transition;
+        double ratio = bound_ratio(t.lookup(key.slew, key.load), simulated, rule.percent, rule.picoseconds);
+        worst = std::max(worst, ratio);
+        if (ratio > 1) {
+          ++misses;
+          slew_misses.insert(static_cast<size_t>(
+              std::find(slew_centres.begin(), slew_centres.end(), key.slew) - slew_centres.begin()));
+          load_misses.insert(static_cast<size_t>(
+              std::find(load_centres.begin(), load_centres.end(), key.load) - load_centres.begin()));
+        }
+      }
+    }
+    outcome.worst_probe_error_percent = worst * rule.percent;
+    outcome.probe_misses_left = misses;
+    if (misses == 0 || round >= rule.rounds) break;
+
+    for (size_t k : slew_misses) outcome.added_slews.push_back(slew_centres[k]), slews.push_back(slew_centres[k]);
+    for (size_t k : load_misses) outcome.added_loads.push_back(load_centres[k]), loads.push_back(load_centres[k]);
+    std::sort(slews.begin(), slews.end());
+    std::sort(loads.begin(), loads.end());
+    measure(grid_keys(slews, loads), results);
+  }
+  outcome.slews = slews;
+  outcome.loads = loads;
+
+  // TIMING GROUPS
+  std::map<std::string, liberty::Pin> output_pins;
+  for (const auto& [output, text] : spec.functions) {
+    liberty::Pin& pin = output_pins[output];
+    pin.name = output;
+    pin.direction = "output";
+    pin.function = text;
+    auto limit = spec.max_capacitance.find(output);
+    if (limit != spec.max_capacitance.end()) pin.max_capacitance = limit->second;
+  }
+  for (size_t a = 0; a < plan.arcs.size(); ++a) {
+    const cell::Arc& arc = plan.arcs[a];
+    std::vector<liberty::TimingGroup> groups;
+    for (size_t s = 0; s < arc.states.size(); ++s) {
+      const cell::ArcState& state = arc.states[s];
+      bool rise_input = state.positive;  // the input edge that makes the output rise
+      liberty::TimingGroup group;
+      group.related_pin = arc.input;
+      group.timing_sense = state.positive ? "positive_unate" : "negative_unate";
+      if (arc.states.size() > 1) group.when = cell::when_condition(state.side);
+      group.cell_rise = table(a, s, rise_input, true, slews, loads);
+      group.rise_transition = table(a, s, rise_input, false, slews, loads);
+      group.cell_fall = table(a, s, !rise_input, true, slews, loads);
+      group.fall_transition = table(a, s, !rise_input, false, slews, loads);
+      groups.push_back(group);
+    }
+    if (groups.size() > 1 && arc.sense() != "non_unate") {
+      liberty::TimingGroup worst = groups.front();
+      worst.when.clear();
+      auto maximum = [&](liberty::Table liberty::TimingGroup::*member) {
+        std::vector<liberty::Table> tables;
+        for (const auto& group : groups) tables.push_back(group.*member);
+        worst.*member = liberty::pointwise_max(tables);
+      };
+      maximum(&liberty::TimingGroup::cell_rise);
+      maximum(&liberty::TimingGroup::rise_transition);
+      maximum(&liberty::TimingGroup::cell_fall);
+      maximum(&liberty::TimingGroup::fall_transition);
+      groups.push_back(worst);
+    }
+    auto& timing = output_pins[arc.output].timing;
+    timing.insert(timing.end(), groups.begin(), groups.end());
+  }
+  for (auto& [name, pin] : output_pins) outcome.cell.pins.push_back(pin);
+
+  // PIN CAPACITANCE
+  double cap_slew = spec.slews[spec.slews.size() / 2];
+  double cap_load = spec.loads.front();
+  outcome.notes.push_back("pin capacitance at " + std::to_string(cap_slew) + " ps and " + std::to_string(cap_load) +
+                          " fF, in the first sensitising state of each input");
+  for (const std::string& input : spec.inputs) {
+    const cell::Arc* arc = nullptr;
+    for (const auto& candidate : plan.arcs)
+      if (candidate.input == input) {
+        arc = &candidate;
+        break;
+      }
+    if (!arc) throw std::runtime_error("cell " + spec.name + ": input " + input + " moves no output");
+    const cell::ArcState& state = arc->states.front();
+    double rise_charge =
+        main_bench.pin_charge(input, arc->output, true, state.side, output_rises(state, true), cap_slew, cap_load);
+    double fall_charge =
+        main_bench.pin_charge(input, arc->output, false, state.side, output_rises(state, false), cap_slew, cap_load);
+    outcome.transients += 2;
+
+    liberty::Pin pin;
+    pin.name = input;
+    pin.direction = "input";
+    pin.rise_capacitance = rise_charge / vdd * 1e15;
+    pin.fall_capacitance = -fall_charge / vdd * 1e15;
+    pin.capacitance = 0.5 * (pin.rise_capacitance + pin.fall_capacitance);
+    if (!(pin.rise_capacitance > 0) || !(pin.fall_capacitance > 0))
+      throw std::runtime_error("cell " + spec.name + ": pin " + input + " capacitance is not positive");
+    auto transition = spec.max_transition.find(input);
+    if (transition != spec.max_transition.end()) pin.max_transition = transition->second;
+    auto waveform = spec.driver_waveforms.find(input);
+    if (waveform != spec.driver_waveforms.end()) {
+      pin.driver_waveform_rise = waveform->second.first;
+      pin.driver_waveform_fall = waveform->second.second;
+    }
+    outcome.cell.pins.push_back(pin);
+  }
+
+  outcome.cell.name = spec.name;
+  outcome.cell.area = spec.area;
+  for (const auto& bench : benches)
+    if (bench) outcome.steps += bench->statistics().steps;
+  outcome.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  return outcome;
+}
+
+}  // namespace refin::measure

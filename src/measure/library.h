@@ -1,0 +1,59 @@
+#pragma once
+
+#include <functional>
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "cell/plan.h"
+#include "liberty/writer.h"
+#include "measure/characterise.h"
+
+namespace refin::measure {
+
+// What the shipped cell lends us: pins, functions, grids and limits.
+struct CellSpec {
+  std::string name;                              // INVx8_ASAP7_75t_L
+  double area = 0;
+  std::vector<std::string> inputs;
+  std::map<std::string, std::string> functions;  // output pin to Liberty function
+  std::map<std::string, double> max_capacitance;
+  std::map<std::string, double> max_transition;
+  std::map<std::string, std::pair<std::string, std::string>> driver_waveforms;  // input pin to rise, fall names
+  std::vector<double> slews;                     // ps, index_1 of the shipped tables
+  std::vector<double> loads;                     // fF, index_2
+};
+
+// Interpolation bound for grid refinement: a probe at the centre of a grid interval
+// that misses the table by more than this gets midpoints added.
+struct RefineRule {
+  double percent = 2.5;
+  double picoseconds = 1.0;
+  int rounds = 2;
+};
+
+struct CellOutcome {
+  liberty::Cell cell;
+  std::vector<double> slews, loads;              // final grid
+  std::vector<double> added_slews, added_loads;  // midpoints added by the probes
+  int probes = 0;
+  int probe_misses_left = 0;                     // misses after the last round
+  double worst_probe_error_percent = 0;          // last round, against the bound's larger term
+  long transients = 0;
+  long steps = 0;
+  double seconds = 0;
+  std::vector<std::string> notes;
+};
+
+using BenchMaker = std::function<std::unique_ptr<Bench>()>;
+
+// Confirms the function by a DC truth table, then measures every arc, state, edge and
+// grid point, the pin capacitances and the leakage states, using up to `workers` threads.
+CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench, const Conditions& conditions,
+                              const RefineRule& rule, int workers);
+
+// The smallest table error against its bound: |table - simulated| over max(percent of |simulated|, ps).
+double bound_ratio(double table_value, double simulated, double percent, double picoseconds);
+
+}  // namespace refin::measure
