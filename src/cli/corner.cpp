@@ -230,6 +230,9 @@ int run_corner(const CornerOptions& options) {
       if (!header) {
         header = shipped.library;
         header_file = shipped.file.path;
+        library.comments.push_back("Header attributes, index grids, pin names and functions are read from " +
+                                   fs::path(header_file).filename().string() +
+                                   " and the other shipped ASAP7 files, which carry the BSD 3-Clause License.");
       }
       measure::Conditions conditions = read_conditions(shipped.library);
       measure::CellSpec spec = cell_spec(shipped);

@@ -1,0 +1,5 @@
+library (fakeram7_64x21) {
+  cell (fakeram7_64x21) {
+    area : 6;
+  }
+}
