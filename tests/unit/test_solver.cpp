@@ -181,3 +181,8 @@ TEST_CASE("a floating node is a singular matrix, not a result") {
   circuit.finalize(300);
   CHECK_THROWS_WITH(circuit.operating_point(0), ContainsSubstring("no DC operating point"));
 }
+
+TEST_CASE("a missing OSDI file is refused with its path") {
+  CHECK_THROWS_WITH(refin::osdi::Module::load("/nonexistent/bsimcmg.osdi", "bsimcmg_va"),
+                    ContainsSubstring("/nonexistent/bsimcmg.osdi"));
+}

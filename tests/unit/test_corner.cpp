@@ -1,0 +1,136 @@
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <sys/wait.h>
+
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <string>
+
+#include "kit.h"
+
+namespace fs = std::filesystem;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+struct Run {
+  int status = -1;
+  std::string output;
+};
+
+// Runs refin with an environment prefix; output holds stdout and stderr.
+Run refin(const std::string& environment, const std::string& arguments) {
+  std::string command = "env " + environment + " " + REFIN_BINARY + " " + arguments + " 2>&1";
+  Run run;
+  FILE* pipe = popen(command.c_str(), "r");
+  REQUIRE(pipe);
+  char buffer[4096];
+  size_t count;
+  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0) run.output.append(buffer, count);
+  int status = pclose(pipe);
+  run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+  return run;
+}
+
+// A scratch kit folder whose files link to the real kit, less what a case removes.
+struct ScratchKit {
+  fs::path root;
+  explicit ScratchKit(const std::string& name) {
+    root = fs::temp_directory_path() / ("refin_test_" + name);
+    fs::remove_all(root);
+    fs::create_directories(root / "asap7/netlist");
+    fs::create_directories(root / "asap7/models/ngspice");
+    fs::create_directories(root / "asap7/models/osdi");
+    fs::create_symlink(kit_netlist(), root / "asap7/netlist/asap7sc7p5t_28_L.sp");
+    fs::create_symlink(kit_card(), root / "asap7/models/ngspice/7nm_TT.pm");
+    fs::create_symlink(kit_osdi(), root / "asap7/models/osdi/bsimcmg.osdi");
+  }
+  ~ScratchKit() { fs::remove_all(root); }
+  std::string cells(const std::string& text) const {
+    fs::path file = root / "cells.txt";
+    std::ofstream(file) << text;
+    return file.string();
+  }
+};
+
+std::string environment_with(const std::string& pdk, const std::string& flow) {
+  return "PDK_ROOT=" + pdk + " FLOW_HOME=" + flow;
+}
+
+}  // namespace
+
+TEST_CASE("corner refuses missing kit files with the path") {
+  ScratchKit kit("missing");
+  std::string flow = kit_variable("FLOW_HOME");
+  std::string cells = kit.cells("INVx8\n");
+  std::string out = (kit.root / "out").string();
+
+  SECTION("no OSDI model") {
+    fs::remove(kit.root / "asap7/models/osdi/bsimcmg.osdi");
+    Run run = refin(environment_with(kit.root.string(), flow), "corner --cells " + cells + " -o " + out);
+    CHECK(run.status != 0);
+    CHECK_THAT(run.output, ContainsSubstring("OSDI model not found") && ContainsSubstring("bsimcmg.osdi"));
+  }
+  SECTION("no netlist") {
+    fs::remove(kit.root / "asap7/netlist/asap7sc7p5t_28_L.sp");
+    Run run = refin(environment_with(kit.root.string(), flow), "corner --cells " + cells + " -o " + out);
+    CHECK(run.status != 0);
+    CHECK_THAT(run.output, ContainsSubstring("kit netlist not found"));
+  }
+  SECTION("no shipped Liberty folder") {
+    Run run = refin(environment_with(kit.root.string(), kit.root.string()), "corner --cells " + cells + " -o " + out);
+    CHECK(run.status != 0);
+    CHECK_THAT(run.output, ContainsSubstring("shipped Liberty folder not found"));
+  }
+  SECTION("no shipped cell") {
+    fs::create_directories(kit.root / "platforms/asap7/lib/NLDM");
+    Run run = refin(environment_with(kit.root.string(), kit.root.string()), "corner --cells " + cells + " -o " + out);
+    CHECK(run.status != 0);
+    CHECK_THAT(run.output, ContainsSubstring("INVx8_ASAP7_75t_L left out") && ContainsSubstring("nothing written"));
+    CHECK_FALSE(fs::exists(out));
+  }
+  SECTION("an unset variable") {
+    Run run = refin("-u PDK_ROOT FLOW_HOME=" + flow, "corner --cells " + cells + " -o " + out);
+    CHECK(run.status != 0);
+    CHECK_THAT(run.output, ContainsSubstring("PDK_ROOT is not set"));
+  }
+}
+
+TEST_CASE("corner refuses a garbled netlist line with its file and line") {
+  ScratchKit kit("garbled");
+  fs::path netlist = kit.root / "asap7/netlist/asap7sc7p5t_28_L.sp";
+  fs::remove(netlist);
+  std::ofstream(netlist) << "* scratch netlist\n.subckt INVx8_ASAP7_75t_L VSS VDD A Y\nr1 A Y 1k2x\n.ends\n";
+  Run run = refin(environment_with(kit.root.string(), kit_variable("FLOW_HOME")),
+                  "corner --cells " + kit.cells("INVx8\n") + " -o " + (kit.root / "out").string());
+  CHECK(run.status != 0);
+  CHECK_THAT(run.output, ContainsSubstring("asap7sc7p5t_28_L.sp:3"));
+}
+
+TEST_CASE("corner refuses unknown names and garbled cell lists") {
+  ScratchKit kit("names");
+  std::string environment = environment_with(kit.root.string(), kit_variable("FLOW_HOME"));
+  std::string out = " -o " + (kit.root / "out").string();
+
+  Run flavour = refin(environment, "corner --flavour nokit --cells " + kit.cells("INVx8\n") + out);
+  CHECK(flavour.status != 0);
+  CHECK_THAT(flavour.output, ContainsSubstring("unknown flavour 'nokit'"));
+
+  Run process = refin(environment, "corner --process nokit --cells " + kit.cells("INVx8\n") + out);
+  CHECK(process.status != 0);
+  CHECK_THAT(process.output, ContainsSubstring("unknown process 'nokit'"));
+
+  Run cell = refin(environment, "corner --cells " + kit.cells("INVx99\n") + out);
+  CHECK(cell.status != 0);
+  CHECK_THAT(cell.output, ContainsSubstring("unknown cell INVx99"));
+
+  Run list = refin(environment, "corner --cells " + kit.cells("INVx8 BUFx2\n") + out);
+  CHECK(list.status != 0);
+  CHECK_THAT(list.output, ContainsSubstring("cells.txt:1: one cell name a line"));
+
+  Run empty = refin(environment, "corner --cells " + kit.cells("# nothing\n") + out);
+  CHECK(empty.status != 0);
+  CHECK_THAT(empty.output, ContainsSubstring("names no cell"));
+}

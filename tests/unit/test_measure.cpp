@@ -1,0 +1,167 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cmath>
+
+#include "cell/plan.h"
+#include "kit.h"
+#include "measure/characterise.h"
+#include "measure/library.h"
+#include "measure/shipped.h"
+#include "spice/corner_netlist.h"
+
+using namespace refin;
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+
+// WAVEFORM HELPERS
+TEST_CASE("driver waveform rows scale with the slew, also off the table") {
+  // two slews, three shares; the 20 ps row is twice the 10 ps row
+  liberty::Table table{{10, 20}, {0, 0.5, 1}, {0, 3, 10, 0, 6, 20}};
+  measure::DriverWaveform waveform("test", table);
+  auto between = waveform.edge(15);
+  REQUIRE(between.size() == 3);
+  CHECK(between[1].first == Approx(4.5));
+  CHECK(between[2].first == Approx(15));
+  CHECK(between[1].second == 0.5);
+  auto beyond = waveform.edge(40);
+  CHECK(beyond[2].first == Approx(40));
+  auto below = waveform.edge(5);
+  CHECK(below[1].first == Approx(1.5));
+  CHECK_THROWS(waveform.edge(0));
+  CHECK_THROWS(measure::DriverWaveform("bad", liberty::Table{{10}, {0.1, 1}, {0, 10}}));
+}
+
+TEST_CASE("crossings interpolate and a missing crossing fails") {
+  std::vector<double> time{0, 1, 2, 3};
+  std::vector<double> value{0, 0.2, 0.6, 1.0};
+  CHECK(measure::crossing(time, value, 0.4, true) == Approx(1.5));
+  CHECK(measure::crossing(time, value, 0.8, true, 1.6) == Approx(2.5));
+  CHECK_THROWS(measure::crossing(time, value, 0.4, true, 2.1));
+  CHECK_THROWS_WITH(measure::crossing(time, value, 0.4, false), ContainsSubstring("never falls"));
+  CHECK_THROWS(measure::crossing(time, value, 1.5, true));
+  CHECK(measure::integral(time, value, 0, 3) == Approx(0.1 + 0.4 + 0.8));
+  CHECK(measure::integral(time, value, 0.5, 1.5) == Approx(0.5 * (0.1 + 0.2) * 0.5 + 0.5 * (0.2 + 0.4) * 0.5));
+}
+
+TEST_CASE("bound ratio uses the larger of the relative and absolute terms") {
+  CHECK(measure::bound_ratio(102, 100, 2.5, 1) == Approx(0.8));
+  CHECK(measure::bound_ratio(10.5, 10, 2.5, 1) == Approx(0.5));
+  CHECK(measure::bound_ratio(98, 100, 2.5, 1) == Approx(0.8));
+}
+
+// FUNCTIONS AND PLANS
+TEST_CASE("function strings parse in every Liberty form and garbled ones fail") {
+  auto nand = cell::Function::parse("!(A * B)");
+  CHECK(nand.evaluate({{"A", true}, {"B", true}}) == false);
+  CHECK(nand.evaluate({{"A", false}, {"B", true}}) == true);
+  auto aoi = cell::Function::parse("(!(A1 A2 + B))");
+  CHECK(aoi.evaluate({{"A1", true}, {"A2", true}, {"B", false}}) == false);
+  CHECK(aoi.evaluate({{"A1", true}, {"A2", false}, {"B", false}}) == true);
+  auto prime = cell::Function::parse("(A ^ B)'");
+  CHECK(prime.evaluate({{"A", true}, {"B", false}}) == false);
+  CHECK_THROWS_WITH(cell::Function::parse("(A * B"), ContainsSubstring("missing ')'"));
+  CHECK_THROWS_WITH(cell::Function::parse("A * * B"), ContainsSubstring("unexpected"));
+  CHECK_THROWS_WITH(cell::Function::parse(""), ContainsSubstring("unexpected end"));
+  CHECK_THROWS_WITH(nand.evaluate({{"A", true}}), ContainsSubstring("no value for input B"));
+}
+
+TEST_CASE("arc planning of single-state cells") {
+  std::map<std::string, cell::Function> inverter{{"Y", cell::Function::parse("!A")}};
+  cell::Plan plan = cell::plan_cell({"A"}, inverter);
+  REQUIRE(plan.arcs.size() == 1);
+  CHECK(plan.arcs[0].sense() == "negative_unate");
+  CHECK(plan.hidden.empty());
+  CHECK(plan.leakage.size() == 2);
+
+  std::map<std::string, cell::Function> nand{{"Y", cell::Function::parse("!(A B)")}};
+  plan = cell::plan_cell({"A", "B"}, nand);
+  REQUIRE(plan.arcs.size() == 2);
+  CHECK(plan.arcs[0].states.size() == 1);
+  CHECK(plan.arcs[0].states[0].side.at("B") == true);
+  CHECK(plan.hidden.size() == 2);  // A toggles with B low, B toggles with A low
+  CHECK(cell::when_condition(plan.arcs[1].states[0].side) == "(A)");
+}
+
+TEST_CASE("XOR2 arcs have states of opposite sense and MAJ arcs two of one sense") {
+  std::map<std::string, cell::Function> exclusive{{"Y", cell::Function::parse("(A * !B) + (!A * B)")}};
+  cell::Plan plan = cell::plan_cell({"A", "B"}, exclusive);
+  REQUIRE(plan.arcs.size() == 2);
+  CHECK(plan.arcs[0].states.size() == 2);
+  CHECK(plan.arcs[0].sense() == "non_unate");
+  CHECK(plan.hidden.empty());
+
+  std::map<std::string, cell::Function> majority{{"Y", cell::Function::parse("(A * B) + (A * C) + (B * C)")}};
+  plan = cell::plan_cell({"A", "B", "C"}, majority);
+  REQUIRE(plan.arcs.size() == 3);
+  for (const auto& arc : plan.arcs) {
+    CHECK(arc.states.size() == 2);
+    CHECK(arc.sense() == "positive_unate");
+  }
+  CHECK_THROWS_WITH(cell::plan_cell({"A"}, exclusive), ContainsSubstring("not an input"));
+}
+
+// BENCH ON THE KIT
+namespace {
+
+struct InverterBench {
+  liberty::ShippedCell shipped;
+  measure::Conditions conditions;
+  spice::Library corner;
+  std::shared_ptr<const osdi::Module> module;
+
+  InverterBench() {
+    shipped = liberty::find_shipped_cell(kit_nldm(), "LVT", "TT", "INVx8_ASAP7_75t_L");
+    conditions = measure::read_conditions(shipped.library);
+    conditions.rise = measure::driver_waveform(shipped.library, "PreDriver20.5:rise");
+    conditions.fall = measure::driver_waveform(shipped.library, "PreDriver20.5:fall");
+    module = osdi::Module::load(kit_osdi(), "bsimcmg_va");
+    auto netlist = spice::Library::read(kit_netlist());
+    auto cards = spice::Library::read(kit_card());
+    spice::CornerOverrides overrides;
+    overrides.suffix = "L_tt";
+    auto written = spice::write_corner_netlist(netlist, cards, "INVx8_ASAP7_75t_L", overrides,
+                                               [&](const std::string& name) { return module->parameter_id(name) >= 0; });
+    corner = spice::Library::parse(written.text, "INVx8_ASAP7_75t_L.sp");
+  }
+  measure::Bench bench(const measure::Conditions& with) {
+    return measure::Bench(corner, "INVx8_ASAP7_75t_L", {"A"}, {"Y"}, module, with);
+  }
+};
+
+}  // namespace
+
+TEST_CASE("driver waveform and straight ramp give different tables") {
+  InverterBench kit;
+  measure::Bench shaped = kit.bench(kit.conditions);
+
+  // a straight ramp whose 10 to 90 percent time equals the slew
+  measure::Conditions ramp_conditions = kit.conditions;
+  liberty::Table ramp{{80}, {0, 1}, {0, 80 / 0.8}};
+  ramp_conditions.rise = measure::DriverWaveform("ramp", ramp);
+  ramp_conditions.fall = measure::DriverWaveform("ramp", ramp);
+  measure::Bench straight = kit.bench(ramp_conditions);
+
+  auto with_waveform = shaped.arc("A", "Y", true, {}, 80, 46.08);
+  auto with_ramp = straight.arc("A", "Y", true, {}, 80, 46.08);
+  INFO("fall transition " << with_waveform.transition << " ps with the waveform, " << with_ramp.transition
+                          << " ps with a ramp");
+  CHECK(std::fabs(with_waveform.transition - with_ramp.transition) > 0.03 * with_waveform.transition);
+}
+
+TEST_CASE("inverter delay has the sense and size of a hand estimate") {
+  InverterBench kit;
+  measure::Bench bench = kit.bench(kit.conditions);
+  auto rise_out = bench.arc("A", "Y", false, {}, 5, 184.32);
+  auto fall_out = bench.arc("A", "Y", true, {}, 5, 184.32);
+  // at a fast edge and a large load the output lies between a linear ramp (delay over
+  // 10 to 90 percent transition 0.5 / 0.8) and an RC exponential (0.69 / 2.2)
+  for (const auto& edge : {rise_out, fall_out}) {
+    CHECK(edge.delay / edge.transition > 0.69 / 2.2);
+    CHECK(edge.delay / edge.transition < 0.5 / 0.8);
+  }
+  // doubling the load about doubles the delay there
+  auto fall_double = bench.arc("A", "Y", true, {}, 5, 368.64);
+  CHECK(fall_double.delay / fall_out.delay == Approx(2).margin(0.15));
+}
