@@ -341,7 +341,7 @@ void Circuit::factor_and_solve(std::vector<double>& rhs) {
 
 // NEWTON
 bool Circuit::newton(std::vector<double>& x, double time, const Integration& integration, double gmin,
-                     double source_scale, bool limit_steps) {
+                     double source_scale, bool limit_steps, std::vector<double>* charge_out) {
   std::vector<double> residual, charge, update(unknowns_);
   statistics_.newton_solves++;
   for (int iteration = 1; iteration <= limits_.newton_iterations; ++iteration) {
@@ -375,7 +375,11 @@ bool Circuit::newton(std::vector<double>& x, double time, const Integration& int
         return false;
       }
     }
-    if (converged && devices_converged && iteration > 1) return true;
+    // the charge of the last evaluation stands for the final point, which lies within tolerance of it
+    if (converged && devices_converged && iteration > 1) {
+      if (charge_out) *charge_out = charge;
+      return true;
+    }
   }
   statistics_.newton_failures++;
   return false;

@@ -114,7 +114,7 @@ class Circuit {
   };
 
   bool newton(std::vector<double>& x, double time, const Integration& integration, double gmin,
-              double source_scale, bool limit_steps);
+              double source_scale, bool limit_steps, std::vector<double>* charge_out = nullptr);
   void assemble(const std::vector<double>& x, double time, const Integration& integration, double gmin,
                 double source_scale, std::vector<double>& residual, std::vector<double>& charge,
                 bool& devices_converged);

@@ -85,6 +85,9 @@ Trace Circuit::transient(const TransientOptions& options, const std::vector<doub
   integration.transient = true;
   integration.history.assign(unknowns_ + 1, 0.0);
   std::vector<double> new_current(unknowns_ + 1, 0.0);
+  std::vector<double> previous_x;
+  double previous_time = 0;
+  bool have_previous = false;
 
   while (time < options.stop_time * (1 - 1e-12)) {
     if (options.max_step > 0) step = std::min(step, options.max_step);
@@ -101,14 +104,18 @@ Trace Circuit::transient(const TransientOptions& options, const std::vector<doub
       integration.history[i] =
           -integration.alpha * charge[i] - (order == 1 ? 0.0 : charge_current[i]);
 
+    // linear predictor from the last two points
     std::vector<double> trial = x;
     double trial_time = at_breakpoint ? target : time + step;
-    bool converged = newton(trial, trial_time, integration, 0, 1, false);
-
+    if (have_previous) {
+      double factor = (trial_time - time) / (time - previous_time);
+      for (int i = 1; i <= unknowns_; ++i) trial[i] += factor * (x[i] - previous_x[i]);
+    }
     std::vector<double> trial_charge;
+    bool converged = newton(trial, trial_time, integration, 0, 1, false, &trial_charge);
+
     double ratio = 0;
     if (converged) {
-      trial_charge = charges(trial, trial_time);
       for (int i = 1; i <= unknowns_; ++i)
         new_current[i] = integration.alpha * trial_charge[i] + integration.history[i];
       history.push_back({trial_time, trial_charge});
@@ -132,6 +139,9 @@ Trace Circuit::transient(const TransientOptions& options, const std::vector<doub
     if (++steps > limits_.steps)
       throw SolverError("transient exceeded " + std::to_string(limits_.steps) + " steps");
     statistics_.steps++;
+    previous_time = time;
+    previous_x = x;
+    have_previous = true;
     time = trial_time;
     x = trial;
     charge = trial_charge;
