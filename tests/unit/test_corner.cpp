@@ -134,3 +134,29 @@ TEST_CASE("corner refuses unknown names and garbled cell lists") {
   CHECK(empty.status != 0);
   CHECK_THAT(empty.output, ContainsSubstring("names no cell"));
 }
+
+TEST_CASE("a failed cell is left out and the rest of the library is written") {
+  ScratchKit kit("partial");
+
+  // a shipped folder with the INVBUF group only, so NAND2x1 has no shipped cell
+  fs::path nldm = kit.root / "platforms/asap7/lib/NLDM";
+  fs::create_directories(nldm);
+  for (const auto& entry : fs::directory_iterator(kit_nldm())) {
+    std::string name = entry.path().filename().string();
+    if (name.find("INVBUF_LVT_TT") != std::string::npos) fs::create_symlink(entry.path(), nldm / name);
+  }
+  fs::path out = kit.root / "out";
+  Run run = refin(environment_with(kit.root.string(), kit.root.string()),
+                  "corner --cells " + kit.cells("BUFx2\nNAND2x1\n") + " -o " + out.string() + " --jobs 2");
+  CHECK(run.status == 2);
+  CHECK_THAT(run.output, ContainsSubstring("NAND2x1_ASAP7_75t_L left out"));
+
+  std::ifstream library(out / "refin_asap7_L_tt.lib");
+  std::string text((std::istreambuf_iterator<char>(library)), std::istreambuf_iterator<char>());
+  CHECK_THAT(text, ContainsSubstring("cell (BUFx2_ASAP7_75t_L)"));
+  CHECK(text.find("NAND2x1") == std::string::npos);
+
+  std::ifstream report(out / "report.md");
+  std::string report_text((std::istreambuf_iterator<char>(report)), std::istreambuf_iterator<char>());
+  CHECK_THAT(report_text, ContainsSubstring("## Left out") && ContainsSubstring("NAND2x1_ASAP7_75t_L"));
+}

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases came later from reading the plan against the specification. Each finding below was worked through a concrete case; the last column names the test or run that covers it, or the part that will carry it where that part is not built yet (those parts stand in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 30 35
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - An absolute 1 pA residual test never passes on the kit's 1e-5 ohm resistors (two on AOI21x1 Y, 251 in the L netlist), so Newton runs out of iterations.
+     - high
+     - Convergence as SPICE judges it: every node update within reltol of its value plus vntol, and every device terminal current within reltol plus abstol of the last iteration. No absolute residual test.
+     - Unit test with 0.7 V through 1e-5 ohm into 1 kohm at DC and in a transient. BUFx2 and NAND2x1 each hold two such resistors and converge in the L TT corner run.
+   * - R2
+     - A default timing group holding one state is 29 to 40 % short on MAJx2 B, and a unate default on XOR2x2 is wrong.
+     - high
+     - A default group only where every state shares a sense, each table the pointwise maximum over the states; none where the senses differ.
+     - Unit tests of XOR2 and MAJ planning and of the pointwise maximum in both orders. Signoff arcs on MAJx2 and XOR2x2 come with the cell set.
+   * - R3
+     - Three of the four planted faults crash or change nothing the bounds can see.
+     - high
+     - A card test of PHIG and L, refin check comparing shifts with ngspice, and hidden energy at AOI21x1 B with a 0.01 fJ floor.
+     - The capacitor companion fault fails the RC step on its value in ``signoff/refin.toml``. The other three come with parameters and hidden power.
+   * - R4
+     - Grid refinement on the sample that the unseen-point gate scores hides an untested interval.
+     - high
+     - Refinement probes the centre of every grid interval; refin check draws its off-grid points at 0.2 to 0.4 or 0.6 to 0.8 of an interval and refuses points near an index or probe.
+     - Probes are built in refin corner. The check's draw and its test come with refin check.
+   * - R5
+     - Windows around the R and SL card values refuse the paper's own phig values.
+     - medium
+     - The paper's absolute ranges in every flavour, and no override where phig is not set.
+     - Range tests in every flavour come with the parameters.
+   * - R6
+     - refin weigh needs a reference corner that no command builds, and the card's l breaks the CPP sum.
+     - medium
+     - ``--reference``, or the default corner (lg 20, lext 5, lct 24) found or built beside the corner.
+     - A weigh run on the specification's example comes with refin weigh.
+   * - R7
+     - Dropping BUFx2 or NAND2x1 after a miss makes ABC crash.
+     - medium
+     - Ordered stand-ins from the kit, named in the report, and a mapping error that names the dropped cells.
+     - The mapping check maps a four-bit adder in every CI run. The stand-ins and their test come with the cell set.
+   * - R8
+     - CI does not fit in 60 minutes on two cores.
+     - high
+     - A speed target of 0.1 s a transient, R and SL on a four-cell subset until it is met, faults that rebuild one test with the compiler cache.
+     - ``tests/run`` prints the time of each stage. The fault copy reuses the compiler cache kept under ``build/``.
+   * - R9
+     - An energy window closed on current settling never closes under trapezoidal ringing.
+     - high
+     - Settling judged on the integrated energy, capped at the last 90 % crossing plus 20 slews.
+     - Comes with internal power.
+   * - R10
+     - The planned energy misses the kit by about a factor of two on every entry.
+     - high
+     - One group per rail: half of that rail's charge times VDD, less leakage, less C VDD squared on the edge where that rail moves the load.
+     - Comes with internal power, with the per-cycle hand check on INVx8.
+   * - R11
+     - Hidden-power bounds are as large as the hidden energies.
+     - medium
+     - Hidden energy judged in fJ with a 0.01 fJ floor and its sign checked.
+     - Comes with hidden power and refin check.
+   * - R12
+     - A straight-ramp stimulus against the declared PreDriver20.5 waveform fails signoff's arcs check with a perfect solver.
+     - high
+     - Every edge is the header's normalized driver waveform as a PWL source, and the writer keeps the waveform groups and pin attributes.
+     - Unit test that INVx8 at 80 ps and 46.08 fF gives a fall transition more than 3 % apart with a ramp and with the waveform. Signoff's arcs check drives the library's waveform.
+   * - R13
+     - Leakage pooled into the 40 % power median puts an exact solver on the bound.
+     - medium
+     - Leakage is its own class with an 80 % bound against the kit, and is held to ngspice by signoff's leakage items.
+     - Signoff's leakage items run on every CI library. The kit ratios come with the power median.
+   * - S1
+     - One XOR2x2 transient at its Newton limit either blocks the whole library or leaves the cell out, depending on the section, and a miss found later by check or signoff stays in the library.
+     - medium
+     - refin corner writes the library with the passing cells, names the rest in the report and ``corner.json``, and exits with status 2. The folder is still renamed into place only when the run ends. A step that takes misses from refin check and signoff and rewrites the library is not built yet.
+     - Unit test in which NAND2x1 has no shipped cell: BUFx2 is written, NAND2x1 is named in the report and the exit status is 2.
+   * - S2
+     - The kit median for delay and slew has no figure for extracted netlists, so a configuration copied from the plan allows 25 % where the specification sets 10 %.
+     - medium
+     - Our corner netlists keep the kit's parasitics, so ``signoff/refin.toml`` tightens the kit median to 10 %, and every later configuration does the same.
+     - Signoff's reference check in every CI run.
