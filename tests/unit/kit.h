@@ -1,14 +1,23 @@
 #pragma once
 
 #include <cstdlib>
+#include <filesystem>
 #include <stdexcept>
 #include <string>
 
-// Kit locations for tests; a missing variable fails the test that asks for it.
+// Kit and project locations for tests; a missing variable fails the test that asks for it.
 inline std::string kit_variable(const char* name) {
   const char* value = std::getenv(name);
-  if (!value || !*value) throw std::runtime_error(std::string(name) + " is not set; this test needs the kit");
+  if (!value || !*value) throw std::runtime_error(std::string(name) + " is not set, and this test needs it");
   return value;
+}
+
+// CTest sets REFIN_SOURCE_DIR, so that no absolute path is compiled into the tests.
+inline std::string project_path(const std::string& relative) { return kit_variable("REFIN_SOURCE_DIR") + "/" + relative; }
+
+// refin is built beside the test program.
+inline std::string refin_binary() {
+  return (std::filesystem::read_symlink("/proc/self/exe").parent_path() / "refin").string();
 }
 
 inline std::string kit_netlist(const std::string& flavour = "L") {

@@ -22,7 +22,7 @@ struct Run {
 
 // Runs refin with an environment prefix; output holds stdout and stderr.
 Run refin(const std::string& environment, const std::string& arguments) {
-  std::string command = "env " + environment + " " + REFIN_BINARY + " " + arguments + " 2>&1";
+  std::string command = "env " + environment + " " + refin_binary() + " " + arguments + " 2>&1";
   Run run;
   FILE* pipe = popen(command.c_str(), "r");
   REQUIRE(pipe);

@@ -14,6 +14,7 @@
 #include <functional>
 #include <string>
 
+#include "kit.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
 #include "liberty/writer.h"
@@ -28,7 +29,7 @@ namespace {
 // HELPERS
 
 std::string case_path(const std::string& name) {
-  return std::string(REFIN_SOURCE_DIR) + "/tests/cases/liberty/" + name;
+  return project_path("tests/cases/liberty/" + name);
 }
 
 std::string nldm_folder() {

@@ -165,3 +165,20 @@ TEST_CASE("inverter delay has the sense and size of a hand estimate") {
   auto fall_double = bench.arc("A", "Y", true, {}, 5, 368.64);
   CHECK(fall_double.delay / fall_out.delay == Approx(2).margin(0.15));
 }
+
+TEST_CASE("a shipped function that the DC truth table contradicts refuses the cell") {
+  InverterBench kit;
+  measure::CellSpec spec = measure::cell_spec(kit.shipped);
+  REQUIRE(spec.functions.at("Y") == "!A");
+  spec.functions["Y"] = "A";
+  measure::BenchMaker make = [&]() {
+    return std::make_unique<measure::Bench>(kit.corner, "INVx8_ASAP7_75t_L", std::vector<std::string>{"A"},
+                                            std::vector<std::string>{"Y"}, kit.module, kit.conditions);
+  };
+  CHECK_THROWS_WITH(measure::characterise_cell(spec, make, kit.conditions, measure::RefineRule{}, 1),
+                    ContainsSubstring("contradicts function \"A\""));
+
+  spec.functions["Y"] = "!(A";
+  CHECK_THROWS_WITH(measure::characterise_cell(spec, make, kit.conditions, measure::RefineRule{}, 1),
+                    ContainsSubstring("missing ')'"));
+}

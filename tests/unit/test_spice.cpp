@@ -9,6 +9,7 @@
 #include <string>
 #include <vector>
 
+#include "kit.h"
 #include "spice/corner_netlist.h"
 #include "spice/netlist.h"
 
@@ -19,7 +20,7 @@ using Catch::Matchers::WithinRel;
 namespace {
 
 std::string case_file(const std::string& name) {
-  return std::string(REFIN_SOURCE_DIR) + "/tests/cases/spice/" + name;
+  return project_path("tests/cases/spice/" + name);
 }
 
 std::string kit_file(const std::string& relative) {
@@ -28,12 +29,12 @@ std::string kit_file(const std::string& relative) {
   return std::string(root) + "/asap7/" + relative;
 }
 
-const Library& kit_netlist() {
+const Library& loaded_kit_netlist() {
   static const Library library = Library::read(kit_file("netlist/asap7sc7p5t_28_L.sp"));
   return library;
 }
 
-const Library& kit_cards() {
+const Library& loaded_kit_cards() {
   static const Library library = Library::read(kit_file("models/ngspice/7nm_TT.pm"));
   return library;
 }
@@ -44,7 +45,7 @@ bool known_to_ngspice(const std::string& name) {
 }
 
 CornerNetlist kit_corner(const std::string& cell, const CornerOverrides& overrides) {
-  return write_corner_netlist(kit_netlist(), kit_cards(), cell, overrides, known_to_ngspice);
+  return write_corner_netlist(loaded_kit_netlist(), loaded_kit_cards(), cell, overrides, known_to_ngspice);
 }
 
 std::string error_of(const std::function<void()>& action) {
@@ -307,7 +308,7 @@ TEST_CASE("kit L netlist loads quickly", "[spice][kit]") {
 }
 
 TEST_CASE("flattening INVx8 of the kit gives 16 devices", "[spice][kit]") {
-  FlatCell cell = flatten(kit_netlist(), "INVx8_ASAP7_75t_L");
+  FlatCell cell = flatten(loaded_kit_netlist(), "INVx8_ASAP7_75t_L");
   CHECK(cell.ports == std::vector<std::string>{"vss", "vdd", "a", "y"});
 
   int devices = 0, nmos = 0, pmos = 0, tiny_resistors = 0;
@@ -348,7 +349,7 @@ TEST_CASE("flattening INVx8 of the kit gives 16 devices", "[spice][kit]") {
 }
 
 TEST_CASE("AOI21x1 of the kit holds two 1e-5 ohm resistors", "[spice][kit]") {
-  FlatCell cell = flatten(kit_netlist(), "AOI21x1_ASAP7_75t_L");
+  FlatCell cell = flatten(loaded_kit_netlist(), "AOI21x1_ASAP7_75t_L");
   int tiny_resistors = 0, devices = 0;
   for (const Element& element : cell.elements) {
     if (element.kind == 'r' && element.value == 1e-5) ++tiny_resistors;
@@ -359,9 +360,9 @@ TEST_CASE("AOI21x1 of the kit holds two 1e-5 ohm resistors", "[spice][kit]") {
 }
 
 TEST_CASE("kit TT card is read in file order", "[spice][kit]") {
-  REQUIRE(kit_cards().models().size() == 8);
-  const ModelCard* nmos = kit_cards().find_model("nmos_lvt");
-  const ModelCard* pmos = kit_cards().find_model("pmos_lvt");
+  REQUIRE(loaded_kit_cards().models().size() == 8);
+  const ModelCard* nmos = loaded_kit_cards().find_model("nmos_lvt");
+  const ModelCard* pmos = loaded_kit_cards().find_model("pmos_lvt");
   REQUIRE(nmos != nullptr);
   REQUIRE(pmos != nullptr);
   CHECK(nmos->module == "bsimcmg_va");
@@ -388,7 +389,7 @@ TEST_CASE("corner netlist reads back as the kit cell with OSDI devices", "[spice
     CHECK(corner.text.rfind("* ", 0) == 0);
 
     Library reread = Library::parse(corner.text, "corner.sp");
-    FlatCell kit = flatten(kit_netlist(), cell);
+    FlatCell kit = flatten(loaded_kit_netlist(), cell);
     FlatCell back = flatten(reread, cell);
     CHECK(back.ports == kit.ports);
     REQUIRE(back.elements.size() == kit.elements.size());
@@ -415,7 +416,7 @@ TEST_CASE("corner netlist reads back as the kit cell with OSDI devices", "[spice
     // cards: the kit card less the dropped parameters, in file order
     for (const ModelCard& card : reread.models()) {
       REQUIRE(card.name.size() > 5);
-      const ModelCard* source = kit_cards().find_model(card.name.substr(0, card.name.size() - 5));
+      const ModelCard* source = loaded_kit_cards().find_model(card.name.substr(0, card.name.size() - 5));
       REQUIRE(source != nullptr);
       std::vector<std::pair<std::string, std::string>> expected;
       for (const auto& entry : source->params)
@@ -430,12 +431,12 @@ TEST_CASE("every cell of the kit L netlist reads back from its corner netlist", 
   CornerOverrides overrides;
   overrides.suffix = "L_tt";
   int cells = 0;
-  for (const auto& [name, subckt] : kit_netlist().subckts()) {
+  for (const auto& [name, subckt] : loaded_kit_netlist().subckts()) {
     if (name.rfind("pm_", 0) == 0) continue;
     ++cells;
     INFO("cell " << name);
     CornerNetlist corner = kit_corner(name, overrides);
-    FlatCell kit = flatten(kit_netlist(), name);
+    FlatCell kit = flatten(loaded_kit_netlist(), name);
     FlatCell back = flatten(Library::parse(corner.text, "corner.sp"), name);
     REQUIRE(back.elements.size() == kit.elements.size());
     std::size_t differences = 0;
@@ -486,7 +487,7 @@ TEST_CASE("instance overrides set l and add tfin on every device", "[spice][kit]
     INFO("cell " << cell);
     CornerNetlist corner = kit_corner(cell, overrides);
     FlatCell back = flatten(Library::parse(corner.text, "corner.sp"), cell);
-    FlatCell kit = flatten(kit_netlist(), cell);
+    FlatCell kit = flatten(loaded_kit_netlist(), cell);
     REQUIRE(back.elements.size() == kit.elements.size());
     int devices = 0;
     for (std::size_t i = 0; i < back.elements.size(); ++i) {
@@ -543,7 +544,7 @@ TEST_CASE("polarity overrides reach only their own cards", "[spice][kit]") {
     CornerOverrides overrides;
     overrides.suffix = "tt";
     overrides.nmos_params = {{"dvtp0", "0.01"}, {"nseg", "4"}};
-    REQUIRE_FALSE(card_has(*kit_cards().find_model("nmos_lvt"), "dvtp0"));
+    REQUIRE_FALSE(card_has(*loaded_kit_cards().find_model("nmos_lvt"), "dvtp0"));
     Library corner = cards_for(overrides);
     const ModelCard& nmos = *corner.find_model("nmos_lvt_tt");
     CHECK(nmos.params.back() == std::pair<std::string, std::string>{"dvtp0", "0.01"});
@@ -570,7 +571,7 @@ TEST_CASE("corner writer refuses bad requests", "[spice][kit]") {
   unnamed.suffix = "";
   CHECK_THROWS_AS(kit_corner("INVx8_ASAP7_75t_L", unnamed), std::invalid_argument);
 
-  CHECK_THROWS_AS(write_corner_netlist(kit_netlist(), kit_cards(), "INVx8_ASAP7_75t_L", overrides, nullptr),
+  CHECK_THROWS_AS(write_corner_netlist(loaded_kit_netlist(), loaded_kit_cards(), "INVx8_ASAP7_75t_L", overrides, nullptr),
                   std::invalid_argument);
 }
 
