@@ -1,6 +1,7 @@
 #include "check/ngspice.h"
 
 #include <fcntl.h>
+#include <signal.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -17,6 +18,7 @@
 #include <fstream>
 #include <set>
 #include <sstream>
+#include <thread>
 
 extern char** environ;
 
@@ -223,6 +225,7 @@ void check_point(const NgspiceSetup& setup, const ArcPoint& point) {
   if (!(setup.vdd > 0) || !std::isfinite(setup.vdd)) fail("vdd must be positive, got " + number(setup.vdd));
   if (!std::isfinite(setup.temperature)) fail("temperature is not a number");
   if (setup.run_folder.empty()) fail("no run folder");
+  if (!(setup.time_limit_seconds > 0)) fail("time limit must be positive, got " + number(setup.time_limit_seconds));
   if (!(point.load_ff >= 0) || !std::isfinite(point.load_ff)) fail("load must be 0 fF or more, got " + number(point.load_ff));
 
   auto check_share = [&](double value, const std::string& name) {
@@ -331,6 +334,7 @@ std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs
 
   // Step ceiling: a fiftieth of the edge within 0.1 to 0.5 ps kept delay and transition within 0.1 % of 0.05 ps runs.
   double step = std::clamp(duration * step_share_of_edge, step_floor_ps, step_ceiling_ps);
+  // Stop time: 100 ps/fF is more than the weakest kit cells need, and autostop ends a good run early.
   double stop = settle_ps + point.edge.back().first + duration + stop_margin_ps + stop_ps_per_ff * point.load_ff;
 
   std::string template_path = (fs::path(setup.template_folder) / "arc.sp").string();
@@ -384,7 +388,7 @@ struct Outcome {
 
 // Everything the child needs is built before fork, since a worker may have other threads running.
 Outcome run_ngspice(const std::string& program, const fs::path& folder, const std::string& deck_name,
-                    const fs::path& log_path, const std::string& deck) {
+                    const fs::path& log_path, const std::string& deck, double time_limit_seconds) {
   std::vector<std::string> environment;
   for (char** entry = environ; *entry != nullptr; ++entry) {
     std::string text = *entry;
@@ -415,10 +419,22 @@ Outcome run_ngspice(const std::string& program, const fs::path& folder, const st
     ::_exit(127);
   }
 
+  // Poll rather than block so that a run stuck in its operating point search can be ended.
   int status = 0;
-  while (::waitpid(child, &status, 0) < 0)
-    if (errno != EINTR) throw NgspiceError("lost the ngspice run of deck " + deck + ": " + std::strerror(errno));
-  auto end = std::chrono::steady_clock::now();
+  auto end = start;
+  while (true) {
+    pid_t done = ::waitpid(child, &status, WNOHANG);
+    end = std::chrono::steady_clock::now();
+    if (done == child) break;
+    if (done < 0 && errno != EINTR) throw NgspiceError("lost the ngspice run of deck " + deck + ": " + std::strerror(errno));
+    if (std::chrono::duration<double>(end - start).count() > time_limit_seconds) {
+      ::kill(child, SIGKILL);
+      while (::waitpid(child, &status, 0) < 0 && errno == EINTR) {
+      }
+      throw NgspiceError("ngspice did not finish deck " + deck + " within " + number(time_limit_seconds) + " s");
+    }
+    std::this_thread::sleep_for(std::chrono::milliseconds(2));
+  }
 
   Outcome outcome;
   outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
@@ -480,7 +496,8 @@ ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
   // NGSPICE
   std::string program = find_on_path("ngspice");
   if (program.empty()) throw NgspiceError("ngspice is not on PATH; cannot run deck " + deck);
-  Outcome outcome = run_ngspice(program, folder, deck_path.filename().string(), log_path, deck);
+  Outcome outcome =
+      run_ngspice(program, folder, deck_path.filename().string(), log_path, deck, setup.time_limit_seconds);
 
   std::vector<std::string> lines = lines_of(read_text(log_path.string(), "ngspice log"));
   auto error_line = std::find_if(lines.begin(), lines.end(), [](const std::string& line) {

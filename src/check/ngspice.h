@@ -21,6 +21,7 @@ struct NgspiceSetup {
   std::string run_folder;    // one folder a worker; created if missing
   double vdd = 0.7;
   double temperature = 25;   // Celsius
+  double time_limit_seconds = 300;  // ngspice is killed after this long
 };
 
 // One timing point: the input edge is given as (time in ps, share of the swing) pairs.
