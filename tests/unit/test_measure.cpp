@@ -2,9 +2,13 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <chrono>
 #include <cmath>
+#include <filesystem>
+#include <iostream>
 
 #include "cell/plan.h"
+#include "check/ngspice.h"
 #include "kit.h"
 #include "measure/characterise.h"
 #include "measure/library.h"
@@ -181,4 +185,47 @@ TEST_CASE("a shipped function that the DC truth table contradicts refuses the ce
   spec.functions["Y"] = "!(A";
   CHECK_THROWS_WITH(measure::characterise_cell(spec, make, kit.conditions, measure::RefineRule{}, 1),
                     ContainsSubstring("missing ')'"));
+}
+
+// SECOND SIMULATION
+TEST_CASE("refin matches ngspice on INVx8 at one grid point") {
+  InverterBench kit;
+  measure::Bench bench = kit.bench(kit.conditions);
+
+  check::NgspiceSetup setup;
+  setup.kit_netlist = kit_netlist();
+  setup.model_card = kit_card();
+  setup.osdi = kit_osdi();
+  setup.template_folder = project_path("templates/ngspice");
+  setup.run_folder = (std::filesystem::temp_directory_path() / "refin_second_simulation").string();
+  setup.vdd = kit.conditions.vdd;
+  setup.temperature = kit.conditions.temperature;
+
+  for (bool rises : {true, false}) {
+    check::ArcPoint point;
+    point.cell = "INVx8_ASAP7_75t_L";
+    point.ports = {"VSS", "VDD", "A", "Y"};
+    point.input_pin = "A";
+    point.output_pin = "Y";
+    point.input_rises = rises;
+    point.edge = (rises ? kit.conditions.rise : kit.conditions.fall).edge(80);
+    point.load_ff = 46.08;
+
+    auto started = std::chrono::steady_clock::now();
+    measure::ArcResult own = bench.arc("A", "Y", rises, {}, 80, 46.08);
+    double own_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    check::ArcResult reference = check::run_arc(setup, point);
+
+    // the specification's bound for the solver against ngspice: 2 % or 1 ps
+    auto allowed = [](double value) { return std::max(0.02 * std::fabs(value), 1.0); };
+    INFO("input " << (rises ? "rising" : "falling") << ": refin " << own.delay << " ps and " << own.transition
+                  << " ps, ngspice " << reference.delay_ps << " ps and " << reference.transition_ps << " ps");
+    CHECK(std::fabs(own.delay - reference.delay_ps) <= allowed(reference.delay_ps));
+    CHECK(std::fabs(own.transition - reference.transition_ps) <= allowed(reference.transition_ps));
+    CHECK(reference.output_rises != rises);
+    std::cout << "second simulation INVx8 80 ps 46.08 fF input " << (rises ? "rise" : "fall") << ": refin "
+              << own.delay << " ps / " << own.transition << " ps in " << own_seconds << " s, ngspice "
+              << reference.delay_ps << " ps / " << reference.transition_ps << " ps in " << reference.seconds
+              << " s\n";
+  }
 }
