@@ -129,6 +129,8 @@ int run_corner(const CornerOptions& options) {
   spice::CornerOverrides overrides;
   overrides.suffix = corner;
   auto known = [&](const std::string& name) { return module->parameter_id(name) >= 0; };
+  measure::RefineRule rule;
+  rule.rounds = options.refine_rounds;
 
   liberty::Library library;
   library.name = library_name;
@@ -140,8 +142,10 @@ int run_corner(const CornerOptions& options) {
   nlohmann::json left_out = nlohmann::json::array();
   std::vector<std::string> dropped;
   std::ostringstream cell_rows;
+  std::vector<std::string> stand_in_notes;
 
-  for (const std::string& short_name : cells) {
+  // one cell; false when it is left out
+  auto characterise = [&](const std::string& short_name) {
     std::string name = short_name + flavour.cell_suffix;
     try {
       liberty::ShippedCell shipped = liberty::find_shipped_cell(nldm, flavour.threshold, upper(options.process), name);
@@ -171,8 +175,7 @@ int run_corner(const CornerOptions& options) {
       measure::BenchMaker make_bench = [&, name, outputs, spec, conditions]() {
         return std::make_unique<measure::Bench>(corner_netlist, name, spec.inputs, outputs, module, conditions);
       };
-      measure::CellOutcome outcome =
-          measure::characterise_cell(spec, make_bench, conditions, measure::RefineRule{}, workers);
+      measure::CellOutcome outcome = measure::characterise_cell(spec, make_bench, conditions, rule, workers);
       library.cells.push_back(outcome.cell);
 
       manifest["cells"][name] = {{"shipped_file", shipped.file.path},
@@ -192,6 +195,35 @@ int run_corner(const CornerOptions& options) {
     } catch (const std::exception& error) {
       std::cerr << "refin: " << name << " left out: " << error.what() << "\n";
       left_out.push_back({{"cell", name}, {"reason", error.what()}});
+      return false;
+    }
+    return true;
+  };
+
+  for (const std::string& short_name : cells) characterise(short_name);
+
+  // MAPPING STAND-INS
+  // ABC needs a buffer and a two-input NAND, so a miss of either is covered from the kit
+  const std::vector<std::pair<std::string, std::vector<std::string>>> stand_ins{
+      {"NAND2x1", {"NAND2xp5", "NAND2x1p5", "NAND2x2"}}, {"BUFx2", {"BUFx3", "BUFx4"}}};
+  nlohmann::json mapping = nlohmann::json::object();
+  for (const auto& [wanted, candidates] : stand_ins) {
+    if (std::find(cells.begin(), cells.end(), wanted) == cells.end()) continue;
+    bool present = std::any_of(library.cells.begin(), library.cells.end(),
+                               [&](const liberty::Cell& cell) { return cell.name == wanted + flavour.cell_suffix; });
+    if (present) {
+      mapping[wanted] = wanted + flavour.cell_suffix;
+      continue;
+    }
+    mapping[wanted] = nullptr;
+    for (const std::string& candidate : candidates) {
+      if (std::find(cells.begin(), cells.end(), candidate) != cells.end()) continue;
+      std::cerr << "refin: trying " << candidate << " in place of " << wanted << "\n";
+      if (characterise(candidate)) {
+        mapping[wanted] = candidate + flavour.cell_suffix;
+        stand_in_notes.push_back(candidate + flavour.cell_suffix + " stands in for " + wanted + flavour.cell_suffix + ".");
+        break;
+      }
     }
   }
 
@@ -214,6 +246,8 @@ int run_corner(const CornerOptions& options) {
   manifest["kit"] = {{"netlist", netlist_path}, {"card", card_path}, {"osdi", osdi_path}, {"header", header_file}};
   manifest["dropped_card_parameters"] = dropped;
   manifest["left_out"] = left_out;
+  manifest["mapping"] = mapping;
+  manifest["refine_rounds"] = options.refine_rounds;
   manifest["workers"] = workers;
   manifest["seconds"] = seconds;
   std::ofstream(partial / "corner.json") << manifest.dump(2) << "\n";
@@ -232,6 +266,8 @@ int run_corner(const CornerOptions& options) {
     for (const auto& parameter : dropped) report << " " << parameter;
     report << ".\n";
   }
+  for (const std::string& note : stand_in_notes) report << "\n" << note << "\n";
+  if (options.refine_rounds == 0) report << "\nThe shipped grids were kept and not probed (--refine-rounds 0).\n";
   if (!left_out.empty()) {
     report << "\n## Left out\n\n| cell | reason |\n|---|---|\n";
     for (const auto& entry : left_out)

@@ -10,6 +10,7 @@ struct CornerOptions {
   std::string cells_file;
   std::string output;
   int jobs = 0;                 // 0: one a core
+  int refine_rounds = 2;        // 0: the shipped grid, unprobed
 };
 
 // Builds the corner folder; returns the process exit status.

@@ -15,6 +15,10 @@ int main(int argc, char** argv) {
   corner_command->add_option("--cells", corner.cells_file, "file with one kit cell name a line (INVx8)")->required();
   corner_command->add_option("-o,--output", corner.output, "corner folder to write")->required();
   corner_command->add_option("--jobs", corner.jobs, "worker threads (default: one a core)");
+  corner_command->add_option("--refine-rounds", corner.refine_rounds,
+                             "rounds of grid midpoints from interval probes; 0 keeps the shipped grid unprobed")
+      ->capture_default_str()
+      ->check(CLI::Range(0, 8));
 
   CLI11_PARSE(app, argc, argv);
 

@@ -146,7 +146,7 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
   measure(grid_keys(slews, loads), results);
 
   // GRID REFINEMENT BY PROBES
-  for (int round = 0;; ++round) {
+  for (int round = 0; rule.rounds > 0; ++round) {
     std::map<PointKey, ArcResult> probes;
     std::vector<double> slew_centres = midpoints(slews), load_centres = midpoints(loads);
     measure(grid_keys(slew_centres, load_centres), probes);

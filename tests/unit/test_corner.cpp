@@ -160,3 +160,52 @@ TEST_CASE("a failed cell is left out and the rest of the library is written") {
   std::string report_text((std::istreambuf_iterator<char>(report)), std::istreambuf_iterator<char>());
   CHECK_THAT(report_text, ContainsSubstring("## Left out") && ContainsSubstring("NAND2x1_ASAP7_75t_L"));
 }
+
+TEST_CASE("a missed NAND2x1 is replaced by the first passing stand-in") {
+  ScratchKit kit("stand_in");
+
+  // the SIMPLE group with NAND2x1 renamed, so that the shipped cell is not found
+  fs::path nldm = kit.root / "platforms/asap7/lib/NLDM";
+  fs::create_directories(nldm);
+  std::string simple;
+  for (const auto& entry : fs::directory_iterator(kit_nldm()))
+    if (entry.path().filename().string().find("SIMPLE_LVT_TT") != std::string::npos) simple = entry.path().string();
+  REQUIRE_FALSE(simple.empty());
+  std::string copy = "zcat " + simple + " | sed 's/cell (NAND2x1_ASAP7_75t_L)/cell (NAND2x1_ASAP7_75t_L_renamed)/' > " +
+                     (nldm / "asap7sc7p5t_SIMPLE_LVT_TT_nldm_211120.lib").string();
+  REQUIRE(std::system(copy.c_str()) == 0);
+
+  fs::path out = kit.root / "out";
+  Run run = refin(environment_with(kit.root.string(), kit.root.string()),
+                  "corner --cells " + kit.cells("NAND2x1\n") + " -o " + out.string() + " --jobs 2 --refine-rounds 0");
+  CHECK(run.status == 2);
+  CHECK_THAT(run.output, ContainsSubstring("NAND2x1_ASAP7_75t_L left out"));
+
+  std::ifstream report(out / "report.md");
+  std::string text((std::istreambuf_iterator<char>(report)), std::istreambuf_iterator<char>());
+  CHECK_THAT(text, ContainsSubstring("NAND2xp5_ASAP7_75t_L stands in for NAND2x1_ASAP7_75t_L"));
+  std::ifstream manifest(out / "corner.json");
+  std::string json((std::istreambuf_iterator<char>(manifest)), std::istreambuf_iterator<char>());
+  CHECK_THAT(json, ContainsSubstring("\"NAND2x1\": \"NAND2xp5_ASAP7_75t_L\""));
+}
+
+TEST_CASE("mapping check fails with the dropped cells' reasons when no NAND2 passed") {
+  ScratchKit kit("no_nand");
+  fs::path corner = kit.root / "corner";
+  fs::create_directories(corner);
+  std::ofstream(corner / "refin_asap7_L_tt.lib") << "library (empty) { }\n";
+  std::ofstream(corner / "corner.json")
+      << R"({"mapping": {"NAND2x1": null, "BUFx2": "BUFx2_ASAP7_75t_L"},)"
+      << R"( "left_out": [{"cell": "NAND2x1_ASAP7_75t_L", "reason": "Newton failed 11 times in a row"}]})";
+  std::string command = project_path("tests/map_design") + " " + corner.string() + " " +
+                        project_path("tests/cases/adder4.v") + " adder4 2>&1";
+  FILE* pipe = popen(command.c_str(), "r");
+  REQUIRE(pipe);
+  std::string output;
+  char buffer[4096];
+  size_t count;
+  while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0) output.append(buffer, count);
+  int status = pclose(pipe);
+  CHECK(WEXITSTATUS(status) != 0);
+  CHECK_THAT(output, ContainsSubstring("no passing cell for NAND2x1") && ContainsSubstring("Newton failed 11 times"));
+}
