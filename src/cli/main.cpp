@@ -2,6 +2,7 @@
 
 #include <iostream>
 
+#include "check/reference_report.h"
 #include "cli/corner.h"
 
 int main(int argc, char** argv) {
@@ -20,10 +21,19 @@ int main(int argc, char** argv) {
       ->capture_default_str()
       ->check(CLI::Range(0, 8));
 
+  std::string reference_csv, reference_liberty, reference_output;
+  CLI::App* reference_command =
+      app.add_subcommand("reference-report", "histograms of a library's error against the kit, from signoff's csv");
+  reference_command->add_option("csv", reference_csv, "signoff's models/reference.CORNER.csv")->required();
+  reference_command->add_option("liberty", reference_liberty, "the library that signoff compared")->required();
+  reference_command->add_option("-o,--output", reference_output, "markdown file to write")->required();
+
   CLI11_PARSE(app, argc, argv);
 
   try {
     if (corner_command->parsed()) return refin::cli::run_corner(corner);
+    if (reference_command->parsed())
+      return refin::check::write_reference_report(reference_csv, reference_liberty, reference_output);
   } catch (const std::exception& error) {
     std::cerr << "refin: " << error.what() << "\n";
     return 1;

@@ -97,41 +97,79 @@ void Bench::hold_inputs(const cell::State& inputs) {
   }
 }
 
+RailCharges internal_energy(const RailCharges& charge, const RailCharges& leakage, double vdd, double load_farads,
+                            int output_edge) {
+  double load_energy = load_farads * vdd * vdd;
+  RailCharges energy;
+  energy.vdd = 0.5 * (vdd * (charge.vdd - leakage.vdd) - (output_edge > 0 ? load_energy : 0)) / kFemto;
+  energy.vss = 0.5 * (vdd * (charge.vss - leakage.vss) - (output_edge < 0 ? load_energy : 0)) / kFemto;
+  return energy;
+}
+
+double Bench::output_voltage(const std::string& output, const cell::State& inputs) {
+  hold_inputs(inputs);
+  std::vector<double> x = circuit_->operating_point(0);
+  return x[pin_node(output)];
+}
+
+double Bench::leakage_power(const cell::State& inputs) { return leakage_currents(inputs).vdd * conditions_.vdd; }
+
+RailCharges Bench::leakage_currents(const cell::State& inputs) {
+  std::string key = cell::when_condition(inputs);
+  auto found = leakage_cache_.find(key);
+  if (found != leakage_cache_.end()) return found->second;
+  hold_inputs(inputs);
+  std::vector<double> x = circuit_->operating_point(0);
+  RailCharges currents{-x[circuit_->source_branch(vdd_source_)], x[circuit_->source_branch(vss_source_)]};
+  leakage_cache_[key] = currents;
+  return currents;
+}
+
 // The edge starts after a short hold so that the first step sees a settled cell.
 Bench::Edge Bench::input_edge(bool rises, double slew_ps) const {
   const DriverWaveform& waveform = rises ? conditions_.rise : conditions_.fall;
   double vdd = conditions_.vdd;
   double threshold = rises ? conditions_.input_threshold_rise : conditions_.input_threshold_fall;
+  double far_share = rises ? conditions_.slew_upper_rise : 1 - conditions_.slew_lower_fall;
   constexpr double start = 1 * kPico;
 
   Edge edge;
+  edge.start = start;
   edge.source.times.push_back(0);
   edge.source.values.push_back(rises ? 0 : vdd);
   double previous_share = 0, previous_time = 0;
-  bool found = false;
+  bool found = false, found_far = false;
+  auto between = [&](double t, double share, double level) {
+    return share == previous_share ? t
+                                   : previous_time + (t - previous_time) * (level - previous_share) /
+                                                         (share - previous_share);
+  };
   for (const auto& [time_ps, share] : waveform.edge(slew_ps)) {
     double t = start + time_ps * kPico;
-    if (t <= edge.source.times.back()) continue;
-    edge.source.times.push_back(t);
-    edge.source.values.push_back(rises ? share * vdd : (1 - share) * vdd);
-    if (!found && share >= threshold) {
-      edge.crossing = share == previous_share ? t
-                                              : previous_time + (t - previous_time) * (threshold - previous_share) /
-                                                                    (share - previous_share);
-      found = true;
+    if (t > edge.source.times.back()) {
+      edge.source.times.push_back(t);
+      edge.source.values.push_back(rises ? share * vdd : (1 - share) * vdd);
     }
+    if (!found && share >= threshold) edge.crossing = between(t, share, threshold), found = true;
+    if (!found_far && share >= far_share) edge.far = between(t, share, far_share), found_far = true;
     previous_share = share;
     previous_time = t;
   }
-  if (!found) throw std::runtime_error("driver waveform never reaches the input threshold");
+  if (!found || !found_far) throw std::runtime_error("driver waveform never reaches the input thresholds");
   edge.end = edge.source.times.back();
   return edge;
 }
 
-solver::Trace Bench::run_edge(const std::string& input, const std::string& output, bool input_rises,
-                              const cell::State& side, double slew_ps, double load_ff, bool output_rises,
-                              double settle_share, Edge& edge) {
+Bench::Run Bench::run_edge(const std::string& input, const std::string& output, bool input_rises,
+                           const cell::State& side, double slew_ps, double load_ff, int output_edge, Settle settle) {
+  cell::State before = side, after = side;
+  before[input] = !input_rises;
+  after[input] = input_rises;
+  RailCharges final_leakage = leakage_currents(after);
+
   hold_inputs(side);
+  Run run;
+  Edge& edge = run.edge;
   edge = input_edge(input_rises, slew_ps);
   auto source = input_sources_.find(lower(input));
   if (source == input_sources_.end()) throw std::runtime_error("pin " + input + " has no driver");
@@ -141,26 +179,87 @@ solver::Trace Bench::run_edge(const std::string& input, const std::string& outpu
   circuit_->set_capacitance(load->second, load_ff * kFemto);
 
   int output_node = pin_node(output);
+  int vdd_branch = circuit_->source_branch(vdd_source_), vss_branch = circuit_->source_branch(vss_source_);
   double vdd = conditions_.vdd;
-  double settled = output_rises ? settle_share * vdd : (1 - settle_share) * vdd;
+  double slew = slew_ps * kPico;
+  bool rising = output_edge > 0;
+  double near_level = rising ? 0.1 * vdd : 0.9 * vdd;
+  double far_level = rising ? 0.9 * vdd : 0.1 * vdd;
+  double settled_level = rising ? 0.99 * vdd : 0.01 * vdd;
+
+  // WINDOW CLOSING
+  struct Point {
+    double time, vdd_energy, vss_energy;
+  };
+  std::vector<Point> energy{{0, 0, 0}};
+  double last_time = 0, last_vdd_current = 0, last_vss_current = 0;
+  double near_time = -1, far_time = output_edge == 0 ? edge.end : -1;
+  auto energy_at = [&](double t) {
+    auto upper = std::lower_bound(energy.begin(), energy.end(), t,
+                                  [](const Point& point, double value) { return point.time < value; });
+    if (upper == energy.begin()) return *upper;
+    auto lower = upper - 1;
+    double share = (t - lower->time) / (upper->time - lower->time);
+    return Point{t, lower->vdd_energy + share * (upper->vdd_energy - lower->vdd_energy),
+                 lower->vss_energy + share * (upper->vss_energy - lower->vss_energy)};
+  };
+
   solver::TransientOptions options;
-  // the run ends as soon as the output has settled; the stop time only bounds a cell that never switches
-  options.stop_time = edge.end + 200 * slew_ps * kPico + 20e-9;
+  // the stop time only bounds a cell that never settles; the window closes well before it
+  options.stop_time = edge.end + 200 * slew + 20e-9;
   options.max_step = std::max(0.05 * slew_ps, 0.5) * kPico;
   options.probe_nodes = {output_node};
-  options.probe_sources = {source->second};
-  double end = edge.end;
+  options.probe_sources = {source->second, vdd_source_, vss_source_};
   options.stop_when = [&](double time, const std::vector<double>& x) {
-    if (time < end) return false;
-    return output_rises ? x[output_node] >= settled : x[output_node] <= settled;
+    double vdd_current = -x[vdd_branch], vss_current = x[vss_branch];
+    if (time > edge.start) {
+      double from = std::max(last_time, edge.start);
+      double step = time - from;
+      Point point = energy.back();
+      point.time = time;
+      point.vdd_energy += 0.5 * (vdd_current + last_vdd_current) * step * vdd;
+      point.vss_energy += 0.5 * (vss_current + last_vss_current) * step * vdd;
+      energy.push_back(point);
+    }
+    last_time = time;
+    last_vdd_current = vdd_current;
+    last_vss_current = vss_current;
+
+    double out = x[output_node];
+    if (output_edge != 0) {
+      if (near_time < 0 && (rising ? out >= near_level : out <= near_level)) near_time = time;
+      if (far_time < 0 && (rising ? out >= far_level : out <= far_level)) far_time = time;
+    }
+    if (time < edge.end || far_time < 0) return false;
+    if (settle == Settle::output) return rising ? out >= settled_level : out <= settled_level;
+
+    double output_span = near_time >= 0 ? far_time - near_time : 0;
+    double cap = std::max(edge.far, far_time) + window_.cap_slews * std::max(slew, output_span);
+    if (time >= cap) {
+      run.capped = true;
+      return true;
+    }
+    if (time - slew < std::max(edge.end, far_time)) return false;
+    Point then = energy_at(time - slew);
+    double limit = window_.settle_femtojoules * kFemto;
+    return std::fabs(energy.back().vdd_energy - then.vdd_energy) < limit &&
+           std::fabs(energy.back().vss_energy - then.vss_energy) < limit;
   };
+
+  hold_inputs(side);
+  circuit_->set_source(source->second, edge.source);
   std::vector<double> start = circuit_->operating_point(0);
-  solver::Trace trace = circuit_->transient(options, &start);
-  double last = trace.voltages[0].back();
-  if (output_rises ? last < settled : last > settled)
+  RailCharges initial_leakage{-start[vdd_branch], start[vss_branch]};
+  run.trace = circuit_->transient(options, &start);
+  run.end = run.trace.time.back();
+  if (run.end >= options.stop_time * (1 - 1e-9))
     throw std::runtime_error("output " + output + " did not settle by " + std::to_string(options.stop_time / kPico) +
                              " ps");
-  return trace;
+
+  double before_crossing = edge.crossing - edge.start, after_crossing = run.end - edge.crossing;
+  run.leakage.vdd = initial_leakage.vdd * before_crossing + final_leakage.vdd * after_crossing;
+  run.leakage.vss = initial_leakage.vss * before_crossing + final_leakage.vss * after_crossing;
+  return run;
 }
 
 ArcResult Bench::arc(const std::string& input, const std::string& output, bool input_rises, const cell::State& side,
@@ -172,51 +271,72 @@ ArcResult Bench::arc(const std::string& input, const std::string& output, bool i
   low[input] = false;
   high[input] = true;
   double vdd = conditions_.vdd;
-  bool output_starts_high = output_voltage(output, input_rises ? low : high) > 0.5 * vdd;
-  bool output_rises = !output_starts_high;
+  bool output_rises = output_voltage(output, input_rises ? low : high) < 0.5 * vdd;
 
+  Run run = run_edge(input, output, input_rises, side, slew_ps, load_ff, output_rises ? 1 : -1, Settle::energy);
+
+  // TIMING
   double lower_share = output_rises ? conditions_.slew_lower_rise : conditions_.slew_lower_fall;
   double upper_share = output_rises ? conditions_.slew_upper_rise : conditions_.slew_upper_fall;
-  Edge edge;
-  solver::Trace trace = run_edge(input, output, input_rises, side, slew_ps, load_ff, output_rises,
-                                 std::max(upper_share, 1 - lower_share), edge);
-
-  const auto& time = trace.time;
-  const auto& voltage = trace.voltages[0];
+  const auto& time = run.trace.time;
+  const auto& voltage = run.trace.voltages[0];
   double threshold = output_rises ? conditions_.output_threshold_rise : conditions_.output_threshold_fall;
   double output_crossing = crossing(time, voltage, threshold * vdd, output_rises, 0);
   double first = crossing(time, voltage, (output_rises ? lower_share : upper_share) * vdd, output_rises, 0);
   double second = crossing(time, voltage, (output_rises ? upper_share : lower_share) * vdd, output_rises, first);
 
   ArcResult result;
-  result.delay = (output_crossing - edge.crossing) / kPico;
+  result.output_rises = output_rises;
+  result.delay = (output_crossing - run.edge.crossing) / kPico;
   result.transition = (second - first) / kPico * conditions_.slew_derate;
+
+  // ENERGY
+  const auto& currents = run.trace.currents;
+  std::vector<double> vdd_current(currents[1].size());
+  std::transform(currents[1].begin(), currents[1].end(), vdd_current.begin(), [](double i) { return -i; });
+  RailCharges charge{integral(time, vdd_current, run.edge.start, run.end),
+                     integral(time, currents[2], run.edge.start, run.end)};
+  RailCharges energy = internal_energy(charge, run.leakage, vdd, load_ff * kFemto, output_rises ? 1 : -1);
+  result.energy_vdd = energy.vdd;
+  result.energy_vss = energy.vss;
+  result.window = (run.end - run.edge.start) / kPico;
+  result.window_capped = run.capped;
   result.steps = circuit_->statistics().steps - steps_before;
   result.newton_iterations = circuit_->statistics().newton_iterations - iterations_before;
   return result;
 }
 
+HiddenResult Bench::hidden(const std::string& input, const std::string& output, bool input_rises,
+                           const cell::State& side, double slew_ps, double load_ff) {
+  Run run = run_edge(input, output, input_rises, side, slew_ps, load_ff, 0, Settle::energy);
+  const auto& time = run.trace.time;
+  const auto& voltage = run.trace.voltages[0];
+  double vdd = conditions_.vdd;
+
+  HiddenResult result;
+  for (double v : voltage) result.excursion = std::max(result.excursion, std::fabs(v - voltage.front()) / vdd);
+  const auto& currents = run.trace.currents;
+  std::vector<double> vdd_current(currents[1].size());
+  std::transform(currents[1].begin(), currents[1].end(), vdd_current.begin(), [](double i) { return -i; });
+  RailCharges charge{integral(time, vdd_current, run.edge.start, run.end),
+                     integral(time, currents[2], run.edge.start, run.end)};
+  RailCharges energy = internal_energy(charge, run.leakage, vdd, load_ff * kFemto, 0);
+  result.energy_vdd = energy.vdd;
+  result.energy_vss = energy.vss;
+  result.window = (run.end - run.edge.start) / kPico;
+  result.window_capped = run.capped;
+  return result;
+}
+
 double Bench::pin_charge(const std::string& input, const std::string& output, bool input_rises,
                          const cell::State& side, bool output_rises, double slew_ps, double load_ff) {
-  Edge edge;
-  solver::Trace trace = run_edge(input, output, input_rises, side, slew_ps, load_ff, output_rises, 0.99, edge);
+  Run run = run_edge(input, output, input_rises, side, slew_ps, load_ff, output_rises ? 1 : -1, Settle::output);
 
   // the source's branch current flows into its + terminal, so the pin receives its negative
-  std::vector<double> into_pin(trace.currents[0].size());
-  std::transform(trace.currents[0].begin(), trace.currents[0].end(), into_pin.begin(), [](double i) { return -i; });
-  return integral(trace.time, into_pin, 0, trace.time.back());
-}
-
-double Bench::output_voltage(const std::string& output, const cell::State& inputs) {
-  hold_inputs(inputs);
-  std::vector<double> x = circuit_->operating_point(0);
-  return x[pin_node(output)];
-}
-
-double Bench::leakage_power(const cell::State& inputs) {
-  hold_inputs(inputs);
-  std::vector<double> x = circuit_->operating_point(0);
-  return -x[circuit_->source_branch(vdd_source_)] * conditions_.vdd;
+  std::vector<double> into_pin(run.trace.currents[0].size());
+  std::transform(run.trace.currents[0].begin(), run.trace.currents[0].end(), into_pin.begin(),
+                 [](double i) { return -i; });
+  return integral(run.trace.time, into_pin, 0, run.trace.time.back());
 }
 
 }  // namespace refin::measure

@@ -30,8 +30,41 @@ struct Conditions {
 struct ArcResult {
   double delay = 0;        // ps
   double transition = 0;   // ps
+  bool output_rises = false;
+  double energy_vdd = 0;   // fJ, internal energy booked to each rail
+  double energy_vss = 0;
+  double window = 0;       // ps, from the edge start to where the energy settled
+  bool window_capped = false;
   long steps = 0;
   long newton_iterations = 0;
+};
+
+// An input edge that leaves every output still.
+struct HiddenResult {
+  double energy_vdd = 0;   // fJ
+  double energy_vss = 0;
+  double excursion = 0;    // largest output move, as a share of VDD
+  double window = 0;       // ps
+  bool window_capped = false;
+};
+
+// Supply charges over a window, in coulombs: delivered by VDD, and leaving through VSS.
+struct RailCharges {
+  double vdd = 0;
+  double vss = 0;
+};
+
+// Half of each rail's charge times VDD, less its leakage over the window, less C VDD^2
+// on the rail that moves the load (VDD when the output rises, VSS when it falls;
+// output_edge +1, -1, or 0 for an output that stays). Returns fJ per rail.
+RailCharges internal_energy(const RailCharges& charge, const RailCharges& leakage, double vdd, double load_farads,
+                            int output_edge);
+
+// The energy window: it opens at the edge start, and closes once both rails' energy has
+// moved less than this over one input slew, or at the cap after the last 90 % crossing.
+struct EnergyWindow {
+  double settle_femtojoules = 0.005;
+  double cap_slews = 20;
 };
 
 // One cell of a corner netlist wired for measurement: VDD and VSS as sources,
@@ -47,6 +80,8 @@ class Bench {
 
   ArcResult arc(const std::string& input, const std::string& output, bool input_rises, const cell::State& side,
                 double slew_ps, double load_ff);
+  HiddenResult hidden(const std::string& input, const std::string& output, bool input_rises, const cell::State& side,
+                      double slew_ps, double load_ff);
 
   // Charge (C) delivered into the input over its edge, with the output loaded.
   double pin_charge(const std::string& input, const std::string& output, bool input_rises,
@@ -59,13 +94,23 @@ class Bench {
   void hold_inputs(const cell::State& inputs);
   struct Edge {
     solver::Pwl source;
+    double start = 0;      // s, input leaves its rail
     double end = 0;        // s
     double crossing = 0;   // s, input at its threshold
+    double far = 0;        // s, input at 90 % of its swing
+  };
+  enum class Settle { energy, output };  // close on the energy window, or on the output at 99 %
+  struct Run {
+    solver::Trace trace;   // output voltage; input, VDD and VSS currents
+    Edge edge;
+    double end = 0;        // s, window end
+    bool capped = false;
+    RailCharges leakage;   // C, over the window
   };
   Edge input_edge(bool rises, double slew_ps) const;
-  solver::Trace run_edge(const std::string& input, const std::string& output, bool input_rises,
-                         const cell::State& side, double slew_ps, double load_ff, bool output_rises,
-                         double settle_share, Edge& edge);
+  Run run_edge(const std::string& input, const std::string& output, bool input_rises, const cell::State& side,
+               double slew_ps, double load_ff, int output_edge, Settle settle);
+  RailCharges leakage_currents(const cell::State& inputs);
 
   Conditions conditions_;
   std::unique_ptr<solver::Circuit> circuit_;
@@ -73,6 +118,8 @@ class Bench {
   std::map<std::string, int> input_sources_;   // lower-case pin name
   std::map<std::string, int> output_loads_;    // lower-case pin name
   int vdd_source_ = -1, vss_source_ = -1;
+  EnergyWindow window_;
+  std::map<std::string, RailCharges> leakage_cache_;  // A, by input state
 };
 
 // Model objects for every card of a corner netlist, set up once.

@@ -131,14 +131,11 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
             for (double load : loads) keys.push_back({a, s, rises, slew, load});
     return keys;
   };
-  auto table = [&](size_t arc, size_t state, bool rises, bool delay, const std::vector<double>& slews,
+  auto table = [&](size_t arc, size_t state, bool rises, double ArcResult::*field, const std::vector<double>& slews,
                    const std::vector<double>& loads) {
     liberty::Table t{slews, loads, {}};
     for (double slew : slews)
-      for (double load : loads) {
-        const ArcResult& r = results.at({arc, state, rises, slew, load});
-        t.values.push_back(delay ? r.delay : r.transition);
-      }
+      for (double load : loads) t.values.push_back(results.at({arc, state, rises, slew, load}).*field);
     return t;
   };
 
@@ -156,10 +153,12 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
     double worst = 0;
     int misses = 0;
     for (const auto& [key, probe] : probes) {
-      for (bool delay : {true, false}) {
-        liberty::Table t = table(key.arc, key.state, key.input_rises, delay, slews, loads);
-        double simulated = delay ? probe.delay : probe.transition;
-        double ratio = bound_ratio(t.lookup(key.slew, key.load), simulated, rule.percent, rule.picoseconds);
+      for (double ArcResult::*field :
+           {&ArcResult::delay, &ArcResult::transition, &ArcResult::energy_vdd, &ArcResult::energy_vss}) {
+        liberty::Table t = table(key.arc, key.state, key.input_rises, field, slews, loads);
+        bool energy = field == &ArcResult::energy_vdd || field == &ArcResult::energy_vss;
+        double ratio = bound_ratio(t.lookup(key.slew, key.load), probe.*field, rule.percent,
+                                   energy ? rule.femtojoules : rule.picoseconds);
         worst = std::max(worst, ratio);
         if (ratio > 1) {
           ++misses;
@@ -203,11 +202,23 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
       group.related_pin = arc.input;
       group.timing_sense = state.positive ? "positive_unate" : "negative_unate";
       if (arc.states.size() > 1) group.when = cell::when_condition(state.side);
-      group.cell_rise = table(a, s, rise_input, true, slews, loads);
-      group.rise_transition = table(a, s, rise_input, false, slews, loads);
-      group.cell_fall = table(a, s, !rise_input, true, slews, loads);
-      group.fall_transition = table(a, s, !rise_input, false, slews, loads);
+      group.cell_rise = table(a, s, rise_input, &ArcResult::delay, slews, loads);
+      group.rise_transition = table(a, s, rise_input, &ArcResult::transition, slews, loads);
+      group.cell_fall = table(a, s, !rise_input, &ArcResult::delay, slews, loads);
+      group.fall_transition = table(a, s, !rise_input, &ArcResult::transition, slews, loads);
       groups.push_back(group);
+
+      // one internal_power group a rail, as the shipped cells have them
+      for (const auto& [rail, field] : {std::make_pair("VDD", &ArcResult::energy_vdd),
+                                        std::make_pair("VSS", &ArcResult::energy_vss)}) {
+        liberty::PowerGroup power;
+        power.related_pin = arc.input;
+        power.related_pg_pin = rail;
+        power.when = group.when;
+        power.rise_power = table(a, s, rise_input, field, slews, loads);
+        power.fall_power = table(a, s, !rise_input, field, slews, loads);
+        output_pins[arc.output].internal_power.push_back(power);
+      }
     }
     if (groups.size() > 1 && arc.sense() != "non_unate") {
       liberty::TimingGroup worst = groups.front();
@@ -264,6 +275,50 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
       pin.driver_waveform_fall = waveform->second.second;
     }
     outcome.cell.pins.push_back(pin);
+  }
+
+  // HIDDEN POWER
+  std::map<std::tuple<size_t, bool, double>, HiddenResult> hidden_results;
+  std::vector<Job> hidden_jobs;
+  const std::string& first_output = spec.functions.begin()->first;
+  for (size_t h = 0; h < plan.hidden.size(); ++h)
+    for (bool rises : {true, false})
+      for (double slew : slews)
+        hidden_jobs.push_back([&, h, rises, slew](Bench& bench) {
+          const cell::HiddenState& state = plan.hidden[h];
+          HiddenResult result = bench.hidden(state.input, first_output, rises, state.side, slew, loads.front());
+          std::lock_guard<std::mutex> lock(results_mutex);
+          hidden_results[{h, rises, slew}] = result;
+        });
+  run_jobs(hidden_jobs, benches, make_bench);
+  outcome.transients += static_cast<long>(hidden_jobs.size());
+
+  for (size_t h = 0; h < plan.hidden.size(); ++h) {
+    const cell::HiddenState& state = plan.hidden[h];
+    double worst = 0;
+    for (const auto& [key, result] : hidden_results)
+      if (std::get<0>(key) == h) worst = std::max(worst, result.excursion);
+    if (worst > kHiddenExcursionLimit) {
+      outcome.notes.push_back("hidden state " + state.input + " " + cell::when_condition(state.side) +
+                              " refused: the output moves " + std::to_string(worst * 100) + " % of VDD");
+      continue;
+    }
+    ++outcome.hidden_states;
+    auto pin = std::find_if(outcome.cell.pins.begin(), outcome.cell.pins.end(),
+                            [&](const liberty::Pin& candidate) { return candidate.name == state.input; });
+    for (const auto& [rail, field] : {std::make_pair("VDD", &HiddenResult::energy_vdd),
+                                      std::make_pair("VSS", &HiddenResult::energy_vss)}) {
+      liberty::PowerGroup power;
+      power.related_pg_pin = rail;
+      power.when = cell::when_condition(state.side);
+      power.rise_power.index_1 = slews;
+      power.fall_power.index_1 = slews;
+      for (double slew : slews) {
+        power.rise_power.values.push_back(hidden_results.at({h, true, slew}).*field);
+        power.fall_power.values.push_back(hidden_results.at({h, false, slew}).*field);
+      }
+      pin->internal_power.push_back(power);
+    }
   }
 
   outcome.cell.name = spec.name;

@@ -30,14 +30,19 @@ struct CellSpec {
 struct RefineRule {
   double percent = 2.5;
   double picoseconds = 1.0;
+  double femtojoules = 0.05;
   int rounds = 2;            // 0 runs no probe at all
 };
+
+// A toggle whose output moves more than this share of VDD is no hidden-power state.
+constexpr double kHiddenExcursionLimit = 0.1;
 
 struct CellOutcome {
   liberty::Cell cell;
   std::vector<double> slews, loads;              // final grid
   std::vector<double> added_slews, added_loads;  // midpoints added by the probes
   int probes = 0;                               // 0 when the grid was not probed
+  int hidden_states = 0;
   int probe_misses_left = 0;                     // misses after the last round
   double worst_probe_error_percent = 0;          // last round, against the bound's larger term
   long transients = 0;
