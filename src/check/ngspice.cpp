@@ -16,6 +16,7 @@
 #include <cstring>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <set>
 #include <sstream>
 #include <thread>
@@ -34,6 +35,8 @@ constexpr double stop_ps_per_ff = 100;
 constexpr double step_share_of_edge = 1.0 / 50;
 constexpr double step_floor_ps = 0.1;
 constexpr double step_ceiling_ps = 0.5;
+constexpr double window_margin_ps = 5;
+constexpr double open_rail_share = 0.1;  // open ports must settle this close to a rail
 
 std::string lower(std::string text) {
   for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
@@ -217,15 +220,37 @@ std::string cell_netlist(const std::string& path, const std::string& cell,
 
 // POINT CHECKS
 
-void check_point(const NgspiceSetup& setup, const ArcPoint& point) {
-  std::string cell = point.cell.empty() ? std::string("(no cell)") : point.cell;
-  auto fail = [&](const std::string& problem) { throw NgspiceError("ngspice point for " + cell + ": " + problem); };
+using Failure = std::function<void(const std::string&)>;
 
-  if (point.cell.empty()) fail("no cell name");
+bool is_rail(const std::string& pin) { return same_name(pin, "VDD") || same_name(pin, "VSS"); }
+
+bool has_port(const std::vector<std::string>& ports, const std::string& pin) {
+  return std::any_of(ports.begin(), ports.end(), [&](const std::string& port) { return same_name(port, pin); });
+}
+
+void check_setup(const NgspiceSetup& setup, const std::vector<std::string>& ports, const Failure& fail) {
   if (!(setup.vdd > 0) || !std::isfinite(setup.vdd)) fail("vdd must be positive, got " + number(setup.vdd));
   if (!std::isfinite(setup.temperature)) fail("temperature is not a number");
   if (setup.run_folder.empty()) fail("no run folder");
   if (!(setup.time_limit_seconds > 0)) fail("time limit must be positive, got " + number(setup.time_limit_seconds));
+  if (!has_port(ports, "VDD") || !has_port(ports, "VSS")) fail("ports must include VDD and VSS");
+}
+
+void check_kit_files(const NgspiceSetup& setup, const Failure& fail) {
+  if (fs::absolute(setup.osdi).string().find_first_of(" \t") != std::string::npos)
+    fail("osdi path '" + setup.osdi + "' has a blank, which the ngspice osdi command cannot take");
+  for (const std::string& file : {setup.model_card, setup.osdi})
+    if (!fs::is_regular_file(file)) fail("kit file '" + file + "' does not exist");
+}
+
+bool has_window(const ArcPoint& point) { return point.window_start_ps != -1 || point.window_end_ps != -1; }
+
+void check_point(const NgspiceSetup& setup, const ArcPoint& point) {
+  std::string cell = point.cell.empty() ? std::string("(no cell)") : point.cell;
+  Failure fail = [&](const std::string& problem) { throw NgspiceError("ngspice point for " + cell + ": " + problem); };
+
+  if (point.cell.empty()) fail("no cell name");
+  check_setup(setup, point.ports, fail);
   if (!(point.load_ff >= 0) || !std::isfinite(point.load_ff)) fail("load must be 0 fF or more, got " + number(point.load_ff));
 
   auto check_share = [&](double value, const std::string& name) {
@@ -251,31 +276,59 @@ void check_point(const NgspiceSetup& setup, const ArcPoint& point) {
     fail("the edge must run from share 0 to share 1, got " + number(edge.front().second) + " to " +
          number(edge.back().second));
 
-  auto has_port = [&](const std::string& pin) {
-    return std::any_of(point.ports.begin(), point.ports.end(),
-                       [&](const std::string& port) { return same_name(port, pin); });
-  };
-  auto is_rail = [](const std::string& pin) { return same_name(pin, "VDD") || same_name(pin, "VSS"); };
-  if (!has_port("VDD") || !has_port("VSS")) fail("ports must include VDD and VSS");
-  if (!has_port(point.input_pin) || is_rail(point.input_pin)) fail("input pin '" + point.input_pin + "' is not a signal port");
-  if (!has_port(point.output_pin) || is_rail(point.output_pin)) fail("output pin '" + point.output_pin + "' is not a signal port");
+  // Charge window
+  if (has_window(point)) {
+    if (point.window_start_ps == -1 || point.window_end_ps == -1)
+      fail("the charge window needs both a start and an end, got " + number(point.window_start_ps) + " to " +
+           number(point.window_end_ps) + " ps");
+    for (double time : {point.window_start_ps, point.window_end_ps})
+      if (!(time >= 0) || !std::isfinite(time)) fail("window time " + number(time) + " ps is not 0 or more");
+    if (!(point.window_end_ps > point.window_start_ps))
+      fail("the charge window ends at " + number(point.window_end_ps) + " ps, not after its start at " +
+           number(point.window_start_ps) + " ps");
+  }
+  if (point.output_still && !has_window(point))
+    fail("a point whose output stays still needs a charge window, and none was set for deck " +
+         (fs::absolute(setup.run_folder) / "deck.sp").string());
+
+  // Pins
+  const auto& ports = point.ports;
+  if (!has_port(ports, point.input_pin) || is_rail(point.input_pin))
+    fail("input pin '" + point.input_pin + "' is not a signal port");
+  if (!has_port(ports, point.output_pin) || is_rail(point.output_pin))
+    fail("output pin '" + point.output_pin + "' is not a signal port");
   if (same_name(point.input_pin, point.output_pin)) fail("input and output are both " + point.input_pin);
   for (const auto& [pin, high] : point.side_inputs) {
-    if (!has_port(pin) || is_rail(pin)) fail("side input '" + pin + "' is not a signal port");
+    if (!has_port(ports, pin) || is_rail(pin)) fail("side input '" + pin + "' is not a signal port");
     if (same_name(pin, point.input_pin) || same_name(pin, point.output_pin))
       fail("side input '" + pin + "' is also the input or output");
   }
-  for (const std::string& port : point.ports) {
+  for (const std::string& port : ports) {
     bool held = std::any_of(point.side_inputs.begin(), point.side_inputs.end(),
                             [&](const auto& side) { return same_name(side.first, port); });
     if (!is_rail(port) && !same_name(port, point.input_pin) && !same_name(port, point.output_pin) && !held)
       fail("port " + port + " is neither the input, the output nor a held side input");
   }
 
-  if (fs::absolute(setup.osdi).string().find_first_of(" \t") != std::string::npos)
-    fail("osdi path '" + setup.osdi + "' has a blank, which the ngspice osdi command cannot take");
-  for (const std::string& file : {setup.model_card, setup.osdi})
-    if (!fs::is_regular_file(file)) fail("kit file '" + file + "' does not exist");
+  check_kit_files(setup, fail);
+}
+
+void check_leakage_point(const NgspiceSetup& setup, const LeakagePoint& point) {
+  std::string cell = point.cell.empty() ? std::string("(no cell)") : point.cell;
+  Failure fail = [&](const std::string& problem) {
+    throw NgspiceError("ngspice leakage point for " + cell + ": " + problem);
+  };
+
+  if (point.cell.empty()) fail("no cell name");
+  check_setup(setup, point.ports, fail);
+  for (const auto& [pin, high] : point.inputs)
+    if (!has_port(point.ports, pin) || is_rail(pin)) fail("input '" + pin + "' is not a signal port");
+  for (const std::string& port : point.ports) {
+    auto named = std::count_if(point.inputs.begin(), point.inputs.end(),
+                               [&](const auto& input) { return same_name(input.first, port); });
+    if (named > 1) fail("input " + port + " is given more than once");
+  }
+  check_kit_files(setup, fail);
 }
 
 // DECK
@@ -313,6 +366,34 @@ std::string node_of(const ArcPoint& point, const std::string& port) {
   return "side_" + port;
 }
 
+std::string edge_measures(const NgspiceSetup& setup, const ArcPoint& point) {
+  double vdd = setup.vdd;
+  if (point.output_still) {
+    std::string span = " FROM=" + number(settle_ps + point.window_start_ps) + "p TO=" +
+                       number(settle_ps + point.window_end_ps) + "p";
+    return "* The output should keep its rail, so its extremes over the window stand in for delay and transition.\n"
+           ".meas tran output_high MAX v(output)" + span + "\n"
+           ".meas tran output_low MIN v(output)" + span;
+  }
+  return "* The output edge is not assumed: both measures look for the first crossing either way,\n"
+         "* and the sign of transition tells whether the output rose or fell.\n"
+         ".meas tran delay TRIG v(input) VAL=" + number(point.input_threshold * vdd) + " " +
+         (point.input_rises ? "RISE" : "FALL") + "=1 TARG v(output) VAL=" + number(point.output_threshold * vdd) +
+         " CROSS=1\n"
+         ".meas tran transition TRIG v(output) VAL=" + number(point.slew_lower * vdd) +
+         " CROSS=1 TARG v(output) VAL=" + number(point.slew_upper * vdd) + " CROSS=1";
+}
+
+std::string window_measures(const ArcPoint& point) {
+  if (!has_window(point)) return "* no charge window";
+  std::string span = " FROM=" + number(settle_ps + point.window_start_ps) + "p TO=" +
+                     number(settle_ps + point.window_end_ps) + "p";
+  return "* A source's current is positive into its + node, so VDD delivering and the input charging read negative.\n"
+         ".meas tran vdd_integral INTEG i(VVDD)" + span + "\n"
+         ".meas tran vss_integral INTEG i(VVSS)" + span + "\n"
+         ".meas tran input_integral INTEG i(VINPUT)" + span;
+}
+
 std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs::path& cell_path) {
   double vdd = setup.vdd;
   double duration = point.edge.back().first - point.edge.front().first;
@@ -334,8 +415,15 @@ std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs
 
   // Step ceiling: a fiftieth of the edge within 0.1 to 0.5 ps kept delay and transition within 0.1 % of 0.05 ps runs.
   double step = std::clamp(duration * step_share_of_edge, step_floor_ps, step_ceiling_ps);
+  // The same ceiling serves the window charges: at 0.5 ps the INVx8 and AOI21x1 charges stayed within 0.1 % of 0.02 ps runs.
   // Stop time: 100 ps/fF is more than the weakest kit cells need, and autostop ends a good run early.
   double stop = settle_ps + point.edge.back().first + duration + stop_margin_ps + stop_ps_per_ff * point.load_ff;
+  // ngspice's autostop does not fire while an INTEG measure is pending, so a run whose output stays still
+  // stops just past its window instead of at the edge stop above.
+  if (has_window(point)) {
+    double window_stop = settle_ps + point.window_end_ps + window_margin_ps;
+    stop = point.output_still ? window_stop : std::max(stop, window_stop);
+  }
 
   std::string template_path = (fs::path(setup.template_folder) / "arc.sp").string();
   return fill_template(template_path, {
@@ -353,11 +441,45 @@ std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs
       {"STEP_PS", number(step)},
       {"STOP_PS", number(stop)},
       {"EDGE_START_PS", number(settle_ps + point.edge.front().first)},
-      {"INPUT_LEVEL", number(point.input_threshold * vdd)},
-      {"INPUT_EDGE", point.input_rises ? "RISE" : "FALL"},
-      {"OUTPUT_LEVEL", number(point.output_threshold * vdd)},
-      {"SLEW_LOWER_LEVEL", number(point.slew_lower * vdd)},
-      {"SLEW_UPPER_LEVEL", number(point.slew_upper * vdd)},
+      {"EDGE_MEASURES", edge_measures(setup, point)},
+      {"WINDOW_MEASURES", window_measures(point)},
+  });
+}
+
+std::string leakage_deck_text(const NgspiceSetup& setup, const LeakagePoint& point, const fs::path& cell_path) {
+  std::string sources;
+  std::vector<std::string> state;
+  for (const auto& [pin, high] : point.inputs) {
+    sources += "VIN_" + pin + " in_" + pin + " 0 " + number(high ? setup.vdd : 0) + "\n";
+    state.push_back(pin + "=" + (high ? "1" : "0"));
+  }
+  if (sources.empty()) sources = "* no inputs\n";
+  sources.pop_back();
+
+  std::vector<std::string> nodes;
+  for (const std::string& port : point.ports) {
+    auto input = std::find_if(point.inputs.begin(), point.inputs.end(),
+                              [&](const auto& entry) { return same_name(entry.first, port); });
+    if (same_name(port, "VDD"))
+      nodes.push_back("vdd");
+    else if (same_name(port, "VSS"))
+      nodes.push_back("vss");
+    else if (input != point.inputs.end())
+      nodes.push_back("in_" + input->first);
+    else
+      nodes.push_back("open_" + port);
+  }
+
+  std::string template_path = (fs::path(setup.template_folder) / "leakage.sp").string();
+  return fill_template(template_path, {
+      {"CELL", point.cell},
+      {"STATE", state.empty() ? "no inputs" : join(state, " ")},
+      {"MODEL_CARD", fs::absolute(setup.model_card).string()},
+      {"CELL_NETLIST", cell_path.string()},
+      {"TEMPERATURE", number(setup.temperature)},
+      {"VDD", number(setup.vdd)},
+      {"INPUT_SOURCES", sources},
+      {"CELL_NODES", join(nodes, " ")},
   });
 }
 
@@ -457,19 +579,82 @@ std::vector<std::string> lines_of(const std::string& text) {
   return lines;
 }
 
+double number_of(const std::string& value, const std::string& label, const std::string& deck) {
+  char* end = nullptr;
+  errno = 0;
+  double result = std::strtod(value.c_str(), &end);
+  if (value.empty() || *end != '\0' || errno != 0 || !std::isfinite(result))
+    throw NgspiceError("ngspice " + label + " gave '" + value + "', not a number, in deck " + deck);
+  return result;
+}
+
 double measured(const std::vector<std::string>& lines, const std::string& name, const std::string& deck) {
   for (const std::string& line : lines) {
     std::vector<std::string> tokens = tokens_of(line);
     if (tokens.size() < 2 || lower(tokens[0]) != name || tokens[1][0] != '=') continue;
     std::string value = tokens[1].size() > 1 ? tokens[1].substr(1) : (tokens.size() > 2 ? tokens[2] : "");
-    char* end = nullptr;
-    errno = 0;
-    double result = std::strtod(value.c_str(), &end);
-    if (value.empty() || *end != '\0' || errno != 0 || !std::isfinite(result))
-      throw NgspiceError("ngspice measure " + name + " gave '" + value + "', not a number, in deck " + deck);
-    return result;
+    return number_of(value, "measure " + name, deck);
   }
   throw NgspiceError("ngspice did not report measure " + name + " for deck " + deck);
+}
+
+// A node voltage or source current from the operating point tables, printed as "name value"
+double operating_value(const std::vector<std::string>& lines, const std::string& name, const std::string& deck) {
+  for (const std::string& line : lines) {
+    std::vector<std::string> tokens = tokens_of(line);
+    if (tokens.size() == 2 && lower(tokens[0]) == name) return number_of(tokens[1], name, deck);
+  }
+  throw NgspiceError("ngspice did not report " + name + " in the operating point of deck " + deck);
+}
+
+struct RunFiles {
+  fs::path folder, cell, deck, log;
+};
+
+RunFiles run_files(const NgspiceSetup& setup) {
+  RunFiles files;
+  files.folder = fs::absolute(setup.run_folder);
+  std::error_code error;
+  fs::create_directories(files.folder, error);
+  if (!fs::is_directory(files.folder)) throw NgspiceError("cannot create run folder " + files.folder.string());
+  files.cell = files.folder / "cell.sp";
+  files.deck = files.folder / "deck.sp";
+  files.log = files.folder / "deck.log";
+  return files;
+}
+
+// Runs a written deck and returns the lines of its log, once the log shows no error.
+std::vector<std::string> run_deck(const NgspiceSetup& setup, const RunFiles& files, double& seconds) {
+  std::string deck = files.deck.string();
+  std::error_code error;
+  fs::remove(files.log, error);
+
+  std::string program = find_on_path("ngspice");
+  if (program.empty()) throw NgspiceError("ngspice is not on PATH; cannot run deck " + deck);
+  Outcome outcome = run_ngspice(program, files.folder, files.deck.filename().string(), files.log, deck,
+                                setup.time_limit_seconds);
+  seconds = outcome.seconds;
+
+  std::vector<std::string> lines = lines_of(read_text(files.log.string(), "ngspice log"));
+  auto error_line = std::find_if(lines.begin(), lines.end(), [](const std::string& line) {
+    return line.find("Error") != std::string::npos || line.find("error:") != std::string::npos;
+  });
+  std::string first_error = error_line == lines.end() ? "" : *error_line;
+  if (outcome.status != 0)
+    throw NgspiceError("ngspice exited with status " + std::to_string(outcome.status) + " on deck " + deck +
+                       (first_error.empty() ? "" : ": " + first_error) + " (log " + files.log.string() + ")");
+  if (!first_error.empty())
+    throw NgspiceError("ngspice reported '" + first_error + "' on deck " + deck + " (log " + files.log.string() + ")");
+  for (const std::string& line : lines)
+    if (line.find("meas") != std::string::npos && line.find("failed") != std::string::npos)
+      throw NgspiceError("ngspice reported a failed measure on deck " + deck + ": " + line);
+  return lines;
+}
+
+void write_run_files(const NgspiceSetup& setup, const RunFiles& files, const std::string& cell, const std::string& deck) {
+  write_text(files.cell, cell);
+  write_text(files.folder / ".spiceinit", "osdi " + fs::absolute(setup.osdi).string() + "\nset num_threads=1\n");
+  write_text(files.deck, deck);
 }
 
 }  // namespace
@@ -478,55 +663,72 @@ ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
   check_point(setup, point);
   std::string cell = cell_netlist(setup.kit_netlist, point.cell, point.ports);
 
-  // RUN FOLDER
-  fs::path folder = fs::absolute(setup.run_folder);
-  std::error_code error;
-  fs::create_directories(folder, error);
-  if (!fs::is_directory(folder)) throw NgspiceError("cannot create run folder " + folder.string());
-  fs::path cell_path = folder / "cell.sp";
-  fs::path deck_path = folder / "deck.sp";
-  fs::path log_path = folder / "deck.log";
-  std::string deck = deck_path.string();
+  RunFiles files = run_files(setup);
+  write_run_files(setup, files, cell, deck_text(setup, point, files.cell));
+  std::string deck = files.deck.string();
+  ArcResult result;
+  std::vector<std::string> lines = run_deck(setup, files, result.seconds);
+  result.deck = deck;
 
-  write_text(cell_path, cell);
-  write_text(folder / ".spiceinit", "osdi " + fs::absolute(setup.osdi).string() + "\nset num_threads=1\n");
-  write_text(deck_path, deck_text(setup, point, cell_path));
-  fs::remove(log_path, error);
+  // CHARGES
+  if (has_window(point)) {
+    result.vdd_charge_fc = -measured(lines, "vdd_integral", deck) * 1e15;
+    result.vss_charge_fc = measured(lines, "vss_integral", deck) * 1e15;
+    result.input_charge_fc = -measured(lines, "input_integral", deck) * 1e15;
+  }
 
-  // NGSPICE
-  std::string program = find_on_path("ngspice");
-  if (program.empty()) throw NgspiceError("ngspice is not on PATH; cannot run deck " + deck);
-  Outcome outcome =
-      run_ngspice(program, folder, deck_path.filename().string(), log_path, deck, setup.time_limit_seconds);
-
-  std::vector<std::string> lines = lines_of(read_text(log_path.string(), "ngspice log"));
-  auto error_line = std::find_if(lines.begin(), lines.end(), [](const std::string& line) {
-    return line.find("Error") != std::string::npos || line.find("error:") != std::string::npos;
-  });
-  std::string first_error = error_line == lines.end() ? "" : *error_line;
-  if (outcome.status != 0)
-    throw NgspiceError("ngspice exited with status " + std::to_string(outcome.status) + " on deck " + deck +
-                       (first_error.empty() ? "" : ": " + first_error) + " (log " + log_path.string() + ")");
-  if (!first_error.empty())
-    throw NgspiceError("ngspice reported '" + first_error + "' on deck " + deck + " (log " + log_path.string() + ")");
-  for (const std::string& line : lines)
-    if (line.find("meas") != std::string::npos && line.find("failed") != std::string::npos)
-      throw NgspiceError("ngspice reported a failed measure on deck " + deck + ": " + line);
-
-  // MEASURES
+  // STILL OUTPUT
   double start = measured(lines, "output_start", deck);
+  if (point.output_still) {
+    bool high = start >= point.slew_upper * setup.vdd;
+    if (!high && start > point.slew_lower * setup.vdd)
+      throw NgspiceError("output started at " + number(start) + " V, between the rails, on deck " + deck);
+    double rail = high ? setup.vdd : 0;
+    double upward = measured(lines, "output_high", deck) - rail;
+    double downward = rail - measured(lines, "output_low", deck);
+    result.output_excursion = std::max(std::fabs(upward), std::fabs(downward)) / setup.vdd;
+    return result;
+  }
+
+  // EDGE
   double delay = measured(lines, "delay", deck);
   double transition = measured(lines, "transition", deck);
   if (transition == 0) throw NgspiceError("ngspice measured a zero output transition on deck " + deck);
 
-  ArcResult result;
   result.output_rises = transition > 0;
   if (result.output_rises ? start > point.slew_lower * setup.vdd : start < point.slew_upper * setup.vdd)
     throw NgspiceError("output started at " + number(start) + " V, not at the rail its " +
                        (result.output_rises ? "rise" : "fall") + " leaves, on deck " + deck);
   result.delay_ps = delay * 1e12;
   result.transition_ps = std::fabs(transition) * 1e12;
-  result.seconds = outcome.seconds;
+  return result;
+}
+
+LeakageResult run_leakage(const NgspiceSetup& setup, const LeakagePoint& point) {
+  check_leakage_point(setup, point);
+  std::string cell = cell_netlist(setup.kit_netlist, point.cell, point.ports);
+
+  RunFiles files = run_files(setup);
+  write_run_files(setup, files, cell, leakage_deck_text(setup, point, files.cell));
+  std::string deck = files.deck.string();
+  double seconds = 0;
+  std::vector<std::string> lines = run_deck(setup, files, seconds);
+
+  // A static output sits at a rail, so an open port between the rails is most likely an input left out of the
+  // point, floating at whatever its gate leakage sets.
+  for (const std::string& port : point.ports) {
+    bool input = std::any_of(point.inputs.begin(), point.inputs.end(),
+                             [&](const auto& entry) { return same_name(entry.first, port); });
+    if (input || is_rail(port)) continue;
+    double voltage = operating_value(lines, "open_" + lower(port), deck);
+    if (voltage > open_rail_share * setup.vdd && voltage < (1 - open_rail_share) * setup.vdd)
+      throw NgspiceError("open port " + port + " settled at " + number(voltage) +
+                         " V, between the rails; is it an input left out of the point? Deck " + deck);
+  }
+
+  LeakageResult result;
+  result.vdd_current = -operating_value(lines, "vvdd#branch", deck);
+  result.vss_current = operating_value(lines, "vvss#branch", deck);
   result.deck = deck;
   return result;
 }

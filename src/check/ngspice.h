@@ -36,6 +36,8 @@ struct ArcPoint {
   double load_ff = 0;
   double input_threshold = 0.5, output_threshold = 0.5;
   double slew_lower = 0.1, slew_upper = 0.9;
+  double window_start_ps = -1, window_end_ps = -1;  // charge window from the edge start; -1 when unset
+  bool output_still = false;  // the input toggles but the output keeps its rail
 };
 
 struct ArcResult {
@@ -44,8 +46,27 @@ struct ArcResult {
   double seconds = 0;          // wall time of the ngspice run
   std::string deck;            // path of the deck that was run
   bool output_rises = false;   // the edge the output made, read from the run
+  double vdd_charge_fc = 0;    // delivered by VDD into the cell over the window
+  double vss_charge_fc = 0;    // leaving the cell through VSS
+  double input_charge_fc = 0;  // into the driven input pin
+  double output_excursion = 0;  // share of VDD, for a point whose output stays still
 };
 
 ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point);
+
+// One DC state: every input held at a rail, the other signal ports left open.
+struct LeakagePoint {
+  std::string cell;
+  std::vector<std::string> ports;  // subckt port order, as in the kit netlist
+  std::map<std::string, bool> inputs;
+};
+
+struct LeakageResult {
+  double vdd_current = 0;  // A, delivered by VDD into the cell
+  double vss_current = 0;  // A, leaving the cell through VSS
+  std::string deck;
+};
+
+LeakageResult run_leakage(const NgspiceSetup& setup, const LeakagePoint& point);
 
 }  // namespace refin::check

@@ -106,6 +106,57 @@ RailCharges internal_energy(const RailCharges& charge, const RailCharges& leakag
   return energy;
 }
 
+// WINDOW CLOSING
+WindowCloser::WindowCloser(const EnergyWindow& rule, double vdd, const Edge& edge, int output_edge)
+    : rule_(rule), vdd_(vdd), edge_(edge), output_edge_(output_edge) {
+  if (output_edge == 0) far_time_ = edge.end;
+}
+
+WindowCloser::Point WindowCloser::energy_at(double time) const {
+  auto upper = std::lower_bound(energy_.begin(), energy_.end(), time,
+                                [](const Point& point, double value) { return point.time < value; });
+  if (upper == energy_.end()) return energy_.back();
+  if (upper == energy_.begin() || upper->time == time) return *upper;
+  auto lower = upper - 1;
+  double share = (time - lower->time) / (upper->time - lower->time);
+  return Point{time, lower->vdd_energy + share * (upper->vdd_energy - lower->vdd_energy),
+               lower->vss_energy + share * (upper->vss_energy - lower->vss_energy)};
+}
+
+bool WindowCloser::add(double time, double vdd_current, double vss_current, double output_voltage) {
+  if (time > edge_.start) {
+    double step = time - std::max(last_time_, edge_.start);
+    Point point = energy_.back();
+    point.time = time;
+    point.vdd_energy += 0.5 * (vdd_current + last_vdd_current_) * step * vdd_;
+    point.vss_energy += 0.5 * (vss_current + last_vss_current_) * step * vdd_;
+    energy_.push_back(point);
+  }
+  last_time_ = time;
+  last_vdd_current_ = vdd_current;
+  last_vss_current_ = vss_current;
+
+  bool rising = output_edge_ > 0;
+  if (output_edge_ != 0) {
+    double near_level = rising ? 0.1 * vdd_ : 0.9 * vdd_, far_level = rising ? 0.9 * vdd_ : 0.1 * vdd_;
+    if (near_time_ < 0 && (rising ? output_voltage >= near_level : output_voltage <= near_level)) near_time_ = time;
+    if (far_time_ < 0 && (rising ? output_voltage >= far_level : output_voltage <= far_level)) far_time_ = time;
+  }
+  if (time < edge_.end || far_time_ < 0) return false;
+
+  double output_span = near_time_ >= 0 ? far_time_ - near_time_ : 0;
+  double cap = std::max(edge_.far, far_time_) + rule_.cap_slews * std::max(edge_.slew, output_span);
+  if (time >= cap) {
+    capped_ = true;
+    return true;
+  }
+  if (time - edge_.slew < std::max(edge_.end, far_time_)) return false;
+  Point then = energy_at(time - edge_.slew);
+  double limit = rule_.settle_femtojoules * kFemto;
+  return std::fabs(energy_.back().vdd_energy - then.vdd_energy) < limit &&
+         std::fabs(energy_.back().vss_energy - then.vss_energy) < limit;
+}
+
 double Bench::output_voltage(const std::string& output, const cell::State& inputs) {
   hold_inputs(inputs);
   std::vector<double> x = circuit_->operating_point(0);
@@ -183,26 +234,7 @@ Bench::Run Bench::run_edge(const std::string& input, const std::string& output, 
   double vdd = conditions_.vdd;
   double slew = slew_ps * kPico;
   bool rising = output_edge > 0;
-  double near_level = rising ? 0.1 * vdd : 0.9 * vdd;
-  double far_level = rising ? 0.9 * vdd : 0.1 * vdd;
   double settled_level = rising ? 0.99 * vdd : 0.01 * vdd;
-
-  // WINDOW CLOSING
-  struct Point {
-    double time, vdd_energy, vss_energy;
-  };
-  std::vector<Point> energy{{0, 0, 0}};
-  double last_time = 0, last_vdd_current = 0, last_vss_current = 0;
-  double near_time = -1, far_time = output_edge == 0 ? edge.end : -1;
-  auto energy_at = [&](double t) {
-    auto upper = std::lower_bound(energy.begin(), energy.end(), t,
-                                  [](const Point& point, double value) { return point.time < value; });
-    if (upper == energy.begin()) return *upper;
-    auto lower = upper - 1;
-    double share = (t - lower->time) / (upper->time - lower->time);
-    return Point{t, lower->vdd_energy + share * (upper->vdd_energy - lower->vdd_energy),
-                 lower->vss_energy + share * (upper->vss_energy - lower->vss_energy)};
-  };
 
   solver::TransientOptions options;
   // the stop time only bounds a cell that never settles; the window closes well before it
@@ -210,41 +242,16 @@ Bench::Run Bench::run_edge(const std::string& input, const std::string& output, 
   options.max_step = std::max(0.05 * slew_ps, 0.5) * kPico;
   options.probe_nodes = {output_node};
   options.probe_sources = {source->second, vdd_source_, vss_source_};
-  options.stop_when = [&](double time, const std::vector<double>& x) {
-    double vdd_current = -x[vdd_branch], vss_current = x[vss_branch];
-    if (time > edge.start) {
-      double from = std::max(last_time, edge.start);
-      double step = time - from;
-      Point point = energy.back();
-      point.time = time;
-      point.vdd_energy += 0.5 * (vdd_current + last_vdd_current) * step * vdd;
-      point.vss_energy += 0.5 * (vss_current + last_vss_current) * step * vdd;
-      energy.push_back(point);
-    }
-    last_time = time;
-    last_vdd_current = vdd_current;
-    last_vss_current = vss_current;
-
-    double out = x[output_node];
-    if (output_edge != 0) {
-      if (near_time < 0 && (rising ? out >= near_level : out <= near_level)) near_time = time;
-      if (far_time < 0 && (rising ? out >= far_level : out <= far_level)) far_time = time;
-    }
-    if (time < edge.end || far_time < 0) return false;
-    if (settle == Settle::output) return rising ? out >= settled_level : out <= settled_level;
-
-    double output_span = near_time >= 0 ? far_time - near_time : 0;
-    double cap = std::max(edge.far, far_time) + window_.cap_slews * std::max(slew, output_span);
-    if (time >= cap) {
-      run.capped = true;
-      return true;
-    }
-    if (time - slew < std::max(edge.end, far_time)) return false;
-    Point then = energy_at(time - slew);
-    double limit = window_.settle_femtojoules * kFemto;
-    return std::fabs(energy.back().vdd_energy - then.vdd_energy) < limit &&
-           std::fabs(energy.back().vss_energy - then.vss_energy) < limit;
-  };
+  WindowCloser closer(window_, vdd, {edge.start, edge.end, edge.far, slew}, output_edge);
+  if (settle == Settle::energy) {
+    options.stop_when = [&](double time, const std::vector<double>& x) {
+      return closer.add(time, -x[vdd_branch], x[vss_branch], x[output_node]);
+    };
+  } else {
+    options.stop_when = [&](double time, const std::vector<double>& x) {
+      return time >= edge.end && (rising ? x[output_node] >= settled_level : x[output_node] <= settled_level);
+    };
+  }
 
   hold_inputs(side);
   circuit_->set_source(source->second, edge.source);
@@ -252,6 +259,7 @@ Bench::Run Bench::run_edge(const std::string& input, const std::string& output, 
   RailCharges initial_leakage{-start[vdd_branch], start[vss_branch]};
   run.trace = circuit_->transient(options, &start);
   run.end = run.trace.time.back();
+  run.capped = closer.capped();
   if (run.end >= options.stop_time * (1 - 1e-9))
     throw std::runtime_error("output " + output + " did not settle by " + std::to_string(options.stop_time / kPico) +
                              " ps");

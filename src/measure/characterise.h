@@ -67,6 +67,38 @@ struct EnergyWindow {
   double cap_slews = 20;
 };
 
+// Fed with the samples of one transient, it says where the energy window closes.
+// Settling is judged on the integrated energy, because trapezoidal integration leaves
+// the supply current ringing around its leakage long after the energy has settled.
+class WindowCloser {
+ public:
+  struct Edge {
+    double start = 0, end = 0;  // s, the input leaves its rail and reaches the other
+    double far = 0;             // s, input at 90 % of its swing
+    double slew = 0;            // s
+  };
+  // output_edge: +1 rising, -1 falling, 0 for an output that stays
+  WindowCloser(const EnergyWindow& rule, double vdd, const Edge& edge, int output_edge);
+
+  bool add(double time, double vdd_current, double vss_current, double output_voltage);
+  bool capped() const { return capped_; }
+
+ private:
+  struct Point {
+    double time, vdd_energy, vss_energy;
+  };
+  Point energy_at(double time) const;
+
+  EnergyWindow rule_;
+  double vdd_;
+  Edge edge_;
+  int output_edge_;
+  std::vector<Point> energy_{{0, 0, 0}};
+  double last_time_ = 0, last_vdd_current_ = 0, last_vss_current_ = 0;
+  double near_time_ = -1, far_time_ = -1;
+  bool capped_ = false;
+};
+
 // One cell of a corner netlist wired for measurement: VDD and VSS as sources,
 // a source on every input and a load capacitor on every output.
 class Bench {

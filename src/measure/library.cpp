@@ -64,6 +64,13 @@ bool output_rises(const cell::ArcState& state, bool input_rises) { return state.
 
 }  // namespace
 
+std::string hidden_refusal(const std::string& input, const cell::State& side, double worst_excursion) {
+  if (worst_excursion <= kHiddenExcursionLimit) return "";
+  return "hidden state " + input + " " + cell::when_condition(side) + " refused: its toggle moves the output " +
+         std::to_string(worst_excursion * 100) + " % of VDD, past " + std::to_string(kHiddenExcursionLimit * 100) +
+         " %";
+}
+
 double bound_ratio(double table_value, double simulated, double percent, double picoseconds) {
   double allowed = std::max(percent / 100 * std::fabs(simulated), picoseconds);
   return std::fabs(table_value - simulated) / allowed;
@@ -298,9 +305,9 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
     double worst = 0;
     for (const auto& [key, result] : hidden_results)
       if (std::get<0>(key) == h) worst = std::max(worst, result.excursion);
-    if (worst > kHiddenExcursionLimit) {
-      outcome.notes.push_back("hidden state " + state.input + " " + cell::when_condition(state.side) +
-                              " refused: the output moves " + std::to_string(worst * 100) + " % of VDD");
+    std::string refusal = hidden_refusal(state.input, state.side, worst);
+    if (!refusal.empty()) {
+      outcome.notes.push_back(refusal);
       continue;
     }
     ++outcome.hidden_states;

@@ -37,6 +37,9 @@ struct RefineRule {
 // A toggle whose output moves more than this share of VDD is no hidden-power state.
 constexpr double kHiddenExcursionLimit = 0.1;
 
+// Why a hidden state is refused, or empty when its output stayed within the limit.
+std::string hidden_refusal(const std::string& input, const cell::State& side, double worst_excursion);
+
 struct CellOutcome {
   liberty::Cell cell;
   std::vector<double> slews, loads;              // final grid

@@ -18,16 +18,15 @@ XCELL {{CELL_NODES}} {{CELL}}
 CLOAD output 0 {{LOAD_FF}}f
 
 * TRANSIENT
-* autostop ends the run once every measure is in, so the stop time can be generous.
+* autostop ends the run once every crossing measure is in, so the stop time can be generous.
+* It does not fire while window charge measures are pending, so those runs go to the stop time.
 .option autostop
-.save v(input) v(output)
+.save v(input) v(output) i(VVDD) i(VVSS) i(VINPUT)
 .tran {{STEP_PS}}p {{STOP_PS}}p 0 {{STEP_PS}}p
 
 * MEASURES
-* The output edge is not assumed: both measures look for the first crossing either way,
-* and the sign of transition tells whether the output rose or fell.
 .meas tran output_start FIND v(output) AT={{EDGE_START_PS}}p
-.meas tran delay TRIG v(input) VAL={{INPUT_LEVEL}} {{INPUT_EDGE}}=1 TARG v(output) VAL={{OUTPUT_LEVEL}} CROSS=1
-.meas tran transition TRIG v(output) VAL={{SLEW_LOWER_LEVEL}} CROSS=1 TARG v(output) VAL={{SLEW_UPPER_LEVEL}} CROSS=1
+{{EDGE_MEASURES}}
+{{WINDOW_MEASURES}}
 
 .end

@@ -5,6 +5,7 @@
 #include <sys/stat.h>
 #include <unistd.h>
 
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -19,6 +20,7 @@
 
 using namespace refin::check;
 using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::WithinAbs;
 using Catch::Matchers::WithinRel;
 
 namespace fs = std::filesystem;
@@ -116,6 +118,20 @@ std::vector<std::pair<double, double>> predriver_80ps() {
           {64, 0.717883},  {76, 0.806555},   {90, 0.9},       {99.5, 0.958983}, {106.5, 1}};
 }
 
+// The same header's PreDriver20.5 rows for 5 ps and 20 ps slews, on the same shares of the swing.
+std::vector<std::pair<double, double>> predriver_5ps() {
+  return {{0, 0},           {0.375, 0.03},      {0.625, 0.1},       {0.84375, 0.158744}, {1.09375, 0.221271},
+          {1.34375, 0.279374}, {1.59375, 0.333513}, {1.84375, 0.3841}, {2.125, 0.437223},  {2.6875, 0.533203},
+          {3, 0.58153},     {3.3125, 0.626864},  {4, 0.717883},      {4.75, 0.806555},    {5.625, 0.9},
+          {6.21875, 0.958983}, {6.65625, 1}};
+}
+
+std::vector<std::pair<double, double>> predriver_20ps() {
+  return {{0, 0},        {1.5, 0.03},      {2.5, 0.1},      {3.375, 0.158744}, {4.375, 0.221271}, {5.375, 0.279374},
+          {6.375, 0.333513}, {7.375, 0.3841}, {8.5, 0.437223}, {10.75, 0.533203}, {12, 0.58153},     {13.25, 0.626864},
+          {16, 0.717883}, {19, 0.806555},   {22.5, 0.9},     {24.875, 0.958983}, {26.625, 1}};
+}
+
 std::vector<std::pair<double, double>> ramp(double length_ps) { return {{0, 0}, {length_ps, 1}}; }
 
 ArcPoint invx8_point() {
@@ -143,10 +159,40 @@ ArcPoint nand2_point(bool a_rises, bool b_high) {
   return point;
 }
 
+// AOI21x1 with B toggling while A1 and A2 hold Y low
+ArcPoint aoi21_still_point(bool b_rises) {
+  ArcPoint point;
+  point.cell = "AOI21x1_ASAP7_75t_L";
+  point.ports = {"VSS", "VDD", "B", "A1", "A2", "Y"};
+  point.input_pin = "B";
+  point.output_pin = "Y";
+  point.input_rises = b_rises;
+  point.side_inputs = {{"A1", true}, {"A2", true}};
+  point.edge = predriver_20ps();
+  point.load_ff = 0.72;
+  point.window_start_ps = 0;
+  point.window_end_ps = 200;
+  point.output_still = true;
+  return point;
+}
+
+LeakagePoint invx8_leakage(bool a_high) {
+  LeakagePoint point;
+  point.cell = "INVx8_ASAP7_75t_L";
+  point.ports = {"VSS", "VDD", "A", "Y"};
+  point.inputs = {{"A", a_high}};
+  return point;
+}
+
 // Runs with an empty PATH, so the deck is written but ngspice never starts.
 std::string run_without_ngspice(const NgspiceSetup& setup, const ArcPoint& point) {
   PathGuard guard(scratch("empty_path").string());
   return error_of([&] { run_arc(setup, point); });
+}
+
+std::string leakage_without_ngspice(const NgspiceSetup& setup, const LeakagePoint& point) {
+  PathGuard guard(scratch("empty_path").string());
+  return error_of([&] { run_leakage(setup, point); });
 }
 
 std::string tran_line(const NgspiceSetup& setup) {
@@ -494,4 +540,313 @@ TEST_CASE("ngspice deck template problems fail with the template named", "[ngspi
              ContainsSubstring("unknown placeholder {{LOADS}}"));
   CHECK_THAT(message_for(source_file("tests/cases/ngspice/unclosed_placeholder")),
              ContainsSubstring("unclosed_placeholder/arc.sp:18: placeholder not closed by }}"));
+}
+
+// RAIL CHARGES
+
+// Charge conservation: only the load capacitor goes to ground outside VSS, so VDD plus input charge less VSS
+// charge is what the load took, C times its swing. VDD must cover that when the output rises and VSS when it falls.
+TEST_CASE("ngspice rail charges carry a rising load from VDD and a falling one out through VSS", "[ngspice]") {
+  const double load_charge_fc = 46.08 * 0.7;
+  for (bool a_rises : {false, true}) {
+    CAPTURE(a_rises);
+    ArcPoint point = invx8_point();
+    point.input_rises = a_rises;
+    point.window_start_ps = 0;
+    point.window_end_ps = 400;
+    ArcResult result = run_arc(kit_setup(a_rises ? "charge_fall" : "charge_rise"), point);
+    double taken_by_load = result.vdd_charge_fc + result.input_charge_fc - result.vss_charge_fc;
+
+    CHECK(result.output_rises == !a_rises);
+    if (result.output_rises) {
+      CHECK(result.vdd_charge_fc > load_charge_fc);
+      CHECK(std::fabs(result.vss_charge_fc) < 0.1 * load_charge_fc);
+      CHECK(result.input_charge_fc < 0);
+      CHECK_THAT(taken_by_load, WithinRel(load_charge_fc, 0.01));
+    } else {
+      CHECK(result.vss_charge_fc > load_charge_fc);
+      CHECK(std::fabs(result.vdd_charge_fc) < 0.1 * load_charge_fc);
+      CHECK(result.input_charge_fc > 0);
+      CHECK_THAT(taken_by_load, WithinRel(-load_charge_fc, 0.01));
+    }
+  }
+}
+
+TEST_CASE("ngspice INVx8 charges on the 5 ps edge balance the load", "[ngspice]") {
+  const double load_charge_fc = 5.76 * 0.7;
+  for (bool a_rises : {true, false}) {
+    CAPTURE(a_rises);
+    ArcPoint point = invx8_point();
+    point.input_rises = a_rises;
+    point.edge = predriver_5ps();
+    point.load_ff = 5.76;
+    point.window_start_ps = 0;
+    point.window_end_ps = 200;
+    ArcResult result = run_arc(kit_setup(a_rises ? "charge_5ps_fall" : "charge_5ps_rise"), point);
+    double taken_by_load = result.vdd_charge_fc + result.input_charge_fc - result.vss_charge_fc;
+    CHECK_THAT(taken_by_load, WithinRel(a_rises ? -load_charge_fc : load_charge_fc, 0.01));
+    CHECK(result.delay_ps > 0);
+    CHECK(result.output_excursion == 0);
+  }
+}
+
+TEST_CASE("ngspice window measures span the window and the run covers its end", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("window_deck");
+  ArcPoint point = invx8_point();
+  point.window_start_ps = 10;
+  point.window_end_ps = 6000;
+  run_without_ngspice(setup, point);
+  std::string deck = read_file(fs::path(setup.run_folder) / "deck.sp");
+  CHECK_THAT(deck, ContainsSubstring(".meas tran vdd_integral INTEG i(VVDD) FROM=30p TO=6020p\n"));
+  CHECK_THAT(deck, ContainsSubstring(".meas tran vss_integral INTEG i(VVSS) FROM=30p TO=6020p\n"));
+  CHECK_THAT(deck, ContainsSubstring(".meas tran input_integral INTEG i(VINPUT) FROM=30p TO=6020p\n"));
+  CHECK_THAT(deck, ContainsSubstring(".meas tran delay TRIG"));
+  CHECK(tran_line(setup) == ".tran 0.5p 6025p 0 0.5p");
+
+  point.window_end_ps = 200;
+  run_without_ngspice(setup, point);
+  CHECK(tran_line(setup) == ".tran 0.5p 5341p 0 0.5p");
+
+  point.output_still = true;
+  run_without_ngspice(setup, point);
+  deck = read_file(fs::path(setup.run_folder) / "deck.sp");
+  CHECK_THAT(deck, ContainsSubstring(".meas tran output_high MAX v(output) FROM=30p TO=220p\n"));
+  CHECK_THAT(deck, ContainsSubstring(".meas tran output_low MIN v(output) FROM=30p TO=220p\n"));
+  CHECK_THAT(deck, !ContainsSubstring(".meas tran delay"));
+  CHECK(tran_line(setup) == ".tran 0.5p 225p 0 0.5p");
+}
+
+TEST_CASE("ngspice deck without a window measures no charge", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("no_window_deck");
+  run_without_ngspice(setup, invx8_point());
+  std::string deck = read_file(fs::path(setup.run_folder) / "deck.sp");
+  CHECK_THAT(deck, !ContainsSubstring("INTEG"));
+  CHECK_THAT(deck, ContainsSubstring("* no charge window\n"));
+}
+
+TEST_CASE("ngspice charge window limits", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("window_limits");
+  auto message_for = [&](double start, double end, bool still = false) {
+    ArcPoint point = invx8_point();
+    point.window_start_ps = start;
+    point.window_end_ps = end;
+    point.output_still = still;
+    return run_without_ngspice(setup, point);
+  };
+  const std::string reached_run = "ngspice is not on PATH";
+
+  CHECK_THAT(message_for(50, 10), ContainsSubstring("charge window ends at 10 ps, not after its start at 50 ps"));
+  CHECK_THAT(message_for(10, 50), ContainsSubstring(reached_run));
+  CHECK_THAT(message_for(50, 50), ContainsSubstring("not after its start"));
+  CHECK_THAT(message_for(50, 50.001), ContainsSubstring(reached_run));
+  CHECK_THAT(message_for(0, 0.001), ContainsSubstring(reached_run));
+  CHECK_THAT(message_for(0, -1), ContainsSubstring("needs both a start and an end, got 0 to -1 ps"));
+  CHECK_THAT(message_for(-1, 200), ContainsSubstring("needs both a start and an end"));
+  CHECK_THAT(message_for(-0.5, 200), ContainsSubstring("window time -0.5 ps is not 0 or more"));
+  CHECK_THAT(message_for(0, std::nan("")), ContainsSubstring("window time nan ps is not 0 or more"));
+
+  std::string message = message_for(-1, -1, true);
+  CHECK_THAT(message, ContainsSubstring("needs a charge window"));
+  CHECK_THAT(message, ContainsSubstring((fs::absolute(setup.run_folder) / "deck.sp").string()));
+}
+
+// STILL OUTPUTS
+
+TEST_CASE("ngspice AOI21x1 output stays low while B toggles with A1 and A2 high", "[ngspice]") {
+  for (bool b_rises : {true, false}) {
+    CAPTURE(b_rises);
+    ArcResult result = run_arc(kit_setup(b_rises ? "aoi21_still_rise" : "aoi21_still_fall"), aoi21_still_point(b_rises));
+    CHECK(result.output_excursion >= 0);
+    CHECK(result.output_excursion < 0.1);
+    CHECK(result.delay_ps == 0);
+    CHECK(result.transition_ps == 0);
+    CHECK((b_rises ? result.input_charge_fc > 0 : result.input_charge_fc < 0));
+  }
+}
+
+TEST_CASE("ngspice still-output point on a switching arc reports a full swing", "[ngspice]") {
+  ArcPoint point = invx8_point();
+  point.window_start_ps = 0;
+  point.window_end_ps = 400;
+  point.output_still = true;
+  ArcResult result = run_arc(kit_setup("invx8_still"), point);
+  CHECK_THAT(result.output_excursion, WithinAbs(1.0, 0.1));
+  CHECK(result.vss_charge_fc > 46.08 * 0.7);
+}
+
+TEST_CASE("ngspice window charges are read with the source current senses", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("fake_charges");
+  ArcPoint point = invx8_point();
+  point.window_start_ps = 0;
+  point.window_end_ps = 200;
+  PathGuard guard(fake_ngspice("charges", "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = -3e-11'\n"
+                                          "echo 'vdd_integral = -6e-15 from= 2e-11 to= 2.2e-10'\n"
+                                          "echo 'vss_integral = 2e-15 from= 2e-11 to= 2.2e-10'\n"
+                                          "echo 'input_integral = -3e-15 from= 2e-11 to= 2.2e-10'")
+                      .string());
+  ArcResult result = run_arc(setup, point);
+  CHECK_THAT(result.vdd_charge_fc, WithinRel(6.0, 1e-12));
+  CHECK_THAT(result.vss_charge_fc, WithinRel(2.0, 1e-12));
+  CHECK_THAT(result.input_charge_fc, WithinRel(3.0, 1e-12));
+  CHECK(result.output_excursion == 0);
+}
+
+TEST_CASE("ngspice still output takes the larger excursion from its starting rail", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("fake_still");
+  ArcPoint point = aoi21_still_point(true);
+  const std::string charges = "echo 'vdd_integral = 0'\necho 'vss_integral = 0'\necho 'input_integral = 0'\n";
+  int count = 0;
+  auto excursion = [&](double start, double high, double low) {
+    PathGuard guard(fake_ngspice("still_" + std::to_string(++count),
+                                 charges + "echo 'output_start = " + std::to_string(start) + "'\n" +
+                                     "echo 'output_high = " + std::to_string(high) + " at= 1e-11'\n" +
+                                     "echo 'output_low = " + std::to_string(low) + " at= 1e-11'")
+                        .string());
+    ArcResult result = run_arc(setup, point);
+    CHECK(result.delay_ps == 0);
+    CHECK(result.transition_ps == 0);
+    return result.output_excursion;
+  };
+  auto message = [&](double start) {
+    return error_of([&] { excursion(start, start, start); });
+  };
+
+  CHECK_THAT(excursion(0, 0.2, -0.01), WithinRel(0.2 / 0.7, 1e-6));
+  CHECK_THAT(excursion(0, 0.01, -0.3), WithinRel(0.3 / 0.7, 1e-6));
+  CHECK_THAT(excursion(0.7, 0.75, 0.5), WithinRel(0.2 / 0.7, 1e-6));
+  CHECK_THAT(excursion(0.7, 0.95, 0.65), WithinRel(0.25 / 0.7, 1e-6));
+  CHECK_THAT(excursion(0.0699, 0.0699, 0), WithinRel(0.0699 / 0.7, 1e-6));
+  CHECK_THAT(excursion(0.6301, 0.7, 0.6301), WithinRel(0.0699 / 0.7, 1e-6));
+  CHECK_THAT(message(0.0701), ContainsSubstring("output started at 0.0701 V, between the rails"));
+  CHECK_THAT(message(0.6299), ContainsSubstring("output started at 0.6299 V, between the rails"));
+}
+
+TEST_CASE("ngspice still output with a garbled or missing extreme fails naming the deck", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("fake_still_bad");
+  std::string deck = (fs::absolute(setup.run_folder) / "deck.sp").string();
+  const std::string charges = "echo 'vdd_integral = 0'\necho 'vss_integral = 0'\necho 'input_integral = 0'\n";
+  auto failure = [&](const std::string& name, const std::string& body) {
+    PathGuard guard(fake_ngspice(name, body).string());
+    return error_of([&] { run_arc(setup, aoi21_still_point(true)); });
+  };
+
+  std::string message = failure("garbled_high", charges + "echo 'output_start = 0'\necho 'output_high = 0.0x2'\n"
+                                                          "echo 'output_low = 0'");
+  CHECK_THAT(message, ContainsSubstring("measure output_high gave '0.0x2', not a number"));
+  CHECK_THAT(message, ContainsSubstring(deck));
+
+  message = failure("missing_low", charges + "echo 'output_start = 0'\necho 'output_high = 0.02'");
+  CHECK_THAT(message, ContainsSubstring("did not report measure output_low"));
+  CHECK_THAT(message, ContainsSubstring(deck));
+
+  message = failure("missing_charge", "echo 'vdd_integral = 0'\necho 'input_integral = 0'\necho 'output_start = 0'\n"
+                                      "echo 'output_high = 0.02'\necho 'output_low = 0'");
+  CHECK_THAT(message, ContainsSubstring("did not report measure vss_integral"));
+}
+
+// LEAKAGE
+
+TEST_CASE("ngspice INVx8 leakage in both input states", "[ngspice]") {
+  LeakageResult low = run_leakage(kit_setup("leakage_a0"), invx8_leakage(false));
+  LeakageResult high = run_leakage(kit_setup("leakage_a1"), invx8_leakage(true));
+
+  for (const LeakageResult& result : {low, high}) {
+    CHECK(result.vdd_current > 0);
+    CHECK(result.vss_current > 0);
+    CHECK_THAT(result.vdd_current, WithinRel(result.vss_current, 0.01));
+    CHECK(fs::is_regular_file(result.deck));
+  }
+  // This ordering is what this machine's run showed for the kit's INVx8, not a law of the cell.
+  CHECK(high.vdd_current > low.vdd_current);
+}
+
+TEST_CASE("ngspice leakage deck holds every input and leaves the outputs open", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("leakage_deck");
+  leakage_without_ngspice(setup, invx8_leakage(true));
+  std::string deck = read_file(fs::path(setup.run_folder) / "deck.sp");
+  CHECK(deck.rfind("refin leakage check INVx8_ASAP7_75t_L A=1\n", 0) == 0);
+  CHECK_THAT(deck, ContainsSubstring("VVSS vss 0 0\n"));
+  CHECK_THAT(deck, ContainsSubstring("VVDD vdd 0 0.7\n"));
+  CHECK_THAT(deck, ContainsSubstring("VIN_A in_A 0 0.7\n"));
+  CHECK_THAT(deck, ContainsSubstring("XCELL vss vdd in_A open_Y INVx8_ASAP7_75t_L\n"));
+  CHECK_THAT(deck, ContainsSubstring("\n.op\n"));
+  CHECK_THAT(deck, !ContainsSubstring("{{"));
+}
+
+TEST_CASE("ngspice leakage with an input left out fails on the floating port", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("leakage_floating");
+  LeakagePoint point = invx8_leakage(false);
+  point.inputs.clear();
+  std::string message = error_of([&] { run_leakage(setup, point); });
+  CHECK_THAT(message, ContainsSubstring("open port A settled at"));
+  CHECK_THAT(message, ContainsSubstring("between the rails"));
+  CHECK_THAT(message, ContainsSubstring((fs::absolute(setup.run_folder) / "deck.sp").string()));
+}
+
+TEST_CASE("ngspice leakage point limits are checked before any run", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("leakage_limits");
+  auto message_for = [&](const std::function<void(NgspiceSetup&, LeakagePoint&)>& change) {
+    NgspiceSetup changed = setup;
+    LeakagePoint point = invx8_leakage(false);
+    change(changed, point);
+    return leakage_without_ngspice(changed, point);
+  };
+  CHECK_THAT(message_for([](NgspiceSetup&, LeakagePoint& p) { p.inputs["B"] = true; }),
+             ContainsSubstring("input 'B' is not a signal port"));
+  CHECK_THAT(message_for([](NgspiceSetup&, LeakagePoint& p) { p.inputs["VDD"] = true; }),
+             ContainsSubstring("input 'VDD' is not a signal port"));
+  CHECK_THAT(message_for([](NgspiceSetup&, LeakagePoint& p) { p.inputs["a"] = true; }),
+             ContainsSubstring("input A is given more than once"));
+  CHECK_THAT(message_for([](NgspiceSetup&, LeakagePoint& p) { p.ports = {"VDD", "A", "Y"}; }),
+             ContainsSubstring("ports must include VDD and VSS"));
+  CHECK_THAT(message_for([](NgspiceSetup&, LeakagePoint& p) { p.cell.clear(); }), ContainsSubstring("no cell name"));
+  CHECK_THAT(message_for([](NgspiceSetup& s, LeakagePoint&) { s.vdd = -0.7; }), ContainsSubstring("vdd must be positive"));
+  CHECK_THAT(message_for([](NgspiceSetup& s, LeakagePoint&) { s.model_card += ".missing"; }),
+             ContainsSubstring("7nm_TT.pm.missing' does not exist"));
+  CHECK_THAT(message_for([](NgspiceSetup& s, LeakagePoint&) { s.template_folder += "/missing"; }),
+             ContainsSubstring("cannot read deck template"));
+  CHECK_THAT(message_for([](NgspiceSetup&, LeakagePoint& p) { p.ports = {"VSS", "VDD", "Y", "A"}; }),
+             ContainsSubstring("has ports (VSS VDD A Y)"));
+  CHECK_THAT(message_for([](NgspiceSetup&, LeakagePoint&) {}), ContainsSubstring("ngspice is not on PATH"));
+}
+
+TEST_CASE("ngspice leakage is read with the source current senses", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("fake_leakage");
+  std::string deck = (fs::absolute(setup.run_folder) / "deck.sp").string();
+  auto run_with = [&](const std::string& name, const std::string& body) {
+    PathGuard guard(fake_ngspice(name, body).string());
+    return run_leakage(setup, invx8_leakage(false));
+  };
+  auto failure = [&](const std::string& name, const std::string& body) {
+    return error_of([&] { run_with(name, body); });
+  };
+
+  LeakageResult result = run_with("leak_good", "echo '\topen_y   6.999988e-01'\necho '\tvvss#branch   3.3e-09'\n"
+                                                "echo '\tvvdd#branch   -3.4e-09'");
+  CHECK_THAT(result.vdd_current, WithinRel(3.4e-9, 1e-12));
+  CHECK_THAT(result.vss_current, WithinRel(3.3e-9, 1e-12));
+  CHECK(result.deck == deck);
+
+  std::string message = failure("leak_garbled", "echo 'open_y 0.7'\necho 'vvss#branch 3.3e-09'\necho 'vvdd#branch -3.4e-9x'");
+  CHECK_THAT(message, ContainsSubstring("vvdd#branch gave '-3.4e-9x', not a number"));
+  CHECK_THAT(message, ContainsSubstring(deck));
+
+  message = failure("leak_missing", "echo 'open_y 0.7'\necho 'vvdd#branch -3.4e-09'");
+  CHECK_THAT(message, ContainsSubstring("did not report vvss#branch"));
+  CHECK_THAT(message, ContainsSubstring(deck));
+
+  message = failure("leak_no_output", "echo 'vvss#branch 3.3e-09'\necho 'vvdd#branch -3.4e-09'");
+  CHECK_THAT(message, ContainsSubstring("did not report open_y"));
+
+  CHECK(run_with("leak_low_edge", "echo 'open_y 0.0699'\necho 'vvss#branch 1e-9'\necho 'vvdd#branch -1e-9'").deck == deck);
+  CHECK(run_with("leak_high_edge", "echo 'open_y 0.6301'\necho 'vvss#branch 1e-9'\necho 'vvdd#branch -1e-9'").deck == deck);
+  CHECK_THAT(failure("leak_low_past", "echo 'open_y 0.0701'\necho 'vvss#branch 1e-9'\necho 'vvdd#branch -1e-9'"),
+             ContainsSubstring("open port Y settled at 0.0701 V"));
+  CHECK_THAT(failure("leak_high_past", "echo 'open_y 0.6299'\necho 'vvss#branch 1e-9'\necho 'vvdd#branch -1e-9'"),
+             ContainsSubstring("open port Y settled at 0.6299 V"));
+
+  message = failure("leak_error", "echo 'open_y 0.7'\necho 'vvss#branch 1e-9'\necho 'vvdd#branch -1e-9'\n"
+                                  "echo 'Error: singular matrix'");
+  CHECK_THAT(message, ContainsSubstring("Error: singular matrix"));
+  CHECK_THAT(message, ContainsSubstring(deck));
 }

@@ -1,0 +1,147 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cmath>
+
+#include "kit.h"
+#include "measure/characterise.h"
+#include "measure/library.h"
+#include "measure/shipped.h"
+#include "spice/corner_netlist.h"
+
+using namespace refin;
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+
+// ENERGY RULE
+TEST_CASE("internal energy books the load's C V squared to the rail that moves it") {
+  // 2 fC from VDD, 1 fC through VSS, no leakage, 1 fF at 1 V: C V^2 = 1 fJ
+  measure::RailCharges charge{2e-15, 1e-15};
+  measure::RailCharges leakage{0, 0};
+  auto rise = measure::internal_energy(charge, leakage, 1.0, 1e-15, 1);
+  CHECK(rise.vdd == Approx(0.5 * (2 - 1)));
+  CHECK(rise.vss == Approx(0.5 * 1));
+  auto fall = measure::internal_energy(charge, leakage, 1.0, 1e-15, -1);
+  CHECK(fall.vdd == Approx(0.5 * 2));
+  CHECK(fall.vss == Approx(0.5 * (1 - 1)));
+  auto still = measure::internal_energy(charge, {0.5e-15, 0.25e-15}, 1.0, 1e-15, 0);
+  CHECK(still.vdd == Approx(0.5 * 1.5));
+  CHECK(still.vss == Approx(0.5 * 0.75));
+}
+
+// WINDOW
+namespace {
+
+measure::WindowCloser::Edge edge_of(double slew) {
+  // edge from 1 ps, 10 to 90 percent equal to the slew
+  return {1e-12, 1e-12 + 1.25 * slew, 1e-12 + 1.1 * slew, slew};
+}
+
+}  // namespace
+
+TEST_CASE("energy window closes on a settled integral while the current still rings") {
+  double slew = 10e-12;
+  measure::WindowCloser closer({}, 0.7, edge_of(slew), -1);
+  // a 1 mA pulse for 20 ps, then +-2 uA alternating every 0.1 ps around 1 nA of leakage
+  double time = 0;
+  double closed_at = -1;
+  for (int k = 0; k < 200000 && closed_at < 0; ++k) {
+    time = k * 0.1e-12;
+    double pulse = (time > 2e-12 && time < 22e-12) ? 1e-3 : 0;
+    double ringing = (time > 22e-12 ? 2e-6 : 0) * ((k % 2) ? 1 : -1);
+    double output = time < 12e-12 ? 0.7 : 0.0;
+    if (closer.add(time, pulse + 1e-9 + ringing, pulse + 1e-9 - ringing, output)) closed_at = time;
+  }
+  REQUIRE(closed_at > 0);
+  CHECK_FALSE(closer.capped());
+  CHECK(closed_at < 22e-12 + 3 * slew);
+  CHECK(closed_at >= 22e-12 + slew);
+}
+
+TEST_CASE("energy window closes at the cap when the energy never settles") {
+  double slew = 10e-12;
+  // the output falls through 10 percent at 12 ps, so the cap is 12 ps + 20 slews
+  double cap = 12e-12 + 20 * std::max(slew, 0.0);
+  auto run = [&](double until) {
+    measure::WindowCloser closer({}, 0.7, edge_of(slew), -1);
+    for (int k = 0;; ++k) {
+      double time = k * 0.1e-12;
+      if (time > until) return std::make_pair(false, closer.capped());
+      // 10 uA for ever: 0.07 fJ a slew, never settled
+      if (closer.add(time, 1e-5, 1e-5, time < 12e-12 ? 0.7 : 0.0)) return std::make_pair(true, closer.capped());
+    }
+  };
+  auto before = run(cap - 0.2e-12);
+  CHECK_FALSE(before.first);
+  auto after = run(cap + 0.2e-12);
+  CHECK(after.first);
+  CHECK(after.second);
+}
+
+// HIDDEN STATES
+TEST_CASE("a hidden toggle that moves the output past 10 percent is refused") {
+  CHECK(measure::hidden_refusal("B", {{"A1", true}}, 0.099).empty());
+  CHECK(measure::hidden_refusal("B", {{"A1", true}}, 0.1).empty());
+  CHECK_THAT(measure::hidden_refusal("B", {{"A1", true}}, 0.101), ContainsSubstring("refused"));
+}
+
+// INVERTER ON THE KIT
+namespace {
+
+struct KitInverter {
+  liberty::ShippedCell shipped;
+  measure::Conditions conditions;
+  spice::Library corner;
+  std::shared_ptr<const osdi::Module> module;
+  KitInverter() {
+    shipped = liberty::find_shipped_cell(kit_nldm(), "LVT", "TT", "INVx8_ASAP7_75t_L");
+    conditions = measure::read_conditions(shipped.library);
+    conditions.rise = measure::driver_waveform(shipped.library, "PreDriver20.5:rise");
+    conditions.fall = measure::driver_waveform(shipped.library, "PreDriver20.5:fall");
+    module = osdi::Module::load(kit_osdi(), "bsimcmg_va");
+    auto netlist = spice::Library::read(kit_netlist());
+    auto cards = spice::Library::read(kit_card());
+    spice::CornerOverrides overrides;
+    overrides.suffix = "L_tt";
+    auto written = spice::write_corner_netlist(netlist, cards, "INVx8_ASAP7_75t_L", overrides,
+                                               [&](const std::string& name) { return module->parameter_id(name) >= 0; });
+    corner = spice::Library::parse(written.text, "INVx8_ASAP7_75t_L.sp");
+  }
+};
+
+}  // namespace
+
+TEST_CASE("per-rail energies of a cycle add up to the dissipated energy less C V squared") {
+  KitInverter kit;
+  measure::Bench bench(kit.corner, "INVx8_ASAP7_75t_L", {"A"}, {"Y"}, kit.module, kit.conditions);
+  double load = 5.76e-15, vdd = kit.conditions.vdd;
+  auto output_rise = bench.arc("A", "Y", false, {}, 5, 5.76);
+  auto output_fall = bench.arc("A", "Y", true, {}, 5, 5.76);
+  REQUIRE(output_rise.output_rises);
+  REQUIRE_FALSE(output_fall.output_rises);
+
+  // hand calculation: over a cycle VDD delivers C V^2 to the load and the rest is
+  // dissipated, so the four groups sum to VDD Q_VDD (both edges) less C V^2. VDD Q_VDD
+  // is twice the VDD group plus C V^2 on the rise and twice the VDD group on the fall.
+  double load_energy = load * vdd * vdd * 1e15;
+  double drawn = (2 * output_rise.energy_vdd + load_energy) + 2 * output_fall.energy_vdd;
+  double four_groups = output_rise.energy_vdd + output_rise.energy_vss + output_fall.energy_vdd + output_fall.energy_vss;
+  CHECK(four_groups == Approx(drawn - load_energy).epsilon(0.02));
+
+  // VDD draws more than the load's charge on an output rise, and each rail books more on
+  // the edge where it moves the load; a swapped edge fails both
+  CHECK((2 * output_rise.energy_vdd + load_energy) / vdd > load * 1e15 * vdd);
+  CHECK(output_rise.energy_vdd > output_fall.energy_vdd);
+  CHECK(output_fall.energy_vss > output_rise.energy_vss);
+  CHECK(output_rise.energy_vss < 0);
+  CHECK(output_fall.energy_vdd < 0);
+}
+
+TEST_CASE("a toggle that switches the output shows a full excursion") {
+  KitInverter kit;
+  measure::Bench bench(kit.corner, "INVx8_ASAP7_75t_L", {"A"}, {"Y"}, kit.module, kit.conditions);
+  auto result = bench.hidden("A", "Y", true, {}, 20, 5.76);
+  CHECK(result.excursion > 0.9);
+  CHECK(!measure::hidden_refusal("A", {}, result.excursion).empty());
+}
