@@ -3,7 +3,12 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
+#include <filesystem>
 
+#include "cell/function.h"
+#include "check/energy.h"
+#include "liberty/reader.h"
+#include "liberty/table.h"
 #include "kit.h"
 #include "measure/characterise.h"
 #include "measure/library.h"
@@ -86,16 +91,17 @@ TEST_CASE("a hidden toggle that moves the output past 10 percent is refused") {
   CHECK_THAT(measure::hidden_refusal("B", {{"A1", true}}, 0.101), ContainsSubstring("refused"));
 }
 
-// INVERTER ON THE KIT
+// CELLS ON THE KIT
 namespace {
 
-struct KitInverter {
+struct KitCell {
+  std::string name;
   liberty::ShippedCell shipped;
   measure::Conditions conditions;
   spice::Library corner;
   std::shared_ptr<const osdi::Module> module;
-  KitInverter() {
-    shipped = liberty::find_shipped_cell(kit_nldm(), "LVT", "TT", "INVx8_ASAP7_75t_L");
+  explicit KitCell(const std::string& cell) : name(cell) {
+    shipped = liberty::find_shipped_cell(kit_nldm(), "LVT", "TT", cell);
     conditions = measure::read_conditions(shipped.library);
     conditions.rise = measure::driver_waveform(shipped.library, "PreDriver20.5:rise");
     conditions.fall = measure::driver_waveform(shipped.library, "PreDriver20.5:fall");
@@ -104,17 +110,36 @@ struct KitInverter {
     auto cards = spice::Library::read(kit_card());
     spice::CornerOverrides overrides;
     overrides.suffix = "L_tt";
-    auto written = spice::write_corner_netlist(netlist, cards, "INVx8_ASAP7_75t_L", overrides,
-                                               [&](const std::string& name) { return module->parameter_id(name) >= 0; });
-    corner = spice::Library::parse(written.text, "INVx8_ASAP7_75t_L.sp");
+    auto written = spice::write_corner_netlist(netlist, cards, cell, overrides,
+                                               [&](const std::string& parameter) { return module->parameter_id(parameter) >= 0; });
+    corner = spice::Library::parse(written.text, cell + ".sp");
+  }
+  measure::Bench bench(const std::vector<std::string>& inputs, const std::vector<std::string>& outputs) {
+    return measure::Bench(corner, name, inputs, outputs, module, conditions);
+  }
+  check::NgspiceSetup ngspice(const std::string& folder) const {
+    check::NgspiceSetup setup;
+    setup.kit_netlist = kit_netlist();
+    setup.model_card = kit_card();
+    setup.osdi = kit_osdi();
+    setup.template_folder = project_path("templates/ngspice");
+    setup.run_folder = (std::filesystem::temp_directory_path() / folder).string();
+    setup.vdd = conditions.vdd;
+    setup.temperature = conditions.temperature;
+    return setup;
   }
 };
+
+// the specification's bounds for refin against ngspice: 3 % or 0.05 fJ, hidden 3 % or 0.01 fJ
+bool within(double own, double reference, double percent, double femtojoules) {
+  return std::fabs(own - reference) <= std::max(percent / 100 * std::fabs(reference), femtojoules);
+}
 
 }  // namespace
 
 TEST_CASE("per-rail energies of a cycle add up to the dissipated energy less C V squared") {
-  KitInverter kit;
-  measure::Bench bench(kit.corner, "INVx8_ASAP7_75t_L", {"A"}, {"Y"}, kit.module, kit.conditions);
+  KitCell kit("INVx8_ASAP7_75t_L");
+  measure::Bench bench = kit.bench({"A"}, {"Y"});
   double load = 5.76e-15, vdd = kit.conditions.vdd;
   auto output_rise = bench.arc("A", "Y", false, {}, 5, 5.76);
   auto output_fall = bench.arc("A", "Y", true, {}, 5, 5.76);
@@ -139,9 +164,111 @@ TEST_CASE("per-rail energies of a cycle add up to the dissipated energy less C V
 }
 
 TEST_CASE("a toggle that switches the output shows a full excursion") {
-  KitInverter kit;
-  measure::Bench bench(kit.corner, "INVx8_ASAP7_75t_L", {"A"}, {"Y"}, kit.module, kit.conditions);
+  KitCell kit("INVx8_ASAP7_75t_L");
+  measure::Bench bench = kit.bench({"A"}, {"Y"});
   auto result = bench.hidden("A", "Y", true, {}, 20, 5.76);
   CHECK(result.excursion > 0.9);
   CHECK(!measure::hidden_refusal("A", {}, result.excursion).empty());
+}
+
+// SECOND SIMULATION
+TEST_CASE("INVx8 rail energies match ngspice over the same window") {
+  KitCell kit("INVx8_ASAP7_75t_L");
+  measure::Bench bench = kit.bench({"A"}, {"Y"});
+  check::NgspiceSetup setup = kit.ngspice("refin_energy_inverter");
+  for (bool rises : {true, false}) {
+    measure::ArcResult own = bench.arc("A", "Y", rises, {}, 80, 46.08);
+    check::ArcPoint point;
+    point.cell = kit.name;
+    point.ports = {"VSS", "VDD", "A", "Y"};
+    point.input_pin = "A";
+    point.output_pin = "Y";
+    point.input_rises = rises;
+    point.edge = (rises ? kit.conditions.rise : kit.conditions.fall).edge(80);
+    point.load_ff = 46.08;
+    check::NgspiceEnergy reference = check::ngspice_energy(setup, point, own.window);
+    INFO("input " << (rises ? "rising" : "falling") << ": refin VDD " << own.energy_vdd << " VSS " << own.energy_vss
+                  << " fJ, ngspice VDD " << reference.energy.vdd << " VSS " << reference.energy.vss << " fJ over "
+                  << own.window << " ps");
+    CHECK(reference.output_rises == own.output_rises);
+    CHECK(within(own.energy_vdd, reference.energy.vdd, 3, 0.05));
+    CHECK(within(own.energy_vss, reference.energy.vss, 3, 0.05));
+  }
+}
+
+TEST_CASE("AOI21x1 B hidden energy matches ngspice in size and sign") {
+  KitCell kit("AOI21x1_ASAP7_75t_L");
+  measure::Bench bench = kit.bench({"A1", "A2", "B"}, {"Y"});
+  check::NgspiceSetup setup = kit.ngspice("refin_energy_hidden");
+  cell::State side{{"A1", true}, {"A2", true}};
+  for (bool rises : {true, false}) {
+    measure::HiddenResult own = bench.hidden("B", "Y", rises, side, 20, 0.72);
+    check::ArcPoint point;
+    point.cell = kit.name;
+    point.ports = {"VSS", "VDD", "B", "A1", "A2", "Y"};
+    point.input_pin = "B";
+    point.output_pin = "Y";
+    point.input_rises = rises;
+    point.side_inputs = side;
+    point.output_still = true;
+    point.edge = (rises ? kit.conditions.rise : kit.conditions.fall).edge(20);
+    point.load_ff = 0.72;
+    check::NgspiceEnergy reference = check::ngspice_energy(setup, point, own.window);
+    double own_total = own.energy_vdd + own.energy_vss;
+    double reference_total = reference.energy.vdd + reference.energy.vss;
+    INFO("B " << (rises ? "rising" : "falling") << ": refin " << own_total << " fJ, ngspice " << reference_total
+              << " fJ over " << own.window << " ps");
+    CHECK(within(own_total, reference_total, 3, 0.01));
+    CHECK((own_total > 0) == (reference_total > 0));
+    CHECK(std::fabs(reference_total) > 0.05);
+    CHECK(own.excursion < measure::kHiddenExcursionLimit);
+  }
+}
+
+// LIBRARY AS WRITTEN
+// Runs after a corner is built: REFIN_LIBRARY names the corner folder.
+TEST_CASE("AOI21x1 B hidden energy as the library books it matches ngspice", "[library]") {
+  std::string folder = kit_variable("REFIN_LIBRARY");
+  liberty::Group library = liberty::read_file(folder + "/refin_asap7_L_tt.lib");
+  const liberty::Group* cell = library.child("cell", "AOI21x1_ASAP7_75t_L");
+  REQUIRE(cell);
+  const liberty::Group* pin = cell->child("pin", "B");
+  REQUIRE(pin);
+
+  // the energy the library books for a B edge with A1 and A2 high: every group of pin B whose when holds
+  cell::State state{{"A1", true}, {"A2", true}, {"B", false}};
+  auto booked = [&](const char* table_name, double slew) {
+    double sum = 0;
+    for (const liberty::Group* power : pin->children("internal_power")) {
+      const liberty::Attribute* when = power->attribute("when");
+      if (when && !cell::Function::parse(when->values.at(0)).evaluate(state)) continue;
+      const liberty::Group* table = power->children(table_name).at(0);
+      sum += liberty::read_table(*table, nullptr).lookup(slew);
+    }
+    return sum;
+  };
+
+  KitCell kit("AOI21x1_ASAP7_75t_L");
+  measure::Bench bench = kit.bench({"A1", "A2", "B"}, {"Y"});
+  check::NgspiceSetup setup = kit.ngspice("refin_energy_booked");
+  for (bool rises : {true, false}) {
+    measure::HiddenResult own = bench.hidden("B", "Y", rises, {{"A1", true}, {"A2", true}}, 20, 0.72);
+    check::ArcPoint point;
+    point.cell = kit.name;
+    point.ports = {"VSS", "VDD", "B", "A1", "A2", "Y"};
+    point.input_pin = "B";
+    point.output_pin = "Y";
+    point.input_rises = rises;
+    point.side_inputs = {{"A1", true}, {"A2", true}};
+    point.output_still = true;
+    point.edge = (rises ? kit.conditions.rise : kit.conditions.fall).edge(20);
+    point.load_ff = 0.72;
+    check::NgspiceEnergy reference = check::ngspice_energy(setup, point, own.window);
+    double reference_total = reference.energy.vdd + reference.energy.vss;
+    double library_total = booked(rises ? "rise_power" : "fall_power", 20);
+    INFO("B " << (rises ? "rising" : "falling") << ": the library books " << library_total << " fJ, ngspice "
+              << reference_total << " fJ");
+    CHECK(within(library_total, reference_total, 3, 0.01));
+    CHECK((library_total > 0) == (reference_total > 0));
+  }
 }
