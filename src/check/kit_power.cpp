@@ -782,8 +782,8 @@ std::string kit_power_markdown(const KitPowerData& data, const KitPowerFigures& 
       << fixed(figures.leakage_median_abs) << " %, bound " << number_text(leakage_bound_percent)
       << " %: " << verdict(figures.leakage_pass) << ".\n\n";
   out << "The bound is wide because ngspice, run on the kit's own netlist and model card, reads 21 to 44 % below "
-      << "the kit's leakage (median 39 %) in six states of INVx8, BUFx2 and NAND2x1, so a solver that matched "
-      << "ngspice exactly would sit near 40 % here.\n\n";
+      << "the kit's leakage (median 39 %) in the states of INVx8, BUFx2 and NAND2x1 (signoff's leakage items hold "
+      << "refin to ngspice there), so a solver that matched ngspice exactly would sit near 40 % here.\n\n";
 
   // Hidden power
   out << "### Hidden power\n\n";

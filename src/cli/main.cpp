@@ -1,7 +1,11 @@
 #include <CLI/CLI.hpp>
 
+#include <cctype>
+#include <cstdlib>
 #include <iostream>
+#include <map>
 
+#include "check/kit_power.h"
 #include "check/reference_report.h"
 #include "cli/corner.h"
 
@@ -28,10 +32,30 @@ int main(int argc, char** argv) {
   reference_command->add_option("liberty", reference_liberty, "the library that signoff compared")->required();
   reference_command->add_option("-o,--output", reference_output, "markdown file to write")->required();
 
+  std::string power_liberty, power_output, power_flavour = "L", power_process = "tt";
+  CLI::App* power_command = app.add_subcommand(
+      "kit-power", "internal, hidden and leakage power against the shipped tables; exits 1 when a bound is missed");
+  power_command->add_option("liberty", power_liberty, "the library to compare")->required();
+  power_command->add_option("--flavour", power_flavour, "threshold flavour: L, R or SL")->capture_default_str();
+  power_command->add_option("--process", power_process, "tt, ff or ss")->capture_default_str();
+  power_command->add_option("-o,--output", power_output, "markdown file to write")->required();
+
   CLI11_PARSE(app, argc, argv);
 
   try {
     if (corner_command->parsed()) return refin::cli::run_corner(corner);
+    if (power_command->parsed()) {
+      const char* flow = std::getenv("FLOW_HOME");
+      if (!flow || !*flow) throw std::runtime_error("FLOW_HOME is not set");
+      std::map<std::string, std::string> threshold{{"L", "LVT"}, {"R", "RVT"}, {"SL", "SLVT"}};
+      if (!threshold.count(power_flavour)) throw std::runtime_error("unknown flavour '" + power_flavour + "'");
+      std::string process = power_process;
+      for (char& c : process) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+      if (process != "TT" && process != "FF" && process != "SS")
+        throw std::runtime_error("unknown process '" + power_process + "'");
+      return refin::check::write_kit_power_report(power_liberty, std::string(flow) + "/platforms/asap7/lib/NLDM",
+                                                  threshold[power_flavour], process, power_output);
+    }
     if (reference_command->parsed())
       return refin::check::write_reference_report(reference_csv, reference_liberty, reference_output);
   } catch (const std::exception& error) {
