@@ -26,7 +26,7 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - Three of the four planted faults crash or change nothing the bounds can see.
      - high
      - A card test of PHIG and L, refin check comparing shifts with ngspice, and hidden energy at AOI21x1 B with a 0.01 fJ floor.
-     - The capacitor companion fault fails the RC step on its value in ``signoff/refin.toml``. The other three come with parameters and hidden power.
+     - The capacitor companion fault fails the RC step on its value, and the hidden-power fault fails AOI21x1 B's hidden energy as the library books it against ngspice (both in ``signoff/refin.toml``). The two parameter faults come with the parameters.
    * - R4
      - Grid refinement on the sample that the unseen-point gate scores hides an untested interval.
      - high
@@ -56,17 +56,17 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - An energy window closed on current settling never closes under trapezoidal ringing.
      - high
      - Settling judged on the integrated energy, capped at the last 90 % crossing plus 20 slews.
-     - Comes with internal power.
+     - Unit tests of the window on a current that rings around its leakage and on an energy that never settles, a case on each side of the cap.
    * - R10
      - The planned energy misses the kit by about a factor of two on every entry.
      - high
      - One group per rail: half of that rail's charge times VDD, less leakage, less C VDD squared on the edge where that rail moves the load.
-     - Comes with internal power, with the per-cycle hand check on INVx8.
+     - Unit test of the rule on hand-made charges, the per-cycle hand check on INVx8 with the sign of each rail's group, INVx8's rail energies against ngspice over the same window, and the power median against the kit in every CI run.
    * - R11
      - Hidden-power bounds are as large as the hidden energies.
      - medium
      - Hidden energy judged in fJ with a 0.01 fJ floor and its sign checked.
-     - Comes with hidden power and refin check.
+     - AOI21x1 B's hidden energy against ngspice within 3 % or 0.01 fJ and of the same sign, both from refin's bench and as the library books it. Its place in refin check comes with that command.
    * - R12
      - A straight-ramp stimulus against the declared PreDriver20.5 waveform fails signoff's arcs check with a perfect solver.
      - high
@@ -76,7 +76,7 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - Leakage pooled into the 40 % power median puts an exact solver on the bound.
      - medium
      - Leakage is its own class with an 80 % bound against the kit, and is held to ngspice by signoff's leakage items.
-     - Signoff's leakage items run on every CI library. The kit ratios come with the power median.
+     - Signoff's leakage items run on every CI library, and the kit comparison lists the ratio of every state with the class median against its 80 % bound.
    * - S1
      - One XOR2x2 transient at its Newton limit either blocks the whole library or leaves the cell out, depending on the section, and a miss found later by check or signoff stays in the library.
      - medium
