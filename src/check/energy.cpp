@@ -33,6 +33,8 @@ NgspiceEnergy ngspice_energy(const NgspiceSetup& setup, ArcPoint point, double w
 
   NgspiceEnergy result;
   result.output_rises = run.output_rises;
+  result.delay = run.delay_ps;
+  result.transition = run.transition_ps;
   result.excursion = run.output_excursion;
   int output_edge = point.output_still ? 0 : (run.output_rises ? 1 : -1);
   result.energy = measure::internal_energy({run.vdd_charge_fc * femto, run.vss_charge_fc * femto}, leaked,

@@ -8,6 +8,7 @@ namespace refin::check {
 // A point's rail energies in ngspice, booked by the same rule as refin's own.
 struct NgspiceEnergy {
   measure::RailCharges energy;  // fJ
+  double delay = 0, transition = 0;  // ps, for an output that switches
   bool output_rises = false;
   double excursion = 0;         // share of VDD, for an output that stays
 };

@@ -418,12 +418,9 @@ std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs
   // The same ceiling serves the window charges: at 0.5 ps the INVx8 and AOI21x1 charges stayed within 0.1 % of 0.02 ps runs.
   // Stop time: 100 ps/fF is more than the weakest kit cells need, and autostop ends a good run early.
   double stop = settle_ps + point.edge.back().first + duration + stop_margin_ps + stop_ps_per_ff * point.load_ff;
-  // ngspice's autostop does not fire while an INTEG measure is pending, so a run whose output stays still
-  // stops just past its window instead of at the edge stop above.
-  if (has_window(point)) {
-    double window_stop = settle_ps + point.window_end_ps + window_margin_ps;
-    stop = point.output_still ? window_stop : std::max(stop, window_stop);
-  }
+  // ngspice's autostop does not fire while an INTEG measure is pending, so a run with a window stops just
+  // past it; refin's energy window closes after the output has settled, so the timing measures fall inside.
+  if (has_window(point)) stop = settle_ps + point.window_end_ps + window_margin_ps;
 
   std::string template_path = (fs::path(setup.template_folder) / "arc.sp").string();
   return fill_template(template_path, {

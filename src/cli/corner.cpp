@@ -185,6 +185,8 @@ int run_corner(const CornerOptions& options) {
                                  {"probes", outcome.probes},
                                  {"added_slews", outcome.added_slews},
                                  {"added_loads", outcome.added_loads},
+                                 {"probe_slews", outcome.probe_slews},
+                                 {"probe_loads", outcome.probe_loads},
                                  {"probe_misses_left", outcome.probe_misses_left},
                                  {"worst_probe_error_percent", outcome.worst_probe_error_percent}};
       cell_rows << "| " << name << " | " << outcome.transients << " | " << outcome.steps << " | "

@@ -1,12 +1,14 @@
 #include <CLI/CLI.hpp>
 
 #include <cctype>
+#include <filesystem>
 #include <cstdlib>
 #include <iostream>
 #include <map>
 
 #include "check/kit_power.h"
 #include "check/reference_report.h"
+#include "check/replay.h"
 #include "cli/corner.h"
 
 int main(int argc, char** argv) {
@@ -40,10 +42,27 @@ int main(int argc, char** argv) {
   power_command->add_option("--process", power_process, "tt, ff or ss")->capture_default_str();
   power_command->add_option("-o,--output", power_output, "markdown file to write")->required();
 
+  refin::check::ReplayOptions replay;
+  std::string against;
+  CLI::App* check_command = app.add_subcommand("check", "replay a fixed sample of a corner folder in ngspice");
+  check_command->add_option("folder", replay.folder, "corner folder")->required();
+  check_command->add_option("--against", against, "the reference simulator")->required()->check(
+      CLI::IsMember({"ngspice"}));
+  check_command->add_option("--jobs", replay.jobs, "worker threads (default: one a core)");
+  check_command->add_option("--seed", replay.seed, "seed of the sample")->capture_default_str();
+  check_command->add_option("--templates", replay.templates, "ngspice deck templates (default: beside the build)");
+
   CLI11_PARSE(app, argc, argv);
 
   try {
     if (corner_command->parsed()) return refin::cli::run_corner(corner);
+    if (check_command->parsed()) {
+      if (replay.templates.empty())
+        replay.templates =
+            (std::filesystem::read_symlink("/proc/self/exe").parent_path().parent_path() / "templates" / "ngspice")
+                .string();
+      return refin::check::run_replay(replay);
+    }
     if (power_command->parsed()) {
       const char* flow = std::getenv("FLOW_HOME");
       if (!flow || !*flow) throw std::runtime_error("FLOW_HOME is not set");

@@ -154,6 +154,8 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
     std::map<PointKey, ArcResult> probes;
     std::vector<double> slew_centres = midpoints(slews), load_centres = midpoints(loads);
     measure(grid_keys(slew_centres, load_centres), probes);
+    outcome.probe_slews.insert(outcome.probe_slews.end(), slew_centres.begin(), slew_centres.end());
+    outcome.probe_loads.insert(outcome.probe_loads.end(), load_centres.begin(), load_centres.end());
     outcome.probes += static_cast<int>(probes.size());
 
     std::set<size_t> slew_misses, load_misses;

@@ -44,6 +44,7 @@ struct CellOutcome {
   liberty::Cell cell;
   std::vector<double> slews, loads;              // final grid
   std::vector<double> added_slews, added_loads;  // midpoints added by the probes
+  std::vector<double> probe_slews, probe_loads;  // every probe coordinate, so that a check can keep clear of them
   int probes = 0;                               // 0 when the grid was not probed
   int hidden_states = 0;
   int probe_misses_left = 0;                     // misses after the last round

@@ -603,9 +603,10 @@ TEST_CASE("ngspice window measures span the window and the run covers its end", 
   CHECK_THAT(deck, ContainsSubstring(".meas tran delay TRIG"));
   CHECK(tran_line(setup) == ".tran 0.5p 6025p 0 0.5p");
 
+  // a window that closes early ends the run there too
   point.window_end_ps = 200;
   run_without_ngspice(setup, point);
-  CHECK(tran_line(setup) == ".tran 0.5p 5341p 0 0.5p");
+  CHECK(tran_line(setup) == ".tran 0.5p 225p 0 0.5p");
 
   point.output_still = true;
   run_without_ngspice(setup, point);
