@@ -9,6 +9,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cerrno>
+#include <charconv>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -76,6 +77,13 @@ std::string number(double value) {
   char buffer[64];
   std::snprintf(buffer, sizeof buffer, "%.9g", value);
   return buffer;
+}
+
+// Shortest text that reads back to the same double
+std::string exact_number(double value) {
+  char buffer[64];
+  auto written = std::to_chars(buffer, buffer + sizeof buffer, value);
+  return std::string(buffer, written.ptr);
 }
 
 std::string read_text(const std::string& path, const std::string& what) {
@@ -157,31 +165,57 @@ const Subcircuit* find_subcircuit(const std::vector<Subcircuit>& subcircuits, co
   return nullptr;
 }
 
+using InstanceOverrides = std::map<std::string, double>;  // lower-case names
+
 // ngspice takes the kit devices as OSDI instances, which need the N prefix and refuse W.
-std::string osdi_device(const Statement& statement) {
+// Instance overrides replace the device's own value, or are added before its comment.
+std::string osdi_device(const Statement& statement, const InstanceOverrides& instance, const std::string& path) {
   std::vector<std::string> tokens = tokens_of(statement.text);
+  auto comment = std::find_if(tokens.begin() + 1, tokens.end(),
+                              [](const std::string& token) { return token[0] == '$'; });
   std::vector<std::string> kept{"N" + tokens[0]};
-  bool comment = false;
-  for (std::size_t i = 1; i < tokens.size(); ++i) {
-    comment = comment || tokens[i][0] == '$';
-    if (!comment && starts_with_nocase(tokens[i], "w=")) continue;
-    kept.push_back(tokens[i]);
+  std::set<std::string> replaced;
+  for (auto token = tokens.begin() + 1; token != comment; ++token) {
+    std::size_t equals = token->find('=');
+    if (!instance.empty() && (equals == 0 || (equals != std::string::npos && equals + 1 == token->size())))
+      throw NgspiceError(path + ": device line '" + statement.text +
+                         "' has a blank beside '=', so its instance parameters cannot be set");
+    if (equals == std::string::npos) {
+      kept.push_back(*token);
+      continue;
+    }
+    std::string name = lower(token->substr(0, equals));
+    if (name == "w") continue;
+    auto value = instance.find(name);
+    if (value == instance.end()) {
+      kept.push_back(*token);
+      continue;
+    }
+    kept.push_back(token->substr(0, equals + 1) + exact_number(value->second));
+    replaced.insert(name);
   }
+  for (const auto& [name, value] : instance) {
+    if (replaced.count(name)) continue;
+    std::string upper = name;
+    for (char& c : upper) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    kept.push_back(upper + "=" + exact_number(value));
+  }
+  kept.insert(kept.end(), comment, tokens.end());
   return join(kept, " ");
 }
 
-std::string subcircuit_text(const Subcircuit& subcircuit) {
+std::string subcircuit_text(const Subcircuit& subcircuit, const InstanceOverrides& instance, const std::string& path) {
   std::string text;
   for (const Statement& statement : subcircuit.body) {
     bool device = !statement.text.empty() && (statement.text[0] == 'M' || statement.text[0] == 'm');
-    text += (device ? osdi_device(statement) : statement.raw) + "\n";
+    text += (device ? osdi_device(statement, instance, path) : statement.raw) + "\n";
   }
   return text;
 }
 
 // The cell and every subcircuit it instantiates, deepest first
-std::string cell_netlist(const std::string& path, const std::string& cell,
-                         const std::vector<std::string>& ports) {
+std::string cell_netlist(const std::string& path, const std::string& cell, const std::vector<std::string>& ports,
+                         const InstanceOverrides& instance) {
   std::vector<Subcircuit> subcircuits = subcircuits_of(path);
   const Subcircuit* top = find_subcircuit(subcircuits, cell);
   if (top == nullptr) throw NgspiceError("cell " + cell + " is not in kit netlist " + path);
@@ -214,7 +248,199 @@ std::string cell_netlist(const std::string& path, const std::string& cell,
   }
 
   std::string text = "* " + cell + " from " + path + "\n";
-  for (auto it = order.rbegin(); it != order.rend(); ++it) text += "\n" + subcircuit_text(**it);
+  for (auto it = order.rbegin(); it != order.rend(); ++it) text += "\n" + subcircuit_text(**it, instance, path);
+  return text;
+}
+
+// MODEL CARD COPY
+
+// Model parameters an override may add to a card that does not write them
+const std::set<std::string> known_model_parameters{"hfin", "l", "phig", "tfin"};
+const std::set<std::string> instance_parameters{"l", "tfin"};
+
+struct Assignment {
+  std::string name;                          // lower case
+  std::size_t line = 0, begin = 0, end = 0;  // the value's span in its line
+};
+
+struct ModelCard {
+  std::string name;
+  std::size_t head = 0;  // line of the .model statement
+  int type = 0;
+  std::vector<Assignment> assignments;
+
+  bool holds(const std::string& parameter) const {
+    return std::any_of(assignments.begin(), assignments.end(),
+                       [&](const Assignment& assignment) { return assignment.name == parameter; });
+  }
+};
+
+bool separator(char c) { return std::isspace(static_cast<unsigned char>(c)) || c == '(' || c == ')'; }
+
+bool name_character(char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; }
+
+bool is_parameter_name(const std::string& name) {
+  return !name.empty() && !std::isdigit(static_cast<unsigned char>(name[0])) &&
+         std::all_of(name.begin(), name.end(), name_character);
+}
+
+// Reads "name = value" pairs from column start to the end of the line or a $ comment
+void read_assignments(const std::string& line, std::size_t start, std::size_t index, const std::string& where,
+                      std::vector<Assignment>& assignments) {
+  std::size_t at = start;
+  auto skip = [&] {
+    while (at < line.size() && separator(line[at])) ++at;
+  };
+  while (true) {
+    skip();
+    if (at == line.size() || line[at] == '$') return;
+    std::size_t name_begin = at;
+    while (at < line.size() && name_character(line[at])) ++at;
+    std::string name = line.substr(name_begin, at - name_begin);
+    skip();
+    if (name.empty() || at == line.size() || line[at] != '=')
+      throw NgspiceError(where + ": expected 'name = value' at '" + line.substr(name_begin) + "'");
+    ++at;
+    skip();
+    std::size_t value_begin = at;
+    while (at < line.size() && !separator(line[at])) ++at;
+    if (at == value_begin) throw NgspiceError(where + ": parameter " + name + " has no value");
+    assignments.push_back({lower(name), index, value_begin, at});
+  }
+}
+
+std::vector<std::string> split_lines(const std::string& text) {
+  std::vector<std::string> lines;
+  std::istringstream stream(text);
+  std::string line;
+  while (std::getline(stream, line)) {
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    lines.push_back(line);
+  }
+  return lines;
+}
+
+// Comment and blank lines may fall between a .model line and its continuations, as they do in the kit cards.
+std::vector<ModelCard> model_cards_of(const std::vector<std::string>& lines, const std::string& path) {
+  std::vector<ModelCard> cards;
+  bool in_statement = false, in_card = false;
+  for (std::size_t i = 0; i < lines.size(); ++i) {
+    const std::string& line = lines[i];
+    std::string where = path + ":" + std::to_string(i + 1);
+    std::size_t first = line.find_first_not_of(" \t");
+    if (first == std::string::npos || line[first] == '*') continue;
+    if (line[first] == '+') {
+      if (!in_statement) throw NgspiceError(where + ": continuation line with nothing to continue");
+      if (in_card) read_assignments(line, first + 1, i, where, cards.back().assignments);
+      continue;
+    }
+
+    in_statement = true;
+    in_card = starts_with_nocase(line.substr(first), ".model") &&
+              (first + 6 == line.size() || separator(line[first + 6]));
+    if (!in_card) continue;
+
+    // Name and kind
+    std::size_t at = first + 6;
+    std::vector<std::string> words;
+    while (words.size() < 2) {
+      while (at < line.size() && separator(line[at])) ++at;
+      std::size_t begin = at;
+      while (at < line.size() && !separator(line[at]) && line[at] != '=') ++at;
+      if (at == begin) break;
+      words.push_back(line.substr(begin, at - begin));
+    }
+    if (words.size() < 2) throw NgspiceError(where + ": .model without a name and a kind");
+    cards.push_back({words[0], i, 0, {}});
+    read_assignments(line, at, i, where, cards.back().assignments);
+  }
+  if (cards.empty()) throw NgspiceError(path + ": no .model card");
+
+  // Polarity
+  for (ModelCard& card : cards) {
+    auto type = std::find_if(card.assignments.rbegin(), card.assignments.rend(),
+                             [](const Assignment& assignment) { return assignment.name == "type"; });
+    if (type == card.assignments.rend()) throw NgspiceError(path + ": model card " + card.name + " has no type");
+    std::string text = lines[type->line].substr(type->begin, type->end - type->begin);
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (*end != '\0' || (value != 1 && value != -1))
+      throw NgspiceError(path + ": model card " + card.name + " has type " + text + ", neither 1 nor -1");
+    card.type = static_cast<int>(value);
+  }
+  return cards;
+}
+
+struct OverrideGroup {
+  const std::map<std::string, double>& values;
+  int type;  // 0 for both polarities
+  std::string label;
+};
+
+std::vector<OverrideGroup> model_groups(const NgspiceSetup::Overrides& overrides) {
+  return {{overrides.nmos_model, 1, "nmos"}, {overrides.pmos_model, -1, "pmos"}, {overrides.all_models, 0, "all"}};
+}
+
+bool has_model_overrides(const NgspiceSetup::Overrides& overrides) {
+  return !overrides.nmos_model.empty() || !overrides.pmos_model.empty() || !overrides.all_models.empty();
+}
+
+// The kit card with the overrides set on every card of the matching polarity
+std::string model_card_copy(const std::string& path, const NgspiceSetup::Overrides& overrides) {
+  std::vector<std::string> lines = split_lines(read_text(path, "model card"));
+  std::vector<ModelCard> cards = model_cards_of(lines, path);
+  std::vector<OverrideGroup> groups = model_groups(overrides);
+
+  // Names no card holds
+  for (const OverrideGroup& group : groups) {
+    std::string kind = group.type == 0 ? "model card" : group.label + " model card (type = " + std::to_string(group.type) + ")";
+    for (const auto& [name, value] : group.values) {
+      bool reached = false, held = false;
+      for (const ModelCard& card : cards) {
+        if (group.type != 0 && card.type != group.type) continue;
+        reached = true;
+        held = held || card.holds(lower(name));
+      }
+      if (!reached) throw NgspiceError(path + " has no " + kind + " to take override " + name);
+      if (!held && !known_model_parameters.count(lower(name)))
+        throw NgspiceError("model override " + name + " is on no " + kind + " in " + path +
+                           ", and is not among the BSIM-CMG parameters the check may add (" +
+                           join({known_model_parameters.begin(), known_model_parameters.end()}, ", ") + ")");
+    }
+  }
+
+  // Edits
+  std::map<std::size_t, std::vector<std::pair<Assignment, std::string>>> edits;
+  std::map<std::size_t, std::vector<std::string>> added;  // after the card's .model line
+  for (const ModelCard& card : cards) {
+    std::map<std::string, double> values;
+    for (const OverrideGroup& group : groups)
+      if (group.type == 0 || group.type == card.type)
+        for (const auto& [name, value] : group.values) values[lower(name)] = value;
+    for (const auto& [name, value] : values) {
+      bool held = false;
+      for (const Assignment& assignment : card.assignments) {
+        if (assignment.name != name) continue;
+        edits[assignment.line].push_back({assignment, exact_number(value)});
+        held = true;
+      }
+      if (!held) added[card.head].push_back("+" + name + " = " + exact_number(value));
+    }
+  }
+
+  std::string text = "* " + fs::absolute(path).string() + " with these parameters set by the ngspice check:\n";
+  for (const OverrideGroup& group : groups)
+    for (const auto& [name, value] : group.values) text += "* " + group.label + " " + name + " = " + exact_number(value) + "\n";
+  for (std::size_t i = 0; i < lines.size(); ++i) {
+    std::string line = lines[i];
+    auto& line_edits = edits[i];
+    std::sort(line_edits.begin(), line_edits.end(),
+              [](const auto& a, const auto& b) { return a.first.begin > b.first.begin; });
+    for (const auto& [assignment, value] : line_edits)
+      line.replace(assignment.begin, assignment.end - assignment.begin, value);
+    text += line + "\n";
+    for (const std::string& addition : added[i]) text += addition + "\n";
+  }
   return text;
 }
 
@@ -228,12 +454,43 @@ bool has_port(const std::vector<std::string>& ports, const std::string& pin) {
   return std::any_of(ports.begin(), ports.end(), [&](const std::string& port) { return same_name(port, pin); });
 }
 
+void check_override_values(const std::map<std::string, double>& values, const std::string& label, const Failure& fail) {
+  std::set<std::string> seen;
+  for (const auto& [name, value] : values) {
+    if (!is_parameter_name(name)) fail(label + " override '" + name + "' is not a parameter name");
+    if (!seen.insert(lower(name)).second) fail(label + " override " + lower(name) + " is given more than once");
+    if (!std::isfinite(value)) fail(label + " override " + name + " is " + number(value) + ", not a finite number");
+  }
+}
+
+void check_overrides(const NgspiceSetup::Overrides& overrides, const Failure& fail) {
+  for (const OverrideGroup& group : model_groups(overrides)) {
+    check_override_values(group.values, group.label + " model", fail);
+    for (const auto& [name, value] : group.values)
+      if (lower(name) == "type") fail(group.label + " model override type would change a card's polarity");
+  }
+  for (const auto& [name, value] : overrides.all_models)
+    for (const OverrideGroup& group : model_groups(overrides))
+      if (group.type != 0 && std::any_of(group.values.begin(), group.values.end(),
+                                         [&](const auto& entry) { return same_name(entry.first, name); }))
+        fail("model override " + lower(name) + " is given both for all models and for " + group.label + " models");
+
+  check_override_values(overrides.instance, "instance", fail);
+  for (const auto& [name, value] : overrides.instance) {
+    if (!instance_parameters.count(lower(name)))
+      fail("instance override '" + name + "' is not one of " +
+           join({instance_parameters.begin(), instance_parameters.end()}, ", "));
+    if (!(value > 0)) fail("instance override " + name + " must be positive, got " + number(value));
+  }
+}
+
 void check_setup(const NgspiceSetup& setup, const std::vector<std::string>& ports, const Failure& fail) {
   if (!(setup.vdd > 0) || !std::isfinite(setup.vdd)) fail("vdd must be positive, got " + number(setup.vdd));
   if (!std::isfinite(setup.temperature)) fail("temperature is not a number");
   if (setup.run_folder.empty()) fail("no run folder");
   if (!(setup.time_limit_seconds > 0)) fail("time limit must be positive, got " + number(setup.time_limit_seconds));
   if (!has_port(ports, "VDD") || !has_port(ports, "VSS")) fail("ports must include VDD and VSS");
+  check_overrides(setup.overrides, fail);
 }
 
 void check_kit_files(const NgspiceSetup& setup, const Failure& fail) {
@@ -394,7 +651,8 @@ std::string window_measures(const ArcPoint& point) {
          ".meas tran input_integral INTEG i(VINPUT)" + span;
 }
 
-std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs::path& cell_path) {
+std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs::path& model_path,
+                      const fs::path& cell_path) {
   double vdd = setup.vdd;
   double duration = point.edge.back().first - point.edge.front().first;
 
@@ -427,7 +685,7 @@ std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs
       {"CELL", point.cell},
       {"INPUT_PIN", point.input_pin},
       {"OUTPUT_PIN", point.output_pin},
-      {"MODEL_CARD", fs::absolute(setup.model_card).string()},
+      {"MODEL_CARD", model_path.string()},
       {"CELL_NETLIST", cell_path.string()},
       {"TEMPERATURE", number(setup.temperature)},
       {"VDD", number(vdd)},
@@ -443,7 +701,8 @@ std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs
   });
 }
 
-std::string leakage_deck_text(const NgspiceSetup& setup, const LeakagePoint& point, const fs::path& cell_path) {
+std::string leakage_deck_text(const NgspiceSetup& setup, const LeakagePoint& point, const fs::path& model_path,
+                              const fs::path& cell_path) {
   std::string sources;
   std::vector<std::string> state;
   for (const auto& [pin, high] : point.inputs) {
@@ -471,7 +730,7 @@ std::string leakage_deck_text(const NgspiceSetup& setup, const LeakagePoint& poi
   return fill_template(template_path, {
       {"CELL", point.cell},
       {"STATE", state.empty() ? "no inputs" : join(state, " ")},
-      {"MODEL_CARD", fs::absolute(setup.model_card).string()},
+      {"MODEL_CARD", model_path.string()},
       {"CELL_NETLIST", cell_path.string()},
       {"TEMPERATURE", number(setup.temperature)},
       {"VDD", number(setup.vdd)},
@@ -605,7 +864,7 @@ double operating_value(const std::vector<std::string>& lines, const std::string&
 }
 
 struct RunFiles {
-  fs::path folder, cell, deck, log;
+  fs::path folder, model_card, cell, deck, log;
 };
 
 RunFiles run_files(const NgspiceSetup& setup) {
@@ -614,6 +873,7 @@ RunFiles run_files(const NgspiceSetup& setup) {
   std::error_code error;
   fs::create_directories(files.folder, error);
   if (!fs::is_directory(files.folder)) throw NgspiceError("cannot create run folder " + files.folder.string());
+  files.model_card = files.folder / "model_card.pm";
   files.cell = files.folder / "cell.sp";
   files.deck = files.folder / "deck.sp";
   files.log = files.folder / "deck.log";
@@ -648,6 +908,26 @@ std::vector<std::string> run_deck(const NgspiceSetup& setup, const RunFiles& fil
   return lines;
 }
 
+// The kit card itself, or a copy in the run folder carrying the model overrides
+fs::path model_card_for(const NgspiceSetup& setup, const RunFiles& files) {
+  if (has_model_overrides(setup.overrides)) {
+    write_text(files.model_card, model_card_copy(setup.model_card, setup.overrides));
+    return files.model_card;
+  }
+
+  // A copy left by an earlier run in this folder would read as this run's card.
+  std::error_code error;
+  fs::remove(files.model_card, error);
+  if (fs::exists(files.model_card)) throw NgspiceError("cannot remove the earlier card copy " + files.model_card.string());
+  return fs::absolute(setup.model_card);
+}
+
+InstanceOverrides instance_overrides(const NgspiceSetup& setup) {
+  InstanceOverrides instance;
+  for (const auto& [name, value] : setup.overrides.instance) instance[lower(name)] = value;
+  return instance;
+}
+
 void write_run_files(const NgspiceSetup& setup, const RunFiles& files, const std::string& cell, const std::string& deck) {
   write_text(files.cell, cell);
   write_text(files.folder / ".spiceinit", "osdi " + fs::absolute(setup.osdi).string() + "\nset num_threads=1\n");
@@ -658,10 +938,11 @@ void write_run_files(const NgspiceSetup& setup, const RunFiles& files, const std
 
 ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
   check_point(setup, point);
-  std::string cell = cell_netlist(setup.kit_netlist, point.cell, point.ports);
+  std::string cell = cell_netlist(setup.kit_netlist, point.cell, point.ports, instance_overrides(setup));
 
   RunFiles files = run_files(setup);
-  write_run_files(setup, files, cell, deck_text(setup, point, files.cell));
+  fs::path model = model_card_for(setup, files);
+  write_run_files(setup, files, cell, deck_text(setup, point, model, files.cell));
   std::string deck = files.deck.string();
   ArcResult result;
   std::vector<std::string> lines = run_deck(setup, files, result.seconds);
@@ -703,10 +984,11 @@ ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
 
 LeakageResult run_leakage(const NgspiceSetup& setup, const LeakagePoint& point) {
   check_leakage_point(setup, point);
-  std::string cell = cell_netlist(setup.kit_netlist, point.cell, point.ports);
+  std::string cell = cell_netlist(setup.kit_netlist, point.cell, point.ports, instance_overrides(setup));
 
   RunFiles files = run_files(setup);
-  write_run_files(setup, files, cell, leakage_deck_text(setup, point, files.cell));
+  fs::path model = model_card_for(setup, files);
+  write_run_files(setup, files, cell, leakage_deck_text(setup, point, model, files.cell));
   std::string deck = files.deck.string();
   double seconds = 0;
   std::vector<std::string> lines = run_deck(setup, files, seconds);

@@ -22,6 +22,16 @@ struct NgspiceSetup {
   double vdd = 0.7;
   double temperature = 25;   // Celsius
   double time_limit_seconds = 300;  // ngspice is killed after this long
+
+  // A corner's technology parameters, set on a copy of the model card written into the run folder and on
+  // the device lines of the cell netlist. Names are matched without regard to case.
+  struct Overrides {
+    std::map<std::string, double> nmos_model;  // every .model card with type = 1, e.g. {"phig", 4.31}
+    std::map<std::string, double> pmos_model;  // every card with type = -1
+    std::map<std::string, double> all_models;  // both polarities, e.g. {"hfin", 3.3e-08}
+    std::map<std::string, double> instance;    // every device line: l and tfin only
+  };
+  Overrides overrides;  // empty: the kit as it is
 };
 
 // One timing point: the input edge is given as (time in ps, share of the swing) pairs.

@@ -232,7 +232,7 @@ int run_replay(const ReplayOptions& options) {
   std::shared_ptr<const osdi::Module> module =
       osdi::Module::load(manifest.at("kit").at("osdi").get<std::string>(), "bsimcmg_va");
   int workers = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
-  fs::path check_folder = folder / "check";
+  fs::path check_folder = options.output.empty() ? folder / "check" : fs::path(options.output);
   fs::remove_all(check_folder);
   fs::create_directories(check_folder);
 

@@ -9,6 +9,7 @@ namespace refin::check {
 struct ReplayOptions {
   std::string folder;        // a corner folder: corner.json, the library, netlists/
   std::string templates;     // templates/ngspice
+  std::string output;        // default: check/ inside the folder
   int jobs = 0;              // 0: one a core
   uint64_t seed = 1;
 };

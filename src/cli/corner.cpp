@@ -10,6 +10,7 @@
 #include <fstream>
 #include <iomanip>
 #include <optional>
+#include <set>
 #include <iostream>
 #include <nlohmann/json.hpp>
 #include <sstream>
@@ -18,6 +19,7 @@
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "measure/library.h"
+#include "corner/parameters.h"
 #include "measure/shipped.h"
 #include "spice/corner_netlist.h"
 
@@ -95,7 +97,8 @@ int run_corner(const CornerOptions& options) {
   auto started = std::chrono::steady_clock::now();
   Flavour flavour = flavour_of(options.flavour);
   std::string card_name = process_card(options.process);
-  std::string corner = flavour.name + "_" + options.process;
+  corner::Corner parameters = corner::parse_corner(flavour.name, options.process, options.set);
+  std::string corner = parameters.name;
   std::string library_name = "refin_asap7_" + corner;
 
   // KIT FILES
@@ -126,16 +129,16 @@ int run_corner(const CornerOptions& options) {
   fs::create_directories(partial / "netlists");
 
   int workers = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
-  spice::CornerOverrides overrides;
-  overrides.suffix = corner;
+  spice::CornerOverrides overrides = parameters.overrides;
   auto known = [&](const std::string& name) { return module->parameter_id(name) >= 0; };
   measure::RefineRule rule;
   rule.rounds = options.refine_rounds;
 
   liberty::Library library;
   library.name = library_name;
+  std::string set_text = options.set.empty() ? "no parameter overrides" : "--set " + options.set;
   library.comments.push_back("Characterised by refin corner: flavour " + flavour.name + ", process " + options.process +
-                             ", no parameter overrides.");
+                             ", " + set_text + ".");
   std::optional<liberty::Group> header;
   std::string header_file;
   nlohmann::json manifest;
@@ -243,6 +246,12 @@ int run_corner(const CornerOptions& options) {
   manifest["flavour"] = flavour.name;
   manifest["process"] = options.process;
   manifest["overrides"] = nlohmann::json::object();
+  for (const auto& [name, value] : parameters.values) manifest["parameters"][name] = value;
+  for (const auto& [name, value] : overrides.nmos_params) manifest["overrides"]["nmos_model"][name] = value;
+  for (const auto& [name, value] : overrides.pmos_params) manifest["overrides"]["pmos_model"][name] = value;
+  for (const auto& [name, value] : overrides.model_params) manifest["overrides"]["all_models"][name] = value;
+  for (const auto& [name, value] : overrides.instance_params) manifest["overrides"]["instance"][name] = value;
+  manifest["notes"] = parameters.notes;
   manifest["vdd"] = measure::read_conditions(*header).vdd;
   manifest["temperature"] = measure::read_conditions(*header).temperature;
   manifest["kit"] = {{"netlist", netlist_path}, {"card", card_path}, {"osdi", osdi_path}, {"header", header_file}};
@@ -256,8 +265,8 @@ int run_corner(const CornerOptions& options) {
 
   std::ofstream report(partial / "report.md");
   report << "# Corner " << corner << "\n\n"
-         << "Library `" << library_name << "`, flavour " << flavour.name << ", card " << card_name
-         << ", no parameter overrides. Header, grids, pins and functions from the shipped Liberty; "
+         << "Library `" << library_name << "`, flavour " << flavour.name << ", card " << card_name << ", "
+         << set_text << ". Header, grids, pins and functions from the shipped Liberty; "
          << "every figure from refin's own transients on the corner netlists in `netlists/`.\n\n"
          << "| cell | transients | steps | seconds | grid | probe misses left | worst probe error (% of bound term) |\n"
          << "|---|---|---|---|---|---|---|\n"
@@ -269,6 +278,13 @@ int run_corner(const CornerOptions& options) {
     report << ".\n";
   }
   for (const std::string& note : stand_in_notes) report << "\n" << note << "\n";
+  for (const std::string& note : parameters.notes) report << "\n" << note << "\n";
+  std::set<std::string> shipped_used;
+  for (const auto& [name, record] : manifest["cells"].items())
+    shipped_used.insert(fs::path(record["shipped_file"].get<std::string>()).filename().string());
+  report << "\nShipped Liberty read (the newest edition of a group that holds the cell):";
+  for (const std::string& file : shipped_used) report << " " << file;
+  report << ".\n";
   if (options.refine_rounds == 0) report << "\nThe shipped grids were kept and not probed (--refine-rounds 0).\n";
   if (!left_out.empty()) {
     report << "\n## Left out\n\n| cell | reason |\n|---|---|\n";

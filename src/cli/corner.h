@@ -7,6 +7,7 @@ namespace refin::cli {
 struct CornerOptions {
   std::string flavour = "L";
   std::string process = "tt";
+  std::string set;              // technology parameters, "phig_n=4.31,lg_nm=18"
   std::string cells_file;
   std::string output;
   int jobs = 0;                 // 0: one a core

@@ -19,6 +19,8 @@ int main(int argc, char** argv) {
   CLI::App* corner_command = app.add_subcommand("corner", "characterise a cell list at one corner into a Liberty folder");
   corner_command->add_option("--flavour", corner.flavour, "threshold flavour: L, R or SL")->capture_default_str();
   corner_command->add_option("--process", corner.process, "base card: tt, ff or ss")->capture_default_str();
+  corner_command->add_option("--set", corner.set,
+                             "technology parameters: phig_n, phig_p, hfin_nm, tfin_nm, lg_nm, lext_nm, lct_nm");
   corner_command->add_option("--cells", corner.cells_file, "file with one kit cell name a line (INVx8)")->required();
   corner_command->add_option("-o,--output", corner.output, "corner folder to write")->required();
   corner_command->add_option("--jobs", corner.jobs, "worker threads (default: one a core)");

@@ -281,3 +281,37 @@ TEST_CASE("a parsed corner rewrites the kit's cards and devices", "[parameters][
   CHECK_THAT(written.text, ContainsSubstring("l=1.8e-08"));
   CHECK_THAT(written.text, ContainsSubstring("tfin=6.1e-09"));
 }
+
+// CARD TEST
+// Reads back what a corner writes: PHIG of every card and L of every device.
+TEST_CASE("every written card and device carries the corner's values and nothing else", "[parameters][kit]") {
+  using namespace refin::spice;
+  Library netlist = Library::read(kit_netlist("L"));
+  Library cards = Library::read(kit_card("TT"));
+  Corner corner = parse_corner("L", "tt", "phig_n=4.310,lg_nm=18");
+  auto every_parameter = [](const std::string&) { return true; };
+  CornerNetlist written = write_corner_netlist(netlist, cards, "INVx8_ASAP7_75t_L", corner.overrides, every_parameter);
+  Library back = Library::parse(written.text, "INVx8_ASAP7_75t_L.sp");
+
+  auto parameter = [](const ModelCard& card, const std::string& name) {
+    for (const auto& [key, value] : card.params)
+      if (key == name) return parse_number(value);
+    FAIL("card " << card.name << " has no " << name);
+    return 0.0;
+  };
+  REQUIRE(back.models().size() == 2);
+  for (const ModelCard& card : back.models()) {
+    double type = parameter(card, "type");
+    INFO(card.name);
+    // nmos_lvt takes phig_n; pmos_lvt keeps the card's 4.8681
+    CHECK(parameter(card, "phig") == (type > 0 ? 4.31 : 4.8681));
+  }
+  FlatCell flat = flatten(back, "INVx8_ASAP7_75t_L");
+  int devices = 0;
+  for (const Element& element : flat.elements)
+    if (element.kind == 'n') {
+      ++devices;
+      CHECK(element.params.at("l") == 1.8e-8);
+    }
+  CHECK(devices == 16);
+}

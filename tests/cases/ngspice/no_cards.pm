@@ -1,0 +1,2 @@
+* Comments only
+.param supply = 0.7

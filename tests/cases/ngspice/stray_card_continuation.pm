@@ -1,0 +1,2 @@
++phig    = 4.307
+.model nmos_a bsimcmg_va type = 1
