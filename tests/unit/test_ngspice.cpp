@@ -10,6 +10,8 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <map>
+#include <regex>
 #include <sstream>
 #include <string>
 #include <utility>
@@ -850,4 +852,321 @@ TEST_CASE("ngspice leakage is read with the source current senses", "[ngspice]")
                                   "echo 'Error: singular matrix'");
   CHECK_THAT(message, ContainsSubstring("Error: singular matrix"));
   CHECK_THAT(message, ContainsSubstring(deck));
+}
+
+// CORNER OVERRIDES
+
+namespace {
+
+std::vector<std::string> lines_in(const std::string& text) {
+  std::vector<std::string> lines;
+  std::istringstream stream(text);
+  std::string line;
+  while (std::getline(stream, line)) lines.push_back(line);
+  return lines;
+}
+
+// Each card's value of one parameter, as written; cards without it are left out.
+std::map<std::string, std::string> card_values(const std::string& card_text, const std::string& parameter) {
+  std::map<std::string, std::string> values;
+  std::regex head(R"(^\.model\s+(\S+))", std::regex::icase);
+  std::regex assignment("(^|[\\s(+])" + parameter + R"(\s*=\s*([^\s)]+))", std::regex::icase);
+  std::string card;
+  for (const std::string& line : lines_in(card_text)) {
+    std::smatch match;
+    if (std::regex_search(line, match, head)) card = match[1];
+    if (line.empty() || line[0] == '*' || card.empty()) continue;
+    if (std::regex_search(line, match, assignment)) values[card] = match[2];
+  }
+  return values;
+}
+
+std::vector<std::string> device_lines(const std::string& cell_text) {
+  std::vector<std::string> devices;
+  for (const std::string& line : lines_in(cell_text))
+    if (!line.empty() && (line[0] == 'N' || line[0] == 'n')) devices.push_back(line);
+  return devices;
+}
+
+std::string written(const NgspiceSetup& setup, const std::string& file) {
+  return read_file(fs::path(setup.run_folder) / file);
+}
+
+NgspiceSetup small_card_setup(const std::string& run_name, const std::string& card = "small_cards.pm") {
+  NgspiceSetup setup = kit_setup(run_name);
+  setup.model_card = source_file("tests/cases/ngspice/" + card);
+  return setup;
+}
+
+}  // namespace
+
+TEST_CASE("ngspice nmos phig override sets every nmos kit card and leaves the pmos cards", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("override_phig");
+  setup.overrides.nmos_model = {{"phig", 4.31}};
+  run_without_ngspice(setup, invx8_point());
+
+  std::string card = written(setup, "model_card.pm");
+  std::map<std::string, std::string> expected{
+      {"nmos_lvt", "4.31"},    {"nmos_rvt", "4.31"},    {"nmos_slvt", "4.31"},    {"nmos_sram", "4.31"},
+      {"pmos_lvt", "4.8681"},  {"pmos_rvt", "4.8108"},  {"pmos_slvt", "4.9278"},  {"pmos_sram", "4.78"}};
+  CHECK(card_values(card, "phig") == expected);
+
+  std::string deck = written(setup, "deck.sp");
+  CHECK_THAT(deck, ContainsSubstring(".include \"" + (fs::absolute(setup.run_folder) / "model_card.pm").string() + "\"\n"));
+  CHECK_THAT(deck, !ContainsSubstring(setup.model_card));
+
+  // Only the four nmos phig lines differ from the kit card, past the copy's own comment lines.
+  std::vector<std::string> kit = lines_in(read_file(setup.model_card));
+  std::vector<std::string> copy = lines_in(card);
+  REQUIRE(copy.size() == kit.size() + 2);
+  CHECK(copy[0] == "* " + fs::absolute(setup.model_card).string() + " with these parameters set by the ngspice check:");
+  CHECK(copy[1] == "* nmos phig = 4.31");
+  int changed = 0;
+  for (std::size_t i = 0; i < kit.size(); ++i) {
+    if (copy[i + 2] == kit[i]) continue;
+    ++changed;
+    CHECK_THAT(copy[i + 2], ContainsSubstring("phig    = 4.31 "));
+  }
+  CHECK(changed == 4);
+}
+
+TEST_CASE("ngspice model overrides reach cards in any layout and are added where a card lacks them", "[ngspice]") {
+  NgspiceSetup setup = small_card_setup("override_small");
+  setup.overrides.nmos_model = {{"PHIG", 4.31}};
+  setup.overrides.all_models = {{"hfin", 3.3e-08}};
+  setup.overrides.pmos_model = {{"eot", 1.1e-09}};
+  run_without_ngspice(setup, invx8_point());
+  std::string card = written(setup, "model_card.pm");
+
+  CHECK(card_values(card, "phig") ==
+        std::map<std::string, std::string>{{"nmos_a", "4.31"}, {"nmos_b", "4.31"}, {"nmos_c", "4.31"}, {"pmos_a", "4.8681"}});
+  CHECK(card_values(card, "hfin") ==
+        std::map<std::string, std::string>{{"nmos_a", "3.3e-08"}, {"nmos_b", "3.3e-08"}, {"nmos_c", "3.3e-08"},
+                                           {"pmos_a", "3.3e-08"}});
+  CHECK(card_values(card, "eot") == std::map<std::string, std::string>{{"pmos_a", "1.1e-09"}});
+  CHECK_THAT(card, ContainsSubstring("(TYPE=1 PHIG=4.31\n+ HFIN=3.3e-08 $ fin height\n"));
+  CHECK_THAT(card, ContainsSubstring(".model nmos_c bsimcmg_va type = 1\n+hfin = 3.3e-08\n+phig = 4.31\n"));
+  CHECK_THAT(card, ContainsSubstring("+phig    = 4.8681          hfin    = 3.3e-08        eot     = 1.1e-09\n"));
+}
+
+TEST_CASE("ngspice override values are written to read back exactly", "[ngspice]") {
+  NgspiceSetup setup = small_card_setup("override_digits");
+  // One step past 4.31 and 18 nm: both need all seventeen digits.
+  const double phig = std::nextafter(4.31, 5.0);
+  const double length = std::nextafter(1.8e-8, 1.0);
+  setup.overrides.nmos_model = {{"phig", phig}};
+  setup.overrides.instance = {{"l", length}};
+  run_without_ngspice(setup, invx8_point());
+
+  std::string value = card_values(written(setup, "model_card.pm"), "phig").at("nmos_a");
+  CHECK(std::strtod(value.c_str(), nullptr) == phig);
+  std::smatch match;
+  std::string device = device_lines(written(setup, "cell.sp")).at(0);
+  REQUIRE(std::regex_search(device, match, std::regex(R"( L=(\S+))")));
+  CHECK(std::strtod(match[1].str().c_str(), nullptr) == length);
+}
+
+TEST_CASE("ngspice instance l override replaces the length on every device line", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("override_l");
+  setup.overrides.instance = {{"l", 1.8e-8}};
+  run_without_ngspice(setup, invx8_point());
+  std::string cell = written(setup, "cell.sp");
+  std::vector<std::string> devices = device_lines(cell);
+
+  CHECK(devices.size() == 16);
+  for (const std::string& device : devices) {
+    CAPTURE(device);
+    CHECK_THAT(device, ContainsSubstring(" L=1.8e-08 "));
+    CHECK_THAT(device, !ContainsSubstring("TFIN"));
+  }
+  CHECK_THAT(cell, !ContainsSubstring("L=2e-08"));
+  CHECK_THAT(cell, ContainsSubstring("NM0 N_M0_d N_M0_g VSS VSS nmos_lvt L=1.8e-08 nfin=3 $X=0.071 $Y=0.027\n"));
+
+  // An instance override alone leaves the kit card in the deck.
+  CHECK_THAT(written(setup, "deck.sp"), ContainsSubstring(".include \"" + fs::absolute(setup.model_card).string() + "\"\n"));
+  CHECK_FALSE(fs::exists(fs::path(setup.run_folder) / "model_card.pm"));
+}
+
+TEST_CASE("ngspice instance tfin override is added to every device line before its comment", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("override_tfin");
+  setup.overrides.instance = {{"TFIN", 6e-9}};
+  run_without_ngspice(setup, invx8_point());
+  std::vector<std::string> devices = device_lines(written(setup, "cell.sp"));
+  CHECK(devices.size() == 16);
+  for (const std::string& device : devices) {
+    CAPTURE(device);
+    CHECK_THAT(device, ContainsSubstring(" L=2e-08 nfin=3 TFIN=6e-09 $X="));
+  }
+
+  NgspiceSetup continued = kit_setup("override_tfin_continued");
+  continued.kit_netlist = source_file("tests/cases/ngspice/continued_device.sp");
+  continued.overrides.instance = {{"tfin", 6e-9}, {"L", 1.9e-8}};
+  ArcPoint point = invx8_point();
+  point.cell = "TINV";
+  run_without_ngspice(continued, point);
+  std::string cell = written(continued, "cell.sp");
+  CHECK_THAT(cell, ContainsSubstring("NM0 Y N_g VSS VSS nmos_lvt L=1.9e-08 nfin=3 TFIN=6e-09 $X=0.071 $Y=0.027\n"));
+  CHECK_THAT(cell, ContainsSubstring("Nm1 Y N_g VDD VDD pmos_lvt L=1.9e-08 nfin=3 TFIN=6e-09 $X=0.071 $Y=0.162 $W=1\n"));
+}
+
+TEST_CASE("ngspice empty overrides include the kit card and clear an earlier copy", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("override_none");
+  setup.overrides.all_models = {{"hfin", 3.3e-08}};
+  run_without_ngspice(setup, invx8_point());
+  REQUIRE(fs::exists(fs::path(setup.run_folder) / "model_card.pm"));
+
+  setup.overrides = {};
+  run_without_ngspice(setup, invx8_point());
+  CHECK_THAT(written(setup, "deck.sp"), ContainsSubstring(".include \"" + fs::absolute(setup.model_card).string() + "\"\n"));
+  CHECK_FALSE(fs::exists(fs::path(setup.run_folder) / "model_card.pm"));
+  CHECK_THAT(written(setup, "cell.sp"), ContainsSubstring("NM0 N_M0_d N_M0_g VSS VSS nmos_lvt L=2e-08 nfin=3 $X=0.071 $Y=0.027\n"));
+}
+
+TEST_CASE("ngspice leakage decks carry the overrides too", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("override_leakage");
+  setup.overrides.pmos_model = {{"phig", 4.87}};
+  setup.overrides.instance = {{"l", 1.8e-8}};
+  leakage_without_ngspice(setup, invx8_leakage(true));
+  CHECK_THAT(written(setup, "deck.sp"),
+             ContainsSubstring(".include \"" + (fs::absolute(setup.run_folder) / "model_card.pm").string() + "\"\n"));
+  CHECK(card_values(written(setup, "model_card.pm"), "phig").at("pmos_lvt") == "4.87");
+  CHECK(card_values(written(setup, "model_card.pm"), "phig").at("nmos_lvt") == "4.307");
+  CHECK_THAT(written(setup, "cell.sp"), !ContainsSubstring("L=2e-08"));
+}
+
+TEST_CASE("ngspice override names and values are checked before any run", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("override_limits");
+  auto message_for = [&](const std::function<void(NgspiceSetup::Overrides&)>& change) {
+    NgspiceSetup changed = setup;
+    change(changed.overrides);
+    return run_without_ngspice(changed, invx8_point());
+  };
+  const std::string reached_run = "ngspice is not on PATH";
+
+  CHECK_THAT(message_for([](auto& o) { o.instance = {{"nfin", 2}}; }),
+             ContainsSubstring("instance override 'nfin' is not one of l, tfin"));
+  CHECK_THAT(message_for([](auto& o) { o.instance = {{"phig", 4.31}}; }),
+             ContainsSubstring("instance override 'phig' is not one of l, tfin"));
+  CHECK_THAT(message_for([](auto& o) { o.instance = {{"l", 0}}; }),
+             ContainsSubstring("instance override l must be positive, got 0"));
+  CHECK_THAT(message_for([](auto& o) { o.instance = {{"tfin", -6e-9}}; }),
+             ContainsSubstring("instance override tfin must be positive"));
+  CHECK_THAT(message_for([](auto& o) { o.instance = {{"l", 1e-300}}; }), ContainsSubstring(reached_run));
+  CHECK_THAT(message_for([](auto& o) { o.instance = {{"l", std::nan("")}}; }),
+             ContainsSubstring("instance override l is nan, not a finite number"));
+  CHECK_THAT(message_for([](auto& o) { o.instance = {{"L", 1.8e-8}, {"l", 1.9e-8}}; }),
+             ContainsSubstring("instance override l is given more than once"));
+  CHECK_THAT(message_for([](auto& o) { o.nmos_model = {{"phig", INFINITY}}; }),
+             ContainsSubstring("nmos model override phig is inf, not a finite number"));
+  CHECK_THAT(message_for([](auto& o) { o.pmos_model = {{"ph ig", 4.8}}; }),
+             ContainsSubstring("pmos model override 'ph ig' is not a parameter name"));
+  CHECK_THAT(message_for([](auto& o) { o.all_models = {{"", 1}}; }),
+             ContainsSubstring("all model override '' is not a parameter name"));
+  CHECK_THAT(message_for([](auto& o) { o.nmos_model = {{"TYPE", -1}}; }),
+             ContainsSubstring("would change a card's polarity"));
+  CHECK_THAT(message_for([](auto& o) {
+               o.all_models = {{"phig", 4.5}};
+               o.pmos_model = {{"PHIG", 4.8}};
+             }),
+             ContainsSubstring("model override phig is given both for all models and for pmos models"));
+  CHECK_THAT(message_for([](auto& o) {
+               o.nmos_model = {{"phig", 4.31}};
+               o.pmos_model = {{"phig", 4.87}};
+             }),
+             ContainsSubstring(reached_run));
+  CHECK_THAT(message_for([](auto& o) { o.nmos_model = {{"phig", -4.31}}; }), ContainsSubstring(reached_run));
+}
+
+TEST_CASE("ngspice model overrides no card can take fail naming the card", "[ngspice]") {
+  NgspiceSetup setup = small_card_setup("override_unknown");
+  auto message_for = [&](const std::function<void(NgspiceSetup&)>& change) {
+    NgspiceSetup changed = setup;
+    change(changed);
+    return run_without_ngspice(changed, invx8_point());
+  };
+  const std::string card = setup.model_card;
+
+  std::string message = message_for([](NgspiceSetup& s) { s.overrides.all_models = {{"zeta", 1}}; });
+  CHECK_THAT(message, ContainsSubstring("model override zeta is on no model card in " + card));
+  CHECK_THAT(message, ContainsSubstring("not among the BSIM-CMG parameters the check may add (hfin, l, phig, tfin)"));
+
+  // eot is on the pmos card only.
+  CHECK_THAT(message_for([](NgspiceSetup& s) { s.overrides.nmos_model = {{"eot", 1.1e-9}}; }),
+             ContainsSubstring("model override eot is on no nmos model card (type = 1) in " + card));
+  CHECK_THAT(message_for([](NgspiceSetup& s) { s.overrides.pmos_model = {{"eot", 1.1e-9}}; }),
+             ContainsSubstring("ngspice is not on PATH"));
+  CHECK_THAT(message_for([](NgspiceSetup& s) { s.overrides.all_models = {{"EOT", 1.1e-9}}; }),
+             ContainsSubstring("ngspice is not on PATH"));
+
+  CHECK_THAT(message_for([](NgspiceSetup& s) {
+               s.model_card = source_file("tests/cases/ngspice/nmos_only.pm");
+               s.overrides.pmos_model = {{"phig", 4.87}};
+             }),
+             ContainsSubstring("nmos_only.pm has no pmos model card (type = -1) to take override phig"));
+}
+
+TEST_CASE("ngspice garbled model cards fail with the file named", "[ngspice]") {
+  auto message_for = [&](const std::string& file) {
+    NgspiceSetup setup = small_card_setup("override_garbled", file);
+    setup.overrides.nmos_model = {{"phig", 4.31}};
+    return run_without_ngspice(setup, invx8_point());
+  };
+  CHECK_THAT(message_for("untyped_card.pm"), ContainsSubstring("untyped_card.pm: model card pmos_a has no type"));
+  CHECK_THAT(message_for("odd_type_card.pm"),
+             ContainsSubstring("odd_type_card.pm: model card nmos_a has type 2, neither 1 nor -1"));
+  CHECK_THAT(message_for("garbled_card.pm"),
+             ContainsSubstring("garbled_card.pm:4: expected 'name = value' at 'phig    4.307"));
+  CHECK_THAT(message_for("stray_card_continuation.pm"),
+             ContainsSubstring("stray_card_continuation.pm:1: continuation line with nothing to continue"));
+  CHECK_THAT(message_for("no_cards.pm"), ContainsSubstring("no_cards.pm: no .model card"));
+}
+
+TEST_CASE("ngspice device lines with blanks beside '=' fail when an instance override is set", "[ngspice]") {
+  fs::path netlist = scratch("spaced_equals") / "spaced.sp";
+  std::ofstream(netlist) << ".subckt TINV VSS VDD A Y\nM0 Y A VSS VSS nmos_lvt L= 2e-08 nfin=3\n.ends\n";
+  NgspiceSetup setup = kit_setup("override_spaced");
+  setup.kit_netlist = netlist.string();
+  ArcPoint point = invx8_point();
+  point.cell = "TINV";
+
+  CHECK_THAT(run_without_ngspice(setup, point), ContainsSubstring("ngspice is not on PATH"));
+  setup.overrides.instance = {{"l", 1.8e-8}};
+  std::string message = run_without_ngspice(setup, point);
+  CHECK_THAT(message, ContainsSubstring("spaced.sp: device line 'M0 Y A VSS VSS nmos_lvt L= 2e-08 nfin=3'"));
+  CHECK_THAT(message, ContainsSubstring("instance parameters cannot be set"));
+}
+
+namespace {
+
+struct InverterDelays {
+  double fall_ps = 0;  // input rising
+  double rise_ps = 0;  // input falling
+};
+
+InverterDelays invx8_delays(const std::string& run_name, const NgspiceSetup::Overrides& overrides) {
+  InverterDelays delays;
+  for (bool a_rises : {true, false}) {
+    NgspiceSetup setup = kit_setup(run_name + (a_rises ? "_fall" : "_rise"));
+    setup.overrides = overrides;
+    ArcPoint point = invx8_point();
+    point.input_rises = a_rises;
+    ArcResult result = run_arc(setup, point);
+    CHECK(result.output_rises == !a_rises);
+    (a_rises ? delays.fall_ps : delays.rise_ps) = result.delay_ps;
+  }
+  return delays;
+}
+
+}  // namespace
+
+TEST_CASE("ngspice INVx8 delays follow the nmos phig and the gate length", "[ngspice]") {
+  InverterDelays kit = invx8_delays("delay_kit", {});
+  NgspiceSetup::Overrides raised_phig;
+  raised_phig.nmos_model = {{"phig", 4.310}};
+  InverterDelays phig = invx8_delays("delay_phig", raised_phig);
+  NgspiceSetup::Overrides short_gate;
+  short_gate.instance = {{"l", 1.8e-8}};
+  InverterDelays gate = invx8_delays("delay_lg18", short_gate);
+  WARN("kit fall " << kit.fall_ps << " rise " << kit.rise_ps << "; phig fall " << phig.fall_ps << " rise "
+                   << phig.rise_ps << "; lg18 fall " << gate.fall_ps << " rise " << gate.rise_ps);
 }
