@@ -1,5 +1,7 @@
 #include "check/ngspice.h"
 
+#include "spice/netlist.h"
+
 #include <fcntl.h>
 #include <signal.h>
 #include <sys/stat.h>
@@ -204,11 +206,35 @@ std::string osdi_device(const Statement& statement, const InstanceOverrides& ins
   return join(kept, " ");
 }
 
+// ngspice's operating point stalls on the kit's 1e-5 ohm resistors (its gmin and source stepping give up on
+// some held states, and its transient fallback then runs for minutes), so they are raised to 0.05 ohm as
+// signoff does in its own decks; in series with the devices that moves no measured figure.
+constexpr double kSmallestResistance = 0.05;
+
+std::string raised_resistor(const Statement& statement, const std::string& path) {
+  std::vector<std::string> tokens = tokens_of(statement.text);
+  if (tokens.size() < 4) throw NgspiceError(path + ": resistor line '" + statement.text + "' has no value");
+  double value = 0;
+  try {
+    value = spice::parse_number(tokens[3]);
+  } catch (const std::exception& error) {
+    throw NgspiceError(path + ": resistor line '" + statement.text + "': " + error.what());
+  }
+  if (value >= kSmallestResistance) return statement.raw;
+  tokens[3] = exact_number(kSmallestResistance);
+  return join(tokens, " ");
+}
+
 std::string subcircuit_text(const Subcircuit& subcircuit, const InstanceOverrides& instance, const std::string& path) {
   std::string text;
   for (const Statement& statement : subcircuit.body) {
-    bool device = !statement.text.empty() && (statement.text[0] == 'M' || statement.text[0] == 'm');
-    text += (device ? osdi_device(statement, instance, path) : statement.raw) + "\n";
+    char kind = statement.text.empty() ? ' ' : static_cast<char>(std::tolower(static_cast<unsigned char>(statement.text[0])));
+    if (kind == 'm')
+      text += osdi_device(statement, instance, path) + "\n";
+    else if (kind == 'r')
+      text += raised_resistor(statement, path) + "\n";
+    else
+      text += statement.raw + "\n";
   }
   return text;
 }
@@ -393,7 +419,8 @@ std::string model_card_copy(const std::string& path, const NgspiceSetup::Overrid
 
   // Names no card holds
   for (const OverrideGroup& group : groups) {
-    std::string kind = group.type == 0 ? "model card" : group.label + " model card (type = " + std::to_string(group.type) + ")";
+    std::string kind = group.type == 0 ? "model card"
+                                       : group.label + " model card (type = " + std::to_string(group.type) + ")";
     for (const auto& [name, value] : group.values) {
       bool reached = false, held = false;
       for (const ModelCard& card : cards) {
@@ -430,7 +457,8 @@ std::string model_card_copy(const std::string& path, const NgspiceSetup::Overrid
 
   std::string text = "* " + fs::absolute(path).string() + " with these parameters set by the ngspice check:\n";
   for (const OverrideGroup& group : groups)
-    for (const auto& [name, value] : group.values) text += "* " + group.label + " " + name + " = " + exact_number(value) + "\n";
+    for (const auto& [name, value] : group.values)
+      text += "* " + group.label + " " + name + " = " + exact_number(value) + "\n";
   for (std::size_t i = 0; i < lines.size(); ++i) {
     std::string line = lines[i];
     auto& line_edits = edits[i];
@@ -905,6 +933,14 @@ std::vector<std::string> run_deck(const NgspiceSetup& setup, const RunFiles& fil
   for (const std::string& line : lines)
     if (line.find("meas") != std::string::npos && line.find("failed") != std::string::npos)
       throw NgspiceError("ngspice reported a failed measure on deck " + deck + ": " + line);
+
+  // ngspice only warns when a card names a parameter the compiled model lacks, and runs on without it.
+  for (const OverrideGroup& group : model_groups(setup.overrides))
+    for (const auto& [name, value] : group.values)
+      for (const std::string& line : lines)
+        if (lower(line).find("unrecognized parameter (" + lower(name) + ")") != std::string::npos)
+          throw NgspiceError("ngspice ignored model override " + name + ", which " + setup.osdi +
+                             " does not know, on deck " + deck + ": " + line);
   return lines;
 }
 

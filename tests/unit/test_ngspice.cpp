@@ -18,6 +18,7 @@
 #include <vector>
 
 #include "check/ngspice.h"
+#include "spice/netlist.h"
 #include "kit.h"
 
 using namespace refin::check;
@@ -1019,7 +1020,8 @@ TEST_CASE("ngspice empty overrides include the kit card and clear an earlier cop
   run_without_ngspice(setup, invx8_point());
   CHECK_THAT(written(setup, "deck.sp"), ContainsSubstring(".include \"" + fs::absolute(setup.model_card).string() + "\"\n"));
   CHECK_FALSE(fs::exists(fs::path(setup.run_folder) / "model_card.pm"));
-  CHECK_THAT(written(setup, "cell.sp"), ContainsSubstring("NM0 N_M0_d N_M0_g VSS VSS nmos_lvt L=2e-08 nfin=3 $X=0.071 $Y=0.027\n"));
+  CHECK_THAT(written(setup, "cell.sp"),
+             ContainsSubstring("NM0 N_M0_d N_M0_g VSS VSS nmos_lvt L=2e-08 nfin=3 $X=0.071 $Y=0.027\n"));
 }
 
 TEST_CASE("ngspice leakage decks carry the overrides too", "[ngspice]") {
@@ -1159,6 +1161,8 @@ InverterDelays invx8_delays(const std::string& run_name, const NgspiceSetup::Ove
 
 }  // namespace
 
+// This machine's run when the test was written, in ps: kit fall 39.11 and rise 45.47; nmos phig 4.310 fall 39.57
+// (+1.2 %) and rise 45.44 (-0.08 %); 18 nm gate fall 38.17 and rise 43.80. The checks hold the directions only.
 TEST_CASE("ngspice INVx8 delays follow the nmos phig and the gate length", "[ngspice]") {
   InverterDelays kit = invx8_delays("delay_kit", {});
   NgspiceSetup::Overrides raised_phig;
@@ -1167,6 +1171,67 @@ TEST_CASE("ngspice INVx8 delays follow the nmos phig and the gate length", "[ngs
   NgspiceSetup::Overrides short_gate;
   short_gate.instance = {{"l", 1.8e-8}};
   InverterDelays gate = invx8_delays("delay_lg18", short_gate);
-  WARN("kit fall " << kit.fall_ps << " rise " << kit.rise_ps << "; phig fall " << phig.fall_ps << " rise "
-                   << phig.rise_ps << "; lg18 fall " << gate.fall_ps << " rise " << gate.rise_ps);
+  CAPTURE(kit.fall_ps, kit.rise_ps, phig.fall_ps, phig.rise_ps, gate.fall_ps, gate.rise_ps);
+
+  // Nmos pulls the output down
+  CHECK(phig.fall_ps > kit.fall_ps);
+  CHECK(phig.rise_ps < kit.rise_ps);
+  CHECK(std::fabs(phig.rise_ps - kit.rise_ps) < std::fabs(phig.fall_ps - kit.fall_ps));
+
+  // Shorter gate
+  CHECK(gate.fall_ps < kit.fall_ps);
+  CHECK(gate.rise_ps < kit.rise_ps);
+}
+
+TEST_CASE("ngspice model override the compiled model ignores fails naming the deck", "[ngspice]") {
+  const std::string ignored = "echo 'unrecognized parameter (version) - ignored'\n"
+                              "echo 'unrecognized parameter (coremod) - ignored'\n";
+  const std::string good = "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = -3e-11'\n";
+  NgspiceSetup setup = kit_setup("override_ignored");
+  std::string deck = (fs::absolute(setup.run_folder) / "deck.sp").string();
+  auto message_for = [&](const std::string& name, const std::map<std::string, double>& models) {
+    NgspiceSetup changed = setup;
+    changed.overrides.all_models = models;
+    PathGuard guard(fake_ngspice(name, ignored + good).string());
+    return error_of([&] { run_arc(changed, invx8_point()); });
+  };
+
+  std::string message = message_for("ignored_coremod", {{"COREMOD", 1}});
+  CHECK_THAT(message, ContainsSubstring("ngspice ignored model override COREMOD"));
+  CHECK_THAT(message, ContainsSubstring(deck));
+  CHECK(message_for("taken_phig", {{"phig", 4.31}}) == "no error");
+  CHECK(message_for("taken_none", {}) == "no error");
+}
+
+TEST_CASE("ngspice INVx8 run with a card parameter the compiled model lacks fails", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("override_ignored_kit");
+  setup.overrides.nmos_model = {{"version", 107}};
+  CHECK_THAT(error_of([&] { run_arc(setup, invx8_point()); }), ContainsSubstring("ngspice ignored model override version"));
+}
+
+TEST_CASE("ngspice cell netlist raises resistors below 0.05 ohm and keeps the rest", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("raised_resistors");
+  ArcPoint point = invx8_point();
+  point.cell = "AOI21x1_ASAP7_75t_L";
+  point.ports = {"VSS", "VDD", "B", "A1", "A2", "Y"};
+  point.input_pin = "B";
+  point.side_inputs = {{"A1", false}, {"A2", false}};
+  run_without_ngspice(setup, point);
+  std::string netlist = read_file(fs::path(setup.run_folder) / "cell.sp");
+  std::istringstream lines(netlist);
+  std::string line;
+  int resistors = 0, raised = 0;
+  while (std::getline(lines, line)) {
+    if (line.empty() || (line[0] != 'r' && line[0] != 'R')) continue;
+    std::istringstream tokens(line);
+    std::string name, a, b, value;
+    tokens >> name >> a >> b >> value;
+    ++resistors;
+    double ohms = refin::spice::parse_number(value);
+    CHECK(ohms >= 0.05);
+    if (ohms == 0.05) ++raised;
+  }
+  // AOI21x1 holds two 1e-5 ohm resistors on Y among others below 0.05 ohm
+  CHECK(resistors > 50);
+  CHECK(raised >= 2);
 }
