@@ -26,17 +26,17 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - Three of the four planted faults crash or change nothing the bounds can see.
      - high
      - A card test of PHIG and L, refin check comparing shifts with ngspice, and hidden energy at AOI21x1 B with a 0.01 fJ floor.
-     - The capacitor companion fault fails the RC step on its value, and the hidden-power fault fails AOI21x1 B's hidden energy as the library books it against ngspice (both in ``signoff/refin.toml``). The two parameter faults come with the parameters.
+     - Four ``[[fault]]`` entries in ``signoff/refin.toml``: the capacitor companion sign fails the RC step on its value, hidden power on the output pin fails AOI21x1 B's hidden energy as the library books it against ngspice, and phig_n on the pmos cards and lg_nm unscaled each fail the card test (PHIG of every card, L of every device). refin check compares a shifted corner's INVx8 delay shift with ngspice's.
    * - R4
      - Grid refinement on the sample that the unseen-point gate scores hides an untested interval.
      - high
      - Refinement probes the centre of every grid interval; refin check draws its off-grid points at 0.2 to 0.4 or 0.6 to 0.8 of an interval and refuses points near an index or probe.
-     - Probes are built in refin corner. The check's draw and its test come with refin check.
+     - Probes in refin corner, recorded in ``corner.json``; unit tests of the draw (same seed, same points; every off-grid coordinate clear of index and probes; a case just inside and past the 1 % clearance); the check report lists the sample and probe sets apart.
    * - R5
      - Windows around the R and SL card values refuse the paper's own phig values.
      - medium
      - The paper's absolute ranges in every flavour, and no override where phig is not set.
-     - Range tests in every flavour come with the parameters.
+     - Unit tests of every range just inside and past each end, phig in every flavour, and the paper's defaults accepted in R and SL.
    * - R6
      - refin weigh needs a reference corner that no command builds, and the card's l breaks the CPP sum.
      - medium

@@ -24,6 +24,7 @@
 #include "liberty/table.h"
 #include "measure/characterise.h"
 #include "measure/shipped.h"
+#include "spice/corner_netlist.h"
 #include "spice/netlist.h"
 
 namespace fs = std::filesystem;
@@ -130,6 +131,7 @@ Bound bound_of(const std::string& kind, const std::string& quantity) {
   if (kind == "off-grid" && energy) return {5, 0.1, false, true};
   if (kind == "hidden" && quantity == "hidden_energy") return {3, 0.01, true, true};
   if (kind == "leakage" && quantity == "leakage") return {0, 0, false, false};
+  if (kind == "differential" && quantity == "delay_shift") return {20, 0.02, false, true};
   throw std::runtime_error("no class " + kind + " " + quantity);
 }
 
@@ -220,9 +222,6 @@ int run_replay(const ReplayOptions& options) {
   } catch (const std::exception& error) {
     throw std::runtime_error(manifest_path.string() + ": " + error.what());
   }
-  if (!manifest.value("overrides", nlohmann::json::object()).empty())
-    throw std::runtime_error(manifest_path.string() +
-                             ": the corner has parameter overrides, which this check cannot apply to its decks yet");
 
   std::string library_name = manifest.at("library").get<std::string>();
   fs::path library_path = folder / (library_name + ".lib");
@@ -301,6 +300,19 @@ int run_replay(const ReplayOptions& options) {
   base.template_folder = options.templates;
   base.vdd = conditions.vdd;
   base.temperature = conditions.temperature;
+  const nlohmann::json overrides = manifest.value("overrides", nlohmann::json::object());
+  auto read_overrides = [&](const char* key, std::map<std::string, double>& into) {
+    if (!overrides.contains(key)) return;
+    for (const auto& [name, value] : overrides.at(key).items())
+      into[name] = value.is_string() ? spice::parse_number(value.get<std::string>()) : value.get<double>();
+  };
+  read_overrides("nmos_model", base.overrides.nmos_model);
+  read_overrides("pmos_model", base.overrides.pmos_model);
+  read_overrides("all_models", base.overrides.all_models);
+  read_overrides("instance", base.overrides.instance);
+  for (const auto& [key, value] : overrides.items())
+    if (key != "nmos_model" && key != "pmos_model" && key != "all_models" && key != "instance")
+      throw std::runtime_error(manifest_path.string() + ": unknown override group " + key);
   std::vector<std::map<std::string, std::unique_ptr<measure::Bench>>> benches(static_cast<size_t>(workers));
   auto bench_for = [&](int worker, const CellData& cell) -> measure::Bench& {
     auto& slot = benches[static_cast<size_t>(worker)][cell.name];
@@ -430,6 +442,45 @@ int run_replay(const ReplayOptions& options) {
         rows.push_back(row);
       });
   }
+  // SHIFT AGAINST THE DEFAULT CORNER
+  // A 3 mV phig step moves a delay by about a percent, inside every absolute bound, so a misapplied
+  // parameter only shows in the shift from the kit's own corner, compared on INVx8.
+  if (!overrides.empty()) {
+    auto inverter = std::find_if(cells.begin(), cells.end(), [](const CellData& cell) {
+      return cell.name.rfind("INVx8_ASAP7_75t_", 0) == 0;
+    });
+    if (inverter == cells.end()) throw std::runtime_error("a shifted corner is checked on INVx8, which the library lacks");
+    auto kit_netlist = spice::Library::read(base.kit_netlist);
+    auto kit_cards = spice::Library::read(base.model_card);
+    spice::CornerOverrides plain;
+    plain.suffix = manifest.at("flavour").get<std::string>() + "_" + manifest.at("process").get<std::string>() + "_kit";
+    auto default_netlist = std::make_shared<spice::Library>(spice::Library::parse(
+        spice::write_corner_netlist(kit_netlist, kit_cards, inverter->name, plain,
+                                    [&](const std::string& name) { return module->parameter_id(name) >= 0; })
+            .text,
+        inverter->name + " (kit corner)"));
+    for (bool rises : {true, false})
+      jobs.push_back([&, inverter, default_netlist, rises](int worker) {
+        const CellData& cell = *inverter;
+        double slew = cell.slews.index[cell.slews.index.size() / 2], load = cell.loads.index[cell.loads.index.size() / 2];
+        const std::string &input = cell.inputs.front(), &output = cell.outputs.front();
+        measure::Bench kit_bench(*default_netlist, cell.name, cell.inputs, cell.outputs, module, conditions);
+        double own_shift = bench_for(worker, cell).arc(input, output, rises, {}, slew, load).delay -
+                           kit_bench.arc(input, output, rises, {}, slew, load).delay;
+        check::NgspiceSetup shifted = setup_for(worker), unshifted = setup_for(worker);
+        unshifted.overrides = {};
+        check::ArcPoint point = point_for(cell, input, output, rises, {}, slew, load);
+        check::ArcResult moved = check::run_arc(shifted, point);
+        double reference_shift = moved.delay_ps - check::run_arc(unshifted, point).delay_ps;
+        ReplayRow row{cell.name, "differential", "delay_shift", input + "-" + output, moved.output_rises ? "rise" : "fall",
+                      slew, load, own_shift, reference_shift};
+        Bound bound = bound_of(row.kind, row.quantity);
+        row.allowed = std::max(bound.percent / 100 * std::fabs(row.ngspice), bound.floor);
+        std::lock_guard<std::mutex> lock(rows_mutex);
+        rows.push_back(row);
+      });
+  }
+
   run_jobs(jobs, workers);
 
   std::sort(rows.begin(), rows.end(), [](const ReplayRow& a, const ReplayRow& b) {
@@ -448,12 +499,13 @@ int run_replay(const ReplayOptions& options) {
   report << "# Check of " << library_name << " against ngspice\n\n"
          << "Every point of the sample was run in ngspice from the kit's netlist and card (decks built by the check's "
             "own code, not by the corner netlist writer), with the library's driver waveform and refin's energy "
-            "window for that point. Seed " << options.seed << ", " << read.size() << " compared figures in `points.csv`.\n\n"
+            "window for that point. A differential row compares refin's delay shift from the kit's own corner (the \"liberty\" "
+            "column) with ngspice's. Seed " << options.seed << ", " << read.size() << " compared figures in `points.csv`.\n\n"
          << "| class | figure | bound | rows | worst \\|error\\| / bound | worst at | liberty | ngspice | result |\n"
          << "|---|---|---|--:|--:|---|--:|--:|---|\n";
   for (const ClassResult& c : classes) {
     Bound bound = bound_of(c.kind, c.quantity);
-    std::string unit = c.quantity == "delay" || c.quantity == "transition" ? " ps" : " fJ";
+    std::string unit = c.quantity == "delay" || c.quantity == "transition" || c.quantity == "delay_shift" ? " ps" : " fJ";
     std::string bound_text = bound.gated ? fixed(bound.percent, 0) + " % or " + fixed(bound.floor, 2) + unit +
                                                (bound.same_sign ? ", same sign" : "")
                                          : "none (a figure)";

@@ -12,7 +12,19 @@ On a fresh machine, as root, one command installs the Debian packages, builds re
 tools/install && build/refin corner --flavour L --process tt --cells tests/cases/first_cells.txt -o build/lib/L_tt
 ```
 
-A cell list holds one kit cell name a line without its flavour suffix (`INVx8`). The corner folder holds:
+A cell list holds one kit cell name a line without its flavour suffix (`INVx8`). `--flavour` takes L, R or SL and `--process` tt, ff or ss; voltage and temperature come from the shipped header of that process. `--set` takes the technology parameters of the Orthrus paper (Table I), each refused outside its range and never clipped:
+
+| parameter | BSIM-CMG target | range |
+|---|---|---|
+| phig_n | PHIG of the nmos cards | 4.302 to 4.312 |
+| phig_p | PHIG of the pmos cards | 4.8631 to 4.8731 |
+| hfin_nm | HFIN of every card | 28 to 36 |
+| tfin_nm | TFIN of every device | 5.8 to 7.2 |
+| lg_nm | L of every device | 17 to 23 (20 when not set) |
+| lext_nm | layout rule only | 4, 5 or 6 (5 when not set) |
+| lct_nm | layout rule only | 19 to 29, derived when not set |
+
+The contacted poly pitch rule Lg + 2 Lext + Lct = 54 nm is enforced: lct_nm is derived from it, and three given values that break it are refused. The corner is named for flavour, process and every parameter off its default, for example `L_tt_phign4p31_lg18`. The corner folder holds:
 
 | file | contents |
 |---|---|
@@ -28,6 +40,27 @@ Each cell carries NLDM delay and slew, internal power per arc and rail, hidden p
 
 Each cell's function, pins, area and index grids are read from the shipped Liberty in `$FLOW_HOME/platforms/asap7/lib/NLDM`, and the function is confirmed by a DC truth table from the solver before any arc is measured. Inputs are driven by the header's normalized driver waveform (PreDriver20.5). A grid interval whose centre the table misses by more than 2.5 % or 1 ps (0.05 fJ for energy) gains a midpoint, for at most two rounds. A missed BUFx2 or NAND2x1 is replaced by the first passing stand-in from the kit (NAND2xp5, NAND2x1p5, NAND2x2, then BUFx3, BUFx4), because Yosys's ABC cannot map without a buffer and a two-input NAND.
 
+## Checking a corner
+
+```
+build/refin check build/lib/L_tt --against ngspice
+```
+
+replays a fixed sample of every cell in ngspice, from decks that the check builds from the kit's netlist and card by its own code (applying the corner's parameters itself, not through the corner netlist writer): for each cell two arc edges, each at two grid points and two points off the grid (one in the last interval of both axes), the hidden-power state of largest magnitude and one leakage state. The off-grid points are drawn from the seed at 0.2 to 0.4 or 0.6 to 0.8 of an interval and kept clear of every index and probe coordinate. It writes `check/points.csv` and `check/report.md` and exits 1 when the worst error of a class misses its bound:
+
+| class | bound |
+|---|---|
+| delay and slew at grid points | 2 % or 1 ps |
+| energy at grid points | 3 % or 0.05 fJ |
+| delay and slew off the grid (the Liberty's interpolation) | 5 % or 2 ps |
+| energy off the grid | 5 % or 0.1 fJ |
+| hidden energy as the Liberty books it | 3 % or 0.01 fJ, same sign |
+| delay shift of INVx8 from the kit's own corner, for a corner with parameters set | 20 % or 0.02 ps |
+
+The check's decks raise the kit's resistors below 0.05 ohm to 0.05 ohm, as signoff does, because ngspice's operating point stalls on them in some held states; refin simulates them as written.
+
+`refin kit-power LIB.lib` compares internal, hidden and leakage power with the shipped tables, and `refin reference-report CSV LIB.lib -o FILE` turns signoff's comparison of delays and slews with the kit into histograms by arc class.
+
 ## Testing
 
 On a fresh machine, as root:
@@ -36,7 +69,7 @@ On a fresh machine, as root:
 tools/install && tests/run
 ```
 
-`tests/run` runs the unit tests, builds the L TT corner of the eight cells in `tests/cases/cells.txt`, runs the tests that read the built library, compares its power with the kit, maps a four-bit adder onto it with Yosys, runs `signoff run signoff/refin.toml` whole, writes the kit comparison of delays and slews by arc class, prints `signoff/pending`, and prints the time of each stage. CI (`.ci/run`) runs the same two commands.
+`tests/run` runs the unit tests, then builds and checks the CI corners: L TT and `L_tt_phign4p31_lg18` with the eight cells of `tests/cases/cells.txt`, R TT and SL TT with INVx8, NAND2x1, AOI21x1 and XOR2x2, and L FF and L SS with INVx8 and NAND2x1. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. CI (`.ci/run`) runs the same two commands.
 
 Two gates of our own fail the run when missed: the median error of internal power against the kit's tables (at most 40 %), and of leakage (at most 80 %, because ngspice on the kit's own netlist and card reads 21 to 44 % below the kit's leakage). Signoff holds the kit median of delays and slews to 10 %, the bound for netlists with parasitics.
 
@@ -57,4 +90,4 @@ The kit paths come from `PDK_ROOT` and `FLOW_HOME`. Kit files are read where the
 
 ## Cell set
 
-The cell set is MAJx2, AOI21x1, XOR2x2, OA22x1, AO21x1 and INVx8, with BUFx2 and NAND2x1 for mapping. The kit's 7.5-track library has no OA22x1, so OA22x2 stands in for it. So far the eight cells are characterised in flavour L at TT.
+The cell set is MAJx2, AOI21x1, XOR2x2, OA22x1, AO21x1 and INVx8, with BUFx2 and NAND2x1 for mapping. The kit's 7.5-track library has no OA22x1, so OA22x2 stands in for it. The eight cells are characterised in every flavour and process; CI builds the subsets above to stay within its hour on two cores.
