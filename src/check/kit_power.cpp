@@ -11,6 +11,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "check/statistics.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
 
@@ -470,13 +471,6 @@ void add_leakage(KitPowerData& data, const Side& own, const Side& kit) {
 
 // FIGURES
 
-double median_of(std::vector<double> values) {
-  std::sort(values.begin(), values.end());
-  const std::size_t middle = values.size() / 2;
-  if (values.size() % 2 == 1) return values[middle];
-  return (values[middle - 1] + values[middle]) / 2;
-}
-
 template <std::size_t N>
 std::size_t bin_of(const std::array<double, N>& edges, double value) {
   return static_cast<std::size_t>(std::upper_bound(edges.begin(), edges.end(), value) - edges.begin());
@@ -599,7 +593,6 @@ KitPowerData collect_kit_power(const std::string& our_liberty, const std::string
 }
 
 // The kit has negative internal energies, so the sign is taken against |kit| and stays "ours is above".
-double relative_error_percent(double own, double kit) { return 100 * (own - kit) / std::fabs(kit); }
 
 // BINS
 
@@ -661,14 +654,9 @@ KitPowerFigures kit_power_figures(const KitPowerData& data) {
   for (std::size_t index = 0; index < figures.classes.size(); ++index) {
     InternalClass& figure = figures.classes[index];
     if (figure.entries == 0) continue;
-    std::vector<double> absolute;
-    double sum = 0;
-    for (double error : class_errors[index]) {
-      absolute.push_back(std::fabs(error));
-      sum += error;
-    }
-    figure.median_abs = median_of(absolute);
-    figure.mean_signed = sum / static_cast<double>(figure.entries);
+    ErrorSummary summary = summarise(class_errors[index]);
+    figure.median_abs = summary.median_abs;
+    figure.mean_signed = summary.mean_signed;
   }
 
   bool any_cell = false;

@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "check/reference_report.h"
+#include "check/statistics.h"
 
 namespace refin::check {
 
@@ -78,8 +79,6 @@ struct KitPowerData {
 KitPowerData collect_kit_power(const std::string& our_liberty, const std::string& nldm_folder,
                                const std::string& flavour, const std::string& process);
 
-// (own - kit) / |kit| in percent
-double relative_error_percent(double own, double kit);
 
 // BINS
 

@@ -13,6 +13,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "check/statistics.h"
+
 namespace refin::check {
 
 namespace {
@@ -166,13 +168,6 @@ SenseClass classify_row(const ReferenceRow& row, const std::string& csv, const G
 
 // FIGURES
 
-double median_of(std::vector<double> values) {
-  std::sort(values.begin(), values.end());
-  const std::size_t middle = values.size() / 2;
-  if (values.size() % 2 == 1) return values[middle];
-  return (values[middle - 1] + values[middle]) / 2;
-}
-
 // MARKDOWN
 
 std::string fixed(double value) {
@@ -237,8 +232,7 @@ ReferenceTable read_reference_csv(const std::string& path) {
   return table;
 }
 
-// The kit has a few negative delays, so the sign is taken against |kit| and stays "ours is above".
-double error_percent(const ReferenceRow& row) { return 100 * (row.own_ps - row.kit_ps) / std::fabs(row.kit_ps); }
+double error_percent(const ReferenceRow& row) { return relative_error_percent(row.own_ps, row.kit_ps); }
 
 // CLASSES
 
@@ -352,14 +346,9 @@ ReferenceFigures reference_figures(const ReferenceTable& table, const std::vecto
   for (std::size_t index = 0; index < figures.classes.size(); ++index) {
     ClassFigures& figure = figures.classes[index];
     if (figure.entries == 0) continue;
-    std::vector<double> absolute;
-    double sum = 0;
-    for (double error : errors[index]) {
-      absolute.push_back(std::fabs(error));
-      sum += error;
-    }
-    figure.median_abs = median_of(absolute);
-    figure.mean_signed = sum / static_cast<double>(figure.entries);
+    ErrorSummary summary = summarise(errors[index]);
+    figure.median_abs = summary.median_abs;
+    figure.mean_signed = summary.mean_signed;
     if (!any || figure.median_abs > figures.classes[figures.largest_median].median_abs)
       figures.largest_median = index;
     any = true;
