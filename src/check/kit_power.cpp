@@ -337,18 +337,6 @@ std::vector<TablePair> table_pairs(const Pair& pair, const Side& own, const Side
 
 enum class Sense { positive, negative, non };
 
-bool relates_to(const Group& timing, const std::string& pin) {
-  const Attribute* related = timing.attribute("related_pin");
-  if (!related) return false;
-  for (const std::string& value : related->values) {
-    std::istringstream names(value);
-    std::string name;
-    while (names >> name)
-      if (name == pin) return true;
-  }
-  return false;
-}
-
 Sense sense_of(const Group& timing, const Side& side) {
   const Attribute* found = timing.attribute("timing_sense");
   if (!found)

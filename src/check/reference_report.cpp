@@ -99,18 +99,6 @@ std::string value_or(const Group& group, const std::string& attribute, const std
   return group.attribute(attribute) ? group.value(attribute) : fallback;
 }
 
-bool relates_to(const Group& timing, const std::string& pin) {
-  const Attribute* related = timing.attribute("related_pin");
-  if (!related) return false;
-  for (const std::string& value : related->values) {
-    std::istringstream names(value);
-    std::string name;
-    while (names >> name)
-      if (name == pin) return true;
-  }
-  return false;
-}
-
 Sense sense_of(const Group& timing, const std::string& cell, const std::string& liberty_path) {
   const Attribute* found = timing.attribute("timing_sense");
   if (!found)

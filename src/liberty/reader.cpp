@@ -10,6 +10,7 @@
 #include <cstring>
 #include <filesystem>
 #include <regex>
+#include <sstream>
 
 namespace refin::liberty {
 
@@ -387,6 +388,18 @@ const Group* Group::child(const std::string& child_type, const std::string& arg)
 }
 
 // PARSING
+
+bool relates_to(const Group& group, const std::string& pin) {
+  const Attribute* related = group.attribute("related_pin");
+  if (!related) return false;
+  for (const std::string& value : related->values) {
+    std::istringstream names(value);
+    std::string name;
+    while (names >> name)
+      if (name == pin) return true;
+  }
+  return false;
+}
 
 Group parse(const std::string& text, const std::string& file_name) {
   Parser parser(text, file_name);

@@ -33,6 +33,9 @@ struct Group {
   const Group* child(const std::string& type, const std::string& arg) const;
 };
 
+// True when a timing or power group's related_pin names the pin (it may list several).
+bool relates_to(const Group& group, const std::string& pin);
+
 // Parses Liberty text; comments and line continuations are handled. Errors carry file:line.
 Group parse(const std::string& text, const std::string& file_name);
 

@@ -2,6 +2,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <functional>
 #include <stdexcept>
 #include <string>
 
@@ -28,3 +29,13 @@ inline std::string kit_card(const std::string& process = "TT") {
 }
 inline std::string kit_osdi() { return kit_variable("PDK_ROOT") + "/asap7/models/osdi/bsimcmg.osdi"; }
 inline std::string kit_nldm() { return kit_variable("FLOW_HOME") + "/platforms/asap7/lib/NLDM"; }
+
+// The message of the exception an action throws; the test fails when it throws none.
+inline std::string error_of(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const std::exception& error) {
+    return error.what();
+  }
+  throw std::runtime_error("expected an exception, and none was thrown");
+}

@@ -30,16 +30,6 @@ std::string case_path(const std::string& name) { return project_path("tests/case
 std::string kit_folder() { return case_path("kit"); }
 std::string kit_file() { return kit_folder() + "/asap7sc7p5t_SIMPLE_LVT_TT_nldm_000000.lib"; }
 
-std::string error_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  FAIL("expected an exception");
-  return "";
-}
-
 KitPowerData data_of(const std::string& name) {
   return collect_kit_power(case_path(name), kit_folder(), "LVT", "TT");
 }

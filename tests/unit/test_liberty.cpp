@@ -40,16 +40,6 @@ std::string nldm_folder() {
   return folder;
 }
 
-std::string error_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  FAIL("expected an exception");
-  return "";
-}
-
 struct Run {
   int status = -1;
   std::string output;

@@ -90,7 +90,7 @@ fs::path fake_ngspice(const std::string& name, const std::string& body) {
   return folder;
 }
 
-std::string error_of(const std::function<void()>& action) {
+std::string ngspice_error_of(const std::function<void()>& action) {
   try {
     action();
   } catch (const NgspiceError& error) {
@@ -190,12 +190,12 @@ LeakagePoint invx8_leakage(bool a_high) {
 // Runs with an empty PATH, so the deck is written but ngspice never starts.
 std::string run_without_ngspice(const NgspiceSetup& setup, const ArcPoint& point) {
   PathGuard guard(scratch("empty_path").string());
-  return error_of([&] { run_arc(setup, point); });
+  return ngspice_error_of([&] { run_arc(setup, point); });
 }
 
 std::string leakage_without_ngspice(const NgspiceSetup& setup, const LeakagePoint& point) {
   PathGuard guard(scratch("empty_path").string());
-  return error_of([&] { run_leakage(setup, point); });
+  return ngspice_error_of([&] { run_leakage(setup, point); });
 }
 
 std::string tran_line(const NgspiceSetup& setup) {
@@ -239,7 +239,7 @@ TEST_CASE("ngspice NAND2x1 with B held high rises when A falls", "[ngspice]") {
 
 TEST_CASE("ngspice output that never moves fails naming the deck", "[ngspice]") {
   NgspiceSetup setup = kit_setup("nand2_held");
-  std::string message = error_of([&] { run_arc(setup, nand2_point(false, false)); });
+  std::string message = ngspice_error_of([&] { run_arc(setup, nand2_point(false, false)); });
   CHECK_THAT(message, ContainsSubstring("measure"));
   CHECK_THAT(message, ContainsSubstring((fs::absolute(setup.run_folder) / "deck.sp").string()));
 }
@@ -247,7 +247,7 @@ TEST_CASE("ngspice output that never moves fails naming the deck", "[ngspice]") 
 TEST_CASE("ngspice cell missing from the kit netlist fails", "[ngspice]") {
   ArcPoint point = invx8_point();
   point.cell = "INVx9_ASAP7_75t_L";
-  std::string message = error_of([&] { run_arc(kit_setup("missing_cell"), point); });
+  std::string message = ngspice_error_of([&] { run_arc(kit_setup("missing_cell"), point); });
   CHECK_THAT(message, ContainsSubstring("INVx9_ASAP7_75t_L is not in kit netlist"));
 }
 
@@ -364,12 +364,12 @@ TEST_CASE("ngspice output starting at the wrong rail fails", "[ngspice]") {
   {
     PathGuard guard(fake_ngspice("high_rises", "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = 3e-11'")
                         .string());
-    CHECK_THAT(error_of([&] { run_arc(setup, point); }), ContainsSubstring("not at the rail its rise leaves"));
+    CHECK_THAT(ngspice_error_of([&] { run_arc(setup, point); }), ContainsSubstring("not at the rail its rise leaves"));
   }
   {
     PathGuard guard(fake_ngspice("low_falls", "echo 'output_start = 0'\necho 'delay = 2e-11'\necho 'transition = -3e-11'")
                         .string());
-    CHECK_THAT(error_of([&] { run_arc(setup, point); }), ContainsSubstring("not at the rail its fall leaves"));
+    CHECK_THAT(ngspice_error_of([&] { run_arc(setup, point); }), ContainsSubstring("not at the rail its fall leaves"));
   }
   {
     PathGuard guard(fake_ngspice("near_rises", "echo 'output_start = 0.0699'\necho 'delay = 2e-11'\necho 'transition = 3e-11'")
@@ -379,7 +379,7 @@ TEST_CASE("ngspice output starting at the wrong rail fails", "[ngspice]") {
   {
     PathGuard guard(fake_ngspice("past_rises", "echo 'output_start = 0.0701'\necho 'delay = 2e-11'\necho 'transition = 3e-11'")
                         .string());
-    CHECK_THAT(error_of([&] { run_arc(setup, point); }), ContainsSubstring("output started at 0.0701 V"));
+    CHECK_THAT(ngspice_error_of([&] { run_arc(setup, point); }), ContainsSubstring("output started at 0.0701 V"));
   }
 }
 
@@ -388,7 +388,7 @@ TEST_CASE("ngspice failures in its output name the deck", "[ngspice]") {
   std::string deck = (fs::absolute(setup.run_folder) / "deck.sp").string();
   auto failure = [&](const std::string& name, const std::string& body) {
     PathGuard guard(fake_ngspice(name, body).string());
-    return error_of([&] { run_arc(setup, invx8_point()); });
+    return ngspice_error_of([&] { run_arc(setup, invx8_point()); });
   };
   const std::string good = "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = -3e-11'\n";
 
@@ -423,7 +423,7 @@ TEST_CASE("ngspice run past its time limit is ended", "[ngspice]") {
   NgspiceSetup setup = kit_setup("fake_slow");
   setup.time_limit_seconds = 0.5;
   PathGuard guard(fake_ngspice("slow", "while :; do :; done").string());
-  std::string message = error_of([&] { run_arc(setup, invx8_point()); });
+  std::string message = ngspice_error_of([&] { run_arc(setup, invx8_point()); });
   CHECK_THAT(message, ContainsSubstring("did not finish deck"));
   CHECK_THAT(message, ContainsSubstring("within 0.5 s"));
 }
@@ -712,7 +712,7 @@ TEST_CASE("ngspice still output takes the larger excursion from its starting rai
     return result.output_excursion;
   };
   auto message = [&](double start) {
-    return error_of([&] { excursion(start, start, start); });
+    return ngspice_error_of([&] { excursion(start, start, start); });
   };
 
   CHECK_THAT(excursion(0, 0.2, -0.01), WithinRel(0.2 / 0.7, 1e-6));
@@ -731,7 +731,7 @@ TEST_CASE("ngspice still output with a garbled or missing extreme fails naming t
   const std::string charges = "echo 'vdd_integral = 0'\necho 'vss_integral = 0'\necho 'input_integral = 0'\n";
   auto failure = [&](const std::string& name, const std::string& body) {
     PathGuard guard(fake_ngspice(name, body).string());
-    return error_of([&] { run_arc(setup, aoi21_still_point(true)); });
+    return ngspice_error_of([&] { run_arc(setup, aoi21_still_point(true)); });
   };
 
   std::string message = failure("garbled_high", charges + "echo 'output_start = 0'\necho 'output_high = 0.0x2'\n"
@@ -781,7 +781,7 @@ TEST_CASE("ngspice leakage with an input left out fails on the floating port", "
   NgspiceSetup setup = kit_setup("leakage_floating");
   LeakagePoint point = invx8_leakage(false);
   point.inputs.clear();
-  std::string message = error_of([&] { run_leakage(setup, point); });
+  std::string message = ngspice_error_of([&] { run_leakage(setup, point); });
   CHECK_THAT(message, ContainsSubstring("open port A settled at"));
   CHECK_THAT(message, ContainsSubstring("between the rails"));
   CHECK_THAT(message, ContainsSubstring((fs::absolute(setup.run_folder) / "deck.sp").string()));
@@ -822,7 +822,7 @@ TEST_CASE("ngspice leakage is read with the source current senses", "[ngspice]")
     return run_leakage(setup, invx8_leakage(false));
   };
   auto failure = [&](const std::string& name, const std::string& body) {
-    return error_of([&] { run_with(name, body); });
+    return ngspice_error_of([&] { run_with(name, body); });
   };
 
   LeakageResult result = run_with("leak_good", "echo '\topen_y   6.999988e-01'\necho '\tvvss#branch   3.3e-09'\n"
@@ -1193,7 +1193,7 @@ TEST_CASE("ngspice model override the compiled model ignores fails naming the de
     NgspiceSetup changed = setup;
     changed.overrides.all_models = models;
     PathGuard guard(fake_ngspice(name, ignored + good).string());
-    return error_of([&] { run_arc(changed, invx8_point()); });
+    return ngspice_error_of([&] { run_arc(changed, invx8_point()); });
   };
 
   std::string message = message_for("ignored_coremod", {{"COREMOD", 1}});
@@ -1206,7 +1206,7 @@ TEST_CASE("ngspice model override the compiled model ignores fails naming the de
 TEST_CASE("ngspice INVx8 run with a card parameter the compiled model lacks fails", "[ngspice]") {
   NgspiceSetup setup = kit_setup("override_ignored_kit");
   setup.overrides.nmos_model = {{"version", 107}};
-  CHECK_THAT(error_of([&] { run_arc(setup, invx8_point()); }), ContainsSubstring("ngspice ignored model override version"));
+  CHECK_THAT(ngspice_error_of([&] { run_arc(setup, invx8_point()); }), ContainsSubstring("ngspice ignored model override version"));
 }
 
 TEST_CASE("ngspice cell netlist raises resistors below 0.05 ohm and keeps the rest", "[ngspice]") {

@@ -16,7 +16,7 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-std::string error_of(const std::function<void()>& action) {
+std::string invalid_argument_of(const std::function<void()>& action) {
   try {
     action();
   } catch (const std::invalid_argument& error) {
@@ -26,7 +26,7 @@ std::string error_of(const std::function<void()>& action) {
 }
 
 std::string error_of_set(const std::string& set_list, const std::string& flavour = "L") {
-  return error_of([&] { parse_corner(flavour, "tt", set_list); });
+  return invalid_argument_of([&] { parse_corner(flavour, "tt", set_list); });
 }
 
 }  // namespace
@@ -258,12 +258,12 @@ TEST_CASE("a garbled list is refused", "[parameters]") {
 }
 
 TEST_CASE("an unknown flavour or process is refused", "[parameters]") {
-  CHECK_THAT(error_of([] { parse_corner("nokit", "tt", ""); }),
+  CHECK_THAT(invalid_argument_of([] { parse_corner("nokit", "tt", ""); }),
              ContainsSubstring("unknown flavour 'nokit' (L, R or SL)"));
-  CHECK_THAT(error_of([] { parse_corner("L", "nokit", ""); }),
+  CHECK_THAT(invalid_argument_of([] { parse_corner("L", "nokit", ""); }),
              ContainsSubstring("unknown process 'nokit' (tt, ff or ss)"));
-  CHECK_THAT(error_of([] { parse_corner("l", "tt", ""); }), ContainsSubstring("unknown flavour 'l'"));
-  CHECK_THAT(error_of([] { parse_corner("L", "TT", ""); }), ContainsSubstring("unknown process 'TT'"));
+  CHECK_THAT(invalid_argument_of([] { parse_corner("l", "tt", ""); }), ContainsSubstring("unknown flavour 'l'"));
+  CHECK_THAT(invalid_argument_of([] { parse_corner("L", "TT", ""); }), ContainsSubstring("unknown process 'TT'"));
 }
 
 // KIT NETLIST

@@ -29,16 +29,6 @@ namespace {
 
 std::string case_path(const std::string& name) { return project_path("tests/cases/reference/" + name); }
 
-std::string error_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  FAIL("expected an exception");
-  return "";
-}
-
 ReferenceFigures figures_of(const std::string& csv, const std::string& liberty = "small.lib") {
   const ReferenceTable table = read_reference_csv(case_path(csv));
   const refin::liberty::Group library = refin::liberty::read_file(case_path(liberty));

@@ -48,15 +48,6 @@ CornerNetlist kit_corner(const std::string& cell, const CornerOverrides& overrid
   return write_corner_netlist(loaded_kit_netlist(), loaded_kit_cards(), cell, overrides, known_to_ngspice);
 }
 
-std::string error_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  return "no error";
-}
-
 const std::string& card_value(const ModelCard& card, const std::string& key) {
   for (const auto& [name, value] : card.params)
     if (name == key) return value;
