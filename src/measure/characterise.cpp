@@ -247,6 +247,8 @@ Bench::Run Bench::run_edge(const std::string& input, const std::string& output, 
     options.stop_when = [&](double time, const std::vector<double>& x) {
       return closer.add(time, -x[vdd_branch], x[vss_branch], x[output_node]);
     };
+    // the step cap keeps the edges accurate; once the output is past its far threshold the error control suffices
+    options.max_step_released = [&] { return closer.output_done(); };
   } else {
     options.stop_when = [&](double time, const std::vector<double>& x) {
       return time >= edge.end && (rising ? x[output_node] >= settled_level : x[output_node] <= settled_level);

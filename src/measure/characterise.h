@@ -82,6 +82,7 @@ class WindowCloser {
 
   bool add(double time, double vdd_current, double vss_current, double output_voltage);
   bool capped() const { return capped_; }
+  bool output_done() const { return far_time_ >= 0 && last_time_ >= edge_.end; }  // output past its far threshold
 
  private:
   struct Point {

@@ -52,6 +52,7 @@ struct Statistics {
 struct TransientOptions {
   double stop_time = 0;          // s
   double max_step = 0;           // s; 0 leaves it to the error control
+  std::function<bool()> max_step_released;  // once true, max_step no longer applies
   double first_step = 1e-15;     // s
   std::vector<int> probe_nodes;  // node voltages to record
   std::vector<int> probe_sources;  // source branch currents to record

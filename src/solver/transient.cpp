@@ -90,7 +90,8 @@ Trace Circuit::transient(const TransientOptions& options, const std::vector<doub
   bool have_previous = false;
 
   while (time < options.stop_time * (1 - 1e-12)) {
-    if (options.max_step > 0) step = std::min(step, options.max_step);
+    if (options.max_step > 0 && !(options.max_step_released && options.max_step_released()))
+      step = std::min(step, options.max_step);
     double target = breakpoints[next_breakpoint];
     bool at_breakpoint = false;
     if (time + step >= target * (1 - 1e-12) || time + 1.01 * step > target) {
