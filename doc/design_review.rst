@@ -21,7 +21,7 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - A default timing group holding one state is 29 to 40 % short on MAJx2 B, and a unate default on XOR2x2 is wrong.
      - high
      - A default group only where every state shares a sense, each table the pointwise maximum over the states; none where the senses differ.
-     - Unit tests of XOR2 and MAJ planning and of the pointwise maximum in both orders. Signoff arcs on MAJx2 and XOR2x2 come with the cell set.
+     - Unit tests of XOR2 and MAJ planning and of the pointwise maximum in both orders; signoff's arcs check on MAJx2 and XOR2x2 in every CI run.
    * - R3
      - Three of the four planted faults crash or change nothing the bounds can see.
      - high
@@ -46,12 +46,12 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - Dropping BUFx2 or NAND2x1 after a miss makes ABC crash.
      - medium
      - Ordered stand-ins from the kit, named in the report, and a mapping error that names the dropped cells.
-     - The mapping check maps a four-bit adder in every CI run. The stand-ins and their test come with the cell set.
+     - The mapping check maps a four-bit adder in every CI run; a unit test drops NAND2x1's shipped cell and finds NAND2xp5 standing in, and another finds the mapping check failing with the dropped cells' reasons when no NAND2 passed.
    * - R8
      - CI does not fit in 60 minutes on two cores.
      - high
      - A speed target of 0.1 s a transient, R and SL on a four-cell subset until it is met, faults that rebuild one test with the compiler cache.
-     - ``tests/run`` prints the time of each stage. The fault copy reuses the compiler cache kept under ``build/``.
+     - ``tests/run`` prints the time of each stage, and CI builds R, SL, FF and SS on subsets. The fault copy reuses the compiler cache kept under ``build/``. The speed target is not met yet and stands in ``signoff/pending``.
    * - R9
      - An energy window closed on current settling never closes under trapezoidal ringing.
      - high
