@@ -79,7 +79,7 @@ refin needs these tools on the machine, and the tests call each of them:
 
 | tool | use |
 |---|---|
-| ngspice 45 | second simulation in the unit tests |
+| ngspice 45 | refin check, and the second simulations in the unit tests |
 | yosys | mapping check |
 | sta (OpenSTA) | reading the written Liberty in the unit tests |
 | signoff | the project's sign-off |
@@ -90,4 +90,4 @@ The kit paths come from `PDK_ROOT` and `FLOW_HOME`. Kit files are read where the
 
 ## Cell set
 
-The cell set is MAJx2, AOI21x1, XOR2x2, OA22x1, AO21x1 and INVx8, with BUFx2 and NAND2x1 for mapping. The kit's 7.5-track library has no OA22x1, so OA22x2 stands in for it. The eight cells are characterised in every flavour and process; CI builds the subsets above to stay within its hour on two cores.
+The cell set is MAJx2, AOI21x1, XOR2x2, OA22x1, AO21x1 and INVx8, with BUFx2 and NAND2x1 for mapping. The kit's 7.5-track library has no OA22x1, so OA22x2 stands in for it. refin characterises the eight cells in any flavour and process; CI builds the subsets above to stay within its hour on two cores.
