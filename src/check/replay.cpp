@@ -325,7 +325,7 @@ int run_replay(const ReplayOptions& options) {
     return setup;
   };
   auto point_for = [&](const CellData& cell, const std::string& input, const std::string& output, bool rises,
-                       const cell::State& side, double slew, double load) {
+                       bool output_rises, const cell::State& side, double slew, double load) {
     check::ArcPoint point;
     point.cell = cell.name;
     point.ports = cell.ports;
@@ -336,9 +336,9 @@ int run_replay(const ReplayOptions& options) {
     point.edge = (rises ? conditions.rise : conditions.fall).edge(slew);
     point.load_ff = load;
     point.input_threshold = rises ? conditions.input_threshold_rise : conditions.input_threshold_fall;
-    point.output_threshold = conditions.output_threshold_rise;
-    point.slew_lower = conditions.slew_lower_rise;
-    point.slew_upper = conditions.slew_upper_rise;
+    point.output_threshold = output_rises ? conditions.output_threshold_rise : conditions.output_threshold_fall;
+    point.slew_lower = output_rises ? conditions.slew_lower_rise : conditions.slew_lower_fall;
+    point.slew_upper = output_rises ? conditions.slew_upper_rise : conditions.slew_upper_fall;
     return point;
   };
 
@@ -356,8 +356,8 @@ int run_replay(const ReplayOptions& options) {
                                                                 sampled.slew, sampled.load);
           check::NgspiceEnergy reference =
               ngspice_energy(setup_for(worker),
-                             point_for(cell, arc.input, arc.output, choice.input_rises, state.side, sampled.slew,
-                                       sampled.load),
+                             point_for(cell, arc.input, arc.output, choice.input_rises, own.output_rises, state.side,
+                                       sampled.slew, sampled.load),
                              own.window);
 
           std::string when = arc.states.size() > 1 ? cell::when_condition(state.side) : "";
@@ -417,7 +417,7 @@ int run_replay(const ReplayOptions& options) {
         measure::HiddenResult own =
             bench_for(worker, cell).hidden(largest.pin, cell.outputs.front(), largest.rises, side, largest.slew, load);
         check::ArcPoint point =
-            point_for(cell, largest.pin, cell.outputs.front(), largest.rises, side, largest.slew, load);
+            point_for(cell, largest.pin, cell.outputs.front(), largest.rises, false, side, largest.slew, load);
         point.output_still = true;
         check::NgspiceEnergy reference = ngspice_energy(setup_for(worker), point, own.window);
         ReplayRow row{cell.name, "hidden", "hidden_energy", largest.pin + "@" + largest.when,
@@ -469,7 +469,8 @@ int run_replay(const ReplayOptions& options) {
                            kit_bench.arc(input, output, rises, {}, slew, load).delay;
         check::NgspiceSetup shifted = setup_for(worker), unshifted = setup_for(worker);
         unshifted.overrides = {};
-        check::ArcPoint point = point_for(cell, input, output, rises, {}, slew, load);
+        // INVx8 inverts, so its output edge is the opposite of its input's
+        check::ArcPoint point = point_for(cell, input, output, rises, !rises, {}, slew, load);
         check::ArcResult moved = check::run_arc(shifted, point);
         double reference_shift = moved.delay_ps - check::run_arc(unshifted, point).delay_ps;
         ReplayRow row{cell.name, "differential", "delay_shift", input + "-" + output, moved.output_rises ? "rise" : "fall",
