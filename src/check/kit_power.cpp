@@ -11,6 +11,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "check/markdown.h"
 #include "check/statistics.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
@@ -473,20 +474,6 @@ std::string label_of(const std::array<double, N>& edges, std::size_t bin) {
 
 // MARKDOWN
 
-std::string fixed(double value, int digits = 2) {
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
-  return buffer;
-}
-
-std::string cell_text(const std::string& text) {
-  std::string escaped;
-  for (char c : text) {
-    if (c == '|') escaped += '\\';
-    escaped += c;
-  }
-  return escaped;
-}
 
 std::string file_name(const std::string& path) { return std::filesystem::path(path).filename().string(); }
 

@@ -13,6 +13,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "check/markdown.h"
 #include "check/statistics.h"
 
 namespace refin::check {
@@ -158,21 +159,6 @@ SenseClass classify_row(const ReferenceRow& row, const std::string& csv, const G
 
 // MARKDOWN
 
-std::string fixed(double value) {
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, "%.2f", value);
-  return buffer;
-}
-
-// A pipe would end a table cell, even inside a code span.
-std::string cell_text(const std::string& text) {
-  std::string escaped;
-  for (char c : text) {
-    if (c == '|') escaped += '\\';
-    escaped += c;
-  }
-  return escaped;
-}
 
 }  // namespace
 

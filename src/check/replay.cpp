@@ -18,6 +18,7 @@
 
 #include "cell/plan.h"
 #include "check/energy.h"
+#include "check/markdown.h"
 #include "check/ngspice.h"
 #include "check/sample.h"
 #include "liberty/reader.h"
@@ -36,12 +37,6 @@ namespace {
 std::string lower(std::string text) {
   std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
   return text;
-}
-
-std::string fixed(double value, int digits) {
-  std::ostringstream out;
-  out << std::fixed << std::setprecision(digits) << value;
-  return out.str();
 }
 
 // "(A1 * !A2)" into a state

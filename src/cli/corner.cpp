@@ -19,6 +19,7 @@
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "measure/library.h"
+#include "check/markdown.h"
 #include "corner/parameters.h"
 #include "measure/shipped.h"
 #include "spice/corner_netlist.h"
@@ -26,6 +27,8 @@
 namespace fs = std::filesystem;
 
 namespace refin::cli {
+
+using check::fixed;
 
 namespace {
 
@@ -83,12 +86,6 @@ std::vector<std::string> read_cell_list(const std::string& path) {
   }
   if (cells.empty()) throw std::runtime_error("cell list " + path + " names no cell");
   return cells;
-}
-
-std::string fixed(double value, int digits) {
-  std::ostringstream out;
-  out << std::fixed << std::setprecision(digits) << value;
-  return out.str();
 }
 
 }  // namespace

@@ -10,6 +10,7 @@
 #include "cell/plan.h"
 #include "check/ngspice.h"
 #include "kit.h"
+#include "kit_cell.h"
 #include "measure/characterise.h"
 #include "measure/library.h"
 #include "measure/shipped.h"
@@ -107,45 +108,16 @@ TEST_CASE("XOR2 arcs have states of opposite sense and MAJ arcs two of one sense
 }
 
 // BENCH ON THE KIT
-namespace {
-
-struct InverterBench {
-  liberty::ShippedCell shipped;
-  measure::Conditions conditions;
-  spice::Library corner;
-  std::shared_ptr<const osdi::Module> module;
-
-  InverterBench() {
-    shipped = liberty::find_shipped_cell(kit_nldm(), "LVT", "TT", "INVx8_ASAP7_75t_L");
-    conditions = measure::read_conditions(shipped.library);
-    conditions.rise = measure::driver_waveform(shipped.library, "PreDriver20.5:rise");
-    conditions.fall = measure::driver_waveform(shipped.library, "PreDriver20.5:fall");
-    module = osdi::Module::load(kit_osdi(), "bsimcmg_va");
-    auto netlist = spice::Library::read(kit_netlist());
-    auto cards = spice::Library::read(kit_card());
-    spice::CornerOverrides overrides;
-    overrides.suffix = "L_tt";
-    auto written = spice::write_corner_netlist(netlist, cards, "INVx8_ASAP7_75t_L", overrides,
-                                               [&](const std::string& name) { return module->parameter_id(name) >= 0; });
-    corner = spice::Library::parse(written.text, "INVx8_ASAP7_75t_L.sp");
-  }
-  measure::Bench bench(const measure::Conditions& with) {
-    return measure::Bench(corner, "INVx8_ASAP7_75t_L", {"A"}, {"Y"}, module, with);
-  }
-};
-
-}  // namespace
-
 TEST_CASE("driver waveform and straight ramp give different tables") {
-  InverterBench kit;
-  measure::Bench shaped = kit.bench(kit.conditions);
+  KitCell kit("INVx8_ASAP7_75t_L");
+  measure::Bench shaped = kit.bench({"A"}, {"Y"});
 
   // a straight ramp whose 10 to 90 percent time equals the slew
   measure::Conditions ramp_conditions = kit.conditions;
   liberty::Table ramp{{80}, {0, 1}, {0, 80 / 0.8}};
   ramp_conditions.rise = measure::DriverWaveform("ramp", ramp);
   ramp_conditions.fall = measure::DriverWaveform("ramp", ramp);
-  measure::Bench straight = kit.bench(ramp_conditions);
+  measure::Bench straight = kit.bench({"A"}, {"Y"}, ramp_conditions);
 
   auto with_waveform = shaped.arc("A", "Y", true, {}, 80, 46.08);
   auto with_ramp = straight.arc("A", "Y", true, {}, 80, 46.08);
@@ -155,8 +127,8 @@ TEST_CASE("driver waveform and straight ramp give different tables") {
 }
 
 TEST_CASE("inverter delay has the sense and size of a hand estimate") {
-  InverterBench kit;
-  measure::Bench bench = kit.bench(kit.conditions);
+  KitCell kit("INVx8_ASAP7_75t_L");
+  measure::Bench bench = kit.bench({"A"}, {"Y"});
   auto rise_out = bench.arc("A", "Y", false, {}, 5, 184.32);
   auto fall_out = bench.arc("A", "Y", true, {}, 5, 184.32);
   // at a fast edge and a large load the output lies between a linear ramp (delay over
@@ -171,7 +143,7 @@ TEST_CASE("inverter delay has the sense and size of a hand estimate") {
 }
 
 TEST_CASE("a shipped function that the DC truth table contradicts refuses the cell") {
-  InverterBench kit;
+  KitCell kit("INVx8_ASAP7_75t_L");
   measure::CellSpec spec = measure::cell_spec(kit.shipped);
   REQUIRE(spec.functions.at("Y") == "!A");
   spec.functions["Y"] = "A";
@@ -189,8 +161,8 @@ TEST_CASE("a shipped function that the DC truth table contradicts refuses the ce
 
 // SECOND SIMULATION
 TEST_CASE("refin matches ngspice on INVx8 at one grid point") {
-  InverterBench kit;
-  measure::Bench bench = kit.bench(kit.conditions);
+  KitCell kit("INVx8_ASAP7_75t_L");
+  measure::Bench bench = kit.bench({"A"}, {"Y"});
 
   check::NgspiceSetup setup;
   setup.kit_netlist = kit_netlist();

@@ -10,6 +10,7 @@
 #include "liberty/reader.h"
 #include "liberty/table.h"
 #include "kit.h"
+#include "kit_cell.h"
 #include "measure/characterise.h"
 #include "measure/library.h"
 #include "measure/shipped.h"
@@ -93,42 +94,6 @@ TEST_CASE("a hidden toggle that moves the output past 10 percent is refused") {
 
 // CELLS ON THE KIT
 namespace {
-
-struct KitCell {
-  std::string name;
-  liberty::ShippedCell shipped;
-  measure::Conditions conditions;
-  spice::Library corner;
-  std::shared_ptr<const osdi::Module> module;
-  explicit KitCell(const std::string& cell) : name(cell) {
-    shipped = liberty::find_shipped_cell(kit_nldm(), "LVT", "TT", cell);
-    conditions = measure::read_conditions(shipped.library);
-    conditions.rise = measure::driver_waveform(shipped.library, "PreDriver20.5:rise");
-    conditions.fall = measure::driver_waveform(shipped.library, "PreDriver20.5:fall");
-    module = osdi::Module::load(kit_osdi(), "bsimcmg_va");
-    auto netlist = spice::Library::read(kit_netlist());
-    auto cards = spice::Library::read(kit_card());
-    spice::CornerOverrides overrides;
-    overrides.suffix = "L_tt";
-    auto written = spice::write_corner_netlist(netlist, cards, cell, overrides,
-                                               [&](const std::string& parameter) { return module->parameter_id(parameter) >= 0; });
-    corner = spice::Library::parse(written.text, cell + ".sp");
-  }
-  measure::Bench bench(const std::vector<std::string>& inputs, const std::vector<std::string>& outputs) {
-    return measure::Bench(corner, name, inputs, outputs, module, conditions);
-  }
-  check::NgspiceSetup ngspice(const std::string& folder) const {
-    check::NgspiceSetup setup;
-    setup.kit_netlist = kit_netlist();
-    setup.model_card = kit_card();
-    setup.osdi = kit_osdi();
-    setup.template_folder = project_path("templates/ngspice");
-    setup.run_folder = (std::filesystem::temp_directory_path() / folder).string();
-    setup.vdd = conditions.vdd;
-    setup.temperature = conditions.temperature;
-    return setup;
-  }
-};
 
 // the specification's bounds for refin against ngspice: 3 % or 0.05 fJ, hidden 3 % or 0.01 fJ
 bool within(double own, double reference, double percent, double femtojoules) {
