@@ -265,6 +265,7 @@ int run_replay(const ReplayOptions& options) {
     cell.loads.probes = record.at("probe_loads").get<std::vector<double>>();
     for (const liberty::Group* leakage : cell_group->children("leakage_power"))
       if (!attribute_or(*leakage, "when").empty()) cell.leakage.push_back(leakage);
+    if (cell.leakage.empty()) throw std::runtime_error(cell.name + " has no leakage_power group with a when");
 
     cell.netlist = std::make_shared<spice::Library>(
         spice::Library::read((folder / "netlists" / (cell.name + ".sp")).string()));
@@ -282,7 +283,7 @@ int run_replay(const ReplayOptions& options) {
     std::vector<size_t> states_per_arc;
     for (const auto& arc : cell.plan.arcs) states_per_arc.push_back(arc.states.size());
     cell.sample = draw_cell_sample(cell.name, states_per_arc, cell.slews, cell.loads,
-                                   std::max<size_t>(cell.leakage.size(), 1), options.seed);
+                                   cell.leakage.size(), options.seed);
     cells.push_back(std::move(cell));
   }
   if (cells.empty()) throw std::runtime_error(library_path.string() + " holds no cell");
@@ -425,8 +426,7 @@ int run_replay(const ReplayOptions& options) {
       });
 
     // ONE LEAKAGE STATE
-    if (!cell.leakage.empty())
-      jobs.push_back([&](int worker) {
+    jobs.push_back([&](int worker) {
         const liberty::Group& group = *cell.leakage.at(cell.sample.leakage_state);
         std::string when = attribute_or(group, "when");
         check::LeakageResult reference =

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <memory>
 #include <string>
 #include <vector>
@@ -43,6 +44,23 @@ struct KitCell {
   refin::measure::Bench bench(const std::vector<std::string>& inputs, const std::vector<std::string>& outputs,
                               const refin::measure::Conditions& with) {
     return refin::measure::Bench(corner, name, inputs, outputs, module, with);
+  }
+
+  // An ngspice point on the header's driver edge; ports in the kit subcircuit's order.
+  refin::check::ArcPoint point(const std::vector<std::string>& ports, const std::string& input,
+                               const std::string& output, bool rises, const std::map<std::string, bool>& side,
+                               double slew, double load, bool output_still = false) const {
+    refin::check::ArcPoint point;
+    point.cell = name;
+    point.ports = ports;
+    point.input_pin = input;
+    point.output_pin = output;
+    point.input_rises = rises;
+    point.side_inputs = side;
+    point.output_still = output_still;
+    point.edge = (rises ? conditions.rise : conditions.fall).edge(slew);
+    point.load_ff = load;
+    return point;
   }
 
   refin::check::NgspiceSetup ngspice(const std::string& folder) const {

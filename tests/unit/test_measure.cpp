@@ -164,24 +164,10 @@ TEST_CASE("refin matches ngspice on INVx8 at one grid point") {
   KitCell kit("INVx8_ASAP7_75t_L");
   measure::Bench bench = kit.bench({"A"}, {"Y"});
 
-  check::NgspiceSetup setup;
-  setup.kit_netlist = kit_netlist();
-  setup.model_card = kit_card();
-  setup.osdi = kit_osdi();
-  setup.template_folder = project_path("templates/ngspice");
-  setup.run_folder = (std::filesystem::temp_directory_path() / "refin_second_simulation").string();
-  setup.vdd = kit.conditions.vdd;
-  setup.temperature = kit.conditions.temperature;
+  check::NgspiceSetup setup = kit.ngspice("refin_second_simulation");
 
   for (bool rises : {true, false}) {
-    check::ArcPoint point;
-    point.cell = "INVx8_ASAP7_75t_L";
-    point.ports = {"VSS", "VDD", "A", "Y"};
-    point.input_pin = "A";
-    point.output_pin = "Y";
-    point.input_rises = rises;
-    point.edge = (rises ? kit.conditions.rise : kit.conditions.fall).edge(80);
-    point.load_ff = 46.08;
+    check::ArcPoint point = kit.point({"VSS", "VDD", "A", "Y"}, "A", "Y", rises, {}, 80, 46.08);
 
     auto started = std::chrono::steady_clock::now();
     measure::ArcResult own = bench.arc("A", "Y", rises, {}, 80, 46.08);

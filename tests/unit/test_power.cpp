@@ -143,14 +143,7 @@ TEST_CASE("INVx8 rail energies match ngspice over the same window") {
   check::NgspiceSetup setup = kit.ngspice("refin_energy_inverter");
   for (bool rises : {true, false}) {
     measure::ArcResult own = bench.arc("A", "Y", rises, {}, 80, 46.08);
-    check::ArcPoint point;
-    point.cell = kit.name;
-    point.ports = {"VSS", "VDD", "A", "Y"};
-    point.input_pin = "A";
-    point.output_pin = "Y";
-    point.input_rises = rises;
-    point.edge = (rises ? kit.conditions.rise : kit.conditions.fall).edge(80);
-    point.load_ff = 46.08;
+    check::ArcPoint point = kit.point({"VSS", "VDD", "A", "Y"}, "A", "Y", rises, {}, 80, 46.08);
     check::NgspiceEnergy reference = check::ngspice_energy(setup, point, own.window);
     INFO("input " << (rises ? "rising" : "falling") << ": refin VDD " << own.energy_vdd << " VSS " << own.energy_vss
                   << " fJ, ngspice VDD " << reference.energy.vdd << " VSS " << reference.energy.vss << " fJ over "
@@ -168,16 +161,7 @@ TEST_CASE("AOI21x1 B hidden energy matches ngspice in size and sign") {
   cell::State side{{"A1", true}, {"A2", true}};
   for (bool rises : {true, false}) {
     measure::HiddenResult own = bench.hidden("B", "Y", rises, side, 20, 0.72);
-    check::ArcPoint point;
-    point.cell = kit.name;
-    point.ports = {"VSS", "VDD", "B", "A1", "A2", "Y"};
-    point.input_pin = "B";
-    point.output_pin = "Y";
-    point.input_rises = rises;
-    point.side_inputs = side;
-    point.output_still = true;
-    point.edge = (rises ? kit.conditions.rise : kit.conditions.fall).edge(20);
-    point.load_ff = 0.72;
+    check::ArcPoint point = kit.point({"VSS", "VDD", "B", "A1", "A2", "Y"}, "B", "Y", rises, side, 20, 0.72, true);
     check::NgspiceEnergy reference = check::ngspice_energy(setup, point, own.window);
     double own_total = own.energy_vdd + own.energy_vss;
     double reference_total = reference.energy.vdd + reference.energy.vss;
@@ -218,16 +202,7 @@ TEST_CASE("AOI21x1 B hidden energy as the library books it matches ngspice", "[l
   check::NgspiceSetup setup = kit.ngspice("refin_energy_booked");
   for (bool rises : {true, false}) {
     measure::HiddenResult own = bench.hidden("B", "Y", rises, {{"A1", true}, {"A2", true}}, 20, 0.72);
-    check::ArcPoint point;
-    point.cell = kit.name;
-    point.ports = {"VSS", "VDD", "B", "A1", "A2", "Y"};
-    point.input_pin = "B";
-    point.output_pin = "Y";
-    point.input_rises = rises;
-    point.side_inputs = {{"A1", true}, {"A2", true}};
-    point.output_still = true;
-    point.edge = (rises ? kit.conditions.rise : kit.conditions.fall).edge(20);
-    point.load_ff = 0.72;
+    check::ArcPoint point = kit.point({"VSS", "VDD", "B", "A1", "A2", "Y"}, "B", "Y", rises, {{"A1", true}, {"A2", true}}, 20, 0.72, true);
     check::NgspiceEnergy reference = check::ngspice_energy(setup, point, own.window);
     double reference_total = reference.energy.vdd + reference.energy.vss;
     double library_total = booked(rises ? "rise_power" : "fall_power", 20);
