@@ -20,6 +20,7 @@
 #include "liberty/writer.h"
 #include "measure/library.h"
 #include "check/markdown.h"
+#include "cli/cell_list.h"
 #include "corner/parameters.h"
 #include "measure/shipped.h"
 #include "spice/corner_netlist.h"
@@ -66,26 +67,6 @@ std::string environment(const char* name) {
 
 void require_file(const std::string& path, const std::string& what) {
   if (!fs::is_regular_file(path)) throw std::runtime_error(what + " not found: " + path);
-}
-
-std::vector<std::string> read_cell_list(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read cell list " + path);
-  std::vector<std::string> cells;
-  std::string line;
-  int number = 0;
-  while (std::getline(in, line)) {
-    ++number;
-    auto hash = line.find('#');
-    if (hash != std::string::npos) line.erase(hash);
-    std::istringstream words(line);
-    std::string name, extra;
-    if (!(words >> name)) continue;
-    if (words >> extra) throw std::runtime_error(path + ":" + std::to_string(number) + ": one cell name a line");
-    cells.push_back(name);
-  }
-  if (cells.empty()) throw std::runtime_error("cell list " + path + " names no cell");
-  return cells;
 }
 
 }  // namespace
