@@ -1,12 +1,17 @@
 #include "osdi/device.h"
 
 #include <dlfcn.h>
+#include <elf.h>
 
 #include <algorithm>
 #include <cctype>
+#include <cerrno>
 #include <cstdlib>
 #include <cstring>
+#include <filesystem>
+#include <fstream>
 #include <iostream>
+#include <vector>
 
 namespace refin::osdi {
 
@@ -62,12 +67,138 @@ void write_parameter(void* target, uint32_t flags, double value, const std::stri
   }
 }
 
+// FILE CHECK
+// dlopen maps the segments that the program headers name and reads relocations from them, so a file
+// cut short is touched past its end and the process dies of SIGBUS with no message. The headers and
+// tables are read here first, and a file that does not hold what they promise is refused by name.
+static_assert(__BYTE_ORDER__ == __ORDER_LITTLE_ENDIAN__, "the ELF fields are read in the host's byte order");
+
+void check_elf_file(const std::string& path) {
+  auto refuse = [&](const std::string& reason) { throw OsdiError("cannot load OSDI file " + path + ": " + reason); };
+  namespace fs = std::filesystem;
+  std::error_code error;
+  fs::file_status status = fs::status(path, error);
+  if (!fs::exists(status)) refuse(error ? error.message() : "no such file");
+  if (fs::is_directory(status)) refuse("it is a folder, not a file");
+  if (!fs::is_regular_file(status)) refuse("it is not a regular file");
+  std::uint64_t size = fs::file_size(path, error);
+  if (error) refuse(error.message());
+  std::ifstream in(path, std::ios::binary);
+  if (!in) refuse(std::string("cannot open it: ") + std::strerror(errno));
+
+  std::string file_end =
+      "past the end of the file at " + std::to_string(size) + " bytes; the file is cut short or damaged";
+  auto read_at = [&](std::uint64_t offset, void* target, std::size_t bytes) {
+    in.seekg(static_cast<std::streamoff>(offset));
+    in.read(static_cast<char*>(target), static_cast<std::streamsize>(bytes));
+    if (!in) refuse("cannot read " + std::to_string(bytes) + " bytes at offset " + std::to_string(offset));
+  };
+  // count entries of entry bytes from offset lie inside the file; count * entry stays far below 2^64 wherever
+  // it is called (16-bit counts and sizes, a count of 1, or a count checked against the file size first)
+  auto inside = [&](std::uint64_t offset, std::uint64_t count, std::uint64_t entry) {
+    return offset <= size && count * entry <= size - offset;
+  };
+
+  // HEADER
+  Elf64_Ehdr header;
+  if (size < sizeof header)
+    refuse("the file is " + std::to_string(size) + " bytes, shorter than the " + std::to_string(sizeof header) +
+           "-byte ELF64 header; it is cut short or not a compiled model");
+  read_at(0, &header, sizeof header);
+  if (std::memcmp(header.e_ident, ELFMAG, SELFMAG) != 0)
+    refuse("not an ELF file (it does not start with the bytes 7f 45 4c 46); it is not a compiled model");
+  if (header.e_ident[EI_CLASS] != ELFCLASS64)
+    refuse("not a 64-bit ELF file (class " + std::to_string(header.e_ident[EI_CLASS]) + ")");
+  if (header.e_ident[EI_DATA] != ELFDATA2LSB)
+    refuse("not a little-endian ELF file (data encoding " + std::to_string(header.e_ident[EI_DATA]) + ")");
+  if (header.e_type != ET_DYN)
+    refuse("not an ELF shared object (type " + std::to_string(header.e_type) + ", expected " +
+           std::to_string(ET_DYN) + ")");
+
+  // TABLES
+  std::vector<Elf64_Phdr> segments(header.e_phnum);
+  if (header.e_phnum > 0) {
+    if (header.e_phentsize != sizeof(Elf64_Phdr))
+      refuse("program header entries of " + std::to_string(header.e_phentsize) + " bytes, expected " +
+             std::to_string(sizeof(Elf64_Phdr)));
+    if (!inside(header.e_phoff, header.e_phnum, header.e_phentsize))
+      refuse("the program header table (" + std::to_string(header.e_phnum) + " entries from byte " +
+             std::to_string(header.e_phoff) + ", ending at byte " +
+             std::to_string(header.e_phoff + header.e_phnum * sizeof(Elf64_Phdr)) + ") runs " + file_end);
+    read_at(header.e_phoff, segments.data(), segments.size() * sizeof(Elf64_Phdr));
+  }
+
+  // no section table, as after sstrip, leaves the segments to check
+  std::vector<Elf64_Shdr> sections;
+  if (header.e_shoff != 0) {
+    if (header.e_shentsize != sizeof(Elf64_Shdr))
+      refuse("section header entries of " + std::to_string(header.e_shentsize) + " bytes, expected " +
+             std::to_string(sizeof(Elf64_Shdr)));
+    // with 0xff00 sections or more, e_shnum is 0 and section 0 holds the count
+    std::uint64_t count = header.e_shnum;
+    if (count == 0) {
+      if (!inside(header.e_shoff, 1, sizeof(Elf64_Shdr)))
+        refuse("the section header table (from byte " + std::to_string(header.e_shoff) + ") runs " + file_end);
+      Elf64_Shdr first;
+      read_at(header.e_shoff, &first, sizeof first);
+      count = first.sh_size;
+      if (count > size / sizeof(Elf64_Shdr))
+        refuse("the section header table claims " + std::to_string(count) + " entries, more than the file of " +
+               std::to_string(size) + " bytes holds");
+    }
+    if (!inside(header.e_shoff, count, sizeof(Elf64_Shdr)))
+      refuse("the section header table (" + std::to_string(count) + " entries from byte " +
+             std::to_string(header.e_shoff) + ", ending at byte " +
+             std::to_string(header.e_shoff + count * sizeof(Elf64_Shdr)) + ") runs " + file_end);
+    sections.resize(count);
+    read_at(header.e_shoff, sections.data(), sections.size() * sizeof(Elf64_Shdr));
+  }
+
+  // SECTIONS
+  // named when the name table itself lies in the file
+  std::vector<char> names;
+  std::uint64_t names_index =
+      header.e_shstrndx == SHN_XINDEX && !sections.empty() ? sections[0].sh_link : header.e_shstrndx;
+  if (names_index > 0 && names_index < sections.size()) {
+    const Elf64_Shdr& table = sections[names_index];
+    if (table.sh_type == SHT_STRTAB && table.sh_size <= (1u << 20) && inside(table.sh_offset, 1, table.sh_size)) {
+      names.resize(table.sh_size);
+      read_at(table.sh_offset, names.data(), names.size());
+    }
+  }
+  auto section_name = [&](std::size_t i) {
+    std::string text = "section " + std::to_string(i);
+    std::uint64_t offset = std::min<std::uint64_t>(sections[i].sh_name, names.size());
+    auto start = names.begin() + static_cast<std::ptrdiff_t>(offset);
+    auto stop = std::find(start, names.end(), '\0');
+    if (stop == names.end() || stop == start) return text;
+    return text + " (" + std::string(start, stop) + ")";
+  };
+  for (std::size_t i = 1; i < sections.size(); ++i) {
+    const Elf64_Shdr& section = sections[i];
+    if (section.sh_type == SHT_NOBITS || section.sh_type == SHT_NULL) continue;
+    if (!inside(section.sh_offset, 1, section.sh_size))
+      refuse(section_name(i) + " (bytes " + std::to_string(section.sh_offset) + " to " +
+             std::to_string(section.sh_offset + section.sh_size) + ") runs " + file_end);
+  }
+
+  // SEGMENTS
+  // what dlopen maps; inside the file whenever the sections are, unless the headers disagree
+  for (std::size_t i = 0; i < segments.size(); ++i) {
+    const Elf64_Phdr& segment = segments[i];
+    if (segment.p_filesz > 0 && !inside(segment.p_offset, 1, segment.p_filesz))
+      refuse("segment " + std::to_string(i) + " (bytes " + std::to_string(segment.p_offset) + " to " +
+             std::to_string(segment.p_offset + segment.p_filesz) + ") runs " + file_end);
+  }
+}
+
 }  // namespace
 
 // MODULE
 std::shared_ptr<Module> Module::load(const std::string& path, const std::string& module_name) {
   std::shared_ptr<Module> module(new Module());
   module->path_ = path;
+  check_elf_file(path);
   module->handle_ = dlopen(path.c_str(), RTLD_NOW | RTLD_LOCAL);
   if (!module->handle_) {
     const char* reason = dlerror();
