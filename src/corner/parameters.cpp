@@ -167,9 +167,13 @@ Corner parse_corner(const std::string& flavour, const std::string& process, cons
     double lct = given["lct_nm"];
     double sum = lg + 2 * lext + lct;
     if (std::fabs(sum - kContactedPolyPitchNm) > kRuleToleranceNm) {
+      // a value not given is named as the default, so that the user sees where it came from
+      auto term = [&](const char* name, double value) {
+        return std::string(name) + " " + canonical(value) + (given.count(name) ? "" : " (default)");
+      };
       std::ostringstream message;
-      message << std::setprecision(12) << "lg_nm " << canonical(lg) << " + 2 x lext_nm " << canonical(lext)
-              << " + lct_nm " << canonical(lct) << " = " << sum
+      message << std::setprecision(12) << term("lg_nm", lg) << " + 2 x " << term("lext_nm", lext) << " + lct_nm "
+              << canonical(lct) << " = " << sum
               << " nm breaks the contacted poly pitch rule, Lg + 2 Lext + Lct = " << canonical(kContactedPolyPitchNm)
               << " nm";
       throw std::invalid_argument(message.str());

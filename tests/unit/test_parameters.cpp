@@ -208,7 +208,23 @@ TEST_CASE("a given triple that breaks the CPP rule by 1 nm either way is refused
   CHECK_THAT(short_message, ContainsSubstring("Lg + 2 Lext + Lct = 54 nm"));
   CHECK_THAT(error_of_set("lg_nm=18,lext_nm=5,lct_nm=27"),
              ContainsSubstring("lg_nm 18 + 2 x lext_nm 5 + lct_nm 27 = 55 nm"));
-  CHECK_THAT(error_of_set("lct_nm=25"), ContainsSubstring("lg_nm 20 + 2 x lext_nm 5 + lct_nm 25 = 55 nm"));
+  CHECK_THAT(error_of_set("lct_nm=25"),
+             ContainsSubstring("lg_nm 20 (default) + 2 x lext_nm 5 (default) + lct_nm 25 = 55 nm"));
+}
+
+TEST_CASE("a refused CPP rule names each of lg and lext that was not given as the default", "[parameters]") {
+  std::string no_lext = error_of_set("lg_nm=17,lct_nm=29");
+  CHECK_THAT(no_lext, ContainsSubstring("lext_nm 5 (default)"));
+  CHECK_THAT(no_lext, ContainsSubstring("lg_nm 17 + 2 x lext_nm 5 (default) + lct_nm 29 = 56 nm breaks"));
+  std::string no_lg = error_of_set("lext_nm=4,lct_nm=29");
+  CHECK_THAT(no_lg, ContainsSubstring("lg_nm 20 (default)"));
+  CHECK_THAT(no_lg, ContainsSubstring("lg_nm 20 (default) + 2 x lext_nm 4 + lct_nm 29 = 57 nm breaks"));
+  for (const std::string list : {"lg_nm=18,lext_nm=5,lct_nm=25", "lg_nm=20,lext_nm=5,lct_nm=25"}) {
+    INFO(list);
+    std::string all_given = error_of_set(list);
+    CHECK_THAT(all_given, ContainsSubstring("breaks the contacted poly pitch rule"));
+    CHECK(all_given.find("(default)") == std::string::npos);
+  }
 }
 
 TEST_CASE("the CPP rule allows rounding in the sum but not a visible miss", "[parameters]") {
