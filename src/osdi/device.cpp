@@ -93,8 +93,7 @@ void check_elf_file(const std::string& path) {
     in.read(static_cast<char*>(target), static_cast<std::streamsize>(bytes));
     if (!in) refuse("cannot read " + std::to_string(bytes) + " bytes at offset " + std::to_string(offset));
   };
-  // count entries of entry bytes from offset lie inside the file; count * entry stays far below 2^64 wherever
-  // it is called (16-bit counts and sizes, a count of 1, or a count checked against the file size first)
+  // count entries of entry bytes from offset lie inside the file
   auto inside = [&](std::uint64_t offset, std::uint64_t count, std::uint64_t entry) {
     return offset <= size && count * entry <= size - offset;
   };
@@ -128,62 +127,29 @@ void check_elf_file(const std::string& path) {
     read_at(header.e_phoff, segments.data(), segments.size() * sizeof(Elf64_Phdr));
   }
 
-  // no section table, as after sstrip, leaves the segments to check
   std::vector<Elf64_Shdr> sections;
   if (header.e_shoff != 0) {
     if (header.e_shentsize != sizeof(Elf64_Shdr))
       refuse("section header entries of " + std::to_string(header.e_shentsize) + " bytes, expected " +
              std::to_string(sizeof(Elf64_Shdr)));
-    // with 0xff00 sections or more, e_shnum is 0 and section 0 holds the count
-    std::uint64_t count = header.e_shnum;
-    if (count == 0) {
-      if (!inside(header.e_shoff, 1, sizeof(Elf64_Shdr)))
-        refuse("the section header table (from byte " + std::to_string(header.e_shoff) + ") runs " + file_end);
-      Elf64_Shdr first;
-      read_at(header.e_shoff, &first, sizeof first);
-      count = first.sh_size;
-      if (count > size / sizeof(Elf64_Shdr))
-        refuse("the section header table claims " + std::to_string(count) + " entries, more than the file of " +
-               std::to_string(size) + " bytes holds");
-    }
-    if (!inside(header.e_shoff, count, sizeof(Elf64_Shdr)))
-      refuse("the section header table (" + std::to_string(count) + " entries from byte " +
+    if (!inside(header.e_shoff, header.e_shnum, sizeof(Elf64_Shdr)))
+      refuse("the section header table (" + std::to_string(header.e_shnum) + " entries from byte " +
              std::to_string(header.e_shoff) + ", ending at byte " +
-             std::to_string(header.e_shoff + count * sizeof(Elf64_Shdr)) + ") runs " + file_end);
-    sections.resize(count);
+             std::to_string(header.e_shoff + header.e_shnum * sizeof(Elf64_Shdr)) + ") runs " + file_end);
+    sections.resize(header.e_shnum);
     read_at(header.e_shoff, sections.data(), sections.size() * sizeof(Elf64_Shdr));
   }
 
   // SECTIONS
-  // named when the name table itself lies in the file
-  std::vector<char> names;
-  std::uint64_t names_index =
-      header.e_shstrndx == SHN_XINDEX && !sections.empty() ? sections[0].sh_link : header.e_shstrndx;
-  if (names_index > 0 && names_index < sections.size()) {
-    const Elf64_Shdr& table = sections[names_index];
-    if (table.sh_type == SHT_STRTAB && table.sh_size <= (1u << 20) && inside(table.sh_offset, 1, table.sh_size)) {
-      names.resize(table.sh_size);
-      read_at(table.sh_offset, names.data(), names.size());
-    }
-  }
-  auto section_name = [&](std::size_t i) {
-    std::string text = "section " + std::to_string(i);
-    std::uint64_t offset = std::min<std::uint64_t>(sections[i].sh_name, names.size());
-    auto start = names.begin() + static_cast<std::ptrdiff_t>(offset);
-    auto stop = std::find(start, names.end(), '\0');
-    if (stop == names.end() || stop == start) return text;
-    return text + " (" + std::string(start, stop) + ")";
-  };
   for (std::size_t i = 1; i < sections.size(); ++i) {
     const Elf64_Shdr& section = sections[i];
     if (section.sh_type == SHT_NOBITS || section.sh_type == SHT_NULL) continue;
     if (!inside(section.sh_offset, 1, section.sh_size))
-      refuse(section_name(i) + " (bytes " + std::to_string(section.sh_offset) + " to " +
+      refuse("section " + std::to_string(i) + " (bytes " + std::to_string(section.sh_offset) + " to " +
              std::to_string(section.sh_offset + section.sh_size) + ") runs " + file_end);
   }
 
   // SEGMENTS
-  // what dlopen maps; inside the file whenever the sections are, unless the headers disagree
   for (std::size_t i = 0; i < segments.size(); ++i) {
     const Elf64_Phdr& segment = segments[i];
     if (segment.p_filesz > 0 && !inside(segment.p_offset, 1, segment.p_filesz))

@@ -27,7 +27,7 @@ TEST_CASE("a cell list is read one name a line, past comments, blank lines and C
   CHECK(read_cell_list(project_path("tests/cases/cells.txt")).size() == 8);
 }
 
-TEST_CASE("today's refusals of a cell list are kept", "[cell_list]") {
+TEST_CASE("a cell list with two names a line, or none, or no file is refused", "[cell_list]") {
   ScratchFolder scratch("cell_list_kept");
   CHECK(list_error(scratch.write("two.txt", "INVx8\nINVx8 BUFx2\n")) ==
         (scratch.root / "two.txt").string() + ":2: one cell name a line");
