@@ -1,5 +1,6 @@
 #include "check/ngspice.h"
 
+#include "cli/interrupt.h"
 #include "spice/netlist.h"
 
 #include <fcntl.h>
@@ -522,8 +523,6 @@ void check_setup(const NgspiceSetup& setup, const std::vector<std::string>& port
 }
 
 void check_kit_files(const NgspiceSetup& setup, const Failure& fail) {
-  if (fs::absolute(setup.osdi).string().find_first_of(" \t") != std::string::npos)
-    fail("osdi path '" + setup.osdi + "' has a blank, which the ngspice osdi command cannot take");
   for (const std::string& file : {setup.model_card, setup.osdi})
     if (!fs::is_regular_file(file)) fail("kit file '" + file + "' does not exist");
 }
@@ -811,9 +810,7 @@ Outcome run_ngspice(const std::string& program, const fs::path& folder, const st
   std::string folder_text = folder.string(), log_text = log_path.string();
 
   auto start = std::chrono::steady_clock::now();
-  pid_t child = ::fork();
-  if (child < 0) throw NgspiceError("cannot start ngspice for deck " + deck + ": " + std::strerror(errno));
-  if (child == 0) {
+  pid_t child = cli::start_child([&] {
     if (::chdir(folder_text.c_str()) != 0) ::_exit(126);
     int log = ::open(log_text.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
     int none = ::open("/dev/null", O_RDONLY);
@@ -822,8 +819,8 @@ Outcome run_ngspice(const std::string& program, const fs::path& folder, const st
     ::dup2(log, 1);
     ::dup2(log, 2);
     ::execve(program.c_str(), argv.data(), envp.data());
-    ::_exit(127);
-  }
+  });
+  if (child < 0) throw NgspiceError("cannot start ngspice for deck " + deck + ": " + std::strerror(errno));
 
   // Poll rather than block so that a run stuck in its operating point search can be ended.
   int status = 0;
@@ -832,15 +829,20 @@ Outcome run_ngspice(const std::string& program, const fs::path& folder, const st
     pid_t done = ::waitpid(child, &status, WNOHANG);
     end = std::chrono::steady_clock::now();
     if (done == child) break;
-    if (done < 0 && errno != EINTR) throw NgspiceError("lost the ngspice run of deck " + deck + ": " + std::strerror(errno));
+    if (done < 0 && errno != EINTR) {
+      cli::child_ended(child);
+      throw NgspiceError("lost the ngspice run of deck " + deck + ": " + std::strerror(errno));
+    }
     if (std::chrono::duration<double>(end - start).count() > time_limit_seconds) {
       ::kill(child, SIGKILL);
       while (::waitpid(child, &status, 0) < 0 && errno == EINTR) {
       }
+      cli::child_ended(child);
       throw NgspiceError("ngspice did not finish deck " + deck + " within " + number(time_limit_seconds) + " s");
     }
     std::this_thread::sleep_for(std::chrono::milliseconds(2));
   }
+  cli::child_ended(child);
 
   Outcome outcome;
   outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
@@ -964,13 +966,24 @@ InstanceOverrides instance_overrides(const NgspiceSetup& setup) {
   return instance;
 }
 
+// ngspice's osdi command takes no quotes, so the model is linked into the run folder and named relative to it;
+// a kit path with a blank then needs nothing special.
 void write_run_files(const NgspiceSetup& setup, const RunFiles& files, const std::string& cell, const std::string& deck) {
   write_text(files.cell, cell);
-  write_text(files.folder / ".spiceinit", "osdi " + fs::absolute(setup.osdi).string() + "\nset num_threads=1\n");
+  fs::path link = files.folder / "bsimcmg.osdi";
+  std::error_code error;
+  fs::remove(link, error);
+  fs::create_symlink(fs::absolute(setup.osdi), link, error);
+  if (error) throw NgspiceError("cannot link " + setup.osdi + " into " + files.folder.string() + ": " + error.message());
+  write_text(files.folder / ".spiceinit", "osdi ./bsimcmg.osdi\nset num_threads=1\n");
   write_text(files.deck, deck);
 }
 
 }  // namespace
+
+void require_ngspice() {
+  if (find_on_path("ngspice").empty()) throw NgspiceError("ngspice is not on PATH");
+}
 
 ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
   check_point(setup, point);

@@ -64,6 +64,9 @@ struct ArcResult {
 
 ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point);
 
+// Throws when ngspice is not on PATH.
+void require_ngspice();
+
 // One DC state: every input held at a rail, the other signal ports left open.
 struct LeakagePoint {
   std::string cell;

@@ -21,6 +21,7 @@
 #include "check/markdown.h"
 #include "check/ngspice.h"
 #include "check/sample.h"
+#include "cli/output_folder.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
 #include "measure/characterise.h"
@@ -208,9 +209,11 @@ std::vector<ReplayRow> read_points(const std::string& path) {
 
 // REPLAY
 int run_replay(const ReplayOptions& options) {
-  fs::path folder = options.folder;
+  fs::path folder = cli::absolute_folder(options.folder);
   fs::path manifest_path = folder / "corner.json";
   if (!fs::is_regular_file(manifest_path)) throw std::runtime_error("no corner.json in " + folder.string());
+  if (!cli::is_corner(folder)) throw std::runtime_error(folder.string() + " was not written by refin corner");
+  cli::CornerLock lock(folder);
   nlohmann::json manifest;
   try {
     manifest = nlohmann::json::parse(std::ifstream(manifest_path));
@@ -218,23 +221,32 @@ int run_replay(const ReplayOptions& options) {
     throw std::runtime_error(manifest_path.string() + ": " + error.what());
   }
 
+  // INPUTS
+  // Everything the check reads is found before anything is written, so that a check that cannot run
+  // leaves the earlier report as it was.
   std::string library_name = manifest.at("library").get<std::string>();
   fs::path library_path = folder / (library_name + ".lib");
   liberty::Group library = liberty::read_file(library_path.string());
+  for (const char* deck : {"arc.sp", "leakage.sp"})
+    if (!fs::is_regular_file(fs::path(options.templates) / deck))
+      throw std::runtime_error("deck template " + (fs::path(options.templates) / deck).string() + " not found");
+  require_ngspice();
 
   measure::Conditions conditions = measure::read_conditions(library);
   std::shared_ptr<const osdi::Module> module =
       osdi::Module::load(manifest.at("kit").at("osdi").get<std::string>(), "bsimcmg_va");
   int workers = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
-  fs::path check_folder = options.output.empty() ? folder / "check" : fs::path(options.output);
-  fs::remove_all(check_folder);
-  fs::create_directories(check_folder);
 
   // CELLS AND THEIR SAMPLES
   std::vector<CellData> cells;
+  std::map<std::string, int> cell_lines;
   for (const liberty::Group* cell_group : library.children("cell")) {
     CellData cell;
     cell.name = cell_group->args.at(0);
+    auto [first, added] = cell_lines.emplace(cell.name, cell_group->line);
+    if (!added)
+      throw std::runtime_error(library_path.string() + ":" + std::to_string(cell_group->line) + ": cell " + cell.name +
+                               " is written twice (first at line " + std::to_string(first->second) + ")");
     cell.group = cell_group;
     std::map<std::string, cell::Function> functions;
     std::string rise_waveform, fall_waveform;
@@ -288,6 +300,12 @@ int run_replay(const ReplayOptions& options) {
   }
   if (cells.empty()) throw std::runtime_error(library_path.string() + " holds no cell");
 
+  // RUN FOLDER
+  fs::path check_folder = options.output.empty() ? folder / "check" : fs::path(options.output);
+  cli::remove_stale(check_folder);
+  cli::PartialFolder staging(cli::partial_path(check_folder));
+  fs::create_directories(staging.path());
+
   // NGSPICE AND BENCHES
   check::NgspiceSetup base;
   base.kit_netlist = manifest.at("kit").at("netlist").get<std::string>();
@@ -317,7 +335,7 @@ int run_replay(const ReplayOptions& options) {
   };
   auto setup_for = [&](int worker) {
     check::NgspiceSetup setup = base;
-    setup.run_folder = (check_folder / "run" / ("worker" + std::to_string(worker))).string();
+    setup.run_folder = (staging.path() / "run" / ("worker" + std::to_string(worker))).string();
     return setup;
   };
   auto point_for = [&](const CellData& cell, const std::string& input, const std::string& output, bool rises,
@@ -483,7 +501,7 @@ int run_replay(const ReplayOptions& options) {
     return std::tie(a.cell, a.kind, a.arc, a.edge, a.slew, a.load, a.quantity) <
            std::tie(b.cell, b.kind, b.arc, b.edge, b.slew, b.load, b.quantity);
   });
-  std::string points_path = (check_folder / "points.csv").string();
+  std::string points_path = (staging.path() / "points.csv").string();
   write_points(points_path, rows);
 
   // REPORT, FROM THE POINTS FILE AS WRITTEN
@@ -491,7 +509,7 @@ int run_replay(const ReplayOptions& options) {
   std::vector<ClassResult> classes = classify(read);
   bool pass = std::all_of(classes.begin(), classes.end(), [](const ClassResult& c) { return c.pass; });
 
-  std::ofstream report(check_folder / "report.md");
+  std::ofstream report(staging.path() / "report.md");
   report << "# Check of " << library_name << " against ngspice\n\n"
          << "Every point of the sample was run in ngspice from the kit's netlist and card (decks built by the check's "
             "own code, not by the corner netlist writer), with the library's driver waveform and refin's energy "
@@ -539,6 +557,11 @@ int run_replay(const ReplayOptions& options) {
   }
   report << "\nPoints marked * are off the grid.\n\n"
          << (pass ? "Every gated class holds its bound." : "At least one gated class misses its bound.") << "\n";
+  report.close();
+  if (!report) throw std::runtime_error("cannot write " + (staging.path() / "report.md").string());
+
+  // PUT IN PLACE
+  cli::put_in_place(staging, check_folder);
   return pass ? 0 : 1;
 }
 

@@ -1,7 +1,5 @@
 #include "cli/corner.h"
 
-#include <unistd.h>
-
 #include <algorithm>
 #include <cctype>
 #include <chrono>
@@ -21,6 +19,7 @@
 #include "measure/library.h"
 #include "check/markdown.h"
 #include "cli/cell_list.h"
+#include "cli/output_folder.h"
 #include "corner/parameters.h"
 #include "measure/shipped.h"
 #include "spice/corner_netlist.h"
@@ -78,6 +77,7 @@ int run_corner(const CornerOptions& options) {
   corner::Corner parameters = corner::parse_corner(flavour.name, options.process, options.set);
   std::string corner = parameters.name;
   std::string library_name = "refin_asap7_" + corner;
+  fs::path target = normalised_folder(options.output, "-o");
 
   // KIT FILES
   std::string pdk = environment("PDK_ROOT");
@@ -100,10 +100,12 @@ int run_corner(const CornerOptions& options) {
       throw std::runtime_error("unknown cell " + cell + ": " + flavour.netlist + " has no " + cell + flavour.cell_suffix);
 
   // FOLDERS
-  fs::path target = fs::absolute(options.output);
-  fs::path partial = target.parent_path() / (target.filename().string() + ".partial." + std::to_string(getpid()));
-  fs::create_directories(target.parent_path());
-  fs::remove_all(partial);
+  // The target is checked under its lock and before any transient runs.
+  CornerLock lock(target);
+  remove_stale(target);
+  require_replaceable(target);
+  PartialFolder staging(partial_path(target));
+  const fs::path& partial = staging.path();
   fs::create_directories(partial / "netlists");
 
   int workers = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
@@ -210,15 +212,13 @@ int run_corner(const CornerOptions& options) {
     }
   }
 
-  if (library.cells.empty()) {
-    fs::remove_all(partial);
-    throw std::runtime_error("no cell passed; nothing written");
-  }
+  if (library.cells.empty()) throw std::runtime_error("no cell passed; nothing written");
 
   // LIBERTY, MANIFEST AND REPORT
   std::ofstream(partial / (library_name + ".lib")) << liberty::write(library, *header);
 
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  manifest["written_by"] = kCornerWriter;
   manifest["library"] = library_name;
   manifest["corner"] = corner;
   manifest["flavour"] = flavour.name;
@@ -272,8 +272,7 @@ int run_corner(const CornerOptions& options) {
   report.close();
 
   // PUT IN PLACE
-  fs::remove_all(target);
-  fs::rename(partial, target);
+  put_in_place(staging, target);
   std::cout << target.string() << "\n";
   return left_out.empty() ? 0 : 2;
 }

@@ -10,6 +10,7 @@
 #include "check/reference_report.h"
 #include "check/replay.h"
 #include "cli/corner.h"
+#include "cli/interrupt.h"
 
 int main(int argc, char** argv) {
   CLI::App app{"refin: ASAP7 library corners rebuilt from BSIM-CMG parameters"};
@@ -23,7 +24,7 @@ int main(int argc, char** argv) {
                              "technology parameters: phig_n, phig_p, hfin_nm, tfin_nm, lg_nm, lext_nm, lct_nm");
   corner_command->add_option("--cells", corner.cells_file, "file with one kit cell name a line (INVx8)")->required();
   corner_command->add_option("-o,--output", corner.output, "corner folder to write")->required();
-  corner_command->add_option("--jobs", corner.jobs, "worker threads (default: one a core)");
+  corner_command->add_option("--jobs", corner.jobs, "worker threads (default: one a core)")->check(CLI::Range(1, 1024));
   corner_command->add_option("--refine-rounds", corner.refine_rounds,
                              "rounds of grid midpoints from interval probes; 0 keeps the shipped grid unprobed")
       ->capture_default_str()
@@ -50,21 +51,29 @@ int main(int argc, char** argv) {
   check_command->add_option("folder", replay.folder, "corner folder")->required();
   check_command->add_option("--against", against, "the reference simulator")->required()->check(
       CLI::IsMember({"ngspice"}));
-  check_command->add_option("--jobs", replay.jobs, "worker threads (default: one a core)");
+  check_command->add_option("--jobs", replay.jobs, "worker threads (default: one a core)")->check(CLI::Range(1, 1024));
   check_command->add_option("--seed", replay.seed, "seed of the sample")->capture_default_str();
   check_command->add_option("--templates", replay.templates, "ngspice deck templates (default: beside the build)");
 
   CLI11_PARSE(app, argc, argv);
+  refin::cli::install_interrupt_handler();
 
-  try {
-    if (corner_command->parsed()) return refin::cli::run_corner(corner);
-    if (check_command->parsed()) {
+  // A check that could not run exits 3, apart from 1 for a missed bound.
+  if (check_command->parsed()) {
+    try {
       if (replay.templates.empty())
         replay.templates =
             (std::filesystem::read_symlink("/proc/self/exe").parent_path().parent_path() / "templates" / "ngspice")
                 .string();
       return refin::check::run_replay(replay);
+    } catch (const std::exception& error) {
+      std::cerr << "refin: check could not run: " << error.what() << "\n";
+      return 3;
     }
+  }
+
+  try {
+    if (corner_command->parsed()) return refin::cli::run_corner(corner);
     if (power_command->parsed()) {
       const char* flow = std::getenv("FLOW_HOME");
       if (!flow || !*flow) throw std::runtime_error("FLOW_HOME is not set");

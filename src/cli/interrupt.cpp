@@ -1,0 +1,107 @@
+#include "cli/interrupt.h"
+
+#include <signal.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cstring>
+#include <iostream>
+#include <mutex>
+#include <set>
+#include <thread>
+
+namespace fs = std::filesystem;
+
+namespace refin::cli {
+
+namespace {
+
+std::mutex registry_mutex;
+std::set<pid_t> children;
+std::set<fs::path> removed_paths;
+
+sigset_t interrupt_signals() {
+  sigset_t signals;
+  sigemptyset(&signals);
+  sigaddset(&signals, SIGINT);
+  sigaddset(&signals, SIGTERM);
+  sigaddset(&signals, SIGHUP);
+  return signals;
+}
+
+void on_interrupt(int signal_number) {
+  std::lock_guard<std::mutex> lock(registry_mutex);
+  for (pid_t child : children) ::kill(child, SIGKILL);
+  std::cerr << "refin: interrupted by SIG" << ::sigabbrev_np(signal_number);
+  for (const fs::path& path : removed_paths) {
+    std::error_code error;
+    bool folder = fs::is_directory(path, error);
+    fs::remove_all(path, error);
+    if (error)
+      std::cerr << "; could not remove " << path.string();
+    else if (folder)
+      std::cerr << "; removed " << path.string();
+  }
+  std::cerr << std::endl;
+  ::_exit(128 + signal_number);
+}
+
+}  // namespace
+
+void install_interrupt_handler() {
+  sigset_t signals = interrupt_signals();
+  pthread_sigmask(SIG_BLOCK, &signals, nullptr);
+  std::thread([signals] {
+    int signal_number = 0;
+    while (sigwait(&signals, &signal_number) != 0) {
+    }
+    on_interrupt(signal_number);
+  }).detach();
+}
+
+void remove_on_interrupt(const fs::path& path) {
+  std::lock_guard<std::mutex> lock(registry_mutex);
+  removed_paths.insert(path);
+}
+
+void keep_on_interrupt(const fs::path& path) {
+  std::lock_guard<std::mutex> lock(registry_mutex);
+  removed_paths.erase(path);
+}
+
+PartialFolder::PartialFolder(const fs::path& path) : path_(path) { remove_on_interrupt(path_); }
+
+PartialFolder::~PartialFolder() {
+  if (!held_) return;
+  std::error_code error;
+  fs::remove_all(path_, error);
+  release();
+}
+
+void PartialFolder::release() {
+  if (!held_) return;
+  keep_on_interrupt(path_);
+  held_ = false;
+}
+
+pid_t start_child(const std::function<void()>& start_in_child) {
+  std::lock_guard<std::mutex> lock(registry_mutex);
+  sigset_t none;
+  sigemptyset(&none);
+  pid_t child = ::fork();
+  if (child == 0) {
+    // the blocked interrupt signals would otherwise stay blocked in the child across exec
+    ::sigprocmask(SIG_SETMASK, &none, nullptr);
+    start_in_child();
+    ::_exit(127);
+  }
+  if (child > 0) children.insert(child);
+  return child;
+}
+
+void child_ended(pid_t child) {
+  std::lock_guard<std::mutex> lock(registry_mutex);
+  children.erase(child);
+}
+
+}  // namespace refin::cli
