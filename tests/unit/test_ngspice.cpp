@@ -274,8 +274,8 @@ TEST_CASE("ngspice cell netlist turns kit devices into OSDI instances", "[ngspic
   CHECK_THAT(cell, !ContainsSubstring("W=8.1e-08"));
   CHECK_THAT(cell, !ContainsSubstring("\nM"));
   CHECK_THAT(cell, !ContainsSubstring("INVxp33"));
-  CHECK(read_file(fs::path(setup.run_folder) / ".spiceinit") ==
-        "osdi " + fs::absolute(setup.osdi).string() + "\nset num_threads=1\n");
+  CHECK(read_file(fs::path(setup.run_folder) / ".spiceinit") == "osdi ./bsimcmg.osdi\nset num_threads=1\n");
+  CHECK(fs::read_symlink(fs::path(setup.run_folder) / "bsimcmg.osdi") == fs::absolute(setup.osdi));
 }
 
 TEST_CASE("ngspice cell netlist drops W from continuation lines only before the comment", "[ngspice]") {
@@ -526,9 +526,25 @@ TEST_CASE("ngspice missing kit files fail before any run", "[ngspice]") {
   no_card.model_card += ".missing";
   CHECK_THAT(run_without_ngspice(no_card, invx8_point()), ContainsSubstring("7nm_TT.pm.missing' does not exist"));
 
-  NgspiceSetup blank_osdi = setup;
-  blank_osdi.osdi = "/tmp/kit copy/bsimcmg.osdi";
-  CHECK_THAT(run_without_ngspice(blank_osdi, invx8_point()), ContainsSubstring("has a blank"));
+  NgspiceSetup no_osdi = setup;
+  no_osdi.osdi = (scratch("kit copy") / "bsimcmg.osdi").string();
+  CHECK_THAT(run_without_ngspice(no_osdi, invx8_point()), ContainsSubstring("kit copy/bsimcmg.osdi' does not exist"));
+}
+
+TEST_CASE("ngspice runs from kit files and a run folder whose paths hold a blank", "[ngspice]") {
+  fs::path kit = scratch("kit with blank");
+  fs::create_symlink(kit_netlist("L"), kit / "cells L.sp");
+  fs::create_symlink(kit_card("TT"), kit / "card TT.pm");
+  fs::create_symlink(kit_osdi(), kit / "bsim cmg.osdi");
+  NgspiceSetup blank = kit_setup("run with blank");
+  blank.kit_netlist = (kit / "cells L.sp").string();
+  blank.model_card = (kit / "card TT.pm").string();
+  blank.osdi = (kit / "bsim cmg.osdi").string();
+
+  ArcResult spaced = run_arc(blank, invx8_point());
+  ArcResult plain = run_arc(kit_setup("run without blank"), invx8_point());
+  CHECK(spaced.delay_ps == plain.delay_ps);
+  CHECK(spaced.transition_ps == plain.transition_ps);
 }
 
 TEST_CASE("ngspice deck template problems fail with the template named", "[ngspice]") {

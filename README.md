@@ -34,7 +34,14 @@ The contacted poly pitch rule Lg + 2 Lext + Lct = 54 nm is enforced: lct_nm is d
 | `report.md` | a short table of transients, grid and probe results per cell |
 | `power.md`, `reference.md` | the comparisons with the kit, written by `tests/run` |
 
-The folder is built beside its target and renamed into place when the run ends. A cell that fails is left out of the library and named in the report, and the command then exits with status 2.
+The folder is built beside its target (`L_tt.partial.<pid>`) and renamed into place when the run ends. `-o` takes a folder that does not exist yet, or a corner that refin wrote earlier (its `corner.json` names `refin corner` as its writer), which the new run then replaces together with its own `check/`, `weigh/` and report files. Everything else is refused before any transient runs, with a one-line reason and nothing changed:
+
+- a file, a folder that refin did not write as a corner, or a corner that holds files refin did not write (a user's `notes.txt`), naming them;
+- the current folder, a folder that holds it, the root and a symbolic link;
+- a corner that this user cannot remove;
+- a corner that another refin run (corner, check) holds at the moment, by its lock file `.L_tt.lock` beside it.
+
+`lib/` and `lib` are the same target. An interrupted run (SIGINT, SIGTERM, SIGHUP) removes its partial folder and ends its ngspice runs, and a later run removes partial folders whose process is gone. A cell that fails is left out of the library and named in the report, and the command then exits with status 2.
 
 Each cell carries NLDM delay and slew, internal power per arc and rail, hidden power on input pins whose toggle leaves the output still (split by state), leakage per input state and pin capacitance. Each rail's energy is half of that rail's charge times VDD over the window, less its leakage over the same window, less C_load VDD^2 on the edge where that rail moves the load, as the shipped tables book it. The window opens when the input leaves its rail and closes once the integrated energy moves less than 0.005 fJ over one input slew, or at the last 90 % crossing plus 20 slews.
 
@@ -46,7 +53,7 @@ Each cell's function, pins, area and index grids are read from the shipped Liber
 build/refin check build/lib/L_tt --against ngspice
 ```
 
-replays a fixed sample of every cell in ngspice, from decks that the check builds from the kit's netlist and card by its own code (applying the corner's parameters itself, not through the corner netlist writer): for each cell two arc edges, each at two grid points and two points off the grid (one in the last interval of both axes), the hidden-power state of largest magnitude and one leakage state. The off-grid points are drawn from the seed at 0.2 to 0.4 or 0.6 to 0.8 of an interval and kept clear of every index and probe coordinate. It writes `check/points.csv` and `check/report.md` and exits 1 when the worst error of a class misses its bound:
+replays a fixed sample of every cell in ngspice, from decks that the check builds from the kit's netlist and card by its own code (applying the corner's parameters itself, not through the corner netlist writer): for each cell two arc edges, each at two grid points and two points off the grid (one in the last interval of both axes), the hidden-power state of largest magnitude and one leakage state. The off-grid points are drawn from the seed at 0.2 to 0.4 or 0.6 to 0.8 of an interval and kept clear of every index and probe coordinate. It writes `check/points.csv` and `check/report.md` through a partial folder, as `refin corner` does, so a check that cannot run leaves the earlier report in place. It exits 1 when the worst error of a class misses its bound, and 3 when it could not run (a missing netlist or template, no ngspice on PATH, a library that holds a cell twice, a corner held by another run):
 
 | class | bound |
 |---|---|
