@@ -55,8 +55,8 @@ The plan was reviewed once before design work by reviewers who had no part in it
    * - R9
      - An energy window closed on current settling never closes under trapezoidal ringing.
      - high
-     - Settling judged on the integrated energy, capped at the last 90 % crossing plus 20 slews.
-     - Unit tests of the window on a current that rings around its leakage and on an energy that never settles, a case on each side of the cap.
+     - Settling judged on the integrated energy, capped at the last 90 % crossing plus 20 slews. The check's ngspice decks close their own window at that cap and never at refin's window end, because a shared end hid a fault in refin's window closer (INVx8 rise energy at 5 ps and 368.64 fF moved by -8.4 %, and the check passed it).
+     - Unit tests of the window on a current that rings around its leakage, on an energy that never settles (a case on each side of the cap), and on a decaying current on each rail alone with a step that does not divide the slew; a unit test of the check's window end with each of edge and slew larger in turn; INVx8 and AOI21x1 energies against ngspice over its own window; refin check in every CI run.
    * - R10
      - The planned energy misses the kit by about a factor of two on every entry.
      - high

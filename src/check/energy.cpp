@@ -1,26 +1,53 @@
 #include "check/energy.h"
 
+#include <algorithm>
 #include <stdexcept>
 
 namespace refin::check {
 
-NgspiceEnergy ngspice_energy(const NgspiceSetup& setup, ArcPoint point, double window_ps) {
-  if (!(window_ps > 0)) throw NgspiceError("energy window of " + std::to_string(window_ps) + " ps");
+namespace {
+
+constexpr double kCapSlews = 20;
+
+// First time the edge reaches the share of its swing, interpolated between its points
+double edge_time(const ArcPoint& point, double share) {
+  for (size_t k = 1; k < point.edge.size(); ++k) {
+    auto [t0, s0] = point.edge[k - 1];
+    auto [t1, s1] = point.edge[k];
+    if (s0 < share && s1 >= share) return t0 + (t1 - t0) * (share - s0) / (s1 - s0);
+  }
+  throw NgspiceError("the input edge of " + point.cell + " never reaches " + std::to_string(share) + " of its swing");
+}
+
+}  // namespace
+
+double ngspice_window_end(const ArcPoint& point, double output_far_ps, double output_transition_ps) {
+  // a falling input passes the upper voltage threshold first, which is the lower share of its swing
+  double near_share = point.input_rises ? point.slew_lower : 1 - point.slew_upper;
+  double far_share = point.input_rises ? point.slew_upper : 1 - point.slew_lower;
+  double input_near = edge_time(point, near_share), input_far = edge_time(point, far_share);
+  double input_slew = input_far - input_near;
+  double far = std::max(input_far, output_far_ps);
+  return far + kCapSlews * std::max(input_slew, output_transition_ps) - point.edge.front().first;
+}
+
+NgspiceEnergy ngspice_energy(const NgspiceSetup& setup, ArcPoint point) {
+  // WINDOW
+  point.window_start_ps = -1;
+  point.window_end_ps = -1;
+  double window_ps = 0;
+  if (point.output_still) {
+    window_ps = ngspice_window_end(point, -1, 0);
+  } else {
+    ArcResult edge = run_arc(setup, point);
+    window_ps = ngspice_window_end(point, edge.output_far_ps, edge.transition_ps);
+  }
   point.window_start_ps = 0;
   point.window_end_ps = window_ps;
   ArcResult run = run_arc(setup, point);
 
-  // INPUT CROSSING
-  double crossing = -1;
-  for (size_t k = 1; k < point.edge.size() && crossing < 0; ++k) {
-    auto [t0, s0] = point.edge[k - 1];
-    auto [t1, s1] = point.edge[k];
-    if (s0 < point.input_threshold && s1 >= point.input_threshold)
-      crossing = t0 + (t1 - t0) * (point.input_threshold - s0) / (s1 - s0);
-  }
-  if (crossing < 0) throw NgspiceError("the input edge never reaches its threshold");
-
   // LEAKAGE BEFORE AND AFTER
+  double crossing = edge_time(point, point.input_threshold);
   LeakagePoint leakage{point.cell, point.ports, point.side_inputs};
   leakage.inputs[point.input_pin] = !point.input_rises;
   LeakageResult before = run_leakage(setup, leakage);
@@ -36,6 +63,7 @@ NgspiceEnergy ngspice_energy(const NgspiceSetup& setup, ArcPoint point, double w
   result.delay = run.delay_ps;
   result.transition = run.transition_ps;
   result.excursion = run.output_excursion;
+  result.window = window_ps;
   int output_edge = point.output_still ? 0 : (run.output_rises ? 1 : -1);
   result.energy = measure::internal_energy({run.vdd_charge_fc * femto, run.vss_charge_fc * femto}, leaked,
                                            setup.vdd, point.load_ff * femto, output_edge);

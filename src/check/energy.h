@@ -11,10 +11,16 @@ struct NgspiceEnergy {
   double delay = 0, transition = 0;  // ps, for an output that switches
   bool output_rises = false;
   double excursion = 0;         // share of VDD, for an output that stays
+  double window = 0;            // ps from the edge start
 };
 
-// Runs the point over the window (ps from the edge start), then the DC leakage of the
-// states before and after the edge, split at the input's threshold crossing.
-NgspiceEnergy ngspice_energy(const NgspiceSetup& setup, ArcPoint point, double window_ps);
+// The check's own window end, ps from the edge start: the later far slew crossing of input and output plus
+// 20 times the larger of their 10 to 90 percent times. A still output (output_far_ps < 0) counts the input alone.
+double ngspice_window_end(const ArcPoint& point, double output_far_ps, double output_transition_ps);
+
+// Runs the point once for its crossings (a switching output), then over the window the check closes by its own
+// rule, then the DC leakage of the states before and after the edge, split at the input's threshold crossing.
+// refin's own window end is never used, so an error in refin's window closer shows as a difference.
+NgspiceEnergy ngspice_energy(const NgspiceSetup& setup, ArcPoint point);
 
 }  // namespace refin::check

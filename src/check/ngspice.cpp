@@ -665,7 +665,10 @@ std::string edge_measures(const NgspiceSetup& setup, const ArcPoint& point) {
          (point.input_rises ? "RISE" : "FALL") + "=1 TARG v(output) VAL=" + number(point.output_threshold * vdd) +
          " CROSS=1\n"
          ".meas tran transition TRIG v(output) VAL=" + number(point.slew_lower * vdd) +
-         " CROSS=1 TARG v(output) VAL=" + number(point.slew_upper * vdd) + " CROSS=1";
+         " CROSS=1 TARG v(output) VAL=" + number(point.slew_upper * vdd) + " CROSS=1\n"
+         "* The output's far crossing, whichever way it goes, ends the edge for a window that the check closes itself.\n"
+         ".meas tran output_lower_time WHEN v(output)=" + number(point.slew_lower * vdd) + " CROSS=1\n"
+         ".meas tran output_upper_time WHEN v(output)=" + number(point.slew_upper * vdd) + " CROSS=1";
 }
 
 std::string window_measures(const ArcPoint& point) {
@@ -1023,6 +1026,8 @@ ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
   if (transition == 0) throw NgspiceError("ngspice measured a zero output transition on deck " + deck);
 
   result.output_rises = transition > 0;
+  result.output_far_ps =
+      measured(lines, result.output_rises ? "output_upper_time" : "output_lower_time", deck) * 1e12 - settle_ps;
   if (result.output_rises ? start > point.slew_lower * setup.vdd : start < point.slew_upper * setup.vdd)
     throw NgspiceError("output started at " + number(start) + " V, not at the rail its " +
                        (result.output_rises ? "rise" : "fall") + " leaves, on deck " + deck);

@@ -60,6 +60,7 @@ struct ArcResult {
   double vss_charge_fc = 0;    // leaving the cell through VSS
   double input_charge_fc = 0;  // into the driven input pin
   double output_excursion = 0;  // share of VDD, for a point whose output stays still
+  double output_far_ps = 0;    // output at its far slew threshold, ps from the edge's time origin
 };
 
 ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point);

@@ -369,10 +369,8 @@ int run_replay(const ReplayOptions& options) {
           measure::ArcResult own = bench_for(worker, cell).arc(arc.input, arc.output, choice.input_rises, state.side,
                                                                 sampled.slew, sampled.load);
           check::NgspiceEnergy reference =
-              ngspice_energy(setup_for(worker),
-                             point_for(cell, arc.input, arc.output, choice.input_rises, own.output_rises, state.side,
-                                       sampled.slew, sampled.load),
-                             own.window);
+              ngspice_energy(setup_for(worker), point_for(cell, arc.input, arc.output, choice.input_rises,
+                                                          own.output_rises, state.side, sampled.slew, sampled.load));
 
           std::string when = arc.states.size() > 1 ? cell::when_condition(state.side) : "";
           const liberty::Group& pin = *cell.group->child("pin", arc.output);
@@ -428,12 +426,10 @@ int run_replay(const ReplayOptions& options) {
       jobs.push_back([&, largest](int worker) {
         cell::State side = state_of(largest.when);
         double load = cell.loads.index.front();
-        measure::HiddenResult own =
-            bench_for(worker, cell).hidden(largest.pin, cell.outputs.front(), largest.rises, side, largest.slew, load);
         check::ArcPoint point =
             point_for(cell, largest.pin, cell.outputs.front(), largest.rises, false, side, largest.slew, load);
         point.output_still = true;
-        check::NgspiceEnergy reference = ngspice_energy(setup_for(worker), point, own.window);
+        check::NgspiceEnergy reference = ngspice_energy(setup_for(worker), point);
         ReplayRow row{cell.name, "hidden", "hidden_energy", largest.pin + "@" + largest.when,
                       largest.rises ? "rise" : "fall", largest.slew, load, largest.total,
                       reference.energy.vdd + reference.energy.vss};
@@ -512,8 +508,8 @@ int run_replay(const ReplayOptions& options) {
   std::ofstream report(staging.path() / "report.md");
   report << "# Check of " << library_name << " against ngspice\n\n"
          << "Every point of the sample was run in ngspice from the kit's netlist and card (decks built by the check's "
-            "own code, not by the corner netlist writer), with the library's driver waveform and refin's energy "
-            "window for that point. A differential row compares refin's delay shift from the kit's own corner (the \"liberty\" "
+            "own code, not by the corner netlist writer), with the library's driver waveform. ngspice's energy window is the check's own: it closes at the later far slew "
+            "crossing of input and output plus 20 times the larger of their slews, whatever window refin used. A differential row compares refin's delay shift from the kit's own corner (the \"liberty\" "
             "column) with ngspice's. Seed " << options.seed << ", " << read.size() << " compared figures in `points.csv`.\n\n"
          << "| class | figure | bound | rows | worst \\|error\\| / bound | worst at | liberty | ngspice | result |\n"
          << "|---|---|---|--:|--:|---|--:|--:|---|\n";

@@ -20,6 +20,24 @@ using namespace refin;
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
 
+// CHECK WINDOW
+TEST_CASE("the check closes its ngspice window by its own rule from the later edge and the larger slew") {
+  check::ArcPoint point;
+  point.cell = "CELL";
+  point.edge = {{0, 0}, {100, 1}};  // 10 to 90 percent: 10 to 90 ps
+  for (bool rises : {true, false}) {
+    point.input_rises = rises;
+    // output later, input slower
+    CHECK(check::ngspice_window_end(point, 120, 30) == Approx(120 + 20 * 80));
+    // input later, output slower
+    CHECK(check::ngspice_window_end(point, 50, 200) == Approx(90 + 20 * 200));
+    // a still output counts the input alone
+    CHECK(check::ngspice_window_end(point, -1, 0) == Approx(90 + 20 * 80));
+  }
+  point.edge = {{0, 0}, {100, 0.5}};
+  CHECK_THROWS_WITH(check::ngspice_window_end(point, 120, 30), ContainsSubstring("never reaches"));
+}
+
 // ENERGY RULE
 TEST_CASE("internal energy books the load's C V squared to the rail that moves it") {
   // 2 fC from VDD, 1 fC through VSS, no leakage, 1 fF at 1 V: C V^2 = 1 fJ
@@ -85,6 +103,36 @@ TEST_CASE("energy window closes at the cap when the energy never settles") {
   CHECK(after.second);
 }
 
+namespace {
+
+// Feeds a current that decays from the edge start on one rail alone, with a step that does not divide the
+// slew, so that the energy a slew back is interpolated; returns the time the window closed, or -1.
+double close_on_one_rail(bool vdd_rail, double step) {
+  double slew = 10e-12, amplitude = 1e-4, decay = 20e-12;
+  measure::WindowCloser closer({}, 0.7, edge_of(slew), 0);
+  for (int k = 0; k < 100000; ++k) {
+    double time = k * step;
+    double current = time > 1e-12 ? amplitude * std::exp(-(time - 1e-12) / decay) : 0;
+    if (closer.add(time, vdd_rail ? current : 0, vdd_rail ? 0 : current, 0.7)) return closer.capped() ? -1 : time;
+  }
+  return -1;
+}
+
+}  // namespace
+
+TEST_CASE("energy window closes where a decaying current on either rail alone settles") {
+  // hand calculation: the energy over the last slew, 0.7 V x 100 uA x 20 ps x exp(-x / 20 ps) x (exp(0.5) - 1),
+  // falls below 0.005 fJ at x = 20 ps x ln(1.4 fJ x 0.6487 / 0.005 fJ) after the current starts at 1 ps
+  double settled = 1e-12 + 20e-12 * std::log(0.7 * 1e-4 * 20e-12 * (std::exp(0.5) - 1) / 0.005e-15);
+  double step = 0.3e-12;
+  for (bool vdd_rail : {true, false}) {
+    INFO((vdd_rail ? "VDD" : "VSS") << " alone, expected to close at " << settled * 1e12 << " ps");
+    double closed = close_on_one_rail(vdd_rail, step);
+    CHECK(closed >= settled);
+    CHECK(closed < settled + step);
+  }
+}
+
 // HIDDEN STATES
 TEST_CASE("a hidden toggle that moves the output past 10 percent is refused") {
   CHECK(measure::hidden_refusal("B", {{"A1", true}}, 0.099).empty());
@@ -137,17 +185,17 @@ TEST_CASE("a toggle that switches the output shows a full excursion") {
 }
 
 // SECOND SIMULATION
-TEST_CASE("INVx8 rail energies match ngspice over the same window") {
+TEST_CASE("INVx8 rail energies match ngspice over the window ngspice closes itself") {
   KitCell kit("INVx8_ASAP7_75t_L");
   measure::Bench bench = kit.bench({"A"}, {"Y"});
   check::NgspiceSetup setup = kit.ngspice("refin_energy_inverter");
   for (bool rises : {true, false}) {
     measure::ArcResult own = bench.arc("A", "Y", rises, {}, 80, 46.08);
     check::ArcPoint point = kit.point({"VSS", "VDD", "A", "Y"}, "A", "Y", rises, {}, 80, 46.08);
-    check::NgspiceEnergy reference = check::ngspice_energy(setup, point, own.window);
+    check::NgspiceEnergy reference = check::ngspice_energy(setup, point);
     INFO("input " << (rises ? "rising" : "falling") << ": refin VDD " << own.energy_vdd << " VSS " << own.energy_vss
-                  << " fJ, ngspice VDD " << reference.energy.vdd << " VSS " << reference.energy.vss << " fJ over "
-                  << own.window << " ps");
+                  << " fJ over " << own.window << " ps, ngspice VDD " << reference.energy.vdd << " VSS "
+                  << reference.energy.vss << " fJ over " << reference.window << " ps");
     CHECK(reference.output_rises == own.output_rises);
     CHECK(within(own.energy_vdd, reference.energy.vdd, 3, 0.05));
     CHECK(within(own.energy_vss, reference.energy.vss, 3, 0.05));
@@ -162,11 +210,11 @@ TEST_CASE("AOI21x1 B hidden energy matches ngspice in size and sign") {
   for (bool rises : {true, false}) {
     measure::HiddenResult own = bench.hidden("B", "Y", rises, side, 20, 0.72);
     check::ArcPoint point = kit.point({"VSS", "VDD", "B", "A1", "A2", "Y"}, "B", "Y", rises, side, 20, 0.72, true);
-    check::NgspiceEnergy reference = check::ngspice_energy(setup, point, own.window);
+    check::NgspiceEnergy reference = check::ngspice_energy(setup, point);
     double own_total = own.energy_vdd + own.energy_vss;
     double reference_total = reference.energy.vdd + reference.energy.vss;
-    INFO("B " << (rises ? "rising" : "falling") << ": refin " << own_total << " fJ, ngspice " << reference_total
-              << " fJ over " << own.window << " ps");
+    INFO("B " << (rises ? "rising" : "falling") << ": refin " << own_total << " fJ over " << own.window
+              << " ps, ngspice " << reference_total << " fJ over " << reference.window << " ps");
     CHECK(within(own_total, reference_total, 3, 0.01));
     CHECK((own_total > 0) == (reference_total > 0));
     CHECK(std::fabs(reference_total) > 0.05);
@@ -198,12 +246,10 @@ TEST_CASE("AOI21x1 B hidden energy as the library books it matches ngspice", "[l
   };
 
   KitCell kit("AOI21x1_ASAP7_75t_L");
-  measure::Bench bench = kit.bench({"A1", "A2", "B"}, {"Y"});
   check::NgspiceSetup setup = kit.ngspice("refin_energy_booked");
   for (bool rises : {true, false}) {
-    measure::HiddenResult own = bench.hidden("B", "Y", rises, {{"A1", true}, {"A2", true}}, 20, 0.72);
     check::ArcPoint point = kit.point({"VSS", "VDD", "B", "A1", "A2", "Y"}, "B", "Y", rises, {{"A1", true}, {"A2", true}}, 20, 0.72, true);
-    check::NgspiceEnergy reference = check::ngspice_energy(setup, point, own.window);
+    check::NgspiceEnergy reference = check::ngspice_energy(setup, point);
     double reference_total = reference.energy.vdd + reference.energy.vss;
     double library_total = booked(rises ? "rise_power" : "fall_power", 20);
     INFO("B " << (rises ? "rising" : "falling") << ": the library books " << library_total << " fJ, ngspice "
