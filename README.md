@@ -88,6 +88,7 @@ refin needs these tools on the machine, and the tests call each of them:
 |---|---|
 | ngspice 45 | refin check, and the second simulations in the unit tests |
 | yosys | mapping check |
+| iverilog, vvp (Icarus Verilog) | the exhaustive simulation of `tests/cases/mac4.v` in the unit tests |
 | sta (OpenSTA) | reading the written Liberty in the unit tests |
 | signoff | the project's sign-off |
 
