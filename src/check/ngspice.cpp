@@ -1,19 +1,13 @@
 #include "check/ngspice.h"
 
-#include "cli/interrupt.h"
+#include "cli/process.h"
+#include "cli/template.h"
 #include "spice/netlist.h"
-
-#include <fcntl.h>
-#include <signal.h>
-#include <sys/stat.h>
-#include <sys/wait.h>
-#include <unistd.h>
 
 #include <algorithm>
 #include <cctype>
 #include <cerrno>
 #include <charconv>
-#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -23,9 +17,6 @@
 #include <functional>
 #include <set>
 #include <sstream>
-#include <thread>
-
-extern char** environ;
 
 namespace refin::check {
 
@@ -618,28 +609,11 @@ void check_leakage_point(const NgspiceSetup& setup, const LeakagePoint& point) {
 // DECK
 
 std::string fill_template(const std::string& path, const std::vector<std::pair<std::string, std::string>>& values) {
-  std::string text = read_text(path, "deck template");
-  std::string filled;
-  std::size_t at = 0;
-  while (true) {
-    std::size_t open = text.find("{{", at);
-    if (open == std::string::npos) break;
-    std::size_t close = text.find("}}", open);
-    if (close == std::string::npos) throw NgspiceError("deck template " + path + " has an unclosed {{");
-    std::string name = text.substr(open + 2, close - open - 2);
-    bool plain = !name.empty() && std::all_of(name.begin(), name.end(), [](char c) {
-      return (c >= 'A' && c <= 'Z') || (c >= '0' && c <= '9') || c == '_';
-    });
-    if (!plain) {
-      auto line = std::count(text.begin(), text.begin() + static_cast<std::ptrdiff_t>(open), '\n') + 1;
-      throw NgspiceError("deck template " + path + ":" + std::to_string(line) + ": placeholder not closed by }}");
-    }
-    auto value = std::find_if(values.begin(), values.end(), [&](const auto& entry) { return entry.first == name; });
-    if (value == values.end()) throw NgspiceError("deck template " + path + " has unknown placeholder {{" + name + "}}");
-    filled += text.substr(at, open - at) + value->second;
-    at = close + 2;
+  try {
+    return cli::fill_template(path, values, "deck template");
+  } catch (const cli::TemplateError& error) {
+    throw NgspiceError(error.what());
   }
-  return filled + text.substr(at);
 }
 
 std::string node_of(const ArcPoint& point, const std::string& port) {
@@ -771,88 +745,6 @@ std::string leakage_deck_text(const NgspiceSetup& setup, const LeakagePoint& poi
 
 // RUN
 
-std::string find_on_path(const std::string& program) {
-  const char* path = std::getenv("PATH");
-  if (path == nullptr) return "";
-  std::string folders = path;
-  std::size_t start = 0;
-  while (start <= folders.size()) {
-    std::size_t end = folders.find(':', start);
-    if (end == std::string::npos) end = folders.size();
-    std::string folder = folders.substr(start, end - start);
-    fs::path candidate = fs::path(folder.empty() ? "." : folder) / program;
-    struct stat status {};
-    if (::stat(candidate.c_str(), &status) == 0 && S_ISREG(status.st_mode) && ::access(candidate.c_str(), X_OK) == 0)
-      return candidate.string();
-    start = end + 1;
-  }
-  return "";
-}
-
-struct Outcome {
-  int status = 0;
-  double seconds = 0;
-};
-
-// Everything the child needs is built before fork, since a worker may have other threads running.
-Outcome run_ngspice(const std::string& program, const fs::path& folder, const std::string& deck_name,
-                    const fs::path& log_path, const std::string& deck, double time_limit_seconds) {
-  std::vector<std::string> environment;
-  for (char** entry = environ; *entry != nullptr; ++entry) {
-    std::string text = *entry;
-    if (text.rfind("HOME=", 0) == 0 || text.rfind("SPICE_USERINIT_DIR=", 0) == 0) continue;
-    environment.push_back(text);
-  }
-  environment.push_back("HOME=" + folder.string());
-  std::vector<char*> envp;
-  for (std::string& text : environment) envp.push_back(text.data());
-  envp.push_back(nullptr);
-
-  std::string name = "ngspice", batch = "-b", input = deck_name;
-  std::vector<char*> argv{name.data(), batch.data(), input.data(), nullptr};
-  std::string folder_text = folder.string(), log_text = log_path.string();
-
-  auto start = std::chrono::steady_clock::now();
-  pid_t child = cli::start_child([&] {
-    if (::chdir(folder_text.c_str()) != 0) ::_exit(126);
-    int log = ::open(log_text.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    int none = ::open("/dev/null", O_RDONLY);
-    if (log < 0 || none < 0) ::_exit(126);
-    ::dup2(none, 0);
-    ::dup2(log, 1);
-    ::dup2(log, 2);
-    ::execve(program.c_str(), argv.data(), envp.data());
-  });
-  if (child < 0) throw NgspiceError("cannot start ngspice for deck " + deck + ": " + std::strerror(errno));
-
-  // Poll rather than block so that a run stuck in its operating point search can be ended.
-  int status = 0;
-  auto end = start;
-  while (true) {
-    pid_t done = ::waitpid(child, &status, WNOHANG);
-    end = std::chrono::steady_clock::now();
-    if (done == child) break;
-    if (done < 0 && errno != EINTR) {
-      cli::child_ended(child);
-      throw NgspiceError("lost the ngspice run of deck " + deck + ": " + std::strerror(errno));
-    }
-    if (std::chrono::duration<double>(end - start).count() > time_limit_seconds) {
-      ::kill(child, SIGKILL);
-      while (::waitpid(child, &status, 0) < 0 && errno == EINTR) {
-      }
-      cli::child_ended(child);
-      throw NgspiceError("ngspice did not finish deck " + deck + " within " + number(time_limit_seconds) + " s");
-    }
-    std::this_thread::sleep_for(std::chrono::milliseconds(2));
-  }
-  cli::child_ended(child);
-
-  Outcome outcome;
-  outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
-  outcome.seconds = std::chrono::duration<double>(end - start).count();
-  return outcome;
-}
-
 std::vector<std::string> lines_of(const std::string& text) {
   std::vector<std::string> lines;
   std::string line;
@@ -919,10 +811,22 @@ std::vector<std::string> run_deck(const NgspiceSetup& setup, const RunFiles& fil
   std::error_code error;
   fs::remove(files.log, error);
 
-  std::string program = find_on_path("ngspice");
+  std::string program = cli::find_on_path("ngspice");
   if (program.empty()) throw NgspiceError("ngspice is not on PATH; cannot run deck " + deck);
-  Outcome outcome = run_ngspice(program, files.folder, files.deck.filename().string(), files.log, deck,
-                                setup.time_limit_seconds);
+  cli::Program run;
+  run.path = program;
+  run.arguments = {"-b", files.deck.filename().string()};
+  run.folder = files.folder;
+  run.log = files.log;
+  run.environment = {{"HOME", files.folder.string()}, {"SPICE_USERINIT_DIR", ""}};
+  run.time_limit_seconds = setup.time_limit_seconds;
+  run.what = "deck " + deck;
+  cli::ProgramOutcome outcome;
+  try {
+    outcome = cli::run_program(run);
+  } catch (const cli::ProgramError& error) {
+    throw NgspiceError(error.what());
+  }
   seconds = outcome.seconds;
 
   std::vector<std::string> lines = lines_of(read_text(files.log.string(), "ngspice log"));
@@ -969,6 +873,12 @@ InstanceOverrides instance_overrides(const NgspiceSetup& setup) {
   return instance;
 }
 
+// A file of the run folder is named relative to it, where ngspice runs, so that a deck still runs by hand once
+// the check's partial folder is renamed into place.
+fs::path in_deck(const RunFiles& files, const fs::path& path) {
+  return path.parent_path() == files.folder ? path.filename() : path;
+}
+
 // ngspice's osdi command takes no quotes, so the model is linked into the run folder and named relative to it;
 // a kit path with a blank then needs nothing special.
 void write_run_files(const NgspiceSetup& setup, const RunFiles& files, const std::string& cell, const std::string& deck) {
@@ -985,7 +895,7 @@ void write_run_files(const NgspiceSetup& setup, const RunFiles& files, const std
 }  // namespace
 
 void require_ngspice() {
-  if (find_on_path("ngspice").empty()) throw NgspiceError("ngspice is not on PATH");
+  if (cli::find_on_path("ngspice").empty()) throw NgspiceError("ngspice is not on PATH");
 }
 
 ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
@@ -994,7 +904,7 @@ ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
 
   RunFiles files = run_files(setup);
   fs::path model = model_card_for(setup, files);
-  write_run_files(setup, files, cell, deck_text(setup, point, model, files.cell));
+  write_run_files(setup, files, cell, deck_text(setup, point, in_deck(files, model), in_deck(files, files.cell)));
   std::string deck = files.deck.string();
   ArcResult result;
   std::vector<std::string> lines = run_deck(setup, files, result.seconds);
@@ -1042,7 +952,8 @@ LeakageResult run_leakage(const NgspiceSetup& setup, const LeakagePoint& point) 
 
   RunFiles files = run_files(setup);
   fs::path model = model_card_for(setup, files);
-  write_run_files(setup, files, cell, leakage_deck_text(setup, point, model, files.cell));
+  write_run_files(setup, files, cell,
+                  leakage_deck_text(setup, point, in_deck(files, model), in_deck(files, files.cell)));
   std::string deck = files.deck.string();
   double seconds = 0;
   std::vector<std::string> lines = run_deck(setup, files, seconds);

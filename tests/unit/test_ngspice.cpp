@@ -341,7 +341,7 @@ TEST_CASE("ngspice output is read with the output sense from the transition sign
   {
     PathGuard guard(fake_ngspice("falls", "echo 'output_start        =  6.999988e-01'\n"
                                           "echo 'delay               =  3.911332e-11 targ=  9.9e-11 trig=  5.9e-11'\n"
-                                          "echo 'transition          =  -5.449799e-11 targ=  7.2e-11 trig=  1.2e-10'")
+                                          "echo 'transition          =  -5.449799e-11 targ=  7.2e-11 trig=  1.2e-10'\necho 'output_lower_time = 1.2e-10'\necho 'output_upper_time = 7.2e-11'")
                         .string());
     ArcResult result = run_arc(setup, invx8_point());
     CHECK_FALSE(result.output_rises);
@@ -349,7 +349,7 @@ TEST_CASE("ngspice output is read with the output sense from the transition sign
     CHECK_THAT(result.transition_ps, WithinRel(54.49799, 1e-9));
   }
   {
-    PathGuard guard(fake_ngspice("rises", "echo 'output_start = 1e-6'\necho 'delay = 2e-11'\necho 'transition = 3e-11'")
+    PathGuard guard(fake_ngspice("rises", "echo 'output_start = 1e-6'\necho 'delay = 2e-11'\necho 'transition = 3e-11'\necho 'output_lower_time = 1.2e-10'\necho 'output_upper_time = 7.2e-11'")
                         .string());
     ArcResult result = run_arc(setup, invx8_point());
     CHECK(result.output_rises);
@@ -362,22 +362,22 @@ TEST_CASE("ngspice output starting at the wrong rail fails", "[ngspice]") {
   NgspiceSetup setup = kit_setup("fake_rail");
   ArcPoint point = invx8_point();
   {
-    PathGuard guard(fake_ngspice("high_rises", "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = 3e-11'")
+    PathGuard guard(fake_ngspice("high_rises", "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = 3e-11'\necho 'output_lower_time = 1.2e-10'\necho 'output_upper_time = 7.2e-11'")
                         .string());
     CHECK_THAT(ngspice_error_of([&] { run_arc(setup, point); }), ContainsSubstring("not at the rail its rise leaves"));
   }
   {
-    PathGuard guard(fake_ngspice("low_falls", "echo 'output_start = 0'\necho 'delay = 2e-11'\necho 'transition = -3e-11'")
+    PathGuard guard(fake_ngspice("low_falls", "echo 'output_start = 0'\necho 'delay = 2e-11'\necho 'transition = -3e-11'\necho 'output_lower_time = 1.2e-10'\necho 'output_upper_time = 7.2e-11'")
                         .string());
     CHECK_THAT(ngspice_error_of([&] { run_arc(setup, point); }), ContainsSubstring("not at the rail its fall leaves"));
   }
   {
-    PathGuard guard(fake_ngspice("near_rises", "echo 'output_start = 0.0699'\necho 'delay = 2e-11'\necho 'transition = 3e-11'")
+    PathGuard guard(fake_ngspice("near_rises", "echo 'output_start = 0.0699'\necho 'delay = 2e-11'\necho 'transition = 3e-11'\necho 'output_lower_time = 1.2e-10'\necho 'output_upper_time = 7.2e-11'")
                         .string());
     CHECK(run_arc(setup, point).output_rises);
   }
   {
-    PathGuard guard(fake_ngspice("past_rises", "echo 'output_start = 0.0701'\necho 'delay = 2e-11'\necho 'transition = 3e-11'")
+    PathGuard guard(fake_ngspice("past_rises", "echo 'output_start = 0.0701'\necho 'delay = 2e-11'\necho 'transition = 3e-11'\necho 'output_lower_time = 1.2e-10'\necho 'output_upper_time = 7.2e-11'")
                         .string());
     CHECK_THAT(ngspice_error_of([&] { run_arc(setup, point); }), ContainsSubstring("output started at 0.0701 V"));
   }
@@ -390,7 +390,7 @@ TEST_CASE("ngspice failures in its output name the deck", "[ngspice]") {
     PathGuard guard(fake_ngspice(name, body).string());
     return ngspice_error_of([&] { run_arc(setup, invx8_point()); });
   };
-  const std::string good = "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = -3e-11'\n";
+  const std::string good = "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = -3e-11'\necho 'output_lower_time = 1.2e-10'\necho 'output_upper_time = 7.2e-11'\n";
 
   std::string message = failure("exit", good + "exit 3");
   CHECK_THAT(message, ContainsSubstring("exited with status 3"));
@@ -407,7 +407,7 @@ TEST_CASE("ngspice failures in its output name the deck", "[ngspice]") {
   CHECK_THAT(message, ContainsSubstring("failed measure"));
   CHECK_THAT(message, ContainsSubstring(deck));
 
-  message = failure("garbled", "echo 'output_start = 0.7'\necho 'delay = 2e-11x'\necho 'transition = -3e-11'");
+  message = failure("garbled", "echo 'output_start = 0.7'\necho 'delay = 2e-11x'\necho 'transition = -3e-11'\necho 'output_lower_time = 1.2e-10'\necho 'output_upper_time = 7.2e-11'");
   CHECK_THAT(message, ContainsSubstring("measure delay gave '2e-11x', not a number"));
   CHECK_THAT(message, ContainsSubstring(deck));
 
@@ -699,7 +699,7 @@ TEST_CASE("ngspice window charges are read with the source current senses", "[ng
   ArcPoint point = invx8_point();
   point.window_start_ps = 0;
   point.window_end_ps = 200;
-  PathGuard guard(fake_ngspice("charges", "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = -3e-11'\n"
+  PathGuard guard(fake_ngspice("charges", "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = -3e-11'\necho 'output_lower_time = 1.2e-10'\necho 'output_upper_time = 7.2e-11'\n"
                                           "echo 'vdd_integral = -6e-15 from= 2e-11 to= 2.2e-10'\n"
                                           "echo 'vss_integral = 2e-15 from= 2e-11 to= 2.2e-10'\n"
                                           "echo 'input_integral = -3e-15 from= 2e-11 to= 2.2e-10'")
@@ -929,7 +929,7 @@ TEST_CASE("ngspice nmos phig override sets every nmos kit card and leaves the pm
   CHECK(card_values(card, "phig") == expected);
 
   std::string deck = written(setup, "deck.sp");
-  CHECK_THAT(deck, ContainsSubstring(".include \"" + (fs::absolute(setup.run_folder) / "model_card.pm").string() + "\"\n"));
+  CHECK_THAT(deck, ContainsSubstring(".include \"model_card.pm\"\n"));
   CHECK_THAT(deck, !ContainsSubstring(setup.model_card));
 
   // Only the four nmos phig lines differ from the kit card, past the copy's own comment lines.
@@ -1046,7 +1046,7 @@ TEST_CASE("ngspice leakage decks carry the overrides too", "[ngspice]") {
   setup.overrides.instance = {{"l", 1.8e-8}};
   leakage_without_ngspice(setup, invx8_leakage(true));
   CHECK_THAT(written(setup, "deck.sp"),
-             ContainsSubstring(".include \"" + (fs::absolute(setup.run_folder) / "model_card.pm").string() + "\"\n"));
+             ContainsSubstring(".include \"model_card.pm\"\n"));
   CHECK(card_values(written(setup, "model_card.pm"), "phig").at("pmos_lvt") == "4.87");
   CHECK(card_values(written(setup, "model_card.pm"), "phig").at("nmos_lvt") == "4.307");
   CHECK_THAT(written(setup, "cell.sp"), !ContainsSubstring("L=2e-08"));
@@ -1202,7 +1202,7 @@ TEST_CASE("ngspice INVx8 delays follow the nmos phig and the gate length", "[ngs
 TEST_CASE("ngspice model override the compiled model ignores fails naming the deck", "[ngspice]") {
   const std::string ignored = "echo 'unrecognized parameter (version) - ignored'\n"
                               "echo 'unrecognized parameter (coremod) - ignored'\n";
-  const std::string good = "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = -3e-11'\n";
+  const std::string good = "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = -3e-11'\necho 'output_lower_time = 1.2e-10'\necho 'output_upper_time = 7.2e-11'\n";
   NgspiceSetup setup = kit_setup("override_ignored");
   std::string deck = (fs::absolute(setup.run_folder) / "deck.sp").string();
   auto message_for = [&](const std::string& name, const std::map<std::string, double>& models) {

@@ -1,0 +1,278 @@
+#include "weigh/sta.h"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <nlohmann/json.hpp>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "cli/process.h"
+
+namespace fs = std::filesystem;
+
+namespace refin::weigh {
+
+namespace {
+
+constexpr double kStaSeconds = 600;
+
+std::string read_text(const fs::path& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read " + path.string());
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+std::vector<std::string> lines_of(const std::string& text) {
+  std::vector<std::string> lines;
+  std::istringstream stream(text);
+  std::string line;
+  while (std::getline(stream, line)) {
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    if (line.find_first_not_of(" \t") != std::string::npos) lines.push_back(line);
+  }
+  return lines;
+}
+
+double number_of(const std::string& text, const std::string& where) {
+  size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (text.empty() || used != text.size() || !std::isfinite(value))
+    throw std::runtime_error(where + ": '" + text + "' is not a number");
+  return value;
+}
+
+std::string tcl_word(const fs::path& path) {
+  std::string text = path.string();
+  if (text.find_first_of("{}\\") != std::string::npos)
+    throw std::runtime_error("path " + text + " holds a brace or backslash, which the STA script cannot take");
+  return "{" + text + "}";
+}
+
+std::string decimal(double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
+nlohmann::json read_json(const fs::path& path) {
+  try {
+    return nlohmann::json::parse(read_text(path));
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error(path.string() + ": " + error.what());
+  }
+}
+
+double total_power(const fs::path& path) {
+  nlohmann::json report = read_json(path);
+  try {
+    double total = report.at("Total").at("total").get<double>();
+    if (!std::isfinite(total) || total <= 0) throw std::runtime_error("a total power of " + decimal(total) + " W");
+    return total;
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error(path.string() + ": no total power (" + error.what() + ")");
+  }
+}
+
+std::map<std::string, double> instance_powers(const fs::path& path) {
+  nlohmann::json report = read_json(path);
+  std::map<std::string, double> powers;
+  try {
+    for (const auto& entry : report) {
+      std::string name = entry.at("name").get<std::string>();
+      double total = entry.at("total").get<double>();
+      if (!std::isfinite(total) || total < 0)
+        throw std::runtime_error(path.string() + ": instance " + name + " has power " + decimal(total) + " W");
+      if (!powers.emplace(name, total).second) throw std::runtime_error(path.string() + ": instance " + name + " twice");
+    }
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error(path.string() + ": not a list of instance powers (" + error.what() + ")");
+  }
+  return powers;
+}
+
+// Every line of the log must be the script's own; OpenSTA's warnings and errors fail the run.
+void require_own_lines(const std::vector<std::string>& lines, const fs::path& log,
+                       const std::set<std::string>& allowed_heads) {
+  for (size_t k = 0; k < lines.size(); ++k) {
+    std::istringstream words(lines[k]);
+    std::string head;
+    words >> head;
+    if (!allowed_heads.count(head))
+      throw std::runtime_error("OpenSTA printed '" + lines[k] + "' (" + log.string() + ":" + std::to_string(k + 1) +
+                               ")");
+  }
+}
+
+}  // namespace
+
+StaResult read_sta_run(const fs::path& folder, const std::string& log_text) {
+  fs::path log = folder / "sta.log";
+  std::vector<std::string> lines = lines_of(log_text);
+  require_own_lines(lines, log, {"refin"});
+
+  StaResult result;
+  bool critical_seen = false;
+  std::set<std::string> powers_seen;
+  std::vector<InstanceFigures> instances;
+  for (size_t k = 0; k < lines.size(); ++k) {
+    std::string where = log.string() + ":" + std::to_string(k + 1);
+    std::istringstream stream(lines[k]);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;) words.push_back(word);
+    const std::string& kind = words.size() > 1 ? words[1] : "";
+    if (kind == "critical" && words.size() == 3) {
+      result.critical_ps = number_of(words[2], where);
+      critical_seen = true;
+    } else if (kind == "instance" && words.size() == 6) {
+      InstanceFigures instance;
+      instance.name = words[2];
+      instance.cell = words[3];
+      instance.worst_path_ps = number_of(words[4], where);
+      instance.arc_delay_ps = number_of(words[5], where);
+      if (instance.arc_delay_ps <= 0)
+        throw std::runtime_error(where + ": instance " + instance.name + " has no timed arc");
+      instances.push_back(instance);
+    } else if (kind == "power" && words.size() == 4 && (words[2] == "common" || words[2] == "own")) {
+      double period = number_of(words[3], where);
+      (words[2] == "common" ? result.common_period_ps : result.own_period_ps) = period;
+      powers_seen.insert(words[2]);
+    } else if (kind == "sdf" && words.size() == 3) {
+    } else {
+      throw std::runtime_error(where + ": cannot read '" + lines[k] + "'");
+    }
+  }
+  if (!critical_seen) throw std::runtime_error(log.string() + ": no critical path delay");
+  if (instances.empty()) throw std::runtime_error(log.string() + ": no instance");
+  for (const char* name : {"common", "own"})
+    if (!powers_seen.count(name)) throw std::runtime_error(log.string() + ": no power at the " + std::string(name) + " period");
+
+  // CRITICAL PATH
+  fs::path critical = folder / "critical.json";
+  try {
+    nlohmann::json checks = read_json(critical).at("checks");
+    if (checks.empty()) throw std::runtime_error(critical.string() + ": no path");
+    for (const auto& point : checks.at(0).at("source_path"))
+      result.critical_path.push_back({point.at("instance").get<std::string>(), point.at("cell").get<std::string>(),
+                                      point.at("pin").get<std::string>(), point.at("arrival").get<double>() * 1e12});
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error(critical.string() + ": not a path report (" + error.what() + ")");
+  }
+  if (result.critical_path.empty()) throw std::runtime_error(critical.string() + ": an empty path");
+
+  // POWER
+  result.common_power_w = total_power(folder / "power_common.json");
+  result.own_power_w = total_power(folder / "power_own.json");
+  std::map<std::string, double> powers = instance_powers(folder / "instances_common.json");
+  double sum = 0;
+  for (InstanceFigures& instance : instances) {
+    auto found = powers.find(instance.name);
+    if (found == powers.end())
+      throw std::runtime_error((folder / "instances_common.json").string() + ": no power for instance " + instance.name);
+    instance.power_w = found->second;
+    sum += found->second;
+    powers.erase(found);
+  }
+  if (!powers.empty())
+    throw std::runtime_error((folder / "instances_common.json").string() + ": power for instance " +
+                             powers.begin()->first + ", which the timing run did not list");
+  // the instance powers must make up the design total, or the shares mean nothing
+  if (std::fabs(sum - result.common_power_w) > 1e-3 * result.common_power_w)
+    throw std::runtime_error(folder.string() + ": the instance powers add up to " + decimal(sum) +
+                             " W, the design total is " + decimal(result.common_power_w) + " W");
+  result.instances = instances;
+  return result;
+}
+
+StaResult run_sta(const StaRequest& request) {
+  std::string program = cli::find_on_path("sta");
+  if (program.empty()) throw std::runtime_error("OpenSTA (sta) is not on PATH");
+  fs::create_directories(request.folder);
+
+  std::ofstream script(request.folder / "run.tcl");
+  script << "set liberty " << tcl_word(fs::absolute(request.liberty)) << "\n"
+         << "set netlist " << tcl_word(fs::absolute(request.netlist)) << "\n"
+         << "set top " << request.top << "\n"
+         << "set folder " << tcl_word(fs::absolute(request.folder)) << "\n"
+         << "set timing_period " << decimal(request.setup.timing_period_ps) << "\n"
+         << "set input_slew " << decimal(request.setup.input_slew_ps) << "\n"
+         << "set output_load " << decimal(request.setup.output_load_ff) << "\n"
+         << "set activity " << decimal(request.setup.activity) << "\n"
+         << "set common_period " << decimal(request.common_period_ps) << "\n"
+         << "set sdf " << (request.sdf.empty() ? std::string("{}") : tcl_word(fs::absolute(request.sdf))) << "\n"
+         << "source " << tcl_word(fs::absolute(request.script)) << "\n";
+  script.close();
+  if (!script) throw std::runtime_error("cannot write " + (request.folder / "run.tcl").string());
+
+  cli::Program run;
+  run.path = program;
+  run.arguments = {"-no_init", "-no_splash", "-exit", "run.tcl"};
+  run.folder = request.folder;
+  run.log = request.folder / "sta.log";
+  run.time_limit_seconds = kStaSeconds;
+  run.what = "the timing of " + request.netlist.string();
+  cli::ProgramOutcome outcome = cli::run_program(run);
+  std::string log_text = read_text(run.log);
+  if (outcome.status != 0)
+    throw std::runtime_error("OpenSTA exited with status " + std::to_string(outcome.status) + " on " +
+                             request.netlist.string() + " (log " + run.log.string() + ")");
+  return read_sta_run(request.folder, log_text);
+}
+
+void read_back_sdf(const StaRequest& request, const fs::path& script) {
+  std::string program = cli::find_on_path("sta");
+  if (program.empty()) throw std::runtime_error("OpenSTA (sta) is not on PATH");
+  fs::path folder = request.folder / "sdf";
+  fs::create_directories(folder);
+  std::ofstream run_script(folder / "run.tcl");
+  run_script << "set liberty " << tcl_word(fs::absolute(request.liberty)) << "\n"
+             << "set netlist " << tcl_word(fs::absolute(request.netlist)) << "\n"
+             << "set top " << request.top << "\n"
+             << "set sdf " << tcl_word(fs::absolute(request.sdf)) << "\n"
+             << "source " << tcl_word(fs::absolute(script)) << "\n";
+  run_script.close();
+
+  cli::Program run;
+  run.path = program;
+  run.arguments = {"-no_init", "-no_splash", "-exit", "run.tcl"};
+  run.folder = folder;
+  run.log = folder / "sta.log";
+  run.time_limit_seconds = kStaSeconds;
+  run.what = "the SDF read-back of " + request.sdf.string();
+  cli::ProgramOutcome outcome = cli::run_program(run);
+  std::vector<std::string> lines = lines_of(read_text(run.log));
+  if (outcome.status != 0)
+    throw std::runtime_error("OpenSTA exited with status " + std::to_string(outcome.status) + " reading back " +
+                             request.sdf.string() + " (log " + run.log.string() + ")");
+
+  // the annotation table, and nothing else
+  bool counted = false;
+  for (size_t k = 0; k < lines.size(); ++k) {
+    const std::string& line = lines[k];
+    std::string where = run.log.string() + ":" + std::to_string(k + 1);
+    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
+      throw std::runtime_error("OpenSTA said '" + line + "' reading back " + request.sdf.string() + " (" + where + ")");
+    if (line.rfind("cell arcs", 0) != 0) continue;
+    std::istringstream words(line.substr(9));
+    std::string total, annotated, missing, extra;
+    if (!(words >> total >> annotated >> missing) || (words >> extra))
+      throw std::runtime_error(where + ": cannot read '" + line + "'");
+    double arcs = number_of(total, where), unannotated = number_of(missing, where);
+    if (arcs <= 0 || unannotated != 0 || number_of(annotated, where) != arcs)
+      throw std::runtime_error(request.sdf.string() + " leaves " + missing + " of " + total +
+                               " cell arcs unannotated (" + where + ")");
+    counted = true;
+  }
+  if (!counted) throw std::runtime_error(run.log.string() + ": no count of annotated cell arcs");
+}
+
+}  // namespace refin::weigh

@@ -1,0 +1,365 @@
+#include "weigh/weigh.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <nlohmann/json.hpp>
+#include <optional>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "check/markdown.h"
+#include "cli/corner.h"
+#include "cli/output_folder.h"
+#include "liberty/reader.h"
+#include "liberty/table.h"
+#include "weigh/contribution.h"
+#include "weigh/mapping.h"
+#include "weigh/sta.h"
+
+namespace fs = std::filesystem;
+
+namespace refin::weigh {
+
+using check::fixed;
+
+namespace {
+
+constexpr double kActivity = 0.1;
+
+nlohmann::json read_manifest(const fs::path& folder) {
+  fs::path path = folder / "corner.json";
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("no corner.json in " + folder.string());
+  try {
+    return nlohmann::json::parse(in);
+  } catch (const std::exception& error) {
+    throw std::runtime_error(path.string() + ": " + error.what());
+  }
+}
+
+fs::path corner_folder(const std::string& given) {
+  fs::path folder = cli::absolute_folder(given);
+  if (!fs::is_directory(folder)) throw std::runtime_error(given + " is no corner folder");
+  if (!cli::is_corner(folder)) throw std::runtime_error(folder.string() + " was not written by refin corner");
+  return folder;
+}
+
+fs::path library_of(const fs::path& folder, const nlohmann::json& manifest) {
+  fs::path liberty = folder / (manifest.at("library").get<std::string>() + ".lib");
+  if (!fs::is_regular_file(liberty)) throw std::runtime_error("the corner " + folder.string() + " has no " +
+                                                              liberty.filename().string());
+  return liberty;
+}
+
+std::string number(double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
+// REFERENCE
+struct Reference {
+  fs::path folder;
+  nlohmann::json manifest;
+  std::string how;   // for the report
+};
+
+bool is_default_corner(const nlohmann::json& manifest) {
+  return manifest.at("corner").get<std::string>() ==
+         manifest.at("flavour").get<std::string>() + "_" + manifest.at("process").get<std::string>();
+}
+
+std::vector<std::string> cell_list_of(const nlohmann::json& manifest, const fs::path& folder) {
+  if (!manifest.contains("cell_list"))
+    throw std::runtime_error("corner.json of " + folder.string() + " holds no cell list; give --reference");
+  return manifest.at("cell_list").get<std::vector<std::string>>();
+}
+
+Reference find_reference(const fs::path& corner, const nlohmann::json& manifest, const WeighOptions& options,
+                         const fs::path& staging) {
+  if (!options.reference.empty()) {
+    fs::path folder = corner_folder(options.reference);
+    return {folder, read_manifest(folder), "given with --reference"};
+  }
+  if (is_default_corner(manifest)) return {corner, manifest, "the corner itself, which has the kit's parameters"};
+
+  std::string flavour = manifest.at("flavour").get<std::string>(), process = manifest.at("process").get<std::string>();
+  std::vector<std::string> cells = cell_list_of(manifest, corner);
+  fs::path folder = corner.parent_path() / reference_name(flavour, process, cells);
+  if (fs::exists(fs::symlink_status(folder))) {
+    if (!cli::is_corner(folder))
+      throw std::runtime_error(folder.string() + " is in the way of the reference corner and was not written by refin "
+                               "corner; nothing was replaced");
+    nlohmann::json found = read_manifest(folder);
+    std::vector<std::string> found_cells = cell_list_of(found, folder), wanted = cells;
+    std::sort(found_cells.begin(), found_cells.end());
+    std::sort(wanted.begin(), wanted.end());
+    if (!is_default_corner(found) || found_cells != wanted)
+      throw std::runtime_error(folder.string() + " is not the default corner of this cell list; nothing was replaced");
+    return {folder, found, "found beside the corner"};
+  }
+
+  fs::path list = staging / "reference_cells.txt";
+  std::ofstream out(list);
+  for (const std::string& cell : cells) out << cell << "\n";
+  out.close();
+  cli::CornerOptions build;
+  build.flavour = flavour;
+  build.process = process;
+  build.cells_file = list.string();
+  build.output = folder.string();
+  build.jobs = options.jobs;
+  build.refine_rounds = manifest.value("refine_rounds", 2);
+  build.create_only = true;
+  std::cerr << "refin: building the reference corner " << folder.string() << "\n";
+  int status = cli::run_corner(build);
+  if (status != 0 && status != 2)
+    throw std::runtime_error("the reference corner " + folder.string() + " could not be built");
+  return {folder, read_manifest(folder), "built beside the corner for this run"};
+}
+
+// TIMING SET-UP
+// The third slew and the fourth load of the mapping buffer's own grid, so that the set-up sits inside every table.
+TimingSetup timing_setup(const fs::path& liberty, const nlohmann::json& manifest, const std::set<std::string>& cells,
+                         std::string& buffer) {
+  buffer.clear();
+  const nlohmann::json mapping = manifest.value("mapping", nlohmann::json::object());
+  if (mapping.contains("BUFx2") && mapping["BUFx2"].is_string() && cells.count(mapping["BUFx2"].get<std::string>()))
+    buffer = mapping["BUFx2"].get<std::string>();
+  for (const std::string& cell : cells)
+    if (buffer.empty() && cell.rfind("BUF", 0) == 0) buffer = cell;
+  liberty::Group library = liberty::read_file(liberty.string());
+  const liberty::Group* cell = library.child("cell", buffer);
+  if (!cell) throw std::runtime_error(liberty.string() + " has no buffer cell " + buffer);
+  for (const liberty::Group* pin : cell->children("pin"))
+    for (const liberty::Group* timing : pin->children("timing"))
+      for (const liberty::Group* table : timing->children("cell_rise")) {
+        liberty::Table grid = liberty::read_table(*table, nullptr);
+        if (grid.index_1.size() < 3 || grid.index_2.size() < 4)
+          throw std::runtime_error(buffer + " has a grid of " + std::to_string(grid.index_1.size()) + " slews and " +
+                                   std::to_string(grid.index_2.size()) + " loads, too few for the timing set-up");
+        TimingSetup setup;
+        setup.input_slew_ps = grid.index_1[2];
+        setup.output_load_ff = grid.index_2[3];
+        setup.activity = kActivity;
+        return setup;
+      }
+  throw std::runtime_error(buffer + " has no cell_rise table");
+}
+
+// OUTPUTS
+void write_cells(const fs::path& path, const Objective& objective) {
+  std::ofstream out(path);
+  out << "cell,instances,w_delay,w_power,norm_delay,norm_power\n";
+  for (const CellContribution& cell : objective.cells)
+    out << cell.cell << "," << cell.instances << "," << number(cell.w_delay) << "," << number(cell.w_power) << ","
+        << number(cell.norm_delay) << "," << number(cell.norm_power) << "\n";
+  if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
+void write_instances(const fs::path& path, const std::vector<InstanceFigures>& instances, const Objective& objective) {
+  std::ofstream out(path);
+  out << "instance,cell,worst_path_ps,w_g,power_uw\n";
+  for (size_t k = 0; k < instances.size(); ++k)
+    out << instances[k].name << "," << instances[k].cell << "," << number(instances[k].worst_path_ps) << ","
+        << number(objective.instance_weights.at(k)) << "," << number(instances[k].power_w * 1e6) << "\n";
+  if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
+double share_of(const Objective& objective, const std::vector<std::string>& prefixes, double CellContribution::*field) {
+  double share = 0;
+  for (const CellContribution& cell : objective.cells)
+    for (const std::string& prefix : prefixes)
+      if (cell.cell.rfind(prefix, 0) == 0) share += cell.*field;
+  return share;
+}
+
+}  // namespace
+
+std::string reference_name(const std::string& flavour, const std::string& process, std::vector<std::string> cells) {
+  std::sort(cells.begin(), cells.end());
+  // FNV-1a over the sorted names
+  uint64_t hash = 1469598103934665603ull;
+  for (const std::string& cell : cells)
+    for (char c : cell + "\n") hash = (hash ^ static_cast<unsigned char>(c)) * 1099511628211ull;
+  char digest[16];
+  std::snprintf(digest, sizeof digest, "%06llx", static_cast<unsigned long long>(hash & 0xffffff));
+  return flavour + "_" + process + ".ref-" + digest;
+}
+
+int run_map(const MapOptions& options) {
+  fs::path corner = corner_folder(options.corner);
+  cli::CornerLock lock(corner);
+  nlohmann::json manifest = read_manifest(corner);
+  fs::path liberty = library_of(corner, manifest);
+  std::set<std::string> cells = library_cells(liberty);
+  require_mapping_cells(cells, {manifest});
+
+  fs::path target = corner / "map";
+  cli::remove_stale(target);
+  cli::PartialFolder staging(cli::partial_path(target));
+  std::string top = options.top.empty() ? fs::path(options.design).stem().string() : options.top;
+  MappedDesign mapped = map_design({liberty, options.design, top, {}, staging.path(),
+                                    fs::path(options.templates) / "yosys" / "map.ys"});
+  int instances = 0;
+  for (const auto& [cell, count] : mapped.cells) instances += count;
+  cli::put_in_place(staging, target);
+  std::cout << "refin: " << top << " mapped onto " << liberty.filename().string() << ", " << instances
+            << " cell instances of " << mapped.cells.size() << " cell types, in " << (target / (top + ".mapped.v")).string()
+            << "\n";
+  return 0;
+}
+
+int run_weigh(const WeighOptions& options) {
+  double lambda = parse_lambda(options.lambda);
+  Weights weights = parse_weights(options.weights);
+  fs::path design = fs::absolute(options.design);
+  if (!fs::is_regular_file(design)) throw std::runtime_error("design " + options.design + " not found");
+  std::string top = options.top.empty() ? design.stem().string() : options.top;
+
+  fs::path corner = corner_folder(options.corner);
+  cli::CornerLock lock(corner);
+  nlohmann::json manifest = read_manifest(corner);
+  fs::path liberty = library_of(corner, manifest);
+
+  fs::path target = corner / "weigh";
+  cli::remove_stale(target);
+  cli::PartialFolder staging(cli::partial_path(target));
+  fs::create_directories(staging.path());
+
+  // REFERENCE
+  Reference reference = find_reference(corner, manifest, options, staging.path());
+  bool self = fs::equivalent(reference.folder, corner);
+  std::optional<cli::CornerLock> reference_lock;
+  if (!self) reference_lock.emplace(reference.folder);
+  for (const char* key : {"flavour", "process"})
+    if (reference.manifest.at(key) != manifest.at(key))
+      throw std::runtime_error("the reference " + reference.folder.string() + " is of " + key + " " +
+                               reference.manifest.at(key).get<std::string>() + ", the corner of " +
+                               manifest.at(key).get<std::string>());
+  fs::path reference_liberty = library_of(reference.folder, reference.manifest);
+
+  // CELLS BOTH LIBRARIES HOLD
+  std::set<std::string> own = library_cells(liberty), theirs = library_cells(reference_liberty), common;
+  std::vector<std::string> only_own, only_theirs;
+  for (const std::string& cell : own) {
+    if (theirs.count(cell))
+      common.insert(cell);
+    else
+      only_own.push_back(cell);
+  }
+  for (const std::string& cell : theirs)
+    if (!own.count(cell)) only_theirs.push_back(cell);
+  require_mapping_cells(common, {manifest, reference.manifest});
+
+  // MAP
+  fs::path templates = options.templates;
+  MappedDesign mapped =
+      map_design({liberty, design, top, only_own, staging.path() / "map", templates / "yosys" / "map.ys"});
+
+  // TIME AND POWER
+  std::string buffer;
+  TimingSetup setup = timing_setup(liberty, manifest, common, buffer);
+  fs::path sdf = staging.path() / (top + ".sdf");
+  StaRequest own_request{liberty, mapped.netlist, top, setup, 0, staging.path() / "sta", templates / "sta" / "weigh.tcl",
+                         sdf};
+  StaResult reference_run, own_run;
+  if (self) {
+    own_run = run_sta(own_request);
+    reference_run = own_run;
+  } else {
+    reference_run = run_sta({reference_liberty, mapped.netlist, top, setup, 0, staging.path() / "sta_reference",
+                             templates / "sta" / "weigh.tcl", {}});
+    own_request.common_period_ps = reference_run.critical_ps;
+    own_run = run_sta(own_request);
+  }
+  read_back_sdf(own_request, templates / "sta" / "read_sdf.tcl");
+
+  // CONTRIBUTIONS AND OBJECTIVE
+  Objective objective = weigh(own_run.instances, reference_run.instances, lambda, weights);
+  write_cells(staging.path() / "cells.csv", objective);
+  write_instances(staging.path() / "instances.csv", own_run.instances, objective);
+
+  // REPORT
+  std::ofstream report(staging.path() / "report.md");
+  std::string library = manifest.at("library").get<std::string>();
+  int instance_count = 0;
+  for (const auto& [cell, count] : mapped.cells) instance_count += count;
+  report << "# Weigh of " << library << " on " << top << "\n\n"
+         << "`" << fs::path(options.design).filename().string() << "` (top `" << top << "`) was mapped by Yosys and ABC "
+         << "onto `" << liberty.filename().string() << "` alone, into " << instance_count << " instances of "
+         << mapped.cells.size() << " cell types (`map/" << top << ".mapped.v`). OpenSTA timed the one mapped netlist "
+         << "with this library and with the reference's, and estimated its power with each.\n\n"
+         << "## Set-up\n\n"
+         << "| item | value |\n|---|---|\n"
+         << "| clock | a virtual clock, input and output delays of 0 |\n"
+         << "| input slew | " << number(setup.input_slew_ps) << " ps, the third slew of " << buffer << "'s grid |\n"
+         << "| output load | " << number(setup.output_load_ff) << " fF, the fourth load of the same grid |\n"
+         << "| input activity | " << number(setup.activity) << " transitions a clock period, duty 0.5 |\n"
+         << "| power period | " << fixed(own_run.common_period_ps, 3)
+         << " ps, the reference's critical path delay, for both corners |\n"
+         << "| lambda | " << number(lambda) << " a ns |\n"
+         << "| W_delay, W_power | " << number(weights.delay) << ", " << number(weights.power)
+         << " (as given; no direction analysis sets them yet) |\n"
+         << "| reference | `" << reference.folder.string() << "`, " << reference.how << " |\n\n";
+  if (!only_own.empty() || !only_theirs.empty()) {
+    report << "Cells written in one library only are kept out of the mapping (`dont_use`):";
+    for (const std::string& cell : only_own) report << " " << cell << " (this corner only)";
+    for (const std::string& cell : only_theirs) report << " " << cell << " (the reference only)";
+    report << ".\n\n";
+  }
+
+  report << "## Timing and power\n\n"
+         << "| figure | this corner | reference |\n|---|--:|--:|\n"
+         << "| critical path delay (ps) | " << fixed(own_run.critical_ps, 3) << " | " << fixed(reference_run.critical_ps, 3)
+         << " |\n"
+         << "| total power at " << fixed(own_run.common_period_ps, 3) << " ps (uW) | " << fixed(own_run.common_power_w * 1e6, 4)
+         << " | " << fixed(reference_run.common_power_w * 1e6, 4) << " |\n"
+         << "| total power at its own critical path delay (uW) | " << fixed(own_run.own_power_w * 1e6, 4) << " | "
+         << fixed(reference_run.own_power_w * 1e6, 4) << " |\n\n"
+         << "Power at a corner's own critical path delay is its power at its maximum frequency; it is reported only "
+            "and never enters y.\n\nCritical path of this corner:";
+  std::string last;
+  for (const PathStage& stage : own_run.critical_path) {
+    if (stage.instance.empty()) {
+      report << " " << stage.pin;
+    } else if (stage.instance != last) {
+      report << " -> " << stage.instance << " (" << stage.cell << ")";
+      last = stage.instance;
+    }
+  }
+  report << " -> " << own_run.critical_path.back().pin << ".\n\n";
+
+  report << "## Objective\n\n"
+         << "| Delay(C) | Power(C) | y |\n|--:|--:|--:|\n"
+         << "| " << fixed(objective.delay, 6) << " | " << fixed(objective.power, 6) << " | " << fixed(objective.y, 6)
+         << " |\n\n"
+         << "| cell | instances | w_c delay | w_c power | norm delay | norm power |\n|---|--:|--:|--:|--:|--:|\n";
+  for (const CellContribution& cell : objective.cells)
+    report << "| " << cell.cell << " | " << cell.instances << " | " << fixed(cell.w_delay, 4) << " | "
+           << fixed(cell.w_power, 4) << " | " << fixed(cell.norm_delay, 4) << " | " << fixed(cell.norm_power, 4) << " |\n";
+
+  report << "\n## Beside the paper's figures\n\n"
+         << "The Orthrus paper gives no per-cell contributions, so no row above has a figure of the paper beside it. "
+            "It sets lambda to 10 (section IV-A), and it finds full and half adders to carry 53.1 % of the delay "
+            "and 65.2 % of the power of its designs (section IV-B, subcircuit fusion). ABC leaves no adder cell, so "
+            "the nearest figure here is the share of the majority and exclusive-or cells that carry and sum bits "
+            "map onto: "
+         << fixed(100 * share_of(objective, {"MAJ", "XOR", "XNOR"}, &CellContribution::w_delay), 1) << " % of w_c delay and "
+         << fixed(100 * share_of(objective, {"MAJ", "XOR", "XNOR"}, &CellContribution::w_power), 1)
+         << " % of w_c power. These are compared only, never used as pass marks.\n";
+  report.close();
+  if (!report) throw std::runtime_error("cannot write " + (staging.path() / "report.md").string());
+
+  // PUT IN PLACE
+  cli::put_in_place(staging, target);
+  std::cout << (target / "report.md").string() << "\n";
+  return 0;
+}
+
+}  // namespace refin::weigh

@@ -1,0 +1,33 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace refin::weigh {
+
+struct WeighOptions {
+  std::string design;             // Verilog
+  std::string top;                // default: the design file's name without its extension
+  std::string corner;             // the corner folder to weigh
+  std::string reference;          // empty: the default corner of the same flavour, process and cells
+  std::string lambda = "10";
+  std::string weights = "0.5,0.5";
+  std::string templates;          // the project's templates folder
+  int jobs = 0;                   // workers of an automatic reference build; 0: one a core
+};
+
+// Maps, times and scores the design; writes <corner>/weigh/. Returns the exit status.
+int run_weigh(const WeighOptions& options);
+
+struct MapOptions {
+  std::string design, top, corner, templates;
+};
+
+// Maps the design onto the corner's library alone; writes <corner>/map/.
+int run_map(const MapOptions& options);
+
+// Folder name of the default corner that weigh builds as a reference: "L_tt.ref-3f9a1c", with a digest of the
+// sorted cell list, so that a corner of another cell list is never taken or replaced.
+std::string reference_name(const std::string& flavour, const std::string& process, std::vector<std::string> cells);
+
+}  // namespace refin::weigh

@@ -1,0 +1,5 @@
+read_liberty $liberty
+read_verilog $netlist
+link_design $top
+read_sdf $sdf
+report_annotated_delay -cell
