@@ -103,6 +103,8 @@ int run_corner(const CornerOptions& options) {
   // The target is checked under its lock and before any transient runs.
   CornerLock lock(target);
   remove_stale(target);
+  if (options.create_only && fs::exists(fs::symlink_status(target)))
+    throw std::runtime_error(target.string() + " exists, and this run only creates a corner; nothing was replaced");
   require_replaceable(target);
   PartialFolder staging(partial_path(target));
   const fs::path& partial = staging.path();
@@ -236,6 +238,7 @@ int run_corner(const CornerOptions& options) {
   manifest["dropped_card_parameters"] = dropped;
   manifest["left_out"] = left_out;
   manifest["mapping"] = mapping;
+  manifest["cell_list"] = cells;
   manifest["refine_rounds"] = options.refine_rounds;
   manifest["workers"] = workers;
   manifest["seconds"] = seconds;

@@ -12,6 +12,7 @@ struct CornerOptions {
   std::string output;
   int jobs = 0;                 // 0: one a core
   int refine_rounds = 2;        // 0: the shipped grid, unprobed
+  bool create_only = false;     // refuse a target that exists, even a corner
 };
 
 // Builds the corner folder; returns the process exit status.

@@ -11,6 +11,7 @@
 #include "check/replay.h"
 #include "cli/corner.h"
 #include "cli/interrupt.h"
+#include "weigh/weigh.h"
 
 int main(int argc, char** argv) {
   CLI::App app{"refin: ASAP7 library corners rebuilt from BSIM-CMG parameters"};
@@ -55,19 +56,49 @@ int main(int argc, char** argv) {
   check_command->add_option("--seed", replay.seed, "seed of the sample")->capture_default_str();
   check_command->add_option("--templates", replay.templates, "ngspice deck templates (default: beside the build)");
 
+  refin::weigh::WeighOptions weigh;
+  CLI::App* weigh_command =
+      app.add_subcommand("weigh", "map a design onto a corner, time it and score the corner by its cell contributions");
+  weigh_command->add_option("--design", weigh.design, "Verilog design")->required();
+  weigh_command->add_option("--lib", weigh.corner, "corner folder")->required();
+  weigh_command->add_option("--top", weigh.top, "top module (default: the design file's name)");
+  weigh_command->add_option("--lambda", weigh.lambda, "sensitivity of the timing contribution, a ns")
+      ->capture_default_str();
+  weigh_command->add_option("--weights", weigh.weights, "W_delay,W_power")->capture_default_str();
+  weigh_command->add_option("--reference", weigh.reference,
+                            "reference corner (default: the default corner of the same flavour, process and cells, "
+                            "found or built beside the corner)");
+  weigh_command->add_option("--jobs", weigh.jobs, "worker threads of a reference build (default: one a core)")
+      ->check(CLI::Range(1, 1024));
+
+  refin::weigh::MapOptions map;
+  CLI::App* map_command = app.add_subcommand("map", "map a design onto a corner's library with Yosys");
+  map_command->add_option("--design", map.design, "Verilog design")->required();
+  map_command->add_option("--lib", map.corner, "corner folder")->required();
+  map_command->add_option("--top", map.top, "top module (default: the design file's name)");
+
   CLI11_PARSE(app, argc, argv);
+  std::filesystem::path project = std::filesystem::read_symlink("/proc/self/exe").parent_path().parent_path();
   refin::cli::install_interrupt_handler();
 
   // A check that could not run exits 3, apart from 1 for a missed bound.
   if (check_command->parsed()) {
     try {
-      if (replay.templates.empty())
-        replay.templates =
-            (std::filesystem::read_symlink("/proc/self/exe").parent_path().parent_path() / "templates" / "ngspice")
-                .string();
+      if (replay.templates.empty()) replay.templates = (project / "templates" / "ngspice").string();
       return refin::check::run_replay(replay);
     } catch (const std::exception& error) {
       std::cerr << "refin: check could not run: " << error.what() << "\n";
+      return 3;
+    }
+  }
+
+  if (weigh_command->parsed() || map_command->parsed()) {
+    try {
+      weigh.templates = map.templates = (project / "templates").string();
+      return weigh_command->parsed() ? refin::weigh::run_weigh(weigh) : refin::weigh::run_map(map);
+    } catch (const std::exception& error) {
+      std::cerr << "refin: " << (weigh_command->parsed() ? "weigh" : "map") << " could not run: " << error.what()
+                << "\n";
       return 3;
     }
   }

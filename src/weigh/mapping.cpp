@@ -68,7 +68,7 @@ MappedDesign map_design(const MappingRequest& request) {
                                 {{"LIBERTY", fs::absolute(request.liberty).string()},
                                  {"DESIGN", fs::absolute(request.design).string()},
                                  {"TOP", request.top},
-                                 {"NETLIST", fs::absolute(mapped.netlist).string()},
+                                 {"NETLIST", mapped.netlist.filename().string()},
                                  {"DONT_USE", dont_use}},
                                 "Yosys script");
   } catch (const cli::TemplateError& error) {

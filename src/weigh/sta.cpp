@@ -51,8 +51,16 @@ double number_of(const std::string& text, const std::string& where) {
   return value;
 }
 
-std::string tcl_word(const fs::path& path) {
-  std::string text = path.string();
+// A file inside the anchor is named relative to the run folder, so that the script still runs once the
+// partial folder that holds both is renamed into place.
+std::string tcl_word(const fs::path& path, const fs::path& folder = {}, const fs::path& anchor = {}) {
+  fs::path absolute = fs::absolute(path).lexically_normal();
+  std::string text = absolute.string();
+  if (!anchor.empty()) {
+    fs::path inside = absolute.lexically_relative(fs::absolute(anchor).lexically_normal());
+    if (!inside.empty() && *inside.begin() != "..")
+      text = absolute.lexically_relative(fs::absolute(folder).lexically_normal()).string();
+  }
   if (text.find_first_of("{}\\") != std::string::npos)
     throw std::runtime_error("path " + text + " holds a brace or backslash, which the STA script cannot take");
   return "{" + text + "}";
@@ -199,17 +207,18 @@ StaResult run_sta(const StaRequest& request) {
   fs::create_directories(request.folder);
 
   std::ofstream script(request.folder / "run.tcl");
-  script << "set liberty " << tcl_word(fs::absolute(request.liberty)) << "\n"
-         << "set netlist " << tcl_word(fs::absolute(request.netlist)) << "\n"
+  auto word = [&](const fs::path& path) { return tcl_word(path, request.folder, request.anchor); };
+  script << "set liberty " << word(request.liberty) << "\n"
+         << "set netlist " << word(request.netlist) << "\n"
          << "set top " << request.top << "\n"
-         << "set folder " << tcl_word(fs::absolute(request.folder)) << "\n"
+         << "set folder .\n"
          << "set timing_period " << decimal(request.setup.timing_period_ps) << "\n"
          << "set input_slew " << decimal(request.setup.input_slew_ps) << "\n"
          << "set output_load " << decimal(request.setup.output_load_ff) << "\n"
          << "set activity " << decimal(request.setup.activity) << "\n"
          << "set common_period " << decimal(request.common_period_ps) << "\n"
-         << "set sdf " << (request.sdf.empty() ? std::string("{}") : tcl_word(fs::absolute(request.sdf))) << "\n"
-         << "source " << tcl_word(fs::absolute(request.script)) << "\n";
+         << "set sdf " << (request.sdf.empty() ? std::string("{}") : word(request.sdf)) << "\n"
+         << "source " << word(request.script) << "\n";
   script.close();
   if (!script) throw std::runtime_error("cannot write " + (request.folder / "run.tcl").string());
 
@@ -234,11 +243,12 @@ void read_back_sdf(const StaRequest& request, const fs::path& script) {
   fs::path folder = request.folder / "sdf";
   fs::create_directories(folder);
   std::ofstream run_script(folder / "run.tcl");
-  run_script << "set liberty " << tcl_word(fs::absolute(request.liberty)) << "\n"
-             << "set netlist " << tcl_word(fs::absolute(request.netlist)) << "\n"
+  auto word = [&](const fs::path& path) { return tcl_word(path, folder, request.anchor); };
+  run_script << "set liberty " << word(request.liberty) << "\n"
+             << "set netlist " << word(request.netlist) << "\n"
              << "set top " << request.top << "\n"
-             << "set sdf " << tcl_word(fs::absolute(request.sdf)) << "\n"
-             << "source " << tcl_word(fs::absolute(script)) << "\n";
+             << "set sdf " << word(request.sdf) << "\n"
+             << "source " << word(script) << "\n";
   run_script.close();
 
   cli::Program run;

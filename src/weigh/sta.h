@@ -24,6 +24,7 @@ struct StaRequest {
   std::filesystem::path folder;   // run folder: script, log and the JSON reports
   std::filesystem::path script;   // templates/sta/weigh.tcl
   std::filesystem::path sdf;      // written when not empty
+  std::filesystem::path anchor;   // files inside it are named relative to the run folder, which may be renamed
 };
 
 struct PathStage {

@@ -267,14 +267,14 @@ int run_weigh(const WeighOptions& options) {
   TimingSetup setup = timing_setup(liberty, manifest, common, buffer);
   fs::path sdf = staging.path() / (top + ".sdf");
   StaRequest own_request{liberty, mapped.netlist, top, setup, 0, staging.path() / "sta", templates / "sta" / "weigh.tcl",
-                         sdf};
+                         sdf, corner};
   StaResult reference_run, own_run;
   if (self) {
     own_run = run_sta(own_request);
     reference_run = own_run;
   } else {
     reference_run = run_sta({reference_liberty, mapped.netlist, top, setup, 0, staging.path() / "sta_reference",
-                             templates / "sta" / "weigh.tcl", {}});
+                             templates / "sta" / "weigh.tcl", {}, corner});
     own_request.common_period_ps = reference_run.critical_ps;
     own_run = run_sta(own_request);
   }
@@ -323,16 +323,14 @@ int run_weigh(const WeighOptions& options) {
          << "| total power at its own critical path delay (uW) | " << fixed(own_run.own_power_w * 1e6, 4) << " | "
          << fixed(reference_run.own_power_w * 1e6, 4) << " |\n\n"
          << "Power at a corner's own critical path delay is its power at its maximum frequency; it is reported only "
-            "and never enters y.\n\nCritical path of this corner:";
+            "and never enters y.\n\nCritical path of this corner: "
+         << own_run.critical_path.front().pin;
   std::string last;
-  for (const PathStage& stage : own_run.critical_path) {
-    if (stage.instance.empty()) {
-      report << " " << stage.pin;
-    } else if (stage.instance != last) {
+  for (const PathStage& stage : own_run.critical_path)
+    if (!stage.instance.empty() && stage.instance != last) {
       report << " -> " << stage.instance << " (" << stage.cell << ")";
       last = stage.instance;
     }
-  }
   report << " -> " << own_run.critical_path.back().pin << ".\n\n";
 
   report << "## Objective\n\n"

@@ -195,7 +195,8 @@ TEST_CASE("mapping check fails with the dropped cells' reasons when no NAND2 pas
   fs::create_directories(corner);
   std::ofstream(corner / "refin_asap7_L_tt.lib") << "library (empty) { }\n";
   std::ofstream(corner / "corner.json")
-      << R"({"mapping": {"NAND2x1": null, "BUFx2": "BUFx2_ASAP7_75t_L"},)"
+      << R"({"written_by": "refin corner", "library": "refin_asap7_L_tt",)"
+      << R"( "mapping": {"NAND2x1": null, "BUFx2": "BUFx2_ASAP7_75t_L"},)"
       << R"( "left_out": [{"cell": "NAND2x1_ASAP7_75t_L", "reason": "Newton failed 11 times in a row"}]})";
   std::string command = project_path("tests/map_design") + " " + corner.string() + " " +
                         project_path("tests/cases/adder4.v") + " adder4 2>&1";
@@ -207,5 +208,6 @@ TEST_CASE("mapping check fails with the dropped cells' reasons when no NAND2 pas
   while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0) output.append(buffer, count);
   int status = pclose(pipe);
   CHECK(WEXITSTATUS(status) != 0);
-  CHECK_THAT(output, ContainsSubstring("no passing cell for NAND2x1") && ContainsSubstring("Newton failed 11 times"));
+  CHECK_THAT(output, ContainsSubstring("no passing cell for a two-input NAND") &&
+                         ContainsSubstring("Newton failed 11 times"));
 }

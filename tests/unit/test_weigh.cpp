@@ -2,9 +2,12 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <nlohmann/json.hpp>
 #include <regex>
@@ -12,6 +15,7 @@
 #include <string>
 #include <vector>
 
+#include "cli/output_folder.h"
 #include "kit.h"
 #include "scratch.h"
 #include "weigh/mapping.h"
@@ -129,4 +133,291 @@ TEST_CASE("mapping needs a two-input NAND and a buffer, and names the cells left
              ContainsSubstring("a two-input NAND") && ContainsSubstring("NAND2x1_ASAP7_75t_L: Newton failed"));
   CHECK_THAT(error_of([&] { require_mapping_cells({"NAND2x1_ASAP7_75t_L"}, {nlohmann::json::object()}); }),
              ContainsSubstring("a buffer") && ContainsSubstring("no cell was left out"));
+}
+
+// ON A BUILT CORNER
+// Runs after a corner is built: REFIN_LIBRARY names the L TT corner folder.
+namespace {
+
+fs::path built_corner() { return kit_variable("REFIN_LIBRARY"); }
+
+std::string listing(const fs::path& folder) {
+  std::string text;
+  for (const auto& entry : fs::recursive_directory_iterator(folder))
+    text += entry.path().string() + (entry.is_regular_file() ? " " + std::to_string(entry.file_size()) : "") + "\n";
+  return text;
+}
+
+// A copy of the built corner, its own results left behind; edit changes its corner.json.
+fs::path corner_copy(const fs::path& to, const std::function<void(nlohmann::json&)>& edit = {}) {
+  fs::create_directories(to);
+  for (const auto& entry : fs::directory_iterator(built_corner())) {
+    std::string name = entry.path().filename().string();
+    if (name == "netlists" || name == "corner.json" || entry.path().extension() == ".lib")
+      fs::copy(entry.path(), to / name, fs::copy_options::recursive);
+  }
+  if (edit) {
+    nlohmann::json manifest = nlohmann::json::parse(read_text(to / "corner.json"));
+    edit(manifest);
+    std::ofstream(to / "corner.json") << manifest.dump(2);
+  }
+  return to;
+}
+
+fs::path library_file(const fs::path& corner) {
+  return corner / (nlohmann::json::parse(read_text(corner / "corner.json")).at("library").get<std::string>() + ".lib");
+}
+
+// Drops one cell group from a copy's library, and the cell from its corner.json.
+void drop_cell(const fs::path& corner, const std::string& cell) {
+  std::string text = read_text(library_file(corner));
+  size_t start = text.find("  cell (" + cell + ") {");
+  REQUIRE(start != std::string::npos);
+  size_t end = text.find("\n  }\n", start);
+  REQUIRE(end != std::string::npos);
+  text.erase(start, end + 5 - start);
+  std::ofstream(library_file(corner)) << text;
+  nlohmann::json manifest = nlohmann::json::parse(read_text(corner / "corner.json"));
+  manifest["cells"].erase(cell);
+  std::ofstream(corner / "corner.json") << manifest.dump(2);
+}
+
+// Multiplies every cell_rise and cell_fall value of a copy's library.
+void scale_delays(const fs::path& corner, double factor) {
+  std::istringstream lines(read_text(library_file(corner)));
+  std::ostringstream out;
+  bool delay = false;
+  for (std::string line; std::getline(lines, line);) {
+    if (line.find("cell_rise (") != std::string::npos || line.find("cell_fall (") != std::string::npos) delay = true;
+    size_t first = line.find_first_not_of(' ');
+    if (delay && first != std::string::npos && line[first] == '}') delay = false;
+    if (delay && first != std::string::npos && line[first] == '"') {
+      std::string scaled = line.substr(0, first + 1);
+      std::istringstream values(line.substr(first + 1, line.rfind('"') - first - 1));
+      std::string value;
+      for (bool head = true; std::getline(values, value, ','); head = false)
+        scaled += (head ? "" : ", ") + std::to_string(std::stod(value) * factor);
+      line = scaled + line.substr(line.rfind('"'));
+    }
+    out << line << "\n";
+  }
+  std::ofstream(library_file(corner)) << out.str();
+}
+
+RefinRun weigh_run(const fs::path& corner, const std::vector<std::string>& more = {}) {
+  std::vector<std::string> arguments{"weigh", "--design", project_path("tests/cases/mac4.v"), "--lib", corner.string()};
+  arguments.insert(arguments.end(), more.begin(), more.end());
+  return run_refin({}, arguments);
+}
+
+std::map<std::string, std::map<std::string, double>> cells_table(const fs::path& corner) {
+  std::map<std::string, std::map<std::string, double>> table;
+  std::istringstream lines(read_text(corner / "weigh/cells.csv"));
+  std::string line;
+  std::getline(lines, line);
+  REQUIRE(line == "cell,instances,w_delay,w_power,norm_delay,norm_power");
+  while (std::getline(lines, line)) {
+    std::vector<std::string> fields;
+    std::istringstream parts(line);
+    for (std::string field; std::getline(parts, field, ',');) fields.push_back(field);
+    REQUIRE(fields.size() == 6);
+    for (size_t k = 1; k < 6; ++k)
+      table[fields[0]][std::vector<std::string>{"", "instances", "w_delay", "w_power", "norm_delay", "norm_power"}[k]] =
+          std::stod(fields[k]);
+  }
+  return table;
+}
+
+// Delay(C), Power(C) and y from the report's objective row
+std::vector<double> objective_of(const fs::path& corner) {
+  std::smatch match;
+  std::string report = read_text(corner / "weigh/report.md");
+  REQUIRE(std::regex_search(report, match, std::regex(R"(\n\| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|\n)")));
+  return {std::stod(match[1]), std::stod(match[2]), std::stod(match[3])};
+}
+
+}  // namespace
+
+TEST_CASE("weigh on the reference itself gives every norm 1 and y the sum of the weights", "[library]") {
+  ScratchFolder scratch("weigh_self");
+  fs::path corner = corner_copy(scratch.root / "L_tt");
+  RefinRun run = weigh_run(corner, {"--weights", "0.25,0.5"});
+  REQUIRE(run.status == 0);
+  for (const auto& [cell, row] : cells_table(corner)) {
+    CHECK(row.at("norm_delay") == 1);
+    CHECK(row.at("norm_power") == 1);
+  }
+  CHECK(objective_of(corner)[2] == Approx(0.75));
+  for (const char* file : {"report.md", "cells.csv", "instances.csv", "mac4.sdf", "map/mac4.mapped.v"})
+    CHECK(fs::is_regular_file(corner / "weigh" / file));
+}
+
+TEST_CASE("weigh of a library with delays times 0.9 and power unchanged scores below the reference", "[library]") {
+  ScratchFolder scratch("weigh_faster");
+  fs::path faster = corner_copy(scratch.root / "faster", [](nlohmann::json& manifest) { manifest["corner"] = "L_tt_faster"; });
+  scale_delays(faster, 0.9);
+  RefinRun run = weigh_run(faster, {"--reference", built_corner().string()});
+  REQUIRE(run.status == 0);
+  std::vector<double> objective = objective_of(faster);
+  CHECK(objective[0] == Approx(0.9).margin(1e-4));
+  CHECK(objective[1] == Approx(1).margin(1e-4));
+  CHECK(objective[2] < 1);
+}
+
+TEST_CASE("weigh keeps a cell that one library lacks out of the mapping, in both orders", "[library]") {
+  ScratchFolder scratch("weigh_one_library");
+  fs::path full = corner_copy(scratch.root / "full");
+  fs::path lacking = corner_copy(scratch.root / "lacking");
+  drop_cell(lacking, "AO21x1_ASAP7_75t_L");
+
+  RefinRun lacking_run = weigh_run(lacking, {"--reference", full.string()});
+  REQUIRE(lacking_run.status == 0);
+  CHECK_THAT(read_text(lacking / "weigh/report.md"), ContainsSubstring("AO21x1_ASAP7_75t_L (the reference only)"));
+  CHECK_FALSE(cells_table(lacking).count("AO21x1_ASAP7_75t_L"));
+
+  RefinRun full_run = weigh_run(full, {"--reference", lacking.string()});
+  REQUIRE(full_run.status == 0);
+  CHECK_THAT(read_text(full / "weigh/report.md"), ContainsSubstring("AO21x1_ASAP7_75t_L (this corner only)"));
+  CHECK(read_text(full / "weigh/map/mac4.mapped.v").find("AO21x1") == std::string::npos);
+  CHECK_FALSE(cells_table(full).count("AO21x1_ASAP7_75t_L"));
+}
+
+TEST_CASE("weigh builds a missing reference as a new folder and replaces nothing", "[library]") {
+  ScratchFolder scratch("weigh_reference");
+  std::vector<std::string> small{"INVx8", "BUFx2", "NAND2x1"};
+  auto shifted = [&](nlohmann::json& manifest) {
+    manifest["corner"] = "L_tt_lg18";
+    manifest["cell_list"] = small;
+    manifest["refine_rounds"] = 0;
+  };
+  fs::path plain = corner_copy(scratch.root / "L_tt");
+  fs::path weighed = corner_copy(scratch.root / "shifted", shifted);
+  std::string before = listing(plain);
+  fs::path reference = scratch.root / reference_name("L", "tt", small);
+
+  // a folder of another kind in the reference's place is refused
+  fs::create_directories(reference);
+  std::ofstream(reference / "notes.txt") << "user data\n";
+  RefinRun blocked = weigh_run(weighed, {"--jobs", "2"});
+  CHECK(blocked.status == 3);
+  CHECK_THAT(blocked.output, ContainsSubstring("was not written by refin corner; nothing was replaced"));
+  CHECK(read_text(reference / "notes.txt") == "user data\n");
+  fs::remove_all(reference);
+
+  RefinRun run = weigh_run(weighed, {"--jobs", "2"});
+  REQUIRE(run.status == 0);
+  CHECK(listing(plain) == before);
+  CHECK(refin::cli::is_corner(reference));
+  CHECK_THAT(read_text(weighed / "weigh/report.md"), ContainsSubstring("built beside the corner"));
+
+  // a weighed corner that carries the plain name finds the reference and replaces neither
+  fs::path named = scratch.root / "elsewhere" / "L_tt";
+  corner_copy(named, shifted);
+  fs::copy(reference, named.parent_path() / reference.filename(), fs::copy_options::recursive);
+  std::string named_before = listing(named / "netlists") + read_text(library_file(named));
+  RefinRun again = weigh_run(named);
+  REQUIRE(again.status == 0);
+  CHECK_THAT(read_text(named / "weigh/report.md"), ContainsSubstring("found beside the corner"));
+  CHECK(listing(named / "netlists") + read_text(library_file(named)) == named_before);
+}
+
+TEST_CASE("one instance's worst path matches its own report_checks -through run", "[library]") {
+  ScratchFolder scratch("weigh_through");
+  fs::path corner = corner_copy(scratch.root / "L_tt");
+  REQUIRE(weigh_run(corner).status == 0);
+
+  // the first instance the weigh run lists
+  std::istringstream lines(read_text(corner / "weigh/instances.csv"));
+  std::string line;
+  std::getline(lines, line);
+  std::getline(lines, line);
+  std::string instance = line.substr(0, line.find(','));
+  double worst = std::stod(line.substr(line.find(',', line.find(',') + 1) + 1));
+
+  // the weigh run's own set-up, sourced from its run folder, where its relative paths hold
+  fs::path folder = corner / "weigh/sta";
+  std::string set_up = read_text(folder / "run.tcl");
+  set_up = set_up.substr(0, set_up.rfind("source "));
+  std::ofstream(folder / "through.tcl")
+      << set_up << "read_liberty $liberty\nread_verilog $netlist\nlink_design $top\n"
+      << "create_clock -name virtual -period $timing_period\n"
+      << "set_input_delay 0 -clock virtual [all_inputs]\nset_output_delay 0 -clock virtual [all_outputs]\n"
+      << "set_input_transition $input_slew [all_inputs]\nset_load $output_load [all_outputs]\n"
+      << "report_checks -through [get_pins " << instance << "/Y] -digits 4 > through.txt\n";
+  std::string command = "cd " + folder.string() + " && sta -no_init -no_splash -exit through.tcl > through.log 2>&1";
+  int status = std::system(command.c_str());
+  INFO(read_text(folder / "through.log"));
+  REQUIRE(status == 0);
+  // the JSON form rounds arrivals to four digits, so the text report is read
+  std::smatch match;
+  std::string report = read_text(folder / "through.txt");
+  REQUIRE(std::regex_search(report, match, std::regex(R"(([0-9.]+)\s+data arrival time)")));
+  double arrival = std::stod(match[1]);
+  INFO(instance << ": weigh " << worst << " ps, report_checks -through " << arrival << " ps");
+  CHECK(worst == Approx(arrival).margin(0.01));
+}
+
+TEST_CASE("the worst path through an instance is its longer path, in either netlist order", "[library]") {
+  ScratchFolder scratch("weigh_two_paths");
+  fs::path liberty = library_file(built_corner());
+  std::map<std::string, StaResult> runs;
+  for (const char* order : {"short_first", "long_first"}) {
+    StaRequest request;
+    request.liberty = liberty;
+    request.netlist = project_path(std::string("tests/cases/weigh/two_paths_") + order + ".v");
+    request.top = "two_paths";
+    request.setup.input_slew_ps = 20;
+    request.setup.output_load_ff = 5.76;
+    request.folder = scratch.root / order;
+    request.script = project_path("templates/sta/weigh.tcl");
+    runs[order] = run_sta(request);
+  }
+  for (auto& [order, run] : runs) {
+    std::map<std::string, double> worst;
+    for (const InstanceFigures& instance : run.instances) worst[instance.name] = instance.worst_path_ps;
+    INFO(order << ": u1 " << worst["u1"] << " ps, short branch u2 " << worst["u2"] << " ps, long branch u5 "
+               << worst["u5"] << " ps");
+    CHECK(worst["u1"] == Approx(run.critical_ps).margin(1e-3));
+    CHECK(worst["u1"] == Approx(worst["u5"]).margin(1e-3));
+    CHECK(worst["u2"] < worst["u1"] - 10);
+  }
+  CHECK(runs["short_first"].critical_ps == Approx(runs["long_first"].critical_ps).margin(1e-3));
+}
+
+TEST_CASE("weigh refuses bad input with one line and writes nothing", "[library]") {
+  ScratchFolder scratch("weigh_refused");
+  fs::path corner = corner_copy(scratch.root / "L_tt");
+  auto refused = [&](const std::vector<std::string>& arguments, const std::string& reason) {
+    RefinRun run = run_refin({}, arguments);
+    INFO(run.output);
+    CHECK(run.status == 3);
+    CHECK_THAT(run.output, ContainsSubstring(reason));
+    CHECK(std::count(run.output.begin(), run.output.end(), '\n') == 1);
+    CHECK_FALSE(fs::exists(corner / "weigh"));
+  };
+  std::string design = project_path("tests/cases/mac4.v");
+  std::vector<std::string> base{"weigh", "--design", design, "--lib", corner.string()};
+  auto with = [&](std::vector<std::string> more) {
+    std::vector<std::string> arguments = base;
+    arguments.insert(arguments.end(), more.begin(), more.end());
+    return arguments;
+  };
+  refused(with({"--lambda", "-1e-12"}), "lambda");
+  refused(with({"--lambda", "nan"}), "lambda");
+  refused(with({"--lambda", "inf"}), "lambda");
+  refused(with({"--lambda", "ten"}), "lambda");
+  refused(with({"--weights", "-1e-12,1"}), "weight");
+  refused(with({"--weights", "a,b"}), "weight");
+  refused({"weigh", "--design", (scratch.root / "none.v").string(), "--lib", corner.string()}, "not found");
+  refused({"weigh", "--design", project_path("tests/cases/weigh/garbled.v"), "--lib", corner.string()},
+          "yosys could not map");
+  refused(with({"--top", "nosuch"}), "yosys could not map");
+  refused({"weigh", "--design", design, "--lib", scratch.root.string()}, "was not written by refin corner");
+
+  for (const char* key : {"flavour", "process"}) {
+    fs::path other = corner_copy(scratch.root / (std::string("other_") + key), [&](nlohmann::json& manifest) {
+      manifest[key] = std::string(key) == "flavour" ? "R" : "ss";
+    });
+    refused(with({"--reference", other.string()}), std::string("the reference ") + other.string() + " is of " + key);
+  }
 }
