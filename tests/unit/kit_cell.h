@@ -11,6 +11,7 @@
 #include "liberty/reader.h"
 #include "measure/characterise.h"
 #include "measure/shipped.h"
+#include "scratch.h"
 #include "spice/corner_netlist.h"
 
 // A kit cell of flavour L at TT, written as a corner netlist, with the shipped header's conditions.
@@ -20,6 +21,7 @@ struct KitCell {
   refin::measure::Conditions conditions;
   refin::spice::Library corner;
   std::shared_ptr<const refin::osdi::Module> module;
+  std::vector<std::shared_ptr<ScratchFolder>> run_folders;  // removed with the last copy of the cell
 
   explicit KitCell(const std::string& cell) : name(cell) {
     using namespace refin;
@@ -63,13 +65,15 @@ struct KitCell {
     return point;
   }
 
-  refin::check::NgspiceSetup ngspice(const std::string& folder) const {
+  // The run folder lies in a scratch folder of its own, so that two test runs never share it.
+  refin::check::NgspiceSetup ngspice(const std::string& folder) {
     refin::check::NgspiceSetup setup;
     setup.kit_netlist = kit_netlist();
     setup.model_card = kit_card();
     setup.osdi = kit_osdi();
     setup.template_folder = project_path("templates/ngspice");
-    setup.run_folder = (std::filesystem::temp_directory_path() / folder).string();
+    run_folders.push_back(std::make_shared<ScratchFolder>("kit_ngspice"));
+    setup.run_folder = (run_folders.back()->root / folder).string();
     setup.vdd = conditions.vdd;
     setup.temperature = conditions.temperature;
     return setup;

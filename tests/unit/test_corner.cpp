@@ -9,6 +9,7 @@
 #include <string>
 
 #include "kit.h"
+#include "scratch.h"
 
 namespace fs = std::filesystem;
 using Catch::Matchers::ContainsSubstring;
@@ -34,12 +35,11 @@ Run refin(const std::string& environment, const std::string& arguments) {
   return run;
 }
 
-// A scratch kit folder whose files link to the real kit, less what a case removes.
+// A scratch kit folder of its own whose files link to the real kit, less what a case removes.
 struct ScratchKit {
+  ScratchFolder folder;
   fs::path root;
-  explicit ScratchKit(const std::string& name) {
-    root = fs::temp_directory_path() / ("refin_test_" + name);
-    fs::remove_all(root);
+  explicit ScratchKit(const std::string& name) : folder("corner_" + name), root(folder.root) {
     fs::create_directories(root / "asap7/netlist");
     fs::create_directories(root / "asap7/models/ngspice");
     fs::create_directories(root / "asap7/models/osdi");
@@ -47,7 +47,6 @@ struct ScratchKit {
     fs::create_symlink(kit_card(), root / "asap7/models/ngspice/7nm_TT.pm");
     fs::create_symlink(kit_osdi(), root / "asap7/models/osdi/bsimcmg.osdi");
   }
-  ~ScratchKit() { fs::remove_all(root); }
   std::string cells(const std::string& text) const {
     fs::path file = root / "cells.txt";
     std::ofstream(file) << text;

@@ -8,6 +8,7 @@
 
 #include "check/replay.h"
 #include "kit.h"
+#include "scratch.h"
 
 using namespace refin::check;
 using Catch::Matchers::ContainsSubstring;
@@ -27,8 +28,10 @@ ReplayRow row(const std::string& kind, const std::string& quantity, double liber
   return r;
 }
 
+// A subfolder of one scratch folder a test run, removed when the run ends
 fs::path scratch(const std::string& name) {
-  fs::path path = fs::temp_directory_path() / ("refin_replay_" + name);
+  static ScratchFolder root("replay");
+  fs::path path = root.root / name;
   fs::remove_all(path);
   fs::create_directories(path);
   return path;
