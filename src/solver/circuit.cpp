@@ -393,7 +393,7 @@ std::vector<double> Circuit::charges(const std::vector<double>& x, double time) 
   return charge;
 }
 
-std::vector<double> Circuit::operating_point(double time, const std::vector<double>* guess) {
+std::vector<double> Circuit::operating_point(double time, const std::vector<double>* guess, DcMethod first) {
   if (!finalized_) throw SolverError("circuit not finalised");
   Integration dc;
   std::vector<double> start = guess ? *guess : std::vector<double>(unknowns_ + 1, 0.0);
@@ -401,17 +401,21 @@ std::vector<double> Circuit::operating_point(double time, const std::vector<doub
   start[0] = 0;
 
   std::vector<double> x = start;
-  if (newton(x, time, dc, 0, 1, true)) return x;
+  if (first == DcMethod::newton && newton(x, time, dc, 0, 1, true)) return x;
 
   // GMIN STEPPING
-  x = start;
-  bool stepped = true;
-  for (double gmin = 1e-3; gmin >= 1e-13; gmin /= 10)
-    if (!newton(x, time, dc, gmin, 1, true)) {
-      stepped = false;
-      break;
+  if (first != DcMethod::source_stepping) {
+    x = start;
+    bool stepped = true;
+    for (double gmin = 1e-3; gmin >= 1e-13; gmin /= 10) {
+      statistics_.gmin_rungs++;
+      if (!newton(x, time, dc, gmin, 1, true)) {
+        stepped = false;
+        break;
+      }
     }
-  if (stepped && newton(x, time, dc, 0, 1, true)) return x;
+    if (stepped && newton(x, time, dc, 0, 1, true)) return x;
+  }
 
   // SOURCE STEPPING
   x.assign(unknowns_ + 1, 0.0);
@@ -423,6 +427,7 @@ std::vector<double> Circuit::operating_point(double time, const std::vector<doub
     if (newton(trial, time, dc, 0, next, true)) {
       x = trial;
       scale = next;
+      statistics_.source_steps++;
       step = std::min(0.2, step * 1.5);
       failures = 0;
     } else {

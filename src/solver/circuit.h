@@ -47,7 +47,13 @@ struct Statistics {
   long rejected = 0;
   long factorisations = 0;
   int longest_rejection_run = 0;
+  long gmin_rungs = 0;    // gmin stepping rungs run, a failed one included
+  long source_steps = 0;  // source stepping steps accepted
 };
+
+// The method a DC search starts with. A later one skips those before it, as ngspice's
+// options noopiter and gminsteps=0 do.
+enum class DcMethod { newton, gmin_stepping, source_stepping };
 
 struct TransientOptions {
   double stop_time = 0;          // s
@@ -87,8 +93,9 @@ class Circuit {
 
   // ANALYSES
   // DC operating point with sources at their value at the given time: Newton from the
-  // guess (or zero), then gmin stepping, then source stepping.
-  std::vector<double> operating_point(double time = 0, const std::vector<double>* guess = nullptr);
+  // guess (or zero), then gmin stepping, then source stepping, starting at `first`.
+  std::vector<double> operating_point(double time = 0, const std::vector<double>* guess = nullptr,
+                                      DcMethod first = DcMethod::newton);
   Trace transient(const TransientOptions& options, const std::vector<double>* initial = nullptr);
 
   int unknown_count() const { return unknowns_; }
