@@ -72,6 +72,37 @@ TEST_CASE("function strings parse in every Liberty form and garbled ones fail") 
   CHECK_THROWS_WITH(nand.evaluate({{"A", true}}), ContainsSubstring("no value for input B"));
 }
 
+TEST_CASE("constants 0 and 1 evaluate to their truth values") {
+  CHECK(cell::Function::parse("1").evaluate({}) == true);
+  CHECK(cell::Function::parse("0").evaluate({}) == false);
+  CHECK(cell::Function::parse("(1)").evaluate({}) == true);
+  CHECK(cell::Function::parse("(0)").evaluate({}) == false);
+  CHECK(cell::Function::parse("!0").evaluate({}) == true);
+  CHECK(cell::Function::parse("!1").evaluate({}) == false);
+  CHECK(cell::Function::parse("1'").evaluate({}) == false);
+  CHECK(cell::Function::parse("1 ^ 0").evaluate({}) == true);
+  CHECK(cell::Function::parse("0 ^ 0").evaluate({}) == false);
+  CHECK(cell::Function::parse("1").variables().empty());
+
+  // a constant with a variable, in both orders and for both input levels
+  for (bool level : {false, true}) {
+    std::map<std::string, bool> input{{"A", level}};
+    CHECK(cell::Function::parse("A * 1").evaluate(input) == level);
+    CHECK(cell::Function::parse("1 * A").evaluate(input) == level);
+    CHECK(cell::Function::parse("A 1").evaluate(input) == level);
+    CHECK(cell::Function::parse("A * 0").evaluate(input) == false);
+    CHECK(cell::Function::parse("0 * A").evaluate(input) == false);
+    CHECK(cell::Function::parse("A + 0").evaluate(input) == level);
+    CHECK(cell::Function::parse("0 + A").evaluate(input) == level);
+    CHECK(cell::Function::parse("A + 1").evaluate(input) == true);
+    CHECK(cell::Function::parse("1 | A").evaluate(input) == true);
+  }
+
+  CHECK_THROWS_WITH(cell::Function::parse("2"), ContainsSubstring("bad name 2"));
+  CHECK_THROWS_WITH(cell::Function::parse("10"), ContainsSubstring("bad name 10"));
+  CHECK_THROWS_WITH(cell::Function::parse("1 *"), ContainsSubstring("unexpected end"));
+}
+
 TEST_CASE("arc planning of single-state cells") {
   std::map<std::string, cell::Function> inverter{{"Y", cell::Function::parse("!A")}};
   cell::Plan plan = cell::plan_cell({"A"}, inverter);
