@@ -5,7 +5,10 @@
 #include <chrono>
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
+
+#include <nlohmann/json.hpp>
 
 #include "cell/plan.h"
 #include "check/ngspice.h"
@@ -188,6 +191,111 @@ TEST_CASE("a shipped function that the DC truth table contradicts refuses the ce
   spec.functions["Y"] = "!(A";
   CHECK_THROWS_WITH(measure::characterise_cell(spec, make, kit.conditions, measure::RefineRule{}, 1),
                     ContainsSubstring("missing ')'"));
+}
+
+// GRID REFINEMENT
+TEST_CASE("probes that miss a tight bound add interval centres to the INVx8 grid") {
+  KitCell kit("INVx8_ASAP7_75t_L");
+  measure::CellSpec spec = measure::cell_spec(kit.shipped);
+  REQUIRE(spec.slews.size() >= 3);
+  REQUIRE(spec.loads.size() >= 3);
+  std::vector<double> shipped_slews = spec.slews, shipped_loads = spec.loads;
+  spec.slews.resize(3);
+  spec.loads.resize(3);
+  measure::BenchMaker make = [&]() {
+    return std::make_unique<measure::Bench>(kit.corner, kit.name, spec.inputs, std::vector<std::string>{"Y"},
+                                            kit.module, kit.conditions);
+  };
+
+  // a bound of 1e-9 ps and 1e-9 fJ that no interpolation meets, for one round
+  measure::RefineRule rule;
+  rule.percent = 0;
+  rule.picoseconds = 1e-9;
+  rule.femtojoules = 1e-9;
+  rule.rounds = 1;
+  measure::CellOutcome outcome = measure::characterise_cell(spec, make, kit.conditions, rule, 2);
+
+  // round 0 probes 2 x 2 centres for 2 edges, round 1 the 4 x 4 centres of the refined grid
+  CHECK(outcome.probes == 8 + 32);
+  std::vector<double> slew_centres{0.5 * (shipped_slews[0] + shipped_slews[1]),
+                                   0.5 * (shipped_slews[1] + shipped_slews[2])};
+  std::vector<double> load_centres{0.5 * (shipped_loads[0] + shipped_loads[1]),
+                                   0.5 * (shipped_loads[1] + shipped_loads[2])};
+  REQUIRE(outcome.probe_slews.size() == 2 + 4);
+  REQUIRE(outcome.probe_loads.size() == 2 + 4);
+  CHECK(std::vector<double>(outcome.probe_slews.begin(), outcome.probe_slews.begin() + 2) == slew_centres);
+  CHECK(std::vector<double>(outcome.probe_loads.begin(), outcome.probe_loads.begin() + 2) == load_centres);
+  CHECK(outcome.added_slews == slew_centres);
+  CHECK(outcome.added_loads == load_centres);
+  CHECK(outcome.probe_misses_left > 0);
+
+  std::vector<double> slews{shipped_slews[0], slew_centres[0], shipped_slews[1], slew_centres[1], shipped_slews[2]};
+  std::vector<double> loads{shipped_loads[0], load_centres[0], shipped_loads[1], load_centres[1], shipped_loads[2]};
+  CHECK(outcome.slews == slews);
+  CHECK(outcome.loads == loads);
+
+  // the written tables carry the refined grid, to the writer's six digits
+  liberty::Library library;
+  library.name = "refine_test";
+  library.cells.push_back(outcome.cell);
+  liberty::Group written = liberty::parse(liberty::write(library, kit.shipped.library), "refine_test.lib");
+  const liberty::Group* cell = written.child("cell", kit.name);
+  REQUIRE(cell);
+  const liberty::Group* output = cell->child("pin", "Y");
+  REQUIRE(output);
+  int tables = 0;
+  for (const liberty::Group* group : output->children("timing"))
+    for (const char* kind : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+      for (const liberty::Group* table : group->children(kind)) {
+        liberty::Table read = liberty::read_table(*table, nullptr);
+        REQUIRE(read.index_1.size() == slews.size());
+        REQUIRE(read.index_2.size() == loads.size());
+        for (size_t k = 0; k < slews.size(); ++k) CHECK(read.index_1[k] == Approx(slews[k]).epsilon(1e-6));
+        for (size_t k = 0; k < loads.size(); ++k) CHECK(read.index_2[k] == Approx(loads[k]).epsilon(1e-6));
+        ++tables;
+      }
+  CHECK(tables == 4);
+}
+
+// Runs after a corner is built: REFIN_LIBRARY names the corner folder.
+TEST_CASE("every cell of a built corner was probed and its written grid holds its added midpoints", "[library]") {
+  std::string folder = kit_variable("REFIN_LIBRARY");
+  std::ifstream file(folder + "/corner.json");
+  REQUIRE(file.is_open());
+  nlohmann::json manifest = nlohmann::json::parse(file);
+  REQUIRE(manifest.at("refine_rounds").get<int>() > 0);
+  liberty::Group library = liberty::read_file(folder + "/" + manifest.at("library").get<std::string>() + ".lib");
+  REQUIRE_FALSE(manifest.at("cells").empty());
+
+  // the six digits of the writer
+  auto holds = [](const std::vector<double>& axis, double value) {
+    return std::any_of(axis.begin(), axis.end(), [&](double x) { return x == Approx(value).epsilon(1e-6); });
+  };
+  for (const auto& [name, figures] : manifest.at("cells").items()) {
+    INFO("cell " << name);
+    CHECK(figures.at("probes").get<int>() > 0);
+    auto added_slews = figures.at("added_slews").get<std::vector<double>>();
+    auto added_loads = figures.at("added_loads").get<std::vector<double>>();
+    auto probe_slews = figures.at("probe_slews").get<std::vector<double>>();
+    auto probe_loads = figures.at("probe_loads").get<std::vector<double>>();
+    for (double slew : added_slews) CHECK(holds(probe_slews, slew));
+    for (double load : added_loads) CHECK(holds(probe_loads, load));
+
+    const liberty::Group* cell = library.child("cell", name);
+    REQUIRE(cell);
+    int tables = 0;
+    for (const liberty::Group* pin : cell->children("pin"))
+      for (const liberty::Group* timing : pin->children("timing"))
+        for (const char* kind : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+          for (const liberty::Group* table : timing->children(kind)) {
+            liberty::Table read = liberty::read_table(*table, nullptr);
+            INFO(kind << " of pin " << pin->args.at(0));
+            for (double slew : added_slews) CHECK(holds(read.index_1, slew));
+            for (double load : added_loads) CHECK(holds(read.index_2, load));
+            ++tables;
+          }
+    CHECK(tables > 0);
+  }
 }
 
 // SECOND SIMULATION
