@@ -41,12 +41,12 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - refin weigh needs a reference corner that no command builds, and the card's l breaks the CPP sum.
      - medium
      - ``--reference``, or the default corner (lg 20, lext 5, lct 24) found or built beside the corner.
-     - A weigh run on the specification's example comes with refin weigh.
+     - CI weighs mac4 on L TT, its own reference with every norm 1, and on ``L_tt_phign4p31_lg18`` against L TT. A library test weighs a shifted corner with no reference beside it and finds the default corner of its cell list built as a new folder.
    * - R7
      - Dropping BUFx2 or NAND2x1 after a miss makes ABC crash.
      - medium
      - Ordered stand-ins from the kit, named in the report, and a mapping error that names the dropped cells.
-     - The mapping check maps a four-bit adder in every CI run; a unit test drops NAND2x1's shipped cell and finds NAND2xp5 standing in, and another finds the mapping check failing with the dropped cells' reasons when no NAND2 passed.
+     - The mapping check maps a four-bit adder in every CI run; a unit test drops NAND2x1's shipped cell and finds NAND2xp5 standing in, and others find the mapping check and weigh's cell test failing with the dropped cells' reasons when no NAND2 or no buffer passed.
    * - R8
      - CI does not fit in 60 minutes on two cores.
      - high
@@ -87,3 +87,18 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - medium
      - Our corner netlists keep the kit's parasitics, so ``signoff/refin.toml`` tightens the kit median to 10 %, and every later configuration does the same.
      - Signoff's reference check in every CI run.
+   * - W2
+     - Mapping once on one library fails to link with the other when the corners hold different cells, or drops a cell from y without a word.
+     - high
+     - weigh maps onto the cells both libraries hold, keeps the rest out with ``dont_use`` and names them, and refuses with the corners' reasons when no NAND2 or buffer is common.
+     - Library test that weighs a corner lacking AO21x1 against one holding it, in both orders: AO21x1 is named and absent from the mapped netlist and the cell table.
+   * - W3
+     - Power at each corner's own clock period makes a corner 10 % faster with equal energies score worse (y = 1.0056).
+     - high
+     - Instance power of both corners at one period, the reference's critical path delay; power at a corner's own critical path delay is reported and never enters y.
+     - Library test: delay tables times 0.9 with power unchanged give Delay(C) = 0.9, Power(C) = 1 and y below W_delay + W_power; unit test of the same case on hand-made figures.
+   * - W4
+     - An automatic reference build replaces another corner of the plain name, or the corner being weighed.
+     - high
+     - The reference folder carries a digest of the sorted cell list, and an automatic build only creates a folder (``refin corner`` refuses an existing target in that mode).
+     - Library test with a sibling ``L_tt`` of another cell list and a weighed corner written to ``L_tt``: neither changes, a user's folder in the reference's place is refused, and the reference is built as a new folder and found by the next run.

@@ -68,6 +68,23 @@ The check's decks raise the kit's resistors below 0.05 ohm to 0.05 ohm, as signo
 
 `refin kit-power LIB.lib` compares internal, hidden and leakage power with the shipped tables, and `refin reference-report CSV LIB.lib -o FILE` turns signoff's comparison of delays and slews with the kit into histograms by arc class.
 
+## Weighing a corner
+
+```
+build/refin weigh --design tests/cases/mac4.v --lib lib/ --lambda 10
+```
+
+maps a design onto the corner's library with Yosys and ABC (`templates/yosys/map.ys`), times the mapped netlist and estimates its power with OpenSTA (`templates/sta/weigh.tcl`), and scores the corner by the cell contributions and the weighted objective of the Orthrus paper (sections III-C and III-D). `tests/cases/mac4.v` is a 4x4 multiply-accumulate (y = a b + c, a Wallace tree of full and half adders and a Sklansky adder), proven equal to a b + c over all 65,536 inputs by a unit test.
+
+- The timing set-up is a virtual clock with input and output delays of 0, the third slew and fourth load of the buffer's grid, and an input activity of 0.1 transitions a clock period. The worst delay of any path through an instance is the clock period less the worst slack at its output.
+- w_g = exp(lambda D_g) with D_g in ns, w_c of delay is the share of type c in the sum of w_g, and w_c of power is its share of the instance power. The exponent is taken after subtracting the largest, so it stays finite for any lambda.
+- The one mapped netlist is timed with this corner's library and with a reference's. norm_delay(c) and norm_power(c) are the ratios of c's mean arc delay and instance power, and y = W_delay Delay(C) + W_power Power(C) with `--weights` (0.5,0.5 when not given; no direction analysis sets them yet).
+- Power is taken for both corners at one clock period, the reference's critical path delay, and each corner's power at its own critical path delay is reported beside it without entering y.
+- The reference is `--reference DIR`, the corner itself when it has the kit's parameters, or the default corner of the same flavour, process and cell list in a folder beside it named with a digest of that list (`L_tt.ref-3f9a1c`), built there when missing. Such a build only ever creates a folder.
+- Cells that one library holds and the other does not are kept out of the mapping (`dont_use`) and named in the report. Without a two-input NAND and a buffer in both, weigh refuses with the reasons the corners give for the cells they left out.
+
+It writes `weigh/report.md`, `weigh/cells.csv` (cell, instances, w_delay, w_power, norm_delay, norm_power), `weigh/instances.csv` (instance, cell, worst path in ps, w_g divided by its largest value, power in uW), the mapped netlist under `weigh/map/`, and `weigh/mac4.sdf` from OpenSTA's `write_sdf`, which OpenSTA reads back with every cell arc annotated and no warning, or weigh fails. refin places nothing, so it writes no SPEF, and the nets carry only pin capacitance. weigh exits 3 with a one-line reason when it cannot run. `refin map --design D --lib DIR --top T` runs the mapping alone into `DIR/map/`.
+
 ## Testing
 
 On a fresh machine, as root:
@@ -76,7 +93,7 @@ On a fresh machine, as root:
 tools/install && tests/run
 ```
 
-`tests/run` runs the unit tests, then builds and checks the CI corners: L TT and `L_tt_phign4p31_lg18` with the eight cells of `tests/cases/cells.txt`, R TT and SL TT with INVx8, NAND2x1, AOI21x1 and XOR2x2, and L FF and L SS with INVx8 and NAND2x1. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. CI (`.ci/run`) runs the same two commands.
+`tests/run` runs the unit tests, then builds and checks the CI corners: L TT and `L_tt_phign4p31_lg18` with the eight cells of `tests/cases/cells.txt`, R TT and SL TT with INVx8, NAND2x1, AOI21x1 and XOR2x2, and L FF and L SS with INVx8 and NAND2x1. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, weighs mac4 on both L TT corners (the shifted one against L TT), runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. CI (`.ci/run`) runs the same two commands.
 
 Two gates of our own fail the run when missed: the median error of internal power against the kit's tables (at most 40 %), and of leakage (at most 80 %, because ngspice on the kit's own netlist and card reads 21 to 44 % below the kit's leakage). Signoff holds the kit median of delays and slews to 10 %, the bound for netlists with parasitics.
 
@@ -87,9 +104,9 @@ refin needs these tools on the machine, and the tests call each of them:
 | tool | use |
 |---|---|
 | ngspice 45 | refin check, and the second simulations in the unit tests |
-| yosys | mapping check |
+| yosys | refin map and refin weigh |
 | iverilog, vvp (Icarus Verilog) | the exhaustive simulation of `tests/cases/mac4.v` in the unit tests |
-| sta (OpenSTA) | reading the written Liberty in the unit tests |
+| sta (OpenSTA) | refin weigh, and reading the written Liberty in the unit tests |
 | signoff | the project's sign-off |
 
 `signoff` reads and simulates what refin has built: OpenSTA and Yosys read each library, the logic and arcs checks compare it with fresh ngspice runs on and between grid points, and the reference check compares its delays and slews with the kit's shipped tables. Only a last line of SIGNOFF PASS is signed off. What is not built yet stands in `signoff/pending`.
