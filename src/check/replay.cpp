@@ -1,7 +1,6 @@
 #include "check/replay.h"
 
 #include <algorithm>
-#include <atomic>
 #include <cctype>
 #include <cmath>
 #include <filesystem>
@@ -21,6 +20,7 @@
 #include "check/markdown.h"
 #include "check/ngspice.h"
 #include "check/sample.h"
+#include "cli/jobs.h"
 #include "cli/output_folder.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
@@ -78,31 +78,6 @@ double table_at(const liberty::Group& group, const std::string& table, double sl
   return liberty::read_table(*tables.front(), nullptr).lookup(slew, load);
 }
 
-// Runs jobs on worker threads; each gets its worker number. The first failure is rethrown.
-void run_jobs(const std::vector<std::function<void(int)>>& jobs, int workers) {
-  std::atomic<size_t> next{0};
-  std::atomic<bool> failed{false};
-  std::mutex error_mutex;
-  std::string first_error;
-  auto work = [&](int worker) {
-    try {
-      while (!failed) {
-        size_t k = next++;
-        if (k >= jobs.size()) return;
-        jobs[k](worker);
-      }
-    } catch (const std::exception& error) {
-      std::lock_guard<std::mutex> lock(error_mutex);
-      if (!failed) first_error = error.what();
-      failed = true;
-    }
-  };
-  std::vector<std::thread> threads;
-  for (int w = 1; w < workers; ++w) threads.emplace_back(work, w);
-  work(0);
-  for (auto& thread : threads) thread.join();
-  if (failed) throw std::runtime_error(first_error);
-}
 
 struct CellData {
   std::string name;
@@ -491,7 +466,7 @@ int run_replay(const ReplayOptions& options) {
       });
   }
 
-  run_jobs(jobs, workers);
+  cli::run_jobs(jobs, workers);
 
   std::sort(rows.begin(), rows.end(), [](const ReplayRow& a, const ReplayRow& b) {
     return std::tie(a.cell, a.kind, a.arc, a.edge, a.slew, a.load, a.quantity) <

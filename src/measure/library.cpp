@@ -1,13 +1,13 @@
 #include "measure/library.h"
 
+#include "cli/jobs.h"
+
 #include <algorithm>
-#include <atomic>
 #include <chrono>
 #include <cmath>
 #include <mutex>
 #include <set>
 #include <stdexcept>
-#include <thread>
 #include <tuple>
 
 namespace refin::measure {
@@ -26,32 +26,16 @@ struct PointKey {
 
 using Job = std::function<void(Bench&)>;
 
-// Runs jobs on up to `workers` threads, one bench a thread; the first failure is rethrown.
+// Runs jobs on up to one thread a bench, each thread with its own bench, made when it first needs one.
 void run_jobs(const std::vector<Job>& jobs, std::vector<std::unique_ptr<Bench>>& benches, const BenchMaker& make_bench) {
-  std::atomic<size_t> next{0};
-  std::atomic<bool> failed{false};
-  std::mutex error_mutex;
-  std::string first_error;
-  auto work = [&](size_t worker) {
-    try {
-      while (!failed) {
-        size_t k = next++;
-        if (k >= jobs.size()) return;
-        if (!benches[worker]) benches[worker] = make_bench();
-        jobs[k](*benches[worker]);
-      }
-    } catch (const std::exception& error) {
-      std::lock_guard<std::mutex> lock(error_mutex);
-      if (!failed) first_error = error.what();
-      failed = true;
-    }
-  };
-  std::vector<std::thread> threads;
-  size_t count = std::min(benches.size(), std::max<size_t>(jobs.size(), 1));
-  for (size_t w = 1; w < count; ++w) threads.emplace_back(work, w);
-  work(0);
-  for (auto& thread : threads) thread.join();
-  if (failed) throw std::runtime_error(first_error);
+  std::vector<std::function<void(int)>> work;
+  for (const Job& job : jobs)
+    work.push_back([&, job](int worker) {
+      auto& bench = benches[static_cast<size_t>(worker)];
+      if (!bench) bench = make_bench();
+      job(*bench);
+    });
+  cli::run_jobs(work, static_cast<int>(benches.size()));
 }
 
 std::vector<double> midpoints(const std::vector<double>& axis) {
