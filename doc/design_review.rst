@@ -102,3 +102,19 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - high
      - The reference folder carries a digest of the sorted cell list, and an automatic build only creates a folder (``refin corner`` refuses an existing target in that mode).
      - Library test with a sibling ``L_tt`` of another cell list and a weighed corner written to ``L_tt``: neither changes, a user's folder in the reference's place is refused, and the reference is built as a new folder and found by the next run.
+   * - W1
+     - A timed path through a default group has no transistor state to replay: OpenSTA takes the default (the pointwise maximum over states) and one slew per pin, the worst over every arc into it.
+     - high
+     - Each replayed path is timed again in an OpenSTA run of its own with default arcs off and case analysis on every side input at the level the ngspice deck holds, so each stage is one ``when`` arc with its own slew; the design's worst path is reported beside it.
+     - Library tests: a path through MAJx2 B replayed within the bound (62.39 ps with default arcs, 60.75 ps in the replayed state, 57.50 ps in ngspice, on a copy of the CI L TT corner), and a path run that fails when a side input has no case set; CI replays the ten worst mac4 paths of both L TT corners.
+   * - P1
+     - The path runs show a gate input, a lumped pin capacitance in OpenSTA, loading its driver less than that capacitance in ngspice, because the Miller charge of the gate arrives after the driver's 50 % crossing: three INVx8 stages, each loading the next, read 21.35 ps in OpenSTA against 18.55 ps in ngspice (15 % slow), past the path bound.
+     - medium
+     - None in the format: an NLDM pin has one capacitance, measured as the whole edge's charge, as the kit's own tables have it (4.79 fF on the kit's INVx8, 4.70 fF on ours). mac4's worst paths mix cells and loads and read 4.7 to 6.2 % slow, inside the bound.
+     - The path of three INVx8 stages in the unit tests drives an output port of 46.08 fF from every stage, so the next gate is a small part of each load, and checks its first stage against its table within 2 %.
+   * - P2
+     - A stage after the first sees a real edge, whose shape an NLDM slew stands for only roughly: the three INVx8 stages with 46.08 fF port loads read 104.14 ps in OpenSTA against 100.02 ps in ngspice (4.1 %), while the first stage, driven by the table's own waveform, agrees within 1.7 %.
+     - low
+     - None in the format; it is part of the error that the 10 % path bound allows.
+     - The same unit test holds the whole path within 5 % of the hand sum and the first stage within 2 % of its own table, which the other edge's table misses by 12 %.
+

@@ -31,6 +31,7 @@ constexpr double step_share_of_edge = 1.0 / 50;
 constexpr double step_floor_ps = 0.1;
 constexpr double step_ceiling_ps = 0.5;
 constexpr double window_margin_ps = 5;
+constexpr double path_step_ps = 1;
 constexpr double open_rail_share = 0.1;  // open ports must settle this close to a rail
 
 std::string lower(std::string text) {
@@ -882,9 +883,12 @@ fs::path in_deck(const RunFiles& files, const fs::path& path) {
 // ngspice's osdi command takes no quotes, so the model is linked into the run folder and named relative to it;
 // a kit path with a blank then needs nothing special.
 void write_run_files(const NgspiceSetup& setup, const RunFiles& files, const std::string& cell, const std::string& deck) {
-  write_text(files.cell, cell);
-  fs::path link = files.folder / "bsimcmg.osdi";
   std::error_code error;
+  if (cell.empty())
+    fs::remove(files.cell, error);
+  else
+    write_text(files.cell, cell);
+  fs::path link = files.folder / "bsimcmg.osdi";
   fs::remove(link, error);
   fs::create_symlink(fs::absolute(setup.osdi), link, error);
   if (error) throw NgspiceError("cannot link " + setup.osdi + " into " + files.folder.string() + ": " + error.message());
@@ -943,6 +947,83 @@ ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
                        (result.output_rises ? "rise" : "fall") + " leaves, on deck " + deck);
   result.delay_ps = delay * 1e12;
   result.transition_ps = std::fabs(transition) * 1e12;
+  return result;
+}
+
+PathResult run_path(const NgspiceSetup& setup, const PathPoint& point) {
+  std::string title = point.title.empty() ? std::string("(no title)") : point.title;
+  Failure fail = [&](const std::string& problem) { throw NgspiceError("ngspice path " + title + ": " + problem); };
+  if (point.netlists.empty()) fail("no cell netlist");
+  for (const std::string& netlist : point.netlists)
+    if (!fs::is_regular_file(netlist)) fail("netlist " + netlist + " does not exist");
+  if (point.circuit.empty() || point.output_node.empty()) fail("no circuit");
+  if (point.edge.size() < 2 || point.edge.front().second != 0 || point.edge.back().second != 1)
+    fail("the input edge must run from share 0 to share 1");
+  if (!(point.expected_ps > 0) || !std::isfinite(point.expected_ps))
+    fail("the delay estimate must be positive, got " + number(point.expected_ps));
+  if (!(setup.vdd > 0)) fail("vdd must be positive, got " + number(setup.vdd));
+  if (!fs::is_regular_file(setup.osdi)) fail("kit file '" + setup.osdi + "' does not exist");
+
+  std::vector<std::string> pwl{"0", number(point.input_rises ? 0 : setup.vdd)};
+  for (auto [time, share] : point.edge) {
+    pwl.push_back(number(settle_ps + time) + "p");
+    pwl.push_back(number(point.input_rises ? share * setup.vdd : (1 - share) * setup.vdd));
+  }
+  std::string includes;
+  for (const std::string& netlist : point.netlists) includes += ".include \"" + fs::absolute(netlist).string() + "\"\n";
+  includes.pop_back();
+  // A 1 ps ceiling moved the worst mac4 path at L TT (13 stages, 312 ps) by 0.07 % from a 0.25 ps run, and
+  // halved the run time of a 0.5 ps ceiling.
+  double step = path_step_ps;
+  // autostop ends the run at the output crossing; the stop time only bounds a path that never arrives
+  double stop = settle_ps + point.edge.back().first + stop_margin_ps + 20 * point.expected_ps;
+
+  std::string input_trigger = "TRIG v(path_in) VAL=" + number(point.input_threshold * setup.vdd) +
+                              (point.input_rises ? " RISE=1" : " FALL=1");
+  std::string stage_measures;
+  for (size_t k = 0; k < point.stage_nodes.size(); ++k) {
+    const auto& [node, rises] = point.stage_nodes[k];
+    stage_measures += ".meas tran stage" + std::to_string(k + 1) + " " + input_trigger + " TARG v(" + node +
+                      ") VAL=" + number(point.output_threshold * setup.vdd) + (rises ? " RISE=1" : " FALL=1") + "\n";
+  }
+  if (stage_measures.empty()) stage_measures = "* no stage measures\n";
+  stage_measures.pop_back();
+
+  RunFiles files = run_files(setup);
+  std::string deck = fill_template((fs::path(setup.template_folder) / "path.sp").string(), {
+      {"TITLE", title},
+      {"INCLUDES", includes},
+      {"TEMPERATURE", number(setup.temperature)},
+      {"VDD", number(setup.vdd)},
+      {"INPUT_PWL", join(pwl, " ")},
+      {"CIRCUIT", point.circuit},
+      {"STEP_PS", number(step)},
+      {"STOP_PS", number(stop)},
+      {"OUTPUT_NODE", point.output_node},
+      {"EDGE_START_PS", number(settle_ps + point.edge.front().first)},
+      {"INPUT_LEVEL", number(point.input_threshold * setup.vdd)},
+      {"INPUT_EDGE", point.input_rises ? "RISE" : "FALL"},
+      {"OUTPUT_LEVEL", number(point.output_threshold * setup.vdd)},
+      {"OUTPUT_EDGE", point.output_rises ? "RISE" : "FALL"},
+      {"STAGE_MEASURES", stage_measures},
+  });
+  write_run_files(setup, files, "", deck);
+  double seconds = 0;
+  std::vector<std::string> lines = run_deck(setup, files, seconds);
+
+  PathResult result;
+  result.deck = files.deck.string();
+  double start = measured(lines, "output_start", result.deck);
+  double rail = point.output_rises ? 0 : setup.vdd;
+  if (std::fabs(start - rail) > open_rail_share * setup.vdd)
+    throw NgspiceError("the path's output started at " + number(start) + " V, not at the rail its " +
+                       (point.output_rises ? "rise" : "fall") + " leaves, so the path is not sensitised; deck " +
+                       result.deck);
+  result.delay_ps = measured(lines, "path_delay", result.deck) * 1e12;
+  for (size_t k = 0; k < point.stage_nodes.size(); ++k)
+    result.stage_ps.push_back(measured(lines, "stage" + std::to_string(k + 1), result.deck) * 1e12);
+  if (!(result.delay_ps > 0)) throw NgspiceError("ngspice measured a path delay of " + number(result.delay_ps) +
+                                                 " ps on deck " + result.deck);
   return result;
 }
 

@@ -68,6 +68,28 @@ ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point);
 // Throws when ngspice is not on PATH.
 void require_ngspice();
 
+// A chain of cells, every one a corner netlist included as it is. The caller writes the circuit: the stages
+// from node path_in to the output node, their held inputs, their fanout and the output load.
+struct PathPoint {
+  std::string title;
+  std::vector<std::string> netlists;
+  std::string circuit;
+  std::string output_node;
+  std::vector<std::pair<std::string, bool>> stage_nodes;  // each stage's output node and whether it rises
+  bool input_rises = true, output_rises = true;
+  std::vector<std::pair<double, double>> edge;  // the input edge, (ps, share of the swing)
+  double input_threshold = 0.5, output_threshold = 0.5;
+  double expected_ps = 0;                       // a delay estimate that only sets the stop time
+};
+
+struct PathResult {
+  double delay_ps = 0;              // input threshold crossing to output threshold crossing
+  std::vector<double> stage_ps;     // the same to each stage's output
+  std::string deck;
+};
+
+PathResult run_path(const NgspiceSetup& setup, const PathPoint& point);
+
 // One DC state: every input held at a rail, the other signal ports left open.
 struct LeakagePoint {
   std::string cell;

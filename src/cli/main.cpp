@@ -68,8 +68,10 @@ int main(int argc, char** argv) {
   weigh_command->add_option("--reference", weigh.reference,
                             "reference corner (default: the default corner of the same flavour, process and cells, "
                             "found or built beside the corner)");
-  weigh_command->add_option("--jobs", weigh.jobs, "worker threads of a reference build (default: one a core)")
-      ->check(CLI::Range(1, 1024));
+  weigh_command->add_option("--jobs", weigh.jobs, "worker threads of a reference build and of the path runs "
+                            "(default: one a core)")->check(CLI::Range(1, 1024));
+  weigh_command->add_option("--paths", weigh.paths, "replay this many worst paths in ngspice; exits 1 when one "
+                            "misses the bound")->check(CLI::Range(1, 1000));
 
   refin::weigh::MapOptions map;
   CLI::App* map_command = app.add_subcommand("map", "map a design onto a corner's library with Yosys");

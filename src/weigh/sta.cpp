@@ -27,45 +27,6 @@ std::string read_text(const fs::path& path) {
   return text.str();
 }
 
-std::vector<std::string> lines_of(const std::string& text) {
-  std::vector<std::string> lines;
-  std::istringstream stream(text);
-  std::string line;
-  while (std::getline(stream, line)) {
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    if (line.find_first_not_of(" \t") != std::string::npos) lines.push_back(line);
-  }
-  return lines;
-}
-
-double number_of(const std::string& text, const std::string& where) {
-  size_t used = 0;
-  double value = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception&) {
-    used = 0;
-  }
-  if (text.empty() || used != text.size() || !std::isfinite(value))
-    throw std::runtime_error(where + ": '" + text + "' is not a number");
-  return value;
-}
-
-// A file inside the anchor is named relative to the run folder, so that the script still runs once the
-// partial folder that holds both is renamed into place.
-std::string tcl_word(const fs::path& path, const fs::path& folder = {}, const fs::path& anchor = {}) {
-  fs::path absolute = fs::absolute(path).lexically_normal();
-  std::string text = absolute.string();
-  if (!anchor.empty()) {
-    fs::path inside = absolute.lexically_relative(fs::absolute(anchor).lexically_normal());
-    if (!inside.empty() && *inside.begin() != "..")
-      text = absolute.lexically_relative(fs::absolute(folder).lexically_normal()).string();
-  }
-  if (text.find_first_of("{}\\") != std::string::npos)
-    throw std::runtime_error("path " + text + " holds a brace or backslash, which the STA script cannot take");
-  return "{" + text + "}";
-}
-
 std::string decimal(double value) {
   char text[64];
   std::snprintf(text, sizeof text, "%.9g", value);
@@ -123,9 +84,46 @@ void require_own_lines(const std::vector<std::string>& lines, const fs::path& lo
 
 }  // namespace
 
+std::vector<std::string> log_lines(const std::string& text) {
+  std::vector<std::string> lines;
+  std::istringstream stream(text);
+  std::string line;
+  while (std::getline(stream, line)) {
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    if (line.find_first_not_of(" \t") != std::string::npos) lines.push_back(line);
+  }
+  return lines;
+}
+
+double log_number(const std::string& text, const std::string& where) {
+  size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (text.empty() || used != text.size() || !std::isfinite(value))
+    throw std::runtime_error(where + ": '" + text + "' is not a number");
+  return value;
+}
+
+std::string tcl_path(const fs::path& path, const fs::path& folder, const fs::path& anchor) {
+  fs::path absolute = fs::absolute(path).lexically_normal();
+  std::string text = absolute.string();
+  if (!anchor.empty()) {
+    fs::path inside = absolute.lexically_relative(fs::absolute(anchor).lexically_normal());
+    if (!inside.empty() && *inside.begin() != "..")
+      text = absolute.lexically_relative(fs::absolute(folder).lexically_normal()).string();
+  }
+  if (text.find_first_of("{}\\") != std::string::npos)
+    throw std::runtime_error("path " + text + " holds a brace or backslash, which the STA script cannot take");
+  return "{" + text + "}";
+}
+
 StaResult read_sta_run(const fs::path& folder, const std::string& log_text) {
   fs::path log = folder / "sta.log";
-  std::vector<std::string> lines = lines_of(log_text);
+  std::vector<std::string> lines = log_lines(log_text);
   require_own_lines(lines, log, {"refin"});
 
   StaResult result;
@@ -139,22 +137,23 @@ StaResult read_sta_run(const fs::path& folder, const std::string& log_text) {
     for (std::string word; stream >> word;) words.push_back(word);
     const std::string& kind = words.size() > 1 ? words[1] : "";
     if (kind == "critical" && words.size() == 3) {
-      result.critical_ps = number_of(words[2], where);
+      result.critical_ps = log_number(words[2], where);
       critical_seen = true;
     } else if (kind == "instance" && words.size() == 6) {
       InstanceFigures instance;
       instance.name = words[2];
       instance.cell = words[3];
-      instance.worst_path_ps = number_of(words[4], where);
-      instance.arc_delay_ps = number_of(words[5], where);
+      instance.worst_path_ps = log_number(words[4], where);
+      instance.arc_delay_ps = log_number(words[5], where);
       if (instance.arc_delay_ps <= 0)
         throw std::runtime_error(where + ": instance " + instance.name + " has no timed arc");
       instances.push_back(instance);
     } else if (kind == "power" && words.size() == 4 && (words[2] == "common" || words[2] == "own")) {
-      double period = number_of(words[3], where);
+      double period = log_number(words[3], where);
       (words[2] == "common" ? result.common_period_ps : result.own_period_ps) = period;
       powers_seen.insert(words[2]);
     } else if (kind == "sdf" && words.size() == 3) {
+      result.sdf = words[2];
     } else {
       throw std::runtime_error(where + ": cannot read '" + lines[k] + "'");
     }
@@ -201,55 +200,16 @@ StaResult read_sta_run(const fs::path& folder, const std::string& log_text) {
   return result;
 }
 
-StaResult run_sta(const StaRequest& request) {
+std::string run_sta_script(const fs::path& folder, const std::vector<std::pair<std::string, std::string>>& variables,
+                           const fs::path& script, const std::string& what) {
   std::string program = cli::find_on_path("sta");
   if (program.empty()) throw std::runtime_error("OpenSTA (sta) is not on PATH");
-  fs::create_directories(request.folder);
-
-  std::ofstream script(request.folder / "run.tcl");
-  auto word = [&](const fs::path& path) { return tcl_word(path, request.folder, request.anchor); };
-  script << "set liberty " << word(request.liberty) << "\n"
-         << "set netlist " << word(request.netlist) << "\n"
-         << "set top " << request.top << "\n"
-         << "set folder .\n"
-         << "set timing_period " << decimal(request.setup.timing_period_ps) << "\n"
-         << "set input_slew " << decimal(request.setup.input_slew_ps) << "\n"
-         << "set output_load " << decimal(request.setup.output_load_ff) << "\n"
-         << "set activity " << decimal(request.setup.activity) << "\n"
-         << "set common_period " << decimal(request.common_period_ps) << "\n"
-         << "set sdf " << (request.sdf.empty() ? std::string("{}") : word(request.sdf)) << "\n"
-         << "source " << word(request.script) << "\n";
-  script.close();
-  if (!script) throw std::runtime_error("cannot write " + (request.folder / "run.tcl").string());
-
-  cli::Program run;
-  run.path = program;
-  run.arguments = {"-no_init", "-no_splash", "-exit", "run.tcl"};
-  run.folder = request.folder;
-  run.log = request.folder / "sta.log";
-  run.time_limit_seconds = kStaSeconds;
-  run.what = "the timing of " + request.netlist.string();
-  cli::ProgramOutcome outcome = cli::run_program(run);
-  std::string log_text = read_text(run.log);
-  if (outcome.status != 0)
-    throw std::runtime_error("OpenSTA exited with status " + std::to_string(outcome.status) + " on " +
-                             request.netlist.string() + " (log " + run.log.string() + ")");
-  return read_sta_run(request.folder, log_text);
-}
-
-void read_back_sdf(const StaRequest& request, const fs::path& script) {
-  std::string program = cli::find_on_path("sta");
-  if (program.empty()) throw std::runtime_error("OpenSTA (sta) is not on PATH");
-  fs::path folder = request.folder / "sdf";
   fs::create_directories(folder);
-  std::ofstream run_script(folder / "run.tcl");
-  auto word = [&](const fs::path& path) { return tcl_word(path, folder, request.anchor); };
-  run_script << "set liberty " << word(request.liberty) << "\n"
-             << "set netlist " << word(request.netlist) << "\n"
-             << "set top " << request.top << "\n"
-             << "set sdf " << word(request.sdf) << "\n"
-             << "source " << word(script) << "\n";
-  run_script.close();
+  std::ofstream out(folder / "run.tcl");
+  for (const auto& [name, value] : variables) out << "set " << name << " " << value << "\n";
+  out << "source " << tcl_path(script, folder, {}) << "\n";
+  out.close();
+  if (!out) throw std::runtime_error("cannot write " + (folder / "run.tcl").string());
 
   cli::Program run;
   run.path = program;
@@ -257,18 +217,46 @@ void read_back_sdf(const StaRequest& request, const fs::path& script) {
   run.folder = folder;
   run.log = folder / "sta.log";
   run.time_limit_seconds = kStaSeconds;
-  run.what = "the SDF read-back of " + request.sdf.string();
+  run.what = what;
   cli::ProgramOutcome outcome = cli::run_program(run);
-  std::vector<std::string> lines = lines_of(read_text(run.log));
+  std::string log_text = read_text(run.log);
   if (outcome.status != 0)
-    throw std::runtime_error("OpenSTA exited with status " + std::to_string(outcome.status) + " reading back " +
-                             request.sdf.string() + " (log " + run.log.string() + ")");
+    throw std::runtime_error("OpenSTA exited with status " + std::to_string(outcome.status) + " on " + what + " (log " +
+                             run.log.string() + ")");
+  return log_text;
+}
+
+StaResult run_sta(const StaRequest& request) {
+  auto word = [&](const fs::path& path) { return tcl_path(path, request.folder, request.anchor); };
+  std::string log_text = run_sta_script(request.folder,
+                                        {{"liberty", word(request.liberty)},
+                                         {"netlist", word(request.netlist)},
+                                         {"top", request.top},
+                                         {"folder", "."},
+                                         {"timing_period", decimal(request.setup.timing_period_ps)},
+                                         {"input_slew", decimal(request.setup.input_slew_ps)},
+                                         {"output_load", decimal(request.setup.output_load_ff)},
+                                         {"activity", decimal(request.setup.activity)},
+                                         {"common_period", decimal(request.common_period_ps)},
+                                         {"sdf", request.sdf.empty() ? std::string("{}") : word(request.sdf)}},
+                                        request.script, "the timing of " + request.netlist.string());
+  return read_sta_run(request.folder, log_text);
+}
+
+void read_back_sdf(const StaRequest& request, const fs::path& script) {
+  fs::path folder = request.folder / "sdf";
+  auto word = [&](const fs::path& path) { return tcl_path(path, folder, request.anchor); };
+  std::vector<std::string> lines = log_lines(run_sta_script(
+      folder, {{"liberty", word(request.liberty)}, {"netlist", word(request.netlist)}, {"top", request.top},
+               {"sdf", word(request.sdf)}},
+      script, "the SDF read-back of " + request.sdf.string()));
+  fs::path log = folder / "sta.log";
 
   // the annotation table, and nothing else
   bool counted = false;
   for (size_t k = 0; k < lines.size(); ++k) {
     const std::string& line = lines[k];
-    std::string where = run.log.string() + ":" + std::to_string(k + 1);
+    std::string where = log.string() + ":" + std::to_string(k + 1);
     if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
       throw std::runtime_error("OpenSTA said '" + line + "' reading back " + request.sdf.string() + " (" + where + ")");
     if (line.rfind("cell arcs", 0) != 0) continue;
@@ -276,13 +264,13 @@ void read_back_sdf(const StaRequest& request, const fs::path& script) {
     std::string total, annotated, missing, extra;
     if (!(words >> total >> annotated >> missing) || (words >> extra))
       throw std::runtime_error(where + ": cannot read '" + line + "'");
-    double arcs = number_of(total, where), unannotated = number_of(missing, where);
-    if (arcs <= 0 || unannotated != 0 || number_of(annotated, where) != arcs)
+    double arcs = log_number(total, where), unannotated = log_number(missing, where);
+    if (arcs <= 0 || unannotated != 0 || log_number(annotated, where) != arcs)
       throw std::runtime_error(request.sdf.string() + " leaves " + missing + " of " + total +
                                " cell arcs unannotated (" + where + ")");
     counted = true;
   }
-  if (!counted) throw std::runtime_error(run.log.string() + ": no count of annotated cell arcs");
+  if (!counted) throw std::runtime_error(log.string() + ": no count of annotated cell arcs");
 }
 
 }  // namespace refin::weigh

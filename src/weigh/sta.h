@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "weigh/contribution.h"
@@ -38,7 +39,24 @@ struct StaResult {
   std::vector<InstanceFigures> instances;   // power at the common period
   double common_period_ps = 0, common_power_w = 0;
   double own_period_ps = 0, own_power_w = 0;
+  std::string sdf;                          // the SDF written, as the script named it
 };
+
+// SCRIPT RUNS
+// A path as a Tcl word; a file inside the anchor is named relative to the run folder, so that the script still
+// runs once the partial folder that holds both is renamed into place.
+std::string tcl_path(const std::filesystem::path& path, const std::filesystem::path& folder,
+                     const std::filesystem::path& anchor);
+
+// Writes run.tcl into the folder (the variables, then a source of the script), runs OpenSTA there and returns
+// its log; a failed run throws naming the log.
+std::string run_sta_script(const std::filesystem::path& folder,
+                           const std::vector<std::pair<std::string, std::string>>& variables,
+                           const std::filesystem::path& script, const std::string& what);
+
+// The log's lines that hold more than blanks, and a finite number, or a throw naming where.
+std::vector<std::string> log_lines(const std::string& text);
+double log_number(const std::string& text, const std::string& where);
 
 // Runs OpenSTA on the mapped netlist and reads what it wrote. Any warning or error in its log, and any line
 // the script did not print, fails the run.

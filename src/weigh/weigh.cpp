@@ -11,6 +11,7 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <thread>
 
 #include "check/markdown.h"
 #include "cli/corner.h"
@@ -19,6 +20,7 @@
 #include "liberty/table.h"
 #include "weigh/contribution.h"
 #include "weigh/mapping.h"
+#include "weigh/paths.h"
 #include "weigh/sta.h"
 
 namespace fs = std::filesystem;
@@ -171,6 +173,16 @@ void write_instances(const fs::path& path, const std::vector<InstanceFigures>& i
   if (!out) throw std::runtime_error("cannot write " + path.string());
 }
 
+void write_paths(const fs::path& path, const std::vector<PathRow>& rows) {
+  std::ofstream out(path);
+  out << "path,start,end,edges,stages,sta_ps,ngspice_ps,error_percent\n";
+  for (const PathRow& row : rows)
+    out << row.number << "," << row.start << "," << row.end << "," << (row.start_rises ? "rise" : "fall") << "-"
+        << (row.end_rises ? "rise" : "fall") << "," << row.stages << "," << number(row.sta_ps) << ","
+        << number(row.ngspice_ps) << "," << number(row.error_percent) << "\n";
+  if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
 double share_of(const Objective& objective, const std::vector<std::string>& prefixes, double CellContribution::*field) {
   double share = 0;
   for (const CellContribution& cell : objective.cells)
@@ -280,6 +292,26 @@ int run_weigh(const WeighOptions& options) {
   }
   read_back_sdf(own_request, templates / "sta" / "read_sdf.tcl");
 
+  // WHOLE TIMED PATHS
+  std::optional<PathOutcome> paths;
+  if (options.paths > 0) {
+    PathRequest request;
+    request.liberty = liberty;
+    request.netlist = mapped.netlist;
+    request.top = top;
+    request.setup = setup;
+    request.count = options.paths;
+    request.corner_netlists = corner / "netlists";
+    request.folder = staging.path() / "paths";
+    request.templates = templates;
+    request.anchor = corner;
+    request.ngspice.osdi = manifest.at("kit").at("osdi").get<std::string>();
+    request.ngspice.template_folder = (templates / "ngspice").string();
+    request.jobs = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    paths = replay_paths(request);
+    write_paths(staging.path() / "paths.csv", paths->rows);
+  }
+
   // CONTRIBUTIONS AND OBJECTIVE
   Objective objective = weigh(own_run.instances, reference_run.instances, lambda, weights);
   write_cells(staging.path() / "cells.csv", objective);
@@ -351,12 +383,35 @@ int run_weigh(const WeighOptions& options) {
          << fixed(100 * share_of(objective, {"MAJ", "XOR", "XNOR"}, &CellContribution::w_delay), 1) << " % of w_c delay and "
          << fixed(100 * share_of(objective, {"MAJ", "XOR", "XNOR"}, &CellContribution::w_power), 1)
          << " % of w_c power. These are compared only, never used as pass marks.\n";
+  if (paths) {
+    report << "\n## Whole timed paths against ngspice\n\n"
+           << "The " << paths->rows.size() << " worst paths of the design were each timed again in an OpenSTA run of "
+              "their own, with default arcs off and case analysis on every side input at the level that the ngspice "
+              "deck holds, so that every stage is one `when` arc in the replayed state with its own slew. Each deck "
+              "chains the corner netlists of the stages from `netlists/`, drives the start with the header's driver "
+              "waveform at the set-up's slew, and times the 50 % crossings. "
+           << paths->loads << "\n\n"
+           << "| path | start | end | stages | design, default arcs (ps) | replayed state (ps) | ngspice (ps) | error |\n"
+           << "|--:|---|---|--:|--:|--:|--:|--:|\n";
+    for (const PathRow& row : paths->rows)
+      report << "| " << row.number << " | " << row.start << (row.start_rises ? " rise" : " fall") << " | " << row.end
+             << (row.end_rises ? " rise" : " fall") << " | " << row.stages << " | " << fixed(row.design_ps, 3) << " | "
+             << fixed(row.sta_ps, 3) << " | " << fixed(row.ngspice_ps, 3) << " | " << fixed(row.error_percent, 2)
+             << " % |\n";
+    report << "\nThe worst error is " << fixed(paths->gate.worst_percent, 2) << " % against the bound of "
+           << fixed(kPathBoundPercent, 0) << " %: " << (paths->gate.pass ? "PASS" : "FAIL") << ".\n";
+  }
   report.close();
   if (!report) throw std::runtime_error("cannot write " + (staging.path() / "report.md").string());
 
   // PUT IN PLACE
   cli::put_in_place(staging, target);
   std::cout << (target / "report.md").string() << "\n";
+  if (paths && !paths->gate.pass) {
+    std::cerr << "refin: whole timed paths miss their bound: worst error " << fixed(paths->gate.worst_percent, 2)
+              << " % against " << fixed(kPathBoundPercent, 0) << " %\n";
+    return 1;
+  }
   return 0;
 }
 

@@ -13,7 +13,8 @@ struct WeighOptions {
   std::string lambda = "10";
   std::string weights = "0.5,0.5";
   std::string templates;          // the project's templates folder
-  int jobs = 0;                   // workers of an automatic reference build; 0: one a core
+  int jobs = 0;                   // workers of a reference build and of the path runs; 0: one a core
+  int paths = 0;                  // worst paths replayed in ngspice; 0: none
 };
 
 // Maps, times and scores the design; writes <corner>/weigh/. Returns the exit status.

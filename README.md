@@ -85,6 +85,12 @@ maps a design onto the corner's library with Yosys and ABC (`templates/yosys/map
 
 It writes `weigh/report.md`, `weigh/cells.csv` (cell, instances, w_delay, w_power, norm_delay, norm_power), `weigh/instances.csv` (instance, cell, worst path in ps, w_g divided by its largest value, power in uW), the mapped netlist under `weigh/map/`, and `weigh/mac4.sdf` from OpenSTA's `write_sdf`, which OpenSTA reads back with every cell arc annotated and no warning, or weigh fails. refin places nothing, so it writes no SPEF, and the nets carry only pin capacitance. weigh exits 3 with a one-line reason when it cannot run. `refin map --design D --lib DIR --top T` runs the mapping alone into `DIR/map/`.
 
+`--paths N` replays the N worst paths of the mapped design at transistor level and holds them to 10 % of OpenSTA, the specification's bound on whole timed paths:
+
+- Each path is timed again in an OpenSTA run of its own (`templates/sta/retime.tcl`) with default arcs off and case analysis on every side input, at the levels that make each stage follow the edges OpenSTA timed (decided from the cell's function; the first such state of the arc). A stage input left without a case fails the run.
+- The ngspice deck (`templates/ngspice/path.sp`) includes the corner netlists of the stages, holds their side inputs at the rails, and loads each stage with its real fanout: every other load pin of its net is a copy of that cell with its other inputs low, and every output port on it the set-up's load. The start is driven by the header's driver waveform at the set-up's slew, and the delay runs between the 50 % crossings.
+- `weigh/paths.csv` holds path, start, end, edges, stages, the OpenSTA and ngspice delays and the error; the report adds the design's own arrival with default arcs. weigh exits 1 when the worst error misses 10 %. A path that cannot be sensitised, does not converge or that ngspice refuses fails the run; none is dropped or replaced.
+
 ## Testing
 
 On a fresh machine, as root:
@@ -93,7 +99,7 @@ On a fresh machine, as root:
 tools/install && tests/run
 ```
 
-`tests/run` runs the unit tests, then builds and checks the CI corners: L TT and `L_tt_phign4p31_lg18` with the eight cells of `tests/cases/cells.txt`, R TT and SL TT with INVx8, NAND2x1, AOI21x1 and XOR2x2, and L FF and L SS with INVx8 and NAND2x1. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, weighs mac4 on both L TT corners (the shifted one against L TT), runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. CI (`.ci/run`) runs the same two commands.
+`tests/run` runs the unit tests, then builds and checks the CI corners: L TT and `L_tt_phign4p31_lg18` with the eight cells of `tests/cases/cells.txt`, R TT and SL TT with INVx8, NAND2x1, AOI21x1 and XOR2x2, and L FF and L SS with INVx8 and NAND2x1. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, weighs mac4 on both L TT corners (the shifted one against L TT) with its ten worst paths replayed in ngspice, checks that no accuracy gate stands on `signoff/pending` (`tests/pending_gates`), runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. CI (`.ci/run`) runs the same two commands.
 
 Two gates of our own fail the run when missed: the median error of internal power against the kit's tables (at most 40 %), and of leakage (at most 80 %, because ngspice on the kit's own netlist and card reads 21 to 44 % below the kit's leakage). Signoff holds the kit median of delays and slews to 10 %, the bound for netlists with parasitics.
 
