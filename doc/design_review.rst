@@ -80,8 +80,8 @@ The plan was reviewed once before design work by reviewers who had no part in it
    * - S1
      - One XOR2x2 transient at its Newton limit either blocks the whole library or leaves the cell out, depending on the section, and a miss found later by check or signoff stays in the library.
      - medium
-     - refin corner writes the library with the passing cells, names the rest in the report and ``corner.json``, and exits with status 2. The folder is still renamed into place only when the run ends. A step that takes misses from refin check and signoff and rewrites the library is not built yet.
-     - Unit test in which NAND2x1 has no shipped cell: BUFx2 is written, NAND2x1 is named in the report and the exit status is 2.
+     - refin corner writes the library with the passing cells, names the rest in the report and ``corner.json``, and exits with status 2. The folder is still renamed into place only when the run ends. refin check writes the library again without the cells that miss a gated class, and refin drop does the same for a miss that signoff finds, each keeping the unchecked library beside it and bringing in a checked stand-in for BUFx2 or NAND2x1.
+     - Unit test in which NAND2x1 has no shipped cell: BUFx2 is written, NAND2x1 is named in the report and the exit status is 2. Library tests: a NAND2x1 delay moved by 20 % is dropped by refin check with its error while the other cells stay, NAND2xp5 stands in, the library reads clean in OpenSTA, the four-bit adder maps, and a second check passes; refin drop takes two cells out with their reason; a corner that loses every cell keeps no library; unit tests of the worst miss of each cell in both orders and just past each bound.
    * - S2
      - The kit median for delay and slew has no figure for extracted netlists, so a configuration copied from the plan allows 25 % where the specification sets 10 %.
      - medium

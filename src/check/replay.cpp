@@ -7,6 +7,7 @@
 #include <fstream>
 #include <functional>
 #include <iomanip>
+#include <iostream>
 #include <map>
 #include <memory>
 #include <mutex>
@@ -16,6 +17,7 @@
 #include <thread>
 
 #include "cell/plan.h"
+#include "check/drop.h"
 #include "check/energy.h"
 #include "check/markdown.h"
 #include "check/ngspice.h"
@@ -429,7 +431,7 @@ int run_replay(const ReplayOptions& options) {
   // SHIFT AGAINST THE DEFAULT CORNER
   // A 3 mV phig step moves a delay by about a percent, inside every absolute bound, so a misapplied
   // parameter only shows in the shift from the kit's own corner, compared on INVx8.
-  if (!overrides.empty()) {
+  if (!overrides.empty() && options.shift) {
     auto inverter = std::find_if(cells.begin(), cells.end(), [](const CellData& cell) {
       return cell.name.rfind("INVx8_ASAP7_75t_", 0) == 0;
     });
@@ -480,6 +482,11 @@ int run_replay(const ReplayOptions& options) {
   std::vector<ClassResult> classes = classify(read);
   bool pass = std::all_of(classes.begin(), classes.end(), [](const ClassResult& c) { return c.pass; });
 
+  // CELLS THAT MISSED
+  std::vector<Miss> misses = options.drop_misses ? misses_of(read) : std::vector<Miss>{};
+  DropOutcome dropped;
+  if (!misses.empty()) dropped = drop_cells({folder, misses, "refin check", options.templates, options.jobs});
+
   std::ofstream report(staging.path() / "report.md");
   report << "# Check of " << library_name << " against ngspice\n\n"
          << "Every point of the sample was run in ngspice from the kit's netlist and card (decks built by the check's "
@@ -528,11 +535,20 @@ int run_replay(const ReplayOptions& options) {
   }
   report << "\nPoints marked * are off the grid.\n\n"
          << (pass ? "Every gated class holds its bound." : "At least one gated class misses its bound.") << "\n";
+  if (!misses.empty()) {
+    report << "\n## Cells left out\n\nThe library was written again without the cells that missed; the one that refin "
+              "corner wrote is kept as `" << library_name << ".lib.unchecked`.\n\n| cell | worst miss |\n|---|---|\n";
+    for (const Miss& miss : misses) report << "| " << miss.cell << " | " << miss.reason << " |\n";
+    for (const std::string& note : dropped.notes) report << "\n" << note << "\n";
+    if (!dropped.library_left) report << "\nEvery cell missed, so no library is left.\n";
+  }
   report.close();
   if (!report) throw std::runtime_error("cannot write " + (staging.path() / "report.md").string());
 
   // PUT IN PLACE
   cli::put_in_place(staging, check_folder);
+  for (const Miss& miss : misses) std::cerr << "refin: " << miss.cell << " left out: " << miss.reason << "\n";
+  if (!dropped.library_left) std::cerr << "refin: every cell of " << folder.string() << " missed; no library is left\n";
   return pass ? 0 : 1;
 }
 

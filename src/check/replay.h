@@ -12,6 +12,8 @@ struct ReplayOptions {
   std::string output;        // default: check/ inside the folder
   int jobs = 0;              // 0: one a core
   uint64_t seed = 1;
+  bool shift = true;         // compare a shifted corner's INVx8 shift with ngspice's
+  bool drop_misses = true;   // write the library again without the cells that missed
 };
 
 // One compared figure of the sample.
@@ -48,8 +50,8 @@ std::vector<ClassResult> classify(const std::vector<ReplayRow>& rows);
 void write_points(const std::string& path, const std::vector<ReplayRow>& rows);
 std::vector<ReplayRow> read_points(const std::string& path);  // throws with file:line on a garbled row
 
-// Replays the fixed sample in ngspice and writes check/points.csv and check/report.md;
-// returns 0 when every gated class holds its bound, 1 otherwise.
+// Replays the fixed sample in ngspice and writes check/points.csv and check/report.md; cells that miss are
+// dropped from the library (see drop_cells). Returns 0 when every gated class holds its bound, 1 otherwise.
 int run_replay(const ReplayOptions& options);
 
 }  // namespace refin::check

@@ -70,6 +70,13 @@ void require_file(const std::string& path, const std::string& what) {
 
 }  // namespace
 
+// ABC needs a buffer and a two-input NAND, so a miss of either is covered from the kit.
+const std::vector<std::pair<std::string, std::vector<std::string>>>& mapping_stand_ins() {
+  static const std::vector<std::pair<std::string, std::vector<std::string>>> stand_ins{
+      {"NAND2x1", {"NAND2xp5", "NAND2x1p5", "NAND2x2"}}, {"BUFx2", {"BUFx3", "BUFx4"}}};
+  return stand_ins;
+}
+
 int run_corner(const CornerOptions& options) {
   auto started = std::chrono::steady_clock::now();
   Flavour flavour = flavour_of(options.flavour);
@@ -190,11 +197,8 @@ int run_corner(const CornerOptions& options) {
   for (const std::string& short_name : cells) characterise(short_name);
 
   // MAPPING STAND-INS
-  // ABC needs a buffer and a two-input NAND, so a miss of either is covered from the kit
-  const std::vector<std::pair<std::string, std::vector<std::string>>> stand_ins{
-      {"NAND2x1", {"NAND2xp5", "NAND2x1p5", "NAND2x2"}}, {"BUFx2", {"BUFx3", "BUFx4"}}};
   nlohmann::json mapping = nlohmann::json::object();
-  for (const auto& [wanted, candidates] : stand_ins) {
+  for (const auto& [wanted, candidates] : mapping_stand_ins()) {
     if (std::find(cells.begin(), cells.end(), wanted) == cells.end()) continue;
     bool present = std::any_of(library.cells.begin(), library.cells.end(),
                                [&](const liberty::Cell& cell) { return cell.name == wanted + flavour.cell_suffix; });
@@ -239,6 +243,8 @@ int run_corner(const CornerOptions& options) {
   manifest["left_out"] = left_out;
   manifest["mapping"] = mapping;
   manifest["cell_list"] = cells;
+  manifest["set"] = options.set;
+  manifest["comments"] = library.comments;
   manifest["refine_rounds"] = options.refine_rounds;
   manifest["workers"] = workers;
   manifest["seconds"] = seconds;

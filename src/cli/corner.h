@@ -1,6 +1,8 @@
 #pragma once
 
 #include <string>
+#include <utility>
+#include <vector>
 
 namespace refin::cli {
 
@@ -14,6 +16,9 @@ struct CornerOptions {
   int refine_rounds = 2;        // 0: the shipped grid, unprobed
   bool create_only = false;     // refuse a target that exists, even a corner
 };
+
+// The cells that ABC needs, each with the kit cells that may stand in for it, in the order they are tried.
+const std::vector<std::pair<std::string, std::vector<std::string>>>& mapping_stand_ins();
 
 // Builds the corner folder; returns the process exit status.
 int run_corner(const CornerOptions& options);

@@ -6,6 +6,7 @@
 #include <iostream>
 #include <map>
 
+#include "check/drop.h"
 #include "check/kit_power.h"
 #include "check/reference_report.h"
 #include "check/replay.h"
@@ -79,6 +80,17 @@ int main(int argc, char** argv) {
   map_command->add_option("--lib", map.corner, "corner folder")->required();
   map_command->add_option("--top", map.top, "top module (default: the design file's name)");
 
+  std::string drop_folder, drop_reason;
+  std::vector<std::string> drop_cells;
+  int drop_jobs = 0;
+  CLI::App* drop_command = app.add_subcommand(
+      "drop", "leave cells that another tool found to miss out of a corner's library, with the reason");
+  drop_command->add_option("folder", drop_folder, "corner folder")->required();
+  drop_command->add_option("cells", drop_cells, "cells to leave out, by full name")->required();
+  drop_command->add_option("--reason", drop_reason, "the finding, with the tool that made it")->required();
+  drop_command->add_option("--jobs", drop_jobs, "worker threads of a stand-in's corner run (default: one a core)")
+      ->check(CLI::Range(1, 1024));
+
   CLI11_PARSE(app, argc, argv);
   std::filesystem::path project = std::filesystem::read_symlink("/proc/self/exe").parent_path().parent_path();
   refin::cli::install_interrupt_handler();
@@ -90,6 +102,16 @@ int main(int argc, char** argv) {
       return refin::check::run_replay(replay);
     } catch (const std::exception& error) {
       std::cerr << "refin: check could not run: " << error.what() << "\n";
+      return 3;
+    }
+  }
+
+  if (drop_command->parsed()) {
+    try {
+      return refin::check::run_drop(drop_folder, drop_cells, drop_reason, (project / "templates" / "ngspice").string(),
+                                    drop_jobs);
+    } catch (const std::exception& error) {
+      std::cerr << "refin: drop could not run: " << error.what() << "\n";
       return 3;
     }
   }

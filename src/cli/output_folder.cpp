@@ -42,7 +42,7 @@ bool process_alive(long pid) { return pid > 0 && (::kill(static_cast<pid_t>(pid)
 
 // refin's own files in a corner folder; run folders of check and weigh go with the corner they describe
 bool written_by_refin(const fs::directory_entry& entry, const std::string& library) {
-  static const std::regex run_folder(R"((check|weigh|map)(\.(partial|old)\.[0-9]+)?)");
+  static const std::regex run_folder(R"((check|weigh|map|stand_ins)(\.(partial|old)\.[0-9]+)?)");
   std::string name = entry.path().filename().string();
   if (entry.is_symlink()) return false;
   if (entry.is_directory()) {

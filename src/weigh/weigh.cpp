@@ -51,7 +51,19 @@ fs::path corner_folder(const std::string& given) {
   return folder;
 }
 
+// A cell that a check or a drop took out, with nothing in its place, leaves the corner's scores without it.
+void require_no_unreplaced_drop(const fs::path& folder, const nlohmann::json& manifest) {
+  std::string cells;
+  for (const nlohmann::json& entry : manifest.value("dropped", nlohmann::json::array()))
+    if (entry.value("replacement", nlohmann::json()).is_null())
+      cells += (cells.empty() ? "" : "; ") + entry.value("cell", std::string("?")) + " (" +
+               entry.value("by", std::string("?")) + ": " + entry.value("reason", std::string("?")) + ")";
+  if (!cells.empty())
+    throw std::runtime_error("the corner " + folder.string() + " lost cells that nothing replaces: " + cells);
+}
+
 fs::path library_of(const fs::path& folder, const nlohmann::json& manifest) {
+  require_no_unreplaced_drop(folder, manifest);
   fs::path liberty = folder / (manifest.at("library").get<std::string>() + ".lib");
   if (!fs::is_regular_file(liberty)) throw std::runtime_error("the corner " + folder.string() + " has no " +
                                                               liberty.filename().string());

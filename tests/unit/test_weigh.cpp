@@ -16,6 +16,7 @@
 #include <vector>
 
 #include "cli/output_folder.h"
+#include "corner_copy.h"
 #include "kit.h"
 #include "scratch.h"
 #include "weigh/mapping.h"
@@ -139,49 +140,6 @@ TEST_CASE("mapping needs a two-input NAND and a buffer, and names the cells left
 // Runs after a corner is built: REFIN_LIBRARY names the L TT corner folder.
 namespace {
 
-fs::path built_corner() { return kit_variable("REFIN_LIBRARY"); }
-
-std::string listing(const fs::path& folder) {
-  std::string text;
-  for (const auto& entry : fs::recursive_directory_iterator(folder))
-    text += entry.path().string() + (entry.is_regular_file() ? " " + std::to_string(entry.file_size()) : "") + "\n";
-  return text;
-}
-
-// A copy of the built corner, its own results left behind; edit changes its corner.json.
-fs::path corner_copy(const fs::path& to, const std::function<void(nlohmann::json&)>& edit = {}) {
-  fs::create_directories(to);
-  for (const auto& entry : fs::directory_iterator(built_corner())) {
-    std::string name = entry.path().filename().string();
-    if (name == "netlists" || name == "corner.json" || entry.path().extension() == ".lib")
-      fs::copy(entry.path(), to / name, fs::copy_options::recursive);
-  }
-  if (edit) {
-    nlohmann::json manifest = nlohmann::json::parse(read_text(to / "corner.json"));
-    edit(manifest);
-    std::ofstream(to / "corner.json") << manifest.dump(2);
-  }
-  return to;
-}
-
-fs::path library_file(const fs::path& corner) {
-  return corner / (nlohmann::json::parse(read_text(corner / "corner.json")).at("library").get<std::string>() + ".lib");
-}
-
-// Drops one cell group from a copy's library, and the cell from its corner.json.
-void drop_cell(const fs::path& corner, const std::string& cell) {
-  std::string text = read_text(library_file(corner));
-  size_t start = text.find("  cell (" + cell + ") {");
-  REQUIRE(start != std::string::npos);
-  size_t end = text.find("\n  }\n", start);
-  REQUIRE(end != std::string::npos);
-  text.erase(start, end + 5 - start);
-  std::ofstream(library_file(corner)) << text;
-  nlohmann::json manifest = nlohmann::json::parse(read_text(corner / "corner.json"));
-  manifest["cells"].erase(cell);
-  std::ofstream(corner / "corner.json") << manifest.dump(2);
-}
-
 // Multiplies every cell_rise and cell_fall value of a copy's library.
 void scale_delays(const fs::path& corner, double factor) {
   std::istringstream lines(read_text(library_file(corner)));
@@ -268,7 +226,7 @@ TEST_CASE("weigh keeps a cell that one library lacks out of the mapping, in both
   ScratchFolder scratch("weigh_one_library");
   fs::path full = corner_copy(scratch.root / "full");
   fs::path lacking = corner_copy(scratch.root / "lacking");
-  drop_cell(lacking, "AO21x1_ASAP7_75t_L");
+  remove_cell(lacking, "AO21x1_ASAP7_75t_L");
 
   RefinRun lacking_run = weigh_run(lacking, {"--reference", full.string()});
   REQUIRE(lacking_run.status == 0);

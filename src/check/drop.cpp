@@ -1,0 +1,254 @@
+#include "check/drop.h"
+
+#include <unistd.h>
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <nlohmann/json.hpp>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "check/markdown.h"
+#include "cli/corner.h"
+#include "cli/output_folder.h"
+#include "liberty/reader.h"
+#include "liberty/cells.h"
+#include "liberty/writer.h"
+
+namespace fs = std::filesystem;
+
+namespace refin::check {
+
+namespace {
+
+std::string read_text(const fs::path& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read " + path.string());
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+// Written beside the file and renamed onto it, so that a reader never sees half of it.
+void replace_file(const fs::path& path, const std::string& text) {
+  fs::path temporary = path.parent_path() / (path.filename().string() + ".partial." + std::to_string(::getpid()));
+  std::ofstream out(temporary, std::ios::binary);
+  out << text;
+  out.close();
+  if (!out) throw std::runtime_error("cannot write " + temporary.string());
+  fs::rename(temporary, path);
+}
+
+std::string unit_of(const std::string& quantity) {
+  return quantity == "delay" || quantity == "transition" || quantity == "delay_shift" ? "ps" : "fJ";
+}
+
+bool contains(const nlohmann::json& list, const std::string& cell) {
+  return std::any_of(list.begin(), list.end(),
+                     [&](const nlohmann::json& entry) { return entry.value("cell", std::string()) == cell; });
+}
+
+}  // namespace
+
+std::vector<Miss> misses_of(const std::vector<ReplayRow>& rows) {
+  std::map<std::string, std::pair<double, const ReplayRow*>> worst;
+  for (const ReplayRow& row : rows) {
+    if (row.kind == "differential") continue;
+    Bound bound = bound_of(row.kind, row.quantity);
+    if (!bound.gated) continue;
+    double allowed = std::max(bound.percent / 100 * std::fabs(row.ngspice), bound.floor);
+    double ratio = std::fabs(row.liberty - row.ngspice) / allowed;
+    bool sign_missed = bound.same_sign && (row.liberty > 0) != (row.ngspice > 0);
+    if (ratio <= 1 && !sign_missed) continue;
+    // a missed sign counts as past any missed size
+    double rank = sign_missed ? ratio + 1e9 : ratio;
+    auto& entry = worst[row.cell];
+    if (!entry.second || rank > entry.first) entry = {rank, &row};
+  }
+
+  std::vector<Miss> misses;
+  for (const auto& [cell, entry] : worst) {
+    const ReplayRow& row = *entry.second;
+    Bound bound = bound_of(row.kind, row.quantity);
+    double allowed = std::max(bound.percent / 100 * std::fabs(row.ngspice), bound.floor);
+    std::string unit = unit_of(row.quantity);
+    misses.push_back({cell, row.kind + " " + row.quantity + " " + row.arc + " " + row.edge + " at " +
+                                fixed(row.slew, 2) + " ps and " + fixed(row.load, 3) + " fF: liberty " +
+                                fixed(row.liberty, 4) + " " + unit + ", ngspice " + fixed(row.ngspice, 4) + " " + unit +
+                                ", " + fixed(std::fabs(row.liberty - row.ngspice) / allowed, 3) +
+                                " times the bound of " + fixed(bound.percent, 0) + " % or " + fixed(bound.floor, 2) +
+                                " " + unit + (bound.same_sign && (row.liberty > 0) != (row.ngspice > 0)
+                                                  ? ", and of the other sign"
+                                                  : "")});
+  }
+  return misses;
+}
+
+DropOutcome drop_cells(const DropRequest& request) {
+  DropOutcome outcome;
+  fs::path manifest_path = request.corner / "corner.json";
+  nlohmann::json manifest = nlohmann::json::parse(read_text(manifest_path));
+  std::string library_name = manifest.at("library").get<std::string>();
+  fs::path library_path = request.corner / (library_name + ".lib");
+  liberty::Group library = liberty::read_file(library_path.string());
+  std::vector<liberty::Cell> cells = liberty::read_cells(library);
+  liberty::Group header = liberty::read_file(manifest.at("kit").at("header").get<std::string>());
+
+  std::set<std::string> missed;
+  for (const Miss& miss : request.misses) {
+    if (std::none_of(cells.begin(), cells.end(), [&](const liberty::Cell& cell) { return cell.name == miss.cell; }))
+      throw std::runtime_error(library_path.string() + " holds no cell " + miss.cell);
+    missed.insert(miss.cell);
+  }
+
+  // UNCHECKED LIBRARY
+  // The first drop keeps the library as refin corner wrote it; a later one leaves that copy alone.
+  fs::path unchecked = request.corner / (library_name + ".lib.unchecked");
+  if (!fs::exists(unchecked)) fs::copy_file(library_path, unchecked);
+
+  cells.erase(std::remove_if(cells.begin(), cells.end(),
+                             [&](const liberty::Cell& cell) { return missed.count(cell.name) > 0; }),
+              cells.end());
+  if (!manifest.contains("dropped")) manifest["dropped"] = nlohmann::json::array();
+  for (const Miss& miss : request.misses)
+    manifest["dropped"].push_back({{"cell", miss.cell}, {"by", request.by}, {"reason", miss.reason}, {"replacement", nullptr}});
+
+  // STAND-INS
+  std::string suffix = "_ASAP7_75t_" + manifest.at("flavour").get<std::string>();
+  nlohmann::json& mapping = manifest["mapping"];
+  std::unique_ptr<cli::PartialFolder> work;
+  for (const auto& [wanted, candidates] : cli::mapping_stand_ins()) {
+    if (!mapping.contains(wanted)) continue;
+    std::string current = mapping[wanted].is_string() ? mapping[wanted].get<std::string>() : "";
+    if (!current.empty() && !missed.count(current)) continue;
+
+    mapping[wanted] = nullptr;
+    for (const std::string& candidate : candidates) {
+      std::string name = candidate + suffix;
+      if (std::any_of(cells.begin(), cells.end(), [&](const liberty::Cell& cell) { return cell.name == name; })) {
+        mapping[wanted] = name;
+        break;
+      }
+      if (contains(manifest["dropped"], name) || contains(manifest.value("left_out", nlohmann::json::array()), name))
+        continue;
+      if (!work) {
+        work = std::make_unique<cli::PartialFolder>(cli::partial_path(request.corner / "stand_ins"));
+        fs::create_directories(work->path());
+      }
+
+      // a one-cell corner of the same parameters, characterised and checked as every cell is
+      fs::path trial = work->path() / candidate;
+      std::ofstream(work->path() / (candidate + ".txt")) << candidate << "\n";
+      cli::CornerOptions build;
+      build.flavour = manifest.at("flavour").get<std::string>();
+      build.process = manifest.at("process").get<std::string>();
+      build.set = manifest.value("set", std::string());
+      build.cells_file = (work->path() / (candidate + ".txt")).string();
+      build.output = trial.string();
+      build.jobs = request.jobs;
+      build.refine_rounds = manifest.value("refine_rounds", 2);
+      std::cerr << "refin: trying " << name << " in place of " << wanted << suffix << "\n";
+      try {
+        if (cli::run_corner(build) != 0) {
+          outcome.notes.push_back(name + " was left out of its own corner run, so it stands in for nothing.");
+          continue;
+        }
+        ReplayOptions check;
+        check.folder = trial.string();
+        check.templates = request.templates;
+        check.jobs = request.jobs;
+        check.shift = false;
+        check.drop_misses = false;
+        if (run_replay(check) != 0) {
+          outcome.notes.push_back(name + " missed its own check, so it stands in for nothing (" +
+                                  (trial / "check" / "report.md").string() + " is removed with the run).");
+          continue;
+        }
+      } catch (const std::exception& error) {
+        outcome.notes.push_back(name + " could not stand in: " + error.what());
+        continue;
+      }
+
+      nlohmann::json trial_manifest = nlohmann::json::parse(read_text(trial / "corner.json"));
+      liberty::Group trial_library =
+          liberty::read_file((trial / (trial_manifest.at("library").get<std::string>() + ".lib")).string());
+      for (liberty::Cell& cell : liberty::read_cells(trial_library)) cells.push_back(cell);
+      fs::copy_file(trial / "netlists" / (name + ".sp"), request.corner / "netlists" / (name + ".sp"),
+                    fs::copy_options::overwrite_existing);
+      manifest["cells"][name] = trial_manifest.at("cells").at(name);
+      mapping[wanted] = name;
+      for (nlohmann::json& entry : manifest["dropped"])
+        if (entry.value("cell", std::string()) == current) entry["replacement"] = name;
+      outcome.notes.push_back(name + " stands in for " + wanted + suffix + ", characterised and checked at this corner.");
+      break;
+    }
+    if (mapping[wanted].is_null()) outcome.notes.push_back("No stand-in from the kit passed for " + wanted + suffix + ".");
+  }
+
+  // LIBRARY AND MANIFEST
+  std::string left_out;
+  for (const nlohmann::json& entry : manifest["dropped"])
+    left_out += (left_out.empty() ? "" : "; ") + entry.at("cell").get<std::string>() + " (by " +
+                entry.at("by").get<std::string>() + ")";
+  if (cells.empty()) {
+    fs::remove(library_path);
+    outcome.library_left = false;
+  } else {
+    liberty::Library rewritten;
+    rewritten.name = library_name;
+    rewritten.cells = cells;
+    rewritten.comments = manifest.value("comments", std::vector<std::string>{});
+    rewritten.comments.push_back("Left out after the corner run: " + left_out + ".");
+    replace_file(library_path, liberty::write(rewritten, header));
+  }
+  manifest["library_written"] = outcome.library_left;
+  replace_file(manifest_path, manifest.dump(2) + "\n");
+
+  // CORNER REPORT
+  std::ofstream report(request.corner / "report.md", std::ios::app);
+  report << "\n## Left out after the run\n\n| cell | by | reason |\n|---|---|---|\n";
+  for (const Miss& miss : request.misses) report << "| " << miss.cell << " | " << request.by << " | " << miss.reason << " |\n";
+  for (const std::string& note : outcome.notes) report << "\n" << note << "\n";
+  if (!outcome.library_left) report << "\nNo cell is left, so no library is written; the unchecked one is kept as `"
+                                    << unchecked.filename().string() << "`.\n";
+  return outcome;
+}
+
+int run_drop(const std::string& folder_name, const std::vector<std::string>& cells, const std::string& reason,
+             const std::string& templates, int jobs) {
+  if (reason.find_first_not_of(" \t") == std::string::npos) throw std::runtime_error("a drop needs a --reason");
+  if (cells.empty()) throw std::runtime_error("a drop needs at least one cell");
+  fs::path folder = cli::absolute_folder(folder_name);
+  if (!cli::is_corner(folder)) throw std::runtime_error(folder.string() + " was not written by refin corner");
+  cli::CornerLock lock(folder);
+  nlohmann::json manifest = nlohmann::json::parse(read_text(folder / "corner.json"));
+  fs::path library_path = folder / (manifest.at("library").get<std::string>() + ".lib");
+  if (!fs::is_regular_file(library_path)) throw std::runtime_error(folder.string() + " has no library left");
+
+  // every cell named, each once, before anything changes
+  std::set<std::string> written;
+  liberty::Group library = liberty::read_file(library_path.string());
+  for (const liberty::Group* cell : library.children("cell")) written.insert(cell->args.at(0));
+  std::vector<Miss> misses;
+  std::set<std::string> named;
+  for (const std::string& cell : cells) {
+    if (!written.count(cell)) throw std::runtime_error(library_path.string() + " holds no cell " + cell);
+    if (!named.insert(cell).second) throw std::runtime_error("cell " + cell + " is named twice");
+    misses.push_back({cell, reason});
+  }
+
+  DropOutcome outcome = drop_cells({folder, misses, "refin drop", templates, jobs});
+  for (const std::string& note : outcome.notes) std::cerr << "refin: " << note << "\n";
+  if (!outcome.library_left) {
+    std::cerr << "refin: every cell of " << folder.string() << " is left out; no library is left\n";
+    return 1;
+  }
+  std::cout << library_path.string() << "\n";
+  return 0;
+}
+
+}  // namespace refin::check

@@ -1,0 +1,66 @@
+#pragma once
+
+#include <catch2/catch_test_macros.hpp>
+
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <nlohmann/json.hpp>
+#include <sstream>
+#include <string>
+
+#include "kit.h"
+
+// Copies of the corner that REFIN_LIBRARY names, for tests that change a corner.
+
+inline std::string file_text(const std::filesystem::path& path) {
+  std::ifstream in(path);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+inline std::filesystem::path built_corner() { return kit_variable("REFIN_LIBRARY"); }
+
+inline std::string listing(const std::filesystem::path& folder) {
+  std::string text;
+  for (const auto& entry : std::filesystem::recursive_directory_iterator(folder))
+    text += entry.path().string() + (entry.is_regular_file() ? " " + std::to_string(entry.file_size()) : "") + "\n";
+  return text;
+}
+
+// A copy of the built corner, its own results left behind; edit changes its corner.json.
+inline std::filesystem::path corner_copy(const std::filesystem::path& to,
+                                         const std::function<void(nlohmann::json&)>& edit = {}) {
+  std::filesystem::create_directories(to);
+  for (const auto& entry : std::filesystem::directory_iterator(built_corner())) {
+    std::string name = entry.path().filename().string();
+    if (name == "netlists" || name == "corner.json" || entry.path().extension() == ".lib")
+      std::filesystem::copy(entry.path(), to / name, std::filesystem::copy_options::recursive);
+  }
+  if (edit) {
+    nlohmann::json manifest = nlohmann::json::parse(file_text(to / "corner.json"));
+    edit(manifest);
+    std::ofstream(to / "corner.json") << manifest.dump(2);
+  }
+  return to;
+}
+
+inline std::filesystem::path library_file(const std::filesystem::path& corner) {
+  return corner / (nlohmann::json::parse(file_text(corner / "corner.json")).at("library").get<std::string>() + ".lib");
+}
+
+// Takes one cell group out of a copy's library, and the cell out of its corner.json.
+inline void remove_cell(const std::filesystem::path& corner, const std::string& cell) {
+  std::string text = file_text(library_file(corner));
+  size_t start = text.find("  cell (" + cell + ") {");
+  REQUIRE(start != std::string::npos);
+  size_t end = text.find("\n  }\n", start);
+  REQUIRE(end != std::string::npos);
+  text.erase(start, end + 5 - start);
+  std::ofstream(library_file(corner)) << text;
+  nlohmann::json manifest = nlohmann::json::parse(file_text(corner / "corner.json"));
+  manifest["cells"].erase(cell);
+  std::ofstream(corner / "corner.json") << manifest.dump(2);
+}
+

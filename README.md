@@ -43,6 +43,8 @@ The folder is built beside its target (`L_tt.partial.<pid>`) and renamed into pl
 
 `lib/` and `lib` are the same target. An interrupted run (SIGINT, SIGTERM, SIGHUP) removes its partial folder and ends its ngspice runs, and a later run removes partial folders whose process is gone. A cell that fails is left out of the library and named in the report, and the command then exits with status 2.
 
+A cell that misses a bound after the run leaves the library too. `refin check` writes the library again without every cell that missed a gated class, names each in `check/report.md`, `report.md` and `corner.json` (`dropped`, with the class, point and measured error of its worst miss), and exits 1. `refin drop lib/ CELL... --reason TEXT` does the same for a miss that another tool found, such as a signoff arcs item, with that tool's finding as the reason. The library as refin corner wrote it is kept as `<library>.lib.unchecked`, which no tool reads as a library. A dropped BUFx2 or NAND2x1 (or its stand-in) is replaced by the first stand-in from the kit that passes both its own corner run and its own check at this corner. When every cell is dropped, no library is left and the command exits 1. `refin weigh` refuses a corner that lost a cell with nothing in its place, naming it.
+
 Each cell carries NLDM delay and slew, internal power per arc and rail, hidden power on input pins whose toggle leaves the output still (split by state), leakage per input state and pin capacitance. Each rail's energy is half of that rail's charge times VDD over the window, less its leakage over the same window, less C_load VDD^2 on the edge where that rail moves the load, as the shipped tables book it. The window opens when the input leaves its rail and closes once the integrated energy moves less than 0.005 fJ over one input slew, or at the last 90 % crossing plus 20 slews.
 
 Each cell's function, pins, area and index grids are read from the shipped Liberty in `$FLOW_HOME/platforms/asap7/lib/NLDM`, and the function is confirmed by a DC truth table from the solver before any arc is measured. Inputs are driven by the header's normalized driver waveform (PreDriver20.5). A grid interval whose centre the table misses by more than 2.5 % or 1 ps (0.05 fJ for energy) gains a midpoint, for at most two rounds. A missed BUFx2 or NAND2x1 is replaced by the first passing stand-in from the kit (NAND2xp5, NAND2x1p5, NAND2x2, then BUFx3, BUFx4), because Yosys's ABC cannot map without a buffer and a two-input NAND.
