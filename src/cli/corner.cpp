@@ -135,6 +135,7 @@ int run_corner(const CornerOptions& options) {
   std::vector<std::string> dropped;
   std::ostringstream cell_rows;
   std::vector<std::string> stand_in_notes;
+  std::vector<std::pair<std::string, std::string>> cell_notes;
 
   // one cell; false when it is left out
   auto characterise = [&](const std::string& short_name) {
@@ -180,7 +181,12 @@ int run_corner(const CornerOptions& options) {
                                  {"probe_slews", outcome.probe_slews},
                                  {"probe_loads", outcome.probe_loads},
                                  {"probe_misses_left", outcome.probe_misses_left},
-                                 {"worst_probe_error_percent", outcome.worst_probe_error_percent}};
+                                 {"worst_probe_error_percent", outcome.worst_probe_error_percent},
+                                 {"notes", outcome.notes}};
+      for (const auto& refused : outcome.refused_hidden)
+        manifest["cells"][name]["refused_hidden"].push_back(
+            {{"input", refused.input}, {"when", refused.when}, {"excursion", refused.excursion}});
+      for (const std::string& note : outcome.notes) cell_notes.push_back({name, note});
       cell_rows << "| " << name << " | " << outcome.transients << " | " << outcome.steps << " | "
                 << fixed(outcome.seconds, 1) << " | " << outcome.slews.size() << "x" << outcome.loads.size() << " | "
                 << outcome.probe_misses_left << " | " << fixed(outcome.worst_probe_error_percent, 2) << " |\n";
@@ -273,6 +279,10 @@ int run_corner(const CornerOptions& options) {
   for (const std::string& file : shipped_used) report << " " << file;
   report << ".\n";
   if (options.refine_rounds == 0) report << "\nThe shipped grids were kept and not probed (--refine-rounds 0).\n";
+  if (!cell_notes.empty()) {
+    report << "\n## Cell notes\n\n| cell | note |\n|---|---|\n";
+    for (const auto& [cell, note] : cell_notes) report << "| " << cell << " | " << check::cell_text(note) << " |\n";
+  }
   if (!left_out.empty()) {
     report << "\n## Left out\n\n| cell | reason |\n|---|---|\n";
     for (const auto& entry : left_out)

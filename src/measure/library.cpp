@@ -1,5 +1,6 @@
 #include "measure/library.h"
 
+#include "check/markdown.h"
 #include "cli/jobs.h"
 
 #include <algorithm>
@@ -48,11 +49,19 @@ bool output_rises(const cell::ArcState& state, bool input_rises) { return state.
 
 }  // namespace
 
-std::string hidden_refusal(const std::string& input, const cell::State& side, double worst_excursion) {
-  if (worst_excursion <= kHiddenExcursionLimit) return "";
+std::string hidden_refusal(const std::string& input, const cell::State& side, double worst_excursion,
+                           double threshold_share) {
+  if (worst_excursion < threshold_share) return "";
   return "hidden state " + input + " " + cell::when_condition(side) + " refused: its toggle moves the output " +
-         std::to_string(worst_excursion * 100) + " % of VDD, past " + std::to_string(kHiddenExcursionLimit * 100) +
-         " %";
+         check::fixed(worst_excursion * 100, 1) + " % of VDD, across its threshold " +
+         check::fixed(threshold_share * 100, 0) + " % from its rail";
+}
+
+std::string hidden_note(const std::string& input, const cell::State& side, double worst_excursion) {
+  if (worst_excursion <= kHiddenNoteShare) return "";
+  return "hidden state " + input + " " + cell::when_condition(side) + " kept: its toggle bumps the output by " +
+         check::fixed(worst_excursion * 100, 1) + " % of VDD at the worst slew, short of its threshold, and the " +
+         "output returns to its rail";
 }
 
 double bound_ratio(double table_value, double simulated, double percent, double picoseconds) {
@@ -235,7 +244,7 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
   // PIN CAPACITANCE
   double cap_slew = spec.slews[spec.slews.size() / 2];
   double cap_load = spec.loads.front();
-  outcome.notes.push_back("pin capacitance at " + std::to_string(cap_slew) + " ps and " + std::to_string(cap_load) +
+  outcome.notes.push_back("pin capacitance at " + check::fixed(cap_slew, 2) + " ps and " + check::fixed(cap_load, 3) +
                           " fF, in the first sensitising state of each input");
   for (const std::string& input : spec.inputs) {
     const cell::Arc* arc = nullptr;
@@ -291,11 +300,16 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
     double worst = 0;
     for (const auto& [key, result] : hidden_results)
       if (std::get<0>(key) == h) worst = std::max(worst, result.excursion);
-    std::string refusal = hidden_refusal(state.input, state.side, worst);
+    // a high output crosses at its falling threshold, a low one at its rising threshold
+    double threshold = std::min(1 - conditions.output_threshold_fall, conditions.output_threshold_rise);
+    std::string refusal = hidden_refusal(state.input, state.side, worst, threshold);
     if (!refusal.empty()) {
       outcome.notes.push_back(refusal);
+      outcome.refused_hidden.push_back({state.input, cell::when_condition(state.side), worst});
       continue;
     }
+    std::string note = hidden_note(state.input, state.side, worst);
+    if (!note.empty()) outcome.notes.push_back(note);
     ++outcome.hidden_states;
     auto pin = std::find_if(outcome.cell.pins.begin(), outcome.cell.pins.end(),
                             [&](const liberty::Pin& candidate) { return candidate.name == state.input; });

@@ -34,11 +34,18 @@ struct RefineRule {
   int rounds = 2;            // 0 runs no probe at all
 };
 
-// A toggle whose output moves more than this share of VDD is no hidden-power state.
-constexpr double kHiddenExcursionLimit = 0.1;
+// A toggle whose output crosses its logic threshold moves the output, so its energy is no hidden power. A bump
+// that stays short of the threshold and returns belongs to the hidden state and is kept; one past this share of
+// VDD is noted with its size.
+constexpr double kHiddenNoteShare = 0.1;
 
-// Why a hidden state is refused, or empty when its output stayed within the limit.
-std::string hidden_refusal(const std::string& input, const cell::State& side, double worst_excursion);
+// Why a hidden state is refused, or empty when its output stayed short of the threshold, which lies this share
+// of VDD from the output's rail.
+std::string hidden_refusal(const std::string& input, const cell::State& side, double worst_excursion,
+                           double threshold_share);
+
+// A note on a kept hidden state whose output bump passes kHiddenNoteShare, or empty.
+std::string hidden_note(const std::string& input, const cell::State& side, double worst_excursion);
 
 struct CellOutcome {
   liberty::Cell cell;
@@ -53,6 +60,11 @@ struct CellOutcome {
   long steps = 0;
   double seconds = 0;
   std::vector<std::string> notes;
+  struct RefusedHidden {
+    std::string input, when;
+    double excursion = 0;                        // share of VDD
+  };
+  std::vector<RefusedHidden> refused_hidden;
 };
 
 using BenchMaker = std::function<std::unique_ptr<Bench>()>;

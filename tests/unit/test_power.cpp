@@ -134,10 +134,12 @@ TEST_CASE("energy window closes where a decaying current on either rail alone se
 }
 
 // HIDDEN STATES
-TEST_CASE("a hidden toggle that moves the output past 10 percent is refused") {
-  CHECK(measure::hidden_refusal("B", {{"A1", true}}, 0.099).empty());
-  CHECK(measure::hidden_refusal("B", {{"A1", true}}, 0.1).empty());
-  CHECK_THAT(measure::hidden_refusal("B", {{"A1", true}}, 0.101), ContainsSubstring("refused"));
+TEST_CASE("a hidden toggle whose output reaches its threshold is refused, and a bump past 10 percent is noted") {
+  CHECK(measure::hidden_refusal("B", {{"A1", true}}, 0.4999, 0.5).empty());
+  CHECK_THAT(measure::hidden_refusal("B", {{"A1", true}}, 0.5, 0.5), ContainsSubstring("refused"));
+  CHECK_THAT(measure::hidden_refusal("B", {{"A1", true}}, 0.5001, 0.5), ContainsSubstring("across its threshold"));
+  CHECK(measure::hidden_note("B", {{"A1", true}}, 0.1).empty());
+  CHECK_THAT(measure::hidden_note("B", {{"A1", true}}, 0.101), ContainsSubstring("bumps the output by 10.1 %"));
 }
 
 // CELLS ON THE KIT
@@ -181,7 +183,7 @@ TEST_CASE("a toggle that switches the output shows a full excursion") {
   measure::Bench bench = kit.bench({"A"}, {"Y"});
   auto result = bench.hidden("A", "Y", true, {}, 20, 5.76);
   CHECK(result.excursion > 0.9);
-  CHECK(!measure::hidden_refusal("A", {}, result.excursion).empty());
+  CHECK(!measure::hidden_refusal("A", {}, result.excursion, 0.5).empty());
 }
 
 // SECOND SIMULATION
@@ -218,7 +220,7 @@ TEST_CASE("AOI21x1 B hidden energy matches ngspice in size and sign") {
     CHECK(within(own_total, reference_total, 3, 0.01));
     CHECK((own_total > 0) == (reference_total > 0));
     CHECK(std::fabs(reference_total) > 0.05);
-    CHECK(own.excursion < measure::kHiddenExcursionLimit);
+    CHECK(own.excursion < measure::kHiddenNoteShare);
   }
 }
 
