@@ -334,6 +334,78 @@ std::vector<TablePair> table_pairs(const Pair& pair, const Side& own, const Side
   return result;
 }
 
+// SUMS OVER RAILS AND EDGES
+
+bool has_rail(const std::vector<PowerGroup>& groups, const std::string& rail) {
+  return std::any_of(groups.begin(), groups.end(), [&](const PowerGroup& group) { return group.rail == rail; });
+}
+
+// A kit cell without VSS groups, against ours with them, has its own split between rails and edges.
+bool booked_on_vdd_alone(const std::vector<PowerGroup>& own, const std::vector<PowerGroup>& kit) {
+  return !kit.empty() && !has_rail(kit, "VSS") && has_rail(own, "VSS");
+}
+
+std::vector<PowerGroup> on_rail(const std::vector<PowerGroup>& groups, const std::string& rail) {
+  std::vector<PowerGroup> result;
+  for (const PowerGroup& group : groups)
+    if (group.rail == rail) result.push_back(group);
+  return result;
+}
+
+const PowerGroup& partner_of(const PowerGroup& group, const std::vector<PowerGroup>& groups, const Side& side) {
+  const std::string rail = group.rail == "VDD" ? "VSS" : "VDD";
+  for (const PowerGroup& other : groups)
+    if (other.rail == rail && other.pin == group.pin && other.related == group.related &&
+        other.condition == group.condition)
+      return other;
+  fail(side.path, group.group->line,
+       describe(group, side) + " has no " + rail + " group of the same arc and condition to be summed with");
+}
+
+bool same_axis(const std::vector<double>& a, const std::vector<double>& b) {
+  if (a.size() != b.size()) return false;
+  for (double point : b)
+    if (!on_axis(a, point)) return false;
+  return true;
+}
+
+struct SummedTables {
+  std::vector<Table> own;    // VDD rise and fall, then VSS rise and fall
+  Table kit_rise;
+  Table kit_fall;
+  int kit_line = 0;
+};
+
+SummedTables summed_tables(const Pair& vdd, const Pair& vss, const Side& own, const Side& kit, std::size_t dimensions) {
+  SummedTables summed;
+  int fall_line = 0;
+  for (const Pair& pair : {vdd, vss}) {
+    const std::vector<TablePair> tables = table_pairs(pair, own, kit, dimensions);
+    if (tables.size() != power_tables.size())
+      fail(kit.path, tables.front().kit_line,
+           describe(*pair.kit, kit) + " has " + tables.front().name + " alone, so the two edges cannot be summed");
+    for (const TablePair& table : tables) summed.own.push_back(table.own);
+    summed.kit_rise = tables[0].kit;
+    summed.kit_fall = tables[1].kit;
+    summed.kit_line = tables[0].kit_line;
+    fall_line = tables[1].kit_line;
+  }
+  if (!same_axis(summed.kit_rise.index_1, summed.kit_fall.index_1) ||
+      !same_axis(summed.kit_rise.index_2, summed.kit_fall.index_2))
+    fail(kit.path, fall_line,
+         "fall_power of " + describe(*vdd.kit, kit) + " is not on the grid of its rise_power, so the two edges cannot "
+         "be summed");
+  return summed;
+}
+
+// Our VDD groups matched with the kit's, after every group of ours has found its other rail.
+std::vector<Pair> match_summed(const std::vector<PowerGroup>& own, const std::vector<PowerGroup>& own_vdd,
+                               const Side& own_side, const std::vector<PowerGroup>& kit, const Side& kit_side) {
+  refuse_repeats(own, own_side);
+  for (const PowerGroup& group : own) partner_of(group, own, own_side);
+  return match_groups(own_vdd, own_side, kit, kit_side);
+}
+
 // SENSE CLASS
 
 enum class Sense { positive, negative, non };
@@ -394,23 +466,50 @@ double single_number(const Group& group, const std::string& name, const Side& si
   return numbers.front();
 }
 
-void add_internal(KitPowerData& data, const Side& own, const Side& kit) {
+bool add_internal(KitPowerData& data, const Side& own, const Side& kit) {
   const std::vector<PowerGroup> own_groups = output_groups(own);
   const std::vector<PowerGroup> kit_groups = output_groups(kit);
-  for (const Pair& pair : match_groups(own_groups, own, kit_groups, kit)) {
+  const bool summed = booked_on_vdd_alone(own_groups, kit_groups);
+  const std::vector<PowerGroup> own_vdd = on_rail(own_groups, "VDD");
+  const std::vector<Pair> pairs =
+      summed ? match_summed(own_groups, own_vdd, own, kit_groups, kit) : match_groups(own_groups, own, kit_groups, kit);
+
+  for (const Pair& pair : pairs) {
     const SenseClass sense = classify(*pair.own, own);
     std::string arc = pair.own->related + "-" + pair.own->pin;
     if (!pair.own->condition.empty()) arc += "@(" + literals_text(pair.own->condition) + ")";
 
+    InternalEntry entry;
+    entry.cell = own.cell_name;
+    entry.arc = arc;
+    entry.sense = sense;
+
+    if (summed) {
+      const SummedTables tables = summed_tables(pair, {&partner_of(*pair.own, own_groups, own), pair.kit}, own, kit, 2);
+      entry.rail = summed_rail;
+      entry.table = summed_table;
+      for (std::size_t i = 0; i < tables.kit_rise.index_1.size(); ++i)
+        for (std::size_t j = 0; j < tables.kit_rise.index_2.size(); ++j) {
+          entry.transition = tables.kit_rise.index_1[i];
+          entry.load = tables.kit_rise.index_2[j];
+          entry.kit = tables.kit_rise.at(i, j) + tables.kit_fall.at(i, j);
+          entry.own = 0;
+          for (const Table& table : tables.own) entry.own += table.lookup(entry.transition, entry.load);
+          if (entry.kit == 0)
+            fail(kit.path, tables.kit_line,
+                 "rise_power plus fall_power of " + describe(*pair.kit, kit) + " is zero at (" +
+                     number_text(entry.transition) + ", " + number_text(entry.load) +
+                     "), so the relative error is undefined");
+          data.internal.push_back(entry);
+        }
+      continue;
+    }
+
+    entry.rail = pair.own->rail;
     for (const TablePair& tables : table_pairs(pair, own, kit, 2))
       for (std::size_t i = 0; i < tables.kit.index_1.size(); ++i)
         for (std::size_t j = 0; j < tables.kit.index_2.size(); ++j) {
-          InternalEntry entry;
-          entry.cell = own.cell_name;
-          entry.arc = arc;
-          entry.rail = pair.own->rail;
           entry.table = tables.name;
-          entry.sense = sense;
           entry.transition = tables.kit.index_1[i];
           entry.load = tables.kit.index_2[j];
           entry.kit = tables.kit.at(i, j);
@@ -422,25 +521,61 @@ void add_internal(KitPowerData& data, const Side& own, const Side& kit) {
           data.internal.push_back(entry);
         }
   }
+  return summed;
 }
 
-void add_hidden(KitPowerData& data, const Side& own, const Side& kit) {
+// A kit group without when beside when groups of the same pin is a default, which no state of ours matches.
+std::vector<PowerGroup> without_defaults(const std::vector<PowerGroup>& groups) {
+  std::vector<PowerGroup> result;
+  for (const PowerGroup& group : groups) {
+    const bool beside_states = std::any_of(groups.begin(), groups.end(), [&](const PowerGroup& other) {
+      return other.pin == group.pin && !other.when.empty();
+    });
+    if (!group.when.empty() || !beside_states) result.push_back(group);
+  }
+  return result;
+}
+
+bool add_hidden(KitPowerData& data, const Side& own, const Side& kit, bool summed_cell) {
   const std::vector<PowerGroup> own_groups = hidden_groups(own);
-  const std::vector<PowerGroup> kit_groups = hidden_groups(kit);
-  for (const Pair& pair : match_groups(own_groups, own, kit_groups, kit))
+  std::vector<PowerGroup> kit_groups = hidden_groups(kit);
+  const bool summed = summed_cell && booked_on_vdd_alone(own_groups, kit_groups);
+  if (summed) kit_groups = without_defaults(kit_groups);
+  const std::vector<PowerGroup> own_vdd = on_rail(own_groups, "VDD");
+  const std::vector<Pair> pairs =
+      summed ? match_summed(own_groups, own_vdd, own, kit_groups, kit) : match_groups(own_groups, own, kit_groups, kit);
+
+  for (const Pair& pair : pairs) {
+    HiddenEntry entry;
+    entry.cell = own.cell_name;
+    entry.pin = pair.own->pin;
+    entry.state = literals_text(pair.own->condition);
+
+    if (summed) {
+      const SummedTables tables = summed_tables(pair, {&partner_of(*pair.own, own_groups, own), pair.kit}, own, kit, 1);
+      entry.rail = summed_rail;
+      entry.table = summed_table;
+      for (std::size_t i = 0; i < tables.kit_rise.index_1.size(); ++i) {
+        entry.transition = tables.kit_rise.index_1[i];
+        entry.kit = tables.kit_rise.at(i, 0) + tables.kit_fall.at(i, 0);
+        entry.own = 0;
+        for (const Table& table : tables.own) entry.own += table.lookup(entry.transition);
+        data.hidden.push_back(entry);
+      }
+      continue;
+    }
+
+    entry.rail = pair.own->rail;
     for (const TablePair& tables : table_pairs(pair, own, kit, 1))
       for (std::size_t i = 0; i < tables.kit.index_1.size(); ++i) {
-        HiddenEntry entry;
-        entry.cell = own.cell_name;
-        entry.pin = pair.own->pin;
-        entry.state = literals_text(pair.own->condition);
-        entry.rail = pair.own->rail;
         entry.table = tables.name;
         entry.transition = tables.kit.index_1[i];
         entry.kit = tables.kit.at(i, 0);
         entry.own = tables.own.lookup(entry.transition);
         data.hidden.push_back(entry);
       }
+  }
+  return summed;
 }
 
 void add_leakage(KitPowerData& data, const Side& own, const Side& kit) {
@@ -560,9 +695,10 @@ KitPowerData collect_kit_power(const std::string& our_liberty, const std::string
 
     const Side own = side_of(our_liberty, own_library, *cell);
     const Side kit = side_of(shipped.file.path, shipped.library, *shipped.cell);
-    add_internal(data, own, kit);
-    add_hidden(data, own, kit);
+    const bool summed = add_internal(data, own, kit);
+    const bool hidden_summed = add_hidden(data, own, kit, summed);
     add_leakage(data, own, kit);
+    if (summed) data.summed.push_back({own.cell_name, kit.path, hidden_summed});
   }
   return data;
 }
@@ -585,25 +721,32 @@ KitPowerFigures kit_power_figures(const KitPowerData& data) {
     throw std::runtime_error(data.own_path + ": no leakage state, so its gate cannot be evaluated");
 
   KitPowerFigures figures;
+  std::vector<std::pair<std::string, std::string>> rail_tables;
   for (const std::string& rail : rail_names)
-    for (const std::string& table : power_tables)
-      for (SenseClass sense : sense_order) {
-        InternalClass figure;
-        figure.rail = rail;
-        figure.table = table;
-        figure.sense = sense;
-        figures.classes.push_back(figure);
-      }
+    for (const std::string& table : power_tables) rail_tables.push_back({rail, table});
+  figures.summed_entries = static_cast<std::size_t>(
+      std::count_if(data.internal.begin(), data.internal.end(),
+                    [](const InternalEntry& entry) { return entry.rail == summed_rail; }));
+  if (figures.summed_entries > 0) rail_tables.push_back({summed_rail, summed_table});
+  for (const auto& [rail, table] : rail_tables)
+    for (SenseClass sense : sense_order) {
+      InternalClass figure;
+      figure.rail = rail;
+      figure.table = table;
+      figure.sense = sense;
+      figures.classes.push_back(figure);
+    }
 
   // Internal power by class and cell
   std::vector<std::vector<double>> class_errors(figures.classes.size());
   std::vector<std::vector<double>> cell_absolute(data.cells.size());
   std::vector<double> all_absolute;
   for (const InternalEntry& entry : data.internal) {
-    const auto rail = std::find(rail_names.begin(), rail_names.end(), entry.rail);
-    const auto table = std::find(power_tables.begin(), power_tables.end(), entry.table);
+    const auto found = std::find_if(figures.classes.begin(), figures.classes.end(), [&](const InternalClass& figure) {
+      return figure.rail == entry.rail && figure.table == entry.table && figure.sense == entry.sense;
+    });
     const auto cell = std::find(data.cells.begin(), data.cells.end(), entry.cell);
-    if (rail == rail_names.end() || table == power_tables.end() || cell == data.cells.end())
+    if (found == figures.classes.end() || cell == data.cells.end())
       throw std::runtime_error(data.own_path + ": entry " + entry.cell + " " + entry.arc + " " + entry.rail + " " +
                                entry.table + " has an unknown cell, rail or table");
     const double error = relative_error_percent(entry.own, entry.kit);
@@ -611,9 +754,7 @@ KitPowerFigures kit_power_figures(const KitPowerData& data) {
       throw std::runtime_error(data.own_path + ": entry " + entry.cell + " " + entry.arc + " " + entry.rail + " " +
                                entry.table + " has no finite relative error (kit " + number_text(entry.kit) + ")");
 
-    const std::size_t index =
-        (static_cast<std::size_t>(rail - rail_names.begin()) * power_tables.size() +
-         static_cast<std::size_t>(table - power_tables.begin())) * sense_order.size() + static_cast<std::size_t>(entry.sense);
+    const std::size_t index = static_cast<std::size_t>(found - figures.classes.begin());
     InternalClass& figure = figures.classes[index];
     if (figure.entries == 0 || std::fabs(error) > figure.worst_abs) {
       figure.worst_abs = std::fabs(error);
@@ -699,6 +840,20 @@ std::string kit_power_markdown(const KitPowerData& data, const KitPowerFigures& 
       << "unate arc, when-state a `when` group of a unate arc, non-unate a non_unate arc or a `when` group of an "
       << "arc whose timing groups have both senses. Worst is the entry of largest |error|, at (input transition, "
       << "load) of the shipped grid.\n\n";
+  if (!data.summed.empty()) {
+    out << "The kit books the cells below on VDD alone, with its own split of the energy between the rise and fall "
+        << "edges, so they are compared as a sum over both rails and both edges: at each grid point our VDD and VSS "
+        << "rise_power and fall_power against the kit's VDD rise_power plus fall_power. These entries form the "
+        << summed_rail << " " << summed_table << " rows.\n\n";
+    out << "| cell | kit file | hidden power |\n|---|---|---|\n";
+    for (const SummedCell& summed : data.summed) {
+      const bool any_hidden = std::any_of(data.hidden.begin(), data.hidden.end(),
+                                          [&](const HiddenEntry& entry) { return entry.cell == summed.cell; });
+      out << "| " << cell_text(summed.cell) << " | `" << cell_text(file_name(summed.kit_path)) << "` | "
+          << (summed.hidden ? "summed the same way" : any_hidden ? "per group" : "none") << " |\n";
+    }
+    out << '\n';
+  }
   out << "| rail | table | class | entries | median \\|error\\| % | mean error % | worst error % | worst at |";
   for (std::size_t bin = 0; bin < power_bin_count; ++bin) out << ' ' << internal_bin_label(bin) << " |";
   out << "\n|---|---|---|--:|--:|--:|--:|---|";
@@ -729,8 +884,10 @@ std::string kit_power_markdown(const KitPowerData& data, const KitPowerFigures& 
   const CellFigure& furthest = figures.cells[figures.furthest_cell];
   out << "\nThe furthest cell is " << cell_text(furthest.cell) << ", median |error| " << fixed(furthest.median_abs)
       << " %.\n\n";
-  out << "Internal-power gate: the median |error| over all " << figures.internal_entries
-      << " entries of output arcs is " << fixed(figures.internal_median_abs) << " %, bound "
+  out << "Internal-power gate: the median |error| over all " << figures.internal_entries << " entries of output arcs";
+  if (figures.summed_entries > 0)
+    out << " (" << figures.summed_entries << " of them sums over both rails and both edges)";
+  out << " is " << fixed(figures.internal_median_abs) << " %, bound "
       << number_text(internal_bound_percent) << " %: " << verdict(figures.internal_pass) << ".\n\n";
 
   // Leakage
@@ -756,6 +913,10 @@ std::string kit_power_markdown(const KitPowerData& data, const KitPowerFigures& 
   }
   out << "Difference of an entry is own - kit in fJ, at each shipped input transition of each matched group, "
       << "rise_power and fall_power. These are figures only, with no bound.\n\n";
+  if (std::any_of(data.summed.begin(), data.summed.end(), [](const SummedCell& summed) { return summed.hidden; }))
+    out << "The cells whose hidden power is summed above have one " << summed_rail << " " << summed_table
+        << " entry per state and input transition. The kit's default group of such a pin, the one without `when`, "
+        << "is left out, as its default leakage group is.\n\n";
   out << "| entries | median \\|difference\\| fJ | worst difference fJ | worst at |";
   for (std::size_t bin = 0; bin < power_bin_count; ++bin) out << ' ' << hidden_bin_label(bin) << " |";
   out << "\n|--:|--:|--:|---|";

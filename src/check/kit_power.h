@@ -26,11 +26,15 @@ std::string literals_text(const Literals& literals);   // "!A1&A2" in pin order,
 
 // ENTRIES
 
+// Rail and table of an entry that sums both rails and both edges
+inline const std::string summed_rail = "VDD+VSS";
+inline const std::string summed_table = "rise+fall";
+
 struct InternalEntry {
   std::string cell;
   std::string arc;           // A-Y, or B-Y@(!A1&A2)
-  std::string rail;          // VDD or VSS
-  std::string table;         // rise_power or fall_power
+  std::string rail;          // VDD, VSS or summed_rail
+  std::string table;         // rise_power, fall_power or summed_table
   SenseClass sense = SenseClass::unate;
   double transition = 0;     // shipped index_1
   double load = 0;           // shipped index_2
@@ -56,6 +60,12 @@ struct HiddenEntry {
   double kit = 0;            // fJ
 };
 
+struct SummedCell {
+  std::string cell;
+  std::string kit_path;
+  bool hidden = false;       // hidden power summed as well
+};
+
 struct KitPowerData {
   std::string own_path;
   std::vector<std::string> kit_paths;   // in order of first use
@@ -63,6 +73,7 @@ struct KitPowerData {
   std::vector<InternalEntry> internal;
   std::vector<LeakageEntry> leakage;
   std::vector<HiddenEntry> hidden;
+  std::vector<SummedCell> summed;       // cells the kit books on VDD alone, our library order
 };
 
 // Matches every internal_power group of an output pin, every hidden (input-pin) internal_power
@@ -72,6 +83,13 @@ struct KitPowerData {
 // Conditions match as sets of input literals. A shipped condition that names fewer inputs than
 // ours also matches when all its literals are in ours: the kit writes some hidden conditions as
 // cubes, (A2 * B2 * Y) of OA22x2 covering two of our minterms over A2, B1 and B2.
+//
+// A shipped cell whose output arcs have no VSS internal_power group, where ours has them, books
+// its energy on VDD with its own split between the edges. Each of its arcs gives one entry per
+// grid point, our VDD and VSS rise_power and fall_power summed against the kit's VDD rise_power
+// plus fall_power. Its hidden power is summed the same way when the kit's hidden groups of the
+// cell are on VDD alone too, and the kit's hidden group without when on a pin that also has when
+// groups is then left out.
 //
 // Throws std::runtime_error naming both files when a group on either side has no counterpart,
 // and on a shipped grid point missing from our grid, a zero kit value, differing table axes or
@@ -118,10 +136,11 @@ struct CellFigure {
 };
 
 struct KitPowerFigures {
-  std::vector<InternalClass> classes;   // rail by table by sense class, empty ones kept
+  std::vector<InternalClass> classes;   // rail by table by sense class, empty ones kept, summed last if any
   std::vector<CellFigure> cells;
   std::size_t furthest_cell = 0;        // largest median; the first wins a tie
   std::size_t internal_entries = 0;
+  std::size_t summed_entries = 0;       // of internal_entries
   double internal_median_abs = 0;
   bool internal_pass = false;
 

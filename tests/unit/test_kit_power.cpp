@@ -30,8 +30,15 @@ std::string case_path(const std::string& name) { return project_path("tests/case
 std::string kit_folder() { return case_path("kit"); }
 std::string kit_file() { return kit_folder() + "/asap7sc7p5t_SIMPLE_LVT_TT_nldm_000000.lib"; }
 
+std::string vdd_kit_folder() { return case_path("kit_vdd"); }
+std::string vdd_kit_file() { return vdd_kit_folder() + "/asap7sc7p5t_SIMPLE_RVT_FF_nldm_000000.lib"; }
+
 KitPowerData data_of(const std::string& name) {
   return collect_kit_power(case_path(name), kit_folder(), "LVT", "TT");
+}
+
+KitPowerData vdd_data_of(const std::string& name) {
+  return collect_kit_power(case_path(name), vdd_kit_folder(), "RVT", "FF");
 }
 
 const InternalClass& class_of(const KitPowerFigures& figures, const std::string& rail, const std::string& table,
@@ -96,9 +103,10 @@ class Scratch {
   }
 
   // An edited kit folder; returns the folder.
-  std::string kit(const std::string& name, const std::vector<std::pair<std::string, std::string>>& edits) const {
+  std::string kit(const std::string& name, const std::vector<std::pair<std::string, std::string>>& edits,
+                  const std::string& source = kit_file()) const {
     std::filesystem::create_directories(folder_ / name);
-    write(kit_file(), folder_ / name / "asap7sc7p5t_SIMPLE_LVT_TT_nldm_000000.lib", edits);
+    write(source, folder_ / name / std::filesystem::path(source).filename(), edits);
     return (folder_ / name).string();
   }
 
@@ -729,4 +737,248 @@ TEST_CASE("kit power: leakage values must be single nonzero numbers", "[kit_powe
                                                            "value : 0;\n      when : \"(A * !Y)\";"}});
   CHECK_THAT(error_of([&] { collect_kit_power(case_path("gate_pass.lib"), folder, "LVT", "TT"); }),
              ContainsSubstring("leakage_power group of INV_T (VDD, when (A * !Y)) has value 0"));
+}
+
+// KIT CELLS ON VDD ALONE
+
+TEST_CASE("kit power: a cell the kit books on VDD alone is compared as one sum per grid point", "[kit_power]") {
+  // NAND_T sums of the kit's VDD rise and fall at (10,1) (10,2) (20,1) (20,2): A-Y 0.68 0.71 0.74 0.78,
+  // B-Y 0.45 0.48 0.51 0.54. Ours split them differently between rails and edges, with the same sums.
+  const KitPowerData data = vdd_data_of("vdd_sum_equal.lib");
+  REQUIRE(data.summed.size() == 1);
+  CHECK(data.summed[0].cell == "NAND_T");
+  CHECK(data.summed[0].kit_path == vdd_kit_file());
+  CHECK(data.summed[0].hidden);
+
+  REQUIRE(data.internal.size() == 24);
+  std::vector<double> kit_sums;
+  for (const InternalEntry& entry : data.internal) {
+    INFO(entry.cell << " " << entry.arc << " " << entry.rail << " " << entry.table);
+    if (entry.cell == "INV_T") {
+      CHECK(entry.rail != summed_rail);
+      CHECK(entry.table != summed_table);
+      continue;
+    }
+    CHECK(entry.rail == summed_rail);
+    CHECK(entry.table == summed_table);
+    CHECK(entry.own == Approx(entry.kit).margin(1e-12));
+    kit_sums.push_back(entry.kit);
+  }
+  const std::vector<double> expected = {0.68, 0.71, 0.74, 0.78, 0.45, 0.48, 0.51, 0.54};
+  REQUIRE(kit_sums.size() == expected.size());
+  for (std::size_t i = 0; i < expected.size(); ++i) CHECK(kit_sums[i] == Approx(expected[i]).margin(1e-12));
+
+  SECTION("hidden power is summed too, without the kit's default groups") {
+    // A@(!B): -0.14 + 0.15 and -0.15 + 0.17; B@(!A): -0.23 + 0.24 and -0.24 + 0.26. The kit's defaults would
+    // give 0.4 on A and 0.2 on B.
+    REQUIRE(data.hidden.size() == 4);
+    const std::vector<double> hidden_sums = {0.01, 0.02, 0.01, 0.02};
+    for (std::size_t i = 0; i < data.hidden.size(); ++i) {
+      CHECK(data.hidden[i].rail == summed_rail);
+      CHECK(data.hidden[i].table == summed_table);
+      CHECK(data.hidden[i].kit == Approx(hidden_sums[i]).margin(1e-12));
+      CHECK(data.hidden[i].own == Approx(hidden_sums[i]).margin(1e-12));
+    }
+    CHECK(data.hidden[0].state == "!B");
+    CHECK(data.hidden[2].state == "!A");
+  }
+
+  SECTION("figures and report") {
+    const KitPowerFigures figures = kit_power_figures(data);
+    CHECK(figures.internal_entries == 24);
+    CHECK(figures.summed_entries == 8);
+    REQUIRE(figures.classes.size() == 15);
+    CHECK(class_of(figures, summed_rail, summed_table, SenseClass::unate).entries == 8);
+    CHECK(class_of(figures, "VDD", "rise_power", SenseClass::unate).entries == 4);
+    CHECK(figures.internal_median_abs == Approx(0).margin(1e-9));
+    CHECK(figures.internal_pass);
+
+    const std::string output = temporary_markdown("vdd_sum_equal");
+    CHECK(write_kit_power_report(case_path("vdd_sum_equal.lib"), vdd_kit_folder(), "RVT", "FF", output) == 0);
+    const std::string text = contents(output);
+    std::filesystem::remove(output);
+    CHECK_THAT(text, ContainsSubstring("The kit books the cells below on VDD alone, with its own split of the energy "
+                                       "between the rise and fall edges, so they are compared as a sum over both "
+                                       "rails and both edges"));
+    CHECK_THAT(text, ContainsSubstring("| cell | kit file | hidden power |\n|---|---|---|\n| NAND_T | "
+                                       "`asap7sc7p5t_SIMPLE_RVT_FF_nldm_000000.lib` | summed the same way |\n\n"));
+    CHECK_THAT(text, ContainsSubstring("| VDD+VSS | rise+fall | unate | 8 | 0.00 |"));
+    CHECK_THAT(text, ContainsSubstring("Internal-power gate: the median |error| over all 24 entries of output arcs "
+                                       "(8 of them sums over both rails and both edges) is 0.00 %, bound 40 %: "
+                                       "PASS.\n"));
+    CHECK_THAT(text, ContainsSubstring("The kit's default group of such a pin, the one without `when`, is left out"));
+  }
+}
+
+TEST_CASE("kit power: a library without such cells reports as before", "[kit_power]") {
+  const KitPowerData data = data_of("match.lib");
+  const KitPowerFigures figures = kit_power_figures(data);
+  CHECK(data.summed.empty());
+  CHECK(figures.summed_entries == 0);
+  CHECK(figures.classes.size() == 12);
+  const std::string text = kit_power_markdown(data, figures);
+  CHECK_THAT(text, !ContainsSubstring("VDD alone"));
+  CHECK_THAT(text, !ContainsSubstring(summed_rail));
+  CHECK_THAT(text, !ContainsSubstring("of them sums"));
+}
+
+TEST_CASE("kit power: a summed entry carries the error of the two sums", "[kit_power]") {
+  // A-Y at (20, 2): own 0.41 - 0.04 - 0.07 + 0.55 = 0.85 against the kit's 0.66 + 0.12 = 0.78,
+  // so (0.85 - 0.78) / 0.78 = +8.974359 %. Every other entry is 0.
+  const KitPowerData data = vdd_data_of("vdd_sum_off.lib");
+  const InternalEntry* moved = nullptr;
+  for (const InternalEntry& entry : data.internal) {
+    if (entry.cell == "NAND_T" && entry.arc == "A-Y" && entry.transition == 20 && entry.load == 2) {
+      moved = &entry;
+      continue;
+    }
+    CHECK(relative_error_percent(entry.own, entry.kit) == Approx(0).margin(1e-9));
+  }
+  REQUIRE(moved);
+  CHECK(moved->own == Approx(0.85).margin(1e-12));
+  CHECK(moved->kit == Approx(0.78).margin(1e-12));
+  CHECK(relative_error_percent(moved->own, moved->kit) == Approx(8.974359).margin(1e-6));
+
+  const KitPowerFigures figures = kit_power_figures(data);
+  const InternalClass& summed = class_of(figures, summed_rail, summed_table, SenseClass::unate);
+  CHECK(summed.worst_abs == Approx(8.974359).margin(1e-6));
+  CHECK(summed.worst.arc == "A-Y");
+  CHECK(summed.worst.transition == 20);
+  CHECK(summed.worst.load == 2);
+  CHECK(summed.mean_signed == Approx(8.974359 / 8).margin(1e-6));
+  CHECK(summed.histogram[3] + summed.histogram[4] == 8);
+  CHECK(figures.internal_median_abs == Approx(0).margin(1e-9));
+}
+
+TEST_CASE("kit power: summed entries gate and pick their worst like any other", "[kit_power]") {
+  auto summed_entry = [](double transition, double own, double kit) {
+    InternalEntry entry = internal_entry("P_T", transition, own, kit);
+    entry.rail = summed_rail;
+    entry.table = summed_table;
+    return entry;
+  };
+
+  SECTION("median just under and just over 40 %") {
+    // 39.98 and 40.00 give 39.99; 39.98 and 40.04 give 40.01.
+    const KitPowerFigures under =
+        kit_power_figures(memory_data({"P_T"}, {summed_entry(10, 1.3998, 1), summed_entry(20, 1.4, 1)}));
+    CHECK(under.internal_median_abs == Approx(39.99));
+    CHECK(under.internal_pass);
+    const KitPowerFigures over =
+        kit_power_figures(memory_data({"P_T"}, {summed_entry(10, 1.3998, 1), summed_entry(20, 1.4004, 1)}));
+    CHECK(over.internal_median_abs == Approx(40.01));
+    CHECK_FALSE(over.internal_pass);
+  }
+  SECTION("the worst does not depend on order") {
+    const InternalEntry smaller = summed_entry(10, 1.09, 1);   // +9
+    const InternalEntry larger = summed_entry(20, 0.88, 1);    // -12
+    for (const auto& entries :
+         {std::vector<InternalEntry>{smaller, larger}, std::vector<InternalEntry>{larger, smaller}}) {
+      const InternalClass& figure =
+          class_of(kit_power_figures(memory_data({"P_T"}, entries)), summed_rail, summed_table, SenseClass::unate);
+      CHECK(figure.worst_abs == Approx(12));
+      CHECK(figure.worst.transition == 20);
+    }
+  }
+  SECTION("a summed rail with a single table is unknown") {
+    InternalEntry stray = summed_entry(10, 1, 1);
+    stray.table = "rise_power";
+    CHECK_THAT(error_of([&] { kit_power_figures(memory_data({"P_T"}, {stray})); }),
+               ContainsSubstring("unknown cell, rail or table"));
+  }
+}
+
+TEST_CASE("kit power: a kit cell with VSS groups on some arcs only is refused naming the group", "[kit_power]") {
+  CHECK_THAT(error_of([] { vdd_data_of("vdd_sum_mixed.lib"); }),
+             ContainsSubstring(case_path("vdd_sum_mixed.lib") + ":41: internal_power group of MIX_T pin Y "
+                                                               "(related_pin A, VSS, no when) has no counterpart in " +
+                               vdd_kit_file()));
+}
+
+TEST_CASE("kit power: every group of a summed cell must find its counterpart and its other rail", "[kit_power]") {
+  const Scratch scratch;
+
+  SECTION("kit VDD group without counterpart") {
+    const std::string folder = scratch.kit(
+        "extra_vdd", {{"          values (\"0.08, 0.09\", \"0.10, 0.12\");\n        }\n      }\n",
+                       "          values (\"0.08, 0.09\", \"0.10, 0.12\");\n        }\n      }\n"
+                       "      internal_power () {\n        related_pin : \"A\";\n        when : \"B\";\n"
+                       "        related_pg_pin : VDD;\n        rise_power (power_2x2) {\n"
+                       "          values (\"1, 1\", \"1, 1\");\n        }\n      }\n"}},
+        vdd_kit_file());
+    CHECK_THAT(error_of([&] { collect_kit_power(case_path("vdd_sum_equal.lib"), folder, "RVT", "FF"); }),
+               ContainsSubstring("asap7sc7p5t_SIMPLE_RVT_FF_nldm_000000.lib:98: internal_power group of NAND_T pin Y "
+                                 "(related_pin A, VDD, when B) has no counterpart in " +
+                                 case_path("vdd_sum_equal.lib")));
+  }
+  SECTION("our VDD group without a VSS group of the same arc and condition") {
+    const std::string path = scratch.library(
+        "vdd_sum_equal.lib", "lone_vdd.lib",
+        {{"related_pin : \"B\";\n        related_pg_pin : VSS;",
+          "related_pin : \"B\";\n        when : \"(A)\";\n        related_pg_pin : VSS;"}});
+    CHECK_THAT(error_of([&] { collect_kit_power(path, vdd_kit_folder(), "RVT", "FF"); }),
+               ContainsSubstring("lone_vdd.lib:104: internal_power group of NAND_T pin Y (related_pin B, VDD, no when) "
+                                 "has no VSS group of the same arc and condition to be summed with"));
+  }
+  SECTION("our VSS group without a VDD group") {
+    const std::string path = scratch.library(
+        "vdd_sum_equal.lib", "lone_vss.lib",
+        {{"      internal_power () {\n        related_pin : \"B\";\n        related_pg_pin : VDD;\n"
+          "        rise_power (power_3x3) {\n          values (\"0.20, 9, 0.21\", \"9, 9, 9\", \"0.22, 9, 0.23\");\n"
+          "        }\n        fall_power (power_3x3) {\n"
+          "          values (\"-0.02, 9, -0.02\", \"9, 9, 9\", \"-0.02, 9, -0.03\");\n        }\n      }\n",
+          ""}});
+    CHECK_THAT(error_of([&] { collect_kit_power(path, vdd_kit_folder(), "RVT", "FF"); }),
+               ContainsSubstring("lone_vss.lib:104: internal_power group of NAND_T pin Y (related_pin B, VSS, no when) "
+                                 "has no VDD group of the same arc and condition to be summed with"));
+  }
+}
+
+TEST_CASE("kit power: a garbled or unsummable VDD-only kit file fails", "[kit_power]") {
+  const Scratch scratch;
+  auto message = [&](const std::string& name, const std::vector<std::pair<std::string, std::string>>& edits,
+                     const std::string& library = case_path("vdd_sum_equal.lib")) {
+    const std::string folder = scratch.kit(name, edits, vdd_kit_file());
+    return error_of([&] { collect_kit_power(library, folder, "RVT", "FF"); });
+  };
+  const std::string kit_b_fall =
+      "        fall_power (power_2x2) {\n          values (\"0.15, 0.16\", \"0.17, 0.18\");\n        }\n";
+
+  SECTION("garbled number") {
+    CHECK_THAT(message("garbled_number", {{"\"0.08, 0.09\"", "\"0.O8, 0.09\""}}),
+               ContainsSubstring("garbled number '0.O8'"));
+  }
+  SECTION("unbalanced braces") {
+    CHECK_THAT(message("unbalanced", {{"values (\"0.30, 0.32\", \"0.34, 0.36\");\n        }",
+                                       "values (\"0.30, 0.32\", \"0.34, 0.36\");"}}),
+               ContainsSubstring("is not closed"));
+  }
+  SECTION("no kit file for the corner") {
+    CHECK_THAT(error_of([] { collect_kit_power(case_path("vdd_sum_equal.lib"), vdd_kit_folder(), "RVT", "SS"); }),
+               ContainsSubstring("no shipped Liberty file"));
+  }
+  SECTION("rise_power alone on both sides") {
+    const std::string library = scratch.library(
+        "vdd_sum_equal.lib", "rise_alone.lib",
+        {{"        fall_power (power_3x3) {\n"
+          "          values (\"-0.02, 9, -0.02\", \"9, 9, 9\", \"-0.02, 9, -0.03\");\n        }\n",
+          ""},
+         {"        fall_power (power_3x3) {\n"
+          "          values (\"0.32, 9, 0.34\", \"9, 9, 9\", \"0.37, 9, 0.40\");\n        }\n",
+          ""}});
+    CHECK_THAT(message("rise_alone", {{kit_b_fall, ""}}, library),
+               ContainsSubstring(":101: internal_power group of NAND_T pin Y (related_pin B, VDD, no when) has "
+                                 "rise_power alone, so the two edges cannot be summed"));
+  }
+  SECTION("fall_power on another grid than rise_power") {
+    CHECK_THAT(message("other_grid",
+                       {{"values (\"0.08, 0.09\"", "index_1 (\"10, 15\");\n          values (\"0.08, 0.09\""}}),
+               ContainsSubstring("fall_power of internal_power group of NAND_T pin Y (related_pin A, VDD, no when) is "
+                                 "not on the grid of its rise_power"));
+  }
+  SECTION("rise and fall that sum to zero") {
+    CHECK_THAT(message("zero_sum", {{"\"0.60, 0.62\"", "\"-0.08, 0.62\""}}),
+               ContainsSubstring(":91: rise_power plus fall_power of internal_power group of NAND_T pin Y (related_pin "
+                                 "A, VDD, no when) is zero at (10, 1)"));
+  }
 }
