@@ -174,6 +174,7 @@ int run_corner(const CornerOptions& options) {
       manifest["cells"][name] = {{"shipped_file", shipped.file.path},
                                  {"transients", outcome.transients},
                                  {"steps", outcome.steps},
+                                 {"newton_iterations", outcome.newton_iterations},
                                  {"seconds", outcome.seconds},
                                  {"probes", outcome.probes},
                                  {"added_slews", outcome.added_slews},
@@ -188,6 +189,7 @@ int run_corner(const CornerOptions& options) {
             {{"input", refused.input}, {"when", refused.when}, {"excursion", refused.excursion}});
       for (const std::string& note : outcome.notes) cell_notes.push_back({name, note});
       cell_rows << "| " << name << " | " << outcome.transients << " | " << outcome.steps << " | "
+                << outcome.newton_iterations << " | "
                 << fixed(outcome.seconds, 1) << " | " << outcome.slews.size() << "x" << outcome.loads.size() << " | "
                 << outcome.probe_misses_left << " | " << fixed(outcome.worst_probe_error_percent, 2) << " |\n";
       std::cerr << "refin: " << name << " done, " << outcome.transients << " transients in "
@@ -261,8 +263,9 @@ int run_corner(const CornerOptions& options) {
          << "Library `" << library_name << "`, flavour " << flavour.name << ", card " << card_name << ", "
          << set_text << ". Header, grids, pins and functions from the shipped Liberty; "
          << "every figure from refin's own transients on the corner netlists in `netlists/`.\n\n"
-         << "| cell | transients | steps | seconds | grid | probe misses left | worst probe error (% of bound term) |\n"
-         << "|---|---|---|---|---|---|---|\n"
+         << "| cell | transients | steps | Newton iterations | seconds | grid | probe misses left | worst probe error (% "
+            "of bound term) |\n"
+         << "|---|---|---|---|---|---|---|---|\n"
          << cell_rows.str() << "\n"
          << "The run took " << fixed(seconds, 1) << " s on " << workers << " worker threads.\n";
   if (!dropped.empty()) {

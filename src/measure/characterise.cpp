@@ -157,23 +157,33 @@ bool WindowCloser::add(double time, double vdd_current, double vss_current, doub
          std::fabs(energy_.back().vss_energy - then.vss_energy) < limit;
 }
 
-double Bench::output_voltage(const std::string& output, const cell::State& inputs) {
+const std::vector<double>& Bench::solution_for(const cell::State& inputs) {
+  auto found = solutions_.find(inputs);
+  if (found != solutions_.end()) return found->second;
+
+  const std::vector<double>* guess = nullptr;
+  size_t fewest = inputs.size() + 1;
+  for (const auto& [state, solution] : solutions_) {
+    size_t differing = 0;
+    for (const auto& [pin, level] : inputs) {
+      auto held = state.find(pin);
+      if (held == state.end() || held->second != level) ++differing;
+    }
+    if (differing < fewest) fewest = differing, guess = &solution;
+  }
   hold_inputs(inputs);
-  std::vector<double> x = circuit_->operating_point(0);
-  return x[pin_node(output)];
+  return solutions_[inputs] = circuit_->operating_point(0, guess);
+}
+
+double Bench::output_voltage(const std::string& output, const cell::State& inputs) {
+  return solution_for(inputs)[pin_node(output)];
 }
 
 double Bench::leakage_power(const cell::State& inputs) { return leakage_currents(inputs).vdd * conditions_.vdd; }
 
 RailCharges Bench::leakage_currents(const cell::State& inputs) {
-  std::string key = cell::when_condition(inputs);
-  auto found = leakage_cache_.find(key);
-  if (found != leakage_cache_.end()) return found->second;
-  hold_inputs(inputs);
-  std::vector<double> x = circuit_->operating_point(0);
-  RailCharges currents{-x[circuit_->source_branch(vdd_source_)], x[circuit_->source_branch(vss_source_)]};
-  leakage_cache_[key] = currents;
-  return currents;
+  const std::vector<double>& x = solution_for(inputs);
+  return {-x[circuit_->source_branch(vdd_source_)], x[circuit_->source_branch(vss_source_)]};
 }
 
 // The edge starts after a short hold so that the first step sees a settled cell.
@@ -239,7 +249,9 @@ Bench::Run Bench::run_edge(const std::string& input, const std::string& output, 
   solver::TransientOptions options;
   // the stop time only bounds a cell that never settles; the window closes well before it
   options.stop_time = edge.end + 200 * slew + 20e-9;
-  options.max_step = std::max(0.05 * slew_ps, 0.5) * kPico;
+  // The output gets enough points on its own edge, however slow the input is; a cap tied to the input slew
+  // alone let a fast output under a 320 ps input run with 16 ps steps.
+  options.max_probe_change = 0.025 * vdd;
   options.probe_nodes = {output_node};
   options.probe_sources = {source->second, vdd_source_, vss_source_};
   WindowCloser closer(window_, vdd, {edge.start, edge.end, edge.far, slew}, output_edge);
@@ -247,17 +259,15 @@ Bench::Run Bench::run_edge(const std::string& input, const std::string& output, 
     options.stop_when = [&](double time, const std::vector<double>& x) {
       return closer.add(time, -x[vdd_branch], x[vss_branch], x[output_node]);
     };
-    // the step cap keeps the edges accurate; once the output is past its far threshold the error control suffices
-    options.max_step_released = [&] { return closer.output_done(); };
   } else {
     options.stop_when = [&](double time, const std::vector<double>& x) {
       return time >= edge.end && (rising ? x[output_node] >= settled_level : x[output_node] <= settled_level);
     };
   }
 
+  std::vector<double> start = solution_for(before);
   hold_inputs(side);
   circuit_->set_source(source->second, edge.source);
-  std::vector<double> start = circuit_->operating_point(0);
   RailCharges initial_leakage{-start[vdd_branch], start[vss_branch]};
   run.trace = circuit_->transient(options, &start);
   run.end = run.trace.time.back();

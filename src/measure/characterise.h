@@ -82,7 +82,6 @@ class WindowCloser {
 
   bool add(double time, double vdd_current, double vss_current, double output_voltage);
   bool capped() const { return capped_; }
-  bool output_done() const { return far_time_ >= 0 && last_time_ >= edge_.end; }  // output past its far threshold
 
  private:
   struct Point {
@@ -152,7 +151,10 @@ class Bench {
   std::map<std::string, int> output_loads_;    // lower-case pin name
   int vdd_source_ = -1, vss_source_ = -1;
   EnergyWindow window_;
-  std::map<std::string, RailCharges> leakage_cache_;  // A, by input state
+  // The operating point of every input state the bench has held, since the load and the edge to come leave
+  // it unchanged; a new state starts its Newton from the held state nearest to it.
+  const std::vector<double>& solution_for(const cell::State& inputs);
+  std::map<cell::State, std::vector<double>> solutions_;
 };
 
 // Model objects for every card of a corner netlist, set up once.

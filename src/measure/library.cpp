@@ -331,7 +331,10 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
   outcome.cell.name = spec.name;
   outcome.cell.area = spec.area;
   for (const auto& bench : benches)
-    if (bench) outcome.steps += bench->statistics().steps;
+    if (bench) {
+      outcome.steps += bench->statistics().steps;
+      outcome.newton_iterations += bench->statistics().newton_iterations;
+    }
   outcome.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   return outcome;
 }

@@ -58,6 +58,7 @@ struct CellOutcome {
   double worst_probe_error_percent = 0;          // last round, against the bound's larger term
   long transients = 0;
   long steps = 0;
+  long newton_iterations = 0;                    // transients and operating points
   double seconds = 0;
   std::vector<std::string> notes;
   struct RefusedHidden {

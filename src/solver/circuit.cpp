@@ -210,13 +210,12 @@ void Circuit::finalize(double temperature_kelvin) {
     std::sort(mapped.begin(), mapped.end());
     mapped.erase(std::unique(mapped.begin(), mapped.end()), mapped.end());
     device.mapped = mapped;
-    device.currents.assign(mapped.size(), 0.0);
+    device.voltages.assign(mapped.size(), 0.0);
   }
 
   // SYMBOLIC ANALYSIS
   klu_->symbolic = klu_analyze(unknowns_, column_starts_.data(), row_indices_.data(), &klu_->common);
   if (!klu_->symbolic) throw SolverError("sparse analysis failed");
-  scratch_.assign(unknowns_ + 1, 0.0);
   finalized_ = true;
 }
 
@@ -227,9 +226,12 @@ int Circuit::pattern_position(int row, int column) const {
 }
 
 // ASSEMBLY
+namespace {
+constexpr double kBypassShare = 0;
+}  // namespace
+
 void Circuit::assemble(const std::vector<double>& x, double time, const Integration& integration, double gmin,
-                       double source_scale, std::vector<double>& residual, std::vector<double>& charge,
-                       bool& devices_converged) {
+                       double source_scale, std::vector<double>& residual, std::vector<double>& charge) {
   std::fill(matrix_.begin(), matrix_.end(), 0.0);
   residual.assign(unknowns_ + 1, 0.0);
   charge.assign(unknowns_ + 1, 0.0);
@@ -276,26 +278,32 @@ void Circuit::assemble(const std::vector<double>& x, double time, const Integrat
     add(s[0], 1), add(s[1], -1), add(s[2], 1), add(s[3], -1);
   }
 
-  devices_converged = true;
   uint32_t flags = osdi::kCalcResistResidual | osdi::kCalcReactResidual | osdi::kCalcResistJacobian;
   flags |= integration.transient ? (osdi::kCalcReactJacobian | osdi::kAnalysisTransient)
                                  : (osdi::kAnalysisDc | osdi::kAnalysisStatic);
   for (Device& device : devices_) {
-    uint32_t result = device.instance->eval(const_cast<double*>(x.data()), time, flags);
-    if (result & (osdi::kEvalFatal | osdi::kEvalStop))
-      throw SolverError("device " + device.name + " stopped the simulation");
-    device.instance->load_residual_resist(scratch_.data());
-    for (size_t k = 0; k < device.mapped.size(); ++k) {
-      uint32_t m = device.mapped[k];
-      double current = scratch_[m];
-      double previous = device.currents[k];
-      if (m != 0 && std::fabs(current - previous) >
-                        tolerances_.reltol * std::max(std::fabs(current), std::fabs(previous)) + tolerances_.abstol)
-        devices_converged = false;
-      device.currents[k] = current;
-      residual[m] += current;
-      scratch_[m] = 0;
+    // BYPASS
+    // A device whose every node moved less than the Newton tolerance since its last evaluation loads that
+    // evaluation's currents, charges and derivatives again, as SPICE's bypass does.
+    bool bypass = device.evaluated && device.transient == integration.transient;
+    for (size_t k = 0; bypass && k < device.mapped.size(); ++k) {
+      double now = x[device.mapped[k]], then = device.voltages[k];
+      bypass = std::fabs(now - then) <= kBypassShare * (tolerances_.reltol * std::max(std::fabs(now), std::fabs(then)) +
+                                                        tolerances_.vntol);
     }
+    if (bypass) {
+      statistics_.bypassed++;
+    } else {
+      uint32_t result = device.instance->eval(const_cast<double*>(x.data()), time, flags);
+      if (result & (osdi::kEvalFatal | osdi::kEvalStop))
+        throw SolverError("device " + device.name + " stopped the simulation");
+      for (size_t k = 0; k < device.mapped.size(); ++k) device.voltages[k] = x[device.mapped[k]];
+      device.evaluated = true;
+      device.transient = integration.transient;
+      statistics_.evaluations++;
+    }
+
+    device.instance->load_residual_resist(residual.data());
     device.instance->load_residual_react(charge.data());
     if (integration.transient)
       device.instance->load_jacobian_tran(integration.alpha);
@@ -346,8 +354,7 @@ bool Circuit::newton(std::vector<double>& x, double time, const Integration& int
   statistics_.newton_solves++;
   for (int iteration = 1; iteration <= limits_.newton_iterations; ++iteration) {
     statistics_.newton_iterations++;
-    bool devices_converged = false;
-    assemble(x, time, integration, gmin, source_scale, residual, charge, devices_converged);
+    assemble(x, time, integration, gmin, source_scale, residual, charge);
     for (int i = 0; i < unknowns_; ++i) update[i] = -residual[i + 1];
     try {
       factor_and_solve(update);
@@ -376,7 +383,7 @@ bool Circuit::newton(std::vector<double>& x, double time, const Integration& int
       }
     }
     // the charge of the last evaluation stands for the final point, which lies within tolerance of it
-    if (converged && devices_converged && iteration > 1) {
+    if (converged && iteration > 1) {
       if (charge_out) *charge_out = charge;
       return true;
     }
@@ -387,9 +394,8 @@ bool Circuit::newton(std::vector<double>& x, double time, const Integration& int
 
 std::vector<double> Circuit::charges(const std::vector<double>& x, double time) {
   std::vector<double> residual, charge;
-  bool unused = false;
   Integration dc;
-  assemble(x, time, dc, 0, 1, residual, charge, unused);
+  assemble(x, time, dc, 0, 1, residual, charge);
   return charge;
 }
 

@@ -46,6 +46,8 @@ struct Statistics {
   long steps = 0;
   long rejected = 0;
   long factorisations = 0;
+  long evaluations = 0;
+  long bypassed = 0;                 // device evaluations left out, their terminals unmoved
   int longest_rejection_run = 0;
   long gmin_rungs = 0;    // gmin stepping rungs run, a failed one included
   long source_steps = 0;  // source stepping steps accepted
@@ -58,7 +60,7 @@ enum class DcMethod { newton, gmin_stepping, source_stepping };
 struct TransientOptions {
   double stop_time = 0;          // s
   double max_step = 0;           // s; 0 leaves it to the error control
-  std::function<bool()> max_step_released;  // once true, max_step no longer applies
+  double max_probe_change = 0;   // V; a probe node moves no more than this a step, at its last slope; 0: no cap
   double first_step = 1e-15;     // s
   std::vector<int> probe_nodes;  // node voltages to record
   std::vector<int> probe_sources;  // source branch currents to record
@@ -113,7 +115,9 @@ class Circuit {
     std::unique_ptr<osdi::Instance> instance;
     std::vector<int> terminals;
     std::vector<uint32_t> mapped;          // distinct solution indices it touches
-    std::vector<double> currents;          // last iteration's resistive current into each
+    std::vector<double> voltages;          // at each, when the device was last evaluated
+    bool evaluated = false;
+    bool transient = false;                // the analysis of that evaluation
   };
   struct Integration {
     double alpha = 0;                      // dQ/dt = alpha Q + history
@@ -124,8 +128,7 @@ class Circuit {
   bool newton(std::vector<double>& x, double time, const Integration& integration, double gmin,
               double source_scale, bool limit_steps, std::vector<double>* charge_out = nullptr);
   void assemble(const std::vector<double>& x, double time, const Integration& integration, double gmin,
-                double source_scale, std::vector<double>& residual, std::vector<double>& charge,
-                bool& devices_converged);
+                double source_scale, std::vector<double>& residual, std::vector<double>& charge);
   void factor_and_solve(std::vector<double>& rhs);
   std::vector<double> charges(const std::vector<double>& x, double time);
   int pattern_position(int row, int column) const;
@@ -150,7 +153,6 @@ class Circuit {
   std::vector<int> diagonal_;
   std::vector<int> resistor_slots_, capacitor_slots_, source_slots_;
   double trash_ = 0;
-  std::vector<double> scratch_;
 };
 
 }  // namespace refin::solver

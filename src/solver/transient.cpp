@@ -13,8 +13,9 @@ struct Accepted {
   std::vector<double> charge;
 };
 
-// Largest ratio of truncation error to its tolerance over all nodes, from divided
-// differences of the node charges (second for backward Euler, third for trapezoidal).
+// Largest ratio of truncation error to its tolerance over all nodes, from divided differences of the node
+// charges (second for backward Euler, third for trapezoidal). The error constants are SPICE's: half the second
+// difference times the step for backward Euler, a twelfth of the third times the step squared for trapezoidal.
 double truncation_ratio(const std::deque<Accepted>& history, int order, double step,
                         const std::vector<double>& current_now, const std::vector<double>& current_before,
                         const Tolerances& tolerances, int unknowns) {
@@ -32,9 +33,8 @@ double truncation_ratio(const std::deque<Accepted>& history, int order, double s
     for (size_t level = 1; level < needed; ++level)
       for (size_t k = 0; k + level < needed; ++k)
         differences[k] = (differences[k + 1] - differences[k]) / (times[k + level] - times[k]);
-    double charge_error = order == 1 ? step * step * std::fabs(differences[0])
-                                     : step * step * step * std::fabs(differences[0]) / 2;
-    double current_error = charge_error / step;
+    double current_error = order == 1 ? 0.5 * std::fabs(differences[0]) * step
+                                      : std::fabs(differences[0]) * step * step / 12;
     double tolerance =
         tolerances.trtol * (tolerances.reltol * std::max(std::fabs(current_now[i]), std::fabs(current_before[i])) +
                             tolerances.lte_abstol);
@@ -90,8 +90,13 @@ Trace Circuit::transient(const TransientOptions& options, const std::vector<doub
   bool have_previous = false;
 
   while (time < options.stop_time * (1 - 1e-12)) {
-    if (options.max_step > 0 && !(options.max_step_released && options.max_step_released()))
-      step = std::min(step, options.max_step);
+    if (options.max_step > 0) step = std::min(step, options.max_step);
+    // a probe node's edge gets enough points whatever its input does
+    if (options.max_probe_change > 0 && have_previous)
+      for (int node : options.probe_nodes) {
+        double slope = std::fabs(x[node] - previous_x[node]) / (time - previous_time);
+        if (slope > 0) step = std::min(step, options.max_probe_change / slope);
+      }
     double target = breakpoints[next_breakpoint];
     bool at_breakpoint = false;
     if (time + step >= target * (1 - 1e-12) || time + 1.01 * step > target) {
@@ -123,6 +128,14 @@ Trace Circuit::transient(const TransientOptions& options, const std::vector<doub
       ratio = truncation_ratio(history, order, step, new_current, charge_current, tolerances_, unknowns_);
       history.pop_back();
     }
+
+    // a probe node that moved past twice its cap in one step, where its slope turned faster than the last step
+    // showed, sends the step back as an error would
+    if (converged && options.max_probe_change > 0)
+      for (int node : options.probe_nodes) {
+        double change = std::fabs(trial[node] - x[node]) / (2 * options.max_probe_change);
+        if (change > 1) ratio = std::max(ratio, std::pow(change, order));
+      }
 
     if (!converged || ratio > 1) {
       statistics_.rejected++;
@@ -157,6 +170,9 @@ Trace Circuit::transient(const TransientOptions& options, const std::vector<doub
     if (at_breakpoint) {
       next_breakpoint = std::min(next_breakpoint + 1, breakpoints.size() - 1);
       order = 1;
+      // A history across the source's kink reads the kink as truncation error, so the error check starts again
+      // once enough points lie past it; until then the step stays below a tenth of the gap to the next one.
+      history.erase(history.begin(), history.end() - 1);
       double gap = breakpoints[next_breakpoint] - time;
       if (gap > 0) step = std::min(step, 0.1 * gap + options.first_step);
     } else {

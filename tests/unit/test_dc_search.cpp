@@ -135,9 +135,9 @@ TEST_CASE("gmin stepping runs eleven rungs on INVx8 where plain Newton fails") {
     CHECK(statistics.newton_solves == 12);
     CHECK(statistics.source_steps == 0);
   }
-  SECTION("input low, a Newton limit of 5 fails the third rung and source stepping finishes") {
+  SECTION("input low, a Newton limit of 4 fails the third rung and source stepping finishes") {
     Limits limits;
-    limits.newton_iterations = 5;
+    limits.newton_iterations = 4;
     Inverter inverter(kit, false, limits);
     std::vector<double> x = inverter.circuit.operating_point(0, nullptr, DcMethod::gmin_stepping);
     const Statistics& statistics = inverter.circuit.statistics();
@@ -153,13 +153,14 @@ TEST_CASE("source stepping on INVx8 takes its exact step count") {
   double reference = newton.circuit.operating_point(0)[newton.output];
   REQUIRE(newton.circuit.statistics().newton_failures == 0);
 
-  // With every step converging the scale goes 0.1, 0.25, 0.45, 0.65, 0.85, 1. A Newton limit of 8
+  // With every step converging the scale goes 0.1, 0.25, 0.45, 0.65, 0.85, 1. A Newton limit of 7
   // is the least that keeps it so, and each tighter limit fails steps that are then halved.
   struct Case {
     int newton_iterations;
     long steps, failures;
   };
-  for (Case expected : {Case{100, 6, 0}, Case{8, 6, 0}, Case{7, 7, 1}, Case{5, 9, 2}, Case{4, 17, 7}}) {
+  for (Case expected :
+       {Case{100, 6, 0}, Case{8, 6, 0}, Case{7, 6, 0}, Case{6, 7, 1}, Case{5, 7, 1}, Case{4, 9, 2}, Case{3, 12, 4}}) {
     Limits limits;
     limits.newton_iterations = expected.newton_iterations;
     Inverter inverter(kit, false, limits);
