@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <limits>
 #include <mutex>
 #include <set>
 #include <stdexcept>
@@ -37,6 +38,36 @@ void run_jobs(const std::vector<Job>& jobs, std::vector<std::unique_ptr<Bench>>&
       job(*bench);
     });
   cli::run_jobs(work, static_cast<int>(benches.size()));
+}
+
+// A share of the bound that the estimated error at an interval's centre must pass before the centre is probed
+constexpr double kProbeShare = 0.25;
+
+// The interpolation error that the table's curvature can put at the centre of interval (i, j): h^2 / 8 times the
+// largest second derivative at the interval's ends, along each axis. An axis of two points gives no curvature,
+// so its intervals are always probed.
+double centre_error(const liberty::Table& table, size_t i, size_t j) {
+  const std::vector<double>& slews = table.index_1;
+  const std::vector<double>& loads = table.index_2;
+  if (slews.size() < 3 || loads.size() < 3) return std::numeric_limits<double>::infinity();
+  auto second = [](double x0, double x1, double x2, double f0, double f1, double f2) {
+    return 2 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0);
+  };
+  double along_slew = 0, along_load = 0;
+  for (size_t column : {j, j + 1})
+    for (size_t row : {i, i + 1})
+      if (row >= 1 && row + 1 < slews.size())
+        along_slew = std::max(along_slew, std::fabs(second(slews[row - 1], slews[row], slews[row + 1],
+                                                           table.at(row - 1, column), table.at(row, column),
+                                                           table.at(row + 1, column))));
+  for (size_t row : {i, i + 1})
+    for (size_t column : {j, j + 1})
+      if (column >= 1 && column + 1 < loads.size())
+        along_load = std::max(along_load, std::fabs(second(loads[column - 1], loads[column], loads[column + 1],
+                                                           table.at(row, column - 1), table.at(row, column),
+                                                           table.at(row, column + 1))));
+  double slew_step = slews[i + 1] - slews[i], load_step = loads[j + 1] - loads[j];
+  return slew_step * slew_step / 8 * along_slew + load_step * load_step / 8 * along_load;
 }
 
 std::vector<double> midpoints(const std::vector<double>& axis) {
@@ -143,20 +174,45 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
   measure(grid_keys(slews, loads), results);
 
   // GRID REFINEMENT BY PROBES
+  // An interval is probed at its centre only where the table's own curvature can put the centre off by more
+  // than a quarter of the bound.
+  const std::vector<double ArcResult::*> fields{&ArcResult::delay, &ArcResult::transition, &ArcResult::energy_vdd,
+                                                &ArcResult::energy_vss};
   for (int round = 0; rule.rounds > 0; ++round) {
     std::map<PointKey, ArcResult> probes;
     std::vector<double> slew_centres = midpoints(slews), load_centres = midpoints(loads);
-    measure(grid_keys(slew_centres, load_centres), probes);
-    outcome.probe_slews.insert(outcome.probe_slews.end(), slew_centres.begin(), slew_centres.end());
-    outcome.probe_loads.insert(outcome.probe_loads.end(), load_centres.begin(), load_centres.end());
+    std::vector<PointKey> wanted;
+    std::set<double> probed_slews, probed_loads;
+    for (size_t a = 0; a < plan.arcs.size(); ++a)
+      for (size_t st = 0; st < plan.arcs[a].states.size(); ++st)
+        for (bool rises : {true, false}) {
+          std::vector<liberty::Table> tables;
+          for (double ArcResult::*field : fields) tables.push_back(table(a, st, rises, field, slews, loads));
+          for (size_t i = 0; i < slew_centres.size(); ++i)
+            for (size_t j = 0; j < load_centres.size(); ++j) {
+              bool probe = false;
+              for (size_t f = 0; f < fields.size() && !probe; ++f) {
+                bool energy = f >= 2;
+                double allowed = std::max(rule.percent / 100 * std::fabs(tables[f].lookup(slew_centres[i], load_centres[j])),
+                                          energy ? rule.femtojoules : rule.picoseconds);
+                probe = centre_error(tables[f], i, j) > kProbeShare * allowed;
+              }
+              if (!probe) continue;
+              wanted.push_back({a, st, rises, slew_centres[i], load_centres[j]});
+              probed_slews.insert(slew_centres[i]);
+              probed_loads.insert(load_centres[j]);
+            }
+        }
+    measure(wanted, probes);
+    outcome.probe_slews.insert(outcome.probe_slews.end(), probed_slews.begin(), probed_slews.end());
+    outcome.probe_loads.insert(outcome.probe_loads.end(), probed_loads.begin(), probed_loads.end());
     outcome.probes += static_cast<int>(probes.size());
 
     std::set<size_t> slew_misses, load_misses;
     double worst = 0;
     int misses = 0;
     for (const auto& [key, probe] : probes) {
-      for (double ArcResult::*field :
-           {&ArcResult::delay, &ArcResult::transition, &ArcResult::energy_vdd, &ArcResult::energy_vss}) {
+      for (double ArcResult::*field : fields) {
         liberty::Table t = table(key.arc, key.state, key.input_rises, field, slews, loads);
         bool energy = field == &ArcResult::energy_vdd || field == &ArcResult::energy_vss;
         double ratio = bound_ratio(t.lookup(key.slew, key.load), probe.*field, rule.percent,

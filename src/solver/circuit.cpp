@@ -226,10 +226,6 @@ int Circuit::pattern_position(int row, int column) const {
 }
 
 // ASSEMBLY
-namespace {
-constexpr double kBypassShare = 0;
-}  // namespace
-
 void Circuit::assemble(const std::vector<double>& x, double time, const Integration& integration, double gmin,
                        double source_scale, std::vector<double>& residual, std::vector<double>& charge) {
   std::fill(matrix_.begin(), matrix_.end(), 0.0);
@@ -283,14 +279,11 @@ void Circuit::assemble(const std::vector<double>& x, double time, const Integrat
                                  : (osdi::kAnalysisDc | osdi::kAnalysisStatic);
   for (Device& device : devices_) {
     // BYPASS
-    // A device whose every node moved less than the Newton tolerance since its last evaluation loads that
-    // evaluation's currents, charges and derivatives again, as SPICE's bypass does.
+    // A device none of whose nodes moved since its last evaluation loads that evaluation again. A bypass
+    // within the Newton tolerance, as SPICE's, stalled Newton after source breakpoints, where the small step
+    // magnifies the charges left stale.
     bool bypass = device.evaluated && device.transient == integration.transient;
-    for (size_t k = 0; bypass && k < device.mapped.size(); ++k) {
-      double now = x[device.mapped[k]], then = device.voltages[k];
-      bypass = std::fabs(now - then) <= kBypassShare * (tolerances_.reltol * std::max(std::fabs(now), std::fabs(then)) +
-                                                        tolerances_.vntol);
-    }
+    for (size_t k = 0; bypass && k < device.mapped.size(); ++k) bypass = x[device.mapped[k]] == device.voltages[k];
     if (bypass) {
       statistics_.bypassed++;
     } else {
