@@ -31,6 +31,29 @@ double ngspice_window_end(const ArcPoint& point, double output_far_ps, double ou
   return far + kCapSlews * std::max(input_slew, output_transition_ps) - point.edge.front().first;
 }
 
+BookedEnergy book_energy(const NgspiceSetup& setup, const ArcPoint& point, const ArcResult& run) {
+  if (point.window_start_ps < 0 || !(point.window_end_ps > point.window_start_ps))
+    throw NgspiceError("the energy of " + point.cell + " needs the charge window its run measured");
+
+  double crossing = edge_time(point, point.input_threshold);
+  LeakagePoint leakage{point.cell, point.ports, point.side_inputs};
+  leakage.inputs[point.input_pin] = !point.input_rises;
+  LeakageResult before = run_leakage(setup, leakage);
+  leakage.inputs[point.input_pin] = point.input_rises;
+  LeakageResult after = run_leakage(setup, leakage);
+  constexpr double pico = 1e-12, femto = 1e-15;
+  double before_ps = crossing - point.window_start_ps, after_ps = point.window_end_ps - crossing;
+  measure::RailCharges leaked{before.vdd_current * before_ps * pico + after.vdd_current * after_ps * pico,
+                              before.vss_current * before_ps * pico + after.vss_current * after_ps * pico};
+
+  BookedEnergy booked;
+  int output_edge = point.output_still ? 0 : (run.output_rises ? 1 : -1);
+  booked.energy = measure::internal_energy({run.vdd_charge_fc * femto, run.vss_charge_fc * femto}, leaked,
+                                           setup.vdd, point.load_ff * femto, output_edge);
+  booked.leakage_cpu_seconds = before.cpu_seconds + after.cpu_seconds;
+  return booked;
+}
+
 NgspiceEnergy ngspice_energy(const NgspiceSetup& setup, ArcPoint point) {
   // WINDOW
   point.window_start_ps = -1;
@@ -46,27 +69,13 @@ NgspiceEnergy ngspice_energy(const NgspiceSetup& setup, ArcPoint point) {
   point.window_end_ps = window_ps;
   ArcResult run = run_arc(setup, point);
 
-  // LEAKAGE BEFORE AND AFTER
-  double crossing = edge_time(point, point.input_threshold);
-  LeakagePoint leakage{point.cell, point.ports, point.side_inputs};
-  leakage.inputs[point.input_pin] = !point.input_rises;
-  LeakageResult before = run_leakage(setup, leakage);
-  leakage.inputs[point.input_pin] = point.input_rises;
-  LeakageResult after = run_leakage(setup, leakage);
-  constexpr double pico = 1e-12, femto = 1e-15;
-  measure::RailCharges leaked{
-      before.vdd_current * crossing * pico + after.vdd_current * (window_ps - crossing) * pico,
-      before.vss_current * crossing * pico + after.vss_current * (window_ps - crossing) * pico};
-
   NgspiceEnergy result;
   result.output_rises = run.output_rises;
   result.delay = run.delay_ps;
   result.transition = run.transition_ps;
   result.excursion = run.output_excursion;
   result.window = window_ps;
-  int output_edge = point.output_still ? 0 : (run.output_rises ? 1 : -1);
-  result.energy = measure::internal_energy({run.vdd_charge_fc * femto, run.vss_charge_fc * femto}, leaked,
-                                           setup.vdd, point.load_ff * femto, output_edge);
+  result.energy = book_energy(setup, point, run).energy;
   return result;
 }
 

@@ -563,6 +563,9 @@ void check_point(const NgspiceSetup& setup, const ArcPoint& point) {
       fail("the charge window ends at " + number(point.window_end_ps) + " ps, not after its start at " +
            number(point.window_start_ps) + " ps");
   }
+  if (point.step_ceiling_ps != -1 && !(point.step_ceiling_ps > 0 && std::isfinite(point.step_ceiling_ps)))
+    fail("step ceiling must be a positive number of ps, or -1 for the edge's own, got " +
+         number(point.step_ceiling_ps));
   if (point.output_still && !has_window(point))
     fail("a point whose output stays still needs a charge window, and none was set for deck " +
          (fs::absolute(setup.run_folder) / "deck.sp").string());
@@ -677,7 +680,8 @@ std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs
   for (const std::string& port : point.ports) nodes.push_back(node_of(point, port));
 
   // Step ceiling: a fiftieth of the edge within 0.1 to 0.5 ps kept delay and transition within 0.1 % of 0.05 ps runs.
-  double step = std::clamp(duration * step_share_of_edge, step_floor_ps, step_ceiling_ps);
+  double step = point.step_ceiling_ps > 0 ? point.step_ceiling_ps
+                                          : std::clamp(duration * step_share_of_edge, step_floor_ps, step_ceiling_ps);
   // The same ceiling serves the window charges: at 0.5 ps the INVx8 and AOI21x1 charges stayed within 0.1 % of 0.02 ps runs.
   // Stop time: 100 ps/fF is more than the weakest kit cells need, and autostop ends a good run early.
   double stop = settle_ps + point.edge.back().first + duration + stop_margin_ps + stop_ps_per_ff * point.load_ff;
@@ -700,6 +704,7 @@ std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs
       {"LOAD_FF", number(point.load_ff)},
       {"STEP_PS", number(step)},
       {"STOP_PS", number(stop)},
+      {"ACCOUNTING", point.accounting ? " acct" : ""},
       {"EDGE_START_PS", number(settle_ps + point.edge.front().first)},
       {"EDGE_MEASURES", edge_measures(setup, point)},
       {"WINDOW_MEASURES", window_measures(point)},
@@ -789,6 +794,24 @@ double operating_value(const std::vector<std::string>& lines, const std::string&
   throw NgspiceError("ngspice did not report " + name + " in the operating point of deck " + deck);
 }
 
+// A count from the accounting that .option acct prints, as "label = value"
+long accounted(const std::vector<std::string>& lines, const std::string& label, const std::string& deck) {
+  for (const std::string& line : lines) {
+    std::size_t first = line.find_first_not_of(" \t");
+    if (first == std::string::npos || line.compare(first, label.size(), label) != 0) continue;
+    std::vector<std::string> tokens = tokens_of(line.substr(first + label.size()));
+    if (tokens.empty() || tokens[0] != "=") continue;
+    std::string value = tokens.size() == 2 ? tokens[1] : "";
+    char* end = nullptr;
+    errno = 0;
+    long count = std::strtol(value.c_str(), &end, 10);
+    if (value.empty() || *end != '\0' || errno != 0 || count < 0)
+      throw NgspiceError("ngspice accounting line '" + line + "' holds no count, in deck " + deck);
+    return count;
+  }
+  throw NgspiceError("ngspice did not report '" + label + "' in its accounting for deck " + deck);
+}
+
 struct RunFiles {
   fs::path folder, model_card, cell, deck, log;
 };
@@ -807,7 +830,7 @@ RunFiles run_files(const NgspiceSetup& setup) {
 }
 
 // Runs a written deck and returns the lines of its log, once the log shows no error.
-std::vector<std::string> run_deck(const NgspiceSetup& setup, const RunFiles& files, double& seconds) {
+std::vector<std::string> run_deck(const NgspiceSetup& setup, const RunFiles& files, cli::ProgramOutcome& outcome) {
   std::string deck = files.deck.string();
   std::error_code error;
   fs::remove(files.log, error);
@@ -822,13 +845,11 @@ std::vector<std::string> run_deck(const NgspiceSetup& setup, const RunFiles& fil
   run.environment = {{"HOME", files.folder.string()}, {"SPICE_USERINIT_DIR", ""}};
   run.time_limit_seconds = setup.time_limit_seconds;
   run.what = "deck " + deck;
-  cli::ProgramOutcome outcome;
   try {
     outcome = cli::run_program(run);
   } catch (const cli::ProgramError& error) {
     throw NgspiceError(error.what());
   }
-  seconds = outcome.seconds;
 
   std::vector<std::string> lines = lines_of(read_text(files.log.string(), "ngspice log"));
   auto error_line = std::find_if(lines.begin(), lines.end(), [](const std::string& line) {
@@ -911,8 +932,19 @@ ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
   write_run_files(setup, files, cell, deck_text(setup, point, in_deck(files, model), in_deck(files, files.cell)));
   std::string deck = files.deck.string();
   ArcResult result;
-  std::vector<std::string> lines = run_deck(setup, files, result.seconds);
+  cli::ProgramOutcome outcome;
+  std::vector<std::string> lines = run_deck(setup, files, outcome);
   result.deck = deck;
+  result.seconds = outcome.seconds;
+  result.cpu_seconds = outcome.cpu_seconds;
+
+  // ACCOUNTING
+  if (point.accounting) {
+    result.timepoints = accounted(lines, "Accepted timepoints", deck);
+    result.rejected_timepoints = accounted(lines, "Rejected timepoints", deck);
+    result.iterations = accounted(lines, "Total iterations", deck);
+    result.transient_iterations = accounted(lines, "Transient iterations", deck);
+  }
 
   // CHARGES
   if (has_window(point)) {
@@ -1008,8 +1040,8 @@ PathResult run_path(const NgspiceSetup& setup, const PathPoint& point) {
       {"STAGE_MEASURES", stage_measures},
   });
   write_run_files(setup, files, "", deck);
-  double seconds = 0;
-  std::vector<std::string> lines = run_deck(setup, files, seconds);
+  cli::ProgramOutcome outcome;
+  std::vector<std::string> lines = run_deck(setup, files, outcome);
 
   PathResult result;
   result.deck = files.deck.string();
@@ -1036,8 +1068,8 @@ LeakageResult run_leakage(const NgspiceSetup& setup, const LeakagePoint& point) 
   write_run_files(setup, files, cell,
                   leakage_deck_text(setup, point, in_deck(files, model), in_deck(files, files.cell)));
   std::string deck = files.deck.string();
-  double seconds = 0;
-  std::vector<std::string> lines = run_deck(setup, files, seconds);
+  cli::ProgramOutcome outcome;
+  std::vector<std::string> lines = run_deck(setup, files, outcome);
 
   // A static output sits at a rail, so an open port between the rails is most likely an input left out of the
   // point, floating at whatever its gate leakage sets.
@@ -1055,6 +1087,7 @@ LeakageResult run_leakage(const NgspiceSetup& setup, const LeakagePoint& point) 
   result.vdd_current = -operating_value(lines, "vvdd#branch", deck);
   result.vss_current = operating_value(lines, "vvss#branch", deck);
   result.deck = deck;
+  result.cpu_seconds = outcome.cpu_seconds;
   return result;
 }
 

@@ -48,6 +48,8 @@ struct ArcPoint {
   double slew_lower = 0.1, slew_upper = 0.9;
   double window_start_ps = -1, window_end_ps = -1;  // charge window from the edge start; -1 when unset
   bool output_still = false;  // the input toggles but the output keeps its rail
+  double step_ceiling_ps = -1;  // -1: a fiftieth of the edge, within 0.1 to 0.5 ps
+  bool accounting = false;      // .option acct, for the run's timepoints and iterations
 };
 
 struct ArcResult {
@@ -61,6 +63,13 @@ struct ArcResult {
   double input_charge_fc = 0;  // into the driven input pin
   double output_excursion = 0;  // share of VDD, for a point whose output stays still
   double output_far_ps = 0;    // output at its far slew threshold, ps from the edge's time origin
+  double cpu_seconds = 0;      // user and system time of the ngspice run
+
+  // ngspice's own accounting, read only for a point that asks for it
+  long timepoints = 0;         // accepted
+  long rejected_timepoints = 0;
+  long iterations = 0;         // Newton iterations, operating point included
+  long transient_iterations = 0;
 };
 
 ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point);
@@ -101,6 +110,7 @@ struct LeakageResult {
   double vdd_current = 0;  // A, delivered by VDD into the cell
   double vss_current = 0;  // A, leaving the cell through VSS
   std::string deck;
+  double cpu_seconds = 0;  // user and system time of the ngspice run
 };
 
 LeakageResult run_leakage(const NgspiceSetup& setup, const LeakagePoint& point);

@@ -32,27 +32,6 @@ using check::fixed;
 
 namespace {
 
-struct Flavour {
-  std::string name;          // L
-  std::string threshold;     // LVT, as the shipped file names it
-  std::string cell_suffix;   // _ASAP7_75t_L
-  std::string netlist;       // asap7sc7p5t_28_L.sp
-};
-
-Flavour flavour_of(const std::string& name) {
-  if (name == "L") return {"L", "LVT", "_ASAP7_75t_L", "asap7sc7p5t_28_L.sp"};
-  if (name == "R") return {"R", "RVT", "_ASAP7_75t_R", "asap7sc7p5t_28_R.sp"};
-  if (name == "SL") return {"SL", "SLVT", "_ASAP7_75t_SL", "asap7sc7p5t_28_SL.sp"};
-  throw std::runtime_error("unknown flavour '" + name + "' (L, R or SL)");
-}
-
-std::string process_card(const std::string& process) {
-  if (process == "tt") return "7nm_TT.pm";
-  if (process == "ff") return "7nm_FF.pm";
-  if (process == "ss") return "7nm_SS.pm";
-  throw std::runtime_error("unknown process '" + process + "' (tt, ff or ss)");
-}
-
 std::string upper(std::string text) {
   std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::toupper(c); });
   return text;
@@ -69,6 +48,35 @@ void require_file(const std::string& path, const std::string& what) {
 }
 
 }  // namespace
+
+Flavour flavour_of(const std::string& name) {
+  if (name == "L") return {"L", "LVT", "_ASAP7_75t_L", "asap7sc7p5t_28_L.sp"};
+  if (name == "R") return {"R", "RVT", "_ASAP7_75t_R", "asap7sc7p5t_28_R.sp"};
+  if (name == "SL") return {"SL", "SLVT", "_ASAP7_75t_SL", "asap7sc7p5t_28_SL.sp"};
+  throw std::runtime_error("unknown flavour '" + name + "' (L, R or SL)");
+}
+
+std::string process_card(const std::string& process) {
+  if (process == "tt") return "7nm_TT.pm";
+  if (process == "ff") return "7nm_FF.pm";
+  if (process == "ss") return "7nm_SS.pm";
+  throw std::runtime_error("unknown process '" + process + "' (tt, ff or ss)");
+}
+
+KitFiles kit_files(const Flavour& flavour, const std::string& process) {
+  KitFiles files;
+  std::string pdk = environment("PDK_ROOT");
+  std::string flow = environment("FLOW_HOME");
+  files.netlist = pdk + "/asap7/netlist/" + flavour.netlist;
+  files.card = pdk + "/asap7/models/ngspice/" + process_card(process);
+  files.osdi = pdk + "/asap7/models/osdi/bsimcmg.osdi";
+  files.nldm = flow + "/platforms/asap7/lib/NLDM";
+  require_file(files.netlist, "kit netlist");
+  require_file(files.card, "model card");
+  require_file(files.osdi, "OSDI model");
+  if (!fs::is_directory(files.nldm)) throw std::runtime_error("shipped Liberty folder not found: " + files.nldm);
+  return files;
+}
 
 // ABC needs a buffer and a two-input NAND, so a miss of either is covered from the kit.
 const std::vector<std::pair<std::string, std::vector<std::string>>>& mapping_stand_ins() {
@@ -87,16 +95,11 @@ int run_corner(const CornerOptions& options) {
   fs::path target = normalised_folder(options.output, "-o");
 
   // KIT FILES
-  std::string pdk = environment("PDK_ROOT");
-  std::string flow = environment("FLOW_HOME");
-  std::string netlist_path = pdk + "/asap7/netlist/" + flavour.netlist;
-  std::string card_path = pdk + "/asap7/models/ngspice/" + card_name;
-  std::string osdi_path = pdk + "/asap7/models/osdi/bsimcmg.osdi";
-  std::string nldm = flow + "/platforms/asap7/lib/NLDM";
-  require_file(netlist_path, "kit netlist");
-  require_file(card_path, "model card");
-  require_file(osdi_path, "OSDI model");
-  if (!fs::is_directory(nldm)) throw std::runtime_error("shipped Liberty folder not found: " + nldm);
+  KitFiles kit = kit_files(flavour, options.process);
+  const std::string& netlist_path = kit.netlist;
+  const std::string& card_path = kit.card;
+  const std::string& osdi_path = kit.osdi;
+  const std::string& nldm = kit.nldm;
 
   std::vector<std::string> cells = read_cell_list(options.cells_file);
   spice::Library kit_netlist = spice::Library::read(netlist_path);

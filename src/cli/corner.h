@@ -17,6 +17,22 @@ struct CornerOptions {
   bool create_only = false;     // refuse a target that exists, even a corner
 };
 
+struct Flavour {
+  std::string name;          // L
+  std::string threshold;     // LVT, as the shipped file names it
+  std::string cell_suffix;   // _ASAP7_75t_L
+  std::string netlist;       // asap7sc7p5t_28_L.sp
+};
+Flavour flavour_of(const std::string& name);          // L, R or SL
+std::string process_card(const std::string& process);  // tt, ff or ss to 7nm_TT.pm
+
+// The kit files of a flavour and process from $PDK_ROOT and $FLOW_HOME; throws naming the first one missing.
+struct KitFiles {
+  std::string netlist, card, osdi;
+  std::string nldm;          // the shipped Liberty folder
+};
+KitFiles kit_files(const Flavour& flavour, const std::string& process);
+
 // The cells that ABC needs, each with the kit cells that may stand in for it, in the order they are tried.
 const std::vector<std::pair<std::string, std::vector<std::string>>>& mapping_stand_ins();
 

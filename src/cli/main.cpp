@@ -1,6 +1,7 @@
 #include <CLI/CLI.hpp>
 
 #include <cctype>
+#include <cstdio>
 #include <filesystem>
 #include <cstdlib>
 #include <iostream>
@@ -10,6 +11,7 @@
 #include "check/kit_power.h"
 #include "check/reference_report.h"
 #include "check/replay.h"
+#include "cli/arc.h"
 #include "cli/corner.h"
 #include "cli/interrupt.h"
 #include "weigh/weigh.h"
@@ -91,6 +93,25 @@ int main(int argc, char** argv) {
   drop_command->add_option("--jobs", drop_jobs, "worker threads of a stand-in's corner run (default: one a core)")
       ->check(CLI::Range(1, 1024));
 
+  refin::cli::ArcOptions arc;
+  CLI::App* arc_command =
+      app.add_subcommand("arc", "measure one arc point in refin, and in ngspice when asked, one 'name value unit' line "
+                                "a figure");
+  arc_command->add_option("--cell", arc.cell, "kit cell name without its flavour suffix (XOR2x2)")->required();
+  arc_command->add_option("--pin", arc.pin, "the input that switches")->required();
+  arc_command->add_option("--edge", arc.edge, "rise or fall, of that input")->required();
+  arc_command->add_option("--state", arc.state, "every other input, NAME=0 or NAME=1, comma separated");
+  arc_command->add_option("--slew", arc.slew, "input slew, ps")->required();
+  arc_command->add_option("--load", arc.load, "output load, fF")->required();
+  arc_command->add_option("--output", arc.output, "the output to measure (default: the cell's only output)");
+  arc_command->add_option("--flavour", arc.flavour, "threshold flavour: L, R or SL")->capture_default_str();
+  arc_command->add_option("--process", arc.process, "base card: tt, ff or ss")->capture_default_str();
+  arc_command->add_option("--set", arc.set,
+                          "technology parameters: phig_n, phig_p, hfin_nm, tfin_nm, lg_nm, lext_nm, lct_nm");
+  arc_command->add_flag("--ngspice", arc.ngspice, "run the point in single-thread ngspice over refin's window too");
+  arc_command->add_flag("--reference", arc.reference,
+                        "run the point in ngspice with a 0.1 ps step ceiling over the check's own window");
+
   CLI11_PARSE(app, argc, argv);
   std::filesystem::path project = std::filesystem::read_symlink("/proc/self/exe").parent_path().parent_path();
   refin::cli::install_interrupt_handler();
@@ -124,6 +145,18 @@ int main(int argc, char** argv) {
       std::cerr << "refin: " << (weigh_command->parsed() ? "weigh" : "map") << " could not run: " << error.what()
                 << "\n";
       return 3;
+    }
+  }
+
+  if (arc_command->parsed()) {
+    try {
+      arc.templates = (project / "templates" / "ngspice").string();
+      refin::cli::run_arc(arc);
+      return 0;
+    } catch (const std::exception& error) {
+      std::fflush(stdout);
+      std::cerr << "refin arc: " << error.what() << "\n";
+      return 1;
     }
   }
 

@@ -2,6 +2,7 @@
 
 #include <fcntl.h>
 #include <signal.h>
+#include <sys/resource.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -76,9 +77,10 @@ ProgramOutcome run_program(const Program& program) {
 
   // Poll rather than block so that a run stuck in its work can be ended.
   int status = 0;
+  struct rusage usage {};
   auto end = start;
   while (true) {
-    pid_t done = ::waitpid(child, &status, WNOHANG);
+    pid_t done = ::wait4(child, &status, WNOHANG, &usage);
     end = std::chrono::steady_clock::now();
     if (done == child) break;
     if (done < 0 && errno != EINTR) {
@@ -101,6 +103,8 @@ ProgramOutcome run_program(const Program& program) {
   ProgramOutcome outcome;
   outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
   outcome.seconds = std::chrono::duration<double>(end - start).count();
+  outcome.cpu_seconds = static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
+                        static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec) * 1e-6;
   return outcome;
 }
 

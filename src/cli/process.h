@@ -28,6 +28,7 @@ struct Program {
 struct ProgramOutcome {
   int status = 0;      // exit status, or 128 plus the signal that ended it
   double seconds = 0;
+  double cpu_seconds = 0;  // user and system time of the child
 };
 
 // Runs a program with its input from /dev/null, registered so that an interrupt of refin ends it too.

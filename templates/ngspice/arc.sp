@@ -20,7 +20,7 @@ CLOAD output 0 {{LOAD_FF}}f
 * TRANSIENT
 * autostop ends the run once every crossing measure is in, so the stop time can be generous.
 * It does not fire while window charge measures are pending, so those runs go to the stop time.
-.option autostop
+.option autostop{{ACCOUNTING}}
 .save v(input) v(output) i(VVDD) i(VVSS) i(VINPUT)
 .tran {{STEP_PS}}p {{STOP_PS}}p 0 {{STEP_PS}}p
 

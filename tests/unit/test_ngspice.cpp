@@ -18,6 +18,7 @@
 #include <vector>
 
 #include "check/ngspice.h"
+#include "cli/process.h"
 #include "spice/netlist.h"
 #include "kit.h"
 
@@ -219,6 +220,7 @@ TEST_CASE("ngspice INVx8 rising input gives the hand-run fall", "[ngspice]") {
   CHECK_THAT(result.delay_ps, WithinRel(39.11, 0.15));
   CHECK_THAT(result.transition_ps, WithinRel(54.50, 0.15));
   CHECK(result.seconds > 0);
+  CHECK(result.cpu_seconds > 0);
   CHECK(result.deck == (fs::absolute(setup.run_folder) / "deck.sp").string());
   CHECK(fs::is_regular_file(result.deck));
 }
@@ -334,6 +336,40 @@ TEST_CASE("ngspice stop time grows with edge and load", "[ngspice]") {
   CHECK(tran_line(setup) == ".tran 0.5p 5341p 0 0.5p");
 }
 
+TEST_CASE("ngspice step ceiling given by the point replaces the edge's own", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("step_given");
+  ArcPoint point = invx8_point();
+  run_without_ngspice(setup, point);
+  CHECK(tran_line(setup) == ".tran 0.5p 5341p 0 0.5p");
+  point.step_ceiling_ps = 0.1;
+  run_without_ngspice(setup, point);
+  CHECK(tran_line(setup) == ".tran 0.1p 5341p 0 0.1p");
+  point.edge = predriver_5ps();
+  point.step_ceiling_ps = 0.3;
+  run_without_ngspice(setup, point);
+  CHECK(tran_line(setup) == ".tran 0.3p 5141.3125p 0 0.3p");
+
+  point.step_ceiling_ps = 1e-6;
+  CHECK_THAT(run_without_ngspice(setup, point), ContainsSubstring("ngspice is not on PATH"));
+  for (double ceiling : {0.0, -0.001, -2.0, std::nan(""), HUGE_VAL}) {
+    point.step_ceiling_ps = ceiling;
+    CHECK_THAT(run_without_ngspice(setup, point), ContainsSubstring("step ceiling must be a positive number of ps"));
+  }
+}
+
+TEST_CASE("ngspice deck asks for accounting only when the point does", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("accounting_deck");
+  ArcPoint point = invx8_point();
+  run_without_ngspice(setup, point);
+  std::string deck = read_file(fs::path(setup.run_folder) / "deck.sp");
+  CHECK_THAT(deck, ContainsSubstring("\n.option autostop\n"));
+  CHECK_THAT(deck, !ContainsSubstring("acct"));
+
+  point.accounting = true;
+  run_without_ngspice(setup, point);
+  CHECK_THAT(read_file(fs::path(setup.run_folder) / "deck.sp"), ContainsSubstring("\n.option autostop acct\n"));
+}
+
 // STAND-IN NGSPICE
 
 TEST_CASE("ngspice output is read with the output sense from the transition sign", "[ngspice]") {
@@ -355,6 +391,71 @@ TEST_CASE("ngspice output is read with the output sense from the transition sign
     CHECK(result.output_rises);
     CHECK_THAT(result.delay_ps, WithinRel(20.0, 1e-9));
     CHECK_THAT(result.transition_ps, WithinRel(30.0, 1e-9));
+  }
+}
+
+TEST_CASE("ngspice accounting is read from its log, and a missing or garbled count fails", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("fake_accounting");
+  std::string deck = (fs::absolute(setup.run_folder) / "deck.sp").string();
+  const std::string good = "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = -3e-11'\n"
+                           "echo 'output_lower_time = 1.2e-10'\necho 'output_upper_time = 7.2e-11'\n";
+  const std::string counts = "echo 'Total iterations = 1075'\necho 'Transient iterations = 815'\n"
+                             "echo 'Transient timepoints = 331'\necho 'Accepted timepoints = 328'\n"
+                             "echo 'Rejected timepoints = 3'\n"
+                             "echo 'Transient iterations for the last time point = 2'\n";
+  ArcPoint point = invx8_point();
+  point.accounting = true;
+  auto run_with = [&](const std::string& name, const std::string& body) {
+    PathGuard guard(fake_ngspice(name, body).string());
+    return run_arc(setup, point);
+  };
+
+  ArcResult result = run_with("counts", good + counts);
+  CHECK(result.timepoints == 328);
+  CHECK(result.rejected_timepoints == 3);
+  CHECK(result.iterations == 1075);
+  CHECK(result.transient_iterations == 815);
+
+  // the last-point line comes first here, and is not taken for the transient total
+  result = run_with("counts_reordered", good + "echo 'Transient iterations for the last time point = 2'\n" + counts);
+  CHECK(result.transient_iterations == 815);
+
+  std::string message = ngspice_error_of([&] { run_with("no_rejected", good + "echo 'Total iterations = 1075'\n"
+                                                        "echo 'Transient iterations = 815'\n"
+                                                        "echo 'Accepted timepoints = 328'\n"); });
+  CHECK_THAT(message, ContainsSubstring("did not report 'Rejected timepoints'"));
+  CHECK_THAT(message, ContainsSubstring(deck));
+
+  for (std::string garbled : {"12x", "-1", "", "1.5"}) {
+    std::string before = good + "echo 'Accepted timepoints = " + garbled + "'\n" + counts;
+    CHECK_THAT(ngspice_error_of([&] { run_with("garbled", before); }),
+               ContainsSubstring("accounting line 'Accepted timepoints = " + garbled + "' holds no count"));
+  }
+
+  point.accounting = false;
+  result = run_with("no_counts", good);
+  CHECK(result.timepoints == 0);
+  CHECK(result.iterations == 0);
+}
+
+TEST_CASE("ngspice run reports the CPU time of the child, not its wall time", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("fake_cpu");
+  const std::string good = "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = -3e-11'\n"
+                           "echo 'output_lower_time = 1.2e-10'\necho 'output_upper_time = 7.2e-11'\n";
+  // The stand-in runs with PATH holding its own folder alone, so sleep is named by its full path.
+  std::string sleep = refin::cli::find_on_path("sleep");
+  REQUIRE(!sleep.empty());
+  {
+    PathGuard guard(fake_ngspice("sleeps", sleep + " 0.3\n" + good).string());
+    ArcResult result = run_arc(setup, invx8_point());
+    CHECK(result.seconds >= 0.3);
+    CHECK(result.cpu_seconds < 0.15);
+  }
+  {
+    PathGuard guard(fake_ngspice("busy", "i=0\nwhile [ $i -lt 200000 ]; do i=$((i + 1)); done\n" + good).string());
+    ArcResult result = run_arc(setup, invx8_point());
+    CHECK(result.cpu_seconds > 0.02);
+    CHECK(result.cpu_seconds <= result.seconds + 0.01);
   }
 }
 
@@ -775,6 +876,7 @@ TEST_CASE("ngspice INVx8 leakage in both input states", "[ngspice]") {
     CHECK(result.vss_current > 0);
     CHECK_THAT(result.vdd_current, WithinRel(result.vss_current, 0.01));
     CHECK(fs::is_regular_file(result.deck));
+    CHECK(result.cpu_seconds > 0);
   }
   // This ordering is what this machine's run showed for the kit's INVx8, not a law of the cell.
   CHECK(high.vdd_current > low.vdd_current);

@@ -38,6 +38,21 @@ TEST_CASE("the check closes its ngspice window by its own rule from the later ed
   CHECK_THROWS_WITH(check::ngspice_window_end(point, 120, 30), ContainsSubstring("never reaches"));
 }
 
+TEST_CASE("the check books energy only over the window its run measured") {
+  check::NgspiceSetup setup;
+  check::ArcPoint point;
+  point.cell = "CELL";
+  point.edge = {{0, 0}, {100, 1}};
+  check::ArcResult run;
+  for (auto [start, end] : {std::pair<double, double>{-1, -1}, {0, -1}, {-1, 200}, {50, 50}, {50, 10}}) {
+    point.window_start_ps = start;
+    point.window_end_ps = end;
+    INFO("window " << start << " to " << end << " ps");
+    CHECK_THROWS_WITH(check::book_energy(setup, point, run),
+                      ContainsSubstring("needs the charge window its run measured"));
+  }
+}
+
 // ENERGY RULE
 TEST_CASE("internal energy books the load's C V squared to the rail that moves it") {
   // 2 fC from VDD, 1 fC through VSS, no leakage, 1 fF at 1 V: C V^2 = 1 fJ

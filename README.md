@@ -70,6 +70,24 @@ The check's decks raise the kit's resistors below 0.05 ohm to 0.05 ohm, as signo
 
 `refin kit-power LIB.lib` compares internal, hidden and leakage power with the shipped tables, and `refin reference-report CSV LIB.lib -o FILE` turns signoff's comparison of delays and slews with the kit into histograms by arc class.
 
+## Measuring one arc point
+
+```
+build/refin arc --cell XOR2x2 --pin A --edge rise --state B=0 --slew 20 --load 5.76
+```
+
+writes the corner netlist of one cell in memory, as `refin corner` does and with the same `--flavour`, `--process` and `--set`, and runs the one arc once in refin's solver. `--state` holds every input but `--pin` at 0 or 1, comma separated, and must leave the output switching; the slew (ps) and load (fF) must be positive numbers. A cell with more than one output takes `--output`. A refused input or a failed run exits 1 with a one-line reason. Each figure is printed on a line of its own as `name value unit`:
+
+| name | unit | figure |
+|---|---|---|
+| delay, transition | ps | as the library books them |
+| energy_vdd, energy_vss | fJ | internal energy of each rail |
+| window | ps | the energy window from the edge start |
+| steps, newton_iterations | count | of the solver call |
+| cpu | s | CPU time of the solver call, in its one thread |
+
+`--ngspice` runs the same point in single-thread ngspice from the check's own deck code, over refin's window and with `.option acct`, and adds the lines `ngspice_delay`, `ngspice_transition`, `ngspice_energy_vdd`, `ngspice_energy_vss`, `ngspice_window`, `ngspice_timepoints` (accepted), `ngspice_rejected_timepoints`, `ngspice_iterations` (operating point included), `ngspice_transient_iterations`, `ngspice_cpu` (the CPU time of the transient run's process) and `ngspice_leakage_cpu` (the two DC runs whose leakage the energies subtract). `--reference` runs the point as the check does, over the check's own window, with the step ceiling forced to 0.1 ps, and adds `reference_delay`, `reference_transition`, `reference_energy_vdd`, `reference_energy_vss`, `reference_window` and `reference_step_ceiling`.
+
 ## Weighing a corner
 
 ```
@@ -104,6 +122,8 @@ tools/install && tests/run
 `tests/run` runs the unit tests, then builds and checks the CI corners: L TT and `L_tt_phign4p31_lg18` with the eight cells of `tests/cases/cells.txt`, R TT and SL TT with INVx8, NAND2x1, AOI21x1 and XOR2x2, and L FF and L SS with INVx8 and NAND2x1. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, weighs mac4 on both L TT corners (the shifted one against L TT) with its ten worst paths replayed in ngspice, checks that no accuracy gate stands on `signoff/pending` (`tests/pending_gates`), runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. CI (`.ci/run`) runs the same two commands.
 
 Two gates of our own fail the run when missed: the median error of internal power against the kit's tables (at most 40 %), and of leakage (at most 80 %, because ngspice on the kit's own netlist and card reads 21 to 44 % below the kit's leakage). Signoff holds the kit median of delays and slews to 10 %, the bound for netlists with parasitics.
+
+`tests/bench [--core N]` measures refin's solver against single-thread ngspice on 14 fixed arc points of INVx8, NAND2x1, AOI21x1, XOR2x2 and MAJx2 at L TT, at slews of 5 to 320 ps and at small and large loads of each cell's shipped grid. Each point runs three times in `refin arc` and three times in `refin arc --ngspice`, alternately and pinned with taskset to core N (1 when not given), and the least CPU time of each is kept. refin's time is that of its whole arc call, operating points included, and ngspice's that of its transient process, start-up included. For each point and in total it prints the CPU seconds, steps (accepted timepoints for ngspice) and Newton iterations of both, the ratio of ngspice's CPU time over refin's, and the difference of refin's delay, transition and rail energies from a `--reference` run, each held to the check's grid bound (2 % or 1 ps, 3 % or 0.05 fJ). The bench is a benchmark and never a timed test, so a ratio below 2.5 is printed and does not fail it. It exits 1 when a tool is missing, a run fails, a line does not parse or a figure misses its bound. Neither `tests/run` nor CI runs it.
 
 ## Tools
 
