@@ -117,4 +117,14 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - low
      - None in the format; it is part of the error that the 10 % path bound allows.
      - The same unit test holds the whole path within 5 % of the hand sum and the first stage within 2 % of its own table, which the other edge's table misses by 12 %.
+   * - W5
+     - The release needs an empty pending list, but CI on two cores cannot build every flavour and process.
+     - medium
+     - CI keeps a fixed sample that fits two cores with margin (six corners of the eight cells), and ``tests/release`` builds, checks and signs off the eight cells in all nine flavour and process corners and the user's on every core of the machine. Grid probes run only where the first-pass curvature needs them.
+     - The release run's figures in the results note, and CI's stage table on two cores, installation and build included.
+   * - H1
+     - A step cap tied to the input slew alone lets a fast output under a slow input run with large steps: with SPICE's error constants and the error history cut at breakpoints, XOR2x2 B with A high, output rising, at 320 ps and 1.44 fF read a rise transition of 14.56 ps against 11.59 ps before, in a trial, and the PreDriver breakpoints 16 ps apart leave the first steps after each unchecked.
+     - high
+     - The measured output moves at most 2.5 % of VDD a step at its last slope, and a step that moves it past twice that is taken again; the input-slew cap is gone, and after a breakpoint the step stays below a tenth of the gap until the error check resumes.
+     - Unit test of XOR2x2 A with B high and B with A high at 320 ps and 1.44 fF, both edges, against ngspice at a 0.1 ps step within 2 % or 1 ps; ``tests/bench`` holds 14 points to the grid bound against the same reference.
 

@@ -329,19 +329,21 @@ TEST_CASE("refin matches ngspice on INVx8 at one grid point") {
 
 TEST_CASE("a fast output under a 320 ps input keeps its transition to ngspice at a 0.1 ps step") {
   // The driver waveform's breakpoints lie 16 ps apart at this slew, and the steps after each one run before any
-  // error check; XOR2x2 with B high drives 1.44 fF in about 12 ps, within one such gap.
+  // error check; XOR2x2 drives 1.44 fF in about 10 ps, within one such gap.
   KitCell kit("XOR2x2_ASAP7_75t_L");
   measure::Bench bench = kit.bench({"A", "B"}, {"Y"});
   check::NgspiceSetup setup = kit.ngspice("refin_breakpoint_hazard");
-  for (bool rises : {true, false}) {
-    measure::ArcResult own = bench.arc("A", "Y", rises, {{"B", true}}, 320, 1.44);
-    check::ArcPoint point = kit.point({"VSS", "VDD", "B", "A", "Y"}, "A", "Y", rises, {{"B", true}}, 320, 1.44);
-    point.step_ceiling_ps = 0.1;
-    check::ArcResult reference = check::run_arc(setup, point);
-    INFO("A " << (rises ? "rise" : "fall") << ": refin transition " << own.transition << " ps in " << own.steps
-              << " steps, ngspice " << reference.transition_ps << " ps");
-    REQUIRE(reference.transition_ps < 20);
-    CHECK(std::fabs(own.transition - reference.transition_ps) <= std::max(0.02 * reference.transition_ps, 1.0));
-    CHECK(std::fabs(own.delay - reference.delay_ps) <= std::max(0.02 * reference.delay_ps, 1.0));
-  }
+  for (const auto& [input, side] : {std::make_pair("A", "B"), std::make_pair("B", "A")})
+    for (bool rises : {true, false}) {
+      measure::ArcResult own = bench.arc(input, "Y", rises, {{side, true}}, 320, 1.44);
+      check::ArcPoint point =
+          kit.point({"VSS", "VDD", "B", "A", "Y"}, input, "Y", rises, {{side, true}}, 320, 1.44);
+      point.step_ceiling_ps = 0.1;
+      check::ArcResult reference = check::run_arc(setup, point);
+      INFO(input << (rises ? " rise" : " fall") << " with " << side << " high: refin transition " << own.transition
+                 << " ps in " << own.steps << " steps, ngspice " << reference.transition_ps << " ps");
+      REQUIRE(reference.transition_ps < 20);
+      CHECK(std::fabs(own.transition - reference.transition_ps) <= std::max(0.02 * reference.transition_ps, 1.0));
+      CHECK(std::fabs(own.delay - reference.delay_ps) <= std::max(0.02 * reference.delay_ps, 1.0));
+    }
 }

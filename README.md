@@ -4,6 +4,11 @@ refin rebuilds ASAP7 standard-cell library corners from BSIM-CMG parameters. It 
 
 The solver is modified nodal analysis with Newton iteration, backward Euler on the first step and after every source breakpoint, trapezoidal integration elsewhere, step control from the truncation error of the node charges, and KLU for the sparse solves. Every limit is a count (100 Newton iterations a step, 200,000 steps a transient, 10 rejected steps in a row).
 
+- Newton converges when every node update lies within reltol of the node's value plus vntol, as SPICE judges OSDI devices; a device none of whose nodes moved since its last evaluation loads that evaluation again.
+- The truncation error takes SPICE's constants (half the second divided difference of the charge times the step for backward Euler, a twelfth of the third times the step squared for trapezoidal). Its history starts again at every source breakpoint, where the step stays below a tenth of the gap to the next breakpoint until enough points lie past it.
+- The measured output moves at most 2.5 % of VDD a step at its last slope, and a step that moves it past twice that is taken again, so a fast output under a slow input gets its own points.
+- Each input state's operating point is solved once per cell and bench, from the nearest state already solved.
+
 ## Running a corner
 
 On a fresh machine, as root, one command installs the Debian packages, builds refin and characterises the first cells at the L TT corner:
@@ -119,7 +124,9 @@ On a fresh machine, as root:
 tools/install && tests/run
 ```
 
-`tests/run` runs the unit tests, then builds and checks the CI corners: L TT and `L_tt_phign4p31_lg18` with the eight cells of `tests/cases/cells.txt`, R TT and SL TT with INVx8, NAND2x1, AOI21x1 and XOR2x2, and L FF and L SS with INVx8 and NAND2x1. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, weighs mac4 on both L TT corners (the shifted one against L TT) with its ten worst paths replayed in ngspice, checks that no accuracy gate stands on `signoff/pending` (`tests/pending_gates`), runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. CI (`.ci/run`) runs the same two commands.
+`tests/run` runs the unit tests, then builds and checks the CI corners, L TT, `L_tt_phign4p31_lg18`, R TT, SL TT, L FF and L SS, each with the eight cells of `tests/cases/cells.txt`. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, weighs mac4 on both L TT corners (the shifted one against L TT) with its ten worst paths replayed in ngspice, checks that no accuracy gate stands on `signoff/pending` (`tests/pending_gates`), runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. CI (`.ci/run`) runs the same two commands, and its stage table counts the installation and build too.
+
+`tests/release` builds the eight cells in all nine flavour and process corners and in the user's corner on every core of the machine, checks each against ngspice, compares the power of the nine with the kit, runs `signoff run` whole on one configuration a flavour (`signoff/refin_release_*.toml`) and prints the same reports and times. It is the release run; CI keeps the fixed sample above to stay within its hour on two cores.
 
 Two gates of our own fail the run when missed: the median error of internal power against the kit's tables (at most 40 %), and of leakage (at most 80 %, because ngspice on the kit's own netlist and card reads 21 to 44 % below the kit's leakage). Signoff holds the kit median of delays and slews to 10 %, the bound for netlists with parasitics.
 
@@ -143,4 +150,4 @@ The kit paths come from `PDK_ROOT` and `FLOW_HOME`. Kit files are read where the
 
 ## Cell set
 
-The cell set is MAJx2, AOI21x1, XOR2x2, OA22x1, AO21x1 and INVx8, with BUFx2 and NAND2x1 for mapping. The kit's 7.5-track library has no OA22x1, so OA22x2 stands in for it. refin characterises the eight cells in any flavour and process; CI builds the subsets above to stay within its hour on two cores.
+The cell set is MAJx2, AOI21x1, XOR2x2, OA22x1, AO21x1 and INVx8, with BUFx2 and NAND2x1 for mapping. The kit's 7.5-track library has no OA22x1, so OA22x2 stands in for it. refin characterises the eight cells in any flavour and process; CI builds six corners of them, and the release run all ten.
