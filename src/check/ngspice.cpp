@@ -34,6 +34,14 @@ constexpr double window_margin_ps = 5;
 constexpr double path_step_ps = 1;
 constexpr double open_rail_share = 0.1;  // open ports must settle this close to a rail
 
+// ngspice 45 ends a run with "timestep too small" at the stop time when the stop lies half a step ceiling past
+// the grid of ceilings counted from the last input corner, where the settled run steps: a NAND2x1 deck with its
+// last corner at 126.5 ps failed at 16 of the 18 quarter-step stops from 1881 to 1889.75 ps and finished at every
+// stop on the grid.
+double on_step_grid(double stop, double last_corner, double step) {
+  return last_corner + std::ceil((stop - last_corner) / step - 1e-6) * step;
+}
+
 std::string lower(std::string text) {
   for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return text;
@@ -688,6 +696,7 @@ std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs
   // ngspice's autostop does not fire while an INTEG measure is pending, so a run with a window stops just
   // past it; refin's energy window closes after the output has settled, so the timing measures fall inside.
   if (has_window(point)) stop = settle_ps + point.window_end_ps + window_margin_ps;
+  stop = on_step_grid(stop, settle_ps + point.edge.back().first, step);
 
   std::string template_path = (fs::path(setup.template_folder) / "arc.sp").string();
   return fill_template(template_path, {

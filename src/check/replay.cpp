@@ -468,7 +468,11 @@ int run_replay(const ReplayOptions& options) {
       });
   }
 
-  cli::run_jobs(jobs, workers);
+  try {
+    cli::run_jobs(jobs, workers);
+  } catch (const std::exception& error) {
+    throw std::runtime_error(cli::keep_failed(staging, check_folder, error.what()));
+  }
 
   std::sort(rows.begin(), rows.end(), [](const ReplayRow& a, const ReplayRow& b) {
     return std::tie(a.cell, a.kind, a.arc, a.edge, a.slew, a.load, a.quantity) <

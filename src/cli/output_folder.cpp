@@ -42,7 +42,7 @@ bool process_alive(long pid) { return pid > 0 && (::kill(static_cast<pid_t>(pid)
 
 // refin's own files in a corner folder; run folders of check and weigh go with the corner they describe
 bool written_by_refin(const fs::directory_entry& entry, const std::string& library) {
-  static const std::regex run_folder(R"((check|weigh|map|stand_ins)(\.(partial|old)\.[0-9]+)?)");
+  static const std::regex run_folder(R"((check|weigh|map|stand_ins)(\.(partial\.[0-9]+|old\.[0-9]+|failed))?)");
   std::string name = entry.path().filename().string();
   if (entry.is_symlink()) return false;
   if (entry.is_directory()) {
@@ -179,6 +179,19 @@ void remove_stale(const fs::path& target) {
     fs::remove_all(entry.path(), error);
     std::cerr << "refin: removed " << entry.path().string() << ", left by a run that is gone\n";
   }
+}
+
+std::string keep_failed(PartialFolder& partial, const fs::path& target, std::string message) {
+  fs::path failed = sibling(target, ".failed");
+  std::error_code error;
+  fs::remove_all(failed, error);
+  fs::rename(partial.path(), failed, error);
+  if (error) return message;
+  partial.release();
+  std::string from = partial.path().string();
+  for (size_t at = message.find(from); at != std::string::npos; at = message.find(from, at + 1))
+    message.replace(at, from.size(), failed.string());
+  return message + " (the run's folders are kept in " + failed.string() + ")";
 }
 
 void put_in_place(PartialFolder& partial, const fs::path& target) {

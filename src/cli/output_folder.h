@@ -42,6 +42,10 @@ std::filesystem::path partial_path(const std::filesystem::path& target);
 // Removes "<name>.partial.<pid>" and "<name>.old.<pid>" folders beside the target whose process is gone.
 void remove_stale(const std::filesystem::path& target);
 
+// Keeps the partial folder of a failed run as "<name>.failed" beside the target, in place of an earlier one, so
+// that the decks and logs an error names can still be read. Returns the message with the folder's new name.
+std::string keep_failed(PartialFolder& partial, const std::filesystem::path& target, std::string message);
+
 // Moves an earlier target aside, renames the partial folder onto it and removes the earlier one. When the
 // earlier target cannot be moved, the partial folder is kept and the error names it.
 void put_in_place(PartialFolder& partial, const std::filesystem::path& target);

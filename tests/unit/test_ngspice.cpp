@@ -324,7 +324,7 @@ TEST_CASE("ngspice step ceiling follows the edge between its limits", "[ngspice]
   };
   CHECK(step_for(4.9) == ".tran 0.1p 629.8p 0 0.1p");
   CHECK(step_for(5) == ".tran 0.1p 630p 0 0.1p");
-  CHECK(step_for(5.5) == ".tran 0.11p 631p 0 0.11p");
+  CHECK(step_for(5.5) == ".tran 0.11p 631.05p 0 0.11p");
   CHECK(step_for(24) == ".tran 0.48p 668p 0 0.48p");
   CHECK(step_for(25) == ".tran 0.5p 670p 0 0.5p");
   CHECK(step_for(26) == ".tran 0.5p 672p 0 0.5p");
@@ -347,7 +347,7 @@ TEST_CASE("ngspice step ceiling given by the point replaces the edge's own", "[n
   point.edge = predriver_5ps();
   point.step_ceiling_ps = 0.3;
   run_without_ngspice(setup, point);
-  CHECK(tran_line(setup) == ".tran 0.3p 5141.3125p 0 0.3p");
+  CHECK(tran_line(setup) == ".tran 0.3p 5141.35625p 0 0.3p");
 
   point.step_ceiling_ps = 1e-6;
   CHECK_THAT(run_without_ngspice(setup, point), ContainsSubstring("ngspice is not on PATH"));
@@ -735,6 +735,29 @@ TEST_CASE("ngspice window measures span the window and the run covers its end", 
   CHECK_THAT(deck, ContainsSubstring(".meas tran output_low MIN v(output) FROM=30p TO=220p\n"));
   CHECK_THAT(deck, !ContainsSubstring(".meas tran delay"));
   CHECK(tran_line(setup) == ".tran 0.5p 225p 0 0.5p");
+}
+
+// ngspice 45 stopped this deck with "timestep too small" at 5940 ps, half a step off the grid from its last
+// input corner at 392.75 ps.
+TEST_CASE("ngspice BUFx8 window run stops on the step grid of its last input corner and finishes", "[ngspice]") {
+  NgspiceSetup setup = kit_setup("stop_on_grid");
+  ArcPoint point;
+  point.cell = "BUFx8_ASAP7_75t_L";
+  point.ports = {"VSS", "VDD", "A", "Y"};
+  point.input_pin = "A";
+  point.output_pin = "Y";
+  point.input_rises = true;
+  point.edge = {{0, 0},        {21, 0.03},       {35, 0.1},        {47.25, 0.158744}, {61.25, 0.221271},
+                {75.25, 0.279374}, {89.25, 0.333513}, {103.25, 0.3841}, {119, 0.437223},   {150.5, 0.533203},
+                {168, 0.58153},    {185.5, 0.626864}, {224, 0.717883},  {266, 0.806555},   {315, 0.9},
+                {348.25, 0.958983}, {372.75, 1}};
+  point.load_ff = 34.56;
+  point.window_start_ps = 0;
+  point.window_end_ps = 5915;
+  ArcResult result = run_arc(setup, point);
+  CHECK(tran_line(setup) == ".tran 0.5p 5940.25p 0 0.5p");
+  CHECK(result.output_rises);
+  CHECK_THAT(result.delay_ps, WithinRel(67.8, 0.01));
 }
 
 TEST_CASE("ngspice deck without a window measures no charge", "[ngspice]") {

@@ -60,7 +60,7 @@ Each cell's function, pins, area and index grids are read from the shipped Liber
 build/refin check build/lib/L_tt --against ngspice
 ```
 
-replays a fixed sample of every cell in ngspice, from decks that the check builds from the kit's netlist and card by its own code (applying the corner's parameters itself, not through the corner netlist writer): for each cell two arc edges, each at two grid points and two points off the grid (one in the last interval of both axes), the hidden-power state of largest magnitude and one leakage state. The off-grid points are drawn from the seed at 0.2 to 0.4 or 0.6 to 0.8 of an interval and kept clear of every index and probe coordinate. It writes `check/points.csv` and `check/report.md` through a partial folder, as `refin corner` does, so a check that cannot run leaves the earlier report in place. It exits 1 when the worst error of a class misses its bound, and 3 when it could not run (a missing netlist or template, no ngspice on PATH, a library that holds a cell twice, a corner held by another run):
+replays a fixed sample of every cell in ngspice, from decks that the check builds from the kit's netlist and card by its own code (applying the corner's parameters itself, not through the corner netlist writer): for each cell two arc edges, each at two grid points and two points off the grid (one in the last interval of both axes), the hidden-power state of largest magnitude and one leakage state. The off-grid points are drawn from the seed at 0.2 to 0.4 or 0.6 to 0.8 of an interval and kept clear of every index and probe coordinate. It writes `check/points.csv` and `check/report.md` through a partial folder, as `refin corner` does, so a check that cannot run leaves the earlier report in place; when an ngspice run fails, the check's run folders are kept as `check.failed` (replacing an earlier one) and the message names the deck and log there. It exits 1 when the worst error of a class misses its bound, and 3 when it could not run (a missing netlist or template, no ngspice on PATH, a library that holds a cell twice, a corner held by another run):
 
 | class | bound |
 |---|---|
