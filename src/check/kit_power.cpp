@@ -466,9 +466,34 @@ double single_number(const Group& group, const std::string& name, const Side& si
   return numbers.front();
 }
 
+// A kit group without when beside when groups of the same arc and rail is a default, which no state of ours
+// stands for; it is left out, and listed, unless ours writes a default for that arc too.
+std::vector<PowerGroup> without_defaults(const std::vector<PowerGroup>& kit, const std::vector<PowerGroup>& own,
+                                         const Side& kit_side, std::vector<std::string>& left_out) {
+  std::vector<PowerGroup> result;
+  for (const PowerGroup& group : kit) {
+    const auto same_arc = [&](const PowerGroup& other) {
+      return other.pin == group.pin && other.related == group.related;
+    };
+    const bool beside_states = std::any_of(kit.begin(), kit.end(), [&](const PowerGroup& other) {
+      return same_arc(other) && other.rail == group.rail && !other.when.empty();
+    });
+    const bool own_default = std::any_of(own.begin(), own.end(), [&](const PowerGroup& other) {
+      return same_arc(other) && other.when.empty();
+    });
+    if (group.when.empty() && beside_states && !own_default) {
+      left_out.push_back(std::filesystem::path(kit_side.path).filename().string() + ":" + std::to_string(group.group->line) +
+                         " " + describe(group, kit_side));
+      continue;
+    }
+    result.push_back(group);
+  }
+  return result;
+}
+
 bool add_internal(KitPowerData& data, const Side& own, const Side& kit) {
   const std::vector<PowerGroup> own_groups = output_groups(own);
-  const std::vector<PowerGroup> kit_groups = output_groups(kit);
+  const std::vector<PowerGroup> kit_groups = without_defaults(output_groups(kit), own_groups, kit, data.defaults_left_out);
   const bool summed = booked_on_vdd_alone(own_groups, kit_groups);
   const std::vector<PowerGroup> own_vdd = on_rail(own_groups, "VDD");
   const std::vector<Pair> pairs =
@@ -524,23 +549,10 @@ bool add_internal(KitPowerData& data, const Side& own, const Side& kit) {
   return summed;
 }
 
-// A kit group without when beside when groups of the same pin is a default, which no state of ours matches.
-std::vector<PowerGroup> without_defaults(const std::vector<PowerGroup>& groups) {
-  std::vector<PowerGroup> result;
-  for (const PowerGroup& group : groups) {
-    const bool beside_states = std::any_of(groups.begin(), groups.end(), [&](const PowerGroup& other) {
-      return other.pin == group.pin && !other.when.empty();
-    });
-    if (!group.when.empty() || !beside_states) result.push_back(group);
-  }
-  return result;
-}
-
 bool add_hidden(KitPowerData& data, const Side& own, const Side& kit, bool summed_cell) {
   const std::vector<PowerGroup> own_groups = hidden_groups(own);
-  std::vector<PowerGroup> kit_groups = hidden_groups(kit);
+  const std::vector<PowerGroup> kit_groups = without_defaults(hidden_groups(kit), own_groups, kit, data.defaults_left_out);
   const bool summed = summed_cell && booked_on_vdd_alone(own_groups, kit_groups);
-  if (summed) kit_groups = without_defaults(kit_groups);
   const std::vector<PowerGroup> own_vdd = on_rail(own_groups, "VDD");
   const std::vector<Pair> pairs =
       summed ? match_summed(own_groups, own_vdd, own, kit_groups, kit) : match_groups(own_groups, own, kit_groups, kit);
@@ -890,6 +902,15 @@ std::string kit_power_markdown(const KitPowerData& data, const KitPowerFigures& 
   out << " is " << fixed(figures.internal_median_abs) << " %, bound "
       << number_text(internal_bound_percent) << " %: " << verdict(figures.internal_pass) << ".\n\n";
 
+  // Kit defaults
+  if (!data.defaults_left_out.empty()) {
+    out << "The kit writes " << data.defaults_left_out.size() << " groups without `when` beside `when` groups of "
+        << "the same arc and rail. refin writes only the state groups there, so none of ours stands for these "
+        << "defaults, and they are left out:\n\n";
+    for (const std::string& group : data.defaults_left_out) out << "- `" << cell_text(group) << "`\n";
+    out << '\n';
+  }
+
   // Leakage
   out << "### Leakage\n\n";
   out << "VDD groups with a `when` only; the kit's VSS groups of value 0 and its default group are left out.\n\n";
@@ -915,8 +936,7 @@ std::string kit_power_markdown(const KitPowerData& data, const KitPowerFigures& 
       << "rise_power and fall_power. These are figures only, with no bound.\n\n";
   if (std::any_of(data.summed.begin(), data.summed.end(), [](const SummedCell& summed) { return summed.hidden; }))
     out << "The cells whose hidden power is summed above have one " << summed_rail << " " << summed_table
-        << " entry per state and input transition. The kit's default group of such a pin, the one without `when`, "
-        << "is left out, as its default leakage group is.\n\n";
+        << " entry per state and input transition.\n\n";
   out << "| entries | median \\|difference\\| fJ | worst difference fJ | worst at |";
   for (std::size_t bin = 0; bin < power_bin_count; ++bin) out << ' ' << hidden_bin_label(bin) << " |";
   out << "\n|--:|--:|--:|---|";

@@ -74,6 +74,7 @@ struct KitPowerData {
   std::vector<LeakageEntry> leakage;
   std::vector<HiddenEntry> hidden;
   std::vector<SummedCell> summed;       // cells the kit books on VDD alone, our library order
+  std::vector<std::string> defaults_left_out;   // kit groups without when beside its when groups, "file name:line what"
 };
 
 // Matches every internal_power group of an output pin, every hidden (input-pin) internal_power

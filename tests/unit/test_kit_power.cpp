@@ -4,6 +4,7 @@
 
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstddef>
 #include <filesystem>
@@ -806,7 +807,80 @@ TEST_CASE("kit power: a cell the kit books on VDD alone is compared as one sum p
     CHECK_THAT(text, ContainsSubstring("Internal-power gate: the median |error| over all 24 entries of output arcs "
                                        "(8 of them sums over both rails and both edges) is 0.00 %, bound 40 %: "
                                        "PASS.\n"));
-    CHECK_THAT(text, ContainsSubstring("The kit's default group of such a pin, the one without `when`, is left out"));
+    CHECK_THAT(text, ContainsSubstring("The kit writes 2 groups without `when` beside `when` groups of the same arc "
+                                       "and rail."));
+    CHECK_THAT(text, ContainsSubstring("- `asap7sc7p5t_SIMPLE_RVT_FF_nldm_000000.lib:121 hidden internal_power group "
+                                       "of NAND_T pin A (VDD, no when)`\n"));
+  }
+}
+
+// The shipped RVT FF files write a default group beside the when groups of MAJx2's arcs.
+TEST_CASE("kit power: a kit default beside its state groups of an arc is left out and listed", "[kit_power]") {
+  Scratch scratch;
+  const std::string states_only = scratch.library("vdd_sum_equal.lib", "states_only.lib", {
+      {"related_pin : \"A\";\n        timing_sense : negative_unate;\n        timing_type : combinational;\n      }\n"
+       "      timing () {\n        related_pin : \"B\";",
+       "related_pin : \"A\";\n        when : \"B\";\n        timing_sense : negative_unate;\n        timing_type : "
+       "combinational;\n      }\n      timing () {\n        related_pin : \"B\";"},
+      {"related_pin : \"A\";\n        related_pg_pin : VDD;\n        rise_power (power_3x3) {\n          values (\"0.37",
+       "related_pin : \"A\";\n        when : \"B\";\n        related_pg_pin : VDD;\n        rise_power (power_3x3) {\n"
+       "          values (\"0.37"},
+      {"related_pin : \"A\";\n        related_pg_pin : VSS;\n        rise_power (power_3x3) {\n          values (\"-0.10",
+       "related_pin : \"A\";\n        when : \"B\";\n        related_pg_pin : VSS;\n        rise_power (power_3x3) {\n"
+       "          values (\"-0.10"},
+  });
+  // the kit's default of A-Y holds 5 fJ everywhere, which no entry may show
+  const std::string kit = scratch.kit("kit_with_default", {
+      {"related_pin : \"A\";\n        related_pg_pin : VDD;\n        rise_power (power_2x2) {\n"
+       "          values (\"0.60, 0.62\", \"0.64, 0.66\");",
+       "related_pin : \"A\";\n        related_pg_pin : VDD;\n        rise_power (power_2x2) {\n"
+       "          values (\"5, 5\", \"5, 5\");\n        }\n        fall_power (power_2x2) {\n"
+       "          values (\"5, 5\", \"5, 5\");\n        }\n      }\n      internal_power () {\n"
+       "        related_pin : \"A\";\n        when : \"(B)\";\n        related_pg_pin : VDD;\n"
+       "        rise_power (power_2x2) {\n          values (\"0.60, 0.62\", \"0.64, 0.66\");"},
+  }, vdd_kit_file());
+
+  const KitPowerData data = collect_kit_power(states_only, kit, "RVT", "FF");
+  REQUIRE(data.defaults_left_out.size() == 3);
+  CHECK_THAT(data.defaults_left_out[0],
+             ContainsSubstring("internal_power group of NAND_T pin Y (related_pin A, VDD, no when)"));
+  CHECK_THAT(data.defaults_left_out[1], ContainsSubstring("hidden internal_power group of NAND_T pin A (VDD, no when)"));
+  CHECK_THAT(data.defaults_left_out[2], ContainsSubstring("hidden internal_power group of NAND_T pin B (VDD, no when)"));
+  REQUIRE(data.internal.size() == 24);
+  for (const InternalEntry& entry : data.internal) {
+    INFO(entry.cell << " " << entry.arc << " " << entry.rail << " " << entry.table);
+    CHECK(entry.kit < 1.5);
+    CHECK(entry.own == Approx(entry.kit).margin(1e-12));
+  }
+  CHECK(std::count_if(data.internal.begin(), data.internal.end(),
+                      [](const InternalEntry& entry) { return entry.arc == "A-Y@(B)"; }) == 4);
+
+  SECTION("a default of ours beside our states takes the kit's default") {
+    const std::string state_groups =
+        "      internal_power () {\n        related_pin : \"A\";\n        when : \"B\";\n        related_pg_pin : VDD;\n"
+        "        rise_power (power_3x3) {\n          values (\"0.37, 9, 0.38\", \"9, 9, 9\", \"0.40, 9, 0.41\");\n        }\n"
+        "        fall_power (power_3x3) {\n          values (\"-0.03, 9, -0.03\", \"9, 9, 9\", \"-0.04, 9, -0.04\");\n"
+        "        }\n      }\n"
+        "      internal_power () {\n        related_pin : \"A\";\n        when : \"B\";\n        related_pg_pin : VSS;\n"
+        "        rise_power (power_3x3) {\n          values (\"-0.10, 9, -0.09\", \"9, 9, 9\", \"-0.08, 9, -0.07\");\n"
+        "        }\n        fall_power (power_3x3) {\n          values (\"0.44, 9, 0.45\", \"9, 9, 9\", \"0.46, 9, 0.48\");\n"
+        "        }\n      }\n";
+    const std::string with_default = scratch.library("vdd_sum_equal.lib", "with_default.lib", {
+        {"      timing () {\n        related_pin : \"B\";",
+         "      timing () {\n        related_pin : \"A\";\n        when : \"B\";\n        timing_sense : negative_unate;\n"
+         "        timing_type : combinational;\n      }\n      timing () {\n        related_pin : \"B\";"},
+        {"      internal_power () {\n        related_pin : \"A\";\n        related_pg_pin : VDD;\n"
+         "        rise_power (power_3x3) {\n          values (\"0.37",
+         state_groups + "      internal_power () {\n        related_pin : \"A\";\n        related_pg_pin : VDD;\n"
+                        "        rise_power (power_3x3) {\n          values (\"0.37"},
+    });
+    const KitPowerData kept = collect_kit_power(with_default, kit, "RVT", "FF");
+    REQUIRE(kept.defaults_left_out.size() == 2);
+    CHECK_THAT(kept.defaults_left_out[0], ContainsSubstring("hidden internal_power group of NAND_T pin A"));
+    const auto against_default = std::count_if(kept.internal.begin(), kept.internal.end(), [](const InternalEntry& entry) {
+      return entry.arc == "A-Y" && entry.kit == Approx(10).margin(1e-12);
+    });
+    CHECK(against_default == 4);
   }
 }
 

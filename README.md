@@ -73,7 +73,7 @@ replays a fixed sample of every cell in ngspice, from decks that the check build
 
 The check's decks raise the kit's resistors below 0.05 ohm to 0.05 ohm, as signoff does, because ngspice's operating point stalls on them in some held states; refin simulates them as written.
 
-`refin kit-power LIB.lib` compares internal, hidden and leakage power with the shipped tables, and `refin reference-report CSV LIB.lib -o FILE` turns signoff's comparison of delays and slews with the kit into histograms by arc class. Both shipped editions of the SIMPLE RVT FF file (211120 and 250407) book internal and hidden power on VDD alone with their own split between the edges, so kit-power compares their cells as one sum over both rails and both edges at each grid point, while every other shipped LVT, RVT and SLVT file at TT, FF and SS books it per rail as refin does.
+`refin kit-power LIB.lib` compares internal, hidden and leakage power with the shipped tables, and `refin reference-report CSV LIB.lib -o FILE` turns signoff's comparison of delays and slews with the kit into histograms by arc class. Both shipped editions of the SIMPLE RVT FF file (211120 and 250407) book internal and hidden power on VDD alone with their own split between the edges, so kit-power compares their cells as one sum over both rails and both edges at each grid point, while every other shipped LVT, RVT and SLVT file at TT, FF and SS books it per rail as refin does. Those two files also write a group without `when` beside the `when` groups of some arcs (MAJx2, XOR2x2, NAND2x1 hidden power); refin writes no such default, so kit-power leaves these groups out and lists them in its report.
 
 ## Measuring one arc point
 
