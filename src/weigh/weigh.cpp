@@ -256,165 +256,169 @@ int run_weigh(const WeighOptions& options) {
   cli::PartialFolder staging(cli::partial_path(target));
   fs::create_directories(staging.path());
 
-  // REFERENCE
-  Reference reference = find_reference(corner, manifest, options, staging.path());
-  bool self = fs::equivalent(reference.folder, corner);
-  std::optional<cli::CornerLock> reference_lock;
-  if (!self) reference_lock.emplace(reference.folder);
-  for (const char* key : {"flavour", "process"})
-    if (reference.manifest.at(key) != manifest.at(key))
-      throw std::runtime_error("the reference " + reference.folder.string() + " is of " + key + " " +
-                               reference.manifest.at(key).get<std::string>() + ", the corner of " +
-                               manifest.at(key).get<std::string>());
-  fs::path reference_liberty = library_of(reference.folder, reference.manifest);
-
-  // CELLS BOTH LIBRARIES HOLD
-  std::set<std::string> own = library_cells(liberty), theirs = library_cells(reference_liberty), common;
-  std::vector<std::string> only_own, only_theirs;
-  for (const std::string& cell : own) {
-    if (theirs.count(cell))
-      common.insert(cell);
-    else
-      only_own.push_back(cell);
-  }
-  for (const std::string& cell : theirs)
-    if (!own.count(cell)) only_theirs.push_back(cell);
-  require_mapping_cells(common, {manifest, reference.manifest});
-
-  // MAP
-  fs::path templates = options.templates;
-  MappedDesign mapped =
-      map_design({liberty, design, top, only_own, staging.path() / "map", templates / "yosys" / "map.ys"});
-
-  // TIME AND POWER
-  std::string buffer;
-  TimingSetup setup = timing_setup(liberty, manifest, common, buffer);
-  fs::path sdf = staging.path() / (top + ".sdf");
-  StaRequest own_request{liberty, mapped.netlist, top, setup, 0, staging.path() / "sta", templates / "sta" / "weigh.tcl",
-                         sdf, corner};
-  StaResult reference_run, own_run;
-  if (self) {
-    own_run = run_sta(own_request);
-    reference_run = own_run;
-  } else {
-    reference_run = run_sta({reference_liberty, mapped.netlist, top, setup, 0, staging.path() / "sta_reference",
-                             templates / "sta" / "weigh.tcl", {}, corner});
-    own_request.common_period_ps = reference_run.critical_ps;
-    own_run = run_sta(own_request);
-  }
-  read_back_sdf(own_request, templates / "sta" / "read_sdf.tcl");
-
-  // WHOLE TIMED PATHS
   std::optional<PathOutcome> paths;
-  if (options.paths > 0) {
-    PathRequest request;
-    request.liberty = liberty;
-    request.netlist = mapped.netlist;
-    request.top = top;
-    request.setup = setup;
-    request.count = options.paths;
-    request.corner_netlists = corner / "netlists";
-    request.folder = staging.path() / "paths";
-    request.templates = templates;
-    request.anchor = corner;
-    request.ngspice.osdi = manifest.at("kit").at("osdi").get<std::string>();
-    request.ngspice.template_folder = (templates / "ngspice").string();
-    request.jobs = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
-    paths = replay_paths(request);
-    write_paths(staging.path() / "paths.csv", paths->rows);
-  }
+  try {
+    // REFERENCE
+    Reference reference = find_reference(corner, manifest, options, staging.path());
+    bool self = fs::equivalent(reference.folder, corner);
+    std::optional<cli::CornerLock> reference_lock;
+    if (!self) reference_lock.emplace(reference.folder);
+    for (const char* key : {"flavour", "process"})
+      if (reference.manifest.at(key) != manifest.at(key))
+        throw std::runtime_error("the reference " + reference.folder.string() + " is of " + key + " " +
+                                 reference.manifest.at(key).get<std::string>() + ", the corner of " +
+                                 manifest.at(key).get<std::string>());
+    fs::path reference_liberty = library_of(reference.folder, reference.manifest);
 
-  // CONTRIBUTIONS AND OBJECTIVE
-  Objective objective = weigh(own_run.instances, reference_run.instances, lambda, weights);
-  write_cells(staging.path() / "cells.csv", objective);
-  write_instances(staging.path() / "instances.csv", own_run.instances, objective);
-
-  // REPORT
-  std::ofstream report(staging.path() / "report.md");
-  std::string library = manifest.at("library").get<std::string>();
-  int instance_count = 0;
-  for (const auto& [cell, count] : mapped.cells) instance_count += count;
-  report << "# Weigh of " << library << " on " << top << "\n\n"
-         << "`" << fs::path(options.design).filename().string() << "` (top `" << top << "`) was mapped by Yosys and ABC "
-         << "onto `" << liberty.filename().string() << "` alone, into " << instance_count << " instances of "
-         << mapped.cells.size() << " cell types (`map/" << top << ".mapped.v`). OpenSTA timed the one mapped netlist "
-         << "with this library and with the reference's, and estimated its power with each.\n\n"
-         << "## Set-up\n\n"
-         << "| item | value |\n|---|---|\n"
-         << "| clock | a virtual clock, input and output delays of 0 |\n"
-         << "| input slew | " << number(setup.input_slew_ps) << " ps, the third slew of " << buffer << "'s grid |\n"
-         << "| output load | " << number(setup.output_load_ff) << " fF, the fourth load of the same grid |\n"
-         << "| input activity | " << number(setup.activity) << " transitions a clock period, duty 0.5 |\n"
-         << "| power period | " << fixed(own_run.common_period_ps, 3)
-         << " ps, the reference's critical path delay, for both corners |\n"
-         << "| lambda | " << number(lambda) << " a ns |\n"
-         << "| W_delay, W_power | " << number(weights.delay) << ", " << number(weights.power)
-         << " (as given; no direction analysis sets them yet) |\n"
-         << "| reference | `" << reference.folder.string() << "`, " << reference.how << " |\n\n";
-  if (!only_own.empty() || !only_theirs.empty()) {
-    report << "Cells written in one library only are kept out of the mapping (`dont_use`):";
-    for (const std::string& cell : only_own) report << " " << cell << " (this corner only)";
-    for (const std::string& cell : only_theirs) report << " " << cell << " (the reference only)";
-    report << ".\n\n";
-  }
-
-  report << "## Timing and power\n\n"
-         << "| figure | this corner | reference |\n|---|--:|--:|\n"
-         << "| critical path delay (ps) | " << fixed(own_run.critical_ps, 3) << " | " << fixed(reference_run.critical_ps, 3)
-         << " |\n"
-         << "| total power at " << fixed(own_run.common_period_ps, 3) << " ps (uW) | " << fixed(own_run.common_power_w * 1e6, 4)
-         << " | " << fixed(reference_run.common_power_w * 1e6, 4) << " |\n"
-         << "| total power at its own critical path delay (uW) | " << fixed(own_run.own_power_w * 1e6, 4) << " | "
-         << fixed(reference_run.own_power_w * 1e6, 4) << " |\n\n"
-         << "Power at a corner's own critical path delay is its power at its maximum frequency; it is reported only "
-            "and never enters y.\n\nCritical path of this corner: "
-         << own_run.critical_path.front().pin;
-  std::string last;
-  for (const PathStage& stage : own_run.critical_path)
-    if (!stage.instance.empty() && stage.instance != last) {
-      report << " -> " << stage.instance << " (" << stage.cell << ")";
-      last = stage.instance;
+    // CELLS BOTH LIBRARIES HOLD
+    std::set<std::string> own = library_cells(liberty), theirs = library_cells(reference_liberty), common;
+    std::vector<std::string> only_own, only_theirs;
+    for (const std::string& cell : own) {
+      if (theirs.count(cell))
+        common.insert(cell);
+      else
+        only_own.push_back(cell);
     }
-  report << " -> " << own_run.critical_path.back().pin << ".\n\n";
+    for (const std::string& cell : theirs)
+      if (!own.count(cell)) only_theirs.push_back(cell);
+    require_mapping_cells(common, {manifest, reference.manifest});
 
-  report << "## Objective\n\n"
-         << "| Delay(C) | Power(C) | y |\n|--:|--:|--:|\n"
-         << "| " << fixed(objective.delay, 6) << " | " << fixed(objective.power, 6) << " | " << fixed(objective.y, 6)
-         << " |\n\n"
-         << "| cell | instances | w_c delay | w_c power | norm delay | norm power |\n|---|--:|--:|--:|--:|--:|\n";
-  for (const CellContribution& cell : objective.cells)
-    report << "| " << cell.cell << " | " << cell.instances << " | " << fixed(cell.w_delay, 4) << " | "
-           << fixed(cell.w_power, 4) << " | " << fixed(cell.norm_delay, 4) << " | " << fixed(cell.norm_power, 4) << " |\n";
+    // MAP
+    fs::path templates = options.templates;
+    MappedDesign mapped =
+        map_design({liberty, design, top, only_own, staging.path() / "map", templates / "yosys" / "map.ys"});
 
-  report << "\n## Beside the paper's figures\n\n"
-         << "The Orthrus paper gives no per-cell contributions, so no row above has a figure of the paper beside it. "
-            "It sets lambda to 10 (section IV-A), and it finds full and half adders to carry 53.1 % of the delay "
-            "and 65.2 % of the power of its designs (section IV-B, subcircuit fusion). ABC leaves no adder cell, so "
-            "the nearest figure here is the share of the majority and exclusive-or cells that carry and sum bits "
-            "map onto: "
-         << fixed(100 * share_of(objective, {"MAJ", "XOR", "XNOR"}, &CellContribution::w_delay), 1) << " % of w_c delay and "
-         << fixed(100 * share_of(objective, {"MAJ", "XOR", "XNOR"}, &CellContribution::w_power), 1)
-         << " % of w_c power. These are compared only, never used as pass marks.\n";
-  if (paths) {
-    report << "\n## Whole timed paths against ngspice\n\n"
-           << "The " << paths->rows.size() << " worst paths of the design were each timed again in an OpenSTA run of "
-              "their own, with default arcs off and case analysis on every side input at the level that the ngspice "
-              "deck holds, so that every stage is one `when` arc in the replayed state with its own slew. Each deck "
-              "chains the corner netlists of the stages from `netlists/`, drives the start with the header's driver "
-              "waveform at the set-up's slew, and times the 50 % crossings. "
-           << paths->loads << "\n\n"
-           << "| path | start | end | stages | design, default arcs (ps) | replayed state (ps) | ngspice (ps) | error |\n"
-           << "|--:|---|---|--:|--:|--:|--:|--:|\n";
-    for (const PathRow& row : paths->rows)
-      report << "| " << row.number << " | " << row.start << (row.start_rises ? " rise" : " fall") << " | " << row.end
-             << (row.end_rises ? " rise" : " fall") << " | " << row.stages << " | " << fixed(row.design_ps, 3) << " | "
-             << fixed(row.sta_ps, 3) << " | " << fixed(row.ngspice_ps, 3) << " | " << fixed(row.error_percent, 2)
-             << " % |\n";
-    report << "\nThe worst error is " << fixed(paths->gate.worst_percent, 2) << " % against the bound of "
-           << fixed(kPathBoundPercent, 0) << " %: " << (paths->gate.pass ? "PASS" : "FAIL") << ".\n";
+    // TIME AND POWER
+    std::string buffer;
+    TimingSetup setup = timing_setup(liberty, manifest, common, buffer);
+    fs::path sdf = staging.path() / (top + ".sdf");
+    StaRequest own_request{liberty, mapped.netlist, top, setup, 0, staging.path() / "sta", templates / "sta" / "weigh.tcl",
+                           sdf, corner};
+    StaResult reference_run, own_run;
+    if (self) {
+      own_run = run_sta(own_request);
+      reference_run = own_run;
+    } else {
+      reference_run = run_sta({reference_liberty, mapped.netlist, top, setup, 0, staging.path() / "sta_reference",
+                               templates / "sta" / "weigh.tcl", {}, corner});
+      own_request.common_period_ps = reference_run.critical_ps;
+      own_run = run_sta(own_request);
+    }
+    read_back_sdf(own_request, templates / "sta" / "read_sdf.tcl");
+
+    // WHOLE TIMED PATHS
+    if (options.paths > 0) {
+      PathRequest request;
+      request.liberty = liberty;
+      request.netlist = mapped.netlist;
+      request.top = top;
+      request.setup = setup;
+      request.count = options.paths;
+      request.corner_netlists = corner / "netlists";
+      request.folder = staging.path() / "paths";
+      request.templates = templates;
+      request.anchor = corner;
+      request.ngspice.osdi = manifest.at("kit").at("osdi").get<std::string>();
+      request.ngspice.template_folder = (templates / "ngspice").string();
+      request.jobs = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+      paths = replay_paths(request);
+      write_paths(staging.path() / "paths.csv", paths->rows);
+    }
+
+    // CONTRIBUTIONS AND OBJECTIVE
+    Objective objective = weigh(own_run.instances, reference_run.instances, lambda, weights);
+    write_cells(staging.path() / "cells.csv", objective);
+    write_instances(staging.path() / "instances.csv", own_run.instances, objective);
+
+    // REPORT
+    std::ofstream report(staging.path() / "report.md");
+    std::string library = manifest.at("library").get<std::string>();
+    int instance_count = 0;
+    for (const auto& [cell, count] : mapped.cells) instance_count += count;
+    report << "# Weigh of " << library << " on " << top << "\n\n"
+           << "`" << fs::path(options.design).filename().string() << "` (top `" << top << "`) was mapped by Yosys and ABC "
+           << "onto `" << liberty.filename().string() << "` alone, into " << instance_count << " instances of "
+           << mapped.cells.size() << " cell types (`map/" << top << ".mapped.v`). OpenSTA timed the one mapped netlist "
+           << "with this library and with the reference's, and estimated its power with each.\n\n"
+           << "## Set-up\n\n"
+           << "| item | value |\n|---|---|\n"
+           << "| clock | a virtual clock, input and output delays of 0 |\n"
+           << "| input slew | " << number(setup.input_slew_ps) << " ps, the third slew of " << buffer << "'s grid |\n"
+           << "| output load | " << number(setup.output_load_ff) << " fF, the fourth load of the same grid |\n"
+           << "| input activity | " << number(setup.activity) << " transitions a clock period, duty 0.5 |\n"
+           << "| power period | " << fixed(own_run.common_period_ps, 3)
+           << " ps, the reference's critical path delay, for both corners |\n"
+           << "| lambda | " << number(lambda) << " a ns |\n"
+           << "| W_delay, W_power | " << number(weights.delay) << ", " << number(weights.power)
+           << " (as given; no direction analysis sets them yet) |\n"
+           << "| reference | `" << reference.folder.string() << "`, " << reference.how << " |\n\n";
+    if (!only_own.empty() || !only_theirs.empty()) {
+      report << "Cells written in one library only are kept out of the mapping (`dont_use`):";
+      for (const std::string& cell : only_own) report << " " << cell << " (this corner only)";
+      for (const std::string& cell : only_theirs) report << " " << cell << " (the reference only)";
+      report << ".\n\n";
+    }
+
+    report << "## Timing and power\n\n"
+           << "| figure | this corner | reference |\n|---|--:|--:|\n"
+           << "| critical path delay (ps) | " << fixed(own_run.critical_ps, 3) << " | " << fixed(reference_run.critical_ps, 3)
+           << " |\n"
+           << "| total power at " << fixed(own_run.common_period_ps, 3) << " ps (uW) | " << fixed(own_run.common_power_w * 1e6, 4)
+           << " | " << fixed(reference_run.common_power_w * 1e6, 4) << " |\n"
+           << "| total power at its own critical path delay (uW) | " << fixed(own_run.own_power_w * 1e6, 4) << " | "
+           << fixed(reference_run.own_power_w * 1e6, 4) << " |\n\n"
+           << "Power at a corner's own critical path delay is its power at its maximum frequency; it is reported only "
+              "and never enters y.\n\nCritical path of this corner: "
+           << own_run.critical_path.front().pin;
+    std::string last;
+    for (const PathStage& stage : own_run.critical_path)
+      if (!stage.instance.empty() && stage.instance != last) {
+        report << " -> " << stage.instance << " (" << stage.cell << ")";
+        last = stage.instance;
+      }
+    report << " -> " << own_run.critical_path.back().pin << ".\n\n";
+
+    report << "## Objective\n\n"
+           << "| Delay(C) | Power(C) | y |\n|--:|--:|--:|\n"
+           << "| " << fixed(objective.delay, 6) << " | " << fixed(objective.power, 6) << " | " << fixed(objective.y, 6)
+           << " |\n\n"
+           << "| cell | instances | w_c delay | w_c power | norm delay | norm power |\n|---|--:|--:|--:|--:|--:|\n";
+    for (const CellContribution& cell : objective.cells)
+      report << "| " << cell.cell << " | " << cell.instances << " | " << fixed(cell.w_delay, 4) << " | "
+             << fixed(cell.w_power, 4) << " | " << fixed(cell.norm_delay, 4) << " | " << fixed(cell.norm_power, 4) << " |\n";
+
+    report << "\n## Beside the paper's figures\n\n"
+           << "The Orthrus paper gives no per-cell contributions, so no row above has a figure of the paper beside it. "
+              "It sets lambda to 10 (section IV-A), and it finds full and half adders to carry 53.1 % of the delay "
+              "and 65.2 % of the power of its designs (section IV-B, subcircuit fusion). ABC leaves no adder cell, so "
+              "the nearest figure here is the share of the majority and exclusive-or cells that carry and sum bits "
+              "map onto: "
+           << fixed(100 * share_of(objective, {"MAJ", "XOR", "XNOR"}, &CellContribution::w_delay), 1) << " % of w_c delay and "
+           << fixed(100 * share_of(objective, {"MAJ", "XOR", "XNOR"}, &CellContribution::w_power), 1)
+           << " % of w_c power. These are compared only, never used as pass marks.\n";
+    if (paths) {
+      report << "\n## Whole timed paths against ngspice\n\n"
+             << "The " << paths->rows.size() << " worst paths of the design were each timed again in an OpenSTA run of "
+                "their own, with default arcs off and case analysis on every side input at the level that the ngspice "
+                "deck holds, so that every stage is one `when` arc in the replayed state with its own slew. Each deck "
+                "chains the corner netlists of the stages from `netlists/`, drives the start with the header's driver "
+                "waveform at the set-up's slew, and times the 50 % crossings. "
+             << paths->loads << "\n\n"
+             << "| path | start | end | stages | design, default arcs (ps) | replayed state (ps) | ngspice (ps) | error |\n"
+             << "|--:|---|---|--:|--:|--:|--:|--:|\n";
+      for (const PathRow& row : paths->rows)
+        report << "| " << row.number << " | " << row.start << (row.start_rises ? " rise" : " fall") << " | " << row.end
+               << (row.end_rises ? " rise" : " fall") << " | " << row.stages << " | " << fixed(row.design_ps, 3) << " | "
+               << fixed(row.sta_ps, 3) << " | " << fixed(row.ngspice_ps, 3) << " | " << fixed(row.error_percent, 2)
+               << " % |\n";
+      report << "\nThe worst error is " << fixed(paths->gate.worst_percent, 2) << " % against the bound of "
+             << fixed(kPathBoundPercent, 0) << " %: " << (paths->gate.pass ? "PASS" : "FAIL") << ".\n";
+    }
+    report.close();
+    if (!report) throw std::runtime_error("cannot write " + (staging.path() / "report.md").string());
+  } catch (const std::exception& error) {
+    throw std::runtime_error(cli::keep_failed(staging, target, error.what()));
   }
-  report.close();
-  if (!report) throw std::runtime_error("cannot write " + (staging.path() / "report.md").string());
 
   // PUT IN PLACE
   cli::put_in_place(staging, target);

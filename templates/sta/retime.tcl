@@ -1,9 +1,19 @@
 source [file join [file dirname [info script]] setup.tcl]
 
 # REPLAYED STATE
-# Only the when-state arc that the deck holds may time each stage, so default arcs are off and every side
-# input is held by case analysis; a stage input left without a case is reported and fails the run.
-sta::set_cond_default_arcs_enabled 0
+# Only the when-state arc that the deck holds may time each stage, so the default arc beside a stage's when
+# arcs is off and every side input is held by case analysis; a stage input left without a case is reported
+# and fails the run. OpenSTA 3.1's set_cond_default_arcs_enabled also turns off an arc without when that has
+# no when sibling, such as AO21x1 A1 to Y in the kit's own file, so the defaults go stage by stage instead.
+foreach {instance input} $stages {
+  set pair [get_timing_edges -from [get_pins $instance/$input] \
+              -to [get_pins -of_objects [get_cells $instance] -filter "direction == output"]]
+  set conditional 0
+  foreach edge $pair { if {[$edge cond] ne ""} { set conditional 1 } }
+  if {$conditional} {
+    foreach edge $pair { if {[$edge cond] eq ""} { set_disable_timing $edge } }
+  }
+}
 foreach {pin level} $cases { set_case_analysis $level [get_pins $pin] }
 foreach {instance input} $stages {
   foreach pin [get_pins -of_objects [get_cells $instance] -filter "direction == input"] {

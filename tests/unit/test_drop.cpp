@@ -79,6 +79,12 @@ bool holds(const std::vector<std::string>& cells, const std::string& cell) {
   return std::find(cells.begin(), cells.end(), cell) != cells.end();
 }
 
+// Removes every cell of the corner's library but the given ones, whichever cell list built it.
+void keep_only(const fs::path& corner, const std::vector<std::string>& kept) {
+  for (const std::string& cell : cells_in(library_file(corner)))
+    if (!holds(kept, cell)) remove_cell(corner, cell);
+}
+
 // OpenSTA reads the library; its output is empty when it says nothing
 std::string sta_reading(const fs::path& liberty, const fs::path& folder) {
   std::ofstream(folder / "read.tcl") << "read_liberty " << liberty.string() << "\n";
@@ -147,6 +153,7 @@ TEST_CASE("refin drop refuses an unknown cell, an empty reason and a folder that
 TEST_CASE("refin drop takes two cells out with their reason, and weigh refuses what nothing replaces", "[library]") {
   ScratchFolder scratch("drop_two");
   fs::path corner = corner_copy(scratch.root / "L_tt");
+  const size_t built = cells_in(library_file(corner)).size();
   std::string reason = "signoff arcs: delay between grid points past 5 % (a planted reason)";
   RefinRun run =
       run_refin({}, {"drop", corner.string(), "MAJx2_ASAP7_75t_L", "AO21x1_ASAP7_75t_L", "--reason", reason});
@@ -156,9 +163,9 @@ TEST_CASE("refin drop takes two cells out with their reason, and weigh refuses w
   std::vector<std::string> written = cells_in(library_file(corner));
   CHECK_FALSE(holds(written, "MAJx2_ASAP7_75t_L"));
   CHECK_FALSE(holds(written, "AO21x1_ASAP7_75t_L"));
-  CHECK(written.size() == 6);
+  CHECK(written.size() == built - 2);
   fs::path unchecked = library_file(corner).string() + ".unchecked";
-  CHECK(cells_in(unchecked).size() == 8);
+  CHECK(cells_in(unchecked).size() == built);
   nlohmann::json manifest = nlohmann::json::parse(file_text(corner / "corner.json"));
   REQUIRE(manifest.at("dropped").size() == 2);
   CHECK(manifest["dropped"][0]["reason"] == reason);
@@ -173,9 +180,7 @@ TEST_CASE("refin drop takes two cells out with their reason, and weigh refuses w
 TEST_CASE("a corner whose every cell is dropped keeps no library", "[library]") {
   ScratchFolder scratch("drop_all");
   fs::path corner = corner_copy(scratch.root / "L_tt");
-  for (const char* cell : {"BUFx2_ASAP7_75t_L", "NAND2x1_ASAP7_75t_L", "AOI21x1_ASAP7_75t_L", "XOR2x2_ASAP7_75t_L",
-                           "OA22x2_ASAP7_75t_L", "AO21x1_ASAP7_75t_L"})
-    remove_cell(corner, cell);
+  keep_only(corner, {"INVx8_ASAP7_75t_L", "MAJx2_ASAP7_75t_L"});
   RefinRun run = run_refin({}, {"drop", corner.string(), "INVx8_ASAP7_75t_L", "MAJx2_ASAP7_75t_L", "--reason", "x"});
   CHECK(run.status == 1);
   CHECK_THAT(run.output, ContainsSubstring("no library is left"));
@@ -187,9 +192,7 @@ TEST_CASE("refin check drops the cell of a planted miss, a stand-in takes its pl
           "[library]") {
   ScratchFolder scratch("drop_check");
   fs::path corner = corner_copy(scratch.root / "L_tt", [](nlohmann::json& manifest) { manifest["refine_rounds"] = 0; });
-  for (const char* cell : {"MAJx2_ASAP7_75t_L", "AOI21x1_ASAP7_75t_L", "XOR2x2_ASAP7_75t_L", "OA22x2_ASAP7_75t_L",
-                           "AO21x1_ASAP7_75t_L"})
-    remove_cell(corner, cell);
+  keep_only(corner, {"INVx8_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "NAND2x1_ASAP7_75t_L"});
 
   // a grid delay of NAND2x1 that the check's fixed sample reads, moved by 20 %
   std::istringstream points(file_text(built_corner() / "check" / "points.csv"));

@@ -263,6 +263,23 @@ TEST_CASE("a path through MAJx2 B is timed and replayed in one state with defaul
   CHECK(through_b->sta_ps <= through_b->design_ps + 1e-6);
 }
 
+// OpenSTA 3.1 counts AO21x1 A1 to Y, an arc without when, as a cond default because B to Y has when arcs.
+TEST_CASE("paths through AO21x1 A1 and A2, whose arcs have no when, are replayed beside B's", "[library]") {
+  ScratchFolder scratch("paths_and_or");
+  PathRequest request = path_request(scratch, "and_or_path.v", "and_or_path", 6);
+  PathOutcome outcome = replay_paths(request);
+  std::map<std::string, const PathRow*> by_start;
+  for (const PathRow& row : outcome.rows) by_start[row.start] = &row;
+  for (const char* start : {"a1", "a2", "b"}) {
+    CAPTURE(start);
+    REQUIRE(by_start.count(start));
+    const PathRow& row = *by_start.at(start);
+    INFO("design " << row.design_ps << " ps, replayed state " << row.sta_ps << " ps, ngspice " << row.ngspice_ps
+                   << " ps");
+    CHECK(std::fabs(row.error_percent) <= kPathBoundPercent);
+  }
+}
+
 TEST_CASE("a path's own OpenSTA run fails when a side input has no case set", "[library]") {
   ScratchFolder scratch("paths_unset");
   PathRequest request = path_request(scratch, "majority_path.v", "majority_path", 1);

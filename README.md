@@ -112,7 +112,7 @@ It writes `weigh/report.md`, `weigh/cells.csv` (cell, instances, w_delay, w_powe
 
 `--paths N` replays the N worst paths of the mapped design at transistor level and holds them to 10 % of OpenSTA, the specification's bound on whole timed paths:
 
-- Each path is timed again in an OpenSTA run of its own (`templates/sta/retime.tcl`) with default arcs off and case analysis on every side input, at the levels that make each stage follow the edges OpenSTA timed (decided from the cell's function; the first such state of the arc). A stage input left without a case fails the run.
+- Each path is timed again in an OpenSTA run of its own (`templates/sta/retime.tcl`) with the default arc beside a stage's `when` arcs off and case analysis on every side input, at the levels that make each stage follow the edges OpenSTA timed (decided from the cell's function; the first such state of the arc). A stage input left without a case fails the run. The defaults go stage by stage because OpenSTA 3.1's global switch (`set_cond_default_arcs_enabled 0`) also turns off an arc without `when` that has no `when` sibling, such as AO21x1 A1 to Y; a weigh run that fails keeps its folders as `weigh.failed`.
 - The ngspice deck (`templates/ngspice/path.sp`) includes the corner netlists of the stages, holds their side inputs at the rails, and loads each stage with its real fanout: every other load pin of its net is a copy of that cell with its other inputs low, and every output port on it the set-up's load. The start is driven by the header's driver waveform at the set-up's slew, and the delay runs between the 50 % crossings.
 - `weigh/paths.csv` holds path, start, end, edges, stages, the OpenSTA and ngspice delays and the error; the report adds the design's own arrival with default arcs. weigh exits 1 when the worst error misses 10 %. A path that cannot be sensitised, does not converge or that ngspice refuses fails the run; none is dropped or replaced.
 
