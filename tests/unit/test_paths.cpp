@@ -249,7 +249,7 @@ TEST_CASE("three INVx8 stages in ngspice take the sum of the library's arc delay
   CHECK(row.ngspice_stage_ps.back() == Approx(row.ngspice_ps));
 }
 
-TEST_CASE("a path through MAJx2 B is timed and replayed in one state with default arcs off", "[library]") {
+TEST_CASE("a path through MAJx2 B is timed and replayed in one state with its default arc off", "[library]") {
   ScratchFolder scratch("paths_majority");
   PathRequest request = path_request(scratch, "majority_path.v", "majority_path", 3);
   PathOutcome outcome = replay_paths(request);
