@@ -399,8 +399,9 @@ int run_weigh(const WeighOptions& options) {
     if (paths) {
       report << "\n## Whole timed paths against ngspice\n\n"
              << "The " << paths->rows.size() << " worst paths of the design were each timed again in an OpenSTA run of "
-                "their own, with the default arc beside each stage's `when` arcs off and case analysis on every side input at the level that the ngspice "
-                "deck holds, so that every stage is one `when` arc in the replayed state with its own slew. Each deck "
+                "their own, with the default arc beside each stage's `when` arcs off and case analysis on every side "
+                "input at the level that the ngspice deck holds, so that every stage is one `when` arc (or the only "
+                "arc of its pin) in the replayed state with its own slew. Each deck "
                 "chains the corner netlists of the stages from `netlists/`, drives the start with the header's driver "
                 "waveform at the set-up's slew, and times the 50 % crossings. "
              << paths->loads << "\n\n"
