@@ -124,7 +124,7 @@ On a fresh machine, as root:
 tools/install && tests/run
 ```
 
-`tests/run` runs the unit tests, then builds and checks the CI corners, L TT, `L_tt_phign4p31_lg18`, R TT, SL TT, L FF and L SS, each with the eight cells of `tests/cases/cells.txt`. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, weighs mac4 on both L TT corners (the shifted one against L TT) with its ten worst paths replayed in ngspice, checks that no accuracy gate stands on `signoff/pending` (`tests/pending_gates`), runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. CI (`.ci/run`) runs the same two commands, and its stage table counts the installation and build too.
+`tests/run` runs the unit tests, then builds and checks the CI corners: L TT and `L_tt_phign4p31_lg18` with the 24 cells of `tests/cases/paper_cells.txt`, and R TT, SL TT, L FF and L SS with the eight of `tests/cases/cells.txt`. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, weighs mac4 on both L TT corners (the shifted one against L TT) with its ten worst paths replayed in ngspice, checks that no accuracy gate stands on `signoff/pending` (`tests/pending_gates`), runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. CI (`.ci/run`) runs the same two commands, and its stage table counts the installation and build too.
 
 `tests/release` builds the eight cells in all nine flavour and process corners and in the user's corner on every core of the machine, checks each against ngspice, compares the power of the nine with the kit, runs `signoff run` whole on one configuration a flavour (`signoff/refin_release_*.toml`) and prints the same reports and times. It is the release run; CI keeps the fixed sample above to stay within its hour on two cores.
 
@@ -150,4 +150,6 @@ The kit paths come from `PDK_ROOT` and `FLOW_HOME`. Kit files are read where the
 
 ## Cell set
 
-The cell set is MAJx2, AOI21x1, XOR2x2, OA22x1, AO21x1 and INVx8, with BUFx2 and NAND2x1 for mapping. The kit's 7.5-track library has no OA22x1, so OA22x2 stands in for it. refin characterises the eight cells in any flavour and process; CI builds six corners of them, and the release run all ten.
+The specification's cell set is MAJx2, AOI21x1, XOR2x2, OA22x1, AO21x1 and INVx8, with BUFx2 and NAND2x1 for mapping (`tests/cases/cells.txt`). The kit's 7.5-track library has no OA22x1, so OA22x2 stands in for it. refin characterises these eight cells in any flavour and process; CI builds them in six corners, and the release run in all nine and the user's.
+
+The Orthrus paper builds its initial library from 26 basic ASAP7 cells (section II-B, the table of standard cells adopted from the ASAP7 library). `tests/cases/paper_cells.txt` holds the 24 that refin builds: the eight above and AND2x2, AND2x4, AND3x1, NAND2x2, NAND3x1, OR2x2, OR2x4, OR3x1, NOR2x1, XNOR2x2, INVx1, INVx2, INVx4, BUFx4, BUFx8 and AO22x1. MAJx1, OA21x1 and OA22x1 are absent from the kit's 7.5-track library; OA22x2 stands in for OA22x1 as above, and nothing for the other two (the kit's OA21x2 is not taken in OA21x1's place). CI builds the 24 at L TT and at the user's corner and weighs mac4 on them.
