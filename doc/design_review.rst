@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases came later from reading the plan against the specification. Each finding below was worked through a concrete case; the last column names the test or run that covers it, or the part that will carry it where that part is not built yet (those parts stand in ``signoff/pending``).
+The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases came later from reading the plan against the specification. Rows P1, P2, H1, N1, K1 and O1 came from runs of the built parts. Each finding below was worked through a concrete case; the last column names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The plan was reviewed once before design work by reviewers who had no part in it
    * - R8
      - CI does not fit in 60 minutes on two cores.
      - high
-     - A speed target of 0.1 s a transient, R and SL on a four-cell subset until it is met, faults that rebuild one test with the compiler cache.
-     - ``tests/run`` prints the time of each stage, and CI builds R, SL, FF and SS on subsets. The fault copy reuses the compiler cache kept under ``build/``. The speed target is not met yet and stands in ``signoff/pending``.
+     - A speed target of 0.1 s a transient and 2.5 times single-thread ngspice, a fixed CI sample sized by the measured stage times, faults that rebuild one test with the compiler cache.
+     - ``tests/bench`` (the solver against single-thread ngspice) and CI's stage table on two cores, in the results note. The fault copy reuses the compiler cache kept under ``build/``.
    * - R9
      - An energy window closed on current settling never closes under trapezoidal ringing.
      - high
@@ -105,8 +105,8 @@ The plan was reviewed once before design work by reviewers who had no part in it
    * - W1
      - A timed path through a default group has no transistor state to replay: OpenSTA takes the default (the pointwise maximum over states) and one slew per pin, the worst over every arc into it.
      - high
-     - Each replayed path is timed again in an OpenSTA run of its own with default arcs off and case analysis on every side input at the level the ngspice deck holds, so each stage is one ``when`` arc with its own slew; the design's worst path is reported beside it.
-     - Library tests: a path through MAJx2 B replayed within the bound (62.39 ps with default arcs, 60.75 ps in the replayed state, 57.50 ps in ngspice, on a copy of the CI L TT corner), and a path run that fails when a side input has no case set; CI replays the ten worst mac4 paths of both L TT corners.
+     - Each replayed path is timed again in an OpenSTA run of its own with the default arc beside each stage's ``when`` arcs off and case analysis on every side input at the level the ngspice deck holds, so each stage is one ``when`` arc, or the only arc of its pin, with its own slew; the design's worst path is reported beside it.
+     - Library tests: a path through MAJx2 B replayed within the bound (62.39 ps with default arcs, 60.75 ps in the replayed state, 57.50 ps in ngspice, on a copy of the CI L TT corner), paths through AO21x1 A1, A2 and B (row O1), and a path run that fails when a side input has no case set; CI replays the ten worst mac4 paths of both L TT corners.
    * - P1
      - The path runs show a gate input, a lumped pin capacitance in OpenSTA, loading its driver less than that capacitance in ngspice, because the Miller charge of the gate arrives after the driver's 50 % crossing: three INVx8 stages, each loading the next, read 21.35 ps in OpenSTA against 18.55 ps in ngspice (15 % slow), past the path bound.
      - medium
@@ -120,11 +120,25 @@ The plan was reviewed once before design work by reviewers who had no part in it
    * - W5
      - The release needs an empty pending list, but CI on two cores cannot build every flavour and process.
      - medium
-     - CI keeps a fixed sample that fits two cores with margin (six corners of the eight cells), and ``tests/release`` builds, checks and signs off the eight cells in all nine flavour and process corners and the user's on every core of the machine. Grid probes run only where the first-pass curvature needs them.
+     - CI keeps a fixed sample that fits two cores with margin, and ``tests/release`` builds, checks and signs off the eight cells in all nine flavour and process corners and the user's on every core of the machine. Grid probes run only where the first-pass curvature needs them.
      - The release run's figures in the results note, and CI's stage table on two cores, installation and build included.
    * - H1
      - A step cap tied to the input slew alone lets a fast output under a slow input run with large steps: with SPICE's error constants and the error history cut at breakpoints, XOR2x2 B with A high, output rising, at 320 ps and 1.44 fF read a rise transition of 14.56 ps against 11.59 ps before, in a trial, and the PreDriver breakpoints 16 ps apart leave the first steps after each unchecked.
      - high
      - The measured output moves at most 2.5 % of VDD a step at its last slope, and a step that moves it past twice that is taken again; the input-slew cap is gone, and after a breakpoint the step stays below a tenth of the gap until the error check resumes.
      - Unit test of XOR2x2 A with B high and B with A high at 320 ps and 1.44 fF, both edges, against ngspice at a 0.1 ps step within 2 % or 1 ps; ``tests/bench`` holds 14 points to the grid bound against the same reference.
-
+   * - N1
+     - ngspice 45 ends a run with "timestep too small" at its stop time when the stop lies half a step ceiling past the grid of ceilings counted from the last input corner. The check's window decks stop just past their window, so a BUFx8 deck of the paper's cells stopping at 5940 ps (last corner 392.75 ps, 0.5 ps ceiling) failed, and a NAND2x1 deck failed at 16 of 18 quarter-step stops from 1881 to 1889.75 ps.
+     - high
+     - Every arc deck stops on that grid, at the first grid point past the time it needs.
+     - Unit tests of the stop time on several ceilings, and the BUFx8 window deck run in ngspice; refin check on the 24 cells in CI.
+   * - K1
+     - Both shipped SIMPLE RVT FF files write a group without ``when`` beside the ``when`` groups of MAJx2 and XOR2x2 arcs and of NAND2x1 and MAJx2 hidden power. No group of refin's stands for such a default, so the power comparison of R FF failed on its first run.
+     - medium
+     - The comparison leaves a kit default beside ``when`` groups of the same arc out, unless refin writes a default for that arc too, and lists each one in its report.
+     - Unit tests with a kit default left out, and with one of ours that takes it; the release run's R FF comparison.
+   * - O1
+     - OpenSTA 3.1's ``set_cond_default_arcs_enabled 0`` also turns off an arc without ``when`` that has no ``when`` sibling (AO21x1 A1 and A2 to Y, in the kit's own file as in ours), so a mac4 path of the 24-cell library through AO21x1 A2 had no path to replay.
+     - high
+     - The replay turns off the default arc stage by stage, only where the stage's input pin has ``when`` arcs to its output.
+     - Library test of paths through AO21x1 A1, A2 and B, each within the path bound; it fails with the global switch. CI replays the ten worst mac4 paths on the 24 cells.

@@ -60,7 +60,7 @@ Each cell's function, pins, area and index grids are read from the shipped Liber
 build/refin check build/lib/L_tt --against ngspice
 ```
 
-replays a fixed sample of every cell in ngspice, from decks that the check builds from the kit's netlist and card by its own code (applying the corner's parameters itself, not through the corner netlist writer): for each cell two arc edges, each at two grid points and two points off the grid (one in the last interval of both axes), the hidden-power state of largest magnitude and one leakage state. The off-grid points are drawn from the seed at 0.2 to 0.4 or 0.6 to 0.8 of an interval and kept clear of every index and probe coordinate. It writes `check/points.csv` and `check/report.md` through a partial folder, as `refin corner` does, so a check that cannot run leaves the earlier report in place; when an ngspice run fails, the check's run folders are kept as `check.failed` (replacing an earlier one) and the message names the deck and log there. It exits 1 when the worst error of a class misses its bound, and 3 when it could not run (a missing netlist or template, no ngspice on PATH, a library that holds a cell twice, a corner held by another run):
+replays a fixed sample of every cell in ngspice, from decks that the check builds from the kit's netlist and card by its own code (applying the corner's parameters itself, not through the corner netlist writer): for each cell two arc edges, each at two grid points and two points off the grid (one in the last interval of both axes), the hidden-power state of largest magnitude and one leakage state. The off-grid points are drawn from the seed at 0.2 to 0.4 or 0.6 to 0.8 of an interval and kept clear of every index and probe coordinate. It writes `check/points.csv` and `check/report.md` through a partial folder, as `refin corner` does, so a check that cannot run leaves the earlier report in place. When an ngspice run fails, the check's run folders are kept as `check.failed` (replacing an earlier one), and the message names the deck and log there. It exits 1 when the worst error of a class misses its bound, and 3 when it could not run (a missing netlist or template, no ngspice on PATH, a library that holds a cell twice, a corner held by another run):
 
 | class | bound |
 |---|---|
@@ -112,7 +112,7 @@ It writes `weigh/report.md`, `weigh/cells.csv` (cell, instances, w_delay, w_powe
 
 `--paths N` replays the N worst paths of the mapped design at transistor level and holds them to 10 % of OpenSTA, the specification's bound on whole timed paths:
 
-- Each path is timed again in an OpenSTA run of its own (`templates/sta/retime.tcl`) with the default arc beside a stage's `when` arcs off and case analysis on every side input, at the levels that make each stage follow the edges OpenSTA timed (decided from the cell's function; the first such state of the arc). A stage input left without a case fails the run. The defaults go stage by stage because OpenSTA 3.1's global switch (`set_cond_default_arcs_enabled 0`) also turns off an arc without `when` that has no `when` sibling, such as AO21x1 A1 to Y; a weigh run that fails keeps its folders as `weigh.failed`.
+- Each path is timed again in an OpenSTA run of its own (`templates/sta/retime.tcl`) with the default arc beside a stage's `when` arcs off and case analysis on every side input, at the levels that make each stage follow the edges OpenSTA timed (decided from the cell's function; the first such state of the arc). A stage input left without a case fails the run. The defaults go stage by stage because OpenSTA 3.1's global switch (`set_cond_default_arcs_enabled 0`) also turns off an arc without `when` that has no `when` sibling, such as AO21x1 A1 to Y. A weigh run that fails keeps its folders as `weigh.failed`.
 - The ngspice deck (`templates/ngspice/path.sp`) includes the corner netlists of the stages, holds their side inputs at the rails, and loads each stage with its real fanout: every other load pin of its net is a copy of that cell with its other inputs low, and every output port on it the set-up's load. The start is driven by the header's driver waveform at the set-up's slew, and the delay runs between the 50 % crossings.
 - `weigh/paths.csv` holds path, start, end, edges, stages, the OpenSTA and ngspice delays and the error; the report adds the design's own arrival with default arcs. weigh exits 1 when the worst error misses 10 %. A path that cannot be sensitised, does not converge or that ngspice refuses fails the run; none is dropped or replaced.
 
@@ -152,4 +152,4 @@ The kit paths come from `PDK_ROOT` and `FLOW_HOME`. Kit files are read where the
 
 The specification's cell set is MAJx2, AOI21x1, XOR2x2, OA22x1, AO21x1 and INVx8, with BUFx2 and NAND2x1 for mapping (`tests/cases/cells.txt`). The kit's 7.5-track library has no OA22x1, so OA22x2 stands in for it. refin characterises these eight cells in any flavour and process; CI builds them in six corners, and the release run in all nine and the user's.
 
-The Orthrus paper builds its initial library from 26 basic ASAP7 cells (section II-B, the table of standard cells adopted from the ASAP7 library). `tests/cases/paper_cells.txt` holds the 24 that refin builds: the eight above and AND2x2, AND2x4, AND3x1, NAND2x2, NAND3x1, OR2x2, OR2x4, OR3x1, NOR2x1, XNOR2x2, INVx1, INVx2, INVx4, BUFx4, BUFx8 and AO22x1. MAJx1, OA21x1 and OA22x1 are absent from the kit's 7.5-track library; OA22x2 stands in for OA22x1 as above, and nothing for the other two (the kit's OA21x2 is not taken in OA21x1's place). CI builds the 24 at L TT and at the user's corner and weighs mac4 on them.
+The Orthrus paper builds its initial library from 26 basic ASAP7 cells (section II-B, the table of standard cells adopted from the ASAP7 library). `tests/cases/paper_cells.txt` holds the 24 that refin builds: the eight above and AND2x2, AND2x4, AND3x1, NAND2x2, NAND3x1, OR2x2, OR2x4, OR3x1, NOR2x1, XNOR2x2, INVx1, INVx2, INVx4, BUFx4, BUFx8 and AO22x1. MAJx1, OA21x1 and OA22x1 are absent from the kit's 7.5-track library; OA22x2 stands in for OA22x1 as above, and nothing stands in for the other two (the kit's OA21x2 is not taken in OA21x1's place). CI builds the 24 at L TT and at the user's corner and weighs mac4 on them.
