@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases came later from reading the plan against the specification. Rows P1, P2, H1, N1, K1 and O1 came from runs of the built parts. Each finding below was worked through a concrete case; the last column names the test or run that covers it.
+The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases came later from reading the plan against the specification. Rows P1, P2, H1, N1, K1 and O1 came from runs of the built parts, and rows B1 and W6 from a reading of the built code, each shown by a run. Each finding below was worked through a concrete case; the last column names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ The plan was reviewed once before design work by reviewers who had no part in it
    * - H1
      - A step cap tied to the input slew alone lets a fast output under a slow input run with large steps: with SPICE's error constants and the error history cut at breakpoints, XOR2x2 B with A high, output rising, at 320 ps and 1.44 fF read a rise transition of 14.56 ps against 11.59 ps before, in a trial, and the PreDriver breakpoints 16 ps apart leave the first steps after each unchecked.
      - high
-     - The measured output moves at most 2.5 % of VDD a step at its last slope, and a step that moves it past twice that is taken again; the input-slew cap is gone, and after a breakpoint the step stays below a tenth of the gap until the error check resumes.
+     - The measured output moves at most 2.5 % of VDD a step at its last slope, and a step that moves it past twice that is taken again. The input-slew cap is gone, and the steps after a breakpoint follow row B1.
      - Unit test of XOR2x2 A with B high and B with A high at 320 ps and 1.44 fF, both edges, against ngspice at a 0.1 ps step within 2 % or 1 ps; ``tests/bench`` holds 14 points to the grid bound against the same reference.
    * - N1
      - ngspice 45 ends a run with "timestep too small" at its stop time when the stop lies half a step ceiling past the grid of ceilings counted from the last input corner. The check's window decks stop just past their window, so a BUFx8 deck of the paper's cells stopping at 5940 ps (last corner 392.75 ps, 0.5 ps ceiling) failed, and a NAND2x1 deck failed at 16 of 18 quarter-step stops from 1881 to 1889.75 ps.
@@ -142,3 +142,13 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - high
      - The replay turns off the default arc stage by stage, only where the stage's input pin has ``when`` arcs to its output.
      - Library test of paths through AO21x1 A1, A2 and B, each within the path bound; it fails with the global switch. CI replays the ten worst mac4 paths on the 24 cells.
+   * - B1
+     - After a source breakpoint the error history holds too few points for a check, and the step that was capped there once doubled twice unchecked. A 1 ps ramp into 1 kohm and 1 fF read 47.6 mV off the exact response at the first step after the ramp, and internal nodes of a cell have no output cap to guard them.
+     - high
+     - Both unchecked steps stay below a tenth of the step that reached the breakpoint and of the gap to the next one, as SPICE starts after a breakpoint.
+     - Unit test of that ramp against the hand calculation within 10 mV at every point (4.3 mV after the change); ``tests/bench`` before and after, in the results note.
+   * - W6
+     - The timing set-up of a weigh came from the weighed corner's own buffer grid, so a corner whose BUFx2 grid was refined, or whose BUFx2 was replaced, was timed at another slew and load than the next corner weighed against the same reference.
+     - medium
+     - The set-up comes from the reference's buffer grid.
+     - Library test: a copy with BUFx2's third slew and fourth load moved, weighed against the plain corner and the other way round, reports the reference's slew and load each time.

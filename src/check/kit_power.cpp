@@ -8,6 +8,7 @@
 #include <cstring>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <sstream>
 #include <stdexcept>
 
@@ -636,45 +637,68 @@ Literals input_literals(const std::string& when, const std::set<std::string>& in
     throw std::runtime_error(where + ": when \"" + when + "\" " + reason);
   };
 
-  // Parentheses dropped
-  std::string text;
-  int depth = 0;
-  for (char c : when) {
-    if (std::isspace(static_cast<unsigned char>(c))) continue;
-    if (c == '(') {
-      if (!text.empty() && text.back() == '!') refuse("negates a parenthesised term, which is no conjunction of pins");
-      ++depth;
-    } else if (c == ')') {
-      if (--depth < 0) refuse("closes a parenthesis it never opened");
-    } else if (c == '*' || c == '&' || c == '!' || is_name_char(c)) {
-      text += c == '&' ? '*' : c;
+  // Tokens
+  std::vector<std::string> tokens;
+  bool named = false;
+  for (std::size_t i = 0; i < when.size();) {
+    const char c = when[i];
+    if (std::isspace(static_cast<unsigned char>(c))) {
+      ++i;
+    } else if (c == '(' || c == ')' || c == '*' || c == '&' || c == '!') {
+      tokens.push_back(c == '&' ? "*" : std::string(1, c));
+      ++i;
+    } else if (is_name_char(c)) {
+      std::size_t last = i;
+      while (last < when.size() && is_name_char(when[last])) ++last;
+      tokens.push_back(when.substr(i, last - i));
+      named = true;
+      i = last;
     } else {
       refuse(std::string("has '") + c + "', where only a conjunction of pins is understood");
     }
   }
-  if (depth != 0) refuse("leaves a parenthesis open");
-  if (text.empty()) refuse("is empty");
-
-  // Literals
-  Literals literals;
-  std::size_t start = 0;
-  while (true) {
-    const std::size_t star = text.find('*', start);
-    std::string term = text.substr(start, star == std::string::npos ? std::string::npos : star - start);
-    const bool negated = !term.empty() && term.front() == '!';
-    if (negated) term.erase(0, 1);
-    if (term.empty()) refuse("has an empty term");
-    if (term.find('!') != std::string::npos) refuse("has the term '" + term + "', which is no pin");
-
-    if (!outputs.count(term)) {
-      if (!inputs.count(term)) refuse("names " + term + ", which is no input or output pin of the cell");
-      const auto found = literals.find(term);
-      if (found != literals.end() && found->second == negated) refuse("gives " + term + " both ways");
-      literals[term] = !negated;
-    }
-    if (star == std::string::npos) break;
-    start = star + 1;
+  int depth = 0;
+  for (const std::string& token : tokens) {
+    if (token == "(") ++depth;
+    if (token == ")" && --depth < 0) refuse("closes a parenthesis it never opened");
   }
+  if (depth != 0) refuse("leaves a parenthesis open");
+  if (!named) refuse("is empty");
+
+  // Conjunction
+  // term: [!] pin | ( conjunction ), and a conjunction is terms joined by '*'
+  Literals literals;
+  std::size_t position = 0;
+  auto is_pin = [&](const std::string& token) { return is_name_char(token.front()); };
+  std::function<void()> conjunction = [&]() {
+    while (true) {
+      const bool negated = position < tokens.size() && tokens[position] == "!";
+      if (negated) ++position;
+      if (position < tokens.size() && tokens[position] == "(") {
+        if (negated) refuse("negates a parenthesised term, which is no conjunction of pins");
+        ++position;
+        conjunction();
+        if (position == tokens.size()) refuse("leaves a parenthesis open");
+        ++position;
+      } else if (position < tokens.size() && is_pin(tokens[position])) {
+        const std::string& pin = tokens[position++];
+        if (!outputs.count(pin)) {
+          if (!inputs.count(pin)) refuse("names " + pin + ", which is no input or output pin of the cell");
+          const auto found = literals.find(pin);
+          if (found != literals.end() && found->second == negated) refuse("gives " + pin + " both ways");
+          literals[pin] = !negated;
+        }
+      } else {
+        refuse("has an empty term");
+      }
+      if (position == tokens.size() || tokens[position] == ")") return;
+      if (tokens[position] != "*")
+        refuse("has '" + tokens[position] + "' after " + tokens[position - 1] + ", where '*' or the end is expected");
+      ++position;
+    }
+  };
+  conjunction();
+  if (position != tokens.size()) refuse("closes a parenthesis it never opened");
   return literals;
 }
 

@@ -78,6 +78,8 @@ Trace Circuit::transient(const TransientOptions& options, const std::vector<doub
   record(0);
 
   double step = options.first_step;
+  double unchecked_cap = options.first_step;
+  double unclipped = step;
   int order = 1;
   int halvings = 0;
   long steps = 0;
@@ -99,6 +101,7 @@ Trace Circuit::transient(const TransientOptions& options, const std::vector<doub
       }
     double target = breakpoints[next_breakpoint];
     bool at_breakpoint = false;
+    unclipped = step;
     if (time + step >= target * (1 - 1e-12) || time + 1.01 * step > target) {
       step = target - time;
       at_breakpoint = true;
@@ -171,12 +174,15 @@ Trace Circuit::transient(const TransientOptions& options, const std::vector<doub
       next_breakpoint = std::min(next_breakpoint + 1, breakpoints.size() - 1);
       order = 1;
       // A history across the source's kink reads the kink as truncation error, so the error check starts again
-      // once enough points lie past it; until then the step stays below a tenth of the gap to the next one.
+      // once enough points lie past it. The two steps before that go unchecked, so both stay below a tenth of
+      // the step that led here and of the gap to the next breakpoint, as SPICE starts after a breakpoint.
       history.erase(history.begin(), history.end() - 1);
       double gap = breakpoints[next_breakpoint] - time;
-      if (gap > 0) step = std::min(step, 0.1 * gap + options.first_step);
+      unchecked_cap = std::max(options.first_step, 0.1 * (gap > 0 ? std::min(unclipped, gap) : unclipped));
+      step = std::min(step, unchecked_cap);
     } else {
       order = 2;
+      if (history.size() < 3) step = std::min(step, unchecked_cap);
     }
   }
   return trace;

@@ -138,7 +138,8 @@ Reference find_reference(const fs::path& corner, const nlohmann::json& manifest,
 }
 
 // TIMING SET-UP
-// The third slew and the fourth load of the mapping buffer's own grid, so that the set-up sits inside every table.
+// The third slew and the fourth load of the reference's mapping buffer, so that the set-up sits inside every
+// table and stays the same for every corner weighed against one reference, whatever that corner's own grid.
 TimingSetup timing_setup(const fs::path& liberty, const nlohmann::json& manifest, const std::set<std::string>& cells,
                          std::string& buffer) {
   buffer.clear();
@@ -290,7 +291,7 @@ int run_weigh(const WeighOptions& options) {
 
     // TIME AND POWER
     std::string buffer;
-    TimingSetup setup = timing_setup(liberty, manifest, common, buffer);
+    TimingSetup setup = timing_setup(reference_liberty, reference.manifest, common, buffer);
     fs::path sdf = staging.path() / (top + ".sdf");
     StaRequest own_request{liberty, mapped.netlist, top, setup, 0, staging.path() / "sta", templates / "sta" / "weigh.tcl",
                            sdf, corner};
@@ -343,7 +344,7 @@ int run_weigh(const WeighOptions& options) {
            << "## Set-up\n\n"
            << "| item | value |\n|---|---|\n"
            << "| clock | a virtual clock, input and output delays of 0 |\n"
-           << "| input slew | " << number(setup.input_slew_ps) << " ps, the third slew of " << buffer << "'s grid |\n"
+           << "| input slew | " << number(setup.input_slew_ps) << " ps, the third slew of the reference's " << buffer << " grid |\n"
            << "| output load | " << number(setup.output_load_ff) << " fF, the fourth load of the same grid |\n"
            << "| input activity | " << number(setup.activity) << " transitions a clock period, duty 0.5 |\n"
            << "| power period | " << fixed(own_run.common_period_ps, 3)

@@ -180,7 +180,15 @@ TEST_CASE("kit power: a condition that is no conjunction of the cell's pins fail
   CHECK_THAT(message("(A * )"), ContainsSubstring("has an empty term"));
   CHECK_THAT(message("((A)"), ContainsSubstring("leaves a parenthesis open"));
   CHECK_THAT(message("A)"), ContainsSubstring("closes a parenthesis it never opened"));
-  CHECK_THAT(message("A!B"), ContainsSubstring("the term 'A!B', which is no pin"));
+  CHECK_THAT(message("A!B"), ContainsSubstring("has '!' after A, where '*' or the end is expected"));
+
+  // blanks and parentheses are no operators
+  CHECK_THAT(message("A B"), ContainsSubstring("has 'B' after A"));
+  CHECK_THAT(message("A()"), ContainsSubstring("has '(' after A"));
+  CHECK_THAT(message("(!)A"), ContainsSubstring("has an empty term"));
+  CHECK_THAT(message("A (*) B"), ContainsSubstring("has '(' after A"));
+  CHECK_THAT(message("()B*A"), ContainsSubstring("has an empty term"));
+  CHECK_THAT(message("(A)(B)"), ContainsSubstring("has '(' after )"));
 }
 
 // BINS

@@ -58,6 +58,38 @@ TEST_CASE("RC step follows its exponential") {
   }
 }
 
+TEST_CASE("the steps after a ramp's breakpoints follow the exact RC response") {
+  // 0 V until 100 ps, 1 V at 101 ps, into 1 kohm and 1 fF (tau 1 ps)
+  Circuit circuit;
+  int input = circuit.node("in"), output = circuit.node("out");
+  circuit.add_source("v1", input, 0, Pwl{{100e-12, 101e-12}, {0, 1}});
+  circuit.add_resistor("r1", input, output, 1e3);
+  circuit.add_capacitor("c1", output, 0, 1e-15);
+  circuit.finalize(300);
+  TransientOptions options;
+  options.stop_time = 10e-9;
+  options.probe_nodes = {output};
+  Trace trace = circuit.transient(options);
+
+  // hand calculation: a ramp of slope 1 V/ps, then the exponential settling from the ramp's end
+  const double tau = 1e-12, start = 100e-12, end = 101e-12;
+  auto exact = [&](double t) {
+    if (t <= start) return 0.0;
+    auto ramp = [&](double u) { return (u - tau * (1 - std::exp(-u / tau))) / (end - start); };
+    if (t <= end) return ramp(t - start);
+    return 1 + (ramp(end - start) - 1) * std::exp(-(t - end) / tau);
+  };
+  double worst = 0;
+  int points_after_start = 0;
+  for (size_t k = 0; k < trace.time.size(); ++k) {
+    worst = std::max(worst, std::fabs(trace.voltages[0][k] - exact(trace.time[k])));
+    if (trace.time[k] > start && trace.time[k] < end + 5 * tau) ++points_after_start;
+  }
+  INFO("worst error " << worst << " V over " << points_after_start << " points in the edge");
+  CHECK(worst < 0.01);
+  CHECK(points_after_start > 10);
+}
+
 TEST_CASE("backward Euler then trapezoidal companion steps match their formulas") {
   Tolerances tolerances;
   tolerances.trtol = 1e30;  // error control off, so both steps keep the given size

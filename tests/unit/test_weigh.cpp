@@ -222,6 +222,40 @@ TEST_CASE("weigh of a library with delays times 0.9 and power unchanged scores b
   CHECK(objective[2] < 1);
 }
 
+TEST_CASE("the timing set-up comes from the reference's buffer grid, in both orders", "[library]") {
+  ScratchFolder scratch("weigh_setup");
+  fs::path plain = corner_copy(scratch.root / "plain");
+  fs::path moved = corner_copy(scratch.root / "moved", [](nlohmann::json& manifest) { manifest["corner"] = "L_tt_moved"; });
+
+  // BUFx2's third slew and fourth load moved in one copy, as a refined grid would move them
+  std::istringstream lines(read_text(library_file(moved)));
+  std::ostringstream out;
+  bool buffer = false;
+  int replaced_lines = 0;
+  for (std::string line; std::getline(lines, line);) {
+    if (line.find("cell (") != std::string::npos) buffer = line.find("cell (BUFx2_ASAP7_75t_L)") != std::string::npos;
+    if (buffer && line.find("index_1 (\"5, 10, 20, 40,") != std::string::npos) {
+      line = replaced(line, "5, 10, 20, 40,", "5, 10, 25, 40,");
+      ++replaced_lines;
+    }
+    if (buffer && line.find("index_2 (\"1.44, 2.88, 5.76, 11.52,") != std::string::npos) {
+      line = replaced(line, "5.76, 11.52,", "5.76, 12.5,");
+      ++replaced_lines;
+    }
+    out << line << "\n";
+  }
+  REQUIRE(replaced_lines > 0);
+  std::ofstream(library_file(moved)) << out.str();
+
+  REQUIRE(weigh_run(moved, {"--reference", plain.string()}).status == 0);
+  std::string report = read_text(moved / "weigh/report.md");
+  CHECK_THAT(report, ContainsSubstring("| input slew | 20 ps") && ContainsSubstring("| output load | 11.52 fF"));
+
+  REQUIRE(weigh_run(plain, {"--reference", moved.string()}).status == 0);
+  report = read_text(plain / "weigh/report.md");
+  CHECK_THAT(report, ContainsSubstring("| input slew | 25 ps") && ContainsSubstring("| output load | 12.5 fF"));
+}
+
 TEST_CASE("weigh keeps a cell that one library lacks out of the mapping, in both orders", "[library]") {
   ScratchFolder scratch("weigh_one_library");
   fs::path full = corner_copy(scratch.root / "full");

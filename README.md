@@ -5,7 +5,7 @@ refin rebuilds ASAP7 standard-cell library corners from BSIM-CMG parameters. It 
 The solver is modified nodal analysis with Newton iteration, backward Euler on the first step and after every source breakpoint, trapezoidal integration elsewhere, step control from the truncation error of the node charges, and KLU for the sparse solves. Every limit is a count (100 Newton iterations a step, 200,000 steps a transient, 10 rejected steps in a row).
 
 - Newton converges when every node update lies within reltol of the node's value plus vntol, as SPICE judges OSDI devices; a device none of whose nodes moved since its last evaluation loads that evaluation again.
-- The truncation error takes SPICE's constants (half the second divided difference of the charge times the step for backward Euler, a twelfth of the third times the step squared for trapezoidal). Its history starts again at every source breakpoint, where the step stays below a tenth of the gap to the next breakpoint until enough points lie past it.
+- The truncation error takes SPICE's constants (half the second divided difference of the charge times the step for backward Euler, a twelfth of the third times the step squared for trapezoidal). Its history starts again at every source breakpoint. The two steps that follow, before enough points lie past the breakpoint for the error check, stay below a tenth of both the step that reached it and the gap to the next one, as SPICE starts after a breakpoint.
 - The measured output moves at most 2.5 % of VDD a step at its last slope, and a step that moves it past twice that is taken again, so a fast output under a slow input gets its own points.
 - Each input state's operating point is solved once per cell and bench, from the nearest state already solved.
 
@@ -101,7 +101,7 @@ build/refin weigh --design tests/cases/mac4.v --lib lib/ --lambda 10
 
 maps a design onto the corner's library with Yosys and ABC (`templates/yosys/map.ys`), times the mapped netlist and estimates its power with OpenSTA (`templates/sta/weigh.tcl`), and scores the corner by the cell contributions and the weighted objective of the Orthrus paper (sections III-C and III-D). `tests/cases/mac4.v` is a 4x4 multiply-accumulate (y = a b + c, a Wallace tree of full and half adders and a Sklansky adder), proven equal to a b + c over all 65,536 inputs by a unit test.
 
-- The timing set-up is a virtual clock with input and output delays of 0, the third slew and fourth load of the buffer's grid, and an input activity of 0.1 transitions a clock period. The worst delay of any path through an instance is the clock period less the worst slack at its output.
+- The timing set-up is a virtual clock with input and output delays of 0, the third slew and fourth load of the reference's buffer grid, and an input activity of 0.1 transitions a clock period. Every corner weighed against one reference is timed under the same set-up, whatever its own grid. The worst delay of any path through an instance is the clock period less the worst slack at its output.
 - w_g = exp(lambda D_g) with D_g in ns, w_c of delay is the share of type c in the sum of w_g, and w_c of power is its share of the instance power. The exponent is taken after subtracting the largest, so it stays finite for any lambda.
 - The one mapped netlist is timed with this corner's library and with a reference's. norm_delay(c) and norm_power(c) are the ratios of c's mean arc delay and instance power, and y = W_delay Delay(C) + W_power Power(C) with `--weights` (0.5,0.5 when not given; no direction analysis sets them yet).
 - Power is taken for both corners at one clock period, the reference's critical path delay, and each corner's power at its own critical path delay is reported beside it without entering y.
