@@ -105,32 +105,44 @@ DropOutcome drop_cells(const DropRequest& request) {
     missed.insert(miss.cell);
   }
 
-  // UNCHECKED LIBRARY
-  // The first drop keeps the library as refin corner wrote it; a later one leaves that copy alone.
-  fs::path unchecked = request.corner / (library_name + ".lib.unchecked");
-  if (!fs::exists(unchecked)) fs::copy_file(library_path, unchecked);
-
   cells.erase(std::remove_if(cells.begin(), cells.end(),
                              [&](const liberty::Cell& cell) { return missed.count(cell.name) > 0; }),
               cells.end());
+  nlohmann::json& mapping = manifest["mapping"];
   if (!manifest.contains("dropped")) manifest["dropped"] = nlohmann::json::array();
-  for (const Miss& miss : request.misses)
-    manifest["dropped"].push_back({{"cell", miss.cell}, {"by", request.by}, {"reason", miss.reason}, {"replacement", nullptr}});
+  for (const Miss& miss : request.misses) {
+    nlohmann::json entry = {{"cell", miss.cell}, {"by", request.by}, {"reason", miss.reason}, {"replacement", nullptr}};
+    for (const auto& [wanted, cell] : mapping.items())
+      if (cell.is_string() && cell.get<std::string>() == miss.cell) entry["mapped_as"] = wanted;
+    manifest["dropped"].push_back(entry);
+  }
 
   // STAND-INS
+  // Nothing in the corner folder changes until every trial has run, so that a trial that cannot run leaves the
+  // corner as it was.
   std::string suffix = "_ASAP7_75t_" + manifest.at("flavour").get<std::string>();
-  nlohmann::json& mapping = manifest["mapping"];
   std::unique_ptr<cli::PartialFolder> work;
+  std::vector<fs::path> netlists;
+  std::vector<std::pair<std::string, std::string>> cell_notes;
+  auto stand_in = [&](const std::string& wanted, const std::string& name) {
+    mapping[wanted] = name;
+    for (nlohmann::json& entry : manifest["dropped"])
+      if (entry.value("mapped_as", std::string()) == wanted && entry.value("replacement", nlohmann::json()).is_null())
+        entry["replacement"] = name;
+  };
   for (const auto& [wanted, candidates] : cli::mapping_stand_ins()) {
     if (!mapping.contains(wanted)) continue;
     std::string current = mapping[wanted].is_string() ? mapping[wanted].get<std::string>() : "";
     if (!current.empty() && !missed.count(current)) continue;
 
     mapping[wanted] = nullptr;
+    // no cell left, so no library for a stand-in to join
+    if (cells.empty()) continue;
     for (const std::string& candidate : candidates) {
       std::string name = candidate + suffix;
       if (std::any_of(cells.begin(), cells.end(), [&](const liberty::Cell& cell) { return cell.name == name; })) {
-        mapping[wanted] = name;
+        stand_in(wanted, name);
+        outcome.notes.push_back(name + " stands in for " + wanted + suffix + ", already in the library.");
         break;
       }
       if (contains(manifest["dropped"], name) || contains(manifest.value("left_out", nlohmann::json::array()), name))
@@ -152,24 +164,34 @@ DropOutcome drop_cells(const DropRequest& request) {
       build.jobs = request.jobs;
       build.refine_rounds = manifest.value("refine_rounds", 2);
       std::cerr << "refin: trying " << name << " in place of " << wanted << suffix << "\n";
+      ReplayOptions check;
+      check.folder = trial.string();
+      check.templates = request.templates;
+      check.jobs = request.jobs;
+      check.shift = false;
+      check.drop_misses = false;
+
+      // A candidate that misses is passed over, but a trial that cannot run stops the drop, because a missing
+      // tool says nothing of the candidate.
+      int built = 0, checked = 0;
       try {
-        if (cli::run_corner(build) != 0) {
-          outcome.notes.push_back(name + " was left out of its own corner run, so it stands in for nothing.");
-          continue;
-        }
-        ReplayOptions check;
-        check.folder = trial.string();
-        check.templates = request.templates;
-        check.jobs = request.jobs;
-        check.shift = false;
-        check.drop_misses = false;
-        if (run_replay(check) != 0) {
-          outcome.notes.push_back(name + " missed its own check, so it stands in for nothing (" +
-                                  (trial / "check" / "report.md").string() + " is removed with the run).");
-          continue;
-        }
+        built = cli::run_corner(build);
+        if (built == 0) checked = run_replay(check);
+      } catch (const cli::NoCellPassed&) {
+        built = 2;
       } catch (const std::exception& error) {
-        outcome.notes.push_back(name + " could not stand in: " + error.what());
+        throw std::runtime_error("the trial of " + name + " could not run, so the corner is left as it was: " +
+                                 error.what());
+      }
+      if (checked == 3)
+        throw std::runtime_error("the check of " + name + " could not run, so the corner is left as it was");
+      if (built != 0) {
+        outcome.notes.push_back(name + " was left out of its own corner run, so it stands in for nothing.");
+        continue;
+      }
+      if (checked != 0) {
+        outcome.notes.push_back(name + " missed its own check, so it stands in for nothing (" +
+                                (trial / "check" / "report.md").string() + " is removed with the run).");
         continue;
       }
 
@@ -177,17 +199,23 @@ DropOutcome drop_cells(const DropRequest& request) {
       liberty::Group trial_library =
           liberty::read_file((trial / (trial_manifest.at("library").get<std::string>() + ".lib")).string());
       for (liberty::Cell& cell : liberty::read_cells(trial_library)) cells.push_back(cell);
-      fs::copy_file(trial / "netlists" / (name + ".sp"), request.corner / "netlists" / (name + ".sp"),
-                    fs::copy_options::overwrite_existing);
+      netlists.push_back(trial / "netlists" / (name + ".sp"));
       manifest["cells"][name] = trial_manifest.at("cells").at(name);
-      mapping[wanted] = name;
-      for (nlohmann::json& entry : manifest["dropped"])
-        if (entry.value("cell", std::string()) == current) entry["replacement"] = name;
+      for (const nlohmann::json& note : manifest["cells"][name].value("notes", nlohmann::json::array()))
+        cell_notes.push_back({name, note.get<std::string>()});
+      stand_in(wanted, name);
       outcome.notes.push_back(name + " stands in for " + wanted + suffix + ", characterised and checked at this corner.");
       break;
     }
     if (mapping[wanted].is_null()) outcome.notes.push_back("No stand-in from the kit passed for " + wanted + suffix + ".");
   }
+
+  // UNCHECKED LIBRARY AND STAND-IN NETLISTS
+  // The first drop keeps the library as refin corner wrote it; a later one leaves that copy alone.
+  fs::path unchecked = request.corner / (library_name + ".lib.unchecked");
+  if (!fs::exists(unchecked)) fs::copy_file(library_path, unchecked);
+  for (const fs::path& netlist : netlists)
+    fs::copy_file(netlist, request.corner / "netlists" / netlist.filename(), fs::copy_options::overwrite_existing);
 
   // LIBRARY AND MANIFEST
   std::string left_out;
@@ -213,6 +241,10 @@ DropOutcome drop_cells(const DropRequest& request) {
   report << "\n## Left out after the run\n\n| cell | by | reason |\n|---|---|---|\n";
   for (const Miss& miss : request.misses) report << "| " << miss.cell << " | " << request.by << " | " << miss.reason << " |\n";
   for (const std::string& note : outcome.notes) report << "\n" << note << "\n";
+  if (!cell_notes.empty()) {
+    report << "\n## Cell notes of the stand-ins\n\n| cell | note |\n|---|---|\n";
+    for (const auto& [cell, note] : cell_notes) report << "| " << cell << " | " << cell_text(note) << " |\n";
+  }
   if (!outcome.library_left) report << "\nNo cell is left, so no library is written; the unchecked one is kept as `"
                                     << unchecked.filename().string() << "`.\n";
   return outcome;

@@ -229,7 +229,7 @@ int run_corner(const CornerOptions& options) {
     }
   }
 
-  if (library.cells.empty()) throw std::runtime_error("no cell passed; nothing written");
+  if (library.cells.empty()) throw NoCellPassed("no cell passed; nothing written");
 
   // LIBERTY, MANIFEST AND REPORT
   std::ofstream(partial / (library_name + ".lib")) << liberty::write(library, *header);

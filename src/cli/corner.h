@@ -1,5 +1,6 @@
 #pragma once
 
+#include <stdexcept>
 #include <string>
 #include <utility>
 #include <vector>
@@ -35,6 +36,11 @@ KitFiles kit_files(const Flavour& flavour, const std::string& process);
 
 // The cells that ABC needs, each with the kit cells that may stand in for it, in the order they are tried.
 const std::vector<std::pair<std::string, std::vector<std::string>>>& mapping_stand_ins();
+
+// Thrown by run_corner when every cell was left out, apart from a run that could not start.
+struct NoCellPassed : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
 
 // Builds the corner folder; returns the process exit status.
 int run_corner(const CornerOptions& options);

@@ -229,3 +229,126 @@ TEST_CASE("refin check drops the cell of a planted miss, a stand-in takes its pl
   INFO(again.output);
   CHECK(again.status == 0);
 }
+
+TEST_CASE("a corner whose every cell is dropped, BUFx2 and NAND2x1 among them, seeks no stand-in and keeps no library",
+          "[library]") {
+  ScratchFolder scratch("drop_all_mapped");
+  fs::path corner = corner_copy(scratch.root / "L_tt", [](nlohmann::json& manifest) { manifest["refine_rounds"] = 0; });
+  std::vector<std::string> kept{"INVx8_ASAP7_75t_L", "MAJx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "NAND2x1_ASAP7_75t_L"};
+  keep_only(corner, kept);
+  std::vector<std::string> arguments{"drop", corner.string()};
+  arguments.insert(arguments.end(), kept.begin(), kept.end());
+  arguments.insert(arguments.end(), {"--reason", "x"});
+  RefinRun run = run_refin({}, arguments);
+  INFO(run.output);
+  CHECK(run.status == 1);
+  CHECK_THAT(run.output, ContainsSubstring("no library is left"));
+  CHECK_THAT(run.output, !ContainsSubstring("trying"));
+  CHECK_FALSE(fs::exists(library_file(corner)));
+  for (const auto& entry : fs::directory_iterator(corner)) CHECK(entry.path().extension() != ".lib");
+  nlohmann::json manifest = nlohmann::json::parse(file_text(corner / "corner.json"));
+  CHECK(manifest["mapping"]["BUFx2"].is_null());
+  CHECK(manifest["mapping"]["NAND2x1"].is_null());
+  for (const nlohmann::json& entry : manifest.at("dropped")) CHECK(entry["replacement"].is_null());
+}
+
+TEST_CASE("a stand-in already in the library is recorded as the dropped cell's replacement, and the note says so",
+          "[library]") {
+  ScratchFolder scratch("drop_in_library");
+  // BUFx3 left out of the corner, so the search comes to BUFx4, which the library holds
+  fs::path corner = corner_copy(scratch.root / "L_tt", [](nlohmann::json& manifest) {
+    manifest["left_out"].push_back({{"cell", "BUFx3_ASAP7_75t_L"}, {"reason", "a planted reason"}});
+  });
+  REQUIRE(holds(cells_in(library_file(corner)), "BUFx4_ASAP7_75t_L"));
+  RefinRun run = run_refin({}, {"drop", corner.string(), "BUFx2_ASAP7_75t_L", "--reason", "a planted reason"});
+  INFO(run.output);
+  REQUIRE(run.status == 0);
+  CHECK_THAT(run.output, !ContainsSubstring("trying"));
+
+  nlohmann::json manifest = nlohmann::json::parse(file_text(corner / "corner.json"));
+  CHECK(manifest["mapping"]["BUFx2"] == "BUFx4_ASAP7_75t_L");
+  REQUIRE(manifest.at("dropped").size() == 1);
+  CHECK(manifest["dropped"][0]["replacement"] == "BUFx4_ASAP7_75t_L");
+  std::string note = "BUFx4_ASAP7_75t_L stands in for BUFx2_ASAP7_75t_L, already in the library.";
+  CHECK_THAT(run.output, ContainsSubstring(note));
+  CHECK_THAT(file_text(corner / "report.md"), ContainsSubstring(note));
+}
+
+TEST_CASE("a stand-in that a later drop finds replaces the cell of an earlier drop that found none", "[library]") {
+  ScratchFolder scratch("drop_later");
+  fs::path corner = corner_copy(scratch.root / "L_tt", [](nlohmann::json& manifest) {
+    manifest["refine_rounds"] = 0;
+    for (const char* cell : {"NAND2xp5_ASAP7_75t_L", "NAND2x1p5_ASAP7_75t_L"})
+      manifest["left_out"].push_back({{"cell", cell}, {"reason", "a planted reason"}});
+  });
+
+  // NAND2x2, the last candidate, goes with NAND2x1, so the first drop finds no stand-in
+  RefinRun first = run_refin(
+      {}, {"drop", corner.string(), "NAND2x1_ASAP7_75t_L", "NAND2x2_ASAP7_75t_L", "--reason", "a planted reason"});
+  INFO(first.output);
+  REQUIRE(first.status == 0);
+  nlohmann::json manifest = nlohmann::json::parse(file_text(corner / "corner.json"));
+  REQUIRE(manifest["mapping"]["NAND2x1"].is_null());
+  REQUIRE(manifest["dropped"][0]["replacement"].is_null());
+
+  // NAND2xp5 back in the kit's reach, and a second drop of a cell that stands in for nothing
+  manifest["left_out"].erase(std::remove_if(manifest["left_out"].begin(), manifest["left_out"].end(),
+                                            [](const nlohmann::json& entry) {
+                                              return entry["cell"] == "NAND2xp5_ASAP7_75t_L";
+                                            }),
+                             manifest["left_out"].end());
+  std::ofstream(corner / "corner.json") << manifest.dump(2);
+  RefinRun second = run_refin({}, {"drop", corner.string(), "MAJx2_ASAP7_75t_L", "--reason", "a planted reason"});
+  INFO(second.output);
+  REQUIRE(second.status == 0);
+
+  manifest = nlohmann::json::parse(file_text(corner / "corner.json"));
+  CHECK(manifest["mapping"]["NAND2x1"] == "NAND2xp5_ASAP7_75t_L");
+  REQUIRE(manifest.at("dropped").size() == 3);
+  CHECK(manifest["dropped"][0]["cell"] == "NAND2x1_ASAP7_75t_L");
+  CHECK(manifest["dropped"][0]["replacement"] == "NAND2xp5_ASAP7_75t_L");
+  // NAND2x2 and MAJx2 held no mapping, so nothing replaces them
+  CHECK(manifest["dropped"][1]["replacement"].is_null());
+  CHECK(manifest["dropped"][2]["replacement"].is_null());
+  CHECK(holds(cells_in(library_file(corner)), "NAND2xp5_ASAP7_75t_L"));
+}
+
+TEST_CASE("the cell notes of a stand-in that a drop brings in reach report.md as they reach corner.json",
+          "[library]") {
+  ScratchFolder scratch("drop_notes");
+  fs::path corner = corner_copy(scratch.root / "L_tt", [](nlohmann::json& manifest) { manifest["refine_rounds"] = 0; });
+  keep_only(corner, {"INVx8_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "NAND2x1_ASAP7_75t_L"});
+  RefinRun run = run_refin({}, {"drop", corner.string(), "NAND2x1_ASAP7_75t_L", "--reason", "a planted reason"});
+  INFO(run.output);
+  REQUIRE(run.status == 0);
+
+  nlohmann::json manifest = nlohmann::json::parse(file_text(corner / "corner.json"));
+  REQUIRE(manifest["mapping"]["NAND2x1"] == "NAND2xp5_ASAP7_75t_L");
+  const nlohmann::json& notes = manifest["cells"]["NAND2xp5_ASAP7_75t_L"]["notes"];
+  REQUIRE_FALSE(notes.empty());
+  std::string report = file_text(corner / "report.md");
+  for (const nlohmann::json& note : notes)
+    CHECK_THAT(report, ContainsSubstring("| NAND2xp5_ASAP7_75t_L | " + note.get<std::string>() + " |"));
+}
+
+TEST_CASE("a stand-in trial that cannot run stops the drop with status 3 and leaves the corner as it was",
+          "[library]") {
+  ScratchFolder scratch("drop_cannot_run");
+  fs::path corner = corner_copy(scratch.root / "L_tt", [](nlohmann::json& manifest) { manifest["refine_rounds"] = 0; });
+  keep_only(corner, {"INVx8_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "NAND2x1_ASAP7_75t_L"});
+  // a report, as refin corner leaves one
+  std::ofstream(corner / "report.md") << "# Corner L_tt\n";
+  std::string before = state_of(corner) + file_text(corner / "report.md");
+  fs::create_directories(scratch.root / "empty");
+
+  // no ngspice on PATH, so the check of NAND2xp5 cannot run
+  RefinRun run = run_refin({"PATH=" + (scratch.root / "empty").string()},
+                           {"drop", corner.string(), "NAND2x1_ASAP7_75t_L", "--reason", "a planted reason"});
+  INFO(run.output);
+  CHECK(run.status == 3);
+  std::string last = run.output.substr(run.output.rfind('\n', run.output.size() - 2) + 1);
+  CHECK_THAT(last, ContainsSubstring("refin: drop could not run"));
+  CHECK_THAT(last, ContainsSubstring("ngspice is not on PATH"));
+  CHECK(state_of(corner) + file_text(corner / "report.md") == before);
+  CHECK_FALSE(fs::exists(library_file(corner).string() + ".unchecked"));
+}

@@ -48,7 +48,7 @@ The folder is built beside its target (`L_tt.partial.<pid>`) and renamed into pl
 
 `lib/` and `lib` are the same target. An interrupted run (SIGINT, SIGTERM, SIGHUP) removes its partial folder and ends its ngspice runs, and a later run removes partial folders whose process is gone. A cell that fails is left out of the library and named in the report, and the command then exits with status 2.
 
-A cell that misses a bound after the run leaves the library too. `refin check` writes the library again without every cell that missed a gated class, names each in `check/report.md`, `report.md` and `corner.json` (`dropped`, with the class, point and measured error of its worst miss), and exits 1. `refin drop lib/ CELL... --reason TEXT` does the same for a miss that another tool found, such as a signoff arcs item, with that tool's finding as the reason. The library as refin corner wrote it is kept as `<library>.lib.unchecked`, which no tool reads as a library. A dropped BUFx2 or NAND2x1 (or its stand-in) is replaced by the first stand-in from the kit that passes both its own corner run and its own check at this corner. When every cell is dropped, no library is left and the command exits 1. `refin weigh` refuses a corner that lost a cell with nothing in its place, naming it.
+A cell that misses a bound after the run leaves the library too. `refin check` writes the library again without every cell that missed a gated class, names each in `check/report.md`, `report.md` and `corner.json` (`dropped`, with the class, point and measured error of its worst miss), and exits 1. `refin drop lib/ CELL... --reason TEXT` does the same for a miss that another tool found, such as a signoff arcs item, with that tool's finding as the reason. The library as refin corner wrote it is kept as `<library>.lib.unchecked`, which no tool reads as a library. A dropped BUFx2 or NAND2x1 (or its stand-in) is replaced by the first stand-in from the kit that the library already holds or that passes both its own corner run and its own check at this corner. That stand-in becomes the replacement of every dropped cell that held the same place in the mapping (`mapped_as` in `dropped`), the report says whether it was already in the library, and the cell notes of one brought in reach `report.md` as well as `corner.json`. A stand-in whose trial cannot run, for want of ngspice for example, stops the drop or check with status 3 and leaves the corner as it was, because a missing tool says nothing of the candidate. When every cell is dropped, no stand-in is sought, no library is left and the command exits 1. `refin weigh` refuses a corner that lost a cell with nothing in its place, naming it.
 
 Each cell carries NLDM delay and slew, internal power per arc and rail, hidden power on input pins whose toggle leaves the output still (split by state), leakage per input state and pin capacitance. Each rail's energy is half of that rail's charge times VDD over the window, less its leakage over the same window, less C_load VDD^2 on the edge where that rail moves the load, as the shipped tables book it. The window opens when the input leaves its rail and closes once the integrated energy moves less than 0.005 fJ over one input slew, or at the last 90 % crossing plus 20 slews.
 
