@@ -239,7 +239,7 @@ DropOutcome drop_cells(const DropRequest& request) {
   // CORNER REPORT
   std::ofstream report(request.corner / "report.md", std::ios::app);
   report << "\n## Left out after the run\n\n| cell | by | reason |\n|---|---|---|\n";
-  for (const Miss& miss : request.misses) report << "| " << miss.cell << " | " << request.by << " | " << miss.reason << " |\n";
+  for (const Miss& miss : request.misses) report << "| " << miss.cell << " | " << request.by << " | " << cell_text(miss.reason) << " |\n";
   for (const std::string& note : outcome.notes) report << "\n" << note << "\n";
   if (!cell_notes.empty()) {
     report << "\n## Cell notes of the stand-ins\n\n| cell | note |\n|---|---|\n";

@@ -154,7 +154,7 @@ TEST_CASE("refin drop takes two cells out with their reason, and weigh refuses w
   ScratchFolder scratch("drop_two");
   fs::path corner = corner_copy(scratch.root / "L_tt");
   const size_t built = cells_in(library_file(corner)).size();
-  std::string reason = "signoff arcs: delay between grid points past 5 % (a planted reason)";
+  std::string reason = "signoff arcs | delay between grid points past 5 % (a planted reason)";
   RefinRun run =
       run_refin({}, {"drop", corner.string(), "MAJx2_ASAP7_75t_L", "AO21x1_ASAP7_75t_L", "--reason", reason});
   INFO(run.output);
@@ -171,6 +171,8 @@ TEST_CASE("refin drop takes two cells out with their reason, and weigh refuses w
   CHECK(manifest["dropped"][0]["reason"] == reason);
   CHECK(manifest["dropped"][1]["replacement"].is_null());
   CHECK(sta_reading(library_file(corner), scratch.root).empty());
+  CHECK_THAT(file_text(corner / "report.md"),
+             ContainsSubstring("| MAJx2_ASAP7_75t_L | refin drop | signoff arcs \\| delay between grid points"));
 
   RefinRun weigh = run_refin({}, {"weigh", "--design", project_path("tests/cases/mac4.v"), "--lib", corner.string()});
   CHECK(weigh.status == 3);
