@@ -5,9 +5,11 @@
 
 #include <algorithm>
 #include <cstring>
+#include <fstream>
 #include <iostream>
 #include <mutex>
 #include <set>
+#include <stdexcept>
 #include <thread>
 
 namespace fs = std::filesystem;
@@ -16,7 +18,8 @@ namespace refin::cli {
 
 namespace {
 
-std::mutex registry_mutex;
+// recursive, so that a folder is released while the interrupts are held
+std::recursive_mutex registry_mutex;
 std::set<pid_t> children;
 std::set<fs::path> removed_paths;
 
@@ -30,7 +33,7 @@ sigset_t interrupt_signals() {
 }
 
 void on_interrupt(int signal_number) {
-  std::lock_guard<std::mutex> lock(registry_mutex);
+  std::lock_guard<std::recursive_mutex> lock(registry_mutex);
   for (pid_t child : children) ::kill(child, SIGKILL);
   std::cerr << "refin: interrupted by SIG" << ::sigabbrev_np(signal_number);
   for (const fs::path& path : removed_paths) {
@@ -60,16 +63,33 @@ void install_interrupt_handler() {
 }
 
 void remove_on_interrupt(const fs::path& path) {
-  std::lock_guard<std::mutex> lock(registry_mutex);
+  std::lock_guard<std::recursive_mutex> lock(registry_mutex);
   removed_paths.insert(path);
 }
 
 void keep_on_interrupt(const fs::path& path) {
-  std::lock_guard<std::mutex> lock(registry_mutex);
+  std::lock_guard<std::recursive_mutex> lock(registry_mutex);
   removed_paths.erase(path);
 }
 
-PartialFolder::PartialFolder(const fs::path& path) : path_(path) { remove_on_interrupt(path_); }
+InterruptsHeld::InterruptsHeld() { registry_mutex.lock(); }
+
+InterruptsHeld::~InterruptsHeld() { registry_mutex.unlock(); }
+
+PartialFolder::PartialFolder(const fs::path& path) : path_(path) {
+  remove_on_interrupt(path_);
+  std::error_code error;
+  fs::create_directories(path_, error);
+  std::ofstream marker(path_ / kPartialMarker);
+  marker << ::getpid() << "\n";
+  marker.close();
+  if (error || !marker) {
+    std::string reason = error ? error.message() : "its marker file cannot be written";
+    fs::remove_all(path_, error);
+    keep_on_interrupt(path_);
+    throw std::runtime_error("cannot make " + path_.string() + ": " + reason);
+  }
+}
 
 PartialFolder::~PartialFolder() {
   if (!held_) return;
@@ -85,7 +105,7 @@ void PartialFolder::release() {
 }
 
 pid_t start_child(const std::function<void()>& start_in_child) {
-  std::lock_guard<std::mutex> lock(registry_mutex);
+  std::lock_guard<std::recursive_mutex> lock(registry_mutex);
   sigset_t none;
   sigemptyset(&none);
   pid_t child = ::fork();
@@ -100,7 +120,7 @@ pid_t start_child(const std::function<void()>& start_in_child) {
 }
 
 void child_ended(pid_t child) {
-  std::lock_guard<std::mutex> lock(registry_mutex);
+  std::lock_guard<std::recursive_mutex> lock(registry_mutex);
   children.erase(child);
 }
 

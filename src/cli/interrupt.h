@@ -12,7 +12,10 @@ namespace refin::cli {
 // signal. Call it before any other thread starts.
 void install_interrupt_handler();
 
-// A folder that is removed when the run is interrupted or fails, until it is released.
+// A folder that is removed when the run is interrupted or fails, until it is released. It is made with a
+// marker file in it, by which a later run knows the folder as refin's.
+inline constexpr const char* kPartialMarker = ".refin_partial";
+
 class PartialFolder {
  public:
   explicit PartialFolder(const std::filesystem::path& path);
@@ -26,6 +29,16 @@ class PartialFolder {
  private:
   std::filesystem::path path_;
   bool held_ = true;
+};
+
+// Holds the interrupt clean-up off while it lives, so that folders renamed into place are never removed
+// half way. An interrupt meanwhile is handled once it ends.
+class InterruptsHeld {
+ public:
+  InterruptsHeld();
+  ~InterruptsHeld();
+  InterruptsHeld(const InterruptsHeld&) = delete;
+  InterruptsHeld& operator=(const InterruptsHeld&) = delete;
 };
 
 // A file or folder removed on an interrupt, such as a lock file, until it is kept.

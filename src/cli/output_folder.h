@@ -39,7 +39,8 @@ class CornerLock {
 // "<name>.partial.<pid>" beside the target
 std::filesystem::path partial_path(const std::filesystem::path& target);
 
-// Removes "<name>.partial.<pid>" and "<name>.old.<pid>" folders beside the target whose process is gone.
+// Removes "<name>.partial.<pid>" and "<name>.old.<pid>" folders beside the target that refin wrote and whose
+// process is gone.
 void remove_stale(const std::filesystem::path& target);
 
 // Keeps the partial folder of a failed run as "<name>.failed" beside the target, in place of an earlier one, so
@@ -47,7 +48,8 @@ void remove_stale(const std::filesystem::path& target);
 std::string keep_failed(PartialFolder& partial, const std::filesystem::path& target, std::string message);
 
 // Moves an earlier target aside, renames the partial folder onto it and removes the earlier one. When the
-// earlier target cannot be moved, the partial folder is kept and the error names it.
+// earlier target cannot be moved, or is a corner that now holds files refin did not write, the partial folder
+// is kept and the error names it.
 void put_in_place(PartialFolder& partial, const std::filesystem::path& target);
 
 }  // namespace refin::cli

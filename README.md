@@ -39,14 +39,16 @@ The contacted poly pitch rule Lg + 2 Lext + Lct = 54 nm is enforced: lct_nm is d
 | `report.md` | a short table of transients, grid and probe results per cell |
 | `power.md`, `reference.md` | the comparisons with the kit, written by `tests/run` |
 
-The folder is built beside its target (`L_tt.partial.<pid>`) and renamed into place when the run ends. `-o` takes a folder that does not exist yet, or a corner that refin wrote earlier (its `corner.json` names `refin corner` as its writer), which the new run then replaces together with its own `check/`, `weigh/` and report files. Everything else is refused before any transient runs, with a one-line reason and nothing changed:
+The folder is built beside its target (`L_tt.partial.<pid>`) and renamed into place when the run ends. `-o` takes a folder that does not exist yet, or a corner that refin wrote earlier (its `corner.json` names `refin corner` as its writer), which the new run then replaces together with its own `check/`, `weigh/` and report files. Those folders may hold only the files that refin check, refin weigh and refin map write there, and `netlists/` only the netlists of the cells that `corner.json` names. Everything else is refused before any transient runs, with a one-line reason and nothing changed:
 
-- a file, a folder that refin did not write as a corner, or a corner that holds files refin did not write (a user's `notes.txt`), naming them;
+- a file, a folder that refin did not write as a corner, or a corner that holds files refin did not write (a user's `notes.txt`, `check/notes.txt` or `netlists/my_testbench.sp`), naming them;
 - the current folder, a folder that holds it, the root and a symbolic link;
-- a corner that this user cannot remove;
-- a corner that another refin run (corner, check) holds at the moment, by its lock file `.L_tt.lock` beside it.
+- a corner that this user cannot remove, including one of another user in a sticky folder such as `/tmp`;
+- a corner that another refin run (corner, check) holds at the moment, by its lock file `.L_tt.lock` beside it, and a lock file that is a symbolic link.
 
-`lib/` and `lib` are the same target. An interrupted run (SIGINT, SIGTERM, SIGHUP) removes its partial folder and ends its ngspice runs, and a later run removes partial folders whose process is gone. A cell that fails is left out of the library and named in the report, and the command then exits with status 2.
+The old corner is looked at again just before it is moved aside. When files that refin did not write have appeared in it during the run, the old corner is left as it was, the finished run is kept as `L_tt.partial.<pid>`, and the command names both and exits 1.
+
+`lib/` and `lib` are the same target. An interrupted run (SIGINT, SIGTERM, SIGHUP) removes its partial folder and ends its ngspice runs. An interrupt that comes while the finished run is renamed into place waits until the rename is done, so the target always holds the old corner or the new one. A later run removes the partial folders of runs that are gone, which refin marks with a `.refin_partial` file, and the old corners they moved aside as `L_tt.old.<pid>` when these hold only refin's files. Any other folder of such a name, such as a user's backup, is left alone. A cell that fails is left out of the library and named in the report, and the command then exits with status 2.
 
 A cell that misses a bound after the run leaves the library too. `refin check` writes the library again without every cell that missed a gated class, names each in `check/report.md`, `report.md` and `corner.json` (`dropped`, with the class, point and measured error of its worst miss), and exits 1. `refin drop lib/ CELL... --reason TEXT` does the same for a miss that another tool found, such as a signoff arcs item, with that tool's finding as the reason. The library as refin corner wrote it is kept as `<library>.lib.unchecked`, which no tool reads as a library. A dropped BUFx2 or NAND2x1 (or its stand-in) is replaced by the first stand-in from the kit that passes both its own corner run and its own check at this corner. When every cell is dropped, no library is left and the command exits 1. `refin weigh` refuses a corner that lost a cell with nothing in its place, naming it.
 
