@@ -208,6 +208,13 @@ int run_replay(const ReplayOptions& options) {
     if (!fs::is_regular_file(fs::path(options.templates) / deck))
       throw std::runtime_error("deck template " + (fs::path(options.templates) / deck).string() + " not found");
   require_ngspice();
+  if (options.drop_misses) {
+    // The drop reads the kit's header only after every ngspice run, so a header that moved is refused here.
+    fs::path header = manifest.at("kit").at("header").get<std::string>();
+    if (!fs::is_regular_file(header) || !std::ifstream(header))
+      throw std::runtime_error("the kit header " + header.string() + " that " + manifest_path.string() +
+                               " names cannot be read");
+  }
 
   measure::Conditions conditions = measure::read_conditions(library);
   std::shared_ptr<const osdi::Module> module =
@@ -486,11 +493,7 @@ int run_replay(const ReplayOptions& options) {
   std::vector<ClassResult> classes = classify(read);
   bool pass = std::all_of(classes.begin(), classes.end(), [](const ClassResult& c) { return c.pass; });
 
-  // CELLS THAT MISSED
   std::vector<Miss> misses = options.drop_misses ? misses_of(read) : std::vector<Miss>{};
-  DropOutcome dropped;
-  if (!misses.empty()) dropped = drop_cells({folder, misses, "refin check", options.templates, options.jobs});
-
   std::ofstream report(staging.path() / "report.md");
   report << "# Check of " << library_name << " against ngspice\n\n"
          << "Every point of the sample was run in ngspice from the kit's netlist and card (decks built by the check's "
@@ -540,17 +543,32 @@ int run_replay(const ReplayOptions& options) {
   report << "\nPoints marked * are off the grid.\n\n"
          << (pass ? "Every gated class holds its bound." : "At least one gated class misses its bound.") << "\n";
   if (!misses.empty()) {
-    report << "\n## Cells left out\n\nThe library was written again without the cells that missed; the one that refin "
+    report << "\n## Cells left out\n\nThe library is written again without the cells that missed; the one that refin "
               "corner wrote is kept as `" << library_name << ".lib.unchecked`.\n\n| cell | worst miss |\n|---|---|\n";
     for (const Miss& miss : misses) report << "| " << miss.cell << " | " << miss.reason << " |\n";
-    for (const std::string& note : dropped.notes) report << "\n" << note << "\n";
-    if (!dropped.library_left) report << "\nEvery cell missed, so no library is left.\n";
   }
   report.close();
   if (!report) throw std::runtime_error("cannot write " + (staging.path() / "report.md").string());
 
   // PUT IN PLACE
   cli::put_in_place(staging, check_folder);
+  if (misses.empty()) return pass ? 0 : 1;
+
+  // CELLS THAT MISSED
+  // The report goes in place before the library changes, so that a failure at either step never leaves a
+  // library without a cell and no report of why. The drop's notes are added to the report in place.
+  DropOutcome dropped;
+  std::ofstream notes(check_folder / "report.md", std::ios::app);
+  try {
+    dropped = drop_cells({folder, misses, "refin check", options.templates, options.jobs});
+  } catch (const std::exception& error) {
+    notes << "\nThe cells could not be left out: " << error.what() << "\n";
+    throw std::runtime_error("the check's report is in place at " + check_folder.string() +
+                             ", but the cells that missed could not be left out: " + error.what());
+  }
+  for (const std::string& note : dropped.notes) notes << "\n" << note << "\n";
+  if (!dropped.library_left) notes << "\nEvery cell missed, so no library is left.\n";
+  notes.close();
   for (const Miss& miss : misses) std::cerr << "refin: " << miss.cell << " left out: " << miss.reason << "\n";
   if (!dropped.library_left) std::cerr << "refin: every cell of " << folder.string() << " missed; no library is left\n";
   return pass ? 0 : 1;

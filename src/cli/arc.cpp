@@ -18,6 +18,7 @@
 #include "check/energy.h"
 #include "check/ngspice.h"
 #include "cli/corner.h"
+#include "cli/interrupt.h"
 #include "corner/parameters.h"
 #include "liberty/reader.h"
 #include "measure/characterise.h"
@@ -118,8 +119,8 @@ std::map<std::string, double> numbers_of(const std::map<std::string, std::string
   return numbers;
 }
 
-// A run folder under TMPDIR. It is removed when the command ends normally and kept when an exception
-// unwinds past it, so that the deck an error names is still there.
+// A run folder under TMPDIR. It is removed when the command ends normally or is interrupted, and kept when an
+// exception unwinds past it, so that the deck an error names is still there.
 struct RunFolder {
   fs::path path;
   RunFolder() {
@@ -128,8 +129,10 @@ struct RunFolder {
     buffer.push_back('\0');
     if (!::mkdtemp(buffer.data())) throw std::runtime_error("cannot make a run folder from " + pattern);
     path = buffer.data();
+    remove_on_interrupt(path);
   }
   ~RunFolder() {
+    keep_on_interrupt(path);
     if (std::uncaught_exceptions() > 0) return;
     std::error_code ignored;
     fs::remove_all(path, ignored);

@@ -73,9 +73,8 @@ fs::path sibling(const fs::path& target, const std::string& suffix) {
   return target.parent_path() / (target.filename().string() + suffix);
 }
 
-}  // namespace
-
-fs::path absolute_folder(const std::string& given) {
+// The folder as given, absolute, with the folders that hold it resolved but not the folder itself
+fs::path given_folder(const std::string& given) {
   if (given.empty()) throw std::runtime_error("an empty folder name");
   fs::path path = fs::absolute(given).lexically_normal();
   if (!path.has_filename()) path = path.parent_path();
@@ -83,9 +82,13 @@ fs::path absolute_folder(const std::string& given) {
   return fs::weakly_canonical(path.parent_path()) / path.filename();
 }
 
+}  // namespace
+
+fs::path absolute_folder(const std::string& given) { return fs::weakly_canonical(given_folder(given)); }
+
 fs::path normalised_folder(const std::string& given, const std::string& option) {
   if (given.empty()) throw std::runtime_error(option + " is empty");
-  fs::path path = absolute_folder(given);
+  fs::path path = given_folder(given);
   if (path == path.root_path()) throw std::runtime_error(option + " " + given + " is the root folder");
 
   fs::path current = fs::canonical(fs::current_path());

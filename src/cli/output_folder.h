@@ -10,7 +10,8 @@ namespace refin::cli {
 // corner.json names its writer, so that only a folder refin wrote as a corner is ever replaced
 inline constexpr const char* kCornerWriter = "refin corner";
 
-// The absolute form of a folder given on the command line, with "lib/" and "lib" the same folder.
+// The real folder that a folder given on the command line names, with "lib/", "lib" and a symbolic link to
+// lib the same folder, so that each takes the same lock.
 std::filesystem::path absolute_folder(const std::string& given);
 
 // The same for a folder that a run will replace: the root, the current folder and any folder that holds

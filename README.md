@@ -46,7 +46,7 @@ The folder is built beside its target (`L_tt.partial.<pid>`) and renamed into pl
 - a corner that this user cannot remove;
 - a corner that another refin run (corner, check) holds at the moment, by its lock file `.L_tt.lock` beside it.
 
-`lib/` and `lib` are the same target. An interrupted run (SIGINT, SIGTERM, SIGHUP) removes its partial folder and ends its ngspice runs, and a later run removes partial folders whose process is gone. A cell that fails is left out of the library and named in the report, and the command then exits with status 2.
+`lib/` and `lib` are the same target. `refin check`, `drop`, `weigh` and `map` take a symbolic link to a corner as the folder it points to, so the link and the folder share one lock. An interrupted run (SIGINT, SIGTERM, SIGHUP) removes its partial folder and ends its ngspice runs, and a later run removes partial folders whose process is gone. A cell that fails is left out of the library and named in the report, and the command then exits with status 2.
 
 A cell that misses a bound after the run leaves the library too. `refin check` writes the library again without every cell that missed a gated class, names each in `check/report.md`, `report.md` and `corner.json` (`dropped`, with the class, point and measured error of its worst miss), and exits 1. `refin drop lib/ CELL... --reason TEXT` does the same for a miss that another tool found, such as a signoff arcs item, with that tool's finding as the reason. The library as refin corner wrote it is kept as `<library>.lib.unchecked`, which no tool reads as a library. A dropped BUFx2 or NAND2x1 (or its stand-in) is replaced by the first stand-in from the kit that passes both its own corner run and its own check at this corner. When every cell is dropped, no library is left and the command exits 1. `refin weigh` refuses a corner that lost a cell with nothing in its place, naming it.
 
@@ -60,7 +60,7 @@ Each cell's function, pins, area and index grids are read from the shipped Liber
 build/refin check build/lib/L_tt --against ngspice
 ```
 
-replays a fixed sample of every cell in ngspice, from decks that the check builds from the kit's netlist and card by its own code (applying the corner's parameters itself, not through the corner netlist writer): for each cell two arc edges, each at two grid points and two points off the grid (one in the last interval of both axes), the hidden-power state of largest magnitude and one leakage state. The off-grid points are drawn from the seed at 0.2 to 0.4 or 0.6 to 0.8 of an interval and kept clear of every index and probe coordinate. It writes `check/points.csv` and `check/report.md` through a partial folder, as `refin corner` does, so a check that cannot run leaves the earlier report in place. When an ngspice run fails, the check's run folders are kept as `check.failed` (replacing an earlier one), and the message names the deck and log there. It exits 1 when the worst error of a class misses its bound, and 3 when it could not run (a missing netlist or template, no ngspice on PATH, a library that holds a cell twice, a corner held by another run):
+replays a fixed sample of every cell in ngspice, from decks that the check builds from the kit's netlist and card by its own code (applying the corner's parameters itself, not through the corner netlist writer): for each cell two arc edges, each at two grid points and two points off the grid (one in the last interval of both axes), the hidden-power state of largest magnitude and one leakage state. The off-grid points are drawn from the seed at 0.2 to 0.4 or 0.6 to 0.8 of an interval and kept clear of every index and probe coordinate. It writes `check/points.csv` and `check/report.md` through a partial folder, as `refin corner` does, so a check that cannot run leaves the earlier report in place. A check whose cells missed puts `check/` in place before it changes the library, so the library never lacks a cell without the report that explains why, and a failure at either step is named in one line. When an ngspice run fails, the check's run folders are kept as `check.failed` (replacing an earlier one), and the message names the deck and log there. It exits 1 when the worst error of a class misses its bound, and 3 when it could not run (a missing netlist or template, a kit header in `corner.json` that cannot be read, no ngspice on PATH, a library that holds a cell twice, a corner held by another run):
 
 | class | bound |
 |---|---|
