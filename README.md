@@ -48,7 +48,7 @@ The folder is built beside its target (`L_tt.partial.<pid>`) and renamed into pl
 
 The old corner is looked at again just before it is moved aside. When files that refin did not write have appeared in it during the run, the old corner is left as it was, the finished run is kept as `L_tt.partial.<pid>`, and the command names both and exits 1.
 
-`lib/` and `lib` are the same target. An interrupted run (SIGINT, SIGTERM, SIGHUP) removes its partial folder and ends its ngspice runs. An interrupt that comes while the finished run is renamed into place waits until the rename is done, so the target always holds the old corner or the new one. A later run removes the partial folders of runs that are gone, which refin marks with a `.refin_partial` file, and the old corners they moved aside as `L_tt.old.<pid>` when these hold only refin's files. Any other folder of such a name, such as a user's backup, is left alone. A cell that fails is left out of the library and named in the report, and the command then exits with status 2.
+`lib/` and `lib` are the same target. `refin check`, `drop`, `weigh` and `map` take a symbolic link to a corner as the folder it points to, so the link and the folder share one lock. An interrupted run (SIGINT, SIGTERM, SIGHUP) removes its partial folder and ends its ngspice runs. An interrupt that comes while the finished run is renamed into place waits until the rename is done, so the target always holds the old corner or the new one. A later run removes the partial folders of runs that are gone, which refin marks with a `.refin_partial` file, and the old corners they moved aside as `L_tt.old.<pid>` when these hold only refin's files. Any other folder of such a name, such as a user's backup, is left alone. A cell that fails is left out of the library and named in the report, and the command then exits with status 2.
 
 A cell that misses a bound after the run leaves the library too. `refin check` writes the library again without every cell that missed a gated class, names each in `check/report.md`, `report.md` and `corner.json` (`dropped`, with the class, point and measured error of its worst miss), and exits 1. `refin drop lib/ CELL... --reason TEXT` does the same for a miss that another tool found, such as a signoff arcs item, with that tool's finding as the reason. The library as refin corner wrote it is kept as `<library>.lib.unchecked`, which no tool reads as a library. A dropped BUFx2 or NAND2x1 (or its stand-in) is replaced by the first stand-in from the kit that the library already holds or that passes both its own corner run and its own check at this corner. That stand-in becomes the replacement of every dropped cell that held the same place in the mapping (`mapped_as` in `dropped`), the report says whether it was already in the library, and the cell notes of one brought in reach `report.md` as well as `corner.json`. A stand-in whose trial cannot run, for want of ngspice for example, stops the drop or check with status 3 and leaves the corner as it was, because a missing tool says nothing of the candidate. When every cell is dropped, no stand-in is sought, no library is left and the command exits 1. `refin weigh` refuses a corner that lost a cell with nothing in its place, naming it.
 
@@ -62,7 +62,7 @@ Each cell's function, pins, area and index grids are read from the shipped Liber
 build/refin check build/lib/L_tt --against ngspice
 ```
 
-replays a fixed sample of every cell in ngspice, from decks that the check builds from the kit's netlist and card by its own code (applying the corner's parameters itself, not through the corner netlist writer): for each cell two arc edges, each at two grid points and two points off the grid (one in the last interval of both axes), the hidden-power state of largest magnitude and one leakage state. The off-grid points are drawn from the seed at 0.2 to 0.4 or 0.6 to 0.8 of an interval and kept clear of every index and probe coordinate. It writes `check/points.csv` and `check/report.md` through a partial folder, as `refin corner` does, so a check that cannot run leaves the earlier report in place. When an ngspice run fails, the check's run folders are kept as `check.failed` (replacing an earlier one), and the message names the deck and log there. It exits 1 when the worst error of a class misses its bound, and 3 when it could not run (a missing netlist or template, no ngspice on PATH, a library that holds a cell twice, a corner held by another run):
+replays a fixed sample of every cell in ngspice, from decks that the check builds from the kit's netlist and card by its own code (applying the corner's parameters itself, not through the corner netlist writer): for each cell two arc edges, each at two grid points and two points off the grid (one in the last interval of both axes), the hidden-power state of largest magnitude and one leakage state. The off-grid points are drawn from the seed at 0.2 to 0.4 or 0.6 to 0.8 of an interval and kept clear of every index and probe coordinate. It writes `check/points.csv` and `check/report.md` through a partial folder, as `refin corner` does, so a check that cannot run leaves the earlier report in place. A check whose cells missed puts `check/` in place before it changes the library, so the library never lacks a cell without the report that explains why, and a failure at either step is named in one line. When an ngspice run fails, the check's run folders are kept as `check.failed` (replacing an earlier one), and the message names the deck and log there. It exits 1 when the worst error of a class misses its bound, and 3 when it could not run (a missing netlist or template, a kit header in `corner.json` that cannot be read, no ngspice on PATH, a library that holds a cell twice, a corner held by another run):
 
 | class | bound |
 |---|---|
