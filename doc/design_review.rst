@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases came later from reading the plan against the specification. Rows P1, P2, H1, N1, K1 and O1 came from runs of the built parts, and rows B1 and W6 from a reading of the built code, each shown by a run. Each finding below was worked through a concrete case; the last column names the test or run that covers it.
+The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases came later from reading the plan against the specification. Rows P1, P2, H1, N1, K1 and O1 came from runs of the built parts, and rows B1, W6, F1, C1, D1 and K2 from a reading of the built code, each shown by a run. Each finding below was worked through a concrete case; the last column names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,23 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - medium
      - The set-up comes from the reference's buffer grid.
      - Library test: a copy with BUFx2's third slew and fourth load moved, weighed against the plain corner and the other way round, reports the reference's slew and load each time.
+   * - F1
+     - The output folder rules of ``refin corner`` had gaps that lost user data: a backup named ``lib.old.2024`` was removed as a stale run, files under ``check/``, ``weigh/``, ``map/`` or ``netlists/`` and files written into the old corner during a run went with it unnamed, and an interrupt between the two renames left neither corner at the target. Another user's corner in a sticky folder failed only after the run, a lock file that was a symbolic link emptied the file it named, and a symbolic link to a corner took a second lock.
+     - high
+     - A stale folder is removed only when it carries refin's marker or holds only refin's files. Run folders and netlists are held to what refin writes there, and the old corner is read again before it is moved aside. Interrupts wait for the renames. The sticky rule is applied before any transient, the lock file is opened without following links, and a corner path is resolved before its lock is named.
+     - ``tests/folders``, one case each, every one failing on the build before the change.
+   * - C1
+     - ``refin check`` left out the cells that missed before its own report was in place, so a failure between the two left a library without the cell beside the earlier report, and it read the kit header only after every ngspice run.
+     - medium
+     - The report goes in place first, and the drop's notes are added to it. The kit header is read before any ngspice run.
+     - ``tests/folders``: a check with a doubled INVx8 table whose report cannot be put in place, one whose drop fails, and one whose kit header moved.
+   * - D1
+     - ``refin drop`` took a stand-in already in the library without recording it as the replacement, so weigh refused the corner. A drop of every cell with BUFx2 and NAND2x1 among them left a library of the stand-in alone. A stand-in's cell notes missed ``report.md``, and a trial that could not run, for want of ngspice, was passed over while the drop exited 0.
+     - medium
+     - The replacement follows the mapping place that each dropped cell held, and no stand-in is sought when no cell is left. The notes reach both files. A trial that cannot run stops the drop with status 3 and leaves the corner unchanged.
+     - Library tests in the drop tests, one for each, each failing on the build before the change.
+   * - K2
+     - The power comparison read a kit ``when`` with blanks and parentheses dropped, so ``A 1`` read as A1 and ``()B*A`` as A and B.
+     - low
+     - The condition is parsed as a conjunction of pins, possibly parenthesised, and anything else is refused with its place.
+     - Unit test of six such strings, each refused.
