@@ -183,8 +183,6 @@ DropOutcome drop_cells(const DropRequest& request) {
         throw std::runtime_error("the trial of " + name + " could not run, so the corner is left as it was: " +
                                  error.what());
       }
-      if (checked == 3)
-        throw std::runtime_error("the check of " + name + " could not run, so the corner is left as it was");
       if (built != 0) {
         outcome.notes.push_back(name + " was left out of its own corner run, so it stands in for nothing.");
         continue;

@@ -8,7 +8,6 @@
 #include <cstring>
 #include <filesystem>
 #include <fstream>
-#include <functional>
 #include <sstream>
 #include <stdexcept>
 
@@ -666,39 +665,32 @@ Literals input_literals(const std::string& when, const std::set<std::string>& in
   if (!named) refuse("is empty");
 
   // Conjunction
-  // term: [!] pin | ( conjunction ), and a conjunction is terms joined by '*'
+  // Each place expects a term ("(", a pin or "!" and a pin) or, after a term, "*" or ")".
   Literals literals;
-  std::size_t position = 0;
-  auto is_pin = [&](const std::string& token) { return is_name_char(token.front()); };
-  std::function<void()> conjunction = [&]() {
-    while (true) {
-      const bool negated = position < tokens.size() && tokens[position] == "!";
-      if (negated) ++position;
-      if (position < tokens.size() && tokens[position] == "(") {
-        if (negated) refuse("negates a parenthesised term, which is no conjunction of pins");
-        ++position;
-        conjunction();
-        if (position == tokens.size()) refuse("leaves a parenthesis open");
-        ++position;
-      } else if (position < tokens.size() && is_pin(tokens[position])) {
-        const std::string& pin = tokens[position++];
-        if (!outputs.count(pin)) {
-          if (!inputs.count(pin)) refuse("names " + pin + ", which is no input or output pin of the cell");
-          const auto found = literals.find(pin);
-          if (found != literals.end() && found->second == negated) refuse("gives " + pin + " both ways");
-          literals[pin] = !negated;
-        }
-      } else {
-        refuse("has an empty term");
-      }
-      if (position == tokens.size() || tokens[position] == ")") return;
-      if (tokens[position] != "*")
-        refuse("has '" + tokens[position] + "' after " + tokens[position - 1] + ", where '*' or the end is expected");
-      ++position;
+  bool after_term = false;
+  for (std::size_t k = 0; k < tokens.size(); ++k) {
+    if (after_term) {
+      if (tokens[k] == ")") continue;
+      if (tokens[k] != "*")
+        refuse("has '" + tokens[k] + "' after " + tokens[k - 1] + ", where '*' or the end is expected");
+      after_term = false;
+      continue;
     }
-  };
-  conjunction();
-  if (position != tokens.size()) refuse("closes a parenthesis it never opened");
+    if (tokens[k] == "(") continue;
+    const bool negated = tokens[k] == "!";
+    if (negated && ++k == tokens.size()) refuse("has an empty term");
+    if (negated && tokens[k] == "(") refuse("negates a parenthesised term, which is no conjunction of pins");
+    const std::string& pin = tokens[k];
+    if (!is_name_char(pin.front())) refuse("has an empty term");
+    if (!outputs.count(pin)) {
+      if (!inputs.count(pin)) refuse("names " + pin + ", which is no input or output pin of the cell");
+      const auto found = literals.find(pin);
+      if (found != literals.end() && found->second == negated) refuse("gives " + pin + " both ways");
+      literals[pin] = !negated;
+    }
+    after_term = true;
+  }
+  if (!after_term) refuse("has an empty term");
   return literals;
 }
 

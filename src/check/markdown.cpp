@@ -19,4 +19,10 @@ std::string cell_text(const std::string& text) {
   return escaped;
 }
 
+std::string joined(const std::vector<std::string>& parts, const std::string& separator) {
+  std::string text;
+  for (std::size_t i = 0; i < parts.size(); ++i) text += (i ? separator : "") + parts[i];
+  return text;
+}
+
 }  // namespace refin::check

@@ -1,5 +1,6 @@
 #include "check/ngspice.h"
 
+#include "check/markdown.h"
 #include "cli/process.h"
 #include "cli/template.h"
 #include "spice/netlist.h"
@@ -68,12 +69,6 @@ std::vector<std::string> live_tokens(const std::string& line) {
                               [](const std::string& token) { return token[0] == '$'; });
   tokens.erase(comment, tokens.end());
   return tokens;
-}
-
-std::string join(const std::vector<std::string>& parts, const std::string& separator) {
-  std::string text;
-  for (std::size_t i = 0; i < parts.size(); ++i) text += (i ? separator : "") + parts[i];
-  return text;
 }
 
 std::string number(double value) {
@@ -204,7 +199,7 @@ std::string osdi_device(const Statement& statement, const InstanceOverrides& ins
     kept.push_back(upper + "=" + exact_number(value));
   }
   kept.insert(kept.end(), comment, tokens.end());
-  return join(kept, " ");
+  return joined(kept, " ");
 }
 
 // ngspice's operating point stalls on the kit's 1e-5 ohm resistors (its gmin and source stepping give up on
@@ -223,7 +218,7 @@ std::string raised_resistor(const Statement& statement, const std::string& path)
   }
   if (value >= kSmallestResistance) return statement.raw;
   tokens[3] = exact_number(kSmallestResistance);
-  return join(tokens, " ");
+  return joined(tokens, " ");
 }
 
 std::string subcircuit_text(const Subcircuit& subcircuit, const InstanceOverrides& instance, const std::string& path) {
@@ -250,8 +245,8 @@ std::string cell_netlist(const std::string& path, const std::string& cell, const
   bool ports_match = top->ports.size() == ports.size();
   for (std::size_t i = 0; ports_match && i < ports.size(); ++i) ports_match = same_name(top->ports[i], ports[i]);
   if (!ports_match)
-    throw NgspiceError("cell " + cell + " has ports (" + join(top->ports, " ") + ") in " + path +
-                       ", the point gives (" + join(ports, " ") + ")");
+    throw NgspiceError("cell " + cell + " has ports (" + joined(top->ports, " ") + ") in " + path +
+                       ", the point gives (" + joined(ports, " ") + ")");
 
   std::vector<const Subcircuit*> order;
   std::set<std::string> seen{lower(top->name)};
@@ -433,7 +428,7 @@ std::string model_card_copy(const std::string& path, const NgspiceSetup::Overrid
       if (!held && !known_model_parameters.count(lower(name)))
         throw NgspiceError("model override " + name + " is on no " + kind + " in " + path +
                            ", and is not among the BSIM-CMG parameters the check may add (" +
-                           join({known_model_parameters.begin(), known_model_parameters.end()}, ", ") + ")");
+                           joined({known_model_parameters.begin(), known_model_parameters.end()}, ", ") + ")");
     }
   }
 
@@ -508,7 +503,7 @@ void check_overrides(const NgspiceSetup::Overrides& overrides, const Failure& fa
   for (const auto& [name, value] : overrides.instance) {
     if (!instance_parameters.count(lower(name)))
       fail("instance override '" + name + "' is not one of " +
-           join({instance_parameters.begin(), instance_parameters.end()}, ", "));
+           joined({instance_parameters.begin(), instance_parameters.end()}, ", "));
     if (!(value > 0)) fail("instance override " + name + " must be positive, got " + number(value));
   }
 }
@@ -707,9 +702,9 @@ std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs
       {"CELL_NETLIST", cell_path.string()},
       {"TEMPERATURE", number(setup.temperature)},
       {"VDD", number(vdd)},
-      {"INPUT_PWL", join(pwl, " ")},
+      {"INPUT_PWL", joined(pwl, " ")},
       {"SIDE_SOURCES", sides},
-      {"CELL_NODES", join(nodes, " ")},
+      {"CELL_NODES", joined(nodes, " ")},
       {"LOAD_FF", number(point.load_ff)},
       {"STEP_PS", number(step)},
       {"STOP_PS", number(stop)},
@@ -748,13 +743,13 @@ std::string leakage_deck_text(const NgspiceSetup& setup, const LeakagePoint& poi
   std::string template_path = (fs::path(setup.template_folder) / "leakage.sp").string();
   return fill_template(template_path, {
       {"CELL", point.cell},
-      {"STATE", state.empty() ? "no inputs" : join(state, " ")},
+      {"STATE", state.empty() ? "no inputs" : joined(state, " ")},
       {"MODEL_CARD", model_path.string()},
       {"CELL_NETLIST", cell_path.string()},
       {"TEMPERATURE", number(setup.temperature)},
       {"VDD", number(setup.vdd)},
       {"INPUT_SOURCES", sources},
-      {"CELL_NODES", join(nodes, " ")},
+      {"CELL_NODES", joined(nodes, " ")},
   });
 }
 
@@ -1036,7 +1031,7 @@ PathResult run_path(const NgspiceSetup& setup, const PathPoint& point) {
       {"INCLUDES", includes},
       {"TEMPERATURE", number(setup.temperature)},
       {"VDD", number(setup.vdd)},
-      {"INPUT_PWL", join(pwl, " ")},
+      {"INPUT_PWL", joined(pwl, " ")},
       {"CIRCUIT", point.circuit},
       {"STEP_PS", number(step)},
       {"STOP_PS", number(stop)},

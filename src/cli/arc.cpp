@@ -16,6 +16,7 @@
 
 #include "cell/function.h"
 #include "check/energy.h"
+#include "check/markdown.h"
 #include "check/ngspice.h"
 #include "cli/corner.h"
 #include "cli/interrupt.h"
@@ -38,12 +39,6 @@ std::string lower(std::string text) {
 
 std::string upper(std::string text) {
   for (char& c : text) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-  return text;
-}
-
-std::string joined(const std::vector<std::string>& words) {
-  std::string text;
-  for (const std::string& word : words) text += (text.empty() ? "" : ", ") + word;
   return text;
 }
 
@@ -97,7 +92,7 @@ cell::State side_state(const std::vector<std::string>& entries, const std::vecto
         throw std::runtime_error("--state entry '" + item + "' is not NAME=0 or NAME=1");
       std::string input = pin_named(inputs, name);
       if (input.empty())
-        throw std::runtime_error("--state names " + name + ", which is no input of " + cell + " (" + joined(inputs) +
+        throw std::runtime_error("--state names " + name + ", which is no input of " + cell + " (" + check::joined(inputs) +
                                  ")");
       if (input == pin) throw std::runtime_error("--state holds " + input + ", the input that switches");
       if (side.count(input)) throw std::runtime_error("--state gives input " + input + " more than once");
@@ -108,7 +103,7 @@ cell::State side_state(const std::vector<std::string>& entries, const std::vecto
   for (const std::string& input : inputs)
     if (input != pin && !side.count(input)) missing.push_back(input);
   if (!missing.empty())
-    throw std::runtime_error("--state lacks input " + joined(missing) + " of " + cell +
+    throw std::runtime_error("--state lacks input " + check::joined(missing) + " of " + cell +
                              "; it must hold every input but --pin");
   return side;
 }
@@ -169,13 +164,13 @@ void run_arc(const ArcOptions& options) {
   // PINS AND STATE
   std::string pin = pin_named(spec.inputs, options.pin);
   if (pin.empty())
-    throw std::runtime_error("--pin " + options.pin + " is no input of " + name + " (" + joined(spec.inputs) + ")");
+    throw std::runtime_error("--pin " + options.pin + " is no input of " + name + " (" + check::joined(spec.inputs) + ")");
   std::vector<std::string> outputs;
   for (const auto& [output, function] : spec.functions) outputs.push_back(output);
   std::string output = options.output.empty() && outputs.size() == 1 ? outputs.front()
                                                                       : pin_named(outputs, options.output);
   if (output.empty() && options.output.empty())
-    throw std::runtime_error(name + " has outputs " + joined(outputs) + "; name one with --output");
+    throw std::runtime_error(name + " has outputs " + check::joined(outputs) + "; name one with --output");
   if (output.empty()) throw std::runtime_error("--output " + options.output + " is no output of " + name);
   cell::State side = side_state(options.state, spec.inputs, pin, name);
   cell::Function function = cell::Function::parse(spec.functions.at(output));

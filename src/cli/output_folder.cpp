@@ -1,5 +1,7 @@
 #include "cli/output_folder.h"
 
+#include "check/markdown.h"
+
 #include <fcntl.h>
 #include <signal.h>
 #include <sys/file.h>
@@ -160,12 +162,6 @@ bool moved_aside_by_refin(const fs::path& folder, const fs::path& target) {
   }
 }
 
-std::string joined(const std::vector<std::string>& names) {
-  std::string text;
-  for (const std::string& name : names) text += (text.empty() ? "" : ", ") + name;
-  return text;
-}
-
 fs::path sibling(const fs::path& target, const std::string& suffix) {
   return target.parent_path() / (target.filename().string() + suffix);
 }
@@ -214,7 +210,7 @@ void require_replaceable(const fs::path& target) {
 
   std::vector<std::string> foreign = foreign_files(target);
   if (!foreign.empty())
-    throw std::runtime_error(target.string() + " holds files that refin did not write (" + joined(foreign) +
+    throw std::runtime_error(target.string() + " holds files that refin did not write (" + check::joined(foreign) +
                              "); move them out first; nothing was done");
   require_removable(target);
 }
@@ -326,7 +322,7 @@ void put_in_place(PartialFolder& partial, const fs::path& target) {
     std::string reason;
     try {
       std::vector<std::string> foreign = foreign_files(target);
-      if (!foreign.empty()) reason = "now holds files that refin did not write (" + joined(foreign) + ")";
+      if (!foreign.empty()) reason = "now holds files that refin did not write (" + check::joined(foreign) + ")";
     } catch (const std::exception& failure) {
       reason = "could not be read again (" + std::string(failure.what()) + ")";
     }
