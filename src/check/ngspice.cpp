@@ -662,6 +662,14 @@ std::string window_measures(const ArcPoint& point) {
          ".meas tran input_integral INTEG i(VINPUT)" + span;
 }
 
+// Step ceiling: a fiftieth of the edge within 0.1 to 0.5 ps kept delay and transition within 0.1 % of 0.05 ps runs.
+// The same ceiling serves the window charges: at 0.5 ps the INVx8 and AOI21x1 charges stayed within 0.1 % of 0.02 ps runs.
+double transient_step_ps(const ArcPoint& point) {
+  double duration = point.edge.back().first - point.edge.front().first;
+  return point.step_ceiling_ps > 0 ? point.step_ceiling_ps
+                                   : std::clamp(duration * step_share_of_edge, step_floor_ps, step_ceiling_ps);
+}
+
 std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs::path& model_path,
                       const fs::path& cell_path) {
   double vdd = setup.vdd;
@@ -682,10 +690,7 @@ std::string deck_text(const NgspiceSetup& setup, const ArcPoint& point, const fs
   std::vector<std::string> nodes;
   for (const std::string& port : point.ports) nodes.push_back(node_of(point, port));
 
-  // Step ceiling: a fiftieth of the edge within 0.1 to 0.5 ps kept delay and transition within 0.1 % of 0.05 ps runs.
-  double step = point.step_ceiling_ps > 0 ? point.step_ceiling_ps
-                                          : std::clamp(duration * step_share_of_edge, step_floor_ps, step_ceiling_ps);
-  // The same ceiling serves the window charges: at 0.5 ps the INVx8 and AOI21x1 charges stayed within 0.1 % of 0.02 ps runs.
+  double step = transient_step_ps(point);
   // Stop time: 100 ps/fF is more than the weakest kit cells need, and autostop ends a good run early.
   double stop = settle_ps + point.edge.back().first + duration + stop_margin_ps + stop_ps_per_ff * point.load_ff;
   // ngspice's autostop does not fire while an INTEG measure is pending, so a run with a window stops just
@@ -941,6 +946,7 @@ ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
   result.deck = deck;
   result.seconds = outcome.seconds;
   result.cpu_seconds = outcome.cpu_seconds;
+  result.step_ceiling_ps = transient_step_ps(point);
 
   // ACCOUNTING
   if (point.accounting) {
@@ -984,6 +990,36 @@ ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
   result.delay_ps = delay * 1e12;
   result.transition_ps = std::fabs(transition) * 1e12;
   return result;
+}
+
+double startup_cpu_seconds(const NgspiceSetup& setup, const ArcPoint& point) {
+  check_point(setup, point);
+  std::string cell = cell_netlist(setup.kit_netlist, point.cell, point.ports, instance_overrides(setup));
+  RunFiles files = run_files(setup);
+  fs::path model = model_card_for(setup, files);
+  std::string deck = deck_text(setup, point, in_deck(files, model), in_deck(files, files.cell));
+
+  // ANALYSIS TAKEN OUT
+  // ngspice -b refuses a deck without an analysis, so a control block that only quits takes the transient's place.
+  std::string kept;
+  int transients = 0;
+  for (const std::string& line : lines_of(deck)) {
+    std::vector<std::string> tokens = tokens_of(line);
+    std::string card = tokens.empty() ? "" : lower(tokens[0]);
+    bool analysis = card == ".tran" || card == ".meas" || card == ".measure";
+    kept += (analysis ? "* " : "") + line + "\n";
+    if (card != ".tran") continue;
+    transients++;
+    kept += ".control\nquit\n.endc\n";
+  }
+  if (transients != 1)
+    throw NgspiceError("the arc deck of " + point.cell + " holds " + std::to_string(transients) +
+                       " .tran lines, so its start-up deck cannot be made by taking one out");
+
+  write_run_files(setup, files, cell, kept);
+  cli::ProgramOutcome outcome;
+  run_deck(setup, files, outcome);
+  return outcome.cpu_seconds;
 }
 
 PathResult run_path(const NgspiceSetup& setup, const PathPoint& point) {

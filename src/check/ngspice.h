@@ -64,6 +64,7 @@ struct ArcResult {
   double output_excursion = 0;  // share of VDD, for a point whose output stays still
   double output_far_ps = 0;    // output at its far slew threshold, ps from the edge's time origin
   double cpu_seconds = 0;      // user and system time of the ngspice run
+  double step_ceiling_ps = 0;  // of the transient
 
   // ngspice's own accounting, read only for a point that asks for it
   long timepoints = 0;         // accepted
@@ -73,6 +74,10 @@ struct ArcResult {
 };
 
 ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point);
+
+// User and system time of ngspice on the point's own deck with its transient and measures commented out, so that
+// only start-up, the includes and the circuit remain.
+double startup_cpu_seconds(const NgspiceSetup& setup, const ArcPoint& point);
 
 // Throws when ngspice is not on PATH.
 void require_ngspice();

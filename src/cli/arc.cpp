@@ -182,7 +182,12 @@ void run_arc(const ArcOptions& options) {
     throw std::runtime_error("output " + output + " of " + name + " stays at " + (output_rises ? "1" : "0") +
                              " when " + pin + " makes its " + options.edge + " in this state");
 
-  bool ngspice = options.ngspice || options.reference;
+  double ngspice_step = -1;
+  if (!options.ngspice_step.empty() && !options.ngspice)
+    throw std::runtime_error("--ngspice-step-ceiling sets the step of the --ngspice run, and --ngspice was not given");
+  if (!options.ngspice_step.empty()) ngspice_step = positive_number(options.ngspice_step, "--ngspice-step-ceiling", "ps");
+
+  bool ngspice = options.ngspice || options.reference || options.startup;
   if (ngspice) {
     check::require_ngspice();
     for (const char* deck : {"arc.sp", "leakage.sp"})
@@ -249,11 +254,12 @@ void run_arc(const ArcOptions& options) {
   point.slew_upper = output_rises ? conditions.slew_upper_rise : conditions.slew_upper_fall;
 
   // NGSPICE OVER REFIN'S WINDOW
+  check::ArcPoint timed = point;
+  timed.window_start_ps = 0;
+  timed.window_end_ps = own.window;
+  timed.accounting = true;
+  timed.step_ceiling_ps = ngspice_step;
   if (options.ngspice) {
-    check::ArcPoint timed = point;
-    timed.window_start_ps = 0;
-    timed.window_end_ps = own.window;
-    timed.accounting = true;
     check::ArcResult run = check::run_arc(setup, timed);
     if (run.output_rises != output_rises)
       throw std::runtime_error("ngspice's output " + std::string(run.output_rises ? "rose" : "fell") + " on deck " +
@@ -264,12 +270,19 @@ void run_arc(const ArcOptions& options) {
     print("ngspice_energy_vdd", booked.energy.vdd, "fJ");
     print("ngspice_energy_vss", booked.energy.vss, "fJ");
     print("ngspice_window", timed.window_end_ps, "ps");
+    print("ngspice_step_ceiling", run.step_ceiling_ps, "ps");
     print_count("ngspice_timepoints", run.timepoints);
     print_count("ngspice_rejected_timepoints", run.rejected_timepoints);
     print_count("ngspice_iterations", run.iterations);
     print_count("ngspice_transient_iterations", run.transient_iterations);
     print("ngspice_cpu", run.cpu_seconds, "s");
     print("ngspice_leakage_cpu", booked.leakage_cpu_seconds, "s");
+    std::fflush(stdout);
+  }
+
+  // NGSPICE START-UP
+  if (options.startup) {
+    print("ngspice_startup_cpu", check::startup_cpu_seconds(setup, timed), "s");
     std::fflush(stdout);
   }
 

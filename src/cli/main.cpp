@@ -109,6 +109,10 @@ int main(int argc, char** argv) {
   arc_command->add_option("--set", arc.set,
                           "technology parameters: phig_n, phig_p, hfin_nm, tfin_nm, lg_nm, lext_nm, lct_nm");
   arc_command->add_flag("--ngspice", arc.ngspice, "run the point in single-thread ngspice over refin's window too");
+  arc_command->add_option("--ngspice-step-ceiling", arc.ngspice_step,
+                          "step ceiling of the --ngspice run, ps (default: the check's own)");
+  arc_command->add_flag("--ngspice-startup", arc.startup,
+                        "time ngspice on the point's deck with its transient and measures taken out");
   arc_command->add_flag("--reference", arc.reference,
                         "run the point in ngspice with a 0.1 ps step ceiling over the check's own window");
 
