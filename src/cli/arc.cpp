@@ -183,9 +183,9 @@ void run_arc(const ArcOptions& options) {
                              " when " + pin + " makes its " + options.edge + " in this state");
 
   double ngspice_step = -1;
-  if (!options.ngspice_step.empty() && !options.ngspice)
+  if (options.ngspice_step_given && !options.ngspice)
     throw std::runtime_error("--ngspice-step-ceiling sets the step of the --ngspice run, and --ngspice was not given");
-  if (!options.ngspice_step.empty()) ngspice_step = positive_number(options.ngspice_step, "--ngspice-step-ceiling", "ps");
+  if (options.ngspice_step_given) ngspice_step = positive_number(options.ngspice_step, "--ngspice-step-ceiling", "ps");
 
   bool ngspice = options.ngspice || options.reference || options.startup;
   if (ngspice) {

@@ -17,7 +17,8 @@ struct ArcOptions {
   std::string process = "tt";
   std::string set;                  // technology parameters, as for refin corner
   bool ngspice = false;             // run the point in ngspice too, over refin's own window
-  std::string ngspice_step;         // ps, as given: the step ceiling of that run; empty: the check's own
+  std::string ngspice_step;         // ps, as given: the step ceiling of that run
+  bool ngspice_step_given = false;  // otherwise that run takes the check's own ceiling
   bool startup = false;             // time ngspice on that run's deck with the transient taken out
   bool reference = false;           // run it in ngspice with a 0.1 ps step ceiling over the check's window
   std::string templates;            // the ngspice deck templates

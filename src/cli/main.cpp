@@ -155,6 +155,7 @@ int main(int argc, char** argv) {
   if (arc_command->parsed()) {
     try {
       arc.templates = (project / "templates" / "ngspice").string();
+      arc.ngspice_step_given = arc_command->count("--ngspice-step-ceiling") > 0;
       refin::cli::run_arc(arc);
       return 0;
     } catch (const std::exception& error) {

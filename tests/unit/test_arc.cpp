@@ -164,13 +164,24 @@ TEST_CASE("refin arc refuses a bad --set, flavour or process") {
 
 TEST_CASE("refin arc --ngspice without ngspice on PATH fails before any run") {
   ScratchFolder empty("arc_no_ngspice");
-  for (const char* option : {"--ngspice", "--reference"}) {
+  for (const char* option : {"--ngspice", "--reference", "--ngspice-startup"}) {
     RefinRun run = run_refin({"PATH=" + empty.root.string()}, with(kNand2, {"--state", "B=1", option}));
     INFO("output: " << run.output);
     CHECK(run.exited);
     CHECK(run.status != 0);
     CHECK(run.output == "refin arc: ngspice is not on PATH\n");
   }
+}
+
+TEST_CASE("refin arc refuses an ngspice step ceiling that is not a positive number or has no ngspice run") {
+  std::vector<std::string> arguments = with(kNand2, {"--state", "B=1", "--ngspice", "--ngspice-step-ceiling", "2"});
+  for (std::string ceiling : {"0", "-0.001", "-2", "nan", "inf", "2ps", "", " 2"})
+    require_refusal(replaced(arguments, "--ngspice-step-ceiling", ceiling),
+                    "--ngspice-step-ceiling must be a positive number of ps, got '" + ceiling + "'");
+  require_refusal(with(kNand2, {"--state", "B=1", "--ngspice-step-ceiling", "2"}),
+                  "--ngspice-step-ceiling sets the step of the --ngspice run, and --ngspice was not given");
+  require_refusal(with(kNand2, {"--state", "B=1", "--reference", "--ngspice-step-ceiling", "2"}),
+                  "--ngspice was not given");
 }
 
 // ACCEPTED JUST PAST THE LIMITS
@@ -202,7 +213,7 @@ TEST_CASE("refin arc on INVx8 A rise at 20 ps and 5.76 fF matches its ngspice ru
   CHECK(names == std::vector<std::string>{
                      "delay", "transition", "energy_vdd", "energy_vss", "window", "steps", "newton_iterations", "cpu",
                      "ngspice_delay", "ngspice_transition", "ngspice_energy_vdd", "ngspice_energy_vss",
-                     "ngspice_window", "ngspice_timepoints", "ngspice_rejected_timepoints", "ngspice_iterations",
+                     "ngspice_window", "ngspice_step_ceiling", "ngspice_timepoints", "ngspice_rejected_timepoints", "ngspice_iterations",
                      "ngspice_transient_iterations", "ngspice_cpu", "ngspice_leakage_cpu", "reference_delay",
                      "reference_transition", "reference_energy_vdd", "reference_energy_vss", "reference_window",
                      "reference_step_ceiling"});
@@ -231,6 +242,22 @@ TEST_CASE("refin arc on INVx8 A rise at 20 ps and 5.76 fF matches its ngspice ru
   for (const char* seconds : {"cpu", "ngspice_cpu", "ngspice_leakage_cpu"}) CHECK(figure.at(seconds) > 0);
 }
 
+TEST_CASE("refin arc runs ngspice at the step ceiling given, and times its start-up apart") {
+  std::map<std::string, double> figure = by_name(figures_of(
+      with(kNand2, {"--state", "B=1", "--ngspice", "--ngspice-step-ceiling", "0.01", "--ngspice-startup"})));
+  CHECK(figure.at("ngspice_step_ceiling") == 0.01);
+  CHECK(figure.at("ngspice_startup_cpu") > 0);
+  CHECK(figure.at("ngspice_startup_cpu") < figure.at("ngspice_cpu"));
+  CHECK(figure.count("reference_delay") == 0);
+
+  // the check's own ceiling, a fiftieth of the 20 ps edge's span within 0.1 to 0.5 ps, when none is given
+  std::map<std::string, double> own = by_name(figures_of(with(kNand2, {"--state", "B=1", "--ngspice"})));
+  CHECK(own.at("ngspice_step_ceiling") >= 0.1);
+  CHECK(own.at("ngspice_step_ceiling") <= 0.5);
+  CHECK(own.count("ngspice_startup_cpu") == 0);
+  CHECK(std::fabs(own.at("ngspice_delay") - figure.at("ngspice_delay")) <= 1);
+}
+
 // BENCH SCRIPT
 
 TEST_CASE("bench keeps the least of two CPU times in either order") {
@@ -241,24 +268,84 @@ TEST_CASE("bench keeps the least of two CPU times in either order") {
 
 TEST_CASE("bench holds each figure to the larger of its percentage and its floor") {
   ShellRun run = bench_functions(
-      "figure_row delay ps 2 1 104.03 102\n"
-      "figure_row delay ps 2 1 104.05 102\n"
-      "figure_row delay ps 2 1 99.97 102\n"
-      "figure_row delay ps 2 1 99.95 102\n"
-      "figure_row delay ps 2 1 10.9 10\n"
-      "figure_row delay ps 2 1 11.1 10\n"
-      "figure_row energy_vss fJ 3 0.05 -0.16 -0.2\n"
-      "figure_row energy_vss fJ 3 0.05 -0.14 -0.2\n");
+      "mark ps 2 1 104.03 102\n"
+      "mark ps 2 1 104.05 102\n"
+      "mark ps 2 1 99.97 102\n"
+      "mark ps 2 1 99.95 102\n"
+      "mark ps 2 1 10.9 10\n"
+      "mark ps 2 1 11.1 10\n"
+      "mark fJ 3 0.05 -0.16 -0.2\n"
+      "mark fJ 3 0.05 -0.14 -0.2\n"
+      "bound ps 2 1 102\n"
+      "bound ps 2 1 10\n"
+      "bound fJ 3 0.05 -0.2\n"
+      "bound fJ 3 0.05 -2\n");
   CHECK(run.status == 0);
   CHECK(run.output ==
-        "| delay (ps) | 104.030 | 102.000 | +2.030 | 2.040 | yes |\n"
-        "| delay (ps) | 104.050 | 102.000 | +2.050 | 2.040 | NO |\n"
-        "| delay (ps) | 99.970 | 102.000 | -2.030 | 2.040 | yes |\n"
-        "| delay (ps) | 99.950 | 102.000 | -2.050 | 2.040 | NO |\n"
-        "| delay (ps) | 10.900 | 10.000 | +0.900 | 1.000 | yes |\n"
-        "| delay (ps) | 11.100 | 10.000 | +1.100 | 1.000 | NO |\n"
-        "| energy_vss (fJ) | -0.1600 | -0.2000 | +0.0400 | 0.0500 | yes |\n"
-        "| energy_vss (fJ) | -0.1400 | -0.2000 | +0.0600 | 0.0500 | NO |\n");
+        "104.030 yes\n"
+        "104.050 NO\n"
+        "99.970 yes\n"
+        "99.950 NO\n"
+        "10.900 yes\n"
+        "11.100 NO\n"
+        "-0.1600 yes\n"
+        "-0.1400 NO\n"
+        "2.040\n"
+        "1.000\n"
+        "0.0500\n"
+        "0.0600\n");
+}
+
+TEST_CASE("bench names each ngspice setting") {
+  ShellRun run = bench_functions("setting_name check\nsetting_name 2\nratio 3.5 1.4\n");
+  CHECK(run.status == 0);
+  CHECK(run.output == "the check's deck\nTMAX 2 ps\n2.50\n");
+}
+
+// The bench's choice of ngspice setting for its headline, from a fixture of "setting cpu held figures" lines
+ShellRun cheapest_of(const std::string& fixture) {
+  return bench_functions("cheapest_holding " + shell_quoted(project_path("tests/cases/bench/" + fixture)));
+}
+
+TEST_CASE("bench picks the cheapest setting whose every figure held, in either order") {
+  for (std::string fixture : {"costs_falling.txt", "costs_rising.txt"}) {
+    INFO(fixture);
+    ShellRun run = cheapest_of(fixture);
+    CHECK(run.status == 0);
+    CHECK(run.output == "2\n");
+  }
+  ShellRun run = cheapest_of("tie.txt");
+  CHECK(run.status == 0);
+  CHECK(run.output == "2\n");
+  run = cheapest_of("tiny_cpu.txt");
+  CHECK(run.status == 0);
+  CHECK(run.output == "2\n");
+}
+
+TEST_CASE("bench never picks a setting that missed one figure") {
+  ShellRun run = cheapest_of("one_miss.txt");
+  CHECK(run.status == 0);
+  CHECK(run.output == "check\n");
+}
+
+TEST_CASE("bench picks nothing when no setting held every figure") {
+  ShellRun run = cheapest_of("none_held.txt");
+  CHECK(run.status == 2);
+  CHECK(run.output.empty());
+}
+
+TEST_CASE("bench fails on a settings line it cannot parse, a setting named twice or no settings") {
+  for (std::string fixture : {"garbled_cpu.txt", "short_line.txt", "held_above_figures.txt", "no_figures.txt",
+                              "zero_cpu.txt", "negative_cpu.txt", "named_twice.txt", "empty.txt"}) {
+    INFO(fixture);
+    ShellRun run = cheapest_of(fixture);
+    CHECK(run.status == 1);
+    CHECK_THAT(run.output, ContainsSubstring(fixture));
+    CHECK_THAT(run.output, !ContainsSubstring("\ncheck\n"));
+    CHECK_THAT(run.output, !StartsWith("check\n"));
+  }
+  CHECK_THAT(cheapest_of("garbled_cpu.txt").output, ContainsSubstring("unparsed line: 2 fast 56 56"));
+  CHECK_THAT(cheapest_of("empty.txt").output, ContainsSubstring("no settings"));
 }
 
 TEST_CASE("bench fails on a line it cannot parse and on a figure missing or given twice") {
