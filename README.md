@@ -93,7 +93,7 @@ writes the corner netlist of one cell in memory, as `refin corner` does and with
 | steps, newton_iterations | count | of the solver call |
 | cpu | s | CPU time of the solver call, in its one thread |
 
-`--ngspice` runs the same point in single-thread ngspice from the check's own deck code, over refin's window and with `.option acct`, and adds the lines `ngspice_delay`, `ngspice_transition`, `ngspice_energy_vdd`, `ngspice_energy_vss`, `ngspice_window`, `ngspice_timepoints` (accepted), `ngspice_rejected_timepoints`, `ngspice_iterations` (operating point included), `ngspice_transient_iterations`, `ngspice_cpu` (the CPU time of the transient run's process) and `ngspice_leakage_cpu` (the two DC runs whose leakage the energies subtract). `--reference` runs the point as the check does, over the check's own window, with the step ceiling forced to 0.1 ps, and adds `reference_delay`, `reference_transition`, `reference_energy_vdd`, `reference_energy_vss`, `reference_window` and `reference_step_ceiling`.
+`--ngspice` runs the same point in single-thread ngspice from the check's own deck code, over refin's window and with `.option acct`, and adds the lines `ngspice_delay`, `ngspice_transition`, `ngspice_energy_vdd`, `ngspice_energy_vss`, `ngspice_window`, `ngspice_step_ceiling`, `ngspice_timepoints` (accepted), `ngspice_rejected_timepoints`, `ngspice_iterations` (operating point included), `ngspice_transient_iterations`, `ngspice_cpu` (the CPU time of the transient run's process) and `ngspice_leakage_cpu` (the two DC runs whose leakage the energies subtract). `--ngspice-step-ceiling PS` runs it at that step ceiling in place of the check's own. `--ngspice-startup` adds `ngspice_startup_cpu`, the CPU time of ngspice on the same deck with its transient and measures commented out. ngspice -b refuses a deck without an analysis, so a control block that only quits stands in for the transient there. `--reference` runs the point as the check does, over the check's own window, with the step ceiling forced to 0.1 ps, and adds `reference_delay`, `reference_transition`, `reference_energy_vdd`, `reference_energy_vss`, `reference_window` and `reference_step_ceiling`.
 
 ## Weighing a corner
 
@@ -132,7 +132,14 @@ tools/install && tests/run
 
 Two gates of our own fail the run when missed: the median error of internal power against the kit's tables (at most 40 %), and of leakage (at most 80 %, because ngspice on the kit's own netlist and card reads 21 to 44 % below the kit's leakage). Signoff holds the kit median of delays and slews to 10 %, the bound for netlists with parasitics.
 
-`tests/bench [--core N]` measures refin's solver against single-thread ngspice on 14 fixed arc points of INVx8, NAND2x1, AOI21x1, XOR2x2 and MAJx2 at L TT, at slews of 5 to 320 ps and at small and large loads of each cell's shipped grid. Each point runs three times in `refin arc` and three times in `refin arc --ngspice`, alternately and pinned with taskset to core N (1 when not given), and the least CPU time of each is kept. refin's time is that of its whole arc call, operating points included, and ngspice's that of its transient process, start-up included. For each point and in total it prints the CPU seconds, steps (accepted timepoints for ngspice) and Newton iterations of both, the ratio of ngspice's CPU time over refin's, and the difference of refin's delay, transition and rail energies from a `--reference` run, each held to the check's grid bound (2 % or 1 ps, 3 % or 0.05 fJ). The bench is a benchmark and never a timed test, so a ratio below 2.5 is printed and does not fail it. It exits 1 when a tool is missing, a run fails, a line does not parse or a figure misses its bound. Neither `tests/run` nor CI runs it.
+`tests/bench [--core N]` measures refin's solver against single-thread ngspice at equal accuracy, on 14 fixed arc points of INVx8, NAND2x1, AOI21x1, XOR2x2 and MAJx2 at L TT, at slews of 5 to 320 ps and at small and large loads of each cell's shipped grid. ngspice runs every point at five step ceilings: the check's own (a fiftieth of the input edge within 0.1 to 0.5 ps), then 1, 2, 5 and 10 ps. Each point runs three times in `refin arc`, in `refin arc --ngspice` at each ceiling and in `refin arc --ngspice-startup`, alternately and pinned with taskset to core N (1 when not given), and the least CPU time of each is kept.
+
+- refin's time is that of its arc call, operating points included, without loading the netlist and models. ngspice's time is that of its transient process less its start-up, which is timed on the same deck with the transient and measures taken out, so both sides leave loading out.
+- refin's figures and those of every ceiling (delay, transition and both rail energies) are held to a `--reference` run at 0.1 ps, each within the check's grid bound (2 % or 1 ps, 3 % or 0.05 fJ).
+- For each point and in total the bench prints the CPU seconds, steps (accepted timepoints for ngspice) and Newton iterations of every run, ngspice's CPU time over refin's, and the figures held.
+- The headline is the ratio at equal accuracy: ngspice over refin at the cheapest ceiling whose every figure held, named, with the ratio against the check's deck beside it. A ceiling that missed a figure is never chosen, and when none held, no headline is given.
+
+The bench is a benchmark and never a timed test, so a ratio below 2.5 is printed and does not fail it. It exits 1 when a tool is missing, a run fails, a line does not parse, a figure of refin misses its bound or no ceiling held every figure. Neither `tests/run` nor CI runs it. Its last run, at commit ebf97d1 on core 7 (Results, section Solver speed), put ngspice over refin at 2.97 at equal accuracy, at TMAX 2 ps, and at 12.43 against the check's deck.
 
 ## Tools
 

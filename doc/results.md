@@ -4,7 +4,7 @@ The figures come from these runs on this machine (an 8-core 2.0 GHz Xeon). Each 
 
 - **CI**: `.ci/run` on a clean clone of commit 1b57fcb, with an empty HOME, on cores 0 and 1. The clone sat beside the shared folder, so signoff compared the lock. It passed in 2,932 s.
 - **Release**: `tests/release` at commit e7e0113 on cores 2 to 5 (four workers), after the build. The later commits change the drop step, the output folders, the order of the check's last steps and the escaping of a drop's reason. R TT, SL TT, L FF and L SS, which both runs built, gave the same headline figures in both (every figure of the two tables below that both hold).
-- **Bench**: `tests/bench` at e7e0113, pinned to core 7. The "before" figures come from the same script at commit f42ba81, the last one before the solver work, pinned to core 6.
+- **Bench**: `tests/bench --core 7` at commit ebf97d1, a branch commit to be merged, three rounds. Builds and unit tests of other branches loaded cores 0 to 5 throughout the run. The refin totals before the solver work come from the earlier bench script at commit f42ba81, pinned to core 6, and after it from the same script at e7e0113, pinned to core 7.
 - **Probes before**: `refin corner` at commit f42ba81 on the eight cells at L TT, on cores 2 to 5.
 
 The reports of each run (`check/report.md`, `reference.md`, `power.md` and `weigh/report.md` of each corner) hold the full tables. This note keeps the headline figures.
@@ -64,27 +64,20 @@ The R FF comparison sums both rails and both edges for the cells that the kit bo
 
 ## Solver speed
 
-`tests/bench` ran 14 arc points in `refin arc` and in single-thread ngspice, each from the check's decks of its own commit and both pinned to one core. It ran three rounds alternating and kept the least CPU time of each.
+`tests/bench` ran its 14 arc points in `refin arc` and in single-thread ngspice at five step ceilings, each held to an ngspice run at 0.1 ps by the check's grid bound (2 % or 1 ps, 3 % or 0.05 fJ). refin's time is that of its arc call, operating points included and the loading of netlist and models left out. ngspice's is that of its transient process less its start-up, timed on the same deck with the transient and measures taken out, which took 0.149 s over the 14 points.
 
-| point | refin before (s) | refin after (s) | ngspice before (s) | ngspice after (s) | refin steps before, after | refin Newton iterations before, after |
-|---|--:|--:|--:|--:|--:|--:|
-| INVx8 A rise, slew 5 ps, load 5.76 fF | 0.160 | 0.055 | 0.125 | 0.150 | 228, 151 | 980, 320 |
-| INVx8 A fall, slew 320 ps, load 368.64 fF | 0.132 | 0.072 | 1.189 | 1.022 | 212, 152 | 1079, 445 |
-| INVx8 A rise, slew 80 ps, load 46.08 fF | 0.116 | 0.053 | 0.195 | 0.221 | 221, 152 | 960, 324 |
-| NAND2x1 A fall, B=1, slew 10 ps, load 0.72 fF | 0.072 | 0.020 | 0.085 | 0.063 | 244, 150 | 1188, 453 |
-| NAND2x1 B rise, A=1, slew 160 ps, load 46.08 fF | 0.060 | 0.014 | 0.296 | 0.301 | 190, 146 | 874, 307 |
-| AOI21x1 A1 rise, A2=1, B=0, slew 20 ps, load 0.36 fF | 0.108 | 0.037 | 0.102 | 0.089 | 230, 145 | 1211, 453 |
-| AOI21x1 A2 rise, A1=1, B=0, slew 40 ps, load 23.04 fF | 0.104 | 0.042 | 0.257 | 0.250 | 271, 152 | 1055, 477 |
-| AOI21x1 B fall, A1=0, A2=0, slew 320 ps, load 23.04 fF | 0.076 | 0.028 | 0.550 | 0.557 | 175, 144 | 865, 329 |
-| XOR2x2 A rise, B=0, slew 20 ps, load 5.76 fF | 0.188 | 0.075 | 0.156 | 0.142 | 269, 159 | 1702, 735 |
-| XOR2x2 B fall, A=1, slew 5 ps, load 92.16 fF | 0.520 | 0.047 | 2.649 | 2.034 | 1065, 186 | 3629, 437 |
-| XOR2x2 A fall, B=1, slew 320 ps, load 1.44 fF | 0.108 | 0.044 | 0.730 | 0.647 | 196, 161 | 1053, 400 |
-| MAJx2 A rise, B=1, C=0, slew 5 ps, load 1.44 fF | 0.192 | 0.079 | 0.234 | 0.201 | 292, 168 | 1557, 508 |
-| MAJx2 B rise, A=0, C=1, slew 160 ps, load 1.44 fF | 0.112 | 0.052 | 0.342 | 0.321 | 194, 155 | 1114, 481 |
-| MAJx2 C fall, A=0, B=1, slew 320 ps, load 92.16 fF | 0.140 | 0.038 | 1.163 | 0.866 | 186, 152 | 975, 363 |
-| **total** | 2.087 | 0.655 | 8.075 | 6.864 | 3973, 2173 | 18242, 6032 |
+| run | CPU s | ngspice over refin | figures held |
+|---|--:|--:|--:|
+| refin | 0.383 | | 56 of 56 |
+| ngspice, the check's deck (a fiftieth of the edge, 0.1 to 0.5 ps) | 4.755 | 12.43 | 56 of 56 |
+| ngspice, TMAX 1 ps | 2.070 | 5.41 | 56 of 56 |
+| ngspice, TMAX 2 ps | 1.138 | 2.97 | 56 of 56 |
+| ngspice, TMAX 5 ps | 0.669 | 1.75 | 54 of 56 |
+| ngspice, TMAX 10 ps | 0.500 | 1.31 | 51 of 56 |
 
-ngspice over refin went from 3.87 before to 10.47 after, against the target of 2.5. Every figure of both runs lies within the grid bound of ngspice at a 0.1 ps step (56 of 56 in each). The worst shares of that bound were 0.118 for delay, 0.094 for slew and 0.702 for energy after, against 0.018, 0.107 and 0.758 before. The ngspice decks of the two commits differ, since the later one stops on the step grid of the last input corner (design review N1), so the ngspice columns differ as well.
+At equal accuracy ngspice takes 2.97 times refin's CPU time, at TMAX 2 ps, the cheapest ceiling that held every figure. Against the check's own deck the ratio is 12.43. Both lie above the target of 2.5. TMAX 5 ps missed the transitions of XOR2x2 A fall at 320 ps and MAJx2 A rise at 5 ps, and TMAX 10 ps missed those and MAJx2 B rise's transition and the VDD energies of the first two.
+
+The solver work cut refin's own total on these points from 2.087 s (3,973 steps, 18,242 Newton iterations) at f42ba81 to 0.655 s (2,173 steps, 6,032 iterations) at e7e0113. The steps and iterations are the same at ebf97d1.
 
 In CI, one transient cost 0.034 s of one core on the 24-cell L TT (14,959 transients in 257.6 s on two workers).
 
@@ -157,4 +150,4 @@ Two cores, `taskset -c 0,1`, an empty HOME, commit 1b57fcb:
 | signoff refin, refin_R, refin_SL, refin_processes | 140, 28, 25, 42 |
 | **whole `.ci/run`** | 2,932 |
 
-The release run's stages took 60 to 129 s for a corner and 55 to 122 s for a check on four workers, and 48 to 67 s for each signoff configuration. Builds and tests of other work shared those four cores during most of it, as they shared core 7 with the later bench run.
+The release run's stages took 60 to 129 s for a corner and 55 to 122 s for a check on four workers, and 48 to 67 s for each signoff configuration. Builds and tests of other work shared those four cores during most of it.
