@@ -4,7 +4,7 @@ The figures come from these runs on this machine (an 8-core 2.0 GHz Xeon). Each 
 
 - **CI**: `.ci/run` on a clean clone of commit 1b57fcb, with an empty HOME, on cores 0 and 1. The clone sat beside the shared folder, so signoff compared the lock. It passed in 2,932 s.
 - **Release**: `tests/release` at commit e7e0113 on cores 2 to 5 (four workers), after the build. The later commits change the drop step, the output folders, the order of the check's last steps and the escaping of a drop's reason. R TT, SL TT, L FF and L SS, which both runs built, gave the same headline figures in both (every figure of the two tables below that both hold).
-- **Bench**: `tests/bench --core 7` at commit ebf97d1, a branch commit to be merged, three rounds. Builds and unit tests of other branches loaded cores 0 to 5 throughout the run. The refin totals before the solver work come from the earlier bench script at commit f42ba81, pinned to core 6, and after it from the same script at e7e0113, pinned to core 7.
+- **Bench**: `tests/bench --core 7` at commit ebf97d1, a branch commit to be merged, three rounds. Builds and unit tests of this and other branches ran on cores 0 to 5 during the run. The refin totals before the solver work come from the earlier bench script at commit f42ba81, pinned to core 6, and after it from the same script at e7e0113, pinned to core 7.
 - **Probes before**: `refin corner` at commit f42ba81 on the eight cells at L TT, on cores 2 to 5.
 
 The reports of each run (`check/report.md`, `reference.md`, `power.md` and `weigh/report.md` of each corner) hold the full tables. This note keeps the headline figures.
