@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <iostream>
 #include <map>
@@ -33,15 +34,68 @@ std::string read_text(const fs::path& path) {
   return text.str();
 }
 
-// Written beside the file and renamed onto it, so that a reader never sees half of it.
-void replace_file(const fs::path& path, const std::string& text) {
-  fs::path temporary = path.parent_path() / (path.filename().string() + ".partial." + std::to_string(::getpid()));
-  std::ofstream out(temporary, std::ios::binary);
-  out << text;
-  out.close();
-  if (!out) throw std::runtime_error("cannot write " + temporary.string());
-  fs::rename(temporary, path);
-}
+// REPLACEMENTS
+// Each file is written beside its target first, and every rename comes after the last write, with the
+// interrupts held, so that an interrupt leaves the corner as it was. A temporary file is removed on an
+// interrupt or a failure.
+struct Replacement {
+  fs::path target, temporary;
+  bool removal = false;   // the target goes, with nothing in its place
+  bool done = false;
+};
+
+class Replacements {
+ public:
+  ~Replacements() {
+    for (const Replacement& replacement : list_)
+      if (!replacement.removal && !replacement.done) forget(replacement.temporary);
+  }
+
+  void write(const fs::path& target, const std::string& text) {
+    fs::path temporary = target.parent_path() / (target.filename().string() + ".partial." + std::to_string(::getpid()));
+    if (fs::exists(fs::symlink_status(temporary)))
+      throw std::runtime_error("cannot write " + target.string() + ", because " + temporary.string() + " is in the way");
+    cli::remove_on_interrupt(temporary);
+    list_.push_back({target, temporary});
+    std::ofstream out(temporary, std::ios::binary);
+    out << text;
+    out.close();
+    if (!out) throw std::runtime_error("cannot write " + target.string());
+  }
+
+  void remove(const fs::path& target) { list_.push_back({target, {}, true, false}); }
+
+  // the temporary file that will replace target
+  fs::path temporary_of(const fs::path& target) const {
+    for (const Replacement& replacement : list_)
+      if (replacement.target == target && !replacement.removal) return replacement.temporary;
+    throw std::logic_error("no replacement of " + target.string());
+  }
+
+  // In the order written. A failure part way leaves the earlier ones in place.
+  void put_in_place() {
+    cli::InterruptsHeld held;
+    for (Replacement& replacement : list_) {
+      std::error_code error;
+      if (replacement.removal)
+        fs::remove(replacement.target, error);
+      else
+        fs::rename(replacement.temporary, replacement.target, error);
+      if (error) throw std::runtime_error("cannot replace " + replacement.target.string() + ": " + error.message());
+      if (!replacement.removal) cli::keep_on_interrupt(replacement.temporary);
+      replacement.done = true;
+    }
+  }
+
+ private:
+  static void forget(const fs::path& temporary) {
+    std::error_code ignored;
+    fs::remove(temporary, ignored);
+    cli::keep_on_interrupt(temporary);
+  }
+
+  std::vector<Replacement> list_;
+};
 
 std::string unit_of(const std::string& quantity) {
   return quantity == "delay" || quantity == "transition" || quantity == "delay_shift" ? "ps" : "fJ";
@@ -91,9 +145,12 @@ std::vector<Miss> misses_of(const std::vector<ReplayRow>& rows) {
 DropOutcome drop_cells(const DropRequest& request) {
   DropOutcome outcome;
   fs::path manifest_path = request.corner / "corner.json";
-  nlohmann::json manifest = nlohmann::json::parse(read_text(manifest_path));
+  cli::CornerFiles corner = cli::read_corner(request.corner);
+  if (!corner.library_left)
+    throw std::runtime_error(request.corner.string() + " has no library left, because every cell was dropped");
+  nlohmann::json manifest = corner.manifest;
   std::string library_name = manifest.at("library").get<std::string>();
-  fs::path library_path = request.corner / (library_name + ".lib");
+  fs::path library_path = corner.library;
   liberty::Group library = liberty::read_file(library_path.string());
   std::vector<liberty::Cell> cells = liberty::read_cells(library);
   liberty::Group header = liberty::read_file(manifest.at("kit").at("header").get<std::string>());
@@ -180,16 +237,29 @@ DropOutcome drop_cells(const DropRequest& request) {
       } catch (const cli::NoCellPassed&) {
         built = 2;
       } catch (const std::exception& error) {
-        throw std::runtime_error("the trial of " + name + " could not run, so the corner is left as it was: " +
-                                 error.what());
+        // The trial's folders go when the drop ends, so they are kept as stand_ins.failed when the message
+        // names a file in them.
+        std::string message =
+            "the trial of " + name + " could not run, so the corner is left as it was: " + error.what();
+        if (message.find(work->path().string()) != std::string::npos)
+          message = cli::keep_failed(*work, request.corner / "stand_ins", message);
+        throw std::runtime_error(message);
       }
       if (built != 0) {
         outcome.notes.push_back(name + " was left out of its own corner run, so it stands in for nothing.");
         continue;
       }
       if (checked != 0) {
-        outcome.notes.push_back(name + " missed its own check, so it stands in for nothing (" +
-                                (trial / "check" / "report.md").string() + " is removed with the run).");
+        std::string worst;
+        try {
+          std::vector<Miss> trial_misses = misses_of(read_points((trial / "check" / "points.csv").string()));
+          worst = trial_misses.empty() ? "no cell missed, so the shift of the corner did"
+                                       : "its worst miss is " + trial_misses.front().reason;
+        } catch (const std::exception& error) {
+          worst = "its points could not be read again: " + std::string(error.what());
+        }
+        outcome.notes.push_back(name + " missed its own check at this corner, so it stands in for nothing (" +
+                                worst + ").");
         continue;
       }
 
@@ -208,31 +278,35 @@ DropOutcome drop_cells(const DropRequest& request) {
     if (mapping[wanted].is_null()) outcome.notes.push_back("No stand-in from the kit passed for " + wanted + suffix + ".");
   }
 
-  // UNCHECKED LIBRARY AND STAND-IN NETLISTS
-  // The first drop keeps the library as refin corner wrote it; a later one leaves that copy alone.
+  // UNCHECKED LIBRARY, STAND-IN NETLISTS, LIBRARY AND MANIFEST
+  // The first drop keeps the library as refin corner wrote it; a later one leaves that copy alone. The
+  // manifest goes last and records the digest of the new library, so that a drop stopped between the two is
+  // refused by every later command.
+  Replacements replacements;
   fs::path unchecked = request.corner / (library_name + ".lib.unchecked");
-  if (!fs::exists(unchecked)) fs::copy_file(library_path, unchecked);
+  if (!fs::exists(unchecked)) replacements.write(unchecked, read_text(library_path));
   for (const fs::path& netlist : netlists)
-    fs::copy_file(netlist, request.corner / "netlists" / netlist.filename(), fs::copy_options::overwrite_existing);
+    replacements.write(request.corner / "netlists" / netlist.filename(), read_text(netlist));
 
-  // LIBRARY AND MANIFEST
   std::string left_out;
   for (const nlohmann::json& entry : manifest["dropped"])
     left_out += (left_out.empty() ? "" : "; ") + entry.at("cell").get<std::string>() + " (by " +
                 entry.at("by").get<std::string>() + ")";
   if (cells.empty()) {
-    fs::remove(library_path);
     outcome.library_left = false;
+    replacements.remove(library_path);
+    cli::record_library(manifest, library_path, false);
   } else {
     liberty::Library rewritten;
     rewritten.name = library_name;
     rewritten.cells = cells;
     rewritten.comments = manifest.value("comments", std::vector<std::string>{});
     rewritten.comments.push_back("Left out after the corner run: " + left_out + ".");
-    replace_file(library_path, liberty::write(rewritten, header));
+    replacements.write(library_path, liberty::write(rewritten, header));
+    cli::record_library(manifest, replacements.temporary_of(library_path), true);
   }
-  manifest["library_written"] = outcome.library_left;
-  replace_file(manifest_path, manifest.dump(2) + "\n");
+  replacements.write(manifest_path, manifest.dump(2) + "\n");
+  replacements.put_in_place();
 
   // CORNER REPORT
   std::ofstream report(request.corner / "report.md", std::ios::app);
@@ -252,12 +326,20 @@ int run_drop(const std::string& folder_name, const std::vector<std::string>& cel
              const std::string& templates, int jobs) {
   if (reason.find_first_not_of(" \t") == std::string::npos) throw std::runtime_error("a drop needs a --reason");
   if (cells.empty()) throw std::runtime_error("a drop needs at least one cell");
+  for (size_t at = 0; at < reason.size(); ++at) {
+    unsigned char c = static_cast<unsigned char>(reason[at]);
+    if (c >= 0x20 && c != 0x7f) continue;
+    char code[8];
+    std::snprintf(code, sizeof code, "0x%02x", c);
+    throw std::runtime_error("the --reason holds a control character (" + std::string(code) + ") at character " +
+                             std::to_string(at + 1) + "; give it as one line of printable text");
+  }
   fs::path folder = cli::absolute_folder(folder_name);
-  if (!cli::is_corner(folder)) throw std::runtime_error(folder.string() + " was not written by refin corner");
+  cli::read_corner(folder);
   cli::CornerLock lock(folder);
-  nlohmann::json manifest = nlohmann::json::parse(read_text(folder / "corner.json"));
-  fs::path library_path = folder / (manifest.at("library").get<std::string>() + ".lib");
-  if (!fs::is_regular_file(library_path)) throw std::runtime_error(folder.string() + " has no library left");
+  cli::CornerFiles corner = cli::read_corner(folder);
+  fs::path library_path = corner.library;
+  if (!corner.library_left) throw std::runtime_error(folder.string() + " has no library left");
 
   // every cell named, each once, before anything changes
   std::set<std::string> written;

@@ -13,6 +13,7 @@
 
 #include "check/markdown.h"
 #include "check/statistics.h"
+#include "cli/output_folder.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
 
@@ -970,15 +971,11 @@ std::string kit_power_markdown(const KitPowerData& data, const KitPowerFigures& 
 int write_kit_power_report(const std::string& our_liberty, const std::string& nldm_folder,
                            const std::string& flavour, const std::string& process,
                            const std::string& output_markdown) {
+  cli::require_report_output(output_markdown, kKitPowerFirstLine, {our_liberty});
   const KitPowerData data = collect_kit_power(our_liberty, nldm_folder, flavour, process);
   const KitPowerFigures figures = kit_power_figures(data);
   const std::string text = kit_power_markdown(data, figures);
-
-  std::ofstream out(output_markdown);
-  if (!out) throw std::runtime_error(output_markdown + ": cannot write: " + std::strerror(errno));
-  out << text;
-  out.close();
-  if (!out) throw std::runtime_error(output_markdown + ": cannot write: " + std::strerror(errno));
+  cli::write_report(output_markdown, kKitPowerFirstLine, text);
   return figures.internal_pass && figures.leakage_pass ? 0 : 1;
 }
 

@@ -161,8 +161,12 @@ KitPowerFigures kit_power_figures(const KitPowerData& data);
 
 std::string kit_power_markdown(const KitPowerData& data, const KitPowerFigures& figures);
 
+// The first line of the written report, by which a later run knows the file as its own
+inline constexpr const char* kKitPowerFirstLine = "<!-- written by refin kit-power -->";
+
 // Writes the markdown and returns 0 when both gates hold, 1 when either misses; throws
-// std::runtime_error on bad input or an output that cannot be written.
+// std::runtime_error on bad input or an output that cannot be written, and before reading anything on an output
+// that is the library or any other file than a report of refin kit-power.
 int write_kit_power_report(const std::string& our_liberty, const std::string& nldm_folder,
                            const std::string& flavour, const std::string& process,
                            const std::string& output_markdown);

@@ -15,6 +15,7 @@
 
 #include "check/markdown.h"
 #include "check/statistics.h"
+#include "cli/output_folder.h"
 
 namespace refin::check {
 
@@ -375,16 +376,12 @@ std::string reference_markdown(const ReferenceFigures& figures) {
 }
 
 int write_reference_report(const std::string& csv, const std::string& liberty, const std::string& output_markdown) {
+  cli::require_report_output(output_markdown, kReferenceReportFirstLine, {csv, liberty});
   const ReferenceTable table = read_reference_csv(csv);
   const liberty::Group library = liberty::read_file(liberty);
   const std::vector<SenseClass> senses = classify_rows(table, library, liberty);
   const std::string text = reference_markdown(reference_figures(table, senses));
-
-  std::ofstream out(output_markdown);
-  if (!out) throw std::runtime_error(output_markdown + ": cannot write: " + std::strerror(errno));
-  out << text;
-  out.close();
-  if (!out) throw std::runtime_error(output_markdown + ": cannot write: " + std::strerror(errno));
+  cli::write_report(output_markdown, kReferenceReportFirstLine, text);
   return 0;
 }
 

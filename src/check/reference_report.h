@@ -86,8 +86,12 @@ ReferenceFigures reference_figures(const ReferenceTable& table, const std::vecto
 
 std::string reference_markdown(const ReferenceFigures& figures);
 
+// The first line of the written report, by which a later run knows the file as its own
+inline constexpr const char* kReferenceReportFirstLine = "<!-- written by refin reference-report -->";
+
 // Reads both inputs, writes the markdown section and returns 0; throws std::runtime_error on
-// bad input or an output that cannot be written.
+// bad input or an output that cannot be written, and before reading anything on an output that is an input or
+// any other file than a report of refin reference-report.
 int write_reference_report(const std::string& csv, const std::string& liberty,
                            const std::string& output_markdown);
 

@@ -186,23 +186,23 @@ std::vector<ReplayRow> read_points(const std::string& path) {
 
 // REPLAY
 int run_replay(const ReplayOptions& options) {
+  // The corner is read once before its lock is taken, so that a folder that is no corner gets no lock file.
   fs::path folder = cli::absolute_folder(options.folder);
   fs::path manifest_path = folder / "corner.json";
-  if (!fs::is_regular_file(manifest_path)) throw std::runtime_error("no corner.json in " + folder.string());
-  if (!cli::is_corner(folder)) throw std::runtime_error(folder.string() + " was not written by refin corner");
+  cli::read_corner(folder);
   cli::CornerLock lock(folder);
-  nlohmann::json manifest;
-  try {
-    manifest = nlohmann::json::parse(std::ifstream(manifest_path));
-  } catch (const std::exception& error) {
-    throw std::runtime_error(manifest_path.string() + ": " + error.what());
-  }
+  cli::CornerFiles corner = cli::read_corner(folder);
+  const nlohmann::json manifest = corner.manifest;
+  if (!corner.library_left)
+    throw std::runtime_error(folder.string() + " has no library left, because every cell was dropped");
+  fs::path check_folder = options.output.empty() ? folder / "check" : fs::path(options.output);
+  if (options.output.empty()) cli::require_run_folder_replaceable(check_folder);
 
   // INPUTS
   // Everything the check reads is found before anything is written, so that a check that cannot run
   // leaves the earlier report as it was.
   std::string library_name = manifest.at("library").get<std::string>();
-  fs::path library_path = folder / (library_name + ".lib");
+  fs::path library_path = corner.library;
   liberty::Group library = liberty::read_file(library_path.string());
   for (const char* deck : {"arc.sp", "leakage.sp"})
     if (!fs::is_regular_file(fs::path(options.templates) / deck))
@@ -285,7 +285,6 @@ int run_replay(const ReplayOptions& options) {
   if (cells.empty()) throw std::runtime_error(library_path.string() + " holds no cell");
 
   // RUN FOLDER
-  fs::path check_folder = options.output.empty() ? folder / "check" : fs::path(options.output);
   cli::remove_stale(check_folder);
   cli::PartialFolder staging(cli::partial_path(check_folder));
   fs::create_directories(staging.path());

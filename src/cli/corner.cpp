@@ -232,11 +232,16 @@ int run_corner(const CornerOptions& options) {
   if (library.cells.empty()) throw NoCellPassed("no cell passed; nothing written");
 
   // LIBERTY, MANIFEST AND REPORT
-  std::ofstream(partial / (library_name + ".lib")) << liberty::write(library, *header);
+  fs::path library_file = partial / (library_name + ".lib");
+  std::ofstream liberty_out(library_file);
+  liberty_out << liberty::write(library, *header);
+  liberty_out.close();
+  if (!liberty_out) throw std::runtime_error("cannot write " + library_file.string());
 
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   manifest["written_by"] = kCornerWriter;
   manifest["library"] = library_name;
+  record_library(manifest, library_file, true);
   manifest["corner"] = corner;
   manifest["flavour"] = flavour.name;
   manifest["process"] = options.process;

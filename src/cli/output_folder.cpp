@@ -9,8 +9,11 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <array>
 #include <cctype>
 #include <cerrno>
+#include <cstdint>
+#include <cstdio>
 #include <cstring>
 #include <fstream>
 #include <iostream>
@@ -18,6 +21,7 @@
 #include <map>
 #include <regex>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 #include <vector>
 
@@ -40,6 +44,163 @@ nlohmann::json read_manifest(const fs::path& folder) {
   } catch (const std::exception&) {
     return nullptr;
   }
+}
+
+// DIGEST
+// SHA-256 as FIPS 180-4 gives it
+class Sha256 {
+ public:
+  void add(const unsigned char* bytes, size_t count) {
+    for (size_t k = 0; k < count; ++k) {
+      block_[used_++] = bytes[k];
+      if (used_ == 64) {
+        compress();
+        used_ = 0;
+      }
+    }
+    length_ += count;
+  }
+
+  std::string hex() {
+    uint64_t bits = length_ * 8;
+    unsigned char pad = 0x80;
+    add(&pad, 1);
+    pad = 0;
+    while (used_ != 56) add(&pad, 1);
+    for (int shift = 56; shift >= 0; shift -= 8) {
+      unsigned char byte = static_cast<unsigned char>(bits >> shift);
+      add(&byte, 1);
+    }
+    std::string text;
+    char digits[9];
+    for (uint32_t word : state_) {
+      std::snprintf(digits, sizeof digits, "%08x", word);
+      text += digits;
+    }
+    return text;
+  }
+
+ private:
+  static uint32_t rotate(uint32_t x, int n) { return (x >> n) | (x << (32 - n)); }
+
+  void compress() {
+    static const uint32_t k[64] = {
+        0x428a2f98, 0x71374491, 0xb5c0fbcf, 0xe9b5dba5, 0x3956c25b, 0x59f111f1, 0x923f82a4, 0xab1c5ed5,
+        0xd807aa98, 0x12835b01, 0x243185be, 0x550c7dc3, 0x72be5d74, 0x80deb1fe, 0x9bdc06a7, 0xc19bf174,
+        0xe49b69c1, 0xefbe4786, 0x0fc19dc6, 0x240ca1cc, 0x2de92c6f, 0x4a7484aa, 0x5cb0a9dc, 0x76f988da,
+        0x983e5152, 0xa831c66d, 0xb00327c8, 0xbf597fc7, 0xc6e00bf3, 0xd5a79147, 0x06ca6351, 0x14292967,
+        0x27b70a85, 0x2e1b2138, 0x4d2c6dfc, 0x53380d13, 0x650a7354, 0x766a0abb, 0x81c2c92e, 0x92722c85,
+        0xa2bfe8a1, 0xa81a664b, 0xc24b8b70, 0xc76c51a3, 0xd192e819, 0xd6990624, 0xf40e3585, 0x106aa070,
+        0x19a4c116, 0x1e376c08, 0x2748774c, 0x34b0bcb5, 0x391c0cb3, 0x4ed8aa4a, 0x5b9cca4f, 0x682e6ff3,
+        0x748f82ee, 0x78a5636f, 0x84c87814, 0x8cc70208, 0x90befffa, 0xa4506ceb, 0xbef9a3f7, 0xc67178f2};
+    uint32_t w[64];
+    for (int t = 0; t < 16; ++t)
+      w[t] = uint32_t(block_[4 * t]) << 24 | uint32_t(block_[4 * t + 1]) << 16 | uint32_t(block_[4 * t + 2]) << 8 |
+             uint32_t(block_[4 * t + 3]);
+    for (int t = 16; t < 64; ++t) {
+      uint32_t s0 = rotate(w[t - 15], 7) ^ rotate(w[t - 15], 18) ^ (w[t - 15] >> 3);
+      uint32_t s1 = rotate(w[t - 2], 17) ^ rotate(w[t - 2], 19) ^ (w[t - 2] >> 10);
+      w[t] = w[t - 16] + s0 + w[t - 7] + s1;
+    }
+    uint32_t a = state_[0], b = state_[1], c = state_[2], d = state_[3], e = state_[4], f = state_[5],
+             g = state_[6], h = state_[7];
+    for (int t = 0; t < 64; ++t) {
+      uint32_t t1 = h + (rotate(e, 6) ^ rotate(e, 11) ^ rotate(e, 25)) + ((e & f) ^ (~e & g)) + k[t] + w[t];
+      uint32_t t2 = (rotate(a, 2) ^ rotate(a, 13) ^ rotate(a, 22)) + ((a & b) ^ (a & c) ^ (b & c));
+      h = g;
+      g = f;
+      f = e;
+      e = d + t1;
+      d = c;
+      c = b;
+      b = a;
+      a = t1 + t2;
+    }
+    uint32_t sums[8] = {a, b, c, d, e, f, g, h};
+    for (int i = 0; i < 8; ++i) state_[i] += sums[i];
+  }
+
+  std::array<uint32_t, 8> state_{0x6a09e667, 0xbb67ae85, 0x3c6ef372, 0xa54ff53a,
+                                 0x510e527f, 0x9b05688c, 0x1f83d9ab, 0x5be0cd19};
+  unsigned char block_[64] = {};
+  size_t used_ = 0;
+  uint64_t length_ = 0;
+};
+
+// Bytes of a file or of a parser's message, fit for a one-line reason
+std::string printable(const std::string& text) {
+  std::string shown;
+  for (unsigned char c : text) {
+    if (c >= 0x20 && c < 0x7f) {
+      shown += static_cast<char>(c);
+    } else {
+      char escaped[5];
+      std::snprintf(escaped, sizeof escaped, "\\x%02x", c);
+      shown += escaped;
+    }
+  }
+  return shown;
+}
+
+// CORNER
+// A corner without a digest is read as refin's when it is to be replaced, because its writer and files are
+// still checked, but every command that reads one refuses it.
+CornerFiles read_corner_files(const fs::path& folder, bool digest_required) {
+  CornerFiles corner;
+  corner.folder = folder;
+  fs::path path = folder / "corner.json";
+  if (!fs::is_directory(folder)) throw std::runtime_error(folder.string() + " is not a folder, so it is no corner");
+  if (!fs::exists(fs::symlink_status(path)))
+    throw std::runtime_error("no corner.json in " + folder.string() + ", so it was not written by refin corner");
+  if (!fs::is_regular_file(path)) throw std::runtime_error(path.string() + " cannot be read: it is not a file");
+
+  std::ifstream in(path, std::ios::binary);
+  std::ostringstream text;
+  text << in.rdbuf();
+  if (!in) throw std::runtime_error(path.string() + " cannot be read: " + std::strerror(errno));
+  try {
+    corner.manifest = nlohmann::json::parse(text.str());
+  } catch (const nlohmann::json::exception& error) {
+    std::string detail = error.what();
+    size_t label = detail.find("] ");
+    if (label != std::string::npos) detail = detail.substr(label + 2);
+    throw std::runtime_error(path.string() + " cannot be read as JSON: " + printable(detail));
+  }
+
+  const nlohmann::json& manifest = corner.manifest;
+  if (!manifest.is_object() || !manifest.contains("written_by"))
+    throw std::runtime_error(folder.string() + " was not written by refin corner: " + path.string() +
+                             " names no writer");
+  if (manifest["written_by"] != kCornerWriter)
+    throw std::runtime_error(folder.string() + " was not written by refin corner: " + path.string() + " names " +
+                             printable(manifest["written_by"].dump()) + " as its writer");
+  const nlohmann::json& name = manifest.contains("library") ? manifest["library"] : nlohmann::json();
+  if (!name.is_string() || name.get<std::string>().empty() || name.get<std::string>().find('/') != std::string::npos)
+    throw std::runtime_error(path.string() + " names no library file");
+  corner.library = folder / (name.get<std::string>() + ".lib");
+  const nlohmann::json written = manifest.value("library_written", nlohmann::json(true));
+  corner.library_left = written != false;
+
+  if (!manifest.contains("library_sha256")) {
+    if (!digest_required) return corner;
+    throw std::runtime_error(path.string() + " records no digest of its library, because an earlier refin wrote it; "
+                             "a library edited since cannot be told from refin's own, so build the corner again");
+  }
+  const nlohmann::json& digest = manifest["library_sha256"];
+  if (!corner.library_left) {
+    if (fs::exists(fs::symlink_status(corner.library)))
+      throw std::runtime_error(corner.library.string() + " is there, though " + path.string() +
+                               " records that no library is left: it was put there after refin wrote the corner, "
+                               "or left by a run that did not finish");
+    return corner;
+  }
+  if (!fs::is_regular_file(corner.library))
+    throw std::runtime_error(corner.library.string() + " is missing, though " + path.string() +
+                             " records it: it was removed after refin wrote it, or by a run that did not finish");
+  if (!digest.is_string() || file_digest(corner.library) != digest.get<std::string>())
+    throw std::runtime_error(corner.library.string() + " does not match the digest that " + path.string() +
+                             " records: it was edited after refin wrote it, or left so by a run that did not finish");
+  return corner;
 }
 
 bool process_alive(long pid) { return pid > 0 && (::kill(static_cast<pid_t>(pid), 0) == 0 || errno == EPERM); }
@@ -74,9 +235,17 @@ void foreign_in_run_folder(const fs::path& folder, const std::string& kind, std:
     bool kind_of_file = entry->is_symlink() ? entry->path().filename() == "bsimcmg.osdi"
                                             : entry->is_regular_file() || entry->is_directory();
     if ((partial && inside == kPartialMarker) || (kind_of_file && std::regex_match(inside, files))) continue;
+
+    // A folder of the user's is named by the files in it, since nothing under it matches refin's paths.
+    if (entry->is_directory() && !entry->is_symlink() && !fs::is_empty(entry->path())) continue;
     foreign.push_back(name + "/" + inside);
     entry.disable_recursion_pending();
   }
+}
+
+const std::set<std::string>& run_folder_kinds() {
+  static const std::set<std::string> kinds{"check", "weigh", "map"};
+  return kinds;
 }
 
 // Whatever in a corner folder refin did not write, named from the corner ("netlists/my_testbench.sp"). The
@@ -198,21 +367,104 @@ bool is_corner(const fs::path& folder) {
   return manifest.is_object() && manifest.value("written_by", "") == kCornerWriter;
 }
 
+std::string file_digest(const fs::path& file) {
+  std::ifstream in(file, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read " + file.string() + ": " + std::strerror(errno));
+  Sha256 digest;
+  std::vector<char> buffer(1 << 16);
+  while (in.read(buffer.data(), static_cast<std::streamsize>(buffer.size())) || in.gcount() > 0)
+    digest.add(reinterpret_cast<const unsigned char*>(buffer.data()), static_cast<size_t>(in.gcount()));
+  if (in.bad()) throw std::runtime_error("cannot read " + file.string());
+  return digest.hex();
+}
+
+CornerFiles read_corner(const fs::path& folder) { return read_corner_files(folder, true); }
+
+void record_library(nlohmann::json& manifest, const fs::path& library, bool left) {
+  manifest["library_written"] = left;
+  manifest["library_sha256"] = left ? nlohmann::json(file_digest(library)) : nlohmann::json();
+}
+
+void require_run_folder_replaceable(const fs::path& run_folder) {
+  std::string kind = run_folder.filename().string();
+  if (!run_folder_kinds().count(kind)) throw std::logic_error("no run folder kind " + kind);
+  std::vector<std::string> foreign;
+  for (const fs::path& folder : {run_folder, sibling(run_folder, ".failed")}) {
+    fs::file_status status = fs::symlink_status(folder);
+    if (!fs::exists(status)) continue;
+    if (fs::is_symlink(status) || !fs::is_directory(status))
+      throw std::runtime_error(folder.string() + " is " + (fs::is_symlink(status) ? "a symbolic link" : "no folder") +
+                               ", which refin does not replace; move it out first; nothing was done");
+    foreign_in_run_folder(folder, kind, foreign);
+  }
+  if (!foreign.empty())
+    throw std::runtime_error(run_folder.parent_path().string() + " holds files that refin did not write (" +
+                             check::joined(foreign) + "); move them out first; nothing was done");
+}
+
 void require_replaceable(const fs::path& target) {
   fs::file_status status = fs::symlink_status(target);
   if (!fs::exists(status)) return;
   if (!fs::is_directory(status))
     throw std::runtime_error(target.string() + " is a file, not a corner folder; nothing was done");
-  if (!is_corner(target))
+  if (!fs::exists(fs::symlink_status(target / "corner.json")))
     throw std::runtime_error(target.string() +
                              " is a folder that refin did not write as a corner (no corner.json of refin corner); "
                              "nothing was done");
+  try {
+    read_corner_files(target, false);
+  } catch (const std::exception& error) {
+    throw std::runtime_error(std::string(error.what()) + "; nothing was done");
+  }
 
   std::vector<std::string> foreign = foreign_files(target);
   if (!foreign.empty())
     throw std::runtime_error(target.string() + " holds files that refin did not write (" + check::joined(foreign) +
                              "); move them out first; nothing was done");
   require_removable(target);
+}
+
+// REPORT FILES
+void require_report_output(const std::string& output, const std::string& first_line,
+                           const std::vector<std::string>& inputs) {
+  if (output.empty()) throw std::runtime_error("-o is empty");
+  fs::file_status status = fs::symlink_status(output);
+  if (!fs::exists(status)) return;
+  if (fs::is_symlink(status))
+    throw std::runtime_error(output + " is a symbolic link, which refin does not write through; give the file it "
+                             "points to; nothing was written");
+  std::error_code error;
+  for (const std::string& input : inputs)
+    if (fs::equivalent(output, input, error))
+      throw std::runtime_error(output + " is " + input + ", an input of this run, which refin never replaces with a "
+                               "report; nothing was written");
+  if (!fs::is_regular_file(status))
+    throw std::runtime_error(output + " is not a file; nothing was written");
+  std::ifstream in(output, std::ios::binary);
+  std::string line;
+  if (!in || !std::getline(in, line) || line != first_line)
+    throw std::runtime_error(output + " exists and is not a report of this kind that refin wrote (its first line is "
+                             "not \"" + first_line + "\"); move it out or give another -o; nothing was written");
+}
+
+void write_report(const std::string& output, const std::string& first_line, const std::string& text) {
+  fs::path target = output;
+  fs::path temporary = sibling(fs::absolute(target), ".partial." + std::to_string(::getpid()));
+  if (fs::exists(fs::symlink_status(temporary)))
+    throw std::runtime_error(output + ": cannot write, because " + temporary.string() + " is in the way");
+  remove_on_interrupt(temporary);
+  std::ofstream out(temporary, std::ios::binary);
+  out << first_line << "\n" << text;
+  out.close();
+  std::error_code error;
+  if (out) fs::rename(temporary, target, error);
+  if (!out || error) {
+    std::error_code ignored;
+    fs::remove(temporary, ignored);
+    keep_on_interrupt(temporary);
+    throw std::runtime_error(output + ": cannot write" + (error ? ": " + error.message() : ""));
+  }
+  keep_on_interrupt(temporary);
 }
 
 // LOCK
@@ -317,12 +569,19 @@ void put_in_place(PartialFolder& partial, const fs::path& target) {
     return;
   }
 
-  // files put into the earlier corner while the run went
-  if (is_corner(target)) {
+  // files put into the earlier corner or run folder while the run went, or a library edited meanwhile
+  std::string kind = target.filename().string();
+  bool run_folder = run_folder_kinds().count(kind) && is_corner(target.parent_path());
+  if (is_corner(target) || run_folder) {
     std::string reason;
     try {
-      std::vector<std::string> foreign = foreign_files(target);
+      std::vector<std::string> foreign;
+      if (run_folder)
+        foreign_in_run_folder(target, kind, foreign);
+      else
+        foreign = foreign_files(target);
       if (!foreign.empty()) reason = "now holds files that refin did not write (" + check::joined(foreign) + ")";
+      if (!run_folder) read_corner_files(target, false);
     } catch (const std::exception& failure) {
       reason = "could not be read again (" + std::string(failure.what()) + ")";
     }

@@ -1,7 +1,9 @@
 #pragma once
 
 #include <filesystem>
+#include <nlohmann/json.hpp>
 #include <string>
+#include <vector>
 
 #include "cli/interrupt.h"
 
@@ -20,9 +22,41 @@ std::filesystem::path normalised_folder(const std::string& given, const std::str
 
 bool is_corner(const std::filesystem::path& folder);
 
+// SHA-256 of a file's bytes, in hex
+std::string file_digest(const std::filesystem::path& file);
+
+// A corner as every command reads it
+struct CornerFiles {
+  std::filesystem::path folder;
+  nlohmann::json manifest;
+  std::filesystem::path library;   // <library>.lib, absent when no cell is left
+  bool library_left = true;
+};
+
+// Refuses a corner.json that cannot be read or parsed, one that refin corner did not write, one without a
+// library digest, and a library that is missing or whose digest differs from the one corner.json records.
+CornerFiles read_corner(const std::filesystem::path& folder);
+
+// Records the digest of the library that a command has just written, or that no library is left.
+void record_library(nlohmann::json& manifest, const std::filesystem::path& library, bool left);
+
+// Refuses a run folder of a corner (check, weigh, map) or its ".failed" copy that holds a file refin does
+// not write there, before the run that would replace it.
+void require_run_folder_replaceable(const std::filesystem::path& run_folder);
+
 // Refuses a target that is neither absent nor a corner holding only refin's own files, or that this user
 // cannot remove.
 void require_replaceable(const std::filesystem::path& target);
+
+// REPORT FILES
+// kit-power and reference-report write a file whose first line names them. An output that is one of the inputs
+// (by any path or hard link), a symbolic link, or an existing file that does not begin with that line is
+// refused before anything is read.
+void require_report_output(const std::string& output, const std::string& first_line,
+                           const std::vector<std::string>& inputs);
+
+// Writes the first line and the text beside the output and renames it into place.
+void write_report(const std::string& output, const std::string& first_line, const std::string& text);
 
 // One refin run at a time on a corner folder (corner, check, weigh), by a lock file beside it.
 class CornerLock {

@@ -33,21 +33,13 @@ namespace {
 
 constexpr double kActivity = 0.1;
 
-nlohmann::json read_manifest(const fs::path& folder) {
-  fs::path path = folder / "corner.json";
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("no corner.json in " + folder.string());
-  try {
-    return nlohmann::json::parse(in);
-  } catch (const std::exception& error) {
-    throw std::runtime_error(path.string() + ": " + error.what());
-  }
-}
+// Read again under the corner's lock, library digest included
+nlohmann::json read_manifest(const fs::path& folder) { return cli::read_corner(folder).manifest; }
 
 fs::path corner_folder(const std::string& given) {
   fs::path folder = cli::absolute_folder(given);
   if (!fs::is_directory(folder)) throw std::runtime_error(given + " is no corner folder");
-  if (!cli::is_corner(folder)) throw std::runtime_error(folder.string() + " was not written by refin corner");
+  cli::read_corner(folder);
   return folder;
 }
 
@@ -226,6 +218,7 @@ int run_map(const MapOptions& options) {
   require_mapping_cells(cells, {manifest});
 
   fs::path target = corner / "map";
+  cli::require_run_folder_replaceable(target);
   cli::remove_stale(target);
   cli::PartialFolder staging(cli::partial_path(target));
   std::string top = options.top.empty() ? fs::path(options.design).stem().string() : options.top;
@@ -253,6 +246,7 @@ int run_weigh(const WeighOptions& options) {
   fs::path liberty = library_of(corner, manifest);
 
   fs::path target = corner / "weigh";
+  cli::require_run_folder_replaceable(target);
   cli::remove_stale(target);
   cli::PartialFolder staging(cli::partial_path(target));
   fs::create_directories(staging.path());

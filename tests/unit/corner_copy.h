@@ -9,6 +9,7 @@
 #include <sstream>
 #include <string>
 
+#include "cli/output_folder.h"
 #include "kit.h"
 
 // Copies of the corner that REFIN_LIBRARY names, for tests that change a corner.
@@ -50,7 +51,15 @@ inline std::filesystem::path library_file(const std::filesystem::path& corner) {
   return corner / (nlohmann::json::parse(file_text(corner / "corner.json")).at("library").get<std::string>() + ".lib");
 }
 
-// Takes one cell group out of a copy's library, and the cell out of its corner.json.
+// Every command refuses a library whose digest differs from the one in corner.json, so a test that edits a
+// copy's library records the new digest, as refin check and refin drop do when they write it again.
+inline void renew_digest(const std::filesystem::path& corner) {
+  nlohmann::json manifest = nlohmann::json::parse(file_text(corner / "corner.json"));
+  refin::cli::record_library(manifest, library_file(corner), true);
+  std::ofstream(corner / "corner.json") << manifest.dump(2);
+}
+
+// Takes one cell group out of a copy's library, and the cell out of its corner.json, and renews the digest.
 inline void remove_cell(const std::filesystem::path& corner, const std::string& cell) {
   std::string text = file_text(library_file(corner));
   size_t start = text.find("  cell (" + cell + ") {");
@@ -62,5 +71,6 @@ inline void remove_cell(const std::filesystem::path& corner, const std::string& 
   nlohmann::json manifest = nlohmann::json::parse(file_text(corner / "corner.json"));
   manifest["cells"].erase(cell);
   std::ofstream(corner / "corner.json") << manifest.dump(2);
+  renew_digest(corner);
 }
 

@@ -192,9 +192,16 @@ TEST_CASE("mapping check fails with the dropped cells' reasons when no NAND2 pas
   ScratchKit kit("no_nand");
   fs::path corner = kit.root / "corner";
   fs::create_directories(corner);
+  // the digest that refin corner records, taken here by sha256sum
   std::ofstream(corner / "refin_asap7_L_tt.lib") << "library (empty) { }\n";
+  FILE* digest_pipe = popen(("sha256sum " + (corner / "refin_asap7_L_tt.lib").string()).c_str(), "r");
+  REQUIRE(digest_pipe);
+  char digest[65] = {};
+  REQUIRE(fread(digest, 1, 64, digest_pipe) == 64);
+  REQUIRE(pclose(digest_pipe) == 0);
   std::ofstream(corner / "corner.json")
       << R"({"written_by": "refin corner", "library": "refin_asap7_L_tt",)"
+      << R"( "library_sha256": ")" << digest << R"(",)"
       << R"( "mapping": {"NAND2x1": null, "BUFx2": "BUFx2_ASAP7_75t_L"},)"
       << R"( "left_out": [{"cell": "NAND2x1_ASAP7_75t_L", "reason": "Newton failed 11 times in a row"}]})";
   std::string command = project_path("tests/map_design") + " " + corner.string() + " " +

@@ -208,6 +208,7 @@ TEST_CASE("refin check drops the cell of a planted miss, a stand-in takes its pl
   std::string related_pin = fields[3].substr(0, fields[3].find('-'));
   move_entry(library_file(corner), "NAND2x1_ASAP7_75t_L", related_pin, fields[4] == "rise" ? "cell_rise" : "cell_fall",
              std::stod(fields[5]), std::stod(fields[6]), 1.2);
+  renew_digest(corner);
 
   RefinRun check = run_refin({}, {"check", corner.string(), "--against", "ngspice", "--jobs", "2"});
   INFO(check.output);

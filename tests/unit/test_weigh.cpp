@@ -160,6 +160,7 @@ void scale_delays(const fs::path& corner, double factor) {
     out << line << "\n";
   }
   std::ofstream(library_file(corner)) << out.str();
+  renew_digest(corner);
 }
 
 RefinRun weigh_run(const fs::path& corner, const std::vector<std::string>& more = {}) {
@@ -246,6 +247,7 @@ TEST_CASE("the timing set-up comes from the reference's buffer grid, in both ord
   }
   REQUIRE(replaced_lines > 0);
   std::ofstream(library_file(moved)) << out.str();
+  renew_digest(moved);
 
   REQUIRE(weigh_run(moved, {"--reference", plain.string()}).status == 0);
   std::string report = read_text(moved / "weigh/report.md");
