@@ -303,7 +303,6 @@ int run_corner(const CornerOptions& options) {
 
   // PUT IN PLACE
   put_in_place(staging, target);
-  std::cout << target.string() << "\n";
   return left_out.empty() ? 0 : 2;
 }
 

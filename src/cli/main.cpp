@@ -14,6 +14,7 @@
 #include "cli/arc.h"
 #include "cli/corner.h"
 #include "cli/interrupt.h"
+#include "cli/output_folder.h"
 #include "weigh/weigh.h"
 
 int main(int argc, char** argv) {
@@ -161,7 +162,12 @@ int main(int argc, char** argv) {
   }
 
   try {
-    if (corner_command->parsed()) return refin::cli::run_corner(corner);
+    // The folder is printed here and not by run_corner, whose trial corners in a drop are gone when it ends.
+    if (corner_command->parsed()) {
+      int status = refin::cli::run_corner(corner);
+      std::cout << refin::cli::normalised_folder(corner.output, "-o").string() << "\n";
+      return status;
+    }
     if (power_command->parsed()) {
       const char* flow = std::getenv("FLOW_HOME");
       if (!flow || !*flow) throw std::runtime_error("FLOW_HOME is not set");

@@ -542,6 +542,13 @@ std::string keep_failed(PartialFolder& partial, const fs::path& target, std::str
   InterruptsHeld held;
   fs::path failed = sibling(target, ".failed");
   std::error_code error;
+
+  // a run that failed before it wrote anything leaves nothing to read, and an earlier failed run in place
+  bool written = false;
+  for (const auto& entry : fs::directory_iterator(partial.path(), error))
+    if (entry.path().filename() != kPartialMarker) written = true;
+  if (!written) return message;
+
   fs::remove(partial.path() / kPartialMarker, error);
   fs::remove_all(failed, error);
   fs::rename(partial.path(), failed, error);
