@@ -35,7 +35,7 @@ The contacted poly pitch rule Lg + 2 Lext + Lct = 54 nm is enforced: lct_nm is d
 |---|---|
 | `refin_asap7_L_tt.lib` | the library: the shipped header, then every cell that passed |
 | `netlists/<cell>.sp` | the corner netlist, the one file that refin and signoff both simulate |
-| `corner.json` | flavour, process, kit files, run figures per cell, and the cells left out with their reasons |
+| `corner.json` | flavour, process, kit files, run figures per cell, the cells left out with their reasons, and the SHA-256 of the library (`library_sha256`) |
 | `report.md` | a short table of transients, grid and probe results per cell |
 | `power.md`, `reference.md` | the comparisons with the kit, written by `tests/run` |
 
@@ -44,13 +44,26 @@ The folder is built beside its target (`L_tt.partial.<pid>`) and renamed into pl
 - a file, a folder that refin did not write as a corner, or a corner that holds files refin did not write (a user's `notes.txt`, `check/notes.txt` or `netlists/my_testbench.sp`), naming them;
 - the current folder, a folder that holds it, the root and a symbolic link;
 - a corner that this user cannot remove, including one of another user in a sticky folder such as `/tmp`;
-- a corner that another refin run (corner, check) holds at the moment, by its lock file `.L_tt.lock` beside it, and a lock file that is a symbolic link.
+- a corner that another refin run (corner, check) holds at the moment, by its lock file `.L_tt.lock` beside it, and a lock file that is a symbolic link;
+- a corner whose `corner.json` cannot be read, naming the file with the parser's line and column, and a corner whose library no longer matches the digest in its `corner.json`.
+
+A corner written before refin recorded the digest is still replaced by `-o`, because its writer and its files are checked, but no other command reads it.
 
 The old corner is looked at again just before it is moved aside. When files that refin did not write have appeared in it during the run, the old corner is left as it was, the finished run is kept as `L_tt.partial.<pid>`, and the command names both and exits 1.
 
+Every command that reads a corner (check, drop, weigh, map, and weigh's reference) reads `corner.json` first and refuses, with a one-line reason and nothing changed:
+
+- a `corner.json` that cannot be read as JSON (truncated or binary), naming the file, line and column;
+- a `corner.json` that refin corner did not write, or that records no library digest because an earlier refin wrote it;
+- a library that is missing, or whose SHA-256 differs from `library_sha256`. Such a library was edited after refin wrote it, or left so by a run that did not finish, and the message says both.
+
+check and drop record the new digest whenever they write the library again. check, weigh and map also refuse a corner whose `check/`, `weigh/` or `map/` folder, or its `.failed` copy, holds a file that refin does not write there. The reason names each such file (`weigh/mine/d.csv`), and it is given before any run, as `refin corner -o` gives it.
+
 `lib/` and `lib` are the same target. `refin check`, `drop`, `weigh` and `map` take a symbolic link to a corner as the folder it points to, so the link and the folder share one lock. An interrupted run (SIGINT, SIGTERM, SIGHUP) removes its partial folder and ends its ngspice runs. An interrupt that comes while the finished run is renamed into place waits until the rename is done, so the target always holds the old corner or the new one. A later run removes the partial folders of runs that are gone, which refin marks with a `.refin_partial` file, and the old corners they moved aside as `L_tt.old.<pid>` when these hold only refin's files. Any other folder of such a name, such as a user's backup, is left alone. A cell that fails is left out of the library and named in the report, and the command then exits with status 2.
 
-A cell that misses a bound after the run leaves the library too. `refin check` writes the library again without every cell that missed a gated class, names each in `check/report.md`, `report.md` and `corner.json` (`dropped`, with the class, point and measured error of its worst miss), and exits 1. `refin drop lib/ CELL... --reason TEXT` does the same for a miss that another tool found, such as a signoff arcs item, with that tool's finding as the reason. The library as refin corner wrote it is kept as `<library>.lib.unchecked`, which no tool reads as a library. A dropped BUFx2 or NAND2x1 (or its stand-in) is replaced by the first stand-in from the kit that the library already holds or that passes both its own corner run and its own check at this corner. That stand-in becomes the replacement of every dropped cell that held the same place in the mapping (`mapped_as` in `dropped`), the report says whether it was already in the library, and the cell notes of one brought in reach `report.md` as well as `corner.json`. A stand-in whose trial cannot run, for want of ngspice for example, stops the drop or check with status 3 and leaves the corner as it was, because a missing tool says nothing of the candidate. When every cell is dropped, no stand-in is sought, no library is left and the command exits 1. `refin weigh` refuses a corner that lost a cell with nothing in its place, naming it.
+A cell that misses a bound after the run leaves the library too. `refin check` writes the library again without every cell that missed a gated class, names each in `check/report.md`, `report.md` and `corner.json` (`dropped`, with the class, point and measured error of its worst miss), and exits 1. `refin drop lib/ CELL... --reason TEXT` does the same for a miss that another tool found, such as a signoff arcs item, with that tool's finding as the reason. The reason must be one line of printable text, because it becomes a row of `report.md`; a newline, a tab, an escape or any other byte below 0x20, and 0x7f, are refused. The library as refin corner wrote it is kept as `<library>.lib.unchecked`, which no tool reads as a library. A dropped BUFx2 or NAND2x1 (or its stand-in) is replaced by the first stand-in from the kit that the library already holds or that passes both its own corner run and its own check at this corner. That stand-in becomes the replacement of every dropped cell that held the same place in the mapping (`mapped_as` in `dropped`), the report says whether it was already in the library, and the cell notes of one brought in reach `report.md` as well as `corner.json`. A stand-in whose trial cannot run, for want of ngspice for example, stops the drop or check with status 3 and leaves the corner as it was, because a missing tool says nothing of the candidate. When the reason names a deck or log of the trial, the trial's folders are kept as `stand_ins.failed` in the corner (replacing an earlier one), and the message names them there.
+
+A drop writes the library, `corner.json` and the files beside them next to their targets first, and renames them into place with interrupts held, the library before `corner.json`. A drop that fails between the two renames leaves a library that does not match the digest in `corner.json`, so every later command refuses the corner. An interrupt before the renames removes the temporary files. When every cell is dropped, no stand-in is sought, no library is left and the command exits 1. `refin weigh` refuses a corner that lost a cell with nothing in its place, naming it.
 
 Each cell carries NLDM delay and slew, internal power per arc and rail, hidden power on input pins whose toggle leaves the output still (split by state), leakage per input state and pin capacitance. Each rail's energy is half of that rail's charge times VDD over the window, less its leakage over the same window, less C_load VDD^2 on the edge where that rail moves the load, as the shipped tables book it. The window opens when the input leaves its rail and closes once the integrated energy moves less than 0.005 fJ over one input slew, or at the last 90 % crossing plus 20 slews.
 
@@ -62,7 +75,7 @@ Each cell's function, pins, area and index grids are read from the shipped Liber
 build/refin check build/lib/L_tt --against ngspice
 ```
 
-replays a fixed sample of every cell in ngspice, from decks that the check builds from the kit's netlist and card by its own code (applying the corner's parameters itself, not through the corner netlist writer): for each cell two arc edges, each at two grid points and two points off the grid (one in the last interval of both axes), the hidden-power state of largest magnitude and one leakage state. The off-grid points are drawn from the seed at 0.2 to 0.4 or 0.6 to 0.8 of an interval and kept clear of every index and probe coordinate. It writes `check/points.csv` and `check/report.md` through a partial folder, as `refin corner` does, so a check that cannot run leaves the earlier report in place. A check whose cells missed puts `check/` in place before it changes the library, so the library never lacks a cell without the report that explains why, and a failure at either step is named in one line. When an ngspice run fails, the check's run folders are kept as `check.failed` (replacing an earlier one), and the message names the deck and log there. It exits 1 when the worst error of a class misses its bound, and 3 when it could not run (a missing netlist or template, a kit header in `corner.json` that cannot be read, no ngspice on PATH, a library that holds a cell twice, a corner held by another run):
+replays a fixed sample of every cell in ngspice, from decks that the check builds from the kit's netlist and card by its own code (applying the corner's parameters itself, not through the corner netlist writer): for each cell two arc edges, each at two grid points and two points off the grid (one in the last interval of both axes), the hidden-power state of largest magnitude and one leakage state. The off-grid points are drawn from the seed at 0.2 to 0.4 or 0.6 to 0.8 of an interval and kept clear of every index and probe coordinate. It writes `check/points.csv` and `check/report.md` through a partial folder, as `refin corner` does, so a check that cannot run leaves the earlier report in place. A check whose cells missed puts `check/` in place before it changes the library, so the library never lacks a cell without the report that explains why, and a failure at either step is named in one line. When an ngspice run fails, the check's run folders are kept as `check.failed` (replacing an earlier one), and the message names the deck and log there. It exits 1 when the worst error of a class misses its bound, and 3 when it could not run (a missing netlist or template, a kit header in `corner.json` that cannot be read, no ngspice on PATH, a library that holds a cell twice, a corner held by another run, and every corner or run folder refused as in the corner section above):
 
 | class | bound |
 |---|---|
@@ -76,6 +89,8 @@ replays a fixed sample of every cell in ngspice, from decks that the check build
 The check's decks raise the kit's resistors below 0.05 ohm to 0.05 ohm, as signoff does, because ngspice's operating point stalls on them in some held states; refin simulates them as written.
 
 `refin kit-power LIB.lib` compares internal, hidden and leakage power with the shipped tables, and `refin reference-report CSV LIB.lib -o FILE` turns signoff's comparison of delays and slews with the kit into histograms by arc class. Both shipped editions of the SIMPLE RVT FF file (211120 and 250407) book internal and hidden power on VDD alone with their own split between the edges, so kit-power compares their cells as one sum over both rails and both edges at each grid point, while every other shipped LVT, RVT and SLVT file at TT, FF and SS books it per rail as refin does. Those two files also write a group without `when` beside the `when` groups of some arcs (MAJx2, XOR2x2, NAND2x1 hidden power); refin writes no such default, so kit-power leaves these groups out and lists them in its report.
+
+Each report begins with a comment line that names its command (`<!-- written by refin kit-power -->`, `<!-- written by refin reference-report -->`) and is written beside `-o` and renamed onto it. Before reading anything, both refuse an output that is one of their inputs, by any path or hard link, a symbolic link, and an existing file that does not begin with their own line, such as the other command's report or a user's notes. Nothing is written then, and the command exits 1.
 
 ## Measuring one arc point
 
