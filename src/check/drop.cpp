@@ -250,13 +250,12 @@ DropOutcome drop_cells(const DropRequest& request) {
         continue;
       }
       if (checked != 0) {
-        std::string worst;
+        // The trial's report goes with the drop's folder, so the note gives the worst miss and names no file.
+        std::string worst = "its points could not be read again";
         try {
           std::vector<Miss> trial_misses = misses_of(read_points((trial / "check" / "points.csv").string()));
-          worst = trial_misses.empty() ? "no cell missed, so the shift of the corner did"
-                                       : "its worst miss is " + trial_misses.front().reason;
-        } catch (const std::exception& error) {
-          worst = "its points could not be read again: " + std::string(error.what());
+          if (!trial_misses.empty()) worst = "its worst miss is " + trial_misses.front().reason;
+        } catch (const std::exception&) {
         }
         outcome.notes.push_back(name + " missed its own check at this corner, so it stands in for nothing (" +
                                 worst + ").");
