@@ -1,6 +1,7 @@
 #include "cli/interrupt.h"
 
 #include <signal.h>
+#include <sys/prctl.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -108,8 +109,13 @@ pid_t start_child(const std::function<void()>& start_in_child) {
   std::lock_guard<std::recursive_mutex> lock(registry_mutex);
   sigset_t none;
   sigemptyset(&none);
+  pid_t parent = ::getpid();
   pid_t child = ::fork();
   if (child == 0) {
+    // The child is killed when refin ends by any means, SIGKILL included. Linux sends the signal when the
+    // thread that forked ends, so every caller waits for its child on its own thread (run_program does).
+    if (::prctl(PR_SET_PDEATHSIG, SIGKILL) != 0 || ::getppid() != parent) ::_exit(127);
+
     // the blocked interrupt signals would otherwise stay blocked in the child across exec
     ::sigprocmask(SIG_SETMASK, &none, nullptr);
     start_in_child();

@@ -46,7 +46,8 @@ void remove_on_interrupt(const std::filesystem::path& path);
 void keep_on_interrupt(const std::filesystem::path& path);
 
 // Starts a child with fork and exec, registered so that an interrupt kills it. The start function runs in
-// the child after fork with the signal mask cleared, and must only make async-signal-safe calls.
+// the child after fork with the signal mask cleared, and must only make async-signal-safe calls. The child
+// is killed when the calling thread ends, so the caller must wait for it on that same thread.
 pid_t start_child(const std::function<void()>& start_in_child);
 void child_ended(pid_t child);
 

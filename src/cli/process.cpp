@@ -75,7 +75,8 @@ ProgramOutcome run_program(const Program& program) {
   });
   if (child < 0) throw ProgramError("cannot start " + name + " for " + program.what + ": " + std::strerror(errno));
 
-  // Poll rather than block so that a run stuck in its work can be ended.
+  // Poll rather than block so that a run stuck in its work can be ended. The wait must stay on this thread,
+  // because the child's death signal follows the thread that started it.
   int status = 0;
   struct rusage usage {};
   auto end = start;
