@@ -10,6 +10,7 @@
 #include <cstring>
 #include <filesystem>
 #include <regex>
+#include <set>
 #include <sstream>
 
 namespace refin::liberty {
@@ -235,6 +236,7 @@ class Parser {
       attribute.name = std::move(name.text);
       attribute.line = name.line;
       attribute.quoted.push_back(value.kind == Kind::string);
+      attribute.lines.push_back(value.line);
       attribute.values.push_back(std::move(value.text));
       end_statement(attribute.name, value.line);
       parent.attributes.push_back(std::move(attribute));
@@ -245,6 +247,7 @@ class Parser {
 
     std::vector<std::string> args;
     std::vector<bool> quoted;
+    std::vector<int> lines;
     int close_line = mark.line;
     while (true) {
       Token token = lexer_.next();
@@ -255,6 +258,7 @@ class Parser {
       if (!is_value(token))
         lexer_.fail(token.line, "unexpected " + describe(token) + " in the arguments of '" + name.text + "'");
       quoted.push_back(token.kind == Kind::string);
+      lines.push_back(token.line);
       args.push_back(std::move(token.text));
       Token separator = lexer_.next();
       if (separator.kind == Kind::close_paren) {
@@ -281,6 +285,7 @@ class Parser {
     attribute.name = std::move(name.text);
     attribute.values = std::move(args);
     attribute.quoted = std::move(quoted);
+    attribute.lines = std::move(lines);
     attribute.complex = true;
     attribute.line = name.line;
     end_statement(attribute.name, close_line);
@@ -298,6 +303,96 @@ class Parser {
   }
 
   Lexer lexer_;
+};
+
+// NUMBERS
+// Every number that refin reads from a library is checked here, where the file name is known. A table
+// reads as numbers wherever it stands. A negative delay or energy is legal, because the kit's tables and
+// refin's own hold some (a slow input edge into a light load, and signed hidden power).
+
+const std::set<std::string>& number_attributes() {
+  static const std::set<std::string> names{
+      "area", "capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "min_capacitance",
+      "max_transition", "cell_leakage_power", "nom_voltage", "nom_temperature", "nom_process",
+      "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+      "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+      "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+      "default_cell_leakage_power", "default_fanout_load", "default_max_transition", "default_output_pin_cap",
+      "default_input_pin_cap", "default_inout_pin_cap"};
+  return names;
+}
+
+const std::set<std::string>& list_attributes() {
+  static const std::set<std::string> names{"index_1", "index_2", "index_3", "values"};
+  return names;
+}
+
+class NumberCheck {
+ public:
+  explicit NumberCheck(const std::string& file_name) : file_(file_name) {}
+
+  void group(const Group& group) {
+    path_.push_back(&group);
+    const bool transition = group.type == "rise_transition" || group.type == "fall_transition";
+    for (const Attribute& attribute : group.attributes) {
+      if (attribute.complex && list_attributes().count(attribute.name)) {
+        for (size_t row = 0; row < attribute.values.size(); ++row) {
+          const int line = row < attribute.lines.size() ? attribute.lines[row] : attribute.line;
+          auto where = [&] {
+            return label(group) + " " + attribute.name +
+                   (attribute.values.size() > 1 ? " row " + std::to_string(row + 1) : "");
+          };
+          for (double number : numbers(line, attribute.values[row], where))
+            if (transition && attribute.name == "values" && number < 0)
+              fail(line, where() + ": negative transition " + text(number));
+        }
+        continue;
+      }
+
+      const bool leakage = attribute.name == "cell_leakage_power" ||
+                           (attribute.name == "value" && group.type == "leakage_power");
+      if (attribute.complex || !(leakage || number_attributes().count(attribute.name))) continue;
+      const std::string& name = attribute.name;
+      const std::vector<double> found = numbers(attribute.line, attribute.values.front(), [&] { return name; });
+      if (found.size() != 1) fail(attribute.line, name + " '" + attribute.values.front() + "' is not one number");
+      if (leakage && found.front() < 0) fail(attribute.line, name + ": negative leakage " + text(found.front()));
+    }
+    for (const Group& child : group.groups) this->group(child);
+    path_.pop_back();
+  }
+
+ private:
+  template <typename Where>
+  std::vector<double> numbers(int line, const std::string& value, const Where& where) const {
+    try {
+      return parse_list(value);
+    } catch (const ParseError& error) {
+      fail(line, where() + ": " + error.what());
+    }
+  }
+
+  static std::string text(double number) {
+    std::ostringstream out;
+    out << number;
+    return out.str();
+  }
+
+  // the cell and pin that hold the value
+  std::string context() const {
+    std::string names;
+    for (const Group* group : path_)
+      if ((group->type == "cell" || group->type == "pin" || group->type == "bus") && !group->args.empty())
+        names += (names.empty() ? "" : " ") + group->type + " " + group->args.front();
+    return names;
+  }
+
+  [[noreturn]] void fail(int line, const std::string& reason) const {
+    const std::string where = context();
+    throw ParseError(file_ + ":" + std::to_string(line) + ": " + reason + (where.empty() ? "" : ", in " + where));
+  }
+
+  const std::string& file_;
+  std::vector<const Group*> path_;
 };
 
 // FILE ACCESS
@@ -403,7 +498,10 @@ bool relates_to(const Group& group, const std::string& pin) {
 
 Group parse(const std::string& text, const std::string& file_name) {
   Parser parser(text, file_name);
-  return parser.parse_library();
+  Group library = parser.parse_library();
+  NumberCheck check(file_name);
+  check.group(library);
+  return library;
 }
 
 Group read_file(const std::string& path) { return parse(read_text(path), path); }
@@ -423,19 +521,22 @@ std::vector<double> parse_list(const std::string& text) {
     char* stop = nullptr;
     errno = 0;
     const double number = std::strtod(cursor, &stop);
-    const char* entry_end = cursor;
-    while (entry_end < end && *entry_end != ',') ++entry_end;
-    const std::string entry(cursor, entry_end);
-    if (stop == cursor) throw ParseError("garbled number '" + entry + "' in list \"" + text + "\"");
+    const char* start = cursor;
+    auto entry = [&] {
+      const char* entry_end = start;
+      while (entry_end < end && *entry_end != ',') ++entry_end;
+      return std::string(start, entry_end);
+    };
+    if (stop == cursor) throw ParseError("garbled number '" + entry() + "' in list \"" + text + "\"");
     if (!std::isfinite(number) || errno == ERANGE)
-      throw ParseError("number '" + entry + "' out of range in list \"" + text + "\"");
+      throw ParseError("number '" + entry() + "' out of range in list \"" + text + "\"");
     cursor = stop;
     skip_blank();
     if (cursor == end) {
       numbers.push_back(number);
       return numbers;
     }
-    if (*cursor != ',') throw ParseError("garbled number '" + entry + "' in list \"" + text + "\"");
+    if (*cursor != ',') throw ParseError("garbled number '" + entry() + "' in list \"" + text + "\"");
     numbers.push_back(number);
     ++cursor;
   }

@@ -18,6 +18,7 @@ struct Attribute {
   bool complex = false;
   int line = 0;
   std::vector<bool> quoted;         // per value, as the file wrote it; the writer keeps it
+  std::vector<int> lines;           // per value, where it starts
 };
 
 struct Group {

@@ -550,7 +550,7 @@ TEST_CASE("kit power: a garbled or missing input fails with a clear message", "[
   }
   SECTION("garbled number") {
     const std::string text = message("garbled_values.lib");
-    CHECK_THAT(text, ContainsSubstring("garbled_values.lib: line 34: rise_power"));
+    CHECK_THAT(text, ContainsSubstring("garbled_values.lib:35: rise_power (power_3x3) values row 3"));
     CHECK_THAT(text, ContainsSubstring("garbled number '1.O5'"));
   }
   SECTION("unbalanced braces") {

@@ -231,6 +231,102 @@ TEST_CASE("liberty: parse_list", "[liberty]") {
   CHECK_THROWS_AS(parse_list("1e999"), ParseError);
 }
 
+// NUMBERS
+
+namespace {
+
+// A library of one cell whose line 7 holds the text given, inside a timing, leakage or pin group.
+std::string one_cell(const std::string& group, const std::string& line) {
+  const std::string opening = group == "cell" ? "" : "    " + group + " () {\n";
+  const std::string closing = group == "cell" ? "" : "    }\n";
+  return "library (n) {\n"
+         "  nom_voltage : 0.7;\n"
+         "  cell (C) {\n"
+         "    area : 0.1;\n"
+         "  pin (Y) {\n" +
+         opening + (group == "cell" ? "    direction : output;\n" : "") +
+         line + "\n" + closing + "  }\n  }\n}\n";
+}
+
+std::string table(const std::string& type, const std::string& row_2) {
+  return "      " + type + " (t) {\n        index_1 (\"1, 2\"); index_2 (\"1, 2\");\n        values (\"1, 2\", \\\n" +
+         "                \"" + row_2 + "\");\n      }";
+}
+
+}  // namespace
+
+TEST_CASE("liberty: a number that is not finite is refused with file and line", "[liberty]") {
+  for (const std::string text : {"nan", "NaN", "inf", "-inf", "infinity", "1e999", "-1e999", "0.5x", "x"}) {
+    INFO(text);
+    CHECK_THAT(error_of([&] { parse(one_cell("cell", "    capacitance : " + text + ";"), "n.lib"); }),
+               StartsWith("n.lib:7: capacitance: "));
+    CHECK_THAT(error_of([&] { parse(one_cell("timing", table("cell_rise", "3, " + text)), "n.lib"); }),
+               StartsWith("n.lib:10: cell_rise (t) values row 2: "));
+    CHECK_THAT(error_of([&] { parse(one_cell("timing", table("cell_rise", "3, " + text)), "n.lib"); }),
+               ContainsSubstring(", in cell C pin Y"));
+  }
+  CHECK_THAT(error_of([] { parse("library (n) {\n  nom_voltage : \"nan\";\n}\n", "n.lib"); }),
+             StartsWith("n.lib:2: nom_voltage: number 'nan' out of range"));
+  CHECK_THAT(error_of([] { parse("library (n) {\n  lu_table_template (t) {\n    index_1 (\"1, inf\");\n  }\n}\n",
+                                 "n.lib"); }),
+             StartsWith("n.lib:3: lu_table_template (t) index_1: number 'inf' out of range"));
+  CHECK_THAT(error_of([] { parse(one_cell("cell", "    capacitance : \"1, 2\";"), "n.lib"); }),
+             StartsWith("n.lib:7: capacitance '1, 2' is not one number"));
+  CHECK_THAT(error_of([] { parse(one_cell("cell", "    capacitance : \"\";"), "n.lib"); }),
+             StartsWith("n.lib:7: capacitance '' is not one number"));
+  CHECK_NOTHROW(parse(one_cell("cell", "    capacitance : 0.5;"), "n.lib"));
+}
+
+TEST_CASE("liberty: a negative transition or leakage is refused, a negative delay or energy is not", "[liberty]") {
+  for (const std::string type : {"rise_transition", "fall_transition"}) {
+    INFO(type);
+    CHECK_THAT(error_of([&] { parse(one_cell("timing", table(type, "3, -1e-9")), "n.lib"); }),
+               StartsWith("n.lib:10: " + type + " (t) values row 2: negative transition -1e-09, in cell C pin Y"));
+    CHECK_THAT(error_of([&] { parse(one_cell("timing", table(type, "-2, 3")), "n.lib"); }),
+               StartsWith("n.lib:10: " + type + " (t) values row 2: negative transition -2"));
+    CHECK_NOTHROW(parse(one_cell("timing", table(type, "0, 3")), "n.lib"));
+  }
+  for (const std::string type : {"cell_rise", "cell_fall"}) {
+    INFO(type);
+    const Group library = parse(one_cell("timing", table(type, "-0.25, 3")), "n.lib");
+    const Group& timing = library.groups.front().groups.front().groups.front();
+    CHECK(read_table(only(timing, type), nullptr).at(1, 0) == -0.25);
+  }
+  for (const std::string type : {"rise_power", "fall_power"}) {
+    INFO(type);
+    CHECK_NOTHROW(parse(one_cell("internal_power", table(type, "-0.25, 3")), "n.lib"));
+  }
+
+  // leakage of the cell and of one state
+  const std::string cell_leakage = "library (n) {\n  cell (C) {\n    cell_leakage_power : %;\n  }\n}\n";
+  auto with = [](std::string text, const std::string& value) { return text.replace(text.find('%'), 1, value); };
+  CHECK_THAT(error_of([&] { parse(with(cell_leakage, "-1e-9"), "n.lib"); }),
+             StartsWith("n.lib:3: cell_leakage_power: negative leakage -1e-09, in cell C"));
+  CHECK_NOTHROW(parse(with(cell_leakage, "0"), "n.lib"));
+  CHECK_THAT(error_of([&] { parse(one_cell("leakage_power", "      when : \"A\";\n      value : -3;"), "n.lib"); }),
+             StartsWith("n.lib:8: value: negative leakage -3, in cell C pin Y"));
+  CHECK_NOTHROW(parse(one_cell("leakage_power", "      when : \"A\";\n      value : 0;"), "n.lib"));
+  CHECK_THAT(error_of([&] { parse(one_cell("leakage_power", "      value : nan;"), "n.lib"); }),
+             StartsWith("n.lib:7: value: number 'nan' out of range"));
+
+  // a value attribute outside a leakage group is not the reader's to judge
+  CHECK_NOTHROW(parse(one_cell("timing", "      value : -3;"), "n.lib"));
+}
+
+TEST_CASE("liberty: the shipped LVT TT tables hold negative delays and read", "[liberty][shipped]") {
+  int negative_delays = 0;
+  std::function<void(const Group&)> count = [&](const Group& group) {
+    if (group.type == "cell_rise" || group.type == "cell_fall")
+      for (const Attribute& attribute : group.attributes)
+        if (attribute.name == "values")
+          for (const std::string& row : attribute.values)
+            for (double value : parse_list(row)) negative_delays += value < 0;
+    for (const Group& child : group.groups) count(child);
+  };
+  for (const ShippedFile& file : shipped_files(nldm_folder(), "LVT", "TT")) count(read_file(file.path));
+  CHECK(negative_delays > 0);
+}
+
 // TABLE READING
 
 TEST_CASE("liberty: read_table rejects bad tables", "[liberty]") {

@@ -319,9 +319,9 @@ TEST_CASE("read_cells: garbled and missing inputs throw naming the cell, pin and
 
   SECTION("a table with a garbled value") {
     const Edit edited = edit(text, {"cell (INVx2_TEST)", "cell_fall ("}, "17.125", "17.1z5");
-    CHECK_THAT(read_error(edited), StartsWith("cell INVx2_TEST pin Y timing from A: line " +
-                                              std::to_string(edited.anchor_line) + ": cell_fall ("));
+    CHECK_THAT(read_error(edited), StartsWith("edited.lib:" + std::to_string(edited.line) + ": cell_fall ("));
     CHECK_THAT(read_error(edited), ContainsSubstring("garbled number '17.1z5'"));
+    CHECK_THAT(read_error(edited), ContainsSubstring("in cell INVx2_TEST pin Y"));
   }
 
   SECTION("a cell without area") {
@@ -331,7 +331,8 @@ TEST_CASE("read_cells: garbled and missing inputs throw naming the cell, pin and
 
   SECTION("a garbled area") {
     const Edit edited = edit(text, {"cell (AO21x1_TEST)"}, "area : 0.08748;", "area : 0.08748e;");
-    CHECK_THAT(read_error(edited), StartsWith(at_line("cell AO21x1_TEST", edited.line) + "area: garbled number"));
+    CHECK_THAT(read_error(edited), StartsWith("edited.lib:" + std::to_string(edited.line) + ": area: garbled number"));
+    CHECK_THAT(read_error(edited), ContainsSubstring("in cell AO21x1_TEST"));
   }
 
   SECTION("an input pin without rise_capacitance") {
