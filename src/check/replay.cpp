@@ -160,25 +160,37 @@ std::vector<ReplayRow> read_points(const std::string& path) {
   int number = 1;
   while (std::getline(in, line)) {
     ++number;
-    std::vector<std::string> fields;
-    std::stringstream parts(line);
-    std::string field;
-    while (std::getline(parts, field, ',')) fields.push_back(field);
     std::string where = path + ":" + std::to_string(number) + ": ";
+
+    // every comma separates two fields, so an empty last field counts; refin writes no quoted field
+    if (line.find('"') != std::string::npos) throw std::runtime_error(where + "a quoted field, which refin never writes");
+    std::vector<std::string> fields{""};
+    for (char c : line) {
+      if (c == ',')
+        fields.emplace_back();
+      else
+        fields.back() += c;
+    }
     if (fields.size() != 10) throw std::runtime_error(where + std::to_string(fields.size()) + " fields, not 10");
+
     ReplayRow row{fields[0], fields[1], fields[2], fields[3], fields[4]};
     double* numbers[] = {&row.slew, &row.load, &row.liberty, &row.ngspice, &row.allowed};
     for (int k = 0; k < 5; ++k) {
+      const std::string& field = fields[5 + k];
       size_t used = 0;
       try {
-        *numbers[k] = std::stod(fields[5 + k], &used);
+        if (!field.empty() && !std::isspace(static_cast<unsigned char>(field.front()))) *numbers[k] = std::stod(field, &used);
       } catch (const std::exception&) {
         used = 0;
       }
-      if (used != fields[5 + k].size() || fields[5 + k].empty() || !std::isfinite(*numbers[k]))
-        throw std::runtime_error(where + "bad number '" + fields[5 + k] + "'");
+      if (used == 0 || used != field.size() || !std::isfinite(*numbers[k]))
+        throw std::runtime_error(where + "bad number '" + field + "'");
     }
-    bound_of(row.kind, row.quantity);
+    try {
+      bound_of(row.kind, row.quantity);
+    } catch (const std::exception& error) {
+      throw std::runtime_error(where + error.what());
+    }
     rows.push_back(row);
   }
   return rows;

@@ -98,6 +98,38 @@ TEST_CASE("points file round trip and garbled files") {
   CHECK_THROWS_WITH(read_points((folder / "missing.csv").string()), ContainsSubstring("cannot read"));
 }
 
+TEST_CASE("points file lines are counted as CSV fields, an empty last one too") {
+  fs::path folder = scratch("fields");
+  const std::string header = "cell,kind,quantity,arc,edge,slew_ps,load_ff,liberty,ngspice,allowed\n";
+  auto read = [&](const std::string& name, const std::string& line) {
+    std::ofstream(folder / name) << header << "CELL,grid,delay,A-Y,rise,5,1,10.5,10,1\n" << line;
+    return read_points((folder / name).string());
+  };
+
+  CHECK(read("ten.csv", "CELL,grid,delay,A-Y,fall,5,1,10.5,10,1\n").size() == 2);
+  CHECK(read("leakage.csv", "CELL,leakage,leakage,!A,,0,0,100,80,0\n").at(1).edge.empty());
+  CHECK_THROWS_WITH(read("trailing.csv", "CELL,grid,delay,A-Y,fall,5,1,10.5,10,1,\n"),
+                    ContainsSubstring("trailing.csv:3: 11 fields, not 10"));
+  CHECK_THROWS_WITH(read("two_trailing.csv", "CELL,grid,delay,A-Y,fall,5,1,10.5,10,1,,\n"),
+                    ContainsSubstring("two_trailing.csv:3: 12 fields, not 10"));
+  CHECK_THROWS_WITH(read("nine.csv", "CELL,grid,delay,A-Y,fall,5,1,10.5,10\n"),
+                    ContainsSubstring("nine.csv:3: 9 fields, not 10"));
+  CHECK_THROWS_WITH(read("empty_last.csv", "CELL,grid,delay,A-Y,fall,5,1,10.5,10,\n"),
+                    ContainsSubstring("empty_last.csv:3: bad number ''"));
+  CHECK_THROWS_WITH(read("blank.csv", "\n"), ContainsSubstring("blank.csv:3: 1 fields, not 10"));
+  CHECK_THROWS_WITH(read("quoted.csv", "\"CELL\",grid,delay,A-Y,fall,5,1,10.5,10,1\n"),
+                    ContainsSubstring("quoted.csv:3: a quoted field"));
+  CHECK_THROWS_WITH(read("spaced.csv", "CELL,grid,delay,A-Y,fall, 5,1,10.5,10,1\n"),
+                    ContainsSubstring("spaced.csv:3: bad number ' 5'"));
+  for (const std::string text : {"nan", "inf", "1e999", "5ps", "0x"}) {
+    INFO(text);
+    CHECK_THROWS_WITH(read("number.csv", "CELL,grid,delay,A-Y,fall,5,1," + text + ",10,1\n"),
+                      ContainsSubstring("number.csv:3: bad number '" + text + "'"));
+  }
+  CHECK_THROWS_WITH(read("class.csv", "CELL,grid,nokit,A-Y,fall,5,1,10.5,10,1\n"),
+                    ContainsSubstring("class.csv:3: no class grid nokit"));
+}
+
 TEST_CASE("a folder without corner.json is refused") {
   ReplayOptions options;
   options.folder = scratch("empty").string();
