@@ -21,6 +21,10 @@ double edge_time(const ArcPoint& point, double share) {
 
 }  // namespace
 
+double input_crossing_ps(const ArcPoint& point) {
+  return edge_time(point, point.input_rises ? point.input_threshold : 1 - point.input_threshold);
+}
+
 double ngspice_window_end(const ArcPoint& point, double output_far_ps, double output_transition_ps) {
   // a falling input passes the upper voltage threshold first, which is the lower share of its swing
   double near_share = point.input_rises ? point.slew_lower : 1 - point.slew_upper;
@@ -35,7 +39,7 @@ BookedEnergy book_energy(const NgspiceSetup& setup, const ArcPoint& point, const
   if (point.window_start_ps < 0 || !(point.window_end_ps > point.window_start_ps))
     throw NgspiceError("the energy of " + point.cell + " needs the charge window its run measured");
 
-  double crossing = edge_time(point, point.input_threshold);
+  double crossing = input_crossing_ps(point);
   LeakagePoint leakage{point.cell, point.ports, point.side_inputs};
   leakage.inputs[point.input_pin] = !point.input_rises;
   LeakageResult before = run_leakage(setup, leakage);

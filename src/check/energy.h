@@ -14,6 +14,10 @@ struct NgspiceEnergy {
   double window = 0;            // ps from the edge start
 };
 
+// When the input passes its threshold voltage, ps on the edge's own time scale. A falling input's threshold
+// lies at (1 - threshold) of the swing it has travelled.
+double input_crossing_ps(const ArcPoint& point);
+
 // The check's own window end, ps from the edge start: the later far slew crossing of input and output plus
 // 20 times the larger of their 10 to 90 percent times. A still output (output_far_ps < 0) counts the input alone.
 double ngspice_window_end(const ArcPoint& point, double output_far_ps, double output_transition_ps);

@@ -187,14 +187,14 @@ RailCharges Bench::leakage_currents(const cell::State& inputs) {
 }
 
 // The edge starts after a short hold so that the first step sees a settled cell.
-Bench::Edge Bench::input_edge(bool rises, double slew_ps) const {
-  const DriverWaveform& waveform = rises ? conditions_.rise : conditions_.fall;
-  double vdd = conditions_.vdd;
-  double threshold = rises ? conditions_.input_threshold_rise : conditions_.input_threshold_fall;
-  double far_share = rises ? conditions_.slew_upper_rise : 1 - conditions_.slew_lower_fall;
+InputEdge input_edge(const Conditions& conditions, bool rises, double slew_ps) {
+  const DriverWaveform& waveform = rises ? conditions.rise : conditions.fall;
+  double vdd = conditions.vdd;
+  double crossing_share = rises ? conditions.input_threshold_rise : 1 - conditions.input_threshold_fall;
+  double far_share = rises ? conditions.slew_upper_rise : 1 - conditions.slew_lower_fall;
   constexpr double start = 1 * kPico;
 
-  Edge edge;
+  InputEdge edge;
   edge.start = start;
   edge.source.times.push_back(0);
   edge.source.values.push_back(rises ? 0 : vdd);
@@ -211,7 +211,7 @@ Bench::Edge Bench::input_edge(bool rises, double slew_ps) const {
       edge.source.times.push_back(t);
       edge.source.values.push_back(rises ? share * vdd : (1 - share) * vdd);
     }
-    if (!found && share >= threshold) edge.crossing = between(t, share, threshold), found = true;
+    if (!found && share >= crossing_share) edge.crossing = between(t, share, crossing_share), found = true;
     if (!found_far && share >= far_share) edge.far = between(t, share, far_share), found_far = true;
     previous_share = share;
     previous_time = t;
@@ -231,7 +231,7 @@ Bench::Run Bench::run_edge(const std::string& input, const std::string& output, 
   hold_inputs(side);
   Run run;
   Edge& edge = run.edge;
-  edge = input_edge(input_rises, slew_ps);
+  edge = input_edge(conditions_, input_rises, slew_ps);
   auto source = input_sources_.find(lower(input));
   if (source == input_sources_.end()) throw std::runtime_error("pin " + input + " has no driver");
   circuit_->set_source(source->second, edge.source);

@@ -27,6 +27,17 @@ struct Conditions {
   solver::Limits limits;
 };
 
+// The driver's edge into an input pin. Its thresholds are voltages, so a falling input crosses at
+// (1 - threshold) of the swing it has travelled.
+struct InputEdge {
+  solver::Pwl source;
+  double start = 0;      // s, input leaves its rail
+  double end = 0;        // s
+  double crossing = 0;   // s, input at its threshold
+  double far = 0;        // s, input at its far slew threshold
+};
+InputEdge input_edge(const Conditions& conditions, bool rises, double slew_ps);
+
 struct ArcResult {
   double delay = 0;        // ps
   double transition = 0;   // ps
@@ -124,13 +135,7 @@ class Bench {
  private:
   int pin_node(const std::string& pin) const;
   void hold_inputs(const cell::State& inputs);
-  struct Edge {
-    solver::Pwl source;
-    double start = 0;      // s, input leaves its rail
-    double end = 0;        // s
-    double crossing = 0;   // s, input at its threshold
-    double far = 0;        // s, input at 90 % of its swing
-  };
+  using Edge = InputEdge;
   enum class Settle { energy, output };  // close on the energy window, or on the output at 99 %
   struct Run {
     solver::Trace trace;   // output voltage; input, VDD and VSS currents
@@ -139,7 +144,6 @@ class Bench {
     bool capped = false;
     RailCharges leakage;   // C, over the window
   };
-  Edge input_edge(bool rises, double slew_ps) const;
   Run run_edge(const std::string& input, const std::string& output, bool input_rises, const cell::State& side,
                double slew_ps, double load_ff, int output_edge, Settle settle);
   RailCharges leakage_currents(const cell::State& inputs);

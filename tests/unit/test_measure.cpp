@@ -11,6 +11,7 @@
 #include <nlohmann/json.hpp>
 
 #include "cell/plan.h"
+#include "check/energy.h"
 #include "check/ngspice.h"
 #include "kit.h"
 #include "kit_cell.h"
@@ -51,6 +52,54 @@ TEST_CASE("crossings interpolate and a missing crossing fails") {
   CHECK_THROWS(measure::crossing(time, value, 1.5, true));
   CHECK(measure::integral(time, value, 0, 3) == Approx(0.1 + 0.4 + 0.8));
   CHECK(measure::integral(time, value, 0.5, 1.5) == Approx(0.5 * (0.1 + 0.2) * 0.5 + 0.5 * (0.2 + 0.4) * 0.5));
+}
+
+TEST_CASE("an input crosses its threshold voltage on a rising and on a falling edge") {
+  // one 10 ps row each; times (ps) at 0, 25, 50, 75 and 100 % of the swing
+  measure::Conditions conditions;
+  conditions.vdd = 0.7;
+  conditions.input_threshold_rise = 0.3;
+  conditions.input_threshold_fall = 0.7;
+  conditions.rise = measure::DriverWaveform("rise", liberty::Table{{10}, {0, 0.25, 0.5, 0.75, 1}, {0, 2, 3, 5, 10}});
+  conditions.fall = measure::DriverWaveform("fall", liberty::Table{{10}, {0, 0.25, 0.5, 0.75, 1}, {0, 1, 4, 6, 10}});
+  constexpr double pico = 1e-12;
+
+  // a rise passes 0.21 V at 30 % of its swing, 2 + 0.2 * (3 - 2) ps; a fall passes 0.49 V at 30 % of its
+  // swing too, 1 + 0.2 * (4 - 1) ps
+  measure::InputEdge rise = measure::input_edge(conditions, true, 10);
+  measure::InputEdge fall = measure::input_edge(conditions, false, 10);
+  CHECK((rise.crossing - rise.start) / pico == Approx(2.2));
+  CHECK((fall.crossing - fall.start) / pico == Approx(1.6));
+  CHECK(measure::crossing(rise.source.times, rise.source.values, 0.21, true) == Approx(rise.crossing));
+  CHECK(measure::crossing(fall.source.times, fall.source.values, 0.49, false) == Approx(fall.crossing));
+
+  // the check's decks take the same crossings from the same edges
+  check::ArcPoint point;
+  point.input_rises = true;
+  point.input_threshold = conditions.input_threshold_rise;
+  point.edge = conditions.rise.edge(10);
+  CHECK(check::input_crossing_ps(point) == Approx(2.2));
+  point.input_rises = false;
+  point.input_threshold = conditions.input_threshold_fall;
+  point.edge = conditions.fall.edge(10);
+  CHECK(check::input_crossing_ps(point) == Approx(1.6));
+
+  // both orders of unequal thresholds on one waveform, and equal ones, each at its own voltage
+  conditions.fall = conditions.rise;
+  for (auto [rise_share, fall_share] : {std::pair{0.3, 0.7}, std::pair{0.7, 0.3}, std::pair{0.5, 0.5}}) {
+    INFO("input thresholds " << rise_share << " rising, " << fall_share << " falling");
+    conditions.input_threshold_rise = rise_share;
+    conditions.input_threshold_fall = fall_share;
+    for (bool rises : {true, false}) {
+      measure::InputEdge edge = measure::input_edge(conditions, rises, 10);
+      double level = (rises ? rise_share : fall_share) * conditions.vdd;
+      CHECK(measure::crossing(edge.source.times, edge.source.values, level, rises) == Approx(edge.crossing));
+      point.input_rises = rises;
+      point.input_threshold = rises ? rise_share : fall_share;
+      point.edge = conditions.rise.edge(10);
+      CHECK(check::input_crossing_ps(point) == Approx((edge.crossing - edge.start) / pico));
+    }
+  }
 }
 
 TEST_CASE("bound ratio uses the larger of the relative and absolute terms") {
