@@ -114,6 +114,18 @@ std::map<std::string, double> numbers_of(const std::map<std::string, std::string
   return numbers;
 }
 
+// The group or pin that makes a shipped cell sequential, or empty for a combinational one.
+std::string sequential_group(const liberty::Group& cell) {
+  for (const liberty::Group& group : cell.groups) {
+    for (const char* type : {"ff", "latch", "ff_bank", "latch_bank", "statetable"})
+      if (group.type == type) return group.type + " group";
+    const liberty::Attribute* clock = group.type == "pin" ? group.attribute("clock") : nullptr;
+    if (clock && !clock->values.empty() && clock->values.front() == "true")
+      return "clock pin " + (group.args.empty() ? std::string() : group.args.front());
+  }
+  return "";
+}
+
 // A run folder under TMPDIR. It is removed when the command ends normally or is interrupted, and kept when an
 // exception unwinds past it, so that the deck an error names is still there.
 struct RunFolder {
@@ -155,6 +167,10 @@ void run_arc(const ArcOptions& options) {
   if (options.cell.empty() || !kit_netlist.find(name))
     throw std::runtime_error("unknown cell '" + options.cell + "': " + flavour.netlist + " has no " + name);
   liberty::ShippedCell shipped = liberty::find_shipped_cell(kit.nldm, flavour.threshold, upper(options.process), name);
+  std::string storage = sequential_group(*shipped.cell);
+  if (!storage.empty())
+    throw std::runtime_error(name + " is a sequential cell (" + storage + "), and sequential cells are not "
+                             "characterised yet");
   measure::CellSpec spec = measure::cell_spec(shipped);
   measure::Conditions conditions = measure::read_conditions(shipped.library);
   const auto& waveform_names = spec.driver_waveforms.begin()->second;

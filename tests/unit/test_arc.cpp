@@ -153,6 +153,20 @@ TEST_CASE("refin arc refuses an unknown cell, pin or output") {
                   "HAxp5_ASAP7_75t_L has outputs CON, SN; name one with --output");
 }
 
+TEST_CASE("refin arc refuses a sequential cell by name before it asks for a pin value") {
+  const std::string reason = "sequential cells are not characterised yet";
+  std::vector<std::string> flip_flop{"arc", "--cell", "DFFHQNx1", "--pin", "D", "--edge", "rise", "--slew", "20",
+                                     "--load", "1.44"};
+  require_refusal(flip_flop, "DFFHQNx1_ASAP7_75t_L is a sequential cell (clock pin CLK), and " + reason);
+  require_refusal(with(flip_flop, {"--state", "CLK=1"}), "DFFHQNx1_ASAP7_75t_L is a sequential cell");
+  require_refusal(replaced(with(flip_flop, {"--state", "D=1"}), "--pin", "CLK"), reason);
+  require_refusal(replaced(flip_flop, "--pin", "IQN"), "DFFHQNx1_ASAP7_75t_L is a sequential cell");
+  require_refusal(replaced(flip_flop, "--cell", "DHLx1"), "DHLx1_ASAP7_75t_L is a sequential cell (clock pin CLK)");
+  require_refusal({"arc", "--cell", "ICGx1", "--pin", "ENA", "--edge", "rise", "--state", "SE=0,CLK=0", "--slew", "20",
+                   "--load", "1"},
+                  "ICGx1_ASAP7_75t_L is a sequential cell (statetable group), and " + reason);
+}
+
 TEST_CASE("refin arc refuses a bad --set, flavour or process") {
   std::vector<std::string> arguments = with(kNand2, {"--state", "B=1"});
   require_refusal(with(arguments, {"--set", "phig_n=4.3121"}), "phig_n");

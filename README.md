@@ -83,7 +83,7 @@ The check's decks raise the kit's resistors below 0.05 ohm to 0.05 ohm, as signo
 build/refin arc --cell XOR2x2 --pin A --edge rise --state B=0 --slew 20 --load 5.76
 ```
 
-writes the corner netlist of one cell in memory, as `refin corner` does and with the same `--flavour`, `--process` and `--set`, and runs the one arc once in refin's solver. `--state` holds every input but `--pin` at 0 or 1, comma separated, and must leave the output switching; the slew (ps) and load (fF) must be positive numbers. A cell with more than one output takes `--output`. A refused input or a failed run exits 1 with a one-line reason. Each figure is printed on a line of its own as `name value unit`:
+writes the corner netlist of one cell in memory, as `refin corner` does and with the same `--flavour`, `--process` and `--set`, and runs the one arc once in refin's solver. `--state` holds every input but `--pin` at 0 or 1, comma separated, and must leave the output switching; the slew (ps) and load (fF) must be positive numbers. A cell with more than one output takes `--output`. A sequential cell, one whose shipped Liberty holds an `ff`, `latch` or `statetable` group or a clock pin (DFFHQNx1, DHLx1, ICGx1), is refused by name before any pin is looked at, because sequential cells are not characterised yet. A refused input or a failed run exits 1 with a one-line reason. Each figure is printed on a line of its own as `name value unit`:
 
 | name | unit | figure |
 |---|---|---|
