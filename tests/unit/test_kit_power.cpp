@@ -142,6 +142,80 @@ std::string contents(const std::string& path) {
   return text.str();
 }
 
+// MARKDOWN STRUCTURE
+
+// The cells of a table row, between its unescaped pipes
+std::vector<std::string> row_cells(const std::string& line) {
+  std::vector<std::string> cells;
+  std::string cell;
+  for (std::size_t i = 1; i < line.size(); ++i) {
+    if (line[i] == '|' && line[i - 1] != '\\') {
+      cells.push_back(cell);
+      cell.clear();
+    } else {
+      cell += line[i];
+    }
+  }
+  return cells;
+}
+
+bool is_separator(const std::string& line) {
+  const std::vector<std::string> cells = row_cells(line);
+  if (cells.empty() || line.back() != '|') return false;
+  for (const std::string& cell : cells) {
+    if (cell.empty()) return false;
+    const std::size_t first = cell.front() == ':' ? 1 : 0, last = cell.back() == ':' ? cell.size() - 1 : cell.size();
+    if (first >= last || cell.find_first_not_of('-', first) < last) return false;
+  }
+  return true;
+}
+
+// What breaks a report's headings and tables, one entry each: the headings must be exactly the ones given,
+// each set apart by blank lines, and every table a header, a separator and rows of the header's width.
+std::vector<std::string> markdown_problems(const std::string& text, const std::vector<std::string>& headings) {
+  std::vector<std::string> lines, problems, found;
+  std::istringstream stream(text);
+  for (std::string line; std::getline(stream, line);) lines.push_back(line);
+  auto blank = [&](std::size_t k) { return k >= lines.size() || lines[k].empty(); };
+
+  for (std::size_t k = 0; k < lines.size(); ++k) {
+    const std::string where = "line " + std::to_string(k + 1) + " '" + lines[k] + "'";
+    if (lines[k].rfind('#', 0) == 0) {
+      found.push_back(lines[k]);
+      if ((k > 0 && !blank(k - 1)) || !blank(k + 1)) problems.push_back(where + ": a heading without blank lines");
+      continue;
+    }
+    if (lines[k].rfind('|', 0) != 0 || (k > 0 && lines[k - 1].rfind('|', 0) == 0)) continue;
+
+    // a table starts here
+    if (k > 0 && !blank(k - 1)) problems.push_back(where + ": a table without a blank line before it");
+    std::size_t end = k;
+    while (end < lines.size() && lines[end].rfind('|', 0) == 0) ++end;
+    if (!blank(end)) problems.push_back(where + ": a table without a blank line after it");
+    if (end - k < 3) problems.push_back(where + ": a table without a header, a separator and a row");
+    const std::size_t width = row_cells(lines[k]).size();
+    for (std::size_t row = k; row < end; ++row) {
+      const std::string row_where = "line " + std::to_string(row + 1) + " '" + lines[row] + "'";
+      if (lines[row].back() != '|') problems.push_back(row_where + ": a row that does not end in '|'");
+      if (row_cells(lines[row]).size() != width)
+        problems.push_back(row_where + ": " + std::to_string(row_cells(lines[row]).size()) + " cells, header has " +
+                           std::to_string(width));
+      if ((row == k + 1) != is_separator(lines[row]))
+        problems.push_back(row_where + (row == k + 1 ? ": no separator row" : ": a separator among the rows"));
+    }
+    k = end - 1;
+  }
+  if (found != headings) {
+    std::string list;
+    for (const std::string& heading : found) list += " '" + heading + "'";
+    problems.push_back("headings" + list);
+  }
+  return problems;
+}
+
+const std::vector<std::string> kReportHeadings{"## Power against the kit", "### Internal power of output arcs",
+                                               "### Leakage", "### Hidden power"};
+
 }  // namespace
 
 // CONDITIONS
@@ -616,6 +690,45 @@ TEST_CASE("kit power: markdown of the matched pair", "[kit_power]") {
   CHECK(write_kit_power_report(case_path("match.lib"), kit_folder(), "LVT", "TT", output) == 0);
   CHECK(contents(output) == text);
   std::filesystem::remove(output);
+}
+
+TEST_CASE("kit power: the structure check finds a lost heading and a table row run into its separator",
+          "[kit_power]") {
+  const std::string whole = "## Power against the kit\n\n### Internal power of output arcs\n\n| a | b \\| c |\n"
+                            "|---|--:|\n| 1 | 2 |\n\n### Leakage\n\n| cell | pW |\n|---|--:|\n| X | 3 |\n\n"
+                            "### Hidden power\n\nNone.\n";
+  CHECK(markdown_problems(whole, kReportHeadings).empty());
+
+  auto without = [&](const std::string& from, const std::string& to) {
+    std::string text = whole;
+    text.replace(text.find(from), from.size(), to);
+    return markdown_problems(text, kReportHeadings);
+  };
+  CHECK_FALSE(without("### Leakage\n\n", "").empty());
+  CHECK_FALSE(without("|---|--:|\n| X", "|---|--:|| X").empty());
+  CHECK_FALSE(without("|---|--:|\n| 1", "|---|--:|| 1").empty());
+  CHECK_FALSE(without("| 1 | 2 |", "| 1 |").empty());
+  CHECK_FALSE(without("| 1 | 2 |", "| 1 | 2").empty());
+  CHECK_FALSE(without("|---|--:|\n| 1 | 2 |\n", "| 1 | 2 |\n").empty());
+  CHECK_FALSE(without("\n\n| cell", "\n| cell").empty());
+  CHECK_FALSE(without("| X | 3 |\n\n", "| X | 3 |\n").empty());
+  CHECK_FALSE(without("### Hidden power", "### Hidden").empty());
+}
+
+TEST_CASE("kit power: every report keeps its headings and whole tables", "[kit_power]") {
+  const std::vector<std::pair<std::string, std::string>> cases{
+      {"match.lib", "kit"}, {"gate_pass.lib", "kit"}, {"vdd_sum_equal.lib", "kit_vdd"}, {"vdd_sum_off.lib", "kit_vdd"}};
+  for (const auto& [library, folder] : cases) {
+    INFO(library);
+    const bool vdd_only = folder == "kit_vdd";
+    const std::string output = temporary_markdown("structure");
+    CHECK(write_kit_power_report(case_path(library), case_path(folder), vdd_only ? "RVT" : "LVT",
+                                 vdd_only ? "FF" : "TT", output) == 0);
+    const std::string text = contents(output);
+    std::filesystem::remove(output);
+    for (const std::string& problem : markdown_problems(text, kReportHeadings)) FAIL_CHECK(problem);
+    CHECK(std::count(text.begin(), text.end(), '|') > 0);
+  }
 }
 
 // GROUP CHECKS
