@@ -162,8 +162,9 @@ std::vector<ReplayRow> read_points(const std::string& path) {
     ++number;
     std::string where = path + ":" + std::to_string(number) + ": ";
 
-    // every comma separates two fields, so an empty last field counts; refin writes no quoted field
-    if (line.find('"') != std::string::npos) throw std::runtime_error(where + "a quoted field, which refin never writes");
+    // Every comma separates two fields, so an empty last field counts. refin writes no quoted field.
+    if (line.find('"') != std::string::npos)
+      throw std::runtime_error(where + "a quoted field, which refin never writes");
     std::vector<std::string> fields{""};
     for (char c : line) {
       if (c == ',')
@@ -179,7 +180,8 @@ std::vector<ReplayRow> read_points(const std::string& path) {
       const std::string& field = fields[5 + k];
       size_t used = 0;
       try {
-        if (!field.empty() && !std::isspace(static_cast<unsigned char>(field.front()))) *numbers[k] = std::stod(field, &used);
+        if (!field.empty() && !std::isspace(static_cast<unsigned char>(field.front())))
+          *numbers[k] = std::stod(field, &used);
       } catch (const std::exception&) {
         used = 0;
       }

@@ -306,9 +306,9 @@ class Parser {
 };
 
 // NUMBERS
-// Every number that refin reads from a library is checked here, where the file name is known. A table
-// reads as numbers wherever it stands. A negative delay or energy is legal, because the kit's tables and
-// refin's own hold some (a slow input edge into a light load, and signed hidden power).
+// The numbers that refin reads from a library are checked here, where the file name is known, and a table
+// reads as numbers wherever it stands. A negative delay or energy stays legal, because the kit's delay tables
+// hold some (a slow input edge into a light load) and hidden power is signed.
 
 const std::set<std::string>& number_attributes() {
   static const std::set<std::string> names{
