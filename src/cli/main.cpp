@@ -13,12 +13,15 @@
 #include "check/replay.h"
 #include "cli/arc.h"
 #include "cli/corner.h"
+#include "cli/install.h"
 #include "cli/interrupt.h"
+#include "cli/version.h"
 #include "weigh/weigh.h"
 
 int main(int argc, char** argv) {
   CLI::App app{"refin: ASAP7 library corners rebuilt from BSIM-CMG parameters"};
   app.require_subcommand(1);
+  app.set_version_flag("--version", refin::cli::version_text(), "print the version and the commit built");
 
   refin::cli::CornerOptions corner;
   CLI::App* corner_command = app.add_subcommand("corner", "characterise a cell list at one corner into a Liberty folder");
@@ -57,7 +60,7 @@ int main(int argc, char** argv) {
       CLI::IsMember({"ngspice"}));
   check_command->add_option("--jobs", replay.jobs, "worker threads (default: one a core)")->check(CLI::Range(1, 1024));
   check_command->add_option("--seed", replay.seed, "seed of the sample")->capture_default_str();
-  check_command->add_option("--templates", replay.templates, "ngspice deck templates (default: beside the build)");
+  check_command->add_option("--templates", replay.templates, "ngspice deck templates (default: the ngspice folder of the templates found)");
 
   refin::weigh::WeighOptions weigh;
   CLI::App* weigh_command =
@@ -117,13 +120,12 @@ int main(int argc, char** argv) {
                         "run the point in ngspice with a 0.1 ps step ceiling over the check's own window");
 
   CLI11_PARSE(app, argc, argv);
-  std::filesystem::path project = std::filesystem::read_symlink("/proc/self/exe").parent_path().parent_path();
   refin::cli::install_interrupt_handler();
 
   // A check that could not run exits 3, apart from 1 for a missed bound.
   if (check_command->parsed()) {
     try {
-      if (replay.templates.empty()) replay.templates = (project / "templates" / "ngspice").string();
+      if (replay.templates.empty()) replay.templates = (refin::cli::find_templates() / "ngspice").string();
       return refin::check::run_replay(replay);
     } catch (const std::exception& error) {
       std::cerr << "refin: check could not run: " << error.what() << "\n";
@@ -133,8 +135,8 @@ int main(int argc, char** argv) {
 
   if (drop_command->parsed()) {
     try {
-      return refin::check::run_drop(drop_folder, drop_cells, drop_reason, (project / "templates" / "ngspice").string(),
-                                    drop_jobs);
+      return refin::check::run_drop(drop_folder, drop_cells, drop_reason,
+                                    (refin::cli::find_templates() / "ngspice").string(), drop_jobs);
     } catch (const std::exception& error) {
       std::cerr << "refin: drop could not run: " << error.what() << "\n";
       return 3;
@@ -143,7 +145,7 @@ int main(int argc, char** argv) {
 
   if (weigh_command->parsed() || map_command->parsed()) {
     try {
-      weigh.templates = map.templates = (project / "templates").string();
+      weigh.templates = map.templates = refin::cli::find_templates().string();
       return weigh_command->parsed() ? refin::weigh::run_weigh(weigh) : refin::weigh::run_map(map);
     } catch (const std::exception& error) {
       std::cerr << "refin: " << (weigh_command->parsed() ? "weigh" : "map") << " could not run: " << error.what()
@@ -154,7 +156,7 @@ int main(int argc, char** argv) {
 
   if (arc_command->parsed()) {
     try {
-      arc.templates = (project / "templates" / "ngspice").string();
+      arc.templates = (refin::cli::find_templates() / "ngspice").string();
       arc.ngspice_step_given = arc_command->count("--ngspice-step-ceiling") > 0;
       refin::cli::run_arc(arc);
       return 0;
