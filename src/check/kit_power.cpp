@@ -13,6 +13,7 @@
 
 #include "check/markdown.h"
 #include "check/statistics.h"
+#include "cli/version.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
 
@@ -855,6 +856,7 @@ std::string kit_power_markdown(const KitPowerData& data, const KitPowerFigures& 
   std::ostringstream out;
 
   out << "## Power against the kit\n\n";
+  out << "Compared by refin " << cli::version_text() << ".\n\n";
   out << "`" << cell_text(file_name(data.own_path)) << "` against";
   for (std::size_t i = 0; i < data.kit_paths.size(); ++i)
     out << (i == 0 ? " " : ", ") << "`" << cell_text(file_name(data.kit_paths[i])) << "`";

@@ -15,6 +15,7 @@
 
 #include "check/markdown.h"
 #include "check/statistics.h"
+#include "cli/version.h"
 
 namespace refin::check {
 
@@ -338,6 +339,7 @@ std::string reference_markdown(const ReferenceFigures& figures) {
   const std::string source = std::filesystem::path(figures.source).filename().string();
 
   out << "## Comparison with the kit tables\n\n";
+  out << "Compared by refin " << cli::version_text() << ".\n\n";
   out << "Error of an entry is (own - kit) / |kit| in percent, signed, over the " << figures.entries
       << " entries of `" << cell_text(source) << "`. Classes: unate is a default group of a unate arc, "
       << "when-state a `when` group of a unate arc, non-unate a non_unate group or a `when` group of an arc "

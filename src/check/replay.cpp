@@ -24,6 +24,7 @@
 #include "check/sample.h"
 #include "cli/jobs.h"
 #include "cli/output_folder.h"
+#include "cli/version.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
 #include "measure/characterise.h"
@@ -496,6 +497,7 @@ int run_replay(const ReplayOptions& options) {
   std::vector<Miss> misses = options.drop_misses ? misses_of(read) : std::vector<Miss>{};
   std::ofstream report(staging.path() / "report.md");
   report << "# Check of " << library_name << " against ngspice\n\n"
+         << "Checked by refin " << cli::version_text() << ".\n\n"
          << "Every point of the sample was run in ngspice from the kit's netlist and card (decks built by the check's "
             "own code, not by the corner netlist writer), with the library's driver waveform. ngspice's energy window is the check's own: it closes at the later far slew "
             "crossing of input and output plus 20 times the larger of their slews, whatever window refin used. A differential row compares refin's delay shift from the kit's own corner (the \"liberty\" "

@@ -20,6 +20,7 @@
 #include "check/markdown.h"
 #include "cli/cell_list.h"
 #include "cli/output_folder.h"
+#include "cli/version.h"
 #include "corner/parameters.h"
 #include "measure/shipped.h"
 #include "spice/corner_netlist.h"
@@ -236,6 +237,8 @@ int run_corner(const CornerOptions& options) {
 
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   manifest["written_by"] = kCornerWriter;
+  manifest["version"] = version();
+  manifest["commit"] = commit();
   manifest["library"] = library_name;
   manifest["corner"] = corner;
   manifest["flavour"] = flavour.name;
@@ -263,6 +266,7 @@ int run_corner(const CornerOptions& options) {
 
   std::ofstream report(partial / "report.md");
   report << "# Corner " << corner << "\n\n"
+         << "Built by refin " << version_text() << ".\n\n"
          << "Library `" << library_name << "`, flavour " << flavour.name << ", card " << card_name << ", "
          << set_text << ". Header, grids, pins and functions from the shipped Liberty; "
          << "every figure from refin's own transients on the corner netlists in `netlists/`.\n\n"

@@ -16,6 +16,7 @@
 #include "check/markdown.h"
 #include "cli/corner.h"
 #include "cli/output_folder.h"
+#include "cli/version.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
 #include "weigh/contribution.h"
@@ -337,6 +338,7 @@ int run_weigh(const WeighOptions& options) {
     int instance_count = 0;
     for (const auto& [cell, count] : mapped.cells) instance_count += count;
     report << "# Weigh of " << library << " on " << top << "\n\n"
+           << "Weighed by refin " << cli::version_text() << ".\n\n"
            << "`" << fs::path(options.design).filename().string() << "` (top `" << top << "`) was mapped by Yosys and ABC "
            << "onto `" << liberty.filename().string() << "` alone, into " << instance_count << " instances of "
            << mapped.cells.size() << " cell types (`map/" << top << ".mapped.v`). OpenSTA timed the one mapped netlist "
