@@ -35,7 +35,7 @@ The contacted poly pitch rule Lg + 2 Lext + Lct = 54 nm is enforced: lct_nm is d
 |---|---|
 | `refin_asap7_L_tt.lib` | the library: the shipped header, then every cell that passed |
 | `netlists/<cell>.sp` | the corner netlist, the one file that refin and signoff both simulate |
-| `corner.json` | flavour, process, kit files, run figures per cell, and the cells left out with their reasons |
+| `corner.json` | refin's version and commit, flavour, process, kit files, run figures per cell, and the cells left out with their reasons |
 | `report.md` | a short table of transients, grid and probe results per cell |
 | `power.md`, `reference.md` | the comparisons with the kit, written by `tests/run` |
 
@@ -118,6 +118,22 @@ It writes `weigh/report.md`, `weigh/cells.csv` (cell, instances, w_delay, w_powe
 - The ngspice deck (`templates/ngspice/path.sp`) includes the corner netlists of the stages, holds their side inputs at the rails, and loads each stage with its real fanout: every other load pin of its net is a copy of that cell with its other inputs low, and every output port on it the set-up's load. The start is driven by the header's driver waveform at the set-up's slew, and the delay runs between the 50 % crossings.
 - `weigh/paths.csv` holds path, start, end, edges, stages, the OpenSTA and ngspice delays and the error; the report adds the design's own arrival with default arcs. weigh exits 1 when the worst error misses 10 %. A path that cannot be sensitised, does not converge or that ngspice refuses fails the run; none is dropped or replaced.
 
+## Installing
+
+`cmake --install build --prefix DIR` places the binary in `DIR/bin/refin` and the templates in `DIR/share/refin/templates`. `cpack -G DEB --config build/CPackConfig.cmake` writes the Debian package `refin_1.0.0_amd64.deb`, which installs under `/usr`. Its Depends are taken by dpkg-shlibdeps from the libraries that refin links (KLU, which brings its SuiteSparse parts, zlib and the C++ runtime). It recommends Debian's ngspice, yosys and opensta, the tools that refin calls. The machine's own ngspice 45, yosys and OpenSTA serve as well when they are on PATH.
+
+refin takes the first of these folders that holds every template file:
+
+| order | templates folder |
+|---|---|
+| 1 | `$REFIN_TEMPLATES`, refused when it does not hold them |
+| 2 | `../share/refin/templates` from the binary's folder, for an install |
+| 3 | `../templates` from the binary's folder, for `build/refin` in the source tree |
+
+When none holds them, check, drop, weigh, map and arc are refused in one line that names every folder tried. `refin corner` reads no template.
+
+`refin --version` prints the version from `CMakeLists.txt` and the commit that refin was built from (`1.0.0 (e48ca15)`). The commit is read at every build, not only at configure time. It gains `-dirty` when the tree has uncommitted changes, and it is `unknown` for a tree without its own git history. `corner.json` records both as `version` and `commit`, and the corner, check, weigh, kit-power and kit comparison reports name them under their headings.
+
 ## Testing
 
 On a fresh machine, as root:
@@ -126,7 +142,7 @@ On a fresh machine, as root:
 tools/install && tests/run
 ```
 
-`tests/run` runs the unit tests, then builds and checks the CI corners: L TT and `L_tt_phign4p31_lg18` with the 24 cells of `tests/cases/paper_cells.txt`, and R TT, SL TT, L FF and L SS with the eight of `tests/cases/cells.txt`. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, weighs mac4 on both L TT corners (the shifted one against L TT) with its ten worst paths replayed in ngspice, checks that no accuracy gate stands on `signoff/pending` (`tests/pending_gates`), runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. CI (`.ci/run`) runs the same two commands, and its stage table counts the installation and build too.
+`tests/run` runs the unit tests and `tests/install`, then builds and checks the CI corners: L TT and `L_tt_phign4p31_lg18` with the 24 cells of `tests/cases/paper_cells.txt`, and R TT, SL TT, L FF and L SS with the eight of `tests/cases/cells.txt`. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, weighs mac4 on both L TT corners (the shifted one against L TT) with its ten worst paths replayed in ngspice, checks that no accuracy gate stands on `signoff/pending` (`tests/pending_gates`), runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. `tests/install` installs refin into a scratch prefix with `cmake --install`, and unpacks its Debian package with `dpkg-deb -x` into another scratch folder. Each installed refin builds an INVx8 corner outside the source tree and checks it, prints its version and commit, and is refused a `REFIN_TEMPLATES` folder that lacks a template and a missing share folder. The stage takes about a minute. CI (`.ci/run`) runs the same two commands, and its stage table counts the installation and build too.
 
 `tests/release` builds the eight cells in all nine flavour and process corners and in the user's corner on every core of the machine, checks each against ngspice, compares the power of the nine with the kit, runs `signoff run` whole on one configuration a flavour (`signoff/refin_release_*.toml`) and prints the same reports and times. It is the release run; CI keeps the fixed sample above to stay within its hour on two cores.
 
