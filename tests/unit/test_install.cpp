@@ -38,7 +38,8 @@ TEST_CASE("a build folder in the source tree takes the templates beside it", "[i
   write_templates(scratch, "templates");
   fs::create_directories(scratch.root / "build");
   CHECK(find_templates(scratch.root / "build", std::nullopt) == scratch.root / "templates");
-  CHECK(find_templates(project_path("build"), std::nullopt) == fs::path(project_path("templates")).lexically_normal());
+  fs::path binary_folder = fs::path(refin_binary()).parent_path();
+  CHECK(find_templates(binary_folder, std::nullopt) == fs::path(project_path("templates")).lexically_normal());
 }
 
 TEST_CASE("a share folder that lacks one template file is passed over", "[install]") {
