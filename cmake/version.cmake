@@ -1,6 +1,3 @@
-# Writes OUTPUT with the project version and the commit of SOURCE. Run at every build, it rewrites the file
-# only when its text changes, so only a new commit or a new dirty state recompiles it.
-
 # COMMIT
 set(commit unknown)
 find_package(Git QUIET)
@@ -28,6 +25,7 @@ if(GIT_FOUND)
 endif()
 
 # SOURCE FILE
+# The file is written only when its text changes, so that a build at the same commit recompiles nothing.
 set(text "#include \"cli/version.h\"
 
 namespace refin::cli {
