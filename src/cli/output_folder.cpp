@@ -454,7 +454,7 @@ void write_report(const std::string& output, const std::string& first_line, cons
     throw std::runtime_error(output + ": cannot write, because " + temporary.string() + " is in the way");
   remove_on_interrupt(temporary);
   std::ofstream out(temporary, std::ios::binary);
-  out << first_line << "\n" << text;
+  out << first_line << "\n\n" << text;
   out.close();
   std::error_code error;
   if (out) fs::rename(temporary, target, error);

@@ -191,7 +191,7 @@ TEST_CASE("a report is written whole with its first line, and a file in the way 
   refin::cli::write_report(output.string(), "<!-- first -->", "## Power\n");
   std::ifstream in(output);
   std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
-  CHECK(text == "<!-- first -->\n## Power\n");
+  CHECK(text == "<!-- first -->\n\n## Power\n");
 
   fs::path temporary = scratch.root / ("power.md.partial." + std::to_string(::getpid()));
   fs::create_directories(temporary / "user");

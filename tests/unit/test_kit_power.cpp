@@ -688,7 +688,7 @@ TEST_CASE("kit power: markdown of the matched pair", "[kit_power]") {
 
   const std::string output = temporary_markdown("match");
   CHECK(write_kit_power_report(case_path("match.lib"), kit_folder(), "LVT", "TT", output) == 0);
-  CHECK(contents(output) == std::string(kKitPowerFirstLine) + "\n" + text);
+  CHECK(contents(output) == std::string(kKitPowerFirstLine) + "\n\n" + text);
   std::filesystem::remove(output);
 }
 

@@ -366,7 +366,7 @@ TEST_CASE("reference report: the file writer matches the markdown and fails on b
   std::ifstream in(output);
   std::stringstream written;
   written << in.rdbuf();
-  CHECK(written.str() == std::string(kReferenceReportFirstLine) + "\n" + reference_markdown(figures_of("small.csv")));
+  CHECK(written.str() == std::string(kReferenceReportFirstLine) + "\n\n" + reference_markdown(figures_of("small.csv")));
   std::filesystem::remove(output);
 
   CHECK_THAT(error_of([&] { write_reference_report(case_path("zero_kit.csv"), case_path("small.lib"), output); }),
