@@ -43,6 +43,13 @@ double on_step_grid(double stop, double last_corner, double step) {
   return last_corner + std::ceil((stop - last_corner) / step - 1e-6) * step;
 }
 
+// A path in a deck comment, on one line; a newline in it would start a deck line of its own.
+std::string comment_text(const std::string& text) {
+  std::string line;
+  for (char c : text) line += c == '\n' ? std::string("\\n") : c == '\r' ? std::string("\\r") : std::string(1, c);
+  return line;
+}
+
 std::string lower(std::string text) {
   for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return text;
@@ -269,7 +276,7 @@ std::string cell_netlist(const std::string& path, const std::string& cell, const
     }
   }
 
-  std::string text = "* " + cell + " from " + path + "\n";
+  std::string text = "* " + cell + " from " + comment_text(path) + "\n";
   for (auto it = order.rbegin(); it != order.rend(); ++it) text += "\n" + subcircuit_text(**it, instance, path);
   return text;
 }
@@ -451,7 +458,7 @@ std::string model_card_copy(const std::string& path, const NgspiceSetup::Overrid
     }
   }
 
-  std::string text = "* " + fs::absolute(path).string() + " with these parameters set by the ngspice check:\n";
+  std::string text = "* " + comment_text(fs::absolute(path).string()) + " with these parameters set by the ngspice check:\n";
   for (const OverrideGroup& group : groups)
     for (const auto& [name, value] : group.values)
       text += "* " + group.label + " " + name + " = " + exact_number(value) + "\n";
@@ -890,7 +897,15 @@ fs::path model_card_for(const NgspiceSetup& setup, const RunFiles& files) {
   std::error_code error;
   fs::remove(files.model_card, error);
   if (fs::exists(files.model_card)) throw NgspiceError("cannot remove the earlier card copy " + files.model_card.string());
-  return fs::absolute(setup.model_card);
+  fs::path card = fs::absolute(setup.model_card);
+
+  // A quote or a newline in the kit's path would end the include line, so such a card is included through a
+  // copy in the run folder.
+  if (card.string().find_first_of("\"\n\r") == std::string::npos) return card;
+  fs::copy_file(card, files.model_card, error);
+  if (error) throw NgspiceError("cannot copy the model card " + comment_text(card.string()) + " into " +
+                                files.folder.string() + ": " + error.message());
+  return files.model_card;
 }
 
 InstanceOverrides instance_overrides(const NgspiceSetup& setup) {
@@ -1005,8 +1020,17 @@ PathResult run_path(const NgspiceSetup& setup, const PathPoint& point) {
     pwl.push_back(number(settle_ps + time) + "p");
     pwl.push_back(number(point.input_rises ? share * setup.vdd : (1 - share) * setup.vdd));
   }
+  RunFiles files = run_files(setup);
+  // Each netlist is included by its path from the run folder, which for the corner's own netlists holds no
+  // name the user chose; a path that still holds a quote or a newline cannot be included.
   std::string includes;
-  for (const std::string& netlist : point.netlists) includes += ".include \"" + fs::absolute(netlist).string() + "\"\n";
+  for (const std::string& netlist : point.netlists) {
+    fs::path file = fs::canonical(fs::absolute(netlist).parent_path()) / fs::path(netlist).filename();
+    std::string path = file.lexically_relative(fs::canonical(files.folder)).string();
+    if (path.empty() || path.find_first_of("\"\n\r") != std::string::npos)
+      fail("netlist " + netlist + " cannot be included from " + files.folder.string() + " without a quote or a newline");
+    includes += ".include \"" + path + "\"\n";
+  }
   includes.pop_back();
   // A 1 ps ceiling moved the worst mac4 path at L TT (13 stages, 312 ps) by 0.07 % from a 0.25 ps run, and
   // halved the run time of a 0.5 ps ceiling.
@@ -1025,7 +1049,6 @@ PathResult run_path(const NgspiceSetup& setup, const PathPoint& point) {
   if (stage_measures.empty()) stage_measures = "* no stage measures\n";
   stage_measures.pop_back();
 
-  RunFiles files = run_files(setup);
   std::string deck = fill_template((fs::path(setup.template_folder) / "path.sp").string(), {
       {"TITLE", title},
       {"INCLUDES", includes},

@@ -60,16 +60,6 @@ const std::vector<Value>& entries(const std::map<std::string, std::vector<Value>
   return found == map.end() ? none : found->second;
 }
 
-std::string tcl_list(const std::vector<std::string>& items) {
-  std::string text = "{";
-  for (const std::string& item : items) {
-    if (item.find_first_of("{} \\") != std::string::npos)
-      throw std::runtime_error("name '" + item + "' cannot be passed to the STA script");
-    text += (text.size() > 1 ? " " : "") + item;
-  }
-  return text + "}";
-}
-
 }  // namespace
 
 // OPENSTA'S PATHS
@@ -182,15 +172,15 @@ double retime_path(const PathRequest& request, const TimedPath& path, const std:
                                          {"timing_period", decimal(request.setup.timing_period_ps)},
                                          {"input_slew", decimal(request.setup.input_slew_ps)},
                                          {"output_load", decimal(request.setup.output_load_ff)},
-                                         {"cases", tcl_list(case_words)},
-                                         {"stages", tcl_list(stage_words)},
-                                         {"edges", tcl_list(edge_words)},
-                                         {"start", tcl_list({path.points.front().pin})},
                                          {"start_edge", path.points.front().rises ? "^" : "v"},
-                                         {"end", tcl_list({path.points.back().pin})},
                                          {"end_edge", path.points.back().rises ? "^" : "v"}},
                                         request.templates / "sta" / "retime.tcl",
-                                        "path " + std::to_string(path.number) + " in its replayed state");
+                                        "path " + std::to_string(path.number) + " in its replayed state",
+                                        {{"cases", case_words},
+                                         {"stages", stage_words},
+                                         {"edges", edge_words},
+                                         {"start", {path.points.front().pin}},
+                                         {"end", {path.points.back().pin}}});
 
   fs::path log = folder / "sta.log";
   std::vector<std::string> unset;

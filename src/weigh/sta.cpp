@@ -110,15 +110,12 @@ double log_number(const std::string& text, const std::string& where) {
 
 std::string tcl_path(const fs::path& path, const fs::path& folder, const fs::path& anchor) {
   fs::path absolute = fs::absolute(path).lexically_normal();
-  std::string text = absolute.string();
   if (!anchor.empty()) {
     fs::path inside = absolute.lexically_relative(fs::absolute(anchor).lexically_normal());
     if (!inside.empty() && *inside.begin() != "..")
-      text = absolute.lexically_relative(fs::absolute(folder).lexically_normal()).string();
+      return absolute.lexically_relative(fs::absolute(folder).lexically_normal()).string();
   }
-  if (text.find_first_of("{}\\") != std::string::npos)
-    throw std::runtime_error("path " + text + " holds a brace or backslash, which the STA script cannot take");
-  return "{" + text + "}";
+  return absolute.string();
 }
 
 StaResult read_sta_run(const fs::path& folder, const std::string& log_text) {
@@ -201,13 +198,34 @@ StaResult read_sta_run(const fs::path& folder, const std::string& log_text) {
 }
 
 std::string run_sta_script(const fs::path& folder, const std::vector<std::pair<std::string, std::string>>& variables,
-                           const fs::path& script, const std::string& what) {
+                           const fs::path& script, const std::string& what,
+                           const std::vector<std::pair<std::string, std::vector<std::string>>>& lists) {
   std::string program = cli::find_on_path("sta");
   if (program.empty()) throw std::runtime_error("OpenSTA (sta) is not on PATH");
   fs::create_directories(folder);
+
+  // Each value reaches Tcl through the environment, never through the script's text, so that a bracket, a
+  // dollar or a semicolon in a path or a name stays part of it. An empty value removes its variable, which
+  // refin_value reads as empty.
+  std::map<std::string, std::string> environment;
   std::ofstream out(folder / "run.tcl");
-  for (const auto& [name, value] : variables) out << "set " << name << " " << value << "\n";
-  out << "source " << tcl_path(script, folder, {}) << "\n";
+  out << "proc refin_value {name} { if {[info exists ::env($name)]} { return $::env($name) }; return {} }\n";
+  for (const auto& [name, value] : variables) {
+    environment["REFIN_TCL_" + name] = value;
+    out << "set " << name << " [refin_value REFIN_TCL_" << name << "]\n";
+  }
+  for (const auto& [name, items] : lists) {
+    std::string value;
+    for (const std::string& item : items) {
+      if (item.empty() || item.find('\n') != std::string::npos)
+        throw std::runtime_error("name '" + item + "' cannot be passed to the STA script");
+      value += (value.empty() ? "" : "\n") + item;
+    }
+    environment["REFIN_TCL_" + name] = value;
+    out << "set " << name << " [split [refin_value REFIN_TCL_" << name << "] \"\\n\"]\n";
+  }
+  environment["REFIN_TCL_script"] = fs::absolute(script).string();
+  out << "source [refin_value REFIN_TCL_script]\n";
   out.close();
   if (!out) throw std::runtime_error("cannot write " + (folder / "run.tcl").string());
 
@@ -218,6 +236,7 @@ std::string run_sta_script(const fs::path& folder, const std::vector<std::pair<s
   run.log = folder / "sta.log";
   run.time_limit_seconds = kStaSeconds;
   run.what = what;
+  run.environment = environment;
   cli::ProgramOutcome outcome = cli::run_program(run);
   std::string log_text = read_text(run.log);
   if (outcome.status != 0)
@@ -238,7 +257,7 @@ StaResult run_sta(const StaRequest& request) {
                                          {"output_load", decimal(request.setup.output_load_ff)},
                                          {"activity", decimal(request.setup.activity)},
                                          {"common_period", decimal(request.common_period_ps)},
-                                         {"sdf", request.sdf.empty() ? std::string("{}") : word(request.sdf)}},
+                                         {"sdf", request.sdf.empty() ? std::string() : word(request.sdf)}},
                                         request.script, "the timing of " + request.netlist.string());
   return read_sta_run(request.folder, log_text);
 }

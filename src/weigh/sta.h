@@ -19,7 +19,7 @@ struct TimingSetup {
 
 struct StaRequest {
   std::filesystem::path liberty, netlist;
-  std::string top;
+  std::string top;                // as OpenSTA names the module (sta_name)
   TimingSetup setup;
   double common_period_ps = 0;    // power period; 0 takes the design's own critical delay
   std::filesystem::path folder;   // run folder: script, log and the JSON reports
@@ -43,16 +43,18 @@ struct StaResult {
 };
 
 // SCRIPT RUNS
-// A path as a Tcl word; a file inside the anchor is named relative to the run folder, so that the script still
-// runs once the partial folder that holds both is renamed into place.
+// A path for a script run; a file inside the anchor is named relative to the run folder, so that the script
+// still runs once the partial folder that holds both is renamed into place.
 std::string tcl_path(const std::filesystem::path& path, const std::filesystem::path& folder,
                      const std::filesystem::path& anchor);
 
 // Writes run.tcl into the folder (the variables, then a source of the script), runs OpenSTA there and returns
-// its log; a failed run throws naming the log.
+// its log; a failed run throws naming the log. The values go through the environment as they are; a list
+// arrives as a Tcl list of its items, none of which may be empty or hold a newline.
 std::string run_sta_script(const std::filesystem::path& folder,
                            const std::vector<std::pair<std::string, std::string>>& variables,
-                           const std::filesystem::path& script, const std::string& what);
+                           const std::filesystem::path& script, const std::string& what,
+                           const std::vector<std::pair<std::string, std::vector<std::string>>>& lists = {});
 
 // The log's lines that hold more than blanks, and a finite number, or a throw naming where.
 std::vector<std::string> log_lines(const std::string& text);

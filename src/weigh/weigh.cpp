@@ -204,6 +204,16 @@ double share_of(const Objective& objective, const std::vector<std::string>& pref
   return share;
 }
 
+// A failed run keeps its folder as "<target>.failed" only when the folder holds something, so that the message
+// never names an empty folder.
+std::string failure_message(cli::PartialFolder& staging, const fs::path& target, const std::string& message) {
+  std::error_code error;
+  for (auto entry = fs::directory_iterator(staging.path(), error); !error && entry != fs::directory_iterator();
+       entry.increment(error))
+    if (entry->path().filename() != cli::kPartialMarker) return cli::keep_failed(staging, target, message);
+  return message;
+}
+
 }  // namespace
 
 std::string reference_name(const std::string& flavour, const std::string& process, std::vector<std::string> cells) {
@@ -225,18 +235,23 @@ int run_map(const MapOptions& options) {
   std::set<std::string> cells = library_cells(liberty);
   require_mapping_cells(cells, {manifest});
 
+  fs::path design = fs::absolute(options.design);
+  require_design_file(design, options.design);
+  std::string top = top_name(options.top, design);
+
   fs::path target = corner / "map";
   cli::remove_stale(target);
   cli::PartialFolder staging(cli::partial_path(target));
-  std::string top = options.top.empty() ? fs::path(options.design).stem().string() : options.top;
-  MappedDesign mapped = map_design({liberty, options.design, top, {}, staging.path(),
-                                    fs::path(options.templates) / "yosys" / "map.ys"});
-  int instances = 0;
-  for (const auto& [cell, count] : mapped.cells) instances += count;
+  MappedDesign mapped;
+  try {
+    mapped = map_design({liberty, design, top, {}, staging.path(), fs::path(options.templates) / "yosys" / "map.tcl"});
+  } catch (const std::exception& error) {
+    throw std::runtime_error(failure_message(staging, target, error.what()));
+  }
   cli::put_in_place(staging, target);
-  std::cout << "refin: " << top << " mapped onto " << liberty.filename().string() << ", " << instances
-            << " cell instances of " << mapped.cells.size() << " cell types, in " << (target / (top + ".mapped.v")).string()
-            << "\n";
+  std::cout << "refin: " << printable(top) << " mapped onto " << liberty.filename().string() << ", "
+            << instance_count(mapped) << " cell instances of " << mapped.cells.size() << " cell types, in "
+            << (target / mapped.netlist.filename()).string() << "\n";
   return 0;
 }
 
@@ -244,8 +259,8 @@ int run_weigh(const WeighOptions& options) {
   double lambda = parse_lambda(options.lambda);
   Weights weights = parse_weights(options.weights);
   fs::path design = fs::absolute(options.design);
-  if (!fs::is_regular_file(design)) throw std::runtime_error("design " + options.design + " not found");
-  std::string top = options.top.empty() ? design.stem().string() : options.top;
+  require_design_file(design, options.design);
+  std::string top = top_name(options.top, design);
 
   fs::path corner = corner_folder(options.corner);
   cli::CornerLock lock(corner);
@@ -282,25 +297,28 @@ int run_weigh(const WeighOptions& options) {
     }
     for (const std::string& cell : theirs)
       if (!own.count(cell)) only_theirs.push_back(cell);
-    require_mapping_cells(common, {manifest, reference.manifest});
+    require_mapping_cells(own, {manifest}, "the corner " + corner.string());
+    require_mapping_cells(theirs, {reference.manifest}, "the reference " + reference.folder.string());
+    require_mapping_cells(common, {manifest, reference.manifest},
+                          "the set of cells that the corner and the reference " + reference.folder.string() + " share");
 
     // MAP
     fs::path templates = options.templates;
     MappedDesign mapped =
-        map_design({liberty, design, top, only_own, staging.path() / "map", templates / "yosys" / "map.ys"});
+        map_design({liberty, design, top, only_own, staging.path() / "map", templates / "yosys" / "map.tcl"});
 
     // TIME AND POWER
     std::string buffer;
     TimingSetup setup = timing_setup(reference_liberty, reference.manifest, common, buffer);
-    fs::path sdf = staging.path() / (top + ".sdf");
-    StaRequest own_request{liberty, mapped.netlist, top, setup, 0, staging.path() / "sta", templates / "sta" / "weigh.tcl",
+    fs::path sdf = staging.path() / (file_stem(top) + ".sdf");
+    StaRequest own_request{liberty, mapped.netlist, sta_name(top), setup, 0, staging.path() / "sta", templates / "sta" / "weigh.tcl",
                            sdf, corner};
     StaResult reference_run, own_run;
     if (self) {
       own_run = run_sta(own_request);
       reference_run = own_run;
     } else {
-      reference_run = run_sta({reference_liberty, mapped.netlist, top, setup, 0, staging.path() / "sta_reference",
+      reference_run = run_sta({reference_liberty, mapped.netlist, sta_name(top), setup, 0, staging.path() / "sta_reference",
                                templates / "sta" / "weigh.tcl", {}, corner});
       own_request.common_period_ps = reference_run.critical_ps;
       own_run = run_sta(own_request);
@@ -312,7 +330,7 @@ int run_weigh(const WeighOptions& options) {
       PathRequest request;
       request.liberty = liberty;
       request.netlist = mapped.netlist;
-      request.top = top;
+      request.top = sta_name(top);
       request.setup = setup;
       request.count = options.paths;
       request.corner_netlists = corner / "netlists";
@@ -334,12 +352,11 @@ int run_weigh(const WeighOptions& options) {
     // REPORT
     std::ofstream report(staging.path() / "report.md");
     std::string library = manifest.at("library").get<std::string>();
-    int instance_count = 0;
-    for (const auto& [cell, count] : mapped.cells) instance_count += count;
-    report << "# Weigh of " << library << " on " << top << "\n\n"
-           << "`" << fs::path(options.design).filename().string() << "` (top `" << top << "`) was mapped by Yosys and ABC "
-           << "onto `" << liberty.filename().string() << "` alone, into " << instance_count << " instances of "
-           << mapped.cells.size() << " cell types (`map/" << top << ".mapped.v`). OpenSTA timed the one mapped netlist "
+    report << "# Weigh of " << library << " on " << printable(top) << "\n\n"
+           << "`" << printable(fs::path(options.design).filename().string()) << "` (top `" << printable(top)
+           << "`) was mapped by Yosys and ABC onto `" << liberty.filename().string() << "` alone, into "
+           << instance_count(mapped) << " instances of " << mapped.cells.size() << " cell types (`map/"
+           << mapped.netlist.filename().string() << "`). OpenSTA timed the one mapped netlist "
            << "with this library and with the reference's, and estimated its power with each.\n\n"
            << "## Set-up\n\n"
            << "| item | value |\n|---|---|\n"
@@ -419,7 +436,7 @@ int run_weigh(const WeighOptions& options) {
     report.close();
     if (!report) throw std::runtime_error("cannot write " + (staging.path() / "report.md").string());
   } catch (const std::exception& error) {
-    throw std::runtime_error(cli::keep_failed(staging, target, error.what()));
+    throw std::runtime_error(failure_message(staging, target, error.what()));
   }
 
   // PUT IN PLACE
