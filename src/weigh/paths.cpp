@@ -210,6 +210,66 @@ double retime_path(const PathRequest& request, const TimedPath& path, const std:
   return arrival;
 }
 
+// DECK
+std::string path_circuit(const TimedPath& path, const std::vector<Stage>& stages, const PathReport& report,
+                         const std::map<std::string, CellPins>& cells,
+                         const std::map<std::string, std::vector<std::string>>& ports, double output_load_ff,
+                         std::set<std::string>& used) {
+  if (stages.empty()) throw std::runtime_error("path " + std::to_string(path.number) + " has no stage");
+  std::string circuit;
+  auto instance_line = [&](const std::string& name, const std::string& cell,
+                           const std::map<std::string, std::string>& nodes, const std::string& open) {
+    std::string line = name;
+    for (const std::string& port : ports.at(cell)) {
+      std::string node = port == "vss" ? "vss" : port == "vdd" ? "vdd" : "";
+      for (const auto& [pin, net] : nodes)
+        if (lower(pin) == port) node = net;
+      line += " " + (node.empty() ? open + "_" + port : node);
+    }
+    used.insert(cell);
+    return line + " " + cell + "\n";
+  };
+  for (size_t s = 0; s < stages.size(); ++s) {
+    const Stage& stage = stages[s];
+    std::string in = s == 0 ? "path_in" : "path_n" + std::to_string(s - 1), out = "path_n" + std::to_string(s);
+    std::map<std::string, std::string> nodes{{stage.input, in}, {stage.output, out}};
+    std::string held;
+    for (const auto& [pin, level] : stage.side) {
+      nodes[pin] = level ? "vdd" : "vss";
+      held += " " + pin + (level ? "=1" : "=0");
+    }
+    for (const std::string& pin : entries(report.inputs, stage.instance))
+      if (!nodes.count(pin)) throw std::runtime_error("path " + std::to_string(path.number) + ": input " + pin +
+                                                      " of " + stage.instance + " is neither on the path nor held");
+    circuit += "* stage " + std::to_string(s + 1) + ": " + stage.instance + " " + stage.cell + " " + stage.input +
+               (stage.input_rises ? " rise" : " fall") + " to " + stage.output +
+               (stage.output_rises ? " rise" : " fall") + (held.empty() ? "" : ", held" + held) + "\n";
+    circuit += instance_line("XS" + std::to_string(s + 1), stage.cell, nodes, "open_s" + std::to_string(s + 1));
+
+    // fanout of the stage's output net, and any output port there
+    std::string driver = stage.instance + "/" + stage.output;
+    int copy = 0;
+    for (const PathLoad& load : entries(report.loads, driver)) {
+      if (s + 1 < stages.size() && load.instance == stages[s + 1].instance && load.pin == stages[s + 1].input) continue;
+      std::string name = "XF" + std::to_string(s + 1) + "_" + std::to_string(++copy);
+      std::map<std::string, std::string> load_nodes{{load.pin, out}};
+      auto load_pins = cells.find(load.cell);
+      if (load_pins == cells.end()) throw std::runtime_error("the library has no cell " + load.cell);
+      for (const std::string& pin : load_pins->second.inputs)
+        if (pin != load.pin) load_nodes[pin] = "vss";
+      circuit += "* fanout " + load.instance + "/" + load.pin + "\n" + instance_line(name, load.cell, load_nodes, "open_" + name);
+    }
+    int load_count = 0;
+    for (const std::string& port : entries(report.ports, driver))
+      circuit += "* output port " + port + "\nCPORT" + std::to_string(s + 1) + "_" + std::to_string(++load_count) +
+                 " " + out + " 0 " + decimal(output_load_ff) + "f\n";
+  }
+  if (entries(report.ports, stages.back().instance + "/" + stages.back().output).empty())
+    throw std::runtime_error("path " + std::to_string(path.number) + " ends on no output port");
+  circuit.pop_back();
+  return circuit;
+}
+
 PathOutcome replay_paths(const PathRequest& request) {
   if (request.count < 1) throw std::runtime_error("a path count of " + std::to_string(request.count));
   fs::create_directories(request.folder);
@@ -284,58 +344,10 @@ PathOutcome replay_paths(const PathRequest& request) {
       double sta_ps = retime_path(request, path, stages, cases, folder / "sta");
 
       // DECK
-      std::string circuit;
+      std::set<std::string> used;
+      std::string circuit = path_circuit(path, stages, report, cells, ports, request.setup.output_load_ff, used);
       std::set<std::string> netlists;
-      auto instance_line = [&](const std::string& name, const std::string& cell,
-                               const std::map<std::string, std::string>& nodes, const std::string& open) {
-        std::string line = name;
-        for (const std::string& port : ports.at(cell)) {
-          std::string node = port == "vss" ? "vss" : port == "vdd" ? "vdd" : "";
-          for (const auto& [pin, net] : nodes)
-            if (lower(pin) == port) node = net;
-          line += " " + (node.empty() ? open + "_" + port : node);
-        }
-        netlists.insert((request.corner_netlists / (cell + ".sp")).string());
-        return line + " " + cell + "\n";
-      };
-      for (size_t s = 0; s < stages.size(); ++s) {
-        const Stage& stage = stages[s];
-        std::string in = s == 0 ? "path_in" : "path_n" + std::to_string(s - 1), out = "path_n" + std::to_string(s);
-        std::map<std::string, std::string> nodes{{stage.input, in}, {stage.output, out}};
-        std::string held;
-        for (const auto& [pin, level] : stage.side) {
-          nodes[pin] = level ? "vdd" : "vss";
-          held += " " + pin + (level ? "=1" : "=0");
-        }
-        for (const std::string& pin : entries(report.inputs, stage.instance))
-          if (!nodes.count(pin)) throw std::runtime_error("path " + std::to_string(path.number) + ": input " + pin +
-                                                          " of " + stage.instance + " is neither on the path nor held");
-        circuit += "* stage " + std::to_string(s + 1) + ": " + stage.instance + " " + stage.cell + " " + stage.input +
-                   (stage.input_rises ? " rise" : " fall") + " to " + stage.output +
-                   (stage.output_rises ? " rise" : " fall") + (held.empty() ? "" : ", held" + held) + "\n";
-        circuit += instance_line("XS" + std::to_string(s + 1), stage.cell, nodes, "open_s" + std::to_string(s + 1));
-
-        // fanout of the stage's output net, and any output port there
-        std::string driver = stage.instance + "/" + stage.output;
-        int copy = 0;
-        for (const PathLoad& load : entries(report.loads, driver)) {
-          if (s + 1 < stages.size() && load.instance == stages[s + 1].instance && load.pin == stages[s + 1].input) continue;
-          std::string name = "XF" + std::to_string(s + 1) + "_" + std::to_string(++copy);
-          std::map<std::string, std::string> load_nodes{{load.pin, out}};
-          auto load_pins = cells.find(load.cell);
-          if (load_pins == cells.end()) throw std::runtime_error("the library has no cell " + load.cell);
-          for (const std::string& pin : load_pins->second.inputs)
-            if (pin != load.pin) load_nodes[pin] = "vss";
-          circuit += "* fanout " + load.instance + "/" + load.pin + "\n" + instance_line(name, load.cell, load_nodes, "open_" + name);
-        }
-        int load_count = 0;
-        for (const std::string& port : entries(report.ports, driver))
-          circuit += "* output port " + port + "\nCPORT" + std::to_string(s + 1) + "_" + std::to_string(++load_count) +
-                     " " + out + " 0 " + decimal(request.setup.output_load_ff) + "f\n";
-      }
-      if (entries(report.ports, stages.back().instance + "/" + stages.back().output).empty())
-        throw std::runtime_error("path " + std::to_string(path.number) + " ends on no output port");
-      circuit.pop_back();
+      for (const std::string& cell : used) netlists.insert((request.corner_netlists / (cell + ".sp")).string());
 
       check::PathPoint point;
       point.title = std::to_string(path.number) + " " + path.points.front().pin + " to " + path.points.back().pin;

@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -59,6 +60,15 @@ struct Stage {
 // that no state drives that way fails.
 std::vector<Stage> sensitise(const TimedPath& path, const std::map<std::string, std::string>& instance_cells,
                              const std::map<std::string, CellPins>& cells);
+
+// DECK
+// The circuit of a path's deck: each stage with its side inputs at the rails, a copy of every other cell that
+// loads its output net (XF<stage>_<copy>, copies counted from 1) and the set-up's load on each output port
+// there. ports gives the port order of each cell's corner netlist; used collects the cells placed.
+std::string path_circuit(const TimedPath& path, const std::vector<Stage>& stages, const PathReport& report,
+                         const std::map<std::string, CellPins>& cells,
+                         const std::map<std::string, std::vector<std::string>>& ports, double output_load_ff,
+                         std::set<std::string>& used);
 
 // REPLAY
 struct PathRow {

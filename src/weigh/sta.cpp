@@ -229,6 +229,16 @@ std::string run_sta_script(const fs::path& folder, const std::vector<std::pair<s
   out.close();
   if (!out) throw std::runtime_error("cannot write " + (folder / "run.tcl").string());
 
+  // the values as the run takes them, for a run by hand
+  nlohmann::json values = nlohmann::json::object();
+  for (const auto& [name, value] : variables) values[name] = value;
+  for (const auto& [name, items] : lists) values[name] = items;
+  values["script"] = environment["REFIN_TCL_script"];
+  std::ofstream record(folder / "values.json");
+  record << values.dump(2) << "\n";
+  record.close();
+  if (!record) throw std::runtime_error("cannot write " + (folder / "values.json").string());
+
   cli::Program run;
   run.path = program;
   run.arguments = {"-no_init", "-no_splash", "-exit", "run.tcl"};

@@ -48,8 +48,8 @@ struct StaResult {
 std::string tcl_path(const std::filesystem::path& path, const std::filesystem::path& folder,
                      const std::filesystem::path& anchor);
 
-// Writes run.tcl into the folder (the variables, then a source of the script), runs OpenSTA there and returns
-// its log; a failed run throws naming the log. The values go through the environment as they are; a list
+// Writes run.tcl into the folder (the variables, then a source of the script) and the values themselves into
+// values.json, runs OpenSTA there and returns its log; a failed run throws naming the log. The values go through the environment as they are; a list
 // arrives as a Tcl list of its items, none of which may be empty or hold a newline.
 std::string run_sta_script(const std::filesystem::path& folder,
                            const std::vector<std::pair<std::string, std::string>>& variables,

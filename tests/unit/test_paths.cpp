@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <set>
 #include <nlohmann/json.hpp>
 #include <sstream>
 #include <string>
@@ -291,4 +292,70 @@ TEST_CASE("a path's own OpenSTA run fails when a side input has no case set", "[
   CHECK(held > 0);
   CHECK_THAT(error_of([&] { retime_path(request, path, stages, {{"u1/A", true}}, scratch.root / "unset"); }),
              ContainsSubstring("no case set (u1/C)"));
+}
+
+// DECK AND RETIMING TEXT
+namespace {
+
+// u1 drives u2 on the path and three other pins; u2 drives u3 and the port y.
+PathReport fanout_report() {
+  PathReport report;
+  report.loads["u1/Y"] = {{"u2", "INVx8_ASAP7_75t_L", "A"},
+                          {"u5", "NAND2x1_ASAP7_75t_L", "B"},
+                          {"u6", "INVx8_ASAP7_75t_L", "A"},
+                          {"u7", "BUFx2_ASAP7_75t_L", "A"}};
+  report.loads["u2/Y"] = {{"u3", "BUFx2_ASAP7_75t_L", "A"}};
+  report.ports["u2/Y"] = {"y"};
+  report.inputs = {{"u1", {"A"}}, {"u2", {"A"}}};
+  return report;
+}
+
+}  // namespace
+
+TEST_CASE("a path deck names its fanout copies XF<stage>_<copy>, counted from 1 on each stage", "[paths]") {
+  std::map<std::string, CellPins> cells;
+  cells["INVx8_ASAP7_75t_L"].inputs = {"A"};
+  cells["BUFx2_ASAP7_75t_L"].inputs = {"A"};
+  cells["NAND2x1_ASAP7_75t_L"].inputs = {"A", "B"};
+  std::map<std::string, std::vector<std::string>> ports{{"INVx8_ASAP7_75t_L", {"vdd", "vss", "a", "y"}},
+                                                         {"BUFx2_ASAP7_75t_L", {"vdd", "vss", "a", "y"}},
+                                                         {"NAND2x1_ASAP7_75t_L", {"vdd", "vss", "a", "b", "y"}}};
+  TimedPath path{1, 20, {{"a", true, 0}, {"u1/A", true, 0}, {"u1/Y", false, 10}, {"u2/A", false, 10},
+                         {"u2/Y", true, 20}, {"y", true, 20}}};
+  std::vector<Stage> stages{{"u1", "INVx8_ASAP7_75t_L", "A", "Y", true, false, {}},
+                            {"u2", "INVx8_ASAP7_75t_L", "A", "Y", false, true, {}}};
+  std::set<std::string> used;
+  std::string circuit = path_circuit(path, stages, fanout_report(), cells, ports, 5.76, used);
+
+  std::vector<std::string> instances;
+  std::istringstream lines(circuit);
+  for (std::string line; std::getline(lines, line);)
+    if (!line.empty() && line[0] != '*') instances.push_back(line.substr(0, line.find(' ')));
+  CHECK(instances == std::vector<std::string>{"XS1", "XF1_1", "XF1_2", "XF1_3", "XS2", "XF2_1", "CPORT2_1"});
+  CHECK_THAT(circuit, ContainsSubstring("XF1_1 vdd vss vss path_n0 open_XF1_1_y NAND2x1_ASAP7_75t_L\n"));
+  CHECK_THAT(circuit, ContainsSubstring("CPORT2_1 path_n1 0 5.76f"));
+  CHECK(used == std::set<std::string>{"BUFx2_ASAP7_75t_L", "INVx8_ASAP7_75t_L", "NAND2x1_ASAP7_75t_L"});
+}
+
+TEST_CASE("the retiming run takes the set-up's slew and load to nine significant digits", "[paths]") {
+  ScratchFolder scratch("retime_values");
+  PathRequest request;
+  request.liberty = scratch.write("missing_cells.lib", "library (none) { }\n");
+  request.netlist = scratch.write("design.v", "module design (a, y); input a; output y; endmodule\n");
+  request.top = "design";
+  request.templates = project_path("templates");
+  request.setup.input_slew_ps = 20.0000001;
+  request.setup.output_load_ff = 5.76000001;
+  TimedPath path{1, 20, {{"a", true, 0}, {"u1/A", true, 0}, {"u1/Y", false, 10}, {"y", false, 10}}};
+  std::vector<Stage> stages{{"u1", "INVx8_ASAP7_75t_L", "A", "Y", true, false, {}}};
+
+  // the library holds no cell, so OpenSTA fails once the values are written
+  CHECK_THROWS(retime_path(request, path, stages, {}, scratch.root / "run"));
+  std::ifstream record(scratch.root / "run" / "values.json");
+  REQUIRE(record);
+  nlohmann::json values = nlohmann::json::parse(record);
+  CHECK(values.at("input_slew") == "20.0000001");
+  CHECK(values.at("output_load") == "5.76000001");
+  CHECK(values.at("stages") == nlohmann::json::array({"u1", "A"}));
+  CHECK(values.at("start") == nlohmann::json::array({"a"}));
 }

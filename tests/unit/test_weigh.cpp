@@ -413,3 +413,16 @@ TEST_CASE("weigh refuses bad input with one line and writes nothing", "[library]
     refused(with({"--reference", other.string()}), std::string("the reference ") + other.string() + " is of " + key);
   }
 }
+
+// INSTANCE COUNT
+TEST_CASE("the instances of a mapped netlist are counted by cell, and a foreign cell fails", "[weigh]") {
+  std::set<std::string> cells{"NAND2x1_ASAP7_75t_L", "INVx8_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"};
+  fs::path netlist = project_path("tests/cases/inputs/mapped_netlist.v");
+  std::map<std::string, int> counts = count_instances(netlist, cells);
+  CHECK(counts == std::map<std::string, int>{{"INVx8_ASAP7_75t_L", 2}, {"NAND2x1_ASAP7_75t_L", 1}});
+  MappedDesign mapped{netlist, counts};
+  CHECK(instance_count(mapped) == 3);
+  CHECK_THAT(error_of([&] { count_instances(netlist, {"INVx8_ASAP7_75t_L"}); }),
+             ContainsSubstring("mapped_netlist.v:12: instance _2_ of NAND2x1_ASAP7_75t_L, which the library does not hold"));
+  CHECK_THROWS(count_instances(netlist.parent_path() / "none.v", cells));
+}
