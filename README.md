@@ -101,7 +101,7 @@ writes the corner netlist of one cell in memory, as `refin corner` does and with
 build/refin weigh --design tests/cases/mac4.v --lib lib/ --lambda 10
 ```
 
-maps a design onto the corner's library with Yosys and ABC (`templates/yosys/map.ys`), times the mapped netlist and estimates its power with OpenSTA (`templates/sta/weigh.tcl`), and scores the corner by the cell contributions and the weighted objective of the Orthrus paper (sections III-C and III-D). `tests/cases/mac4.v` is a 4x4 multiply-accumulate (y = a b + c, a Wallace tree of full and half adders and a Sklansky adder), proven equal to a b + c over all 65,536 inputs by a unit test.
+maps a design onto the corner's library with Yosys and ABC (`templates/yosys/map.tcl`), times the mapped netlist and estimates its power with OpenSTA (`templates/sta/weigh.tcl`), and scores the corner by the cell contributions and the weighted objective of the Orthrus paper (sections III-C and III-D). `tests/cases/mac4.v` is a 4x4 multiply-accumulate (y = a b + c, a Wallace tree of full and half adders and a Sklansky adder), proven equal to a b + c over all 65,536 inputs by a unit test.
 
 - The timing set-up is a virtual clock with input and output delays of 0, the third slew and fourth load of the reference's buffer grid, and an input activity of 0.1 transitions a clock period. Every corner weighed against one reference is timed under the same set-up, whatever its own grid. The worst delay of any path through an instance is the clock period less the worst slack at its output.
 - w_g = exp(lambda D_g) with D_g in ns, w_c of delay is the share of type c in the sum of w_g, and w_c of power is its share of the instance power. The exponent is taken after subtracting the largest, so it stays finite for any lambda.
@@ -114,9 +114,24 @@ It writes `weigh/report.md`, `weigh/cells.csv` (cell, instances, w_delay, w_powe
 
 `--paths N` replays the N worst paths of the mapped design at transistor level and holds them to 10 % of OpenSTA, the specification's bound on whole timed paths:
 
-- Each path is timed again in an OpenSTA run of its own (`templates/sta/retime.tcl`) with the default arc beside a stage's `when` arcs off and case analysis on every side input, at the levels that make each stage follow the edges OpenSTA timed (decided from the cell's function; the first such state of the arc). A stage input left without a case fails the run. The defaults go stage by stage because OpenSTA 3.1's global switch (`set_cond_default_arcs_enabled 0`) also turns off an arc without `when` that has no `when` sibling, such as AO21x1 A1 to Y. A weigh run that fails keeps its folders as `weigh.failed`.
+- Each path is timed again in an OpenSTA run of its own (`templates/sta/retime.tcl`) with the default arc beside a stage's `when` arcs off and case analysis on every side input, at the levels that make each stage follow the edges OpenSTA timed (decided from the cell's function; the first such state of the arc). A stage input left without a case fails the run. The defaults go stage by stage because OpenSTA 3.1's global switch (`set_cond_default_arcs_enabled 0`) also turns off an arc without `when` that has no `when` sibling, such as AO21x1 A1 to Y.
 - The ngspice deck (`templates/ngspice/path.sp`) includes the corner netlists of the stages, holds their side inputs at the rails, and loads each stage with its real fanout: every other load pin of its net is a copy of that cell with its other inputs low, and every output port on it the set-up's load. The start is driven by the header's driver waveform at the set-up's slew, and the delay runs between the 50 % crossings.
 - `weigh/paths.csv` holds path, start, end, edges, stages, the OpenSTA and ngspice delays and the error; the report adds the design's own arrival with default arcs. weigh exits 1 when the worst error misses 10 %. A path that cannot be sensitised, does not converge or that ngspice refuses fails the run; none is dropped or replaced.
+
+### What weigh and map refuse
+
+weigh and map take combinational designs only. Each input below is refused with exit status 3 and one line that names the input and what is wrong with it:
+
+- a top name that is not a Verilog identifier, simple (`[A-Za-z_][A-Za-z0-9_$]*`) or escaped (a backslash, then printable characters and no blank). Without `--top` the design file's name without its extension is the top, so `my design.v` is refused with a hint to give `--top`. An escaped name that holds `"`, `\`, `[` or `]` is refused as well, because OpenSTA writes the module's name into its JSON reports unescaped;
+- a design path that does not exist, is a folder, or holds a newline (Yosys writes the path into a line directive of its own);
+- a design with a latch or a flip-flop, named by the net it drives (`q`), and a design left with a cell that the library does not hold, such as a tristate buffer;
+- a design with no ports, with no logic, with only constants on its outputs, or whose outputs are its inputs passed through;
+- a mapped netlist with a combinational loop, named by its nets. Yosys's own check does not look into the library's cells and OpenSTA breaks a loop without a warning, so refin walks the mapped netlist itself with every cell input reaching every output;
+- a corner or a reference without a two-input NAND or a buffer, named by its folder.
+
+No user string becomes script text. Yosys runs `templates/yosys/map.tcl` in its Tcl mode and OpenSTA a `run.tcl` that sources the template, and both read the paths and names from environment variables, so that `;`, `[`, `$`, a quote or a newline in a path stays part of the path. Each OpenSTA run folder keeps the values it was given in `values.json`. ABC reads the library through a link in a folder of refin's own under `/tmp`, because Yosys writes the library's path into ABC's script, where a quote would end it. The decks of the replayed paths include the corner netlists by their path from the run folder. The files named for the top (`map/mac4.mapped.v`, `mac4.sdf`) turn every character of the name other than letters, digits, `_` and `$` into `_`, so they stay inside their folder.
+
+A weigh or map that fails keeps its run folder as `weigh.failed` or `map.failed` when the folder holds anything, and then its message names the logs there. One refused before it ran anything leaves no such folder, and a message names only files that exist when the command ends.
 
 ## Testing
 
