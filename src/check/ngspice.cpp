@@ -524,6 +524,16 @@ void check_setup(const NgspiceSetup& setup, const std::vector<std::string>& port
   check_overrides(setup.overrides, fail);
 }
 
+// Cell and port names become subcircuit, source and node names of the deck, so each must be a plain word.
+void check_deck_names(const std::string& cell, const std::vector<std::string>& ports, const Failure& fail) {
+  auto plain = [](const std::string& name) {
+    return !name.empty() && std::all_of(name.begin(), name.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
+  };
+  if (!plain(cell)) fail("cell name '" + comment_text(cell) + "' holds a character other than letters, digits and '_'");
+  for (const std::string& port : ports)
+    if (!plain(port)) fail("port name '" + comment_text(port) + "' holds a character other than letters, digits and '_'");
+}
+
 void check_kit_files(const NgspiceSetup& setup, const Failure& fail) {
   for (const std::string& file : {setup.model_card, setup.osdi})
     if (!fs::is_regular_file(file)) fail("kit file '" + file + "' does not exist");
@@ -536,6 +546,7 @@ void check_point(const NgspiceSetup& setup, const ArcPoint& point) {
   Failure fail = [&](const std::string& problem) { throw NgspiceError("ngspice point for " + cell + ": " + problem); };
 
   if (point.cell.empty()) fail("no cell name");
+  check_deck_names(point.cell, point.ports, fail);
   check_setup(setup, point.ports, fail);
   if (!(point.load_ff >= 0) || !std::isfinite(point.load_ff)) fail("load must be 0 fF or more, got " + number(point.load_ff));
 
@@ -609,6 +620,7 @@ void check_leakage_point(const NgspiceSetup& setup, const LeakagePoint& point) {
   };
 
   if (point.cell.empty()) fail("no cell name");
+  check_deck_names(point.cell, point.ports, fail);
   check_setup(setup, point.ports, fail);
   for (const auto& [pin, high] : point.inputs)
     if (!has_port(point.ports, pin) || is_rail(pin)) fail("input '" + pin + "' is not a signal port");

@@ -219,6 +219,10 @@ std::string path_circuit(const TimedPath& path, const std::vector<Stage>& stages
   std::string circuit;
   auto instance_line = [&](const std::string& name, const std::string& cell,
                            const std::map<std::string, std::string>& nodes, const std::string& open) {
+    // the cell is a subcircuit name of the deck
+    if (cell.empty() || !std::all_of(cell.begin(), cell.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; }))
+      throw std::runtime_error("path " + std::to_string(path.number) + ": cell name '" + cell +
+                               "' cannot go into an ngspice deck");
     std::string line = name;
     for (const std::string& port : ports.at(cell)) {
       std::string node = port == "vss" ? "vss" : port == "vdd" ? "vdd" : "";

@@ -9,7 +9,9 @@
 
 #include "kit.h"
 #include "scratch.h"
+#include "check/ngspice.h"
 #include "weigh/mapping.h"
+#include "weigh/paths.h"
 #include "weigh/sta.h"
 
 namespace fs = std::filesystem;
@@ -220,4 +222,35 @@ TEST_CASE("values reach an OpenSTA script as they are and never run as Tcl", "[i
 
   CHECK_THAT(error_of([&] { run_sta_script(scratch.root / "run2", {}, script, "a list test", {{"items", {"a\nb"}}}); }),
              ContainsSubstring("cannot be passed to the STA script"));
+}
+
+// NAMES IN NGSPICE DECKS
+TEST_CASE("a cell or port name that is no plain word never reaches an ngspice deck", "[inputs]") {
+  refin::check::NgspiceSetup setup;
+  refin::check::ArcPoint point;
+  point.ports = {"VDD", "VSS", "A", "Y"};
+  point.cell = "INVx8\n.control";
+  CHECK_THAT(error_of([&] { refin::check::run_arc(setup, point); }),
+             ContainsSubstring("cell name 'INVx8\\n.control' holds a character other than"));
+  point.cell = "INVx8_ASAP7_75t_L";
+  point.ports = {"VDD", "VSS", "A;B", "Y"};
+  CHECK_THAT(error_of([&] { refin::check::run_arc(setup, point); }), ContainsSubstring("port name 'A;B'"));
+
+  refin::check::LeakagePoint leakage;
+  leakage.cell = "INV\"x8";
+  leakage.ports = {"VDD", "VSS", "A", "Y"};
+  CHECK_THAT(error_of([&] { refin::check::run_leakage(setup, leakage); }), ContainsSubstring("cell name 'INV\"x8'"));
+}
+
+TEST_CASE("a path deck refuses a cell name that is no plain word", "[inputs]") {
+  std::map<std::string, CellPins> cells;
+  cells["INV;x8"].inputs = {"A"};
+  std::map<std::string, std::vector<std::string>> ports{{"INV;x8", {"vdd", "vss", "a", "y"}}};
+  TimedPath path{1, 10, {{"a", true, 0}, {"u1/A", true, 0}, {"u1/Y", false, 10}, {"y", false, 10}}};
+  std::vector<Stage> stages{{"u1", "INV;x8", "A", "Y", true, false, {}}};
+  PathReport report;
+  report.ports["u1/Y"] = {"y"};
+  std::set<std::string> used;
+  CHECK_THAT(error_of([&] { path_circuit(path, stages, report, cells, ports, 5.76, used); }),
+             ContainsSubstring("cell name 'INV;x8' cannot go into an ngspice deck"));
 }

@@ -336,7 +336,13 @@ TEST_CASE("one instance's worst path matches its own report_checks -through run"
       << "set_input_delay 0 -clock virtual [all_inputs]\nset_output_delay 0 -clock virtual [all_outputs]\n"
       << "set_input_transition $input_slew [all_inputs]\nset_load $output_load [all_outputs]\n"
       << "report_checks -through [get_pins " << instance << "/Y] -digits 4 > through.txt\n";
-  std::string command = "cd " + folder.string() + " && sta -no_init -no_splash -exit through.tcl > through.log 2>&1";
+  // run.tcl reads its values from the environment, as weigh set it; values.json keeps them
+  nlohmann::json values = nlohmann::json::parse(read_text(folder / "values.json"));
+  std::string environment = "env";
+  for (const auto& [name, value] : values.items())
+    if (value.is_string()) environment += " " + shell_quoted("REFIN_TCL_" + name + "=" + value.get<std::string>());
+  std::string command = "cd " + shell_quoted(folder.string()) + " && " + environment +
+                        " sta -no_init -no_splash -exit through.tcl > through.log 2>&1";
   int status = std::system(command.c_str());
   INFO(read_text(folder / "through.log"));
   REQUIRE(status == 0);
@@ -400,7 +406,8 @@ TEST_CASE("weigh refuses bad input with one line and writes nothing", "[library]
   refused(with({"--lambda", "ten"}), "lambda");
   refused(with({"--weights", "-1e-12,1"}), "weight");
   refused(with({"--weights", "a,b"}), "weight");
-  refused({"weigh", "--design", (scratch.root / "none.v").string(), "--lib", corner.string()}, "not found");
+  refused({"weigh", "--design", (scratch.root / "none.v").string(), "--lib", corner.string()},
+          "design " + (scratch.root / "none.v").string() + " does not exist");
   refused({"weigh", "--design", project_path("tests/cases/weigh/garbled.v"), "--lib", corner.string()},
           "yosys could not map");
   refused(with({"--top", "nosuch"}), "yosys could not map");
