@@ -458,7 +458,8 @@ std::string model_card_copy(const std::string& path, const NgspiceSetup::Overrid
     }
   }
 
-  std::string text = "* " + comment_text(fs::absolute(path).string()) + " with these parameters set by the ngspice check:\n";
+  std::string text =
+      "* " + comment_text(fs::absolute(path).string()) + " with these parameters set by the ngspice check:\n";
   for (const OverrideGroup& group : groups)
     for (const auto& [name, value] : group.values)
       text += "* " + group.label + " " + name + " = " + exact_number(value) + "\n";
@@ -527,11 +528,13 @@ void check_setup(const NgspiceSetup& setup, const std::vector<std::string>& port
 // Cell and port names become subcircuit, source and node names of the deck, so each must be a plain word.
 void check_deck_names(const std::string& cell, const std::vector<std::string>& ports, const Failure& fail) {
   auto plain = [](const std::string& name) {
-    return !name.empty() && std::all_of(name.begin(), name.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
+    return !name.empty() &&
+           std::all_of(name.begin(), name.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; });
   };
-  if (!plain(cell)) fail("cell name '" + comment_text(cell) + "' holds a character other than letters, digits and '_'");
+  const std::string reason = "' holds a character other than letters, digits and '_'";
+  if (!plain(cell)) fail("cell name '" + comment_text(cell) + reason);
   for (const std::string& port : ports)
-    if (!plain(port)) fail("port name '" + comment_text(port) + "' holds a character other than letters, digits and '_'");
+    if (!plain(port)) fail("port name '" + comment_text(port) + reason);
 }
 
 void check_kit_files(const NgspiceSetup& setup, const Failure& fail) {
@@ -1040,7 +1043,8 @@ PathResult run_path(const NgspiceSetup& setup, const PathPoint& point) {
     fs::path file = fs::canonical(fs::absolute(netlist).parent_path()) / fs::path(netlist).filename();
     std::string path = file.lexically_relative(fs::canonical(files.folder)).string();
     if (path.empty() || path.find_first_of("\"\n\r") != std::string::npos)
-      fail("netlist " + netlist + " cannot be included from " + files.folder.string() + " without a quote or a newline");
+      fail("netlist " + netlist + " cannot be included from " + files.folder.string() +
+           " without a quote or a newline");
     includes += ".include \"" + path + "\"\n";
   }
   includes.pop_back();

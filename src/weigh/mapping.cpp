@@ -127,7 +127,8 @@ std::string sta_name(const std::string& top) {
 
 void require_design_file(const fs::path& design, const std::string& given) {
   fs::file_status status = fs::status(design);
-  if (fs::is_directory(status)) throw std::runtime_error("design " + printable(given) + " is a folder, not a Verilog file");
+  if (fs::is_directory(status))
+    throw std::runtime_error("design " + printable(given) + " is a folder, not a Verilog file");
   if (!fs::exists(status)) throw std::runtime_error("design " + printable(given) + " does not exist");
   if (!fs::is_regular_file(status)) throw std::runtime_error("design " + printable(given) + " is not a regular file");
   // Yosys's Verilog reader writes the path into a line directive of its own, which a newline would end
@@ -158,8 +159,8 @@ void require_mapping_cells(const std::set<std::string>& cells, const std::vector
       reasons += (reasons.empty() ? "" : "; ") + entry.value("cell", std::string("?")) + ": " +
                  entry.value("reason", std::string("no reason given"));
   std::string what = missing.size() == 2 ? missing[0] + " and " + missing[1] : missing[0];
-  throw std::runtime_error((holder.empty() ? std::string("the library") : holder) + " holds no passing cell for " + what +
-                           " to map onto" +
+  throw std::runtime_error((holder.empty() ? std::string("the library") : holder) + " holds no passing cell for " +
+                           what + " to map onto" +
                            (reasons.empty() ? std::string(" (no cell was left out)") : " (" + reasons + ")"));
 }
 
@@ -232,7 +233,8 @@ std::string mapped_design_problem(const nlohmann::json& netlist, const std::set<
     }
     if (output_bits.empty()) return label + " holds no logic: it has no output";
     if (constants == output_bits.size()) return label + " holds only constants: every output is tied to 0 or 1";
-    if (passed == output_bits.size()) return label + " is a pass-through: every output is an input wired straight through";
+    if (passed == output_bits.size())
+      return label + " is a pass-through: every output is an input wired straight through";
     if (constants + passed == output_bits.size())
       return label + " holds no logic: every output is a constant or an input wired straight through";
     return label + " holds no logic: nothing drives output " + net_name(output_bits.front());

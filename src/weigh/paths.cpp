@@ -220,7 +220,8 @@ std::string path_circuit(const TimedPath& path, const std::vector<Stage>& stages
   auto instance_line = [&](const std::string& name, const std::string& cell,
                            const std::map<std::string, std::string>& nodes, const std::string& open) {
     // the cell is a subcircuit name of the deck
-    if (cell.empty() || !std::all_of(cell.begin(), cell.end(), [](unsigned char c) { return std::isalnum(c) || c == '_'; }))
+    auto plain = [](unsigned char c) { return std::isalnum(c) || c == '_'; };
+    if (cell.empty() || !std::all_of(cell.begin(), cell.end(), plain))
       throw std::runtime_error("path " + std::to_string(path.number) + ": cell name '" + cell +
                                "' cannot go into an ngspice deck");
     std::string line = name;
@@ -261,7 +262,8 @@ std::string path_circuit(const TimedPath& path, const std::vector<Stage>& stages
       if (load_pins == cells.end()) throw std::runtime_error("the library has no cell " + load.cell);
       for (const std::string& pin : load_pins->second.inputs)
         if (pin != load.pin) load_nodes[pin] = "vss";
-      circuit += "* fanout " + load.instance + "/" + load.pin + "\n" + instance_line(name, load.cell, load_nodes, "open_" + name);
+      circuit += "* fanout " + load.instance + "/" + load.pin + "\n" +
+                 instance_line(name, load.cell, load_nodes, "open_" + name);
     }
     int load_count = 0;
     for (const std::string& port : entries(report.ports, driver))

@@ -49,8 +49,9 @@ std::string tcl_path(const std::filesystem::path& path, const std::filesystem::p
                      const std::filesystem::path& anchor);
 
 // Writes run.tcl into the folder (the variables, then a source of the script) and the values themselves into
-// values.json, runs OpenSTA there and returns its log; a failed run throws naming the log. The values go through the environment as they are; a list
-// arrives as a Tcl list of its items, none of which may be empty or hold a newline.
+// values.json, runs OpenSTA there and returns its log; a failed run throws naming the log. The values go
+// through the environment as they are; a list arrives as a Tcl list of its items, none of which may be empty
+// or hold a newline.
 std::string run_sta_script(const std::filesystem::path& folder,
                            const std::vector<std::pair<std::string, std::string>>& variables,
                            const std::filesystem::path& script, const std::string& what,

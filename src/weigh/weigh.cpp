@@ -311,15 +311,15 @@ int run_weigh(const WeighOptions& options) {
     std::string buffer;
     TimingSetup setup = timing_setup(reference_liberty, reference.manifest, common, buffer);
     fs::path sdf = staging.path() / (file_stem(top) + ".sdf");
-    StaRequest own_request{liberty, mapped.netlist, sta_name(top), setup, 0, staging.path() / "sta", templates / "sta" / "weigh.tcl",
-                           sdf, corner};
+    StaRequest own_request{liberty, mapped.netlist, sta_name(top), setup, 0, staging.path() / "sta",
+                           templates / "sta" / "weigh.tcl", sdf, corner};
     StaResult reference_run, own_run;
     if (self) {
       own_run = run_sta(own_request);
       reference_run = own_run;
     } else {
-      reference_run = run_sta({reference_liberty, mapped.netlist, sta_name(top), setup, 0, staging.path() / "sta_reference",
-                               templates / "sta" / "weigh.tcl", {}, corner});
+      reference_run = run_sta({reference_liberty, mapped.netlist, sta_name(top), setup, 0,
+                               staging.path() / "sta_reference", templates / "sta" / "weigh.tcl", {}, corner});
       own_request.common_period_ps = reference_run.critical_ps;
       own_run = run_sta(own_request);
     }
