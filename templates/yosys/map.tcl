@@ -1,4 +1,5 @@
-# Every user string comes in through the environment, so that Tcl takes each as one word and never reads
+# INPUTS
+# Every path and name comes in through the environment, so that Tcl takes each as one word and never reads
 # a quote, a semicolon or a bracket in it as script text.
 set liberty $::env(REFIN_LIBERTY)
 set dont_use {}
