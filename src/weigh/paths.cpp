@@ -60,16 +60,6 @@ const std::vector<Value>& entries(const std::map<std::string, std::vector<Value>
   return found == map.end() ? none : found->second;
 }
 
-std::string tcl_list(const std::vector<std::string>& items) {
-  std::string text = "{";
-  for (const std::string& item : items) {
-    if (item.find_first_of("{} \\") != std::string::npos)
-      throw std::runtime_error("name '" + item + "' cannot be passed to the STA script");
-    text += (text.size() > 1 ? " " : "") + item;
-  }
-  return text + "}";
-}
-
 }  // namespace
 
 // OPENSTA'S PATHS
@@ -182,15 +172,15 @@ double retime_path(const PathRequest& request, const TimedPath& path, const std:
                                          {"timing_period", decimal(request.setup.timing_period_ps)},
                                          {"input_slew", decimal(request.setup.input_slew_ps)},
                                          {"output_load", decimal(request.setup.output_load_ff)},
-                                         {"cases", tcl_list(case_words)},
-                                         {"stages", tcl_list(stage_words)},
-                                         {"edges", tcl_list(edge_words)},
-                                         {"start", tcl_list({path.points.front().pin})},
                                          {"start_edge", path.points.front().rises ? "^" : "v"},
-                                         {"end", tcl_list({path.points.back().pin})},
                                          {"end_edge", path.points.back().rises ? "^" : "v"}},
                                         request.templates / "sta" / "retime.tcl",
-                                        "path " + std::to_string(path.number) + " in its replayed state");
+                                        "path " + std::to_string(path.number) + " in its replayed state",
+                                        {{"cases", case_words},
+                                         {"stages", stage_words},
+                                         {"edges", edge_words},
+                                         {"start", {path.points.front().pin}},
+                                         {"end", {path.points.back().pin}}});
 
   fs::path log = folder / "sta.log";
   std::vector<std::string> unset;
@@ -218,6 +208,72 @@ double retime_path(const PathRequest& request, const TimedPath& path, const std:
   }
   if (arrival < 0) throw std::runtime_error(log.string() + ": no arrival of path " + std::to_string(path.number));
   return arrival;
+}
+
+// DECK
+std::string path_circuit(const TimedPath& path, const std::vector<Stage>& stages, const PathReport& report,
+                         const std::map<std::string, CellPins>& cells,
+                         const std::map<std::string, std::vector<std::string>>& ports, double output_load_ff,
+                         std::set<std::string>& used) {
+  if (stages.empty()) throw std::runtime_error("path " + std::to_string(path.number) + " has no stage");
+  std::string circuit;
+  auto instance_line = [&](const std::string& name, const std::string& cell,
+                           const std::map<std::string, std::string>& nodes, const std::string& open) {
+    // the cell is a subcircuit name of the deck
+    auto plain = [](unsigned char c) { return std::isalnum(c) || c == '_'; };
+    if (cell.empty() || !std::all_of(cell.begin(), cell.end(), plain))
+      throw std::runtime_error("path " + std::to_string(path.number) + ": cell name '" + cell +
+                               "' cannot go into an ngspice deck");
+    std::string line = name;
+    for (const std::string& port : ports.at(cell)) {
+      std::string node = port == "vss" ? "vss" : port == "vdd" ? "vdd" : "";
+      for (const auto& [pin, net] : nodes)
+        if (lower(pin) == port) node = net;
+      line += " " + (node.empty() ? open + "_" + port : node);
+    }
+    used.insert(cell);
+    return line + " " + cell + "\n";
+  };
+  for (size_t s = 0; s < stages.size(); ++s) {
+    const Stage& stage = stages[s];
+    std::string in = s == 0 ? "path_in" : "path_n" + std::to_string(s - 1), out = "path_n" + std::to_string(s);
+    std::map<std::string, std::string> nodes{{stage.input, in}, {stage.output, out}};
+    std::string held;
+    for (const auto& [pin, level] : stage.side) {
+      nodes[pin] = level ? "vdd" : "vss";
+      held += " " + pin + (level ? "=1" : "=0");
+    }
+    for (const std::string& pin : entries(report.inputs, stage.instance))
+      if (!nodes.count(pin)) throw std::runtime_error("path " + std::to_string(path.number) + ": input " + pin +
+                                                      " of " + stage.instance + " is neither on the path nor held");
+    circuit += "* stage " + std::to_string(s + 1) + ": " + stage.instance + " " + stage.cell + " " + stage.input +
+               (stage.input_rises ? " rise" : " fall") + " to " + stage.output +
+               (stage.output_rises ? " rise" : " fall") + (held.empty() ? "" : ", held" + held) + "\n";
+    circuit += instance_line("XS" + std::to_string(s + 1), stage.cell, nodes, "open_s" + std::to_string(s + 1));
+
+    // fanout of the stage's output net, and any output port there
+    std::string driver = stage.instance + "/" + stage.output;
+    int copy = 0;
+    for (const PathLoad& load : entries(report.loads, driver)) {
+      if (s + 1 < stages.size() && load.instance == stages[s + 1].instance && load.pin == stages[s + 1].input) continue;
+      std::string name = "XF" + std::to_string(s + 1) + "_" + std::to_string(++copy);
+      std::map<std::string, std::string> load_nodes{{load.pin, out}};
+      auto load_pins = cells.find(load.cell);
+      if (load_pins == cells.end()) throw std::runtime_error("the library has no cell " + load.cell);
+      for (const std::string& pin : load_pins->second.inputs)
+        if (pin != load.pin) load_nodes[pin] = "vss";
+      circuit += "* fanout " + load.instance + "/" + load.pin + "\n" +
+                 instance_line(name, load.cell, load_nodes, "open_" + name);
+    }
+    int load_count = 0;
+    for (const std::string& port : entries(report.ports, driver))
+      circuit += "* output port " + port + "\nCPORT" + std::to_string(s + 1) + "_" + std::to_string(++load_count) +
+                 " " + out + " 0 " + decimal(output_load_ff) + "f\n";
+  }
+  if (entries(report.ports, stages.back().instance + "/" + stages.back().output).empty())
+    throw std::runtime_error("path " + std::to_string(path.number) + " ends on no output port");
+  circuit.pop_back();
+  return circuit;
 }
 
 PathOutcome replay_paths(const PathRequest& request) {
@@ -294,58 +350,10 @@ PathOutcome replay_paths(const PathRequest& request) {
       double sta_ps = retime_path(request, path, stages, cases, folder / "sta");
 
       // DECK
-      std::string circuit;
+      std::set<std::string> used;
+      std::string circuit = path_circuit(path, stages, report, cells, ports, request.setup.output_load_ff, used);
       std::set<std::string> netlists;
-      auto instance_line = [&](const std::string& name, const std::string& cell,
-                               const std::map<std::string, std::string>& nodes, const std::string& open) {
-        std::string line = name;
-        for (const std::string& port : ports.at(cell)) {
-          std::string node = port == "vss" ? "vss" : port == "vdd" ? "vdd" : "";
-          for (const auto& [pin, net] : nodes)
-            if (lower(pin) == port) node = net;
-          line += " " + (node.empty() ? open + "_" + port : node);
-        }
-        netlists.insert((request.corner_netlists / (cell + ".sp")).string());
-        return line + " " + cell + "\n";
-      };
-      for (size_t s = 0; s < stages.size(); ++s) {
-        const Stage& stage = stages[s];
-        std::string in = s == 0 ? "path_in" : "path_n" + std::to_string(s - 1), out = "path_n" + std::to_string(s);
-        std::map<std::string, std::string> nodes{{stage.input, in}, {stage.output, out}};
-        std::string held;
-        for (const auto& [pin, level] : stage.side) {
-          nodes[pin] = level ? "vdd" : "vss";
-          held += " " + pin + (level ? "=1" : "=0");
-        }
-        for (const std::string& pin : entries(report.inputs, stage.instance))
-          if (!nodes.count(pin)) throw std::runtime_error("path " + std::to_string(path.number) + ": input " + pin +
-                                                          " of " + stage.instance + " is neither on the path nor held");
-        circuit += "* stage " + std::to_string(s + 1) + ": " + stage.instance + " " + stage.cell + " " + stage.input +
-                   (stage.input_rises ? " rise" : " fall") + " to " + stage.output +
-                   (stage.output_rises ? " rise" : " fall") + (held.empty() ? "" : ", held" + held) + "\n";
-        circuit += instance_line("XS" + std::to_string(s + 1), stage.cell, nodes, "open_s" + std::to_string(s + 1));
-
-        // fanout of the stage's output net, and any output port there
-        std::string driver = stage.instance + "/" + stage.output;
-        int copy = 0;
-        for (const PathLoad& load : entries(report.loads, driver)) {
-          if (s + 1 < stages.size() && load.instance == stages[s + 1].instance && load.pin == stages[s + 1].input) continue;
-          std::string name = "XF" + std::to_string(s + 1) + "_" + std::to_string(++copy);
-          std::map<std::string, std::string> load_nodes{{load.pin, out}};
-          auto load_pins = cells.find(load.cell);
-          if (load_pins == cells.end()) throw std::runtime_error("the library has no cell " + load.cell);
-          for (const std::string& pin : load_pins->second.inputs)
-            if (pin != load.pin) load_nodes[pin] = "vss";
-          circuit += "* fanout " + load.instance + "/" + load.pin + "\n" + instance_line(name, load.cell, load_nodes, "open_" + name);
-        }
-        int load_count = 0;
-        for (const std::string& port : entries(report.ports, driver))
-          circuit += "* output port " + port + "\nCPORT" + std::to_string(s + 1) + "_" + std::to_string(++load_count) +
-                     " " + out + " 0 " + decimal(request.setup.output_load_ff) + "f\n";
-      }
-      if (entries(report.ports, stages.back().instance + "/" + stages.back().output).empty())
-        throw std::runtime_error("path " + std::to_string(path.number) + " ends on no output port");
-      circuit.pop_back();
+      for (const std::string& cell : used) netlists.insert((request.corner_netlists / (cell + ".sp")).string());
 
       check::PathPoint point;
       point.title = std::to_string(path.number) + " " + path.points.front().pin + " to " + path.points.back().pin;

@@ -338,7 +338,13 @@ TEST_CASE("one instance's worst path matches its own report_checks -through run"
       << "set_input_delay 0 -clock virtual [all_inputs]\nset_output_delay 0 -clock virtual [all_outputs]\n"
       << "set_input_transition $input_slew [all_inputs]\nset_load $output_load [all_outputs]\n"
       << "report_checks -through [get_pins " << instance << "/Y] -digits 4 > through.txt\n";
-  std::string command = "cd " + folder.string() + " && sta -no_init -no_splash -exit through.tcl > through.log 2>&1";
+  // run.tcl reads its values from the environment, as weigh set it; values.json keeps them
+  nlohmann::json values = nlohmann::json::parse(read_text(folder / "values.json"));
+  std::string environment = "env";
+  for (const auto& [name, value] : values.items())
+    if (value.is_string()) environment += " " + shell_quoted("REFIN_TCL_" + name + "=" + value.get<std::string>());
+  std::string command = "cd " + shell_quoted(folder.string()) + " && " + environment +
+                        " sta -no_init -no_splash -exit through.tcl > through.log 2>&1";
   int status = std::system(command.c_str());
   INFO(read_text(folder / "through.log"));
   REQUIRE(status == 0);
@@ -402,7 +408,8 @@ TEST_CASE("weigh refuses bad input with one line and writes nothing", "[library]
   refused(with({"--lambda", "ten"}), "lambda");
   refused(with({"--weights", "-1e-12,1"}), "weight");
   refused(with({"--weights", "a,b"}), "weight");
-  refused({"weigh", "--design", (scratch.root / "none.v").string(), "--lib", corner.string()}, "not found");
+  refused({"weigh", "--design", (scratch.root / "none.v").string(), "--lib", corner.string()},
+          "design " + (scratch.root / "none.v").string() + " does not exist");
   refused({"weigh", "--design", project_path("tests/cases/weigh/garbled.v"), "--lib", corner.string()},
           "yosys could not map");
   refused(with({"--top", "nosuch"}), "yosys could not map");
@@ -414,4 +421,17 @@ TEST_CASE("weigh refuses bad input with one line and writes nothing", "[library]
     });
     refused(with({"--reference", other.string()}), std::string("the reference ") + other.string() + " is of " + key);
   }
+}
+
+// INSTANCE COUNT
+TEST_CASE("the instances of a mapped netlist are counted by cell, and a foreign cell fails", "[weigh]") {
+  std::set<std::string> cells{"NAND2x1_ASAP7_75t_L", "INVx8_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"};
+  fs::path netlist = project_path("tests/cases/inputs/mapped_netlist.v");
+  std::map<std::string, int> counts = count_instances(netlist, cells);
+  CHECK(counts == std::map<std::string, int>{{"INVx8_ASAP7_75t_L", 2}, {"NAND2x1_ASAP7_75t_L", 1}});
+  MappedDesign mapped{netlist, counts};
+  CHECK(instance_count(mapped) == 3);
+  CHECK_THAT(error_of([&] { count_instances(netlist, {"INVx8_ASAP7_75t_L"}); }),
+             ContainsSubstring("mapped_netlist.v:12: instance _2_ of NAND2x1_ASAP7_75t_L, which the library does not hold"));
+  CHECK_THROWS(count_instances(netlist.parent_path() / "none.v", cells));
 }
