@@ -10,7 +10,7 @@ namespace refin::cli {
 const std::vector<std::string>& template_files() {
   static const std::vector<std::string> files{
       "ngspice/arc.sp",   "ngspice/leakage.sp", "ngspice/path.sp",   "sta/paths.tcl", "sta/read_sdf.tcl",
-      "sta/retime.tcl",   "sta/setup.tcl",      "sta/weigh.tcl",     "yosys/map.ys"};
+      "sta/retime.tcl",   "sta/setup.tcl",      "sta/weigh.tcl",     "yosys/map.tcl"};
   return files;
 }
 

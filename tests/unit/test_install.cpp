@@ -44,7 +44,7 @@ TEST_CASE("a build folder in the source tree takes the templates beside it", "[i
 
 TEST_CASE("a share folder that lacks one template file is passed over", "[install]") {
   ScratchFolder scratch("install_partial");
-  write_templates(scratch, "share/refin/templates", "yosys/map.ys");
+  write_templates(scratch, "share/refin/templates", "yosys/map.tcl");
   write_templates(scratch, "templates");
   fs::create_directories(scratch.root / "bin");
   CHECK(find_templates(scratch.root / "bin", std::nullopt) == scratch.root / "templates");
