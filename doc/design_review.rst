@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases came later from reading the plan against the specification. Rows P1, P2, H1, N1, K1 and O1 came from runs of the built parts, and rows B1, W6, F1, C1, D1 and K2 from a reading of the built code, each shown by a run. Each finding below was worked through a concrete case; the last column names the test or run that covers it.
+The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases came later from reading the plan against the specification. Rows P1, P2, H1, N1, K1 and O1 came from runs of the built parts, rows B1, W6, F1, C1, D1 and K2 from a reading of the built code, each shown by a run, and rows I1, E1, L1 and X1 from 135 bad or unusual inputs tried on the built commands. Each finding below was worked through a concrete case; the last column names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,23 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - low
      - The condition is parsed as a conjunction of pins, possibly parenthesised, and anything else is refused with its place.
      - Unit test of six such strings, each refused.
+   * - I1
+     - A top name was pasted into the Yosys script unquoted, so ``refin weigh --top 'mac4; tee -o FILE stat'`` (and ``refin map``) ran a Yosys command of the user's choosing and wrote FILE. A quote in a corner path ended a line of ABC's script, and a quote or newline in a kit path ended a line of an ngspice deck.
+     - high
+     - A top name is taken only as a Verilog identifier, simple or escaped. Yosys and OpenSTA run Tcl scripts that read every path and name from environment variables, so no user string becomes script text. ABC reads the library through a link in a folder of refin's own. A deck includes a kit card whose path holds a quote or a newline through a copy in its run folder, and the path decks include the corner netlists by their path from the run folder. A cell or port name that is not a plain word is refused before any deck is written.
+     - ``tests/inputs``: the injection through ``--top`` for weigh and map, and ``;``, a newline, ``[``, ``$`` and a quote in a top name, a design path, a corner path and a kit path, each working as a name or refused, with nothing run. Unit tests of the top name rule and of the values handed to OpenSTA.
+   * - E1
+     - A library edited after refin wrote it was used as refin's own: a check passed a library from which NAND2x1 had been removed by hand, and weigh scored a reference whose NAND2x1 ``cell_rise`` had been set to 9999 (Delay(C) 0.298).
+     - high
+     - ``corner.json`` records the SHA-256 of the library refin wrote, and check and drop renew it when they write the library again. check, drop, weigh and map read a corner through one reader that refuses a library whose digest differs, and the Liberty reader refuses a value that is not finite and a negative transition or leakage with its file and line.
+     - ``tests/folders``: a cell removed, a grid value of -5000 and nan, a reference's ``cell_rise`` of 9999, a leakage of -1e8, a drop stopped between its two replacements; unit tests of the digest and of the reader.
+   * - L1
+     - A design with a combinational loop was weighed with exit 0, because OpenSTA breaks a loop without a warning (a 75.5 ps critical path was reported), and a design with a latch or flip-flop failed on a Yosys assertion that named neither.
+     - medium
+     - weigh and map walk the mapped netlist from Yosys's JSON and refuse a loop by its nets, a storage element by the net it drives, and a design with no ports, no logic, only constants or a pass-through, each in one line.
+     - ``tests/inputs``: a self-loop, two cross-coupled NAND gates, a latch, a flip-flop and each design without logic.
+   * - X1
+     - A ``refin weigh --paths`` ended by SIGKILL left its ngspice runs going, because the interrupt handler that ends them never runs on SIGKILL.
+     - medium
+     - Every child of refin gets SIGKILL from the kernel when refin ends (``PR_SET_PDEATHSIG``, set after fork and before exec, with a check that the parent is still the one that forked). The signal follows the thread that forked, so each child is waited for on the thread that started it.
+     - ``tests/killed_runs``: a weigh killed during its ngspice, its Yosys and its OpenSTA run, each stand-in tool gone within 3 s.

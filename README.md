@@ -59,7 +59,7 @@ Every command that reads a corner (check, drop, weigh, map, and weigh's referenc
 
 check and drop record the new digest whenever they write the library again. check, weigh and map also refuse a corner whose `check/`, `weigh/` or `map/` folder, or its `.failed` copy, holds a file that refin does not write there. The reason names each such file (`weigh/mine/d.csv`), and it is given before any run, as `refin corner -o` gives it.
 
-`lib/` and `lib` are the same target. `refin check`, `drop`, `weigh` and `map` take a symbolic link to a corner as the folder it points to, so the link and the folder share one lock. An interrupted run (SIGINT, SIGTERM, SIGHUP) removes its partial folder and ends its ngspice runs. An interrupt that comes while the finished run is renamed into place waits until the rename is done, so the target always holds the old corner or the new one. A later run removes the partial folders of runs that are gone, which refin marks with a `.refin_partial` file, and the old corners they moved aside as `L_tt.old.<pid>` when these hold only refin's files. Any other folder of such a name, such as a user's backup, is left alone. A cell that fails is left out of the library and named in the report, and the command then exits with status 2.
+`lib/` and `lib` are the same target. `refin check`, `drop`, `weigh` and `map` take a symbolic link to a corner as the folder it points to, so the link and the folder share one lock. An interrupted run (SIGINT, SIGTERM, SIGHUP) removes its partial folder and ends its ngspice runs. The child runs of every command (ngspice, Yosys, OpenSTA) end when refin ends, however it ends, SIGKILL included. An interrupt that comes while the finished run is renamed into place waits until the rename is done, so the target always holds the old corner or the new one. A later run removes the partial folders of runs that are gone, which refin marks with a `.refin_partial` file, and the old corners they moved aside as `L_tt.old.<pid>` when these hold only refin's files. Any other folder of such a name, such as a user's backup, is left alone. A cell that fails is left out of the library and named in the report, and the command then exits with status 2.
 
 A cell that misses a bound after the run leaves the library too. `refin check` writes the library again without every cell that missed a gated class, names each in `check/report.md`, `report.md` and `corner.json` (`dropped`, with the class, point and measured error of its worst miss), and exits 1. `refin drop lib/ CELL... --reason TEXT` does the same for a miss that another tool found, such as a signoff arcs item, with that tool's finding as the reason. The reason must be one line of printable text, because it becomes a row of `report.md`; a newline, a tab, an escape or any other byte below 0x20, and 0x7f, are refused. The library as refin corner wrote it is kept as `<library>.lib.unchecked`, which no tool reads as a library. A dropped BUFx2 or NAND2x1 (or its stand-in) is replaced by the first stand-in from the kit that the library already holds or that passes both its own corner run and its own check at this corner. That stand-in becomes the replacement of every dropped cell that held the same place in the mapping (`mapped_as` in `dropped`), the report says whether it was already in the library, and the cell notes of one brought in reach `report.md` as well as `corner.json`. A stand-in whose trial cannot run, for want of ngspice for example, stops the drop or check with status 3 and leaves the corner as it was, because a missing tool says nothing of the candidate. When the reason names a deck or log of the trial, the trial's folders are kept as `stand_ins.failed` in the corner (replacing an earlier one), and the message names them there.
 
@@ -174,7 +174,9 @@ tools/install && tests/run
 
 `tests/run` runs the unit tests and `tests/install`, then builds and checks the CI corners: L TT and `L_tt_phign4p31_lg18` with the 24 cells of `tests/cases/paper_cells.txt`, and R TT, SL TT, L FF and L SS with the eight of `tests/cases/cells.txt`. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, weighs mac4 on both L TT corners (the shifted one against L TT) with its ten worst paths replayed in ngspice, checks that no accuracy gate stands on `signoff/pending` (`tests/pending_gates`), runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. `tests/install` installs refin into a scratch prefix with `cmake --install`, and unpacks its Debian package with `dpkg-deb -x` into another scratch folder. Each installed refin builds an INVx8 corner outside the source tree and checks it, prints its version and commit, and is refused a `REFIN_TEMPLATES` folder that lacks a template and a missing share folder. The stage takes about a minute. CI (`.ci/run`) runs the same two commands, and its stage table counts the installation and build too.
 
-`tests/release` builds the eight cells in all nine flavour and process corners and in the user's corner on every core of the machine, checks each against ngspice, compares the power of the nine with the kit, runs `signoff run` whole on one configuration a flavour (`signoff/refin_release_*.toml`) and prints the same reports and times. It is the release run; CI keeps the fixed sample above to stay within its hour on two cores.
+`tests/release` runs after `tests/run`. It builds the eight cells in all nine flavour and process corners and in the user's corner on every core of the machine, checks each against ngspice, compares the power of the nine with the kit, runs `signoff run --release` whole on one configuration a flavour (`signoff/refin_release_*.toml`) and on the four CI configurations, and prints the same reports and times. `--release` also runs the planted faults marked for a release: the energy window capped one slew past the last far crossing, which builds and checks the whole eight-cell L TT corner. It is the release run; CI keeps the fixed sample above to stay within its hour on two cores.
+
+The unit tests hold three scripts besides: `tests/folders` (output folders and corner files), `tests/inputs` (bad designs, top names and paths for weigh and map, and characters that a script could read as its own in every user string) and `tests/killed_runs` (no child of refin outlives it).
 
 Two gates of our own fail the run when missed: the median error of internal power against the kit's tables (at most 40 %), and of leakage (at most 80 %, because ngspice on the kit's own netlist and card reads 21 to 44 % below the kit's leakage). Signoff holds the kit median of delays and slews to 10 %, the bound for netlists with parasitics.
 
