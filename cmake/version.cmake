@@ -26,14 +26,14 @@ endif()
 
 # SOURCE FILE
 # The file is written only when its text changes, so that a build at the same commit recompiles nothing.
-set(text "#include \"cli/version.h\"
+set(text "#include \"run/version.h\"
 
-namespace refin::cli {
+namespace refin::run {
 
 const char* version() { return \"${VERSION}\"; }
 const char* commit() { return \"${commit}\"; }
 
-}  // namespace refin::cli
+}  // namespace refin::run
 ")
 set(old "")
 if(EXISTS ${OUTPUT})

@@ -13,9 +13,9 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "check/markdown.h"
-#include "cli/corner.h"
-#include "cli/output_folder.h"
+#include "run/markdown.h"
+#include "corner/corner.h"
+#include "run/output_folder.h"
 #include "liberty/reader.h"
 #include "liberty/cells.h"
 #include "liberty/writer.h"
@@ -23,6 +23,9 @@
 namespace fs = std::filesystem;
 
 namespace refin::check {
+
+using run::cell_text;
+using run::fixed;
 
 namespace {
 
@@ -55,7 +58,7 @@ class Replacements {
     fs::path temporary = target.parent_path() / (target.filename().string() + ".partial." + std::to_string(::getpid()));
     if (fs::exists(fs::symlink_status(temporary)))
       throw std::runtime_error("cannot write " + target.string() + ", because " + temporary.string() + " is in the way");
-    cli::remove_on_interrupt(temporary);
+    run::remove_on_interrupt(temporary);
     list_.push_back({target, temporary});
     std::ofstream out(temporary, std::ios::binary);
     out << text;
@@ -74,7 +77,7 @@ class Replacements {
 
   // In the order written. A failure part way leaves the earlier ones in place.
   void put_in_place() {
-    cli::InterruptsHeld held;
+    run::InterruptsHeld held;
     for (Replacement& replacement : list_) {
       std::error_code error;
       if (replacement.removal)
@@ -82,7 +85,7 @@ class Replacements {
       else
         fs::rename(replacement.temporary, replacement.target, error);
       if (error) throw std::runtime_error("cannot replace " + replacement.target.string() + ": " + error.message());
-      if (!replacement.removal) cli::keep_on_interrupt(replacement.temporary);
+      if (!replacement.removal) run::keep_on_interrupt(replacement.temporary);
       replacement.done = true;
     }
   }
@@ -91,7 +94,7 @@ class Replacements {
   static void forget(const fs::path& temporary) {
     std::error_code ignored;
     fs::remove(temporary, ignored);
-    cli::keep_on_interrupt(temporary);
+    run::keep_on_interrupt(temporary);
   }
 
   std::vector<Replacement> list_;
@@ -145,7 +148,7 @@ std::vector<Miss> misses_of(const std::vector<ReplayRow>& rows) {
 DropOutcome drop_cells(const DropRequest& request) {
   DropOutcome outcome;
   fs::path manifest_path = request.corner / "corner.json";
-  cli::CornerFiles corner = cli::read_corner(request.corner);
+  run::CornerFiles corner = run::read_corner(request.corner);
   if (!corner.library_left)
     throw std::runtime_error(request.corner.string() + " has no library left, because every cell was dropped");
   nlohmann::json manifest = corner.manifest;
@@ -178,7 +181,7 @@ DropOutcome drop_cells(const DropRequest& request) {
   // Nothing in the corner folder changes until every trial has run, so that a trial that cannot run leaves the
   // corner as it was.
   std::string suffix = "_ASAP7_75t_" + manifest.at("flavour").get<std::string>();
-  std::unique_ptr<cli::PartialFolder> work;
+  std::unique_ptr<run::PartialFolder> work;
   std::vector<fs::path> netlists;
   std::vector<std::pair<std::string, std::string>> cell_notes;
   auto stand_in = [&](const std::string& wanted, const std::string& name) {
@@ -187,7 +190,7 @@ DropOutcome drop_cells(const DropRequest& request) {
       if (entry.value("mapped_as", std::string()) == wanted && entry.value("replacement", nlohmann::json()).is_null())
         entry["replacement"] = name;
   };
-  for (const auto& [wanted, candidates] : cli::mapping_stand_ins()) {
+  for (const auto& [wanted, candidates] : refin::corner::mapping_stand_ins()) {
     if (!mapping.contains(wanted)) continue;
     std::string current = mapping[wanted].is_string() ? mapping[wanted].get<std::string>() : "";
     if (!current.empty() && !missed.count(current)) continue;
@@ -205,14 +208,14 @@ DropOutcome drop_cells(const DropRequest& request) {
       if (contains(manifest["dropped"], name) || contains(manifest.value("left_out", nlohmann::json::array()), name))
         continue;
       if (!work) {
-        work = std::make_unique<cli::PartialFolder>(cli::partial_path(request.corner / "stand_ins"));
+        work = std::make_unique<run::PartialFolder>(run::partial_path(request.corner / "stand_ins"));
         fs::create_directories(work->path());
       }
 
       // a one-cell corner of the same parameters, characterised and checked as every cell is
       fs::path trial = work->path() / candidate;
       std::ofstream(work->path() / (candidate + ".txt")) << candidate << "\n";
-      cli::CornerOptions build;
+      refin::corner::CornerOptions build;
       build.flavour = manifest.at("flavour").get<std::string>();
       build.process = manifest.at("process").get<std::string>();
       build.set = manifest.value("set", std::string());
@@ -232,9 +235,9 @@ DropOutcome drop_cells(const DropRequest& request) {
       // tool says nothing of the candidate.
       int built = 0, checked = 0;
       try {
-        built = cli::run_corner(build);
+        built = refin::corner::run_corner(build);
         if (built == 0) checked = run_replay(check);
-      } catch (const cli::NoCellPassed&) {
+      } catch (const refin::corner::NoCellPassed&) {
         built = 2;
       } catch (const std::exception& error) {
         // The trial's folders go when the drop ends, so they are kept as stand_ins.failed when the message
@@ -242,7 +245,7 @@ DropOutcome drop_cells(const DropRequest& request) {
         std::string message =
             "the trial of " + name + " could not run, so the corner is left as it was: " + error.what();
         if (message.find(work->path().string()) != std::string::npos)
-          message = cli::keep_failed(*work, request.corner / "stand_ins", message);
+          message = run::keep_failed(*work, request.corner / "stand_ins", message);
         throw std::runtime_error(message);
       }
       if (built != 0) {
@@ -294,7 +297,7 @@ DropOutcome drop_cells(const DropRequest& request) {
   if (cells.empty()) {
     outcome.library_left = false;
     replacements.remove(library_path);
-    cli::record_library(manifest, library_path, false);
+    run::record_library(manifest, library_path, false);
   } else {
     liberty::Library rewritten;
     rewritten.name = library_name;
@@ -302,7 +305,7 @@ DropOutcome drop_cells(const DropRequest& request) {
     rewritten.comments = manifest.value("comments", std::vector<std::string>{});
     rewritten.comments.push_back("Left out after the corner run: " + left_out + ".");
     replacements.write(library_path, liberty::write(rewritten, header));
-    cli::record_library(manifest, replacements.temporary_of(library_path), true);
+    run::record_library(manifest, replacements.temporary_of(library_path), true);
   }
   replacements.write(manifest_path, manifest.dump(2) + "\n");
   replacements.put_in_place();
@@ -333,10 +336,10 @@ int run_drop(const std::string& folder_name, const std::vector<std::string>& cel
     throw std::runtime_error("the --reason holds a control character (" + std::string(code) + ") at character " +
                              std::to_string(at + 1) + "; give it as one line of printable text");
   }
-  fs::path folder = cli::absolute_folder(folder_name);
-  cli::read_corner(folder);
-  cli::CornerLock lock(folder);
-  cli::CornerFiles corner = cli::read_corner(folder);
+  fs::path folder = run::absolute_folder(folder_name);
+  run::read_corner(folder);
+  run::CornerLock lock(folder);
+  run::CornerFiles corner = run::read_corner(folder);
   fs::path library_path = corner.library;
   if (!corner.library_left) throw std::runtime_error(folder.string() + " has no library left");
 

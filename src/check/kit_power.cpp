@@ -11,14 +11,17 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "check/markdown.h"
+#include "run/markdown.h"
 #include "check/statistics.h"
-#include "cli/output_folder.h"
-#include "cli/version.h"
+#include "run/output_folder.h"
+#include "run/version.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
 
 namespace refin::check {
+
+using run::cell_text;
+using run::fixed;
 
 namespace {
 
@@ -857,7 +860,7 @@ std::string kit_power_markdown(const KitPowerData& data, const KitPowerFigures& 
   std::ostringstream out;
 
   out << "## Power against the kit\n\n";
-  out << "Compared by refin " << cli::version_text() << ".\n\n";
+  out << "Compared by refin " << run::version_text() << ".\n\n";
   out << "`" << cell_text(file_name(data.own_path)) << "` against";
   for (std::size_t i = 0; i < data.kit_paths.size(); ++i)
     out << (i == 0 ? " " : ", ") << "`" << cell_text(file_name(data.kit_paths[i])) << "`";
@@ -973,11 +976,11 @@ std::string kit_power_markdown(const KitPowerData& data, const KitPowerFigures& 
 int write_kit_power_report(const std::string& our_liberty, const std::string& nldm_folder,
                            const std::string& flavour, const std::string& process,
                            const std::string& output_markdown) {
-  cli::require_report_output(output_markdown, kKitPowerFirstLine, {our_liberty});
+  run::require_report_output(output_markdown, kKitPowerFirstLine, {our_liberty});
   const KitPowerData data = collect_kit_power(our_liberty, nldm_folder, flavour, process);
   const KitPowerFigures figures = kit_power_figures(data);
   const std::string text = kit_power_markdown(data, figures);
-  cli::write_report(output_markdown, kKitPowerFirstLine, text);
+  run::write_report(output_markdown, kKitPowerFirstLine, text);
   return figures.internal_pass && figures.leakage_pass ? 0 : 1;
 }
 

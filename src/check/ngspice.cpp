@@ -1,8 +1,8 @@
 #include "check/ngspice.h"
 
-#include "check/markdown.h"
-#include "cli/process.h"
-#include "cli/template.h"
+#include "run/markdown.h"
+#include "run/process.h"
+#include "run/template.h"
 #include "spice/netlist.h"
 
 #include <algorithm>
@@ -20,6 +20,8 @@
 #include <sstream>
 
 namespace refin::check {
+
+using run::joined;
 
 namespace {
 
@@ -639,8 +641,8 @@ void check_leakage_point(const NgspiceSetup& setup, const LeakagePoint& point) {
 
 std::string fill_template(const std::string& path, const std::vector<std::pair<std::string, std::string>>& values) {
   try {
-    return cli::fill_template(path, values, "deck template");
-  } catch (const cli::TemplateError& error) {
+    return run::fill_template(path, values, "deck template");
+  } catch (const run::TemplateError& error) {
     throw NgspiceError(error.what());
   }
 }
@@ -861,14 +863,14 @@ RunFiles run_files(const NgspiceSetup& setup) {
 }
 
 // Runs a written deck and returns the lines of its log, once the log shows no error.
-std::vector<std::string> run_deck(const NgspiceSetup& setup, const RunFiles& files, cli::ProgramOutcome& outcome) {
+std::vector<std::string> run_deck(const NgspiceSetup& setup, const RunFiles& files, run::ProgramOutcome& outcome) {
   std::string deck = files.deck.string();
   std::error_code error;
   fs::remove(files.log, error);
 
-  std::string program = cli::find_on_path("ngspice");
+  std::string program = run::find_on_path("ngspice");
   if (program.empty()) throw NgspiceError("ngspice is not on PATH; cannot run deck " + deck);
-  cli::Program run;
+  run::Program run;
   run.path = program;
   run.arguments = {"-b", files.deck.filename().string()};
   run.folder = files.folder;
@@ -877,8 +879,8 @@ std::vector<std::string> run_deck(const NgspiceSetup& setup, const RunFiles& fil
   run.time_limit_seconds = setup.time_limit_seconds;
   run.what = "deck " + deck;
   try {
-    outcome = cli::run_program(run);
-  } catch (const cli::ProgramError& error) {
+    outcome = run::run_program(run);
+  } catch (const run::ProgramError& error) {
     throw NgspiceError(error.what());
   }
 
@@ -959,7 +961,7 @@ void write_run_files(const NgspiceSetup& setup, const RunFiles& files, const std
 }  // namespace
 
 void require_ngspice() {
-  if (cli::find_on_path("ngspice").empty()) throw NgspiceError("ngspice is not on PATH");
+  if (run::find_on_path("ngspice").empty()) throw NgspiceError("ngspice is not on PATH");
 }
 
 ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
@@ -971,7 +973,7 @@ ArcResult run_arc(const NgspiceSetup& setup, const ArcPoint& point) {
   write_run_files(setup, files, cell, deck_text(setup, point, in_deck(files, model), in_deck(files, files.cell)));
   std::string deck = files.deck.string();
   ArcResult result;
-  cli::ProgramOutcome outcome;
+  run::ProgramOutcome outcome;
   std::vector<std::string> lines = run_deck(setup, files, outcome);
   result.deck = deck;
   result.seconds = outcome.seconds;
@@ -1047,7 +1049,7 @@ double startup_cpu_seconds(const NgspiceSetup& setup, const ArcPoint& point) {
                        " .tran lines, so its start-up deck cannot be made by taking one out");
 
   write_run_files(setup, files, cell, kept);
-  cli::ProgramOutcome outcome;
+  run::ProgramOutcome outcome;
   run_deck(setup, files, outcome);
   return outcome.cpu_seconds;
 }
@@ -1119,7 +1121,7 @@ PathResult run_path(const NgspiceSetup& setup, const PathPoint& point) {
       {"STAGE_MEASURES", stage_measures},
   });
   write_run_files(setup, files, "", deck);
-  cli::ProgramOutcome outcome;
+  run::ProgramOutcome outcome;
   std::vector<std::string> lines = run_deck(setup, files, outcome);
 
   PathResult result;
@@ -1147,7 +1149,7 @@ LeakageResult run_leakage(const NgspiceSetup& setup, const LeakagePoint& point) 
   write_run_files(setup, files, cell,
                   leakage_deck_text(setup, point, in_deck(files, model), in_deck(files, files.cell)));
   std::string deck = files.deck.string();
-  cli::ProgramOutcome outcome;
+  run::ProgramOutcome outcome;
   std::vector<std::string> lines = run_deck(setup, files, outcome);
 
   // A static output sits at a rail, so an open port between the rails is most likely an input left out of the

@@ -13,12 +13,15 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "check/markdown.h"
+#include "run/markdown.h"
 #include "check/statistics.h"
-#include "cli/output_folder.h"
-#include "cli/version.h"
+#include "run/output_folder.h"
+#include "run/version.h"
 
 namespace refin::check {
+
+using run::cell_text;
+using run::fixed;
 
 namespace {
 
@@ -340,7 +343,7 @@ std::string reference_markdown(const ReferenceFigures& figures) {
   const std::string source = std::filesystem::path(figures.source).filename().string();
 
   out << "## Comparison with the kit tables\n\n";
-  out << "Compared by refin " << cli::version_text() << ".\n\n";
+  out << "Compared by refin " << run::version_text() << ".\n\n";
   out << "Error of an entry is (own - kit) / |kit| in percent, signed, over the " << figures.entries
       << " entries of `" << cell_text(source) << "`. Classes: unate is a default group of a unate arc, "
       << "when-state a `when` group of a unate arc, non-unate a non_unate group or a `when` group of an arc "
@@ -378,12 +381,12 @@ std::string reference_markdown(const ReferenceFigures& figures) {
 }
 
 int write_reference_report(const std::string& csv, const std::string& liberty, const std::string& output_markdown) {
-  cli::require_report_output(output_markdown, kReferenceReportFirstLine, {csv, liberty});
+  run::require_report_output(output_markdown, kReferenceReportFirstLine, {csv, liberty});
   const ReferenceTable table = read_reference_csv(csv);
   const liberty::Group library = liberty::read_file(liberty);
   const std::vector<SenseClass> senses = classify_rows(table, library, liberty);
   const std::string text = reference_markdown(reference_figures(table, senses));
-  cli::write_report(output_markdown, kReferenceReportFirstLine, text);
+  run::write_report(output_markdown, kReferenceReportFirstLine, text);
   return 0;
 }
 

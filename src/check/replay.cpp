@@ -19,12 +19,12 @@
 #include "cell/plan.h"
 #include "check/drop.h"
 #include "check/energy.h"
-#include "check/markdown.h"
+#include "run/markdown.h"
 #include "check/ngspice.h"
 #include "check/sample.h"
-#include "cli/jobs.h"
-#include "cli/output_folder.h"
-#include "cli/version.h"
+#include "run/jobs.h"
+#include "run/output_folder.h"
+#include "run/version.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
 #include "measure/characterise.h"
@@ -35,6 +35,8 @@
 namespace fs = std::filesystem;
 
 namespace refin::check {
+
+using run::fixed;
 
 namespace {
 
@@ -202,16 +204,16 @@ std::vector<ReplayRow> read_points(const std::string& path) {
 // REPLAY
 int run_replay(const ReplayOptions& options) {
   // The corner is read once before its lock is taken, so that a folder that is no corner gets no lock file.
-  fs::path folder = cli::absolute_folder(options.folder);
+  fs::path folder = run::absolute_folder(options.folder);
   fs::path manifest_path = folder / "corner.json";
-  cli::read_corner(folder);
-  cli::CornerLock lock(folder);
-  cli::CornerFiles corner = cli::read_corner(folder);
+  run::read_corner(folder);
+  run::CornerLock lock(folder);
+  run::CornerFiles corner = run::read_corner(folder);
   const nlohmann::json manifest = corner.manifest;
   if (!corner.library_left)
     throw std::runtime_error(folder.string() + " has no library left, because every cell was dropped");
   fs::path check_folder = options.output.empty() ? folder / "check" : fs::path(options.output);
-  if (options.output.empty()) cli::require_run_folder_replaceable(check_folder);
+  if (options.output.empty()) run::require_run_folder_replaceable(check_folder);
 
   // INPUTS
   // Everything the check reads is found before anything is written, so that a check that cannot run
@@ -300,8 +302,8 @@ int run_replay(const ReplayOptions& options) {
   if (cells.empty()) throw std::runtime_error(library_path.string() + " holds no cell");
 
   // RUN FOLDER
-  cli::remove_stale(check_folder);
-  cli::PartialFolder staging(cli::partial_path(check_folder));
+  run::remove_stale(check_folder);
+  run::PartialFolder staging(run::partial_path(check_folder));
   fs::create_directories(staging.path());
 
   // NGSPICE AND BENCHES
@@ -490,9 +492,9 @@ int run_replay(const ReplayOptions& options) {
   }
 
   try {
-    cli::run_jobs(jobs, workers);
+    run::run_jobs(jobs, workers);
   } catch (const std::exception& error) {
-    throw std::runtime_error(cli::keep_failed(staging, check_folder, error.what()));
+    throw std::runtime_error(run::keep_failed(staging, check_folder, error.what()));
   }
 
   std::sort(rows.begin(), rows.end(), [](const ReplayRow& a, const ReplayRow& b) {
@@ -510,7 +512,7 @@ int run_replay(const ReplayOptions& options) {
   std::vector<Miss> misses = options.drop_misses ? misses_of(read) : std::vector<Miss>{};
   std::ofstream report(staging.path() / "report.md");
   report << "# Check of " << library_name << " against ngspice\n\n"
-         << "Checked by refin " << cli::version_text() << ".\n\n"
+         << "Checked by refin " << run::version_text() << ".\n\n"
          << "Every point of the sample was run in ngspice from the kit's netlist and card (decks built by the check's "
             "own code, not by the corner netlist writer), with the library's driver waveform. ngspice's energy window is the check's own: it closes at the later far slew "
             "crossing of input and output plus 20 times the larger of their slews, whatever window refin used. A differential row compares refin's delay shift from the kit's own corner (the \"liberty\" "
@@ -566,7 +568,7 @@ int run_replay(const ReplayOptions& options) {
   if (!report) throw std::runtime_error("cannot write " + (staging.path() / "report.md").string());
 
   // PUT IN PLACE
-  cli::put_in_place(staging, check_folder);
+  run::put_in_place(staging, check_folder);
   if (misses.empty()) return pass ? 0 : 1;
 
   // CELLS THAT MISSED

@@ -11,20 +11,20 @@
 #include "check/kit_power.h"
 #include "check/reference_report.h"
 #include "check/replay.h"
-#include "cli/arc.h"
-#include "cli/corner.h"
-#include "cli/install.h"
-#include "cli/interrupt.h"
-#include "cli/output_folder.h"
-#include "cli/version.h"
+#include "check/arc.h"
+#include "corner/corner.h"
+#include "run/install.h"
+#include "run/interrupt.h"
+#include "run/output_folder.h"
+#include "run/version.h"
 #include "weigh/weigh.h"
 
 int main(int argc, char** argv) {
   CLI::App app{"refin: ASAP7 library corners rebuilt from BSIM-CMG parameters"};
   app.require_subcommand(1);
-  app.set_version_flag("--version", refin::cli::version_text(), "print the version and the commit built");
+  app.set_version_flag("--version", refin::run::version_text(), "print the version and the commit built");
 
-  refin::cli::CornerOptions corner;
+  refin::corner::CornerOptions corner;
   CLI::App* corner_command = app.add_subcommand("corner", "characterise a cell list at one corner into a Liberty folder");
   corner_command->add_option("--flavour", corner.flavour, "threshold flavour: L, R or SL")->capture_default_str();
   corner_command->add_option("--process", corner.process, "base card: tt, ff or ss")->capture_default_str();
@@ -97,7 +97,7 @@ int main(int argc, char** argv) {
   drop_command->add_option("--jobs", drop_jobs, "worker threads of a stand-in's corner run (default: one a core)")
       ->check(CLI::Range(1, 1024));
 
-  refin::cli::ArcOptions arc;
+  refin::check::ArcOptions arc;
   CLI::App* arc_command =
       app.add_subcommand("arc", "measure one arc point in refin, and in ngspice when asked, one 'name value unit' line "
                                 "a figure");
@@ -121,12 +121,12 @@ int main(int argc, char** argv) {
                         "run the point in ngspice with a 0.1 ps step ceiling over the check's own window");
 
   CLI11_PARSE(app, argc, argv);
-  refin::cli::install_interrupt_handler();
+  refin::run::install_interrupt_handler();
 
   // A check that could not run exits 3, apart from 1 for a missed bound.
   if (check_command->parsed()) {
     try {
-      if (replay.templates.empty()) replay.templates = (refin::cli::find_templates() / "ngspice").string();
+      if (replay.templates.empty()) replay.templates = (refin::run::find_templates() / "ngspice").string();
       return refin::check::run_replay(replay);
     } catch (const std::exception& error) {
       std::cerr << "refin: check could not run: " << error.what() << "\n";
@@ -137,7 +137,7 @@ int main(int argc, char** argv) {
   if (drop_command->parsed()) {
     try {
       return refin::check::run_drop(drop_folder, drop_cells, drop_reason,
-                                    (refin::cli::find_templates() / "ngspice").string(), drop_jobs);
+                                    (refin::run::find_templates() / "ngspice").string(), drop_jobs);
     } catch (const std::exception& error) {
       std::cerr << "refin: drop could not run: " << error.what() << "\n";
       return 3;
@@ -146,7 +146,7 @@ int main(int argc, char** argv) {
 
   if (weigh_command->parsed() || map_command->parsed()) {
     try {
-      weigh.templates = map.templates = refin::cli::find_templates().string();
+      weigh.templates = map.templates = refin::run::find_templates().string();
       return weigh_command->parsed() ? refin::weigh::run_weigh(weigh) : refin::weigh::run_map(map);
     } catch (const std::exception& error) {
       std::cerr << "refin: " << (weigh_command->parsed() ? "weigh" : "map") << " could not run: " << error.what()
@@ -157,9 +157,9 @@ int main(int argc, char** argv) {
 
   if (arc_command->parsed()) {
     try {
-      arc.templates = (refin::cli::find_templates() / "ngspice").string();
+      arc.templates = (refin::run::find_templates() / "ngspice").string();
       arc.ngspice_step_given = arc_command->count("--ngspice-step-ceiling") > 0;
-      refin::cli::run_arc(arc);
+      refin::check::run_arc(arc);
       return 0;
     } catch (const std::exception& error) {
       std::fflush(stdout);
@@ -171,8 +171,8 @@ int main(int argc, char** argv) {
   try {
     // The folder is printed here and not by run_corner, whose trial corners in a drop are gone when it ends.
     if (corner_command->parsed()) {
-      int status = refin::cli::run_corner(corner);
-      std::cout << refin::cli::normalised_folder(corner.output, "-o").string() << "\n";
+      int status = refin::corner::run_corner(corner);
+      std::cout << refin::run::normalised_folder(corner.output, "-o").string() << "\n";
       return status;
     }
     if (power_command->parsed()) {

@@ -1,7 +1,7 @@
 #include "measure/library.h"
 
-#include "check/markdown.h"
-#include "cli/jobs.h"
+#include "run/markdown.h"
+#include "run/jobs.h"
 
 #include <algorithm>
 #include <chrono>
@@ -37,7 +37,7 @@ void run_jobs(const std::vector<Job>& jobs, std::vector<std::unique_ptr<Bench>>&
       if (!bench) bench = make_bench();
       job(*bench);
     });
-  cli::run_jobs(work, static_cast<int>(benches.size()));
+  run::run_jobs(work, static_cast<int>(benches.size()));
 }
 
 // A share of the bound that the estimated error at an interval's centre must pass before the centre is probed
@@ -84,14 +84,14 @@ std::string hidden_refusal(const std::string& input, const cell::State& side, do
                            double threshold_share) {
   if (worst_excursion < threshold_share) return "";
   return "hidden state " + input + " " + cell::when_condition(side) + " refused: its toggle moves the output " +
-         check::fixed(worst_excursion * 100, 1) + " % of VDD, across its threshold " +
-         check::fixed(threshold_share * 100, 0) + " % from its rail";
+         run::fixed(worst_excursion * 100, 1) + " % of VDD, across its threshold " +
+         run::fixed(threshold_share * 100, 0) + " % from its rail";
 }
 
 std::string hidden_note(const std::string& input, const cell::State& side, double worst_excursion) {
   if (worst_excursion <= kHiddenNoteShare) return "";
   return "hidden state " + input + " " + cell::when_condition(side) + " kept: its toggle bumps the output by " +
-         check::fixed(worst_excursion * 100, 1) + " % of VDD at the worst slew, short of its threshold, and the " +
+         run::fixed(worst_excursion * 100, 1) + " % of VDD at the worst slew, short of its threshold, and the " +
          "output returns to its rail";
 }
 
@@ -300,7 +300,7 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
   // PIN CAPACITANCE
   double cap_slew = spec.slews[spec.slews.size() / 2];
   double cap_load = spec.loads.front();
-  outcome.notes.push_back("pin capacitance at " + check::fixed(cap_slew, 2) + " ps and " + check::fixed(cap_load, 3) +
+  outcome.notes.push_back("pin capacitance at " + run::fixed(cap_slew, 2) + " ps and " + run::fixed(cap_load, 3) +
                           " fF, in the first sensitising state of each input");
   for (const std::string& input : spec.inputs) {
     const cell::Arc* arc = nullptr;

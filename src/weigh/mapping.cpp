@@ -10,8 +10,8 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "cli/interrupt.h"
-#include "cli/process.h"
+#include "run/interrupt.h"
+#include "run/process.h"
 #include "liberty/reader.h"
 
 namespace fs = std::filesystem;
@@ -287,7 +287,7 @@ std::string mapped_design_problem(const nlohmann::json& netlist, const std::set<
 }
 
 MappedDesign map_design(const MappingRequest& request) {
-  std::string program = cli::find_on_path("yosys");
+  std::string program = run::find_on_path("yosys");
   if (program.empty()) throw std::runtime_error("yosys is not on PATH");
   require_design_file(request.design, request.design.string());
   std::set<std::string> cells = library_cells(request.liberty);
@@ -303,7 +303,7 @@ MappedDesign map_design(const MappingRequest& request) {
   // written there too, because the run folder keeps only what a corner may hold.
   char pattern[] = "/tmp/refin_yosys_XXXXXX";
   if (!::mkdtemp(pattern)) throw std::runtime_error("cannot make a folder for the Yosys run under /tmp");
-  cli::PartialFolder links(pattern);
+  run::PartialFolder links(pattern);
   std::error_code error;
   fs::create_symlink(fs::absolute(request.liberty), links.path() / "library.lib", error);
   if (error) throw std::runtime_error("cannot link " + request.liberty.string() + " for Yosys: " + error.message());
@@ -315,7 +315,7 @@ MappedDesign map_design(const MappingRequest& request) {
 
   // MAP
   // ABC hangs with a dumb terminal and a long TMPDIR
-  cli::Program run;
+  run::Program run;
   run.path = program;
   run.arguments = {"-q", "-l", "map.log", "-c", fs::absolute(request.script).string()};
   run.folder = request.folder;
@@ -330,7 +330,7 @@ MappedDesign map_design(const MappingRequest& request) {
                      {"REFIN_NETLIST", mapped.netlist.filename().string()}};
   run.time_limit_seconds = kYosysSeconds;
   run.what = "the mapping of " + request.design.string();
-  cli::ProgramOutcome outcome = cli::run_program(run);
+  run::ProgramOutcome outcome = run::run_program(run);
   if (outcome.status != 0) {
     std::ifstream log(request.folder / "map.log");
     std::string line, first;

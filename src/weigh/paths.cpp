@@ -9,7 +9,7 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "cli/jobs.h"
+#include "run/jobs.h"
 #include "liberty/reader.h"
 #include "measure/characterise.h"
 #include "measure/shipped.h"
@@ -386,7 +386,7 @@ PathOutcome replay_paths(const PathRequest& request) {
       row.error_percent = 100 * (sta_ps - run.delay_ps) / run.delay_ps;
       row.ngspice_stage_ps = run.stage_ps;
     });
-  cli::run_jobs(jobs, request.jobs);
+  run::run_jobs(jobs, request.jobs);
 
   outcome.rows = rows;
   outcome.gate = judge_paths(rows);

@@ -9,7 +9,7 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "cli/process.h"
+#include "run/process.h"
 
 namespace fs = std::filesystem;
 
@@ -200,7 +200,7 @@ StaResult read_sta_run(const fs::path& folder, const std::string& log_text) {
 std::string run_sta_script(const fs::path& folder, const std::vector<std::pair<std::string, std::string>>& variables,
                            const fs::path& script, const std::string& what,
                            const std::vector<std::pair<std::string, std::vector<std::string>>>& lists) {
-  std::string program = cli::find_on_path("sta");
+  std::string program = run::find_on_path("sta");
   if (program.empty()) throw std::runtime_error("OpenSTA (sta) is not on PATH");
   fs::create_directories(folder);
 
@@ -239,7 +239,7 @@ std::string run_sta_script(const fs::path& folder, const std::vector<std::pair<s
   record.close();
   if (!record) throw std::runtime_error("cannot write " + (folder / "values.json").string());
 
-  cli::Program run;
+  run::Program run;
   run.path = program;
   run.arguments = {"-no_init", "-no_splash", "-exit", "run.tcl"};
   run.folder = folder;
@@ -247,7 +247,7 @@ std::string run_sta_script(const fs::path& folder, const std::vector<std::pair<s
   run.time_limit_seconds = kStaSeconds;
   run.what = what;
   run.environment = environment;
-  cli::ProgramOutcome outcome = cli::run_program(run);
+  run::ProgramOutcome outcome = run::run_program(run);
   std::string log_text = read_text(run.log);
   if (outcome.status != 0)
     throw std::runtime_error("OpenSTA exited with status " + std::to_string(outcome.status) + " on " + what + " (log " +

@@ -13,10 +13,10 @@
 #include <stdexcept>
 #include <thread>
 
-#include "check/markdown.h"
-#include "cli/corner.h"
-#include "cli/output_folder.h"
-#include "cli/version.h"
+#include "run/markdown.h"
+#include "corner/corner.h"
+#include "run/output_folder.h"
+#include "run/version.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
 #include "weigh/contribution.h"
@@ -28,19 +28,21 @@ namespace fs = std::filesystem;
 
 namespace refin::weigh {
 
-using check::fixed;
+using run::fixed;
+
+using run::fixed;
 
 namespace {
 
 constexpr double kActivity = 0.1;
 
 // Read again under the corner's lock, library digest included
-nlohmann::json read_manifest(const fs::path& folder) { return cli::read_corner(folder).manifest; }
+nlohmann::json read_manifest(const fs::path& folder) { return run::read_corner(folder).manifest; }
 
 fs::path corner_folder(const std::string& given) {
-  fs::path folder = cli::absolute_folder(given);
+  fs::path folder = run::absolute_folder(given);
   if (!fs::is_directory(folder)) throw std::runtime_error(given + " is no corner folder");
-  cli::read_corner(folder);
+  run::read_corner(folder);
   return folder;
 }
 
@@ -99,7 +101,7 @@ Reference find_reference(const fs::path& corner, const nlohmann::json& manifest,
   std::vector<std::string> cells = cell_list_of(manifest, corner);
   fs::path folder = corner.parent_path() / reference_name(flavour, process, cells);
   if (fs::exists(fs::symlink_status(folder))) {
-    if (!cli::is_corner(folder))
+    if (!run::is_corner(folder))
       throw std::runtime_error(folder.string() + " is in the way of the reference corner and was not written by refin "
                                "corner; nothing was replaced");
     nlohmann::json found = read_manifest(folder);
@@ -115,7 +117,7 @@ Reference find_reference(const fs::path& corner, const nlohmann::json& manifest,
   std::ofstream out(list);
   for (const std::string& cell : cells) out << cell << "\n";
   out.close();
-  cli::CornerOptions build;
+  refin::corner::CornerOptions build;
   build.flavour = flavour;
   build.process = process;
   build.cells_file = list.string();
@@ -124,7 +126,7 @@ Reference find_reference(const fs::path& corner, const nlohmann::json& manifest,
   build.refine_rounds = manifest.value("refine_rounds", 2);
   build.create_only = true;
   std::cerr << "refin: building the reference corner " << folder.string() << "\n";
-  int status = cli::run_corner(build);
+  int status = refin::corner::run_corner(build);
   if (status != 0 && status != 2)
     throw std::runtime_error("the reference corner " + folder.string() + " could not be built");
   return {folder, read_manifest(folder), "built beside the corner for this run"};
@@ -199,11 +201,11 @@ double share_of(const Objective& objective, const std::vector<std::string>& pref
 
 // A failed run keeps its folder as "<target>.failed" only when the folder holds something, so that the message
 // never names an empty folder.
-std::string failure_message(cli::PartialFolder& staging, const fs::path& target, const std::string& message) {
+std::string failure_message(run::PartialFolder& staging, const fs::path& target, const std::string& message) {
   std::error_code error;
   for (auto entry = fs::directory_iterator(staging.path(), error); !error && entry != fs::directory_iterator();
        entry.increment(error))
-    if (entry->path().filename() != cli::kPartialMarker) return cli::keep_failed(staging, target, message);
+    if (entry->path().filename() != run::kPartialMarker) return run::keep_failed(staging, target, message);
   return message;
 }
 
@@ -222,7 +224,7 @@ std::string reference_name(const std::string& flavour, const std::string& proces
 
 int run_map(const MapOptions& options) {
   fs::path corner = corner_folder(options.corner);
-  cli::CornerLock lock(corner);
+  run::CornerLock lock(corner);
   nlohmann::json manifest = read_manifest(corner);
   fs::path liberty = library_of(corner, manifest);
   std::set<std::string> cells = library_cells(liberty);
@@ -233,16 +235,16 @@ int run_map(const MapOptions& options) {
   std::string top = top_name(options.top, design);
 
   fs::path target = corner / "map";
-  cli::require_run_folder_replaceable(target);
-  cli::remove_stale(target);
-  cli::PartialFolder staging(cli::partial_path(target));
+  run::require_run_folder_replaceable(target);
+  run::remove_stale(target);
+  run::PartialFolder staging(run::partial_path(target));
   MappedDesign mapped;
   try {
     mapped = map_design({liberty, design, top, {}, staging.path(), fs::path(options.templates) / "yosys" / "map.tcl"});
   } catch (const std::exception& error) {
     throw std::runtime_error(failure_message(staging, target, error.what()));
   }
-  cli::put_in_place(staging, target);
+  run::put_in_place(staging, target);
   std::cout << "refin: " << printable(top) << " mapped onto " << liberty.filename().string() << ", "
             << instance_count(mapped) << " cell instances of " << mapped.cells.size() << " cell types, in "
             << (target / mapped.netlist.filename()).string() << "\n";
@@ -257,14 +259,14 @@ int run_weigh(const WeighOptions& options) {
   std::string top = top_name(options.top, design);
 
   fs::path corner = corner_folder(options.corner);
-  cli::CornerLock lock(corner);
+  run::CornerLock lock(corner);
   nlohmann::json manifest = read_manifest(corner);
   fs::path liberty = library_of(corner, manifest);
 
   fs::path target = corner / "weigh";
-  cli::require_run_folder_replaceable(target);
-  cli::remove_stale(target);
-  cli::PartialFolder staging(cli::partial_path(target));
+  run::require_run_folder_replaceable(target);
+  run::remove_stale(target);
+  run::PartialFolder staging(run::partial_path(target));
   fs::create_directories(staging.path());
 
   std::optional<PathOutcome> paths;
@@ -272,7 +274,7 @@ int run_weigh(const WeighOptions& options) {
     // REFERENCE
     Reference reference = find_reference(corner, manifest, options, staging.path());
     bool self = fs::equivalent(reference.folder, corner);
-    std::optional<cli::CornerLock> reference_lock;
+    std::optional<run::CornerLock> reference_lock;
     if (!self) reference_lock.emplace(reference.folder);
     for (const char* key : {"flavour", "process"})
       if (reference.manifest.at(key) != manifest.at(key))
@@ -348,7 +350,7 @@ int run_weigh(const WeighOptions& options) {
     std::ofstream report(staging.path() / "report.md");
     std::string library = manifest.at("library").get<std::string>();
     report << "# Weigh of " << library << " on " << printable(top) << "\n\n"
-           << "Weighed by refin " << cli::version_text() << ".\n\n"
+           << "Weighed by refin " << run::version_text() << ".\n\n"
            << "`" << printable(fs::path(options.design).filename().string()) << "` (top `" << printable(top)
            << "`) was mapped by Yosys and ABC onto `" << liberty.filename().string() << "` alone, into "
            << instance_count(mapped) << " instances of " << mapped.cells.size() << " cell types (`map/"
@@ -436,7 +438,7 @@ int run_weigh(const WeighOptions& options) {
   }
 
   // PUT IN PLACE
-  cli::put_in_place(staging, target);
+  run::put_in_place(staging, target);
   std::cout << (target / "report.md").string() << "\n";
   if (paths && !paths->gate.pass) {
     std::cerr << "refin: whole timed paths miss their bound: worst error " << fixed(paths->gate.worst_percent, 2)

@@ -9,7 +9,7 @@
 #include <sstream>
 #include <string>
 
-#include "cli/output_folder.h"
+#include "run/output_folder.h"
 #include "kit.h"
 
 // Copies of the corner that REFIN_LIBRARY names, for tests that change a corner.
@@ -55,7 +55,7 @@ inline std::filesystem::path library_file(const std::filesystem::path& corner) {
 // copy's library records the new digest, as refin check and refin drop do when they write it again.
 inline void renew_digest(const std::filesystem::path& corner) {
   nlohmann::json manifest = nlohmann::json::parse(file_text(corner / "corner.json"));
-  refin::cli::record_library(manifest, library_file(corner), true);
+  refin::run::record_library(manifest, library_file(corner), true);
   std::ofstream(corner / "corner.json") << manifest.dump(2);
 }
 

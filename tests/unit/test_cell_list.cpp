@@ -4,12 +4,12 @@
 #include <string>
 #include <vector>
 
-#include "cli/cell_list.h"
+#include "corner/cell_list.h"
 #include "kit.h"
 #include "scratch.h"
 
 using Catch::Matchers::ContainsSubstring;
-using refin::cli::read_cell_list;
+using refin::corner::read_cell_list;
 
 namespace {
 

@@ -8,13 +8,13 @@
 #include <nlohmann/json.hpp>
 #include <string>
 
-#include "cli/output_folder.h"
+#include "run/output_folder.h"
 #include "scratch.h"
 
 namespace fs = std::filesystem;
 using Catch::Matchers::ContainsSubstring;
-using refin::cli::file_digest;
-using refin::cli::read_corner;
+using refin::run::file_digest;
+using refin::run::read_corner;
 
 namespace {
 
@@ -32,7 +32,7 @@ std::string sha256sum(const std::string& file) {
 fs::path small_corner(const ScratchFolder& scratch, const std::string& name = "L_tt") {
   std::string library = scratch.write(name + "/refin_asap7_L_tt.lib", "library (refin_asap7_L_tt) {\n}\n");
   nlohmann::json manifest = {{"written_by", "refin corner"}, {"library", "refin_asap7_L_tt"}};
-  refin::cli::record_library(manifest, library, true);
+  refin::run::record_library(manifest, library, true);
   scratch.write(name + "/corner.json", manifest.dump(2));
   return scratch.root / name;
 }
@@ -62,7 +62,7 @@ TEST_CASE("the library digest is SHA-256 of the file's bytes", "[corner_files]")
 TEST_CASE("a corner whose library matches its digest is read", "[corner_files]") {
   ScratchFolder scratch("corner_read");
   fs::path corner = small_corner(scratch);
-  refin::cli::CornerFiles files = read_corner(corner);
+  refin::run::CornerFiles files = read_corner(corner);
   CHECK(files.library == corner / "refin_asap7_L_tt.lib");
   CHECK(files.library_left);
   CHECK(files.manifest["library_sha256"] == sha256sum(files.library.string()));
@@ -130,11 +130,11 @@ TEST_CASE("a corner that records no library left refuses a library put there", "
   ScratchFolder scratch("corner_none_left");
   fs::path corner = small_corner(scratch);
   nlohmann::json manifest = read_corner(corner).manifest;
-  refin::cli::record_library(manifest, corner / "refin_asap7_L_tt.lib", false);
+  refin::run::record_library(manifest, corner / "refin_asap7_L_tt.lib", false);
   scratch.write("L_tt/corner.json", manifest.dump(2));
   CHECK_THAT(error_of([&] { read_corner(corner); }), ContainsSubstring("records that no library is left"));
   fs::remove(corner / "refin_asap7_L_tt.lib");
-  refin::cli::CornerFiles files = read_corner(corner);
+  refin::run::CornerFiles files = read_corner(corner);
   CHECK_FALSE(files.library_left);
 }
 
@@ -146,18 +146,18 @@ TEST_CASE("a run folder is refused for a user's file in it or in its failed copy
   scratch.write("L_tt/check/report.md", "# Check\n");
   scratch.write("L_tt/check/run/worker0/deck.sp", "* deck\n");
   scratch.write("L_tt/weigh/map/mac4.mapped.v", "module mac4; endmodule\n");
-  CHECK_NOTHROW(refin::cli::require_run_folder_replaceable(corner / "check"));
-  CHECK_NOTHROW(refin::cli::require_run_folder_replaceable(corner / "weigh"));
-  CHECK_NOTHROW(refin::cli::require_run_folder_replaceable(corner / "map"));
+  CHECK_NOTHROW(refin::run::require_run_folder_replaceable(corner / "check"));
+  CHECK_NOTHROW(refin::run::require_run_folder_replaceable(corner / "weigh"));
+  CHECK_NOTHROW(refin::run::require_run_folder_replaceable(corner / "map"));
 
   scratch.write("L_tt/weigh/mine/d.csv", "1,2\n");
-  CHECK_THAT(error_of([&] { refin::cli::require_run_folder_replaceable(corner / "weigh"); }),
+  CHECK_THAT(error_of([&] { refin::run::require_run_folder_replaceable(corner / "weigh"); }),
              ContainsSubstring("weigh/mine/d.csv") && ContainsSubstring("nothing was done"));
   fs::create_directories(corner / "map/empty");
-  CHECK_THAT(error_of([&] { refin::cli::require_run_folder_replaceable(corner / "map"); }),
+  CHECK_THAT(error_of([&] { refin::run::require_run_folder_replaceable(corner / "map"); }),
              ContainsSubstring("(map/empty)"));
   scratch.write("L_tt/check.failed/notes.txt", "user notes\n");
-  CHECK_THAT(error_of([&] { refin::cli::require_run_folder_replaceable(corner / "check"); }),
+  CHECK_THAT(error_of([&] { refin::run::require_run_folder_replaceable(corner / "check"); }),
              ContainsSubstring("check.failed/notes.txt"));
 }
 
@@ -171,11 +171,11 @@ TEST_CASE("a report output that is an input, a link or a file of another kind is
   fs::create_symlink(own, scratch.root / "link.md");
   const std::string first = "<!-- written by refin kit-power -->";
   auto refusal = [&](const std::string& output) {
-    return error_of([&] { refin::cli::require_report_output(output, first, {input}); });
+    return error_of([&] { refin::run::require_report_output(output, first, {input}); });
   };
 
-  CHECK_NOTHROW(refin::cli::require_report_output((scratch.root / "new.md").string(), first, {input}));
-  CHECK_NOTHROW(refin::cli::require_report_output(own, first, {input}));
+  CHECK_NOTHROW(refin::run::require_report_output((scratch.root / "new.md").string(), first, {input}));
+  CHECK_NOTHROW(refin::run::require_report_output(own, first, {input}));
   CHECK_THAT(refusal(input), ContainsSubstring("an input of this run"));
   CHECK_THAT(refusal((scratch.root / "hard.lib").string()), ContainsSubstring("an input of this run"));
   CHECK_THAT(refusal((scratch.root / "link.md").string()), ContainsSubstring("is a symbolic link"));
@@ -188,14 +188,14 @@ TEST_CASE("a report is written whole with its first line, and a file in the way 
           "[corner_files]") {
   ScratchFolder scratch("report_write");
   fs::path output = scratch.root / "power.md";
-  refin::cli::write_report(output.string(), "<!-- first -->", "## Power\n");
+  refin::run::write_report(output.string(), "<!-- first -->", "## Power\n");
   std::ifstream in(output);
   std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
   CHECK(text == "<!-- first -->\n\n## Power\n");
 
   fs::path temporary = scratch.root / ("power.md.partial." + std::to_string(::getpid()));
   fs::create_directories(temporary / "user");
-  CHECK_THAT(error_of([&] { refin::cli::write_report(output.string(), "<!-- first -->", "## Other\n"); }),
+  CHECK_THAT(error_of([&] { refin::run::write_report(output.string(), "<!-- first -->", "## Other\n"); }),
              ContainsSubstring("is in the way"));
   CHECK(fs::is_directory(temporary / "user"));
   std::ifstream again(output);

@@ -5,20 +5,20 @@
 #include <regex>
 #include <string>
 
-#include "cli/install.h"
-#include "cli/version.h"
+#include "run/install.h"
+#include "run/version.h"
 #include "kit.h"
 #include "scratch.h"
 
 namespace fs = std::filesystem;
 using Catch::Matchers::ContainsSubstring;
-using refin::cli::find_templates;
+using refin::run::find_templates;
 
 namespace {
 
 // a templates folder holding every file, or every file but the one named
 void write_templates(const ScratchFolder& scratch, const std::string& folder, const std::string& left_out = "") {
-  for (const std::string& file : refin::cli::template_files())
+  for (const std::string& file : refin::run::template_files())
     if (file != left_out) scratch.write(folder + "/" + file, "* template\n");
 }
 
@@ -93,5 +93,5 @@ TEST_CASE("refin --version prints the project version and a commit", "[install]"
   CHECK(run.exited);
   CHECK(run.status == 0);
   CHECK(std::regex_match(run.output, std::regex(R"(1\.0\.0 \(([0-9a-f]{7,40}(-dirty)?|unknown)\)\n)")));
-  CHECK(run.output == refin::cli::version_text() + "\n");
+  CHECK(run.output == refin::run::version_text() + "\n");
 }

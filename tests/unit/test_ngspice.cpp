@@ -18,7 +18,7 @@
 #include <vector>
 
 #include "check/ngspice.h"
-#include "cli/process.h"
+#include "run/process.h"
 #include "spice/netlist.h"
 #include "kit.h"
 
@@ -443,7 +443,7 @@ TEST_CASE("ngspice run reports the CPU time of the child, not its wall time", "[
   const std::string good = "echo 'output_start = 0.7'\necho 'delay = 2e-11'\necho 'transition = -3e-11'\n"
                            "echo 'output_lower_time = 1.2e-10'\necho 'output_upper_time = 7.2e-11'\n";
   // The stand-in runs with PATH holding its own folder alone, so sleep is named by its full path.
-  std::string sleep = refin::cli::find_on_path("sleep");
+  std::string sleep = refin::run::find_on_path("sleep");
   REQUIRE(!sleep.empty());
   {
     PathGuard guard(fake_ngspice("sleeps", sleep + " 0.3\n" + good).string());

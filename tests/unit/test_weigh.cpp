@@ -15,7 +15,7 @@
 #include <string>
 #include <vector>
 
-#include "cli/output_folder.h"
+#include "run/output_folder.h"
 #include "corner_copy.h"
 #include "kit.h"
 #include "scratch.h"
@@ -301,7 +301,7 @@ TEST_CASE("weigh builds a missing reference as a new folder and replaces nothing
   RefinRun run = weigh_run(weighed, {"--jobs", "2"});
   REQUIRE(run.status == 0);
   CHECK(listing(plain) == before);
-  CHECK(refin::cli::is_corner(reference));
+  CHECK(refin::run::is_corner(reference));
   CHECK_THAT(read_text(weighed / "weigh/report.md"), ContainsSubstring("built beside the corner"));
 
   // a weighed corner that carries the plain name finds the reference and replaces neither

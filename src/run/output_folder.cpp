@@ -1,6 +1,6 @@
-#include "cli/output_folder.h"
+#include "run/output_folder.h"
 
-#include "check/markdown.h"
+#include "run/markdown.h"
 
 #include <fcntl.h>
 #include <signal.h>
@@ -27,7 +27,7 @@
 
 namespace fs = std::filesystem;
 
-namespace refin::cli {
+namespace refin::run {
 
 namespace {
 
@@ -399,7 +399,7 @@ void require_run_folder_replaceable(const fs::path& run_folder) {
   }
   if (!foreign.empty())
     throw std::runtime_error(run_folder.parent_path().string() + " holds files that refin did not write (" +
-                             check::joined(foreign) + "); move them out first; nothing was done");
+                             run::joined(foreign) + "); move them out first; nothing was done");
 }
 
 void require_replaceable(const fs::path& target) {
@@ -419,7 +419,7 @@ void require_replaceable(const fs::path& target) {
 
   std::vector<std::string> foreign = foreign_files(target);
   if (!foreign.empty())
-    throw std::runtime_error(target.string() + " holds files that refin did not write (" + check::joined(foreign) +
+    throw std::runtime_error(target.string() + " holds files that refin did not write (" + run::joined(foreign) +
                              "); move them out first; nothing was done");
   require_removable(target);
 }
@@ -587,7 +587,7 @@ void put_in_place(PartialFolder& partial, const fs::path& target) {
         foreign_in_run_folder(target, kind, foreign);
       else
         foreign = foreign_files(target);
-      if (!foreign.empty()) reason = "now holds files that refin did not write (" + check::joined(foreign) + ")";
+      if (!foreign.empty()) reason = "now holds files that refin did not write (" + run::joined(foreign) + ")";
       if (!run_folder) read_corner_files(target, false);
     } catch (const std::exception& failure) {
       reason = "could not be read again (" + std::string(failure.what()) + ")";
@@ -622,4 +622,4 @@ void put_in_place(PartialFolder& partial, const fs::path& target) {
               << ": " << error.message() << "\n";
 }
 
-}  // namespace refin::cli
+}  // namespace refin::run

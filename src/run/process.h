@@ -6,7 +6,7 @@
 #include <string>
 #include <vector>
 
-namespace refin::cli {
+namespace refin::run {
 
 struct ProgramError : std::runtime_error {
   using std::runtime_error::runtime_error;
@@ -34,4 +34,4 @@ struct ProgramOutcome {
 // Runs a program with its input from /dev/null, registered so that an interrupt of refin ends it too.
 ProgramOutcome run_program(const Program& program);
 
-}  // namespace refin::cli
+}  // namespace refin::run

@@ -5,7 +5,7 @@
 #include <utility>
 #include <vector>
 
-namespace refin::cli {
+namespace refin::corner {
 
 struct CornerOptions {
   std::string flavour = "L";
@@ -45,4 +45,4 @@ struct NoCellPassed : std::runtime_error {
 // Builds the corner folder; returns the process exit status.
 int run_corner(const CornerOptions& options);
 
-}  // namespace refin::cli
+}  // namespace refin::corner

@@ -2,7 +2,7 @@
 
 #include <string>
 
-namespace refin::cli {
+namespace refin::run {
 
 // Defined in the build folder's version.cpp, written at every build from CMakeLists.txt's project() and git.
 const char* version();
@@ -11,4 +11,4 @@ const char* commit();  // short hash, with -dirty for uncommitted changes, or "u
 // "1.0.0 (e48ca15)"
 inline std::string version_text() { return std::string(version()) + " (" + commit() + ")"; }
 
-}  // namespace refin::cli
+}  // namespace refin::run

@@ -5,7 +5,7 @@
 #include <utility>
 #include <vector>
 
-namespace refin::cli {
+namespace refin::run {
 
 struct TemplateError : std::runtime_error {
   using std::runtime_error::runtime_error;
@@ -16,4 +16,4 @@ struct TemplateError : std::runtime_error {
 std::string fill_template(const std::string& path, const std::vector<std::pair<std::string, std::string>>& values,
                           const std::string& kind);
 
-}  // namespace refin::cli
+}  // namespace refin::run

@@ -3,7 +3,7 @@
 #include <string>
 #include <vector>
 
-namespace refin::check {
+namespace refin::run {
 
 // A number with a fixed count of decimals, as the report tables print it.
 std::string fixed(double value, int digits = 2);
@@ -14,4 +14,4 @@ std::string cell_text(const std::string& text);
 // The parts in order with the separator between them ("A1, A2, B")
 std::string joined(const std::vector<std::string>& parts, const std::string& separator = ", ");
 
-}  // namespace refin::check
+}  // namespace refin::run

@@ -1,11 +1,11 @@
-#include "cli/install.h"
+#include "run/install.h"
 
 #include <cstdlib>
 #include <system_error>
 
 namespace fs = std::filesystem;
 
-namespace refin::cli {
+namespace refin::run {
 
 const std::vector<std::string>& template_files() {
   static const std::vector<std::string> files{
@@ -55,4 +55,4 @@ fs::path find_templates() {
   return find_templates(binary.parent_path(), given ? std::optional<std::string>(given) : std::nullopt);
 }
 
-}  // namespace refin::cli
+}  // namespace refin::run

@@ -5,7 +5,7 @@
 #include <filesystem>
 #include <functional>
 
-namespace refin::cli {
+namespace refin::run {
 
 // Blocks SIGINT, SIGTERM and SIGHUP in every thread and waits for them on a thread of its own. On a signal it
 // kills the registered child processes, removes the registered partial folders and exits with 128 plus the
@@ -51,4 +51,4 @@ void keep_on_interrupt(const std::filesystem::path& path);
 pid_t start_child(const std::function<void()>& start_in_child);
 void child_ended(pid_t child);
 
-}  // namespace refin::cli
+}  // namespace refin::run

@@ -1,4 +1,4 @@
-#include "cli/cell_list.h"
+#include "corner/cell_list.h"
 
 #include <cerrno>
 #include <cstdio>
@@ -9,7 +9,7 @@
 #include <sstream>
 #include <stdexcept>
 
-namespace refin::cli {
+namespace refin::corner {
 
 namespace {
 
@@ -78,4 +78,4 @@ std::vector<std::string> read_cell_list(const std::string& path) {
   return cells;
 }
 
-}  // namespace refin::cli
+}  // namespace refin::corner

@@ -1,4 +1,4 @@
-#include "cli/jobs.h"
+#include "run/jobs.h"
 
 #include <algorithm>
 #include <atomic>
@@ -7,7 +7,7 @@
 #include <string>
 #include <thread>
 
-namespace refin::cli {
+namespace refin::run {
 
 void run_jobs(const std::vector<std::function<void(int)>>& jobs, int workers) {
   std::atomic<size_t> next{0};
@@ -35,4 +35,4 @@ void run_jobs(const std::vector<std::function<void(int)>>& jobs, int workers) {
   if (failed) throw std::runtime_error(first_error);
 }
 
-}  // namespace refin::cli
+}  // namespace refin::run

@@ -1,10 +1,10 @@
-#include "cli/template.h"
+#include "run/template.h"
 
 #include <algorithm>
 #include <fstream>
 #include <sstream>
 
-namespace refin::cli {
+namespace refin::run {
 
 std::string fill_template(const std::string& path, const std::vector<std::pair<std::string, std::string>>& values,
                           const std::string& kind) {
@@ -37,4 +37,4 @@ std::string fill_template(const std::string& path, const std::vector<std::pair<s
   return filled + text.substr(at);
 }
 
-}  // namespace refin::cli
+}  // namespace refin::run

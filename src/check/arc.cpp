@@ -1,4 +1,4 @@
-#include "cli/arc.h"
+#include "check/arc.h"
 
 #include <sys/resource.h>
 
@@ -16,10 +16,10 @@
 
 #include "cell/function.h"
 #include "check/energy.h"
-#include "check/markdown.h"
+#include "run/markdown.h"
 #include "check/ngspice.h"
-#include "cli/corner.h"
-#include "cli/interrupt.h"
+#include "corner/corner.h"
+#include "run/interrupt.h"
 #include "corner/parameters.h"
 #include "liberty/reader.h"
 #include "measure/characterise.h"
@@ -28,7 +28,7 @@
 
 namespace fs = std::filesystem;
 
-namespace refin::cli {
+namespace refin::check {
 
 namespace {
 
@@ -92,7 +92,7 @@ cell::State side_state(const std::vector<std::string>& entries, const std::vecto
         throw std::runtime_error("--state entry '" + item + "' is not NAME=0 or NAME=1");
       std::string input = pin_named(inputs, name);
       if (input.empty())
-        throw std::runtime_error("--state names " + name + ", which is no input of " + cell + " (" + check::joined(inputs) +
+        throw std::runtime_error("--state names " + name + ", which is no input of " + cell + " (" + run::joined(inputs) +
                                  ")");
       if (input == pin) throw std::runtime_error("--state holds " + input + ", the input that switches");
       if (side.count(input)) throw std::runtime_error("--state gives input " + input + " more than once");
@@ -103,7 +103,7 @@ cell::State side_state(const std::vector<std::string>& entries, const std::vecto
   for (const std::string& input : inputs)
     if (input != pin && !side.count(input)) missing.push_back(input);
   if (!missing.empty())
-    throw std::runtime_error("--state lacks input " + check::joined(missing) + " of " + cell +
+    throw std::runtime_error("--state lacks input " + run::joined(missing) + " of " + cell +
                              "; it must hold every input but --pin");
   return side;
 }
@@ -136,10 +136,10 @@ struct RunFolder {
     buffer.push_back('\0');
     if (!::mkdtemp(buffer.data())) throw std::runtime_error("cannot make a run folder from " + pattern);
     path = buffer.data();
-    remove_on_interrupt(path);
+    run::remove_on_interrupt(path);
   }
   ~RunFolder() {
-    keep_on_interrupt(path);
+    run::keep_on_interrupt(path);
     if (std::uncaught_exceptions() > 0) return;
     std::error_code ignored;
     fs::remove_all(path, ignored);
@@ -157,11 +157,11 @@ void run_arc(const ArcOptions& options) {
   bool input_rises = options.edge == "rise";
   double slew = positive_number(options.slew, "--slew", "ps");
   double load = positive_number(options.load, "--load", "fF");
-  Flavour flavour = flavour_of(options.flavour);
+  corner::Flavour flavour = corner::flavour_of(options.flavour);
   corner::Corner parameters = corner::parse_corner(flavour.name, options.process, options.set);
 
   // KIT FILES AND CELL
-  KitFiles kit = kit_files(flavour, options.process);
+  corner::KitFiles kit = corner::kit_files(flavour, options.process);
   std::string name = options.cell + flavour.cell_suffix;
   spice::Library kit_netlist = spice::Library::read(kit.netlist);
   if (options.cell.empty() || !kit_netlist.find(name))
@@ -180,13 +180,13 @@ void run_arc(const ArcOptions& options) {
   // PINS AND STATE
   std::string pin = pin_named(spec.inputs, options.pin);
   if (pin.empty())
-    throw std::runtime_error("--pin " + options.pin + " is no input of " + name + " (" + check::joined(spec.inputs) + ")");
+    throw std::runtime_error("--pin " + options.pin + " is no input of " + name + " (" + run::joined(spec.inputs) + ")");
   std::vector<std::string> outputs;
   for (const auto& [output, function] : spec.functions) outputs.push_back(output);
   std::string output = options.output.empty() && outputs.size() == 1 ? outputs.front()
                                                                       : pin_named(outputs, options.output);
   if (output.empty() && options.output.empty())
-    throw std::runtime_error(name + " has outputs " + check::joined(outputs) + "; name one with --output");
+    throw std::runtime_error(name + " has outputs " + run::joined(outputs) + "; name one with --output");
   if (output.empty()) throw std::runtime_error("--output " + options.output + " is no output of " + name);
   cell::State side = side_state(options.state, spec.inputs, pin, name);
   cell::Function function = cell::Function::parse(spec.functions.at(output));
@@ -319,4 +319,4 @@ void run_arc(const ArcOptions& options) {
   }
 }
 
-}  // namespace refin::cli
+}  // namespace refin::check

@@ -1,8 +1,8 @@
-#include "check/markdown.h"
+#include "run/markdown.h"
 
 #include <cstdio>
 
-namespace refin::check {
+namespace refin::run {
 
 std::string fixed(double value, int digits) {
   char buffer[64];
@@ -25,4 +25,4 @@ std::string joined(const std::vector<std::string>& parts, const std::string& sep
   return text;
 }
 
-}  // namespace refin::check
+}  // namespace refin::run

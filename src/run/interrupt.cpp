@@ -1,4 +1,4 @@
-#include "cli/interrupt.h"
+#include "run/interrupt.h"
 
 #include <signal.h>
 #include <sys/prctl.h>
@@ -15,7 +15,7 @@
 
 namespace fs = std::filesystem;
 
-namespace refin::cli {
+namespace refin::run {
 
 namespace {
 
@@ -130,4 +130,4 @@ void child_ended(pid_t child) {
   children.erase(child);
 }
 
-}  // namespace refin::cli
+}  // namespace refin::run

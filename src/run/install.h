@@ -6,7 +6,7 @@
 #include <string>
 #include <vector>
 
-namespace refin::cli {
+namespace refin::run {
 
 struct TemplatesError : std::runtime_error {
   using std::runtime_error::runtime_error;
@@ -24,4 +24,4 @@ std::filesystem::path find_templates(const std::filesystem::path& binary_folder,
 // The same for this process, from /proc/self/exe and the environment
 std::filesystem::path find_templates();
 
-}  // namespace refin::cli
+}  // namespace refin::run

@@ -5,9 +5,9 @@
 #include <string>
 #include <vector>
 
-#include "cli/interrupt.h"
+#include "run/interrupt.h"
 
-namespace refin::cli {
+namespace refin::run {
 
 // corner.json names its writer, so that only a folder refin wrote as a corner is ever replaced
 inline constexpr const char* kCornerWriter = "refin corner";
@@ -87,4 +87,4 @@ std::string keep_failed(PartialFolder& partial, const std::filesystem::path& tar
 // is kept and the error names it.
 void put_in_place(PartialFolder& partial, const std::filesystem::path& target);
 
-}  // namespace refin::cli
+}  // namespace refin::run

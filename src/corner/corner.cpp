@@ -1,4 +1,4 @@
-#include "cli/corner.h"
+#include "corner/corner.h"
 
 #include <algorithm>
 #include <cctype>
@@ -17,19 +17,21 @@
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "measure/library.h"
-#include "check/markdown.h"
-#include "cli/cell_list.h"
-#include "cli/output_folder.h"
-#include "cli/version.h"
+#include "run/markdown.h"
+#include "corner/cell_list.h"
+#include "run/output_folder.h"
+#include "run/version.h"
 #include "corner/parameters.h"
 #include "measure/shipped.h"
 #include "spice/corner_netlist.h"
 
 namespace fs = std::filesystem;
 
-namespace refin::cli {
+namespace refin::corner {
 
-using check::fixed;
+using run::fixed;
+
+using run::fixed;
 
 namespace {
 
@@ -93,7 +95,7 @@ int run_corner(const CornerOptions& options) {
   corner::Corner parameters = corner::parse_corner(flavour.name, options.process, options.set);
   std::string corner = parameters.name;
   std::string library_name = "refin_asap7_" + corner;
-  fs::path target = normalised_folder(options.output, "-o");
+  fs::path target = run::normalised_folder(options.output, "-o");
 
   // KIT FILES
   KitFiles kit = kit_files(flavour, options.process);
@@ -112,12 +114,12 @@ int run_corner(const CornerOptions& options) {
 
   // FOLDERS
   // The target is checked under its lock and before any transient runs.
-  CornerLock lock(target);
-  remove_stale(target);
+  run::CornerLock lock(target);
+  run::remove_stale(target);
   if (options.create_only && fs::exists(fs::symlink_status(target)))
     throw std::runtime_error(target.string() + " exists, and this run only creates a corner; nothing was replaced");
-  require_replaceable(target);
-  PartialFolder staging(partial_path(target));
+  run::require_replaceable(target);
+  run::PartialFolder staging(run::partial_path(target));
   const fs::path& partial = staging.path();
   fs::create_directories(partial / "netlists");
 
@@ -240,11 +242,11 @@ int run_corner(const CornerOptions& options) {
   if (!liberty_out) throw std::runtime_error("cannot write " + library_file.string());
 
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-  manifest["written_by"] = kCornerWriter;
-  manifest["version"] = version();
-  manifest["commit"] = commit();
+  manifest["written_by"] = run::kCornerWriter;
+  manifest["version"] = run::version();
+  manifest["commit"] = run::commit();
   manifest["library"] = library_name;
-  record_library(manifest, library_file, true);
+  run::record_library(manifest, library_file, true);
   manifest["corner"] = corner;
   manifest["flavour"] = flavour.name;
   manifest["process"] = options.process;
@@ -271,7 +273,7 @@ int run_corner(const CornerOptions& options) {
 
   std::ofstream report(partial / "report.md");
   report << "# Corner " << corner << "\n\n"
-         << "Built by refin " << version_text() << ".\n\n"
+         << "Built by refin " << run::version_text() << ".\n\n"
          << "Library `" << library_name << "`, flavour " << flavour.name << ", card " << card_name << ", "
          << set_text << ". Header, grids, pins and functions from the shipped Liberty; "
          << "every figure from refin's own transients on the corner netlists in `netlists/`.\n\n"
@@ -296,7 +298,7 @@ int run_corner(const CornerOptions& options) {
   if (options.refine_rounds == 0) report << "\nThe shipped grids were kept and not probed (--refine-rounds 0).\n";
   if (!cell_notes.empty()) {
     report << "\n## Cell notes\n\n| cell | note |\n|---|---|\n";
-    for (const auto& [cell, note] : cell_notes) report << "| " << cell << " | " << check::cell_text(note) << " |\n";
+    for (const auto& [cell, note] : cell_notes) report << "| " << cell << " | " << run::cell_text(note) << " |\n";
   }
   if (!left_out.empty()) {
     report << "\n## Left out\n\n| cell | reason |\n|---|---|\n";
@@ -306,8 +308,8 @@ int run_corner(const CornerOptions& options) {
   report.close();
 
   // PUT IN PLACE
-  put_in_place(staging, target);
+  run::put_in_place(staging, target);
   return left_out.empty() ? 0 : 2;
 }
 
-}  // namespace refin::cli
+}  // namespace refin::corner

@@ -1,4 +1,4 @@
-#include "cli/process.h"
+#include "run/process.h"
 
 #include <fcntl.h>
 #include <signal.h>
@@ -14,13 +14,13 @@
 #include <cstring>
 #include <thread>
 
-#include "cli/interrupt.h"
+#include "run/interrupt.h"
 
 extern char** environ;
 
 namespace fs = std::filesystem;
 
-namespace refin::cli {
+namespace refin::run {
 
 std::string find_on_path(const std::string& program) {
   const char* path = std::getenv("PATH");
@@ -109,4 +109,4 @@ ProgramOutcome run_program(const Program& program) {
   return outcome;
 }
 
-}  // namespace refin::cli
+}  // namespace refin::run

@@ -3,7 +3,7 @@
 #include <string>
 #include <vector>
 
-namespace refin::cli {
+namespace refin::check {
 
 struct ArcOptions {
   std::string cell;                 // kit cell name without its flavour suffix, INVx8
@@ -31,4 +31,4 @@ constexpr double kReferenceStepPs = 0.1;
 // input is refused or a run fails.
 void run_arc(const ArcOptions& options);
 
-}  // namespace refin::cli
+}  // namespace refin::check
