@@ -66,11 +66,13 @@ int main(int argc, char** argv) {
   refin::weigh::WeighOptions weigh;
   CLI::App* weigh_command =
       app.add_subcommand("weigh", "map a design onto a corner, time it and score the corner by its cell contributions");
-  weigh_command->add_option("--design", weigh.design, "Verilog design")->required();
+  weigh_command->add_option("--design", weigh.design, "Verilog design (required unless --fixed is given)");
   weigh_command->add_option("--lib", weigh.corner, "corner folder")->required();
   weigh_command->add_option("--top", weigh.top, "top module (default: the design file's name)");
-  weigh_command->add_option("--lambda", weigh.lambda, "sensitivity of the timing contribution, a ns")
-      ->capture_default_str();
+  weigh_command->add_option("--lambda", weigh.lambda, "sensitivity of the timing contribution, a ns (default: 10)");
+  weigh_command->add_option("--fixed", weigh.fixed,
+                            "corner whose earlier weigh gives the mapped netlist, the set-up and the weights; "
+                            "nothing is mapped");
   weigh_command->add_option("--weights", weigh.weights, "W_delay,W_power")->capture_default_str();
   weigh_command->add_option("--reference", weigh.reference,
                             "reference corner (default: the default corner of the same flavour, process and cells, "

@@ -215,7 +215,7 @@ const std::string kMapRun = R"((map\.ys|map\.log|yosys\.out|[^/]+\.mapped\.v))";
 const std::regex& run_folder_files(const std::string& kind) {
   static const std::map<std::string, std::regex> files{
       {"check", std::regex("(report\\.md|points\\.csv|run|run/worker[0-9]+|run/worker[0-9]+/" + kNgspiceRun + ")")},
-      {"weigh", std::regex("(report\\.md|cells\\.csv|instances\\.csv|paths\\.csv|reference_cells\\.txt|[^/]+\\.sdf|"
+      {"weigh", std::regex("(report\\.md|fixed\\.json|cells\\.csv|instances\\.csv|paths\\.csv|reference_cells\\.txt|[^/]+\\.sdf|"
                            "map|map/" + kMapRun + "|sta|sta/" + kStaRun + "|sta/sdf|sta/sdf/" + kStaRun +
                            "|sta_reference|sta_reference/" + kStaRun + "|paths|paths/" + kStaRun +
                            "|paths/path[0-9]+|paths/path[0-9]+/(sta|ngspice)|paths/path[0-9]+/sta/" + kStaRun +
@@ -282,7 +282,7 @@ std::vector<std::string> foreign_files(const fs::path& corner) {
       else
         foreign_in_run_folder(entry.path(), match[1], foreign);
     } else {
-      bool own = name == "corner.json" || name == "report.md" || name == "power.md" || name == "reference.md" ||
+      bool own = name == "corner.json" || name == "report.md" || name == "evaluation.json" || name == "power.md" || name == "reference.md" ||
                  (!library.empty() && (name == library + ".lib" || name == library + ".lib.unchecked"));
       if (!own || !entry.is_regular_file()) foreign.push_back(name);
     }

@@ -118,12 +118,52 @@ std::vector<std::size_t> match_reference(const std::vector<InstanceFigures>& cor
 
 struct CellSums {
   int instances = 0;
-  double weight = 0;
   double power = 0;
   double arc_delay = 0;
   double reference_power = 0;
   double reference_arc_delay = 0;
 };
+
+// Cell sums, norms and the weighted sums of Delay(C) and Power(C)
+void score(const std::vector<InstanceFigures>& corner, const std::vector<InstanceFigures>& reference,
+           const std::vector<std::size_t>& match, const std::map<std::string, CellWeights>& cell_weights,
+           Objective& objective) {
+  std::map<std::string, CellSums> sums;
+  for (std::size_t i = 0; i < corner.size(); ++i) {
+    const InstanceFigures& instance = corner[i];
+    const InstanceFigures& counterpart = reference[match[i]];
+    CellSums& cell = sums[instance.cell];
+    cell.instances += 1;
+    cell.power += instance.power_w;
+    cell.arc_delay += instance.arc_delay_ps;
+    cell.reference_power += counterpart.power_w;
+    cell.reference_arc_delay += counterpart.arc_delay_ps;
+  }
+
+  for (const auto& [name, cell] : sums) {
+    const double count = cell.instances;
+    const double reference_delay = cell.reference_arc_delay / count;
+    const double reference_power = cell.reference_power / count;
+    if (reference_delay == 0)
+      throw std::runtime_error("cell " + printable(name) +
+                               " has a mean arc delay of 0 ps in the reference, which leaves no delay ratio");
+    if (reference_power == 0)
+      throw std::runtime_error("cell " + printable(name) +
+                               " has a mean power of 0 W in the reference, which leaves no power ratio");
+
+    const CellWeights& weight = cell_weights.at(name);
+    CellContribution contribution;
+    contribution.cell = name;
+    contribution.instances = cell.instances;
+    contribution.w_delay = weight.delay;
+    contribution.w_power = weight.power;
+    contribution.norm_delay = (cell.arc_delay / count) / reference_delay;
+    contribution.norm_power = (cell.power / count) / reference_power;
+    objective.delay += contribution.w_delay * contribution.norm_delay;
+    objective.power += contribution.w_power * contribution.norm_power;
+    objective.cells.push_back(contribution);
+  }
+}
 
 }  // namespace
 
@@ -168,43 +208,47 @@ Objective weigh(const std::vector<InstanceFigures>& corner, const std::vector<In
   }
   if (power_total == 0) throw std::runtime_error("the corner's total power is 0 W, which leaves no power shares");
 
-  // Cell sums
-  std::map<std::string, CellSums> sums;
+  // Shares
+  std::map<std::string, CellWeights> cell_weights;
   for (std::size_t i = 0; i < corner.size(); ++i) {
-    const InstanceFigures& instance = corner[i];
-    const InstanceFigures& counterpart = reference[match[i]];
-    CellSums& cell = sums[instance.cell];
-    cell.instances += 1;
-    cell.weight += objective.instance_weights[i];
-    cell.power += instance.power_w;
-    cell.arc_delay += instance.arc_delay_ps;
-    cell.reference_power += counterpart.power_w;
-    cell.reference_arc_delay += counterpart.arc_delay_ps;
+    CellWeights& cell = cell_weights[corner[i].cell];
+    cell.delay += objective.instance_weights[i];
+    cell.power += corner[i].power_w;
   }
-
-  // SHARES
-  for (const auto& [name, cell] : sums) {
-    const double count = cell.instances;
-    const double reference_delay = cell.reference_arc_delay / count;
-    const double reference_power = cell.reference_power / count;
-    if (reference_delay == 0)
-      throw std::runtime_error("cell " + printable(name) +
-                               " has a mean arc delay of 0 ps in the reference, which leaves no delay ratio");
-    if (reference_power == 0)
-      throw std::runtime_error("cell " + printable(name) +
-                               " has a mean power of 0 W in the reference, which leaves no power ratio");
-
-    CellContribution contribution;
-    contribution.cell = name;
-    contribution.instances = cell.instances;
-    contribution.w_delay = cell.weight / weight_total;
-    contribution.w_power = cell.power / power_total;
-    contribution.norm_delay = (cell.arc_delay / count) / reference_delay;
-    contribution.norm_power = (cell.power / count) / reference_power;
-    objective.delay += contribution.w_delay * contribution.norm_delay;
-    objective.power += contribution.w_power * contribution.norm_power;
-    objective.cells.push_back(contribution);
+  for (auto& [name, cell] : cell_weights) {
+    cell.delay /= weight_total;
+    cell.power /= power_total;
   }
+  score(corner, reference, match, cell_weights, objective);
+  objective.y = weights.delay * objective.delay + weights.power * objective.power;
+  return objective;
+}
+
+Objective weigh_fixed(const std::vector<InstanceFigures>& corner, const std::vector<InstanceFigures>& reference,
+                      const std::map<std::string, CellWeights>& cell_weights,
+                      const std::vector<double>& instance_weights, const Weights& weights) {
+  check_weights(weights);
+  if (corner.empty()) throw std::runtime_error("the corner's netlist holds no instances");
+  const std::vector<std::size_t> match = match_reference(corner, reference);
+  if (instance_weights.size() != reference.size())
+    throw std::runtime_error("the fixed weights hold " + std::to_string(instance_weights.size()) +
+                             " instance weights for " + std::to_string(reference.size()) + " instances");
+
+  std::map<std::string, int> types;
+  for (const InstanceFigures& instance : corner) types[instance.cell] += 1;
+  for (const auto& [name, weight] : cell_weights) {
+    if (!types.count(name)) throw std::runtime_error("cell " + printable(name) + " has a fixed weight but no instance");
+    for (double value : {weight.delay, weight.power})
+      if (!std::isfinite(value) || value < 0)
+        throw std::runtime_error("cell " + printable(name) + " has a fixed weight of " + number_text(value) +
+                                 ", which is not a finite number at or above zero");
+  }
+  for (const auto& [name, count] : types)
+    if (!cell_weights.count(name)) throw std::runtime_error("cell " + printable(name) + " has no fixed weight");
+
+  Objective objective;
+  for (std::size_t i = 0; i < corner.size(); ++i) objective.instance_weights.push_back(instance_weights[match[i]]);
+  score(corner, reference, match, cell_weights, objective);
   objective.y = weights.delay * objective.delay + weights.power * objective.power;
   return objective;
 }

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -29,6 +30,8 @@ struct Objective {
 
 struct Weights { double delay = 0.5, power = 0.5; };
 
+struct CellWeights { double delay = 0, power = 0; };  // w_c of one cell type
+
 // INPUTS
 
 // Each throws std::runtime_error with a one-line reason on text that is not exactly one finite number
@@ -43,5 +46,12 @@ Weights parse_weights(const std::string& text);
 // not finite, when the corner's total power is zero, or when a cell's reference mean is zero.
 Objective weigh(const std::vector<InstanceFigures>& corner, const std::vector<InstanceFigures>& reference,
                 double lambda, const Weights& weights);
+
+// The same objective with the cell weights of an earlier weigh instead of the corner's own; instance_weights
+// are that weigh's w_g, in the reference's order. Also throws when the netlist's cell types and the weighted
+// ones differ, or a weight is negative or not finite.
+Objective weigh_fixed(const std::vector<InstanceFigures>& corner, const std::vector<InstanceFigures>& reference,
+                      const std::map<std::string, CellWeights>& cell_weights,
+                      const std::vector<double>& instance_weights, const Weights& weights);
 
 }  // namespace refin::weigh

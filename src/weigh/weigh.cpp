@@ -207,6 +207,301 @@ std::string failure_message(cli::PartialFolder& staging, const fs::path& target,
   return message;
 }
 
+// FIXED WEIGHTS
+// Everything that a later --fixed run needs from this weigh: the netlist, the set-up, the power period, and
+// this corner's own figures and weights. Doubles are written with enough digits to read back exactly.
+nlohmann::json fixed_record(const nlohmann::json& manifest, const fs::path& design, const std::string& top,
+                            const fs::path& netlist, const TimingSetup& setup, const std::string& buffer,
+                            double lambda, const StaResult& run, const Objective& objective,
+                            const fs::path& reference) {
+  nlohmann::json record;
+  record["written_by"] = "refin weigh";
+  record["version"] = cli::version();
+  record["commit"] = cli::commit();
+  record["library"] = manifest.at("library");
+  record["library_sha256"] = manifest.at("library_sha256");
+  record["flavour"] = manifest.at("flavour");
+  record["process"] = manifest.at("process");
+  record["design"] = design.string();
+  record["design_sha256"] = cli::file_digest(design);
+  record["top"] = top;
+  record["netlist"] = "map/" + netlist.filename().string();
+  record["setup"] = {{"input_slew_ps", setup.input_slew_ps},
+                     {"output_load_ff", setup.output_load_ff},
+                     {"activity", setup.activity},
+                     {"timing_period_ps", setup.timing_period_ps},
+                     {"buffer", buffer}};
+  record["reference"] = reference.string();
+  record["lambda"] = lambda;
+  record["critical_ps"] = run.critical_ps;
+  record["power_period_ps"] = run.common_period_ps;
+  record["power_w"] = run.common_power_w;
+  record["own_power_w"] = run.own_power_w;
+  for (const CellContribution& cell : objective.cells)
+    record["cells"][cell.cell] = {{"instances", cell.instances}, {"w_delay", cell.w_delay}, {"w_power", cell.w_power}};
+  record["instances"] = nlohmann::json::array();
+  for (size_t k = 0; k < run.instances.size(); ++k) {
+    const InstanceFigures& instance = run.instances[k];
+    record["instances"].push_back({{"name", instance.name},
+                                   {"cell", instance.cell},
+                                   {"worst_path_ps", instance.worst_path_ps},
+                                   {"arc_delay_ps", instance.arc_delay_ps},
+                                   {"power_w", instance.power_w},
+                                   {"w_g", objective.instance_weights.at(k)}});
+  }
+  return record;
+}
+
+struct FixedWeigh {
+  fs::path folder;      // the fixed corner
+  fs::path file;        // its weigh/fixed.json
+  nlohmann::json record;
+  fs::path netlist;
+  std::string top, buffer, commit;
+  TimingSetup setup;
+  double critical_ps = 0, power_period_ps = 0, power_w = 0, own_power_w = 0;
+  std::vector<InstanceFigures> instances;
+  std::vector<double> instance_weights;
+  std::map<std::string, CellWeights> cells;
+};
+
+double positive(const nlohmann::json& value, const std::string& what) {
+  double number = value.get<double>();
+  if (!std::isfinite(number) || number <= 0)
+    throw std::runtime_error(what + " is " + value.dump() + ", not a positive number");
+  return number;
+}
+
+FixedWeigh read_fixed(const fs::path& folder, const nlohmann::json& manifest) {
+  FixedWeigh earlier;
+  earlier.folder = folder;
+  earlier.file = folder / "weigh" / kFixedFile;
+  if (!fs::is_regular_file(earlier.file))
+    throw std::runtime_error(folder.string() + " holds no weigh/" + kFixedFile + ", which --fixed reads; weigh the "
+                             "design on it first (refin weigh --design DESIGN --lib " + folder.string() + ")");
+  std::ifstream in(earlier.file);
+  try {
+    earlier.record = nlohmann::json::parse(in);
+    const nlohmann::json& record = earlier.record;
+    if (!record.is_object() || record.value("written_by", "") != "refin weigh")
+      throw std::runtime_error("it was not written by refin weigh");
+    if (record.at("library_sha256") != manifest.at("library_sha256"))
+      throw std::runtime_error("it was written for another library than the one the corner holds now; weigh the "
+                               "design on " + folder.string() + " again");
+    for (const char* key : {"flavour", "process"})
+      if (record.at(key) != manifest.at(key))
+        throw std::runtime_error(std::string("its ") + key + " differs from the corner's");
+    earlier.top = record.at("top").get<std::string>();
+    earlier.commit = record.at("commit").get<std::string>();
+    earlier.netlist = folder / "weigh" / record.at("netlist").get<std::string>();
+    if (earlier.netlist.parent_path() != folder / "weigh" / "map")
+      throw std::runtime_error("its netlist " + record.at("netlist").dump() + " is not a file of weigh/map/");
+    if (!fs::is_regular_file(earlier.netlist))
+      throw std::runtime_error("the netlist it names, " + earlier.netlist.string() + ", is missing");
+
+    const nlohmann::json& setup = record.at("setup");
+    earlier.setup.input_slew_ps = positive(setup.at("input_slew_ps"), "the input slew");
+    earlier.setup.output_load_ff = positive(setup.at("output_load_ff"), "the output load");
+    earlier.setup.activity = positive(setup.at("activity"), "the input activity");
+    earlier.setup.timing_period_ps = positive(setup.at("timing_period_ps"), "the timing period");
+    earlier.buffer = setup.at("buffer").get<std::string>();
+    earlier.critical_ps = positive(record.at("critical_ps"), "the critical path delay");
+    earlier.power_period_ps = positive(record.at("power_period_ps"), "the power period");
+    earlier.power_w = positive(record.at("power_w"), "the total power");
+    earlier.own_power_w = positive(record.at("own_power_w"), "the power at its own critical path delay");
+
+    for (const auto& [cell, weight] : record.at("cells").items())
+      earlier.cells[cell] = {weight.at("w_delay").get<double>(), weight.at("w_power").get<double>()};
+    for (const nlohmann::json& entry : record.at("instances")) {
+      InstanceFigures instance;
+      instance.name = entry.at("name").get<std::string>();
+      instance.cell = entry.at("cell").get<std::string>();
+      instance.worst_path_ps = entry.at("worst_path_ps").get<double>();
+      instance.arc_delay_ps = entry.at("arc_delay_ps").get<double>();
+      instance.power_w = entry.at("power_w").get<double>();
+      earlier.instances.push_back(instance);
+      earlier.instance_weights.push_back(entry.at("w_g").get<double>());
+    }
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error(earlier.file.string() + " cannot be read: " + error.what());
+  } catch (const std::exception& error) {
+    throw std::runtime_error(earlier.file.string() + " cannot be used: " + error.what());
+  }
+  return earlier;
+}
+
+// WHOLE TIMED PATHS
+PathOutcome replay(const WeighOptions& options, const fs::path& corner, const nlohmann::json& manifest,
+                   const fs::path& liberty, const fs::path& netlist, const std::string& top, const TimingSetup& setup,
+                   const fs::path& staging) {
+  PathRequest request;
+  request.liberty = liberty;
+  request.netlist = netlist;
+  request.top = sta_name(top);
+  request.setup = setup;
+  request.count = options.paths;
+  request.corner_netlists = corner / "netlists";
+  request.folder = staging / "paths";
+  request.templates = options.templates;
+  request.anchor = corner;
+  request.ngspice.osdi = manifest.at("kit").at("osdi").get<std::string>();
+  request.ngspice.template_folder = (fs::path(options.templates) / "ngspice").string();
+  request.jobs = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+  PathOutcome outcome = replay_paths(request);
+  write_paths(staging / "paths.csv", outcome.rows);
+  return outcome;
+}
+
+void report_paths(std::ostream& report, const PathOutcome& paths) {
+  report << "\n## Whole timed paths against ngspice\n\n"
+         << "The " << paths.rows.size() << " worst paths of the design were each timed again in an OpenSTA run of "
+            "their own, with the default arc beside each stage's `when` arcs off and case analysis on every side "
+            "input at the level that the ngspice deck holds, so that every stage is one `when` arc (or the only "
+            "arc of its pin) in the replayed state with its own slew. Each deck "
+            "chains the corner netlists of the stages from `netlists/`, drives the start with the header's driver "
+            "waveform at the set-up's slew, and times the 50 % crossings. "
+         << paths.loads << "\n\n"
+         << "| path | start | end | stages | design, default arcs (ps) | replayed state (ps) | ngspice (ps) | error |\n"
+         << "|--:|---|---|--:|--:|--:|--:|--:|\n";
+  for (const PathRow& row : paths.rows)
+    report << "| " << row.number << " | " << row.start << (row.start_rises ? " rise" : " fall") << " | " << row.end
+           << (row.end_rises ? " rise" : " fall") << " | " << row.stages << " | " << fixed(row.design_ps, 3) << " | "
+           << fixed(row.sta_ps, 3) << " | " << fixed(row.ngspice_ps, 3) << " | " << fixed(row.error_percent, 2)
+           << " % |\n";
+  report << "\nThe worst error is " << fixed(paths.gate.worst_percent, 2) << " % against the bound of "
+         << fixed(kPathBoundPercent, 0) << " %: " << (paths.gate.pass ? "PASS" : "FAIL") << ".\n";
+}
+
+int finish(cli::PartialFolder& staging, const fs::path& target, const std::optional<PathOutcome>& paths) {
+  cli::put_in_place(staging, target);
+  std::cout << (target / "report.md").string() << "\n";
+  if (paths && !paths->gate.pass) {
+    std::cerr << "refin: whole timed paths miss their bound: worst error " << fixed(paths->gate.worst_percent, 2)
+              << " % against " << fixed(kPathBoundPercent, 0) << " %\n";
+    return 1;
+  }
+  return 0;
+}
+
+void report_objective(std::ostream& report, const Objective& objective) {
+  report << "## Objective\n\n"
+         << "| Delay(C) | Power(C) | y |\n|--:|--:|--:|\n"
+         << "| " << fixed(objective.delay, 6) << " | " << fixed(objective.power, 6) << " | " << fixed(objective.y, 6)
+         << " |\n\n"
+         << "| cell | instances | w_c delay | w_c power | norm delay | norm power |\n|---|--:|--:|--:|--:|--:|\n";
+  for (const CellContribution& cell : objective.cells)
+    report << "| " << cell.cell << " | " << cell.instances << " | " << fixed(cell.w_delay, 4) << " | "
+           << fixed(cell.w_power, 4) << " | " << fixed(cell.norm_delay, 4) << " | " << fixed(cell.norm_power, 4) << " |\n";
+}
+
+// WEIGH WITH FIXED WEIGHTS
+int run_fixed(const WeighOptions& options, Objective* scored) {
+  if (!options.reference.empty())
+    throw std::runtime_error("--fixed and --reference cannot be given together, because the fixed corner's weigh "
+                             "is the reference");
+  if (!options.design.empty() || !options.top.empty() || !options.lambda.empty())
+    throw std::runtime_error("--fixed takes the design, top and lambda of the fixed corner's weigh, so --design, "
+                             "--top and --lambda cannot be given with it");
+  Weights weights = parse_weights(options.weights);
+
+  fs::path corner = corner_folder(options.corner);
+  fs::path reference = corner_folder(options.fixed);
+  bool self = fs::equivalent(reference, corner);
+  cli::CornerLock lock(corner);
+  std::optional<cli::CornerLock> reference_lock;
+  if (!self) reference_lock.emplace(reference);
+  nlohmann::json manifest = read_manifest(corner);
+  nlohmann::json reference_manifest = self ? manifest : read_manifest(reference);
+  fs::path liberty = library_of(corner, manifest);
+  for (const char* key : {"flavour", "process"})
+    if (reference_manifest.at(key) != manifest.at(key))
+      throw std::runtime_error("the fixed corner " + reference.string() + " is of " + key + " " +
+                               reference_manifest.at(key).get<std::string>() + ", the corner of " +
+                               manifest.at(key).get<std::string>());
+  FixedWeigh earlier = read_fixed(reference, reference_manifest);
+
+  // CELLS OF THE NETLIST
+  std::set<std::string> own = library_cells(liberty);
+  std::vector<std::string> missing;
+  for (const auto& [cell, weight] : earlier.cells)
+    if (!own.count(cell)) missing.push_back(cell);
+  if (!missing.empty())
+    throw std::runtime_error("the corner " + corner.string() + " lacks " + check::joined(missing) +
+                             ", which the mapped netlist of " + reference.string() + " uses");
+
+  fs::path target = corner / "weigh";
+  cli::require_run_folder_replaceable(target);
+  cli::remove_stale(target);
+  cli::PartialFolder staging(cli::partial_path(target));
+  fs::create_directories(staging.path() / "map");
+
+  std::optional<PathOutcome> paths;
+  try {
+    // The fixed corner's own record goes along when it weighs itself, so that it stays a corner to fix by.
+    fs::path netlist = staging.path() / "map" / earlier.netlist.filename();
+    fs::copy_file(earlier.netlist, netlist);
+    if (self) fs::copy_file(earlier.file, staging.path() / kFixedFile);
+    std::map<std::string, int> counted = count_instances(netlist, own);
+
+    // TIME AND POWER
+    fs::path templates = options.templates;
+    StaRequest request{liberty, netlist, sta_name(earlier.top), earlier.setup, earlier.power_period_ps,
+                       staging.path() / "sta", templates / "sta" / "weigh.tcl",
+                       staging.path() / (file_stem(earlier.top) + ".sdf"), corner};
+    StaResult run = run_sta(request);
+    read_back_sdf(request, templates / "sta" / "read_sdf.tcl");
+    if (options.paths > 0) paths = replay(options, corner, manifest, liberty, netlist, earlier.top, earlier.setup,
+                                          staging.path());
+
+    // OBJECTIVE
+    Objective objective = weigh_fixed(run.instances, earlier.instances, earlier.cells, earlier.instance_weights, weights);
+    write_cells(staging.path() / "cells.csv", objective);
+    write_instances(staging.path() / "instances.csv", run.instances, objective);
+    if (scored) *scored = objective;
+
+    // REPORT
+    int instances = 0;
+    for (const auto& [cell, count] : counted) instances += count;
+    std::ofstream report(staging.path() / "report.md");
+    report << "# Weigh of " << manifest.at("library").get<std::string>() << " on " << printable(earlier.top)
+           << " with fixed weights\n\n"
+           << "Weighed by refin " << cli::version_text() << ".\n\n"
+           << "The weights, the mapped netlist and the set-up are those of the earlier weigh of `" << reference.string()
+           << "` (`weigh/" << kFixedFile << "`, written by refin " << earlier.record.at("version").get<std::string>()
+           << " (" << earlier.commit << ")). Its netlist (`map/" << netlist.filename().string() << "`, "
+           << instances << " instances of " << counted.size() << " cell types) was timed by OpenSTA with this "
+           << "library alone, and nothing was mapped. Each norm is this corner's figure over the fixed corner's.\n\n"
+           << "## Set-up\n\n"
+           << "| item | value |\n|---|---|\n"
+           << "| mode | fixed weights (`--fixed`) |\n"
+           << "| weights from | `" << earlier.file.string() << "` |\n"
+           << "| input slew | " << number(earlier.setup.input_slew_ps) << " ps, the third slew of the "
+           << earlier.buffer << " grid of the fixed weigh's reference |\n"
+           << "| output load | " << number(earlier.setup.output_load_ff) << " fF, the fourth load of the same grid |\n"
+           << "| input activity | " << number(earlier.setup.activity) << " transitions a clock period, duty 0.5 |\n"
+           << "| power period | " << fixed(earlier.power_period_ps, 3)
+           << " ps, the power period of the fixed weigh, for both corners |\n"
+           << "| lambda | " << number(earlier.record.at("lambda").get<double>()) << " a ns, of the fixed weigh |\n"
+           << "| W_delay, W_power | " << number(weights.delay) << ", " << number(weights.power)
+           << " (as given; no direction analysis sets them yet) |\n\n"
+           << "## Timing and power\n\n"
+           << "| figure | this corner | fixed corner |\n|---|--:|--:|\n"
+           << "| critical path delay (ps) | " << fixed(run.critical_ps, 3) << " | " << fixed(earlier.critical_ps, 3)
+           << " |\n"
+           << "| total power at " << fixed(run.common_period_ps, 3) << " ps (uW) | " << fixed(run.common_power_w * 1e6, 4)
+           << " | " << fixed(earlier.power_w * 1e6, 4) << " |\n"
+           << "| total power at its own critical path delay (uW) | " << fixed(run.own_power_w * 1e6, 4) << " | "
+           << fixed(earlier.own_power_w * 1e6, 4) << " |\n\n";
+    report_objective(report, objective);
+    if (paths) report_paths(report, *paths);
+    report.close();
+    if (!report) throw std::runtime_error("cannot write " + (staging.path() / "report.md").string());
+  } catch (const std::exception& error) {
+    throw std::runtime_error(failure_message(staging, target, error.what()));
+  }
+  return finish(staging, target, paths);
+}
+
 }  // namespace
 
 std::string reference_name(const std::string& flavour, const std::string& process, std::vector<std::string> cells) {
@@ -249,8 +544,10 @@ int run_map(const MapOptions& options) {
   return 0;
 }
 
-int run_weigh(const WeighOptions& options) {
-  double lambda = parse_lambda(options.lambda);
+int run_weigh(const WeighOptions& options, Objective* scored) {
+  if (!options.fixed.empty()) return run_fixed(options, scored);
+  if (options.design.empty()) throw std::runtime_error("--design is required unless --fixed is given");
+  double lambda = parse_lambda(options.lambda.empty() ? "10" : options.lambda);
   Weights weights = parse_weights(options.weights);
   fs::path design = fs::absolute(options.design);
   require_design_file(design, options.design);
@@ -321,28 +618,20 @@ int run_weigh(const WeighOptions& options) {
     read_back_sdf(own_request, templates / "sta" / "read_sdf.tcl");
 
     // WHOLE TIMED PATHS
-    if (options.paths > 0) {
-      PathRequest request;
-      request.liberty = liberty;
-      request.netlist = mapped.netlist;
-      request.top = sta_name(top);
-      request.setup = setup;
-      request.count = options.paths;
-      request.corner_netlists = corner / "netlists";
-      request.folder = staging.path() / "paths";
-      request.templates = templates;
-      request.anchor = corner;
-      request.ngspice.osdi = manifest.at("kit").at("osdi").get<std::string>();
-      request.ngspice.template_folder = (templates / "ngspice").string();
-      request.jobs = options.jobs > 0 ? options.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
-      paths = replay_paths(request);
-      write_paths(staging.path() / "paths.csv", paths->rows);
-    }
+    if (options.paths > 0)
+      paths = replay(options, corner, manifest, liberty, mapped.netlist, top, setup, staging.path());
 
     // CONTRIBUTIONS AND OBJECTIVE
     Objective objective = weigh(own_run.instances, reference_run.instances, lambda, weights);
     write_cells(staging.path() / "cells.csv", objective);
     write_instances(staging.path() / "instances.csv", own_run.instances, objective);
+    std::ofstream(staging.path() / kFixedFile)
+        << fixed_record(manifest, design, top, mapped.netlist, setup, buffer, lambda, own_run, objective,
+                        reference.folder).dump(2)
+        << "\n";
+    if (!fs::is_regular_file(staging.path() / kFixedFile))
+      throw std::runtime_error("cannot write " + (staging.path() / kFixedFile).string());
+    if (scored) *scored = objective;
 
     // REPORT
     std::ofstream report(staging.path() / "report.md");
@@ -365,7 +654,9 @@ int run_weigh(const WeighOptions& options) {
            << "| lambda | " << number(lambda) << " a ns |\n"
            << "| W_delay, W_power | " << number(weights.delay) << ", " << number(weights.power)
            << " (as given; no direction analysis sets them yet) |\n"
-           << "| reference | `" << reference.folder.string() << "`, " << reference.how << " |\n\n";
+           << "| reference | `" << reference.folder.string() << "`, " << reference.how << " |\n"
+           << "| mode | mapped onto this corner, weights from its own timing; `weigh/" << kFixedFile
+           << "` keeps them for `--fixed` |\n\n";
     if (!only_own.empty() || !only_theirs.empty()) {
       report << "Cells written in one library only are kept out of the mapping (`dont_use`):";
       for (const std::string& cell : only_own) report << " " << cell << " (this corner only)";
@@ -392,14 +683,7 @@ int run_weigh(const WeighOptions& options) {
       }
     report << " -> " << own_run.critical_path.back().pin << ".\n\n";
 
-    report << "## Objective\n\n"
-           << "| Delay(C) | Power(C) | y |\n|--:|--:|--:|\n"
-           << "| " << fixed(objective.delay, 6) << " | " << fixed(objective.power, 6) << " | " << fixed(objective.y, 6)
-           << " |\n\n"
-           << "| cell | instances | w_c delay | w_c power | norm delay | norm power |\n|---|--:|--:|--:|--:|--:|\n";
-    for (const CellContribution& cell : objective.cells)
-      report << "| " << cell.cell << " | " << cell.instances << " | " << fixed(cell.w_delay, 4) << " | "
-             << fixed(cell.w_power, 4) << " | " << fixed(cell.norm_delay, 4) << " | " << fixed(cell.norm_power, 4) << " |\n";
+    report_objective(report, objective);
 
     report << "\n## Beside the paper's figures\n\n"
            << "The Orthrus paper gives no per-cell contributions, so no row above has a figure of the paper beside it. "
@@ -410,40 +694,14 @@ int run_weigh(const WeighOptions& options) {
            << fixed(100 * share_of(objective, {"MAJ", "XOR", "XNOR"}, &CellContribution::w_delay), 1) << " % of w_c delay and "
            << fixed(100 * share_of(objective, {"MAJ", "XOR", "XNOR"}, &CellContribution::w_power), 1)
            << " % of w_c power. These are compared only, never used as pass marks.\n";
-    if (paths) {
-      report << "\n## Whole timed paths against ngspice\n\n"
-             << "The " << paths->rows.size() << " worst paths of the design were each timed again in an OpenSTA run of "
-                "their own, with the default arc beside each stage's `when` arcs off and case analysis on every side "
-                "input at the level that the ngspice deck holds, so that every stage is one `when` arc (or the only "
-                "arc of its pin) in the replayed state with its own slew. Each deck "
-                "chains the corner netlists of the stages from `netlists/`, drives the start with the header's driver "
-                "waveform at the set-up's slew, and times the 50 % crossings. "
-             << paths->loads << "\n\n"
-             << "| path | start | end | stages | design, default arcs (ps) | replayed state (ps) | ngspice (ps) | error |\n"
-             << "|--:|---|---|--:|--:|--:|--:|--:|\n";
-      for (const PathRow& row : paths->rows)
-        report << "| " << row.number << " | " << row.start << (row.start_rises ? " rise" : " fall") << " | " << row.end
-               << (row.end_rises ? " rise" : " fall") << " | " << row.stages << " | " << fixed(row.design_ps, 3) << " | "
-               << fixed(row.sta_ps, 3) << " | " << fixed(row.ngspice_ps, 3) << " | " << fixed(row.error_percent, 2)
-               << " % |\n";
-      report << "\nThe worst error is " << fixed(paths->gate.worst_percent, 2) << " % against the bound of "
-             << fixed(kPathBoundPercent, 0) << " %: " << (paths->gate.pass ? "PASS" : "FAIL") << ".\n";
-    }
+    if (paths) report_paths(report, *paths);
     report.close();
     if (!report) throw std::runtime_error("cannot write " + (staging.path() / "report.md").string());
   } catch (const std::exception& error) {
     throw std::runtime_error(failure_message(staging, target, error.what()));
   }
 
-  // PUT IN PLACE
-  cli::put_in_place(staging, target);
-  std::cout << (target / "report.md").string() << "\n";
-  if (paths && !paths->gate.pass) {
-    std::cerr << "refin: whole timed paths miss their bound: worst error " << fixed(paths->gate.worst_percent, 2)
-              << " % against " << fixed(kPathBoundPercent, 0) << " %\n";
-    return 1;
-  }
-  return 0;
+  return finish(staging, target, paths);
 }
 
 }  // namespace refin::weigh

@@ -3,6 +3,8 @@
 #include <string>
 #include <vector>
 
+#include "weigh/contribution.h"
+
 namespace refin::weigh {
 
 struct WeighOptions {
@@ -10,15 +12,21 @@ struct WeighOptions {
   std::string top;                // default: the design file's name without its extension
   std::string corner;             // the corner folder to weigh
   std::string reference;          // empty: the default corner of the same flavour, process and cells
-  std::string lambda = "10";
+  std::string lambda;             // empty: 10
+  std::string fixed;              // a corner whose earlier weigh gives the netlist, the set-up and the weights
   std::string weights = "0.5,0.5";
   std::string templates;          // the project's templates folder
   int jobs = 0;                   // workers of a reference build and of the path runs; 0: one a core
   int paths = 0;                  // worst paths replayed in ngspice; 0: none
 };
 
-// Maps, times and scores the design; writes <corner>/weigh/. Returns the exit status.
-int run_weigh(const WeighOptions& options);
+// Maps, times and scores the design; writes <corner>/weigh/. With fixed set, times the fixed corner's mapped
+// netlist instead and scores it with that weigh's weights. Returns the exit status; the objective goes to scored
+// when given.
+int run_weigh(const WeighOptions& options, Objective* scored = nullptr);
+
+// What weigh records for a later --fixed run, beside its report
+inline constexpr const char* kFixedFile = "fixed.json";
 
 struct MapOptions {
   std::string design, top, corner, templates;
