@@ -17,6 +17,7 @@
 #include "cli/interrupt.h"
 #include "cli/output_folder.h"
 #include "cli/version.h"
+#include "weigh/evaluate.h"
 #include "weigh/weigh.h"
 
 int main(int argc, char** argv) {
@@ -81,6 +82,23 @@ int main(int argc, char** argv) {
                             "(default: one a core)")->check(CLI::Range(1, 1024));
   weigh_command->add_option("--paths", weigh.paths, "replay this many worst paths in ngspice; exits 1 when one "
                             "misses the bound")->check(CLI::Range(1, 1000));
+
+  refin::weigh::EvaluateOptions evaluate;
+  CLI::App* evaluate_command = app.add_subcommand(
+      "evaluate", "build a corner on the cells of a reference's mapped netlist and score it with the reference's "
+                  "weights; prints y, delay and power");
+  evaluate_command->add_option("--reference", evaluate.reference, "corner weighed earlier, whose weigh fixes the "
+                               "netlist, the set-up and the weights")->required();
+  evaluate_command->add_option("--set", evaluate.set,
+                               "technology parameters: phig_n, phig_p, hfin_nm, tfin_nm, lg_nm, lext_nm, lct_nm");
+  evaluate_command->add_option("-o,--output", evaluate.output, "corner folder to write")->required();
+  evaluate_command->add_option("--weights", evaluate.weights, "W_delay,W_power")->capture_default_str();
+  evaluate_command->add_option("--jobs", evaluate.jobs, "worker threads (default: one a core)")
+      ->check(CLI::Range(1, 1024));
+  evaluate_command->add_option("--refine-rounds", evaluate.refine_rounds,
+                               "rounds of grid midpoints from interval probes; 0 keeps the shipped grid unprobed")
+      ->capture_default_str()
+      ->check(CLI::Range(0, 8));
 
   refin::weigh::MapOptions map;
   CLI::App* map_command = app.add_subcommand("map", "map a design onto a corner's library with Yosys");
@@ -149,10 +167,25 @@ int main(int argc, char** argv) {
   if (weigh_command->parsed() || map_command->parsed()) {
     try {
       weigh.templates = map.templates = refin::cli::find_templates().string();
-      return weigh_command->parsed() ? refin::weigh::run_weigh(weigh) : refin::weigh::run_map(map);
+      if (map_command->parsed()) return refin::weigh::run_map(map);
+      // The report is named here, so that evaluate's weigh leaves its own three lines alone on stdout.
+      int status = refin::weigh::run_weigh(weigh);
+      std::cout << (refin::cli::absolute_folder(weigh.corner) / "weigh" / "report.md").string() << "\n";
+      return status;
     } catch (const std::exception& error) {
       std::cerr << "refin: " << (weigh_command->parsed() ? "weigh" : "map") << " could not run: " << error.what()
                 << "\n";
+      return 3;
+    }
+  }
+
+  // A failed evaluation exits 2, one that could not run 3.
+  if (evaluate_command->parsed()) {
+    try {
+      evaluate.templates = refin::cli::find_templates().string();
+      return refin::weigh::run_evaluate(evaluate);
+    } catch (const std::exception& error) {
+      std::cerr << "refin: evaluate could not run: " << error.what() << "\n";
       return 3;
     }
   }

@@ -374,7 +374,6 @@ void report_paths(std::ostream& report, const PathOutcome& paths) {
 
 int finish(cli::PartialFolder& staging, const fs::path& target, const std::optional<PathOutcome>& paths) {
   cli::put_in_place(staging, target);
-  std::cout << (target / "report.md").string() << "\n";
   if (paths && !paths->gate.pass) {
     std::cerr << "refin: whole timed paths miss their bound: worst error " << fixed(paths->gate.worst_percent, 2)
               << " % against " << fixed(kPathBoundPercent, 0) << " %\n";
@@ -513,6 +512,14 @@ std::string reference_name(const std::string& flavour, const std::string& proces
   char digest[16];
   std::snprintf(digest, sizeof digest, "%06llx", static_cast<unsigned long long>(hash & 0xffffff));
   return flavour + "_" + process + ".ref-" + digest;
+}
+
+std::vector<std::string> fixed_cells(const std::string& corner) {
+  fs::path folder = corner_folder(corner);
+  cli::CornerLock lock(folder);
+  std::vector<std::string> cells;
+  for (const auto& [cell, weight] : read_fixed(folder, read_manifest(folder)).cells) cells.push_back(cell);
+  return cells;
 }
 
 int run_map(const MapOptions& options) {

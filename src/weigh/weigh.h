@@ -28,6 +28,10 @@ int run_weigh(const WeighOptions& options, Objective* scored = nullptr);
 // What weigh records for a later --fixed run, beside its report
 inline constexpr const char* kFixedFile = "fixed.json";
 
+// The cell types of the mapped netlist that a corner's weigh/fixed.json names, full names; throws as --fixed
+// refuses the corner.
+std::vector<std::string> fixed_cells(const std::string& corner);
+
 struct MapOptions {
   std::string design, top, corner, templates;
 };
