@@ -41,7 +41,7 @@ The contacted poly pitch rule Lg + 2 Lext + Lct = 54 nm is enforced: lct_nm is d
 
 The folder is built beside its target (`L_tt.partial.<pid>`) and renamed into place when the run ends. `-o` takes a folder that does not exist yet, or a corner that refin wrote earlier (its `corner.json` names `refin corner` as its writer), which the new run then replaces together with its own `check/`, `weigh/` and report files. Those folders may hold only the files that refin check, refin weigh and refin map write there, and `netlists/` only the netlists of the cells that `corner.json` names. Everything else is refused before any transient runs, with a one-line reason and nothing changed:
 
-- a file, a folder that refin did not write as a corner, or a corner that holds files refin did not write (a user's `notes.txt`, `check/notes.txt` or `netlists/my_testbench.sp`), naming them;
+- a file, a folder that refin did not write as a corner, or a corner that holds files refin did not write (refin evaluate writes `evaluation.json`, which is refin's own) (a user's `notes.txt`, `check/notes.txt` or `netlists/my_testbench.sp`), naming them;
 - the current folder, a folder that holds it, the root and a symbolic link;
 - a corner that this user cannot remove, including one of another user in a sticky folder such as `/tmp`;
 - a corner that another refin run (corner, check) holds at the moment, by its lock file `.L_tt.lock` beside it, and a lock file that is a symbolic link;
@@ -51,7 +51,7 @@ A corner written before refin recorded the digest is still replaced by `-o`, bec
 
 The old corner is looked at again just before it is moved aside. When files that refin did not write have appeared in it during the run, the old corner is left as it was, the finished run is kept as `L_tt.partial.<pid>`, and the command names both and exits 1.
 
-Every command that reads a corner (check, drop, weigh, map, and weigh's reference) reads `corner.json` first and refuses, with a one-line reason and nothing changed:
+Every command that reads a corner (check, drop, weigh, map, evaluate, and weigh's reference) reads `corner.json` first and refuses, with a one-line reason and nothing changed:
 
 - a `corner.json` that cannot be read as JSON (truncated or binary), naming the file, line and column;
 - a `corner.json` that refin corner did not write, or that records no library digest because an earlier refin wrote it;
@@ -125,7 +125,22 @@ maps a design onto the corner's library with Yosys and ABC (`templates/yosys/map
 - The reference is `--reference DIR`, the corner itself when it has the kit's parameters, or the default corner of the same flavour, process and cell list in a folder beside it named with a digest of that list (`L_tt.ref-3f9a1c`), built there when missing. Such a build only ever creates a folder.
 - Cells that one library holds and the other does not are kept out of the mapping (`dont_use`) and named in the report. Without a two-input NAND and a buffer in both, weigh refuses with the reasons the corners give for the cells they left out.
 
-It writes `weigh/report.md`, `weigh/cells.csv` (cell, instances, w_delay, w_power, norm_delay, norm_power), `weigh/instances.csv` (instance, cell, worst path in ps, w_g divided by its largest value, power in uW), the mapped netlist under `weigh/map/`, and `weigh/mac4.sdf` from OpenSTA's `write_sdf`, which OpenSTA reads back with every cell arc annotated and no warning, or weigh fails. refin places nothing, so it writes no SPEF, and the nets carry only pin capacitance. weigh exits 3 with a one-line reason when it cannot run. `refin map --design D --lib DIR --top T` runs the mapping alone into `DIR/map/`.
+It writes `weigh/report.md`, `weigh/cells.csv` (cell, instances, w_delay, w_power, norm_delay, norm_power), `weigh/instances.csv` (instance, cell, worst path in ps, w_g divided by its largest value, power in uW), `weigh/fixed.json` (what `--fixed` reads, below), the mapped netlist under `weigh/map/`, and `weigh/mac4.sdf` from OpenSTA's `write_sdf`, which OpenSTA reads back with every cell arc annotated and no warning, or weigh fails. refin places nothing, so it writes no SPEF, and the nets carry only pin capacitance. weigh exits 3 with a one-line reason when it cannot run. `refin map --design D --lib DIR --top T` runs the mapping alone into `DIR/map/`.
+
+### Fixed weights
+
+A weigh takes its weights from the corner it weighs and maps the design onto that corner, so two corners weighed apart are scored by slightly different functions, and y differs in its last digits from the one the reference's weights give. `refin weigh --lib DIR --fixed REF` scores DIR with the weights of an earlier weigh of REF instead:
+
+```
+build/refin weigh --lib candidate/ --fixed lib/ --weights 0.5,0.5
+```
+
+- Every weigh records in `weigh/fixed.json` the top, the mapped netlist, the timing and power set-up, lambda, its critical path delay and power period, each instance's worst path, mean arc delay, power and w_g, and each cell type's w_c of delay and power. Doubles are written so that they read back exactly.
+- `--fixed REF` times REF's mapped netlist (copied to `weigh/map/`) with DIR's library alone, under REF's set-up and at REF's power period, with OpenSTA only. Nothing is mapped.
+- norm_delay(c) and norm_power(c) are DIR's mean arc delay and instance power of c over REF's recorded ones, and y = W_delay sum(w_c^delay norm_delay(c)) + W_power sum(w_c^power norm_power(c)) with REF's w_c and the `--weights` given. On REF itself every norm is 1 and y = W_delay + W_power.
+- The report's set-up table names the mode and the file the weights came from. A fixed weigh writes no `fixed.json` of its own, except on REF itself, where REF's record is kept.
+
+Each of these is refused with exit status 3 and one line, before anything is written: a REF without `weigh/fixed.json` (the message names the file and the weigh to run), a record that cannot be read, one written for a library other than the one REF holds now, a DIR of another flavour or process, a DIR whose library lacks a cell of the netlist (named), and `--fixed` together with `--reference`, `--design`, `--top` or `--lambda`.
 
 `--paths N` replays the N worst paths of the mapped design at transistor level and holds them to 10 % of OpenSTA, the specification's bound on whole timed paths:
 
@@ -147,6 +162,34 @@ weigh and map take combinational designs only. Each input below is refused with 
 No user string becomes script text. Yosys runs `templates/yosys/map.tcl` in its Tcl mode and OpenSTA a `run.tcl` that sources the template, and both read the paths and names from environment variables, so that `;`, `[`, `$`, a quote or a newline in a path stays part of the path. Each OpenSTA run folder keeps the values it was given in `values.json`. ABC reads the library through a link in a folder of refin's own under `/tmp`, because Yosys writes the library's path into ABC's script, where a quote would end it. The decks of the replayed paths include the corner netlists by their path from the run folder. The files named for the top (`map/mac4.mapped.v`, `mac4.sdf`) turn every character of the name other than letters, digits, `_` and `$` into `_`, so they stay inside their folder.
 
 A weigh or map that fails keeps its run folder as `weigh.failed` or `map.failed` when the folder holds anything, and then its message names the logs there. One refused before it ran anything leaves no such folder, and a message names only files that exist when the command ends.
+
+## Evaluating a candidate corner
+
+```
+build/refin evaluate --reference lib/ --set phig_n=4.310,lg_nm=18 -o candidate/ --jobs 2
+```
+
+is one true evaluation of the Orthrus paper's search (section III-D): `refin corner` with the given `--set` on the cells that the reference's mapped netlist uses, then `refin weigh --fixed` against the reference. The reference must have been weighed (`weigh/fixed.json`), and flavour and process are its own. `--set`, `--jobs` and `--refine-rounds` go to the corner run, and `-o` follows the corner's output-folder rules. `--weights` goes to the weigh. On success it prints three lines:
+
+```
+y 0.972436442
+delay 0.952385782
+power 0.992487102
+```
+
+It writes `evaluation.json` into the corner folder:
+
+| field | contents |
+|---|---|
+| `version`, `commit` | of the refin that ran |
+| `reference` | folder, its library's SHA-256 and the SHA-256 of its `weigh/fixed.json` |
+| `parameters` | `given` (the `--set` text), `applied` (every parameter as the corner applied it) and the `corner` name |
+| `flavour`, `process`, `cells`, `weights`, `refine_rounds`, `workers` | as run |
+| `status`, `reason` | `passed` with a null reason, `failed` or `error` with the reason |
+| `y`, `delay`, `power` | y, Delay(C) and Power(C), null unless passed |
+| `transients`, `corner_seconds`, `seconds` | transients of the corner run, its wall time, and the evaluation's wall time |
+
+A cell that fails or is left out fails the evaluation: the reason goes to `evaluation.json` and stderr, no y is printed or written, and evaluate exits 2. When no cell passes, no corner folder is written, so the reason goes to stderr alone. A weigh that cannot run after the corner was built is recorded as `error` with its reason and exits 3, as does a refused input.
 
 ## Installing
 
