@@ -83,6 +83,12 @@ int run_evaluate(const EvaluateOptions& options) {
     cells.push_back(name.substr(0, name.size() - suffix.size()));
   }
 
+  // The reference would lose its record and most of its cells.
+  fs::path target = cli::normalised_folder(options.output, "-o");
+  std::error_code error;
+  if (target == reference || fs::equivalent(target, reference, error))
+    throw std::runtime_error("-o " + target.string() + " is the reference corner; nothing was replaced");
+
   // CORNER
   ListFolder list;
   fs::path cells_file = list.path() / "cells.txt";
@@ -106,7 +112,7 @@ int run_evaluate(const EvaluateOptions& options) {
     std::cerr << "refin: the evaluation failed, and no corner folder holds it: " << error.what() << "\n";
     return 2;
   }
-  fs::path folder = cli::normalised_folder(options.output, "-o");
+  const fs::path& folder = target;
   nlohmann::json manifest = cli::read_corner(folder).manifest;
 
   nlohmann::json evaluation;

@@ -322,6 +322,13 @@ TEST_CASE("evaluate scores a corner on the reference's cells, and a cell left ou
   CHECK_THAT(failure.at("reason").get<std::string>(), ContainsSubstring("INVx8_ASAP7_75t_L left out"));
   CHECK_FALSE(fs::exists(failed / "weigh"));
 
+  // the reference as the output
+  std::string before = listing(reference);
+  RefinRun onto = refin_run({"evaluate", "--reference", reference.string(), "-o", reference.string()});
+  CHECK(onto.status == 3);
+  CHECK_THAT(onto.output, ContainsSubstring("is the reference corner"));
+  CHECK(listing(reference) == before);
+
   // a reference never weighed
   RefinRun unweighed = refin_run({"evaluate", "--reference", candidate.string() + "_none", "-o",
                               (scratch.root / "other").string()});
