@@ -131,6 +131,17 @@ The Orthrus paper shows per-cell contributions only in a figure (section III-C, 
 
 The ten worst paths of each corner were replayed in ngspice. All are 12 stages long. All read slower in OpenSTA than in ngspice, by 4.91 to 5.24 % on L TT and by 4.96 to 5.28 % on the user's corner, against the bound of 10 %. On every path, the replayed state read the same as the design's arrival with default arcs. The steady 5 % on the slow side is of the kind that design review rows P1 and P2 describe: a lumped pin capacitance, and NLDM slews standing for real edges, over 12 stages. We have not split it between the two on these paths.
 
+## One evaluation of mac4
+
+`refin evaluate` builds the cells that ABC leaves in mac4 on L TT (12 of the 24: AND2x2, AND3x1, AO21x1, AOI21x1, INVx1, MAJx2, NAND2x1, NOR2x1, OR2x2, OR3x1, XNOR2x2, XOR2x2) at the candidate's parameters and scores them with the reference's fixed weights. We ran it at commit 976af97, a branch commit to be merged. The reference is the 24-cell L TT corner built by `refin corner --cells tests/cases/paper_cells.txt --jobs 4` and weighed with `refin weigh --design tests/cases/mac4.v --lambda 10`. Each evaluation was `refin evaluate --reference L_tt --set phig_n=4.310,lg_nm=18` into a new folder, with the default two refinement rounds. The release run loaded every core of the machine meanwhile (a load average of about 11 on 8 cores), so the seconds are those of a loaded machine.
+
+| run | cores | transients | seconds | y | Delay(C) | Power(C) |
+|---|---|--:|--:|--:|--:|--:|
+| `--jobs 2` | `taskset -c 0,1` | 7,478 | 58.2 | 0.970684744 | 0.951910138 | 0.989459350 |
+| `--jobs 4` | `taskset -c 0-3` | 7,478 | 31.8 | 0.970684746 | 0.951910140 | 0.989459353 |
+
+The corner run took 58.0 s and 31.6 s of these, and the weigh the rest. The two libraries are not byte-equal, because an input state's operating point still starts from the nearest state its worker has solved, so y differs by 2e-9 between the two runs (design review, row S1).
+
 ## CI time
 
 Two cores, `taskset -c 0,1`, an empty HOME, commit 1b57fcb:
