@@ -17,6 +17,7 @@
 #include "run/interrupt.h"
 #include "run/output_folder.h"
 #include "run/version.h"
+#include "weigh/evaluate.h"
 #include "weigh/weigh.h"
 
 int main(int argc, char** argv) {
@@ -66,11 +67,13 @@ int main(int argc, char** argv) {
   refin::weigh::WeighOptions weigh;
   CLI::App* weigh_command =
       app.add_subcommand("weigh", "map a design onto a corner, time it and score the corner by its cell contributions");
-  weigh_command->add_option("--design", weigh.design, "Verilog design")->required();
+  weigh_command->add_option("--design", weigh.design, "Verilog design (required unless --fixed is given)");
   weigh_command->add_option("--lib", weigh.corner, "corner folder")->required();
   weigh_command->add_option("--top", weigh.top, "top module (default: the design file's name)");
-  weigh_command->add_option("--lambda", weigh.lambda, "sensitivity of the timing contribution, a ns")
-      ->capture_default_str();
+  weigh_command->add_option("--lambda", weigh.lambda, "sensitivity of the timing contribution, a ns (default: 10)");
+  weigh_command->add_option("--fixed", weigh.fixed,
+                            "corner whose earlier weigh gives the mapped netlist, the set-up and the weights; "
+                            "nothing is mapped");
   weigh_command->add_option("--weights", weigh.weights, "W_delay,W_power")->capture_default_str();
   weigh_command->add_option("--reference", weigh.reference,
                             "reference corner (default: the default corner of the same flavour, process and cells, "
@@ -79,6 +82,23 @@ int main(int argc, char** argv) {
                             "(default: one a core)")->check(CLI::Range(1, 1024));
   weigh_command->add_option("--paths", weigh.paths, "replay this many worst paths in ngspice; exits 1 when one "
                             "misses the bound")->check(CLI::Range(1, 1000));
+
+  refin::weigh::EvaluateOptions evaluate;
+  CLI::App* evaluate_command = app.add_subcommand(
+      "evaluate", "build a corner on the cells of a reference's mapped netlist and score it with the reference's "
+                  "weights; prints y, delay and power");
+  evaluate_command->add_option("--reference", evaluate.reference, "corner weighed earlier, whose weigh fixes the "
+                               "netlist, the set-up and the weights")->required();
+  evaluate_command->add_option("--set", evaluate.set,
+                               "technology parameters: phig_n, phig_p, hfin_nm, tfin_nm, lg_nm, lext_nm, lct_nm");
+  evaluate_command->add_option("-o,--output", evaluate.output, "corner folder to write")->required();
+  evaluate_command->add_option("--weights", evaluate.weights, "W_delay,W_power")->capture_default_str();
+  evaluate_command->add_option("--jobs", evaluate.jobs, "worker threads (default: one a core)")
+      ->check(CLI::Range(1, 1024));
+  evaluate_command->add_option("--refine-rounds", evaluate.refine_rounds,
+                               "rounds of grid midpoints from interval probes; 0 keeps the shipped grid unprobed")
+      ->capture_default_str()
+      ->check(CLI::Range(0, 8));
 
   refin::weigh::MapOptions map;
   CLI::App* map_command = app.add_subcommand("map", "map a design onto a corner's library with Yosys");
@@ -147,10 +167,25 @@ int main(int argc, char** argv) {
   if (weigh_command->parsed() || map_command->parsed()) {
     try {
       weigh.templates = map.templates = refin::run::find_templates().string();
-      return weigh_command->parsed() ? refin::weigh::run_weigh(weigh) : refin::weigh::run_map(map);
+      if (map_command->parsed()) return refin::weigh::run_map(map);
+      // The report is named here, so that evaluate's weigh leaves its own three lines alone on stdout.
+      int status = refin::weigh::run_weigh(weigh);
+      std::cout << (refin::run::absolute_folder(weigh.corner) / "weigh" / "report.md").string() << "\n";
+      return status;
     } catch (const std::exception& error) {
       std::cerr << "refin: " << (weigh_command->parsed() ? "weigh" : "map") << " could not run: " << error.what()
                 << "\n";
+      return 3;
+    }
+  }
+
+  // A failed evaluation exits 2, one that could not run 3.
+  if (evaluate_command->parsed()) {
+    try {
+      evaluate.templates = refin::run::find_templates().string();
+      return refin::weigh::run_evaluate(evaluate);
+    } catch (const std::exception& error) {
+      std::cerr << "refin: evaluate could not run: " << error.what() << "\n";
       return 3;
     }
   }
