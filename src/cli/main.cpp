@@ -17,7 +17,7 @@
 #include "run/interrupt.h"
 #include "run/output_folder.h"
 #include "run/version.h"
-#include "weigh/evaluate.h"
+#include "search/evaluate.h"
 #include "weigh/weigh.h"
 
 int main(int argc, char** argv) {
@@ -83,7 +83,7 @@ int main(int argc, char** argv) {
   weigh_command->add_option("--paths", weigh.paths, "replay this many worst paths in ngspice; exits 1 when one "
                             "misses the bound")->check(CLI::Range(1, 1000));
 
-  refin::weigh::EvaluateOptions evaluate;
+  refin::search::EvaluateOptions evaluate;
   CLI::App* evaluate_command = app.add_subcommand(
       "evaluate", "build a corner on the cells of a reference's mapped netlist and score it with the reference's "
                   "weights; prints y, delay and power");
@@ -183,7 +183,7 @@ int main(int argc, char** argv) {
   if (evaluate_command->parsed()) {
     try {
       evaluate.templates = refin::run::find_templates().string();
-      return refin::weigh::run_evaluate(evaluate);
+      return refin::search::run_evaluate(evaluate);
     } catch (const std::exception& error) {
       std::cerr << "refin: evaluate could not run: " << error.what() << "\n";
       return 3;

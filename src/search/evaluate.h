@@ -2,7 +2,7 @@
 
 #include <string>
 
-namespace refin::weigh {
+namespace refin::search {
 
 struct EvaluateOptions {
   std::string reference;          // a corner whose weigh/fixed.json fixes the netlist, set-up and weights
@@ -22,4 +22,4 @@ int run_evaluate(const EvaluateOptions& options);
 // The result file in the corner folder
 inline constexpr const char* kEvaluationFile = "evaluation.json";
 
-}  // namespace refin::weigh
+}  // namespace refin::search

@@ -1,4 +1,4 @@
-#include "weigh/evaluate.h"
+#include "search/evaluate.h"
 
 #include <unistd.h>
 
@@ -20,7 +20,7 @@
 
 namespace fs = std::filesystem;
 
-namespace refin::weigh {
+namespace refin::search {
 
 namespace {
 
@@ -67,11 +67,11 @@ void write_evaluation(const fs::path& corner, const nlohmann::json& evaluation) 
 
 int run_evaluate(const EvaluateOptions& options) {
   auto started = std::chrono::steady_clock::now();
-  parse_weights(options.weights);
+  weigh::parse_weights(options.weights);
 
   // REFERENCE
   fs::path reference = run::absolute_folder(options.reference);
-  std::vector<std::string> full_names = fixed_cells(options.reference);
+  std::vector<std::string> full_names = weigh::fixed_cells(options.reference);
   nlohmann::json reference_manifest = run::read_corner(reference).manifest;
   std::string flavour = reference_manifest.at("flavour").get<std::string>();
   std::string suffix = refin::corner::flavour_of(flavour).cell_suffix;
@@ -121,7 +121,7 @@ int run_evaluate(const EvaluateOptions& options) {
   evaluation["commit"] = run::commit();
   evaluation["reference"] = {{"folder", reference.string()},
                              {"library_sha256", reference_manifest.at("library_sha256")},
-                             {"fixed_sha256", run::file_digest(reference / "weigh" / kFixedFile)}};
+                             {"fixed_sha256", run::file_digest(reference / "weigh" / weigh::kFixedFile)}};
   evaluation["parameters"] = {{"given", options.set},
                               {"applied", manifest.value("parameters", nlohmann::json::object())},
                               {"corner", manifest.at("corner")}};
@@ -149,17 +149,17 @@ int run_evaluate(const EvaluateOptions& options) {
 
   // WEIGH WITH THE REFERENCE'S WEIGHTS
   int status = 0;
-  std::optional<Objective> objective;
+  std::optional<weigh::Objective> objective;
   if (reason.empty()) {
     try {
-      WeighOptions weigh;
-      weigh.corner = folder.string();
-      weigh.fixed = reference.string();
-      weigh.weights = options.weights;
-      weigh.templates = options.templates;
-      weigh.jobs = options.jobs;
+      weigh::WeighOptions fixed_weigh;
+      fixed_weigh.corner = folder.string();
+      fixed_weigh.fixed = reference.string();
+      fixed_weigh.weights = options.weights;
+      fixed_weigh.templates = options.templates;
+      fixed_weigh.jobs = options.jobs;
       objective.emplace();
-      if (run_weigh(weigh, &*objective) != 0) throw std::runtime_error("the weigh of the corner failed");
+      if (weigh::run_weigh(fixed_weigh, &*objective) != 0) throw std::runtime_error("the weigh of the corner failed");
     } catch (const std::exception& error) {
       objective.reset();
       reason = std::string("weigh --fixed could not run: ") + error.what();
@@ -186,4 +186,4 @@ int run_evaluate(const EvaluateOptions& options) {
   return 0;
 }
 
-}  // namespace refin::weigh
+}  // namespace refin::search
