@@ -132,6 +132,12 @@ class Bench {
 
   const solver::Statistics& statistics() const { return circuit_->statistics(); }
 
+  // The operating point of every input state the bench has solved. A bench given them up front starts each run
+  // from exactly these, and solves none of those states again.
+  using OperatingPoints = std::map<cell::State, std::vector<double>>;
+  const OperatingPoints& operating_points() const { return solutions_; }
+  void hold_operating_points(const OperatingPoints& points) { solutions_ = points; }
+
  private:
   int pin_node(const std::string& pin) const;
   void hold_inputs(const cell::State& inputs);
@@ -158,7 +164,7 @@ class Bench {
   // The operating point of every input state the bench has held, since the load and the edge to come leave
   // it unchanged; a new state starts its Newton from the held state nearest to it.
   const std::vector<double>& solution_for(const cell::State& inputs);
-  std::map<cell::State, std::vector<double>> solutions_;
+  OperatingPoints solutions_;
 };
 
 // Model objects for every card of a corner netlist, set up once.

@@ -28,16 +28,38 @@ struct PointKey {
 
 using Job = std::function<void(Bench&)>;
 
-// Runs jobs on up to one thread a bench, each thread with its own bench, made when it first needs one.
-void run_jobs(const std::vector<Job>& jobs, std::vector<std::unique_ptr<Bench>>& benches, const BenchMaker& make_bench) {
+// Solver work of a cell, summed over its benches
+struct Effort {
+  long steps = 0;
+  long newton_iterations = 0;
+  std::mutex mutex;
+
+  void add(const Bench& bench) {
+    std::lock_guard<std::mutex> lock(mutex);
+    steps += bench.statistics().steps;
+    newton_iterations += bench.statistics().newton_iterations;
+  }
+};
+
+// Every job runs on a fresh bench that holds the cell's operating points. A bench reused across jobs keeps the
+// states it solved and its sparse factorisation's pivots, so the last digits of a result would depend on which
+// jobs its worker drew before, and with them on --jobs.
+std::unique_ptr<Bench> fresh_bench(const BenchMaker& make_bench, const Bench::OperatingPoints& points) {
+  std::unique_ptr<Bench> bench = make_bench();
+  bench->hold_operating_points(points);
+  return bench;
+}
+
+void run_jobs(const std::vector<Job>& jobs, int workers, const BenchMaker& make_bench,
+              const Bench::OperatingPoints& points, Effort& effort) {
   std::vector<std::function<void(int)>> work;
   for (const Job& job : jobs)
-    work.push_back([&, job](int worker) {
-      auto& bench = benches[static_cast<size_t>(worker)];
-      if (!bench) bench = make_bench();
+    work.push_back([&, job](int) {
+      std::unique_ptr<Bench> bench = fresh_bench(make_bench, points);
       job(*bench);
+      effort.add(*bench);
     });
-  cli::run_jobs(work, static_cast<int>(benches.size()));
+  cli::run_jobs(work, workers);
 }
 
 // A share of the bound that the estimated error at an interval's centre must pass before the centre is probed
@@ -112,11 +134,13 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
   cell::Plan plan = cell::plan_cell(spec.inputs, functions);
   if (plan.arcs.empty()) throw std::runtime_error("cell " + spec.name + " has no timing arc");
 
-  std::vector<std::unique_ptr<Bench>> benches(static_cast<size_t>(std::max(workers, 1)));
-  benches[0] = make_bench();
-  Bench& main_bench = *benches[0];
+  std::unique_ptr<Bench> main_bench_owner = make_bench();
+  Bench& main_bench = *main_bench_owner;
+  Effort effort;
 
   // DC TRUTH TABLE AND LEAKAGE
+  // Every input state is solved here, in the plan's order, each from the nearest state before it. These are the
+  // only operating points that the arcs, pins and hidden states start from.
   for (const cell::State& state : plan.leakage) {
     for (const auto& [output, function] : functions) {
       double voltage = main_bench.output_voltage(output, state);
@@ -134,6 +158,8 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
   double leakage_sum = 0;
   for (const auto& state : outcome.cell.leakage) leakage_sum += state.value;
   outcome.cell.cell_leakage_power = leakage_sum / static_cast<double>(outcome.cell.leakage.size());
+  const Bench::OperatingPoints points = main_bench.operating_points();
+  effort.add(main_bench);
 
   // ARC POINTS
   std::map<PointKey, ArcResult> results;
@@ -150,7 +176,7 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
         into[key] = result;
       });
     }
-    run_jobs(jobs, benches, make_bench);
+    run_jobs(jobs, workers, make_bench, points, effort);
     outcome.transients += static_cast<long>(jobs.size());
   };
   auto grid_keys = [&](const std::vector<double>& slews, const std::vector<double>& loads) {
@@ -311,10 +337,15 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
       }
     if (!arc) throw std::runtime_error("cell " + spec.name + ": input " + input + " moves no output");
     const cell::ArcState& state = arc->states.front();
-    double rise_charge =
-        main_bench.pin_charge(input, arc->output, true, state.side, output_rises(state, true), cap_slew, cap_load);
-    double fall_charge =
-        main_bench.pin_charge(input, arc->output, false, state.side, output_rises(state, false), cap_slew, cap_load);
+    auto charge = [&](bool rises) {
+      std::unique_ptr<Bench> bench = fresh_bench(make_bench, points);
+      double value = bench->pin_charge(input, arc->output, rises, state.side, output_rises(state, rises), cap_slew,
+                                       cap_load);
+      effort.add(*bench);
+      return value;
+    };
+    double rise_charge = charge(true);
+    double fall_charge = charge(false);
     outcome.transients += 2;
 
     liberty::Pin pin;
@@ -348,7 +379,7 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
           std::lock_guard<std::mutex> lock(results_mutex);
           hidden_results[{h, rises, slew}] = result;
         });
-  run_jobs(hidden_jobs, benches, make_bench);
+  run_jobs(hidden_jobs, workers, make_bench, points, effort);
   outcome.transients += static_cast<long>(hidden_jobs.size());
 
   for (size_t h = 0; h < plan.hidden.size(); ++h) {
@@ -386,11 +417,8 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
 
   outcome.cell.name = spec.name;
   outcome.cell.area = spec.area;
-  for (const auto& bench : benches)
-    if (bench) {
-      outcome.steps += bench->statistics().steps;
-      outcome.newton_iterations += bench->statistics().newton_iterations;
-    }
+  outcome.steps = effort.steps;
+  outcome.newton_iterations = effort.newton_iterations;
   outcome.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   return outcome;
 }
