@@ -67,7 +67,7 @@ A drop writes the library, `corner.json` and the files beside them next to their
 
 Each cell carries NLDM delay and slew, internal power per arc and rail, hidden power on input pins whose toggle leaves the output still (split by state), leakage per input state and pin capacitance. Each rail's energy is half of that rail's charge times VDD over the window, less its leakage over the same window, less C_load VDD^2 on the edge where that rail moves the load, as the shipped tables book it. The window opens when the input leaves its rail and closes once the integrated energy moves less than 0.005 fJ over one input slew, or at the last 90 % crossing plus 20 slews.
 
-Each cell's function, pins, area and index grids are read from the shipped Liberty in `$FLOW_HOME/platforms/asap7/lib/NLDM`, and the function is confirmed by a DC truth table from the solver before any arc is measured. Inputs are driven by the header's normalized driver waveform (PreDriver20.5). A grid interval whose centre the table misses by more than 2.5 % or 1 ps (0.05 fJ for energy) gains a midpoint, for at most two rounds. A missed BUFx2 or NAND2x1 is replaced by the first passing stand-in from the kit (NAND2xp5, NAND2x1p5, NAND2x2, then BUFx3, BUFx4), because Yosys's ABC cannot map without a buffer and a two-input NAND.
+Each cell's function, pins, area and index grids are read from the shipped Liberty in `$FLOW_HOME/platforms/asap7/lib/NLDM`, and the function is confirmed by a DC truth table from the solver before any arc is measured. A corner does not depend on `--jobs`. The DC truth table solves every input state once, in a fixed order and each from the nearest state before it, and every arc, pin capacitance and hidden-power transient then runs on a fresh bench that starts from those operating points, so one worker and four write the same library and the same `corner.json` apart from its seconds and worker count. Inputs are driven by the header's normalized driver waveform (PreDriver20.5). A grid interval whose centre the table misses by more than 2.5 % or 1 ps (0.05 fJ for energy) gains a midpoint, for at most two rounds. A missed BUFx2 or NAND2x1 is replaced by the first passing stand-in from the kit (NAND2xp5, NAND2x1p5, NAND2x2, then BUFx3, BUFx4), because Yosys's ABC cannot map without a buffer and a two-input NAND.
 
 ## Checking a corner
 
@@ -176,7 +176,7 @@ tools/install && tests/run
 
 `tests/release` runs after `tests/run`. It builds the eight cells in all nine flavour and process corners and in the user's corner on every core of the machine, checks each against ngspice, compares the power of the nine with the kit, runs `signoff run --release` whole on one configuration a flavour (`signoff/refin_release_*.toml`) and on the four CI configurations, and prints the same reports and times. `--release` also runs the planted faults marked for a release: the energy window capped one slew past the last far crossing, which builds and checks the whole eight-cell L TT corner. It is the release run; CI keeps the fixed sample above to stay within its hour on two cores.
 
-The unit tests hold three scripts besides: `tests/folders` (output folders and corner files), `tests/inputs` (bad designs, top names and paths for weigh and map, and characters that a script could read as its own in every user string) and `tests/killed_runs` (no child of refin outlives it).
+The unit tests hold four scripts besides: `tests/folders` (output folders and corner files), `tests/inputs` (bad designs, top names and paths for weigh and map, and characters that a script could read as its own in every user string), `tests/killed_runs` (no child of refin outlives it) and `tests/jobs` (NAND2x1 and AOI21x1 unprobed, and NAND2x1 with its probes, give the same library and run figures with `--jobs 1` and `--jobs 2`).
 
 Two gates of our own fail the run when missed: the median error of internal power against the kit's tables (at most 40 %), and of leakage (at most 80 %, because ngspice on the kit's own netlist and card reads 21 to 44 % below the kit's leakage). Signoff holds the kit median of delays and slews to 10 %, the bound for netlists with parasitics.
 

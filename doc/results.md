@@ -97,6 +97,33 @@ Grid probes now run only in the intervals whose first-pass curvature can put the
 
 The check's off-grid sample and signoff's items between grid points are the same as before.
 
+## Worker count
+
+A corner does not depend on `--jobs`. At 1.0.0 each worker kept one bench for a whole cell and started a new input state's operating point from the nearest state that bench already held, so the start depended on the jobs that worker had drawn before. Operating points then differed within Newton's tolerance, and the library in its last digits. The DC truth table now solves every input state once, in the plan's order, and every arc, pin capacitance and hidden-power transient runs on a fresh bench that holds those operating points. A fresh bench also starts with a fresh sparse factorisation, whose pivots a reused bench would carry over from its earlier runs.
+
+We built the eight cells of `tests/cases/cells.txt` at L TT with the default two refine rounds, `refin corner --jobs 4` under `taskset -c 0-3`, three times at 96b0dc8 and three times at 80d12c6 (a branch commit to be merged), the two alternating. The release run of 1.0.0 loaded every core meanwhile (a load average near 11 on eight cores), so the seconds vary by more than the change does.
+
+| commit | seconds | transients | steps | Newton iterations | libraries of the three runs |
+|---|---|--:|--:|--:|---|
+| 96b0dc8 | 33.2, 33.1, 38.9 | 6,828 | 1,028,675 | 2,174,288, 2,174,288, 2,174,271 | each differs from the others |
+| 80d12c6 | 34.4, 34.9, 35.8 | 6,828 | 1,028,675 | 2,169,472 each | byte-equal |
+
+The transients and steps are unchanged, and the Newton iterations fell by 4,816 because no worker solves an input state again. The added work is the set-up of one bench a transient (netlist, models and sparse analysis), which is within the spread of these runs. At 80d12c6, `--jobs 1` on core 4 wrote the same library byte for byte in 131.9 s, and the same `corner.json` apart from its seconds and worker count.
+
+`refin check --against ngspice --jobs 4` on the first 80d12c6 corner, on cores 0 to 3 with seed 1, found every gated class within its bound:
+
+| class | figure | worst \|error\| / bound |
+|---|---|--:|
+| grid | delay | 0.102 |
+| grid | energy_vdd | 0.217 |
+| grid | energy_vss | 0.252 |
+| grid | transition | 0.133 |
+| hidden | hidden_energy | 0.117 |
+| off-grid | delay | 0.200 |
+| off-grid | energy_vdd | 0.143 |
+| off-grid | energy_vss | 0.138 |
+| off-grid | transition | 0.102 |
+
 ## mac4 on the paper's cells
 
 `refin weigh --design tests/cases/mac4.v --lambda 10 --paths 10` ran in CI on both 24-cell corners. The L TT corner is its own reference and the reference for the user's corner. Yosys and ABC mapped mac4 into 81 instances of 12 cell types. The set-up uses an input slew of 20 ps and an output load of 11.52 fF, the third slew and fourth load of the reference's BUFx2 grid, with an input activity of 0.1 and duty 0.5. Power is taken at the reference's critical path delay.
