@@ -473,8 +473,10 @@ int run_replay(const ReplayOptions& options) {
         const CellData& cell = *inverter;
         double slew = cell.slews.index[cell.slews.index.size() / 2], load = cell.loads.index[cell.loads.index.size() / 2];
         const std::string &input = cell.inputs.front(), &output = cell.outputs.front();
+        // Both benches are fresh, so that the shift does not depend on what the worker ran before.
         measure::Bench kit_bench(*default_netlist, cell.name, cell.inputs, cell.outputs, module, conditions);
-        double own_shift = bench_for(worker, cell).arc(input, output, rises, {}, slew, load).delay -
+        measure::Bench own_bench(*cell.netlist, cell.name, cell.inputs, cell.outputs, module, conditions);
+        double own_shift = own_bench.arc(input, output, rises, {}, slew, load).delay -
                            kit_bench.arc(input, output, rises, {}, slew, load).delay;
         check::NgspiceSetup shifted = setup_for(worker), unshifted = setup_for(worker);
         unshifted.overrides = {};
