@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases came later from reading the plan against the specification. Rows P1, P2, H1, N1, K1 and O1 came from runs of the built parts, rows B1, W6, F1, C1, D1 and K2 from a reading of the built code, each shown by a run, and rows I1, E1, L1 and X1 from 135 bad or unusual inputs tried on the built commands. Each finding below was worked through a concrete case; the last column names the test or run that covers it.
+The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases came later from reading the plan against the specification. Rows P1, P2, H1, N1, K1 and O1 came from runs of the built parts, rows B1, W6, F1, C1, D1 and K2 from a reading of the built code, each shown by a run, rows I1, E1, L1 and X1 from 135 bad or unusual inputs tried on the built commands, and rows S1 and S6 from the review of the plan's search sections, which the shared design review document keeps in full. Each finding below was worked through a concrete case; the last column names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,13 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - medium
      - Every child of refin gets SIGKILL from the kernel when refin ends (``PR_SET_PDEATHSIG``, set after fork and before exec, with a check that the parent is still the one that forked). The signal follows the thread that forked, so each child is waited for on the thread that started it.
      - ``tests/killed_runs``: a weigh killed during its ngspice, its Yosys and its OpenSTA run, each stand-in tool gone within 3 s.
+   * - S1
+     - Each worker started an input state's operating point from the nearest state that its own bench already held, and kept its sparse factorisation's pivots from earlier runs, so the last digits of a library depended on ``--jobs`` and on timing. NAND2x1 and AOI21x1 at L TT gave a different library at one, two, three and four workers, and three runs of the eight cells at four workers gave three libraries. A search fed such samples trains another network on another launcher.
+     - high
+     - The DC truth table solves every input state once, in the plan's order, each from the nearest state before it, and every arc, probe, pin capacitance and hidden-power transient runs on a fresh bench that holds those operating points. refin check measures a shifted corner's own INVx8 delay shift on a fresh bench too.
+     - ``tests/jobs``: NAND2x1 and AOI21x1 unprobed and NAND2x1 probed, at ``--jobs 1`` and ``--jobs 2``, byte-equal libraries and equal ``corner.json`` figures; the points of a shifted INVx8 check at one and two workers.
+   * - S6
+     - weigh takes the weights from the corner it weighs and maps the design onto that corner, so a candidate and its reference are scored by two functions: on the user's corner weigh gives 0.970693 where the reference's weights give 0.970766.
+     - medium
+     - Every weigh records its mapped netlist, set-up, figures and weights in ``weigh/fixed.json``, and ``refin weigh --fixed REF`` times REF's netlist with the candidate's library under REF's set-up and scores it with REF's weights. ``refin evaluate`` builds a corner on the cells of REF's netlist and scores it so.
+     - Library tests: ``--fixed`` on the reference itself gives every norm 1 and y = W_delay + W_power, and a library whose delay tables are 1.1 times the reference's gives y = 1.1 W_delay + W_power within 1e-6, with the weights in both orders. Unit tests of the shares taken from the reference, and of evaluate on a three-cell reference with a cell left out.

@@ -38,10 +38,11 @@ The contacted poly pitch rule Lg + 2 Lext + Lct = 54 nm is enforced: lct_nm is d
 | `corner.json` | refin's version and commit, flavour, process, kit files, run figures per cell, the cells left out with their reasons, and the SHA-256 of the library (`library_sha256`) |
 | `report.md` | a short table of transients, grid and probe results per cell |
 | `power.md`, `reference.md` | the comparisons with the kit, written by `tests/run` |
+| `evaluation.json` | the objective of a corner built by `refin evaluate` (below) |
 
 The folder is built beside its target (`L_tt.partial.<pid>`) and renamed into place when the run ends. `-o` takes a folder that does not exist yet, or a corner that refin wrote earlier (its `corner.json` names `refin corner` as its writer), which the new run then replaces together with its own `check/`, `weigh/` and report files. Those folders may hold only the files that refin check, refin weigh and refin map write there, and `netlists/` only the netlists of the cells that `corner.json` names. Everything else is refused before any transient runs, with a one-line reason and nothing changed:
 
-- a file, a folder that refin did not write as a corner, or a corner that holds files refin did not write (refin evaluate writes `evaluation.json`, which is refin's own) (a user's `notes.txt`, `check/notes.txt` or `netlists/my_testbench.sp`), naming them;
+- a file, a folder that refin did not write as a corner, or a corner that holds files refin did not write (a user's `notes.txt`, `check/notes.txt` or `netlists/my_testbench.sp`), naming them. The `evaluation.json` of refin evaluate is refin's own;
 - the current folder, a folder that holds it, the root and a symbolic link;
 - a corner that this user cannot remove, including one of another user in a sticky folder such as `/tmp`;
 - a corner that another refin run (corner, check) holds at the moment, by its lock file `.L_tt.lock` beside it, and a lock file that is a symbolic link;
@@ -253,3 +254,22 @@ The kit paths come from `PDK_ROOT` and `FLOW_HOME`. Kit files are read where the
 The specification's cell set is MAJx2, AOI21x1, XOR2x2, OA22x1, AO21x1 and INVx8, with BUFx2 and NAND2x1 for mapping (`tests/cases/cells.txt`). The kit's 7.5-track library has no OA22x1, so OA22x2 stands in for it. refin characterises these eight cells in any flavour and process; CI builds them in six corners, and the release run in all nine and the user's.
 
 The Orthrus paper builds its initial library from 26 basic ASAP7 cells (section II-B, the table of standard cells adopted from the ASAP7 library). `tests/cases/paper_cells.txt` holds the 24 that refin builds: the eight above and AND2x2, AND2x4, AND3x1, NAND2x2, NAND3x1, OR2x2, OR2x4, OR3x1, NOR2x1, XNOR2x2, INVx1, INVx2, INVx4, BUFx4, BUFx8 and AO22x1. MAJx1, OA21x1 and OA22x1 are absent from the kit's 7.5-track library; OA22x2 stands in for OA22x1 as above, and nothing stands in for the other two (the kit's OA21x2 is not taken in OA21x1's place). CI builds the 24 at L TT and at the user's corner and weighs mac4 on them.
+
+## Source layout
+
+Each folder of `src/` includes only the folders above it in this table, and a unit test fails, naming the file and line, when one includes a folder below it.
+
+| folder | holds |
+|---|---|
+| `osdi` | the OSDI loader and device wrapper |
+| `spice` | the netlist and model-card reader, the corner netlist writer |
+| `liberty` | the Liberty reader and writer |
+| `cell` | functions, truth tables, arc and state planning |
+| `run` | output folders and locks, interrupts, the worker pool, child processes, templates, the version, text helpers |
+| `solver` | MNA assembly, Newton, integration, step control, DC |
+| `measure` | delay, slew, energy, leakage and capacitance from waveforms |
+| `corner` | parameters, cell lists and the corner run |
+| `check` | ngspice decks and comparison, drop, kit comparisons, refin arc |
+| `weigh` | Yosys and OpenSTA runs, contributions and objective, timed paths |
+| `search` | evaluations |
+| `cli` | the command line: the options of each command |

@@ -2,8 +2,10 @@
 
 The figures come from these runs on this machine (an 8-core 2.0 GHz Xeon). Each run was pinned to its own cores with `taskset`, and several ran side by side.
 
-- **CI**: `.ci/run` on a clean clone of commit 1b57fcb, with an empty HOME, on cores 0 and 1. The clone sat beside the shared folder, so signoff compared the lock. It passed in 2,932 s.
-- **Release**: `tests/release` at commit e7e0113 on cores 2 to 5 (four workers), after the build. The later commits change the drop step, the output folders, the order of the check's last steps and the escaping of a drop's reason. R TT, SL TT, L FF and L SS, which both runs built, gave the same headline figures in both (every figure of the two tables below that both hold).
+- **CI**: `.ci/run` on a clean clone of commit 96b0dc8, the release commit of 1.0.0, with an empty HOME, on all eight cores. The clone sat beside the shared folder, so signoff compared the lock. It passed.
+- **Release**: `tests/release` in the same clone right after it, on all eight cores, with `signoff run --release` on every configuration.
+- **CI on two cores**: `.ci/run` on a clean clone of commit 0afc47e, with an empty HOME, pinned to cores 0 and 1 (section CI time).
+- **Evaluation**: `refin evaluate` at commit 0afc47e (section One evaluation of mac4).
 - **Bench**: `tests/bench --core 7` at commit ebf97d1, a branch commit to be merged, three rounds. Builds and unit tests of this and other branches ran on cores 0 to 5 during the run. The refin totals before the solver work come from the earlier bench script at commit f42ba81, pinned to core 6, and after it from the same script at e7e0113, pinned to core 7.
 - **Probes before**: `refin corner` at commit f42ba81 on the eight cells at L TT, on cores 2 to 5.
 
@@ -45,7 +47,7 @@ Among the 24 cells at L TT, INVx1 is the furthest from the kit in internal power
 
 ## Every flavour and process
 
-The release run built the eight cells in all nine flavour and process corners and in the user's corner. It ran `refin check` and the power comparison on each, then `signoff run` with one configuration per flavour. All three configurations ended SIGNOFF PASS. The lock was not compared there, because the run's folder in `/tmp` has no shared folder beside it. The worst check errors are given as shares of their bounds, as above.
+The release run built the eight cells in all nine flavour and process corners and in the user's corner. It ran `refin check` and the power comparison on each, then `signoff run --release` on the three configurations of one flavour each and on the four of CI. All seven ended SIGNOFF PASS, with the lock compared. `--release` also ran the release fault, which caps the energy window one slew past the last far crossing, on the whole eight-cell L TT corner: its check missed the grid energy bound, so the fault was caught, in 92 s. The worst check errors are given as shares of their bounds, as above.
 
 | corner | kit median of delay and slew | largest class median | internal power against the kit | leakage against the kit | worst at grid points | worst off the grid | hidden energy |
 |---|--:|---|--:|--:|---|---|--:|
@@ -160,14 +162,14 @@ The ten worst paths of each corner were replayed in ngspice. All are 12 stages l
 
 ## One evaluation of mac4
 
-`refin evaluate` builds the cells that ABC leaves in mac4 on L TT (12 of the 24: AND2x2, AND3x1, AO21x1, AOI21x1, INVx1, MAJx2, NAND2x1, NOR2x1, OR2x2, OR3x1, XNOR2x2, XOR2x2) at the candidate's parameters and scores them with the reference's fixed weights. We ran it at commit 976af97, a branch commit to be merged. The reference is the 24-cell L TT corner built by `refin corner --cells tests/cases/paper_cells.txt --jobs 4` and weighed with `refin weigh --design tests/cases/mac4.v --lambda 10`. Each evaluation was `refin evaluate --reference L_tt --set phig_n=4.310,lg_nm=18` into a new folder, with the default two refinement rounds. The release run loaded every core of the machine meanwhile (a load average of about 11 on 8 cores), so the seconds are those of a loaded machine.
+`refin evaluate` builds the cells that ABC leaves in mac4 on L TT (12 of the 24: AND2x2, AND3x1, AO21x1, AOI21x1, INVx1, MAJx2, NAND2x1, NOR2x1, OR2x2, OR3x1, XNOR2x2, XOR2x2) at the candidate's parameters and scores them with the reference's fixed weights. We ran it at commit 0afc47e. The reference is the 24-cell L TT corner built by `refin corner --cells tests/cases/paper_cells.txt --jobs 4` and weighed with `refin weigh --design tests/cases/mac4.v --lambda 10`. Each evaluation was `refin evaluate --reference L_tt --set phig_n=4.310,lg_nm=18` into a new folder, with the default two refinement rounds. The CI run on two cores held cores 0 and 1 meanwhile.
 
 | run | cores | transients | seconds | y | Delay(C) | Power(C) |
 |---|---|--:|--:|--:|--:|--:|
-| `--jobs 2` | `taskset -c 0,1` | 7,478 | 58.2 | 0.970684744 | 0.951910138 | 0.989459350 |
-| `--jobs 4` | `taskset -c 0-3` | 7,478 | 31.8 | 0.970684746 | 0.951910140 | 0.989459353 |
+| `--jobs 2` | `taskset -c 2,3` | 7,478 | 67.3 | 0.970684743 | 0.951910137 | 0.989459349 |
+| `--jobs 4` | `taskset -c 2-5` | 7,478 | 32.2 | 0.970684743 | 0.951910137 | 0.989459349 |
 
-The corner run took 58.0 s and 31.6 s of these, and the weigh the rest. The two libraries are not byte-equal, because an input state's operating point still starts from the nearest state its worker has solved, so y differs by 2e-9 between the two runs (design review, row S1).
+The corner run takes nearly all of the time, and the weigh about 0.2 s. The two libraries are byte-equal, so the two runs give the same y to every digit (design review, row S1).
 
 ## CI time
 
