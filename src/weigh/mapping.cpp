@@ -134,6 +134,10 @@ void require_design_file(const fs::path& design, const std::string& given) {
   // Yosys's Verilog reader writes the path into a line directive of its own, which a newline would end
   if (design.string().find('\n') != std::string::npos)
     throw std::runtime_error("design path '" + printable(given) + "' holds a newline, which Yosys cannot read");
+  // Yosys expands a file name as a pattern, so "mac[4].v" would read mac4.v where both exist
+  if (design.string().find_first_of("*?[") != std::string::npos)
+    throw std::runtime_error("design path '" + printable(given) + "' holds '*', '?' or '[', which Yosys reads as a "
+                             "file pattern that can name another file");
 }
 
 // LIBRARY CELLS

@@ -154,7 +154,7 @@ Each of these is refused with exit status 3 and one line, before anything is wri
 weigh and map take combinational designs only. Each input below is refused with exit status 3 and one line that names the input and what is wrong with it:
 
 - a top name that is not a Verilog identifier, simple (`[A-Za-z_][A-Za-z0-9_$]*`) or escaped (a backslash, then printable characters and no blank). Without `--top` the design file's name without its extension is the top, so `my design.v` is refused with a hint to give `--top`. An escaped name that holds `"`, `\`, `[` or `]` is refused as well, because OpenSTA writes the module's name into its JSON reports unescaped;
-- a design path that does not exist, is a folder, or holds a newline (Yosys writes the path into a line directive of its own);
+- a design path that does not exist, is a folder, holds a newline (Yosys writes the path into a line directive of its own), or holds `*`, `?` or `[`, which Yosys reads as a file pattern that can name another file (`mac[4].v` reads `mac4.v` where both exist);
 - a design with a latch or a flip-flop, named by the net it drives (`q`), and a design left with a cell that the library does not hold, such as a tristate buffer;
 - a design with no ports, with no logic, with only constants on its outputs, or whose outputs are its inputs passed through;
 - a mapped netlist with a combinational loop, named by its nets. Yosys's own check does not look into the library's cells and OpenSTA breaks a loop without a warning, so refin walks the mapped netlist itself with every cell input reaching every output;
