@@ -62,6 +62,18 @@ The release run built the eight cells in all nine flavour and process corners an
 | SL_ss | 3.25 % | cell_fall unate, 5.47 % | 24.59 % | 24.67 % | 0.163 (energy, VDD) | 0.204 (energy, VDD) | 0.119 |
 | L_tt_phign4p31_lg18 | not compared | | not compared | not compared | 0.242 (energy, VSS) | 0.192 (delay) | 0.106 |
 
+The release run took 790 s on eight cores, right after CI in the same clone: 282 s for the ten corners, 258 s for their checks, 19 s for the power comparisons and 231 s for the seven signoff configurations.
+
+| configuration | verdict with `--release` | seconds |
+|---|---|--:|
+| refin_release_L | SIGNOFF PASS, the release fault caught | 115 |
+| refin_release_R | SIGNOFF PASS | 21 |
+| refin_release_SL | SIGNOFF PASS | 23 |
+| refin | SIGNOFF PASS, the four CI faults caught | 39 |
+| refin_R | SIGNOFF PASS | 9 |
+| refin_SL | SIGNOFF PASS | 8 |
+| refin_processes | SIGNOFF PASS | 16 |
+
 The R FF comparison sums both rails and both edges for the cells that the kit books on VDD alone. It leaves out 10 kit groups without `when` that stand beside `when` groups of the same arc and rail (design review K1). No hidden state was refused in any corner. In R SS, NAND2x1's state B with A low is kept and written: its toggle bumps the output by 10.7 % of VDD at the worst slew, short of the output threshold, and the output returns to its rail. No grid probe was left missing its rule in any corner.
 
 ## Solver speed
