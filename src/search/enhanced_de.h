@@ -36,6 +36,11 @@ using Predictor = std::function<double(const Point&)>;
 DeOutcome enhanced_de(const Predictor& predict, const std::vector<Point>& start, const std::vector<Point>& evaluated,
                       const DeSettings& settings, std::mt19937_64& random);
 
+// One generation over the population, in place: each member's trial competes with it and then enters the archive.
+// The members' fitness must already hold their penalty, as enhanced_de computes it for the start.
+void de_generation(const Predictor& predict, std::vector<Member>& population, std::vector<Member>& archive,
+                   const std::vector<Point>& evaluated, const DeSettings& settings, std::mt19937_64& random);
+
 // The s_top best archive points that lie at least PT from every evaluated point and from each other
 std::vector<Point> verification_points(const std::vector<Member>& archive, const std::vector<Point>& evaluated,
                                        int count, double threshold);
