@@ -12,6 +12,9 @@ struct SurrogateSettings {
   std::vector<int> hidden{16, 8};   // sigmoid units a layer
   double learning_rate = 0.02;      // Adam
   int epochs = 1500;
+  // The paper gives neither of these two, so they are our own choice.
+  double l2 = 1e-4;                 // weight of the L2 penalty on every layer
+  int batch_size = 8;               // points a mini-batch
 };
 
 // The feed-forward network of the surrogate, on normalised inputs, with y standardised over the training set.
