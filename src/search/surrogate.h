@@ -28,7 +28,7 @@ class Surrogate {
 
   void train(const std::vector<Point>& inputs, const std::vector<double>& outputs, std::uint64_t seed,
              const SurrogateSettings& settings);
-  double predict(const Point& input) const;
+  double predict(const Point& input) const;  // mlpack's Predict writes into the network: one thread a Surrogate
 
  private:
   struct Network;

@@ -176,6 +176,31 @@ TEST_CASE("fit_quality refuses what it cannot score", "[surrogate]") {
              ContainsSubstring("no variance"));
 }
 
+TEST_CASE("train and predict refuse settings and points they cannot use", "[surrogate]") {
+  auto points = uniform_points(10, 5, 91);
+  auto outputs = values_of(points, quadratic);
+  Surrogate network;
+  CHECK_THROWS_AS(network.predict(points[0]), std::logic_error);
+
+  for (auto change : std::vector<std::function<void(SurrogateSettings&)>>{
+           [](SurrogateSettings& s) { s.hidden.clear(); }, [](SurrogateSettings& s) { s.epochs = 0; },
+           [](SurrogateSettings& s) { s.batch_size = 0; }, [](SurrogateSettings& s) { s.learning_rate = 0; },
+           [](SurrogateSettings& s) { s.l2 = -1e-9; }}) {
+    SurrogateSettings settings;
+    change(settings);
+    CHECK_THAT(reason_of([&] { network.train(points, outputs, 1, settings); }), ContainsSubstring("settings"));
+  }
+  CHECK_THAT(reason_of([&] { network.train({}, {}, 1, kPaper); }), ContainsSubstring("0 points"));
+
+  SurrogateSettings quick;
+  quick.epochs = 1;
+  network.train(points, outputs, 1, quick);
+  CHECK_THAT(reason_of([&] { network.predict({0.5, 0.5, 0.5, 0.5}); }), ContainsSubstring("trained on 5"));
+  CHECK_THAT(reason_of([&] { network.predict({0.5, 0.5, 0.5, 0.5, 0.5, 0.5}); }), ContainsSubstring("trained on 5"));
+  CHECK_THAT(reason_of([&] { network.predict({0.5, 0.5, std::numeric_limits<double>::infinity(), 0.5, 0.5}); }),
+             ContainsSubstring("not finite"));
+}
+
 // HOLD-OUT HONESTY
 
 // Values drawn at random tell nothing of the value at another point, so a network that did not train on the
