@@ -185,21 +185,19 @@ The corner run takes nearly all of the time, and the weigh about 0.2 s. The two 
 
 ## CI time
 
-Two cores, `taskset -c 0,1`, an empty HOME, commit 1b57fcb:
+Two cores, `taskset -c 0,1`, an empty HOME, commit 0afc47e (cores 2 to 7 ran builds and tests of other work meanwhile):
 
 | stage | seconds |
 |---|--:|
-| installation and build | 255 |
-| unit tests | 142 |
-| corner L_tt (24 cells), check, library tests, power, mapping | 258, 342, 136, 6, 0 |
-| corner L_tt_phign4p31_lg18 (24 cells), check | 258, 259 |
-| weigh L_tt, weigh L_tt_phign4p31_lg18 | 38, 37 |
-| corner R_tt, check, power | 123, 102, 2 |
-| corner SL_tt, check, power | 109, 119, 3 |
-| corner L_ff, check, power | 134, 110, 2 |
-| corner L_ss, check, power | 147, 113, 2 |
-| refused hidden states listed | 0 |
-| signoff refin, refin_R, refin_SL, refin_processes | 140, 28, 25, 42 |
-| **whole `.ci/run`** | 2,932 |
-
-The release run's stages took 60 to 129 s for a corner and 55 to 122 s for a check on four workers, and 48 to 67 s for each signoff configuration. Builds and tests of other work shared those four cores during most of it.
+| installation and build | 170 |
+| unit tests | 143 |
+| install and package | 28 |
+| corner L_tt (24 cells), check, library tests, power, mapping | 125, 161, 85, 5, 0 |
+| corner L_tt_phign4p31_lg18 (24 cells), check | 144, 181 |
+| weigh L_tt, weigh L_tt_phign4p31_lg18 | 27, 29 |
+| corner R_tt, check, power | 76, 68, 3 |
+| corner SL_tt, check, power | 62, 56, 2 |
+| corner L_ff, check, power | 66, 51, 2 |
+| corner L_ss, check, power | 72, 72, 2 |
+| signoff refin, refin_R, refin_SL, refin_processes | 77, 14, 13, 26 |
+| **whole `.ci/run`** | 1,759 |
