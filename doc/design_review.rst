@@ -205,10 +205,10 @@ The plan was reviewed once before design work by reviewers who had no part in it
    * - S4
      - With PT 0.1 and PF 1000 a trial 0.005 from a quadratic's minimum pays a penalty of at least 45 against a gain of at most 0.0025, so a test of 0.01 cannot pass at the default penalty. Each accepted trial also stays in the elite archive, so a trial beside its own member pays the penalty against that copy, and the members settle about PT apart.
      - high
-     - The 0.01 test runs EnhancedDE with PF = 0. At the default PF the best elite must lie within PT of the minimum, and the search's report gives its resolution as about PT in normalised distance.
+     - The 0.01 test runs EnhancedDE with PF = 0. At the default PF the best elite must lie within PT of the minimum, so the search resolves its optimum to about PT in normalised distance.
      - Unit tests of EnhancedDE: with PF = 0, 100 members and 100 generations it comes within 0.01 of the minimum inside the box, on an edge and in a corner (at the paper's 20 generations it reaches 0.04 to 0.08). At the paper's settings the best elite lies 0.080 from the minimum inside and 0.092 on an edge. In a corner it lies 0.158 away, past PT, and that case is a listed miss on the pending list.
    * - S8
      - A 20 % hold-out of a small data set is one or two points: with N = 6 it is one point, whose R^2 is 0/0. With s_top 2, one failed evaluation is half a phase.
      - low
-     - The hold-out is 20 % of the points and never fewer than three, drawn from the seed, and below eight points the figure is leave-one-out, each point predicted by a network trained on the others. R^2 refuses fewer than three points, unequal sizes, a value that is not finite and truth without variance, each with its reason. The failure limit needs at least two failures.
+     - The hold-out is 20 % of the points and never fewer than three, drawn from the seed, and below eight points the figure is leave-one-out, each point predicted by a network trained on the others. R^2 refuses fewer than three points, unequal sizes, a value that is not finite and truth without variance, each with its reason. The search's failure limit, which is to need at least two failures, comes with the search command, which is not built yet.
      - Unit tests of the surrogate: three points held out at 8, 10 and 14 points, four at 20, eight at 40, leave-one-out at 3 and 7, a refusal at 2; a hold-out neither trained on nor swapped with the training set (random values, a smooth quadratic, and alternating values for leave-one-out, each failing on the code changed to leak or swap); R^2 by hand on three points.
