@@ -18,6 +18,7 @@
 #include "run/output_folder.h"
 #include "run/version.h"
 #include "search/evaluate.h"
+#include "search/search.h"
 #include "weigh/weigh.h"
 
 int main(int argc, char** argv) {
@@ -99,6 +100,48 @@ int main(int argc, char** argv) {
                                "rounds of grid midpoints from interval probes; 0 keeps the shipped grid unprobed")
       ->capture_default_str()
       ->check(CLI::Range(0, 8));
+
+  refin::search::SearchOptions search;
+  CLI::App* search_command = app.add_subcommand(
+      "search", "search the technology parameters with the Orthrus paper's surrogate and EnhancedDE around refin "
+                "evaluate");
+  search_command->add_option("--design", search.design, "Verilog design weighed on the reference")->required();
+  search_command->add_option("--reference", search.reference, "L corner weighed with the design")->required();
+  search_command->add_option("--lambda", search.lambda, "lambda of the reference's weigh, a ns")->capture_default_str();
+  search_command->add_option("--weights", search.weights, "W_delay,W_power")->capture_default_str();
+  search_command->add_option("--seed", search.seed, "seed of every random stream")->capture_default_str();
+  search_command->add_option("-o,--output", search.output, "search folder to write or resume")->required();
+  search_command->add_option("--samples", search.samples, "initial Latin hypercube points, N")
+      ->capture_default_str()->check(CLI::Range(4, 10000));
+  search_command->add_option("--iterations", search.iterations, "surrogate and EnhancedDE rounds, I_max")
+      ->capture_default_str()->check(CLI::Range(0, 1000));
+  search_command->add_option("--top", search.top, "points verified a round, s_top")
+      ->capture_default_str()->check(CLI::Range(1, 1000));
+  search_command->add_option("--population", search.population, "EnhancedDE population, s_pop")
+      ->capture_default_str()->check(CLI::Range(4, 100000));
+  search_command->add_option("--generations", search.generations, "EnhancedDE generations, n_gen")
+      ->capture_default_str()->check(CLI::Range(1, 100000));
+  search_command->add_option("--mutation", search.mutation, "mutation factor, MF")
+      ->capture_default_str()->check(CLI::Range(0.0, 2.0));
+  search_command->add_option("--crossover", search.crossover, "crossover probability, CR")
+      ->capture_default_str()->check(CLI::Range(0.0, 1.0));
+  search_command->add_option("--threshold", search.threshold, "penalty threshold in normalised distance, PT")
+      ->capture_default_str()->check(CLI::Range(0.0, 3.0));
+  search_command->add_option("--penalty", search.penalty, "penalty factor, PF")
+      ->capture_default_str()->check(CLI::Range(0.0, 1e12));
+  search_command->add_option("--epochs", search.epochs, "surrogate training epochs")
+      ->capture_default_str()->check(CLI::Range(1, 1000000));
+  search_command->add_option("--learning-rate", search.learning_rate, "Adam learning rate of the surrogate")
+      ->capture_default_str()->check(CLI::PositiveNumber);
+  search_command->add_option("--refine-rounds", search.refine_rounds,
+                             "rounds of grid midpoints of every corner built; 0 keeps the shipped grid unprobed")
+      ->capture_default_str()->check(CLI::Range(0, 8));
+  search_command->add_option("--jobs", search.jobs, "worker threads shared by the evaluations (default: one a core)")
+      ->check(CLI::Range(1, 1024));
+  search_command->add_option("--phases", search.phases, "stop after this phase (1 is the Latin hypercube); run "
+                             "again to go on")->check(CLI::Range(1, 1001));
+  search_command->add_option("--history", search.history, "samples.csv of an earlier search of the same reference, "
+                             "design, lambda and weights");
 
   refin::weigh::MapOptions map;
   CLI::App* map_command = app.add_subcommand("map", "map a design onto a corner's library with Yosys");
@@ -186,6 +229,17 @@ int main(int argc, char** argv) {
       return refin::search::run_evaluate(evaluate);
     } catch (const std::exception& error) {
       std::cerr << "refin: evaluate could not run: " << error.what() << "\n";
+      return 3;
+    }
+  }
+
+  // A search that could not run exits 3, one stopped by failed evaluations 1.
+  if (search_command->parsed()) {
+    try {
+      search.binary = std::filesystem::read_symlink("/proc/self/exe").string();
+      return refin::search::run_search(search);
+    } catch (const std::exception& error) {
+      std::cerr << "refin: search could not run: " << error.what() << "\n";
       return 3;
     }
   }

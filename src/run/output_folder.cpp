@@ -470,8 +470,8 @@ void write_report(const std::string& output, const std::string& first_line, cons
 // LOCK
 // The lock file is removed when the run ends, so a run that takes it checks that the file it locked is
 // still the one at the path.
-CornerLock::CornerLock(const fs::path& folder)
-    : path_(folder.parent_path() / ("." + folder.filename().string() + ".lock")) {
+CornerLock::CornerLock(const fs::path& folder, bool shared)
+    : path_(folder.parent_path() / ("." + folder.filename().string() + ".lock")), shared_(shared) {
   fs::create_directories(folder.parent_path());
   while (true) {
     descriptor_ = ::open(path_.c_str(), O_RDWR | O_CREAT | O_NOFOLLOW | O_CLOEXEC, 0644);
@@ -480,7 +480,7 @@ CornerLock::CornerLock(const fs::path& folder)
                                "nothing was done");
     if (descriptor_ < 0)
       throw std::runtime_error("cannot open lock file " + path_.string() + ": " + std::strerror(errno));
-    if (::flock(descriptor_, LOCK_EX | LOCK_NB) != 0) {
+    if (::flock(descriptor_, (shared ? LOCK_SH : LOCK_EX) | LOCK_NB) != 0) {
       std::string holder;
       std::ifstream(path_) >> holder;
       ::close(descriptor_);
@@ -497,13 +497,14 @@ CornerLock::CornerLock(const fs::path& folder)
   std::string pid = std::to_string(::getpid()) + "\n";
   if (::ftruncate(descriptor_, 0) != 0 || ::write(descriptor_, pid.data(), pid.size()) != static_cast<ssize_t>(pid.size()))
     throw std::runtime_error("cannot write lock file " + path_.string() + ": " + std::strerror(errno));
-  remove_on_interrupt(path_);
+  if (!shared_) remove_on_interrupt(path_);
 }
 
+// A shared holder removes the file only when it is the last one, which it learns by taking the lock alone.
 CornerLock::~CornerLock() {
   if (descriptor_ < 0) return;
-  keep_on_interrupt(path_);
-  ::unlink(path_.c_str());
+  if (!shared_) keep_on_interrupt(path_);
+  if (!shared_ || ::flock(descriptor_, LOCK_EX | LOCK_NB) == 0) ::unlink(path_.c_str());
   ::close(descriptor_);
 }
 

@@ -58,10 +58,12 @@ void require_report_output(const std::string& output, const std::string& first_l
 // Writes the first line and the text beside the output and renames it into place.
 void write_report(const std::string& output, const std::string& first_line, const std::string& text);
 
-// One refin run at a time on a corner folder (corner, check, weigh), by a lock file beside it.
+// One refin run at a time on a corner folder (corner, check, weigh), by a lock file beside it. A shared lock is
+// for runs that only read the corner, such as the reference of weigh --fixed, so that several evaluations can
+// read one reference at once while a run that writes it is still kept out.
 class CornerLock {
  public:
-  explicit CornerLock(const std::filesystem::path& folder);
+  explicit CornerLock(const std::filesystem::path& folder, bool shared = false);
   ~CornerLock();
   CornerLock(const CornerLock&) = delete;
   CornerLock& operator=(const CornerLock&) = delete;
@@ -69,6 +71,7 @@ class CornerLock {
  private:
   std::filesystem::path path_;
   int descriptor_ = -1;
+  bool shared_ = false;
 };
 
 // "<name>.partial.<pid>" beside the target

@@ -410,7 +410,7 @@ int run_fixed(const WeighOptions& options, Objective* scored) {
   bool self = fs::equivalent(reference, corner);
   run::CornerLock lock(corner);
   std::optional<run::CornerLock> reference_lock;
-  if (!self) reference_lock.emplace(reference);
+  if (!self) reference_lock.emplace(reference, true);
   nlohmann::json manifest = read_manifest(corner);
   nlohmann::json reference_manifest = self ? manifest : read_manifest(reference);
   fs::path liberty = library_of(corner, manifest);
@@ -518,7 +518,7 @@ std::string reference_name(const std::string& flavour, const std::string& proces
 
 std::vector<std::string> fixed_cells(const std::string& corner) {
   fs::path folder = corner_folder(corner);
-  run::CornerLock lock(folder);
+  run::CornerLock lock(folder, true);
   std::vector<std::string> cells;
   for (const auto& [cell, weight] : read_fixed(folder, read_manifest(folder)).cells) cells.push_back(cell);
   return cells;
