@@ -173,7 +173,7 @@ Candidate candidate_of(const Point& point, const std::string& flavour, const std
   }
   corner::Corner parsed = corner::parse_corner(flavour, process, candidate.set);
   candidate.corner = parsed.name;
-  candidate.physical["lct_nm"] = parsed.values.at("lct_nm");
+  candidate.physical["lct_nm"] = read_double(decimal(parsed.values.at("lct_nm"), 2), "lct_nm");
   return candidate;
 }
 
@@ -528,7 +528,7 @@ bool run_iteration(Context& context, int iteration) {
       truth.push_back(*row.y);
       predicted.push_back(*row.predicted);
     }
-  double verified = truth.size() >= 2 ? r_squared(truth, predicted) : std::nan("");
+  double verified = truth.size() >= 3 ? r_squared(truth, predicted) : std::nan("");
   context.surrogate_rows.push_back(std::to_string(iteration) + "," + std::to_string(data.size()) + "," +
                                    r2_text(quality.training) + "," + r2_text(quality.holdout) + "," +
                                    std::to_string(quality.holdout_points) + "," +
@@ -636,8 +636,9 @@ void write_report(const Context& context, const BestOutcome* best, double second
     std::string paper = paper_value(name);
     out << "| " << name << " | " << value << " | " << (paper.empty() ? "-" : paper) << " |\n";
   }
-  out << "\nThe network's L2 weight and batch size are not given in the paper, and ours are those of the surrogate "
-         "code. The paper gives no count of initial samples either, so 40 is ours.\n\n"
+  SurrogateSettings network;
+  out << "\nThe paper gives no L2 weight, batch size or count of initial samples, so ours are an L2 weight of "
+      << shortest(network.l2) << ", batches of " << network.batch_size << " points and 40 samples.\n\n"
       << "The search runs over phig_n, phig_p, hfin_nm, tfin_nm and lg_nm. lext_nm stays at 5 nm and lct_nm is "
          "derived from the contacted poly pitch rule, because refin has no layout extraction and lext moves no "
          "simulated device. Searched, it would be a flat axis of the surrogate, and one corner could be evaluated "
@@ -668,7 +669,8 @@ void write_report(const Context& context, const BestOutcome* best, double second
         << "| y | " << decimal(*sample.y, 6) << " | " << decimal(context.state["reference_y"].get<double>(), 6) << " |\n"
         << "| Delay(C) | " << decimal(*sample.delay, 6) << " | 1.000000 |\n"
         << "| Power(C) | " << decimal(*sample.power, 6) << " | 1.000000 |\n";
-    for (const auto& [name, value] : sample.candidate.physical) out << "| " << name << " | " << shortest(value) << " | |\n";
+    for (const char* name : {"phig_n", "phig_p", "hfin_nm", "tfin_nm", "lg_nm", "lct_nm"})
+      out << "| " << name << " | " << shortest(sample.candidate.physical.at(name)) << " | |\n";
     out << "\nThe corner is rebuilt with the reference's whole cell list in `best/`, and `refin check` passed on it. "
         << "`refin weigh --fixed --paths 10` on it "
         << (best->weigh_status == 0 ? "passed" : "exited " + std::to_string(best->weigh_status) + ": " + best->weigh_error)
@@ -884,7 +886,11 @@ int run_search(const SearchOptions& options) {
   }
   std::cout << "best " << best.best->candidate.corner << "\ny " << shortest(*best.best->y) << "\ndelay "
             << shortest(*best.best->delay) << "\npower " << shortest(*best.best->power) << "\n";
-  return best.weigh_status == 0 ? 0 : 1;
+  // A path replay that ran and missed its bound is a figure of the best corner, given in the report; one that
+  // could not run stops the search as any other tool that cannot run.
+  if (best.weigh_status == 1)
+    std::cerr << "refin search: the best corner's timed paths miss their bound: " << best.weigh_error << "\n";
+  return best.weigh_status == 0 || best.weigh_status == 1 ? 0 : 3;
 }
 
 }  // namespace refin::search
