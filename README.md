@@ -192,6 +192,57 @@ It writes `evaluation.json` into the corner folder:
 
 A cell that fails or is left out fails the evaluation: the reason goes to `evaluation.json` and stderr, no y is printed or written, and evaluate exits 2. When no cell passes, no corner folder is written, so the reason goes to stderr alone. A weigh that cannot run after the corner was built is recorded as `error` with its reason and exits 3, as does a refused input.
 
+## Searching for a corner
+
+```
+build/refin search --design tests/cases/mac4.v --reference lib/L_tt --lambda 10 --weights 0.5,0.5 --seed 1 -o search/
+```
+
+runs the technology loop of the Orthrus paper (section III-D, Algorithm 2): a Latin hypercube of `refin evaluate` runs, then for each iteration a surrogate network trained on every evaluated point, an EnhancedDE run on the surrogate, and the true evaluation of the best points it proposes. The result is the evaluated point with the lowest true y, rebuilt in `search/best/` with the reference's whole cell list and checked.
+
+The reference must be an L corner that holds a weigh of the design at the same lambda (`weigh/fixed.json`), so that every candidate is scored by one function. When it holds none, or one of another design or lambda, the search is refused with the `refin weigh` command to run. We chose not to run that weigh from the search, because the reference is not the search's output folder. `weigh/fixed.json` holds no W_delay and W_power, since these enter only y, and the search passes `--weights` to every evaluation.
+
+The space holds phig_n, phig_p, hfin_nm, tfin_nm and lg_nm, each normalised to 0 to 1 over its range in the paper's Table I. lext_nm stays at 5 and lct_nm is derived from the contacted poly pitch rule, because lext moves no simulated device and would be a flat axis of the surrogate. A point is rounded before it is evaluated, to 0.1 mV of phig, 0.1 nm of hfin and 0.01 nm of tfin and lg, and two points that round to the same corner name are one evaluation. R and SL references are refused, because the paper's phig ranges lie 55 to 70 mV from their cards.
+
+| option | default | paper |
+|---|--:|--:|
+| `--samples` (N) | 40 | not given |
+| `--iterations` (I_max) | 2 | 2 |
+| `--top` (s_top) | 5 | 5 |
+| `--population` (s_pop) | 100 | 100 |
+| `--generations` (n_gen) | 20 | 20 |
+| `--mutation` (MF), `--crossover` (CR) | 0.8, 0.9 | 0.8, 0.9 |
+| `--threshold` (PT), `--penalty` (PF) | 0.1, 1000 | 0.1, 1000 |
+| `--epochs`, `--learning-rate` | 1500, 0.02 | 1500, 0.02 |
+| `--refine-rounds` | 2 | |
+| `--jobs` | one a core | |
+
+Each evaluation is a child `refin evaluate --reference REF --set ... -o search/corners/<corner> --refine-rounds R --jobs J`. Half as many run at once as `--jobs` gives, each with two workers, and the command lines of each phase are written to `search/jobs/phase<N>.txt` first, so that another launcher can run the same lines. Evaluations read the reference under a shared lock, so any number can run beside each other while a run that writes the reference is refused. The search folder holds:
+
+| file | contents |
+|---|---|
+| `samples.csv` | one row an evaluation: phase, corner, the normalised and physical parameters, y, Delay(C), Power(C), the surrogate's prediction (verified points only), status, reason and seconds |
+| `surrogate.csv` | one row an iteration: training points and R^2, hold-out R^2 with its count and kind (leave-one-out below eight points), and R^2 on the verified points (at least three) |
+| `state.json` | the settings, the reference's and design's digests, the history file, the last phase finished and the best corner |
+| `report.md` | the settings beside the paper's, the resolution of about PT, the surrogate figures led by the verified points, the best point against the reference, every failed evaluation with its reason, counts and seconds |
+| `corners/`, `logs/`, `jobs/` | one corner folder and one log an evaluation, and the command lines of each phase |
+| `best/` | the best corner with the reference's cell list, its `check/` and its `weigh/` (`--fixed` against the reference, `--paths 10`) |
+
+A failed evaluation (exit 2 or 3, or no readable `evaluation.json`) is recorded with its reason, gets no y and stays out of training. The search stops with status 1 when more than a quarter of a phase's evaluations fail and at least two do. A best corner that misses its check is named in the report with the check's error, and the next best is built in its place. A best corner whose ten worst paths miss 10 % in ngspice is reported with its worst error and does not stop the search, because the y it is chosen by comes from the evaluation. A search that cannot run exits 3.
+
+`-o` takes a folder that does not exist or an earlier search's folder, and a lock beside it (`.search.lock`) keeps a second search out. Run again on the same folder, the search reads `samples.csv` and `state.json`, refuses other settings, reference or design by name, and takes up the first phase not finished, reusing every evaluation that passed in `corners/`. Each phase draws from its own random stream, so a search stopped after phase 1 and run again ends with the same `samples.csv` as one that ran through, apart from the seconds. `--phases N` stops after phase N (1 is the hypercube), for a user who wants to look at the initial samples first. `--history FILE` adds the passed points of an earlier search's `samples.csv` to the training set and to the distance penalty, and is refused, naming the field, when its `state.json` names another reference, design, lambda or weights. The result is taken from this search's own evaluations.
+
+`tests/search` runs a three-cell search of `tests/cases/adder4.v` (N = 6, one iteration, s_top 2, s_pop 20, n_gen 5, `--refine-rounds 0`) and checks its files, its best corner's three cells and check, a second run that changes nothing, the refusals of another seed, another history and a user's folder, and a search stopped after phase 1 whose `samples.csv` then equals the first one's. `tests/run` runs it after the corners.
+
+A worked example on mac4 against the 24-cell L TT reference (Results, section A search of mac4):
+
+```
+build/refin corner --cells tests/cases/paper_cells.txt --jobs 4 -o lib/L_tt
+build/refin weigh --design tests/cases/mac4.v --lib lib/L_tt --lambda 10 --jobs 4
+build/refin search --design tests/cases/mac4.v --reference lib/L_tt --samples 10 --iterations 1 --top 3 \
+  --refine-rounds 0 --jobs 4 -o search/
+```
+
 ## Installing
 
 `cmake --install build --prefix DIR` places the binary in `DIR/bin/refin` and the templates in `DIR/share/refin/templates`. `cpack -G DEB --config build/CPackConfig.cmake` writes the Debian package `refin_1.0.0_amd64.deb`, which installs under `/usr`. Its Depends are taken by dpkg-shlibdeps from the libraries that refin links (KLU, which brings its SuiteSparse parts, zlib and the C++ runtime). It recommends Debian's ngspice, yosys and opensta, the tools that refin calls. The machine's own ngspice 45, yosys and OpenSTA serve as well when they are on PATH.
@@ -271,5 +322,5 @@ Each folder of `src/` includes only the folders above it in this table, and a un
 | `corner` | parameters, cell lists and the corner run |
 | `check` | ngspice decks and comparison, drop, kit comparisons, refin arc |
 | `weigh` | Yosys and OpenSTA runs, contributions and objective, timed paths |
-| `search` | evaluations |
+| `search` | evaluations, the search space, EnhancedDE, the surrogate and the search |
 | `cli` | the command line: the options of each command |
