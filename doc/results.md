@@ -171,6 +171,37 @@ The ten worst paths of each corner were replayed in ngspice. All are 12 stages l
 
 The corner run takes nearly all of the time, and the weigh about 0.2 s. The two libraries are byte-equal, so the two runs give the same y to every digit (design review, row S1).
 
+## A search of mac4
+
+We ran `refin search` on mac4 against the 24-cell L TT reference with small settings, on cores 2 to 5 while other work held cores 6 and 7:
+
+```
+taskset -c 2-5 build/refin search --design tests/cases/mac4.v --reference L_tt --samples 10 --iterations 1 --top 3 \
+  --refine-rounds 0 --jobs 4 -o mac4_search
+```
+
+The reference was built by `refin corner --cells tests/cases/paper_cells.txt --jobs 4` (101 s) and weighed with `refin weigh --design tests/cases/mac4.v --lambda 10`. The search ran from a build of commit 2a8fc69, and all 13 evaluations record it. The binary was rebuilt at commit fdbfc27 during the run, which changes nothing under `src/`, and the best corner, its check and its weigh record that commit. Every other setting is the paper's (population 100, 20 generations, MF 0.8, CR 0.9, PT 0.1, PF 1000, 1,500 epochs at 0.02).
+
+| figure | value |
+|---|--:|
+| evaluations | 13 (10 hypercube, 3 verified), none failed |
+| evaluation seconds, summed | 599.8 (41.6 to 56.5 each, two at once on two workers) |
+| wall time, best corner included | 461.8 s (1,581 s of user time) |
+| surrogate R^2, verified points | -3.85 on 3 points |
+| surrogate R^2, training | 0.9989 on 10 points |
+| surrogate R^2, hold-out | 0.9094 on 3 points |
+| best corner | `L_tt_phign4p3021_phigp4p8731_hfin34p5_tfin7p14_lg17p01` (phase 2) |
+| parameters | phig_n 4.3021 V, phig_p 4.8731 V, hfin 34.5 nm, tfin 7.14 nm, lg 17.01 nm, lct 26.99 nm |
+| y | 0.938159 (reference 1) |
+| Delay(C) | 0.859082 |
+| Power(C) | 1.017237 |
+
+The best hypercube point scored 0.949992, and all three verified points scored between 0.938159 and 0.939389. The surrogate predicted them within 0.0017, but their true y spread over only 0.0012, so their R^2 is negative. With three points that close, this figure says little either way. The best corner was rebuilt with all 24 cells and passed `refin check`. Its ten worst paths of mac4 read at most 5.22 % slower in OpenSTA than in ngspice, against the bound of 10 %.
+
+The paper's search ran with its own initial samples on its own library, so its figures are not compared here.
+
+`tests/search`, the CI search on three cells (N = 6, one iteration, s_top 2, s_pop 20, n_gen 5, `--refine-rounds 0`) with its refusals and its search stopped after phase 1 and resumed, took 114 s on two cores (`taskset -c 6-7`, commit fdbfc27). Its reference misses the 10 % bound on the timed paths of adder4 by itself: `refin weigh --fixed --paths 10` on a copy of it read its ten worst paths (8 to 12 stages of INVx8, BUFx2 and NAND2x1, with the shipped grid unrefined) 11.82 to 17.36 % slower in OpenSTA than in ngspice. We have not split that error between its causes. The search therefore reports its best corner's replay and does not require it to pass.
+
 ## CI time
 
 Two cores, `taskset -c 0,1`, an empty HOME, commit 1b57fcb:
