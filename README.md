@@ -234,7 +234,7 @@ A failed evaluation (exit 2 or 3, or no readable `evaluation.json`) is recorded 
 
 `tests/search` runs a three-cell search of `tests/cases/adder4.v` (N = 6, one iteration, s_top 2, s_pop 20, n_gen 5, `--refine-rounds 0`) and checks its files, its best corner's three cells and check, a second run that changes nothing, the refusals of another seed, another history and a user's folder, and a search stopped after phase 1 whose `samples.csv` then equals the first one's. `tests/run` runs it after the corners.
 
-A worked example on mac4 against the 24-cell L TT reference (Results, section "A search of mac4"):
+A worked example on mac4 against the 24-cell L TT reference (Results, section A search of mac4):
 
 ```
 build/refin corner --cells tests/cases/paper_cells.txt --jobs 4 -o lib/L_tt
