@@ -528,7 +528,12 @@ bool run_iteration(Context& context, int iteration) {
       truth.push_back(*row.y);
       predicted.push_back(*row.predicted);
     }
-  double verified = truth.size() >= 3 ? r_squared(truth, predicted) : std::nan("");
+  // R^2 needs three points and some spread of y; without them the figure is left empty.
+  double verified = std::nan("");
+  try {
+    if (truth.size() >= 3) verified = r_squared(truth, predicted);
+  } catch (const std::invalid_argument&) {
+  }
   context.surrogate_rows.push_back(std::to_string(iteration) + "," + std::to_string(data.size()) + "," +
                                    r2_text(quality.training) + "," + r2_text(quality.holdout) + "," +
                                    std::to_string(quality.holdout_points) + "," +
