@@ -577,13 +577,14 @@ BestOutcome build_best(Context& context) {
   write_text(cells, list);
 
   std::string jobs = std::to_string(std::max(1, context.options.jobs));
+  // The best corner is the search's product, so it gets refin corner's own grid refinement whatever the
+  // evaluations ran with.
   fs::path best = context.folder / "best";
   for (const Sample* sample : ranked) {
     std::string name = sample->candidate.corner;
     int built = run_child(context,
                           {"corner", "--flavour", context.flavour, "--process", context.process, "--set",
-                           sample->candidate.set, "--cells", cells.string(), "-o", best.string(), "--refine-rounds",
-                           std::to_string(context.options.refine_rounds), "--jobs", jobs},
+                           sample->candidate.set, "--cells", cells.string(), "-o", best.string(), "--jobs", jobs},
                           "best_corner.log");
     if (built != 0) {
       outcome.missed.emplace_back(name, "refin corner exited " + std::to_string(built) + ": " +
@@ -676,10 +677,16 @@ void write_report(const Context& context, const BestOutcome* best, double second
         << "| Power(C) | " << decimal(*sample.power, 6) << " | 1.000000 |\n";
     for (const char* name : {"phig_n", "phig_p", "hfin_nm", "tfin_nm", "lg_nm", "lct_nm"})
       out << "| " << name << " | " << shortest(sample.candidate.physical.at(name)) << " | |\n";
-    out << "\nThe corner is rebuilt with the reference's whole cell list in `best/`, and `refin check` passed on it. "
+    out << "\nThe corner is rebuilt in `best/` with the reference's whole cell list and refin corner's default grid "
+           "refinement, and `refin check` passed on it. "
         << "`refin weigh --fixed --paths 10` on it "
         << (best->weigh_status == 0 ? "passed" : "exited " + std::to_string(best->weigh_status) + ": " + best->weigh_error)
         << ". The y above is the evaluation's.\n";
+    if (best->weigh_status == 1)
+      out << "\nThe best corner's worst replayed path misses the bound of 10 % (`best/weigh/report.md`). This is a "
+             "figure of the best corner, not a stop of the search: the bound is held in CI on mac4 over the CI corners, "
+             "and on a netlist of only NAND and inverter cells the lumped pin capacitance of the NLDM format reads "
+             "12 to 18 % slow (design review P1).\n";
   } else if (best) {
     out << "No evaluated corner passed its check in `best/`.\n";
   } else {
@@ -891,7 +898,9 @@ int run_search(const SearchOptions& options) {
   }
   std::cout << "best " << best.best->candidate.corner << "\ny " << shortest(*best.best->y) << "\ndelay "
             << shortest(*best.best->delay) << "\npower " << shortest(*best.best->power) << "\n";
-  // A path replay that ran and missed its bound is a figure of the best corner, given in the report; one that
+  // A path replay that ran and missed its bound is a figure of the best corner, given in the report and here, and
+  // the search still ends 0. The bound itself is held in CI on mac4 over the CI corners; on a netlist of only NAND
+  // and inverter cells the format's lumped pin capacitance reads 12 to 18 % slow (design review P1). A replay that
   // could not run stops the search as any other tool that cannot run.
   if (best.weigh_status == 1)
     std::cerr << "refin search: the best corner's timed paths miss their bound: " << best.weigh_error << "\n";

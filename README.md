@@ -198,7 +198,7 @@ A cell that fails or is left out fails the evaluation: the reason goes to `evalu
 build/refin search --design tests/cases/mac4.v --reference lib/L_tt --lambda 10 --weights 0.5,0.5 --seed 1 -o search/
 ```
 
-runs the technology loop of the Orthrus paper (section III-D, Algorithm 2): a Latin hypercube of `refin evaluate` runs, then for each iteration a surrogate network trained on every evaluated point, an EnhancedDE run on the surrogate, and the true evaluation of the best points it proposes. The result is the evaluated point with the lowest true y, rebuilt in `search/best/` with the reference's whole cell list and checked.
+runs the technology loop of the Orthrus paper (section III-D, Algorithm 2): a Latin hypercube of `refin evaluate` runs, then for each iteration a surrogate network trained on every evaluated point, an EnhancedDE run on the surrogate, and the true evaluation of the best points it proposes. The result is the evaluated point with the lowest true y, rebuilt in `search/best/` with the reference's whole cell list and refin corner's default grid refinement, whatever `--refine-rounds` the evaluations took, and checked.
 
 The reference must be an L corner that holds a weigh of the design at the same lambda (`weigh/fixed.json`), so that every candidate is scored by one function. When it holds none, or one of another design or lambda, the search is refused with the `refin weigh` command to run. We chose not to run that weigh from the search, because the reference is not the search's output folder. `weigh/fixed.json` holds no W_delay and W_power, since these enter only y, and the search passes `--weights` to every evaluation.
 
@@ -228,7 +228,7 @@ Each evaluation is a child `refin evaluate --reference REF --set ... -o search/c
 | `corners/`, `logs/`, `jobs/` | one corner folder and one log an evaluation, and the command lines of each phase |
 | `best/` | the best corner with the reference's cell list, its `check/` and its `weigh/` (`--fixed` against the reference, `--paths 10`) |
 
-A failed evaluation (exit 2 or 3, or no readable `evaluation.json`) is recorded with its reason, gets no y and stays out of training. The search stops with status 1 when more than a quarter of a phase's evaluations fail and at least two do. A best corner that misses its check is named in the report with the check's error, and the next best is built in its place. A best corner whose ten worst paths miss 10 % in ngspice is reported with its worst error and does not stop the search, because the y it is chosen by comes from the evaluation. A search that cannot run exits 3.
+A failed evaluation (exit 2 or 3, or no readable `evaluation.json`) is recorded with its reason, gets no y and stays out of training. The search stops with status 1 when more than a quarter of a phase's evaluations fail and at least two do. A best corner that misses its check is named in the report with the check's error, and the next best is built in its place. A best corner whose ten worst paths miss 10 % in ngspice is reported with its worst error and does not stop the search, because the y it is chosen by comes from the evaluation. The bound is held in CI on mac4 over the CI corners. A design mapped onto NAND and inverter cells alone misses it in the NLDM format itself: adder4 on INVx8, BUFx2 and NAND2x1 reads its ten worst paths 11.8 to 17.4 % slow in OpenSTA, on INVx1, BUFx2 and NAND2x1 15.7 to 18.2 %, and on the 24 cells 2.5 % at worst, because each gate's Miller charge arrives after its driver's 50 % crossing while OpenSTA counts the whole pin capacitance (design review P1). The CI search's best corner is such a case. A search that cannot run exits 3.
 
 `-o` takes a folder that does not exist or an earlier search's folder, and a lock beside it (`.search.lock`) keeps a second search out. Run again on the same folder, the search reads `samples.csv` and `state.json`, refuses other settings, reference or design by name, and takes up the first phase not finished, reusing every evaluation that passed in `corners/`. Each phase draws from its own random stream, so a search stopped after phase 1 and run again ends with the same `samples.csv` as one that ran through, apart from the seconds. `--phases N` stops after phase N (1 is the hypercube), for a user who wants to look at the initial samples first. `--history FILE` adds the passed points of an earlier search's `samples.csv` to the training set and to the distance penalty, and is refused, naming the field, when its `state.json` names another reference, design, lambda or weights. The result is taken from this search's own evaluations.
 

@@ -212,7 +212,9 @@ The best hypercube point scored 0.949992, and all three verified points scored b
 
 The paper's search ran with its own initial samples on its own library, so its figures are not compared here.
 
-`tests/search`, the CI search on three cells (N = 6, one iteration, s_top 2, s_pop 20, n_gen 5, `--refine-rounds 0`) with its refusals and its search stopped after phase 1 and resumed, took 114 s on two cores (`taskset -c 6-7`, commit fdbfc27). Its reference misses the 10 % bound on the timed paths of adder4 by itself: `refin weigh --fixed --paths 10` on a copy of it read its ten worst paths (8 to 12 stages of INVx8, BUFx2 and NAND2x1, with the shipped grid unrefined) 11.82 to 17.36 % slower in OpenSTA than in ngspice. We have not split that error between its causes. The search therefore reports its best corner's replay and does not require it to pass.
+The best corner of this run was rebuilt with the evaluations' `--refine-rounds 0`. Since commit 6b933af the best corner is rebuilt with refin corner's default refinement whatever the evaluations took.
+
+`tests/search`, the CI search on three cells (N = 6, one iteration, s_top 2, s_pop 20, n_gen 5, `--refine-rounds 0`) with its refusals and its search stopped after phase 1 and resumed, took 140 s on two cores (`taskset -c 2,3`) with the best corner rebuilt at the default refinement. The whole-path replay of its best corner misses the 10 % bound, as adder4 on NAND and inverter cells alone does in the NLDM format at any refinement (design review P1), so the search reports that figure and does not stop on it.
 
 ## CI time
 
