@@ -210,5 +210,25 @@ The plan was reviewed once before design work by reviewers who had no part in it
    * - S8
      - A 20 % hold-out of a small data set is one or two points: with N = 6 it is one point, whose R^2 is 0/0. With s_top 2, one failed evaluation is half a phase.
      - low
-     - The hold-out is 20 % of the points and never fewer than three, drawn from the seed, and below eight points the figure is leave-one-out, each point predicted by a network trained on the others. R^2 refuses fewer than three points, unequal sizes, a value that is not finite and truth without variance, each with its reason. The search's failure limit, which is to need at least two failures, comes with the search command, which is not built yet.
-     - Unit tests of the surrogate: three points held out at 8, 10 and 14 points, four at 20, eight at 40, leave-one-out at 3 and 7, a refusal at 2; a hold-out neither trained on nor swapped with the training set (random values, a smooth quadratic, and alternating values for leave-one-out, each failing on the code changed to leak or swap); R^2 by hand on three points.
+     - The hold-out is 20 % of the points and never fewer than three, drawn from the seed, and below eight points the figure is leave-one-out, each point predicted by a network trained on the others. R^2 refuses fewer than three points, unequal sizes, a value that is not finite and truth without variance, each with its reason. The search stops on failures only when more than a quarter of a phase and at least two evaluations fail.
+     - Unit tests of the surrogate: three points held out at 8, 10 and 14 points, four at 20, eight at 40, leave-one-out at 3 and 7, a refusal at 2; a hold-out neither trained on nor swapped with the training set (random values, a smooth quadratic, and alternating values for leave-one-out, each failing on the code changed to leak or swap); R^2 by hand on three points. A unit test of the search's failure rule (one failure of two goes on, two of seven stop, two of eight go on).
+   * - S2
+     - CI on two cores had about 11 minutes free at 2,897 s, and a search with the paper's settings, its best corner's rebuild and check, and a second launcher would not fit beside the new packages and the mlpack build.
+     - high
+     - CI runs one small search on the local launcher: adder4 on three cells with ``--refine-rounds 0``, N = 6, one iteration, s_top 2, s_pop 20 and n_gen 5, whose best corner is rebuilt, checked and weighed. The paper's settings run on mac4 outside CI. CI's stage table gives the mlpack build and the search apart.
+     - ``tests/search``, a stage of ``tests/run``: 140 s on two cores. CI on two cores took 1,759 s at commit 0afc47e, before the search.
+   * - S3
+     - lext and lct change only the corner's name, so searched they would be flat axes: a trial along lext passes the penalty yet runs the same devices under another name, and one optimum could fill the archive at several lext values.
+     - high
+     - The space holds phig_n, phig_p, hfin_nm, tfin_nm and lg_nm, with lext at 5 and lct derived. A point is rounded as the corner name rounds it before it is evaluated, and two points that round to one corner are one evaluation. The report says why lext is not searched.
+     - Unit tests of the rounding (idempotent, two points within one step are one corner) and of the hypercube's corners as distinct evaluations; ``tests/search`` checks that no corner is evaluated twice.
+   * - S5
+     - The R cards' phig is 4.372 and 4.8108 V and the SL cards' 4.2466 and 4.9278 V, 55 to 70 mV from the paper's ranges, so every candidate of an R or SL search would be an L-like device and y would never come near the reference.
+     - high
+     - ``refin search`` takes flavour L only and refuses an R or SL reference with that reason.
+     - ``tests/search`` refuses an R and an SL copy of the reference with the reason.
+   * - S7
+     - A search stopped after its 40 initial evaluations and run again would run both iterations afresh, 55 evaluations and another result.
+     - medium
+     - ``state.json`` holds the last phase finished, each phase draws from a random stream of its own (the seed and the phase), and the passed evaluations in ``corners/`` are taken again.
+     - ``tests/search`` stops a search with ``--phases 1``, runs it again, and compares ``samples.csv`` without its seconds and ``surrogate.csv`` with the search that ran through. A unit test reads a made-up ``samples.csv`` back and refuses garbled ones.

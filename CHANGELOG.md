@@ -6,7 +6,8 @@
 - `refin evaluate --reference REF --set ... -o DIR` builds a corner on the cells of REF's mapped netlist and scores it so, into `DIR/evaluation.json`: one true evaluation of the Orthrus paper's search (section III-D).
 - A corner does not depend on `--jobs`: every input state's operating point is solved once in a fixed order and every transient runs on a fresh bench (design review S1).
 - The sources follow the plan's layout (`src/run`, `src/corner`, `src/search`), and `src/cli` holds only the command line.
-- The parts of the coming search, each with its unit tests: the Latin hypercube and EnhancedDE with its elite archive and distance penalty (the Orthrus paper, section III-D, Algorithm 2), and the surrogate network on mlpack (two sigmoid layers of 16 and 8 units, Adam at 0.02, 1,500 epochs) with its hold-out and leave-one-out figures. `refin search` itself is not built yet.
+- The parts of the coming search, each with its unit tests: the Latin hypercube and EnhancedDE with its elite archive and distance penalty (the Orthrus paper, section III-D, Algorithm 2), and the surrogate network on mlpack (two sigmoid layers of 16 and 8 units, Adam at 0.02, 1,500 epochs) with its hold-out and leave-one-out figures.
+- `refin search` wraps those parts around `refin evaluate` on the local launcher: phases, resumption, history, the failure rule and the best corner, rebuilt, checked and weighed with its paths replayed.
 
 ## 1.0.0
 

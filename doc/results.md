@@ -212,7 +212,7 @@ The best hypercube point scored 0.949992, and all three verified points scored b
 
 The paper's search ran with its own initial samples on its own library, so its figures are not compared here.
 
-The best corner of this run was rebuilt with the evaluations' `--refine-rounds 0`. Since commit 6b933af the best corner is rebuilt with refin corner's default refinement whatever the evaluations took.
+The best corner of this run was rebuilt with the evaluations' `--refine-rounds 0`. Since commit 6c3274d the best corner is rebuilt with refin corner's default refinement whatever the evaluations took.
 
 `tests/search`, the CI search on three cells (N = 6, one iteration, s_top 2, s_pop 20, n_gen 5, `--refine-rounds 0`) with its refusals and its search stopped after phase 1 and resumed, took 140 s on two cores (`taskset -c 2,3`) with the best corner rebuilt at the default refinement. The whole-path replay of its best corner misses the 10 % bound, as adder4 on NAND and inverter cells alone does in the NLDM format at any refinement (design review P1), so the search reports that figure and does not stop on it.
 
