@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases came later from reading the plan against the specification. Rows P1, P2, H1, N1, K1 and O1 came from runs of the built parts, rows B1, W6, F1, C1, D1 and K2 from a reading of the built code, each shown by a run, rows I1, E1, L1 and X1 from 135 bad or unusual inputs tried on the built commands, and rows S1 and S6 from the review of the plan's search sections, which the shared design review document keeps in full. Each finding below was worked through a concrete case; the last column names the test or run that covers it.
+The plan was reviewed once before design work by reviewers who had no part in it, and a second set of cases (rows A1 and A2) came later from reading the plan against the specification. Rows P1, P2, H1, N1, K1 and O1 came from runs of the built parts, rows B1, W6, F1, C1, D1 and K2 from a reading of the built code, each shown by a run, rows I1, E1, L1 and X1 from 135 bad or unusual inputs tried on the built commands, and rows S1 to S8 from the review of the plan's search sections, which the shared design review document keeps in full. Each finding below was worked through a concrete case; the last column names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -77,12 +77,12 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - medium
      - Leakage is its own class with an 80 % bound against the kit, and is held to ngspice by signoff's leakage items.
      - Signoff's leakage items run on every CI library, and the kit comparison lists the ratio of every state with the class median against its 80 % bound.
-   * - S1
+   * - A1
      - One XOR2x2 transient at its Newton limit either blocks the whole library or leaves the cell out, depending on the section, and a miss found later by check or signoff stays in the library.
      - medium
      - refin corner writes the library with the passing cells, names the rest in the report and ``corner.json``, and exits with status 2. The folder is still renamed into place only when the run ends. refin check writes the library again without the cells that miss a gated class, and refin drop does the same for a miss that signoff finds, each keeping the unchecked library beside it and bringing in a checked stand-in for BUFx2 or NAND2x1.
      - Unit test in which NAND2x1 has no shipped cell: BUFx2 is written, NAND2x1 is named in the report and the exit status is 2. Library tests: a NAND2x1 delay moved by 20 % is dropped by refin check with its error while the other cells stay, NAND2xp5 stands in, the library reads clean in OpenSTA, the four-bit adder maps, and a second check passes; refin drop takes two cells out with their reason; a corner that loses every cell keeps no library; unit tests of the worst miss of each cell in both orders and just past each bound.
-   * - S2
+   * - A2
      - The kit median for delay and slew has no figure for extracted netlists, so a configuration copied from the plan allows 25 % where the specification sets 10 %.
      - medium
      - Our corner netlists keep the kit's parasitics, so ``signoff/refin.toml`` tightens the kit median to 10 %, and every later configuration does the same.
