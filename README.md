@@ -232,7 +232,7 @@ A failed evaluation (exit 2 or 3, or no readable `evaluation.json`) is recorded 
 
 `-o` takes a folder that does not exist or an earlier search's folder, and a lock beside it (`.search.lock`) keeps a second search out. Run again on the same folder, the search reads `samples.csv` and `state.json`, refuses other settings, reference or design by name, and takes up the first phase not finished, reusing every evaluation that passed in `corners/`. Each phase draws from its own random stream, so a search stopped after phase 1 and run again ends with the same `samples.csv` as one that ran through, apart from the seconds. `--phases N` stops after phase N (1 is the hypercube), for a user who wants to look at the initial samples first. `--history FILE` adds the passed points of an earlier search's `samples.csv` to the training set and to the distance penalty, and is refused, naming the field, when its `state.json` names another reference, design, lambda or weights. The result is taken from this search's own evaluations.
 
-`tests/search` runs a three-cell search of `tests/cases/adder4.v` (N = 6, one iteration, s_top 2, s_pop 20, n_gen 5, `--refine-rounds 0`) and checks its files, its best corner's three cells and check, a second run that changes nothing, the refusals of another seed, another history and a user's folder, and a search stopped after phase 1 whose `samples.csv` then equals the first one's. `tests/run` runs it after the corners.
+`tests/search` runs a three-cell search of `tests/cases/adder4.v` (N = 6, one iteration, s_top 2, s_pop 20, n_gen 5, `--refine-rounds 0`) and checks its files, its best corner's three cells and check, a second run that changes nothing, the refusals of another seed, another history and a user's folder, and a search stopped after phase 1 whose `samples.csv` then equals the first one's. `tests/run` runs it after the weighs of the two L TT corners.
 
 A worked example on mac4 against the 24-cell L TT reference (Results, section A search of mac4):
 

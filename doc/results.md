@@ -4,7 +4,7 @@ The figures come from these runs on this machine (an 8-core 2.0 GHz Xeon). Each 
 
 - **CI**: `.ci/run` on a clean clone of commit 96b0dc8, the release commit of 1.0.0, with an empty HOME, on all eight cores. The clone sat beside the shared folder, so signoff compared the lock. It passed.
 - **Release**: `tests/release` in the same clone right after it, on all eight cores, with `signoff run --release` on every configuration.
-- **CI on two cores**: `.ci/run` on a clean clone of commit 0afc47e, with an empty HOME, pinned to cores 0 and 1 (section CI time).
+- **CI on two cores**: `.ci/run` on clean clones of commits 0afc47e and 5ac4f22, with an empty HOME, pinned to cores 0 and 1 (section CI time).
 - **Evaluation**: `refin evaluate` at commit 0afc47e (section One evaluation of mac4).
 - **Bench**: `tests/bench --core 7` at commit ebf97d1, a branch commit to be merged, three rounds. Builds and unit tests of this and other branches ran on cores 0 to 5 during the run. The refin totals before the solver work come from the earlier bench script at commit f42ba81, pinned to core 6, and after it from the same script at e7e0113, pinned to core 7.
 - **Probes before**: `refin corner` at commit f42ba81 on the eight cells at L TT, on cores 2 to 5.
@@ -218,19 +218,22 @@ The best corner of this run was rebuilt with the evaluations' `--refine-rounds 0
 
 ## CI time
 
-Two cores, `taskset -c 0,1`, an empty HOME, commit 0afc47e (cores 2 to 7 ran builds and tests of other work meanwhile):
+Two cores, `taskset -c 0,1`, an empty HOME, a clean clone of commit 5ac4f22, with nothing else running on the machine:
 
 | stage | seconds |
 |---|--:|
-| installation and build | 170 |
-| unit tests | 143 |
-| install and package | 28 |
-| corner L_tt (24 cells), check, library tests, power, mapping | 125, 161, 85, 5, 0 |
-| corner L_tt_phign4p31_lg18 (24 cells), check | 144, 181 |
-| weigh L_tt, weigh L_tt_phign4p31_lg18 | 27, 29 |
-| corner R_tt, check, power | 76, 68, 3 |
-| corner SL_tt, check, power | 62, 56, 2 |
-| corner L_ff, check, power | 66, 51, 2 |
-| corner L_ss, check, power | 72, 72, 2 |
-| signoff refin, refin_R, refin_SL, refin_processes | 77, 14, 13, 26 |
-| **whole `.ci/run`** | 1,759 |
+| installation and build, of which the mlpack translation unit | 240, 11 |
+| unit tests | 180 |
+| install and package | 40 |
+| corner L_tt (24 cells), check, library tests, power, mapping | 179, 177, 82, 4, 1 |
+| corner L_tt_phign4p31_lg18 (24 cells), check | 160, 196 |
+| weigh L_tt, weigh L_tt_phign4p31_lg18 | 32, 31 |
+| search (`tests/search`) | 165 |
+| corner R_tt, check, power | 87, 84, 2 |
+| corner SL_tt, check, power | 89, 78, 2 |
+| corner L_ff, check, power | 91, 78, 3 |
+| corner L_ss, check, power | 96, 82, 3 |
+| signoff refin, refin_R, refin_SL, refin_processes | 103, 17, 15, 30 |
+| **whole `.ci/run`** | 2,347 |
+
+The same run at commit 0afc47e, before the search and mlpack, took 1,759 s.
