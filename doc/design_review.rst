@@ -216,7 +216,7 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - CI on two cores had about 11 minutes free at 2,897 s, and a search with the paper's settings, its best corner's rebuild and check, and a second launcher would not fit beside the new packages and the mlpack build.
      - high
      - CI runs one small search on the local launcher: adder4 on three cells with ``--refine-rounds 0``, N = 6, one iteration, s_top 2, s_pop 20 and n_gen 5, whose best corner is rebuilt, checked and weighed. The paper's settings run on mac4 outside CI. CI's stage table gives the mlpack build and the search apart.
-     - ``tests/search``, a stage of ``tests/run``: 140 s on two cores. CI on two cores took 1,759 s at commit 0afc47e, before the search.
+     - ``tests/search``, a stage of ``tests/run``: 165 s in CI on two cores, whose whole run took 2,347 s at commit 5ac4f22 (1,759 s at 0afc47e, before the search).
    * - S3
      - lext and lct change only the corner's name, so searched they would be flat axes: a trial along lext passes the penalty yet runs the same devices under another name, and one optimum could fill the archive at several lext values.
      - high
