@@ -2,6 +2,7 @@
 
 #include <catch2/catch_test_macros.hpp>
 
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -57,6 +58,33 @@ inline void renew_digest(const std::filesystem::path& corner) {
   nlohmann::json manifest = nlohmann::json::parse(file_text(corner / "corner.json"));
   refin::run::record_library(manifest, library_file(corner), true);
   std::ofstream(corner / "corner.json") << manifest.dump(2);
+}
+
+// Multiplies every cell_rise and cell_fall value of a copy's library, written with nine significant digits so
+// that the copy is the factor times the original to within 5e-9.
+inline void scale_delays(const std::filesystem::path& corner, double factor) {
+  std::istringstream lines(file_text(library_file(corner)));
+  std::ostringstream out;
+  bool delay = false;
+  for (std::string line; std::getline(lines, line);) {
+    if (line.find("cell_rise (") != std::string::npos || line.find("cell_fall (") != std::string::npos) delay = true;
+    size_t first = line.find_first_not_of(' ');
+    if (delay && first != std::string::npos && line[first] == '}') delay = false;
+    if (delay && first != std::string::npos && line[first] == '"') {
+      std::string scaled_line = line.substr(0, first + 1);
+      std::istringstream values(line.substr(first + 1, line.rfind('"') - first - 1));
+      std::string value;
+      for (bool head = true; std::getline(values, value, ','); head = false) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.9g", std::stod(value) * factor);
+        scaled_line += (head ? "" : ", ") + std::string(text);
+      }
+      line = scaled_line + line.substr(line.rfind('"'));
+    }
+    out << line << "\n";
+  }
+  std::ofstream(library_file(corner)) << out.str();
+  renew_digest(corner);
 }
 
 // Takes one cell group out of a copy's library, and the cell out of its corner.json, and renews the digest.

@@ -140,29 +140,6 @@ TEST_CASE("mapping needs a two-input NAND and a buffer, and names the cells left
 // Runs after a corner is built: REFIN_LIBRARY names the L TT corner folder.
 namespace {
 
-// Multiplies every cell_rise and cell_fall value of a copy's library.
-void scale_delays(const fs::path& corner, double factor) {
-  std::istringstream lines(read_text(library_file(corner)));
-  std::ostringstream out;
-  bool delay = false;
-  for (std::string line; std::getline(lines, line);) {
-    if (line.find("cell_rise (") != std::string::npos || line.find("cell_fall (") != std::string::npos) delay = true;
-    size_t first = line.find_first_not_of(' ');
-    if (delay && first != std::string::npos && line[first] == '}') delay = false;
-    if (delay && first != std::string::npos && line[first] == '"') {
-      std::string scaled = line.substr(0, first + 1);
-      std::istringstream values(line.substr(first + 1, line.rfind('"') - first - 1));
-      std::string value;
-      for (bool head = true; std::getline(values, value, ','); head = false)
-        scaled += (head ? "" : ", ") + std::to_string(std::stod(value) * factor);
-      line = scaled + line.substr(line.rfind('"'));
-    }
-    out << line << "\n";
-  }
-  std::ofstream(library_file(corner)) << out.str();
-  renew_digest(corner);
-}
-
 RefinRun weigh_run(const fs::path& corner, const std::vector<std::string>& more = {}) {
   std::vector<std::string> arguments{"weigh", "--design", project_path("tests/cases/mac4.v"), "--lib", corner.string()};
   arguments.insert(arguments.end(), more.begin(), more.end());
