@@ -267,9 +267,9 @@ On a fresh machine, as root:
 tools/install && tests/run
 ```
 
-`tests/run` runs the unit tests and `tests/install`, then builds and checks the CI corners: L TT and `L_tt_phign4p31_lg18` with the 24 cells of `tests/cases/paper_cells.txt`, and R TT, SL TT, L FF and L SS with the eight of `tests/cases/cells.txt`. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, weighs mac4 on both L TT corners (the shifted one against L TT) with its ten worst paths replayed in ngspice, runs a small search of adder4 on three cells (`tests/search`), checks that no accuracy gate stands on `signoff/pending` (`tests/pending_gates`), runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. `tests/install` installs refin into a scratch prefix with `cmake --install`, and unpacks its Debian package with `dpkg-deb -x` into another scratch folder. Each installed refin builds an INVx8 corner outside the source tree and checks it, prints its version and commit, and is refused a `REFIN_TEMPLATES` folder that lacks a template and a missing share folder. The stage takes about a minute. CI (`.ci/run`) runs the same two commands, and its stage table counts the installation and build too, with the one file that includes mlpack timed apart.
+`tests/run` runs the unit tests and `tests/install`, then builds and checks the CI corners: L TT and `L_tt_phign4p31_lg18` with the 24 cells of `tests/cases/paper_cells.txt`, `L_tt_first` with the three of `tests/cases/first_cells.txt` (the corner of the first command above), and R TT, SL TT, L FF and L SS with the eight of `tests/cases/cells.txt`. It runs the tests that read the L TT library, compares the power of every corner at the kit's parameters with the kit, maps a four-bit adder onto L TT with Yosys, weighs mac4 on the two 24-cell L TT corners (the shifted one against L TT) and on `L_tt_first`, each with its ten worst paths replayed in ngspice, runs a small search of adder4 on three cells (`tests/search`), checks that no accuracy gate stands on `signoff/pending` (`tests/pending_gates`), runs each signoff configuration whole (`signoff/refin*.toml`), writes the kit comparison of delays and slews by arc class for each corner, prints `signoff/pending`, and prints the time of each stage. `tests/install` installs refin into a scratch prefix with `cmake --install`, and unpacks its Debian package with `dpkg-deb -x` into another scratch folder. Each installed refin builds an INVx8 corner outside the source tree and checks it, prints its version and commit, and is refused a `REFIN_TEMPLATES` folder that lacks a template and a missing share folder. The stage takes about a minute. CI (`.ci/run`) runs the same two commands, and its stage table counts the installation and build too, with the one file that includes mlpack timed apart.
 
-`tests/release` runs after `tests/run`. It builds the eight cells in all nine flavour and process corners and in the user's corner on every core of the machine, checks each against ngspice, compares the power of the nine with the kit, runs `signoff run --release` whole on one configuration a flavour (`signoff/refin_release_*.toml`) and on the four CI configurations, and prints the same reports and times. `--release` also runs the planted faults marked for a release: the energy window capped one slew past the last far crossing, which builds and checks the whole eight-cell L TT corner. It is the release run; CI keeps the fixed sample above to stay within its hour on two cores.
+`tests/release` runs after `tests/run`. It builds the eight cells in all nine flavour and process corners and in the user's corner on every core of the machine, checks each against ngspice, compares the power of the nine with the kit, runs `signoff run --release` whole on one configuration a flavour (`signoff/refin_release_*.toml`) and on the five CI configurations, and prints the same reports and times. `--release` also runs the planted faults marked for a release: the energy window capped one slew past the last far crossing, which builds and checks the whole eight-cell L TT corner. It is the release run; CI keeps the fixed sample above to stay within its hour on two cores.
 
 The unit tests hold four scripts besides: `tests/folders` (output folders and corner files), `tests/inputs` (bad designs, top names and paths for weigh and map, and characters that a script could read as its own in every user string), `tests/killed_runs` (no child of refin outlives it) and `tests/jobs` (NAND2x1 and AOI21x1 unprobed, and NAND2x1 with its probes, give the same library and run figures with `--jobs 1` and `--jobs 2`).
 
