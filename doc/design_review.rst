@@ -106,17 +106,17 @@ The plan was reviewed once before design work by reviewers who had no part in it
      - A timed path through a default group has no transistor state to replay: OpenSTA takes the default (the pointwise maximum over states) and one slew per pin, the worst over every arc into it.
      - high
      - Each replayed path is timed again in an OpenSTA run of its own with the default arc beside each stage's ``when`` arcs off and case analysis on every side input at the level the ngspice deck holds, so each stage is one ``when`` arc, or the only arc of its pin, with its own slew; the design's worst path is reported beside it.
-     - Library tests: a path through MAJx2 B replayed within the bound (62.39 ps with default arcs, 60.75 ps in the replayed state, 57.50 ps in ngspice, on a copy of the CI L TT corner), paths through AO21x1 A1, A2 and B (row O1), and a path run that fails when a side input has no case set; CI replays the ten worst mac4 paths of both L TT corners.
+     - Library tests: a path through MAJx2 B replayed within the bound (62.39 ps with default arcs, 60.75 ps in the replayed state, 57.50 ps in ngspice, on a copy of the CI L TT corner), paths through AO21x1 A1, A2 and B (row O1), and a path run that fails when a side input has no case set; CI replays the ten worst mac4 paths of the three L TT corners.
    * - P1
-     - The path runs show a gate input, a lumped pin capacitance in OpenSTA, loading its driver less than that capacitance in ngspice, because the Miller charge of the gate arrives after the driver's 50 % crossing: three INVx8 stages, each loading the next, read 21.35 ps in OpenSTA against 18.55 ps in ngspice (15 % slow), past the path bound.
+     - OpenSTA loaded drivers with each gate's whole charge, including Miller charge after the driver's crossing.
      - medium
-     - None in the format: an NLDM pin has one capacitance, measured as the whole edge's charge, as the kit's own tables have it (4.79 fF on the kit's INVx8, 4.70 fF on ours). mac4's worst paths mix cells and loads and read 4.7 to 6.2 % slow, inside the bound.
-     - The path of three INVx8 stages in the unit tests drives an output port of 46.08 fF from every stage, so the next gate is a small part of each load, and checks its first stage against its table within 2 %. adder4 mapped onto NAND and inverter cells alone shows the same effect over whole paths: on INVx8, BUFx2 and NAND2x1 its ten worst paths read 11.8 to 17.4 % slow, on INVx1, BUFx2 and NAND2x1 15.7 to 18.2 %, and on the 24 cells 2.5 % at worst (``refin weigh --paths 10``, the two three-cell corners built at commit 6609e58 and the 24 cells at 0afc47e, each with the default refinement). The path bound is held on mac4 over the CI corners, and the search reports its best corner's path figure without stopping.
+     - Pin capacitance: charge until the cell's output crosses, per volt moved; path decks hold fanouts in that state.
+     - CI weighs mac4's worst paths on ``L_tt_first``.
    * - P2
      - A stage after the first sees a real edge, whose shape an NLDM slew stands for only roughly: the three INVx8 stages with 46.08 fF port loads read 104.14 ps in OpenSTA against 100.02 ps in ngspice (4.1 %), while the first stage, driven by the table's own waveform, agrees within 1.7 %.
      - low
      - None in the format; it is part of the error that the 10 % path bound allows.
-     - The same unit test holds the whole path within 5 % of the hand sum and the first stage within 2 % of its own table, which the other edge's table misses by 12 %.
+     - The unit test of three INVx8 stages, each driving a 46.08 fF port, holds the whole path within 5 % of the hand sum and the first stage within 2 % of its own table, which the other edge's table misses by 12 %.
    * - W5
      - The release needs an empty pending list, but CI on two cores cannot build every flavour and process.
      - medium

@@ -356,7 +356,14 @@ double Bench::pin_charge(const std::string& input, const std::string& output, bo
   std::vector<double> into_pin(run.trace.currents[0].size());
   std::transform(run.trace.currents[0].begin(), run.trace.currents[0].end(), into_pin.begin(),
                  [](double i) { return -i; });
-  return integral(run.trace.time, into_pin, 0, run.trace.time.back());
+
+  // The input's edge up to this cell's output crossing, and so the arrival there, depends only on the charge
+  // drawn until then. The rest of the Miller charge comes later and moves no arrival through this cell.
+  double vdd = conditions_.vdd;
+  double threshold = output_rises ? conditions_.output_threshold_rise : conditions_.output_threshold_fall;
+  double output_crossing = crossing(run.trace.time, run.trace.voltages[0], threshold * vdd, output_rises, 0);
+  double moved = std::fabs(run.edge.source.at(output_crossing) - run.edge.source.at(0)) / vdd;
+  return integral(run.trace.time, into_pin, 0, output_crossing) / moved;
 }
 
 }  // namespace refin::measure

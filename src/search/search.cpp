@@ -683,10 +683,8 @@ void write_report(const Context& context, const BestOutcome* best, double second
         << (best->weigh_status == 0 ? "passed" : "exited " + std::to_string(best->weigh_status) + ": " + best->weigh_error)
         << ". The y above is the evaluation's.\n";
     if (best->weigh_status == 1)
-      out << "\nThe best corner's worst replayed path misses the bound of 10 % (`best/weigh/report.md`). This is a "
-             "figure of the best corner, not a stop of the search: the bound is held in CI on mac4 over the CI corners, "
-             "and on a netlist of only NAND and inverter cells the lumped pin capacitance of the NLDM format reads "
-             "12 to 18 % slow (design review P1).\n";
+      out << "\nThe best corner's worst replayed path misses the bound of 10 % (`best/weigh/report.md`), so the "
+             "search ends with status 1.\n";
   } else if (best) {
     out << "No evaluated corner passed its check in `best/`.\n";
   } else {
@@ -898,13 +896,12 @@ int run_search(const SearchOptions& options) {
   }
   std::cout << "best " << best.best->candidate.corner << "\ny " << shortest(*best.best->y) << "\ndelay "
             << shortest(*best.best->delay) << "\npower " << shortest(*best.best->power) << "\n";
-  // A path replay that ran and missed its bound is a figure of the best corner, given in the report and here, and
-  // the search still ends 0. The bound itself is held in CI on mac4 over the CI corners; on a netlist of only NAND
-  // and inverter cells the format's lumped pin capacitance reads 12 to 18 % slow (design review P1). A replay that
-  // could not run stops the search as any other tool that cannot run.
-  if (best.weigh_status == 1)
+  // a replay that missed its bound fails the search as it fails refin weigh; one that could not run is status 3
+  if (best.weigh_status == 1) {
     std::cerr << "refin search: the best corner's timed paths miss their bound: " << best.weigh_error << "\n";
-  return best.weigh_status == 0 || best.weigh_status == 1 ? 0 : 3;
+    return 1;
+  }
+  return best.weigh_status == 0 ? 0 : 3;
 }
 
 }  // namespace refin::search

@@ -10,6 +10,7 @@
 #include <stdexcept>
 
 #include "run/jobs.h"
+#include "cell/plan.h"
 #include "liberty/reader.h"
 #include "measure/characterise.h"
 #include "measure/shipped.h"
@@ -58,6 +59,14 @@ const std::vector<Value>& entries(const std::map<std::string, std::vector<Value>
   static const std::vector<Value> none;
   auto found = map.find(key);
   return found == map.end() ? none : found->second;
+}
+
+// the first state that lets the pin move an output, the state refin corner measures its capacitance in
+cell::State sensitising_state(const std::string& cell, const CellPins& pins, const std::string& input) {
+  cell::Plan plan = cell::plan_cell(pins.inputs, pins.functions);
+  for (const cell::Arc& arc : plan.arcs)
+    if (arc.input == input && !arc.states.empty()) return arc.states.front().side;
+  throw std::runtime_error("cell " + cell + ": input " + input + " moves no output");
 }
 
 }  // namespace
@@ -260,9 +269,12 @@ std::string path_circuit(const TimedPath& path, const std::vector<Stage>& stages
       std::map<std::string, std::string> load_nodes{{load.pin, out}};
       auto load_pins = cells.find(load.cell);
       if (load_pins == cells.end()) throw std::runtime_error("the library has no cell " + load.cell);
-      for (const std::string& pin : load_pins->second.inputs)
-        if (pin != load.pin) load_nodes[pin] = "vss";
-      circuit += "* fanout " + load.instance + "/" + load.pin + "\n" +
+      std::string held;
+      for (const auto& [pin, level] : sensitising_state(load.cell, load_pins->second, load.pin)) {
+        load_nodes[pin] = level ? "vdd" : "vss";
+        held += " " + pin + (level ? "=1" : "=0");
+      }
+      circuit += "* fanout " + load.instance + "/" + load.pin + (held.empty() ? "" : ", held" + held) + "\n" +
                  instance_line(name, load.cell, load_nodes, "open_" + name);
     }
     int load_count = 0;
@@ -334,7 +346,8 @@ PathOutcome replay_paths(const PathRequest& request) {
   // ONE PATH A JOB
   PathOutcome outcome;
   outcome.loads = "Every stage drives its real fanout: each other load pin of its net is a copy of that cell with its "
-                  "other inputs low and its outputs open, and each output port on the net carries the set-up's load of " +
+                  "other inputs held in the first state that lets the pin move an output, the state its capacitance is "
+                  "measured in, and its outputs open, and each output port on the net carries the set-up's load of " +
                   decimal(request.setup.output_load_ff) + " fF.";
   std::vector<PathRow> rows(report.paths.size());
   std::vector<std::function<void(int)>> jobs;

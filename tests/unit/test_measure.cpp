@@ -347,6 +347,80 @@ TEST_CASE("every cell of a built corner was probed and its written grid holds it
   }
 }
 
+namespace {
+
+// share of the swing that a driver edge has moved at a time from its start, interpolated between its points
+double moved_share(const std::vector<std::pair<double, double>>& edge, double time_ps) {
+  if (time_ps >= edge.back().first) return edge.back().second;
+  for (size_t k = 1; k < edge.size(); ++k)
+    if (edge[k].first >= time_ps) {
+      double weight = (time_ps - edge[k - 1].first) / (edge[k].first - edge[k - 1].first);
+      return edge[k - 1].second + weight * (edge[k].second - edge[k - 1].second);
+    }
+  return edge.back().second;
+}
+
+// time from the edge's start at which it has moved a share of the swing
+double share_time(const std::vector<std::pair<double, double>>& edge, double share) {
+  for (size_t k = 1; k < edge.size(); ++k)
+    if (edge[k].second >= share && edge[k].second > edge[k - 1].second)
+      return edge[k - 1].first +
+             (share - edge[k - 1].second) / (edge[k].second - edge[k - 1].second) * (edge[k].first - edge[k - 1].first);
+  throw std::runtime_error("the edge never moves that share");
+}
+
+}  // namespace
+
+TEST_CASE("moved share and share time interpolate the edge and invert each other") {
+  std::vector<std::pair<double, double>> edge{{0, 0}, {10, 0.2}, {30, 0.9}, {50, 1}};
+  CHECK(moved_share(edge, 20) == Approx(0.55));
+  CHECK(moved_share(edge, 60) == 1);
+  CHECK(share_time(edge, 0.55) == Approx(20));
+  CHECK(share_time(edge, 0.95) == Approx(40));
+  CHECK_THROWS(share_time({{0, 0}, {10, 0.4}}, 0.5));
+}
+
+// Runs after a corner is built: REFIN_LIBRARY names the L TT corner folder.
+TEST_CASE("INVx8 A and NAND2x1 B capacitances as the library books them match ngspice", "[library]") {
+  std::string folder = kit_variable("REFIN_LIBRARY");
+  liberty::Group library = liberty::read_file(folder + "/refin_asap7_L_tt.lib");
+  struct Case {
+    std::string cell, input;
+    std::vector<std::string> ports;
+    std::map<std::string, bool> side;
+    double load;
+  };
+  // at the middle slew of the shipped grid and the cell's least load, as corner.json notes
+  for (const Case& item : {Case{"INVx8_ASAP7_75t_L", "A", {"VSS", "VDD", "A", "Y"}, {}, 5.76},
+                           Case{"NAND2x1_ASAP7_75t_L", "B", {"VSS", "VDD", "A", "B", "Y"}, {{"A", true}}, 0.72}}) {
+    const liberty::Group* cell = library.child("cell", item.cell);
+    REQUIRE(cell);
+    const liberty::Group* pin = cell->child("pin", item.input);
+    REQUIRE(pin);
+    KitCell kit(item.cell);
+    check::NgspiceSetup setup = kit.ngspice("refin_pin_charge_" + item.cell);
+    for (bool rises : {true, false}) {
+      check::ArcPoint point = kit.point(item.ports, item.input, "Y", rises, item.side, 40, item.load);
+      check::ArcResult timed = check::run_arc(setup, point);
+
+      // Second run: the charge into the pin until the output crossing of the first. It stops just past the
+      // window, before the output's far crossing, so it reads the output's extremes as a still output's.
+      double output_crossing = share_time(point.edge, point.input_threshold) + timed.delay_ps;
+      point.window_start_ps = 0;
+      point.window_end_ps = output_crossing;
+      point.output_still = true;
+      check::ArcResult charged = check::run_arc(setup, point);
+      double moved = moved_share(point.edge, output_crossing);
+      double reference = std::fabs(charged.input_charge_fc) / (moved * kit.conditions.vdd);
+      double booked = std::stod(pin->value(rises ? "rise_capacitance" : "fall_capacitance"));
+      INFO(item.cell << " " << item.input << (rises ? " rise" : " fall") << ": the library books " << booked
+                     << " fF, ngspice draws " << charged.input_charge_fc << " fC by " << output_crossing
+                     << " ps, with the input " << moved << " of the way, " << reference << " fF");
+      CHECK(std::fabs(booked - reference) <= 0.02 * reference);
+    }
+  }
+}
+
 // SECOND SIMULATION
 TEST_CASE("refin matches ngspice on INVx8 at one grid point") {
   KitCell kit("INVx8_ASAP7_75t_L");

@@ -297,13 +297,14 @@ TEST_CASE("a path's own OpenSTA run fails when a side input has no case set", "[
 // DECK AND RETIMING TEXT
 namespace {
 
-// u1 drives u2 on the path and three other pins; u2 drives u3 and the port y.
+// u1 drives u2 on the path and four other pins; u2 drives u3 and the port y.
 PathReport fanout_report() {
   PathReport report;
   report.loads["u1/Y"] = {{"u2", "INVx8_ASAP7_75t_L", "A"},
                           {"u5", "NAND2x1_ASAP7_75t_L", "B"},
                           {"u6", "INVx8_ASAP7_75t_L", "A"},
-                          {"u7", "BUFx2_ASAP7_75t_L", "A"}};
+                          {"u7", "BUFx2_ASAP7_75t_L", "A"},
+                          {"u8", "AOI21x1_ASAP7_75t_L", "A1"}};
   report.loads["u2/Y"] = {{"u3", "BUFx2_ASAP7_75t_L", "A"}};
   report.ports["u2/Y"] = {"y"};
   report.inputs = {{"u1", {"A"}}, {"u2", {"A"}}};
@@ -312,14 +313,21 @@ PathReport fanout_report() {
 
 }  // namespace
 
-TEST_CASE("a path deck names its fanout copies XF<stage>_<copy>, counted from 1 on each stage", "[paths]") {
+TEST_CASE("a path deck names its fanout copies XF<stage>_<copy> and holds each where its pin moves an output",
+          "[paths]") {
   std::map<std::string, CellPins> cells;
-  cells["INVx8_ASAP7_75t_L"].inputs = {"A"};
-  cells["BUFx2_ASAP7_75t_L"].inputs = {"A"};
-  cells["NAND2x1_ASAP7_75t_L"].inputs = {"A", "B"};
+  auto cell = [&](const std::string& name, std::vector<std::string> inputs, const std::string& function) {
+    cells[name].inputs = inputs;
+    cells[name].functions.emplace("Y", cell::Function::parse(function));
+  };
+  cell("INVx8_ASAP7_75t_L", {"A"}, "!A");
+  cell("BUFx2_ASAP7_75t_L", {"A"}, "A");
+  cell("NAND2x1_ASAP7_75t_L", {"A", "B"}, "!(A B)");
+  cell("AOI21x1_ASAP7_75t_L", {"A1", "A2", "B"}, "(!((A1 A2) + B))");
   std::map<std::string, std::vector<std::string>> ports{{"INVx8_ASAP7_75t_L", {"vdd", "vss", "a", "y"}},
                                                          {"BUFx2_ASAP7_75t_L", {"vdd", "vss", "a", "y"}},
-                                                         {"NAND2x1_ASAP7_75t_L", {"vdd", "vss", "a", "b", "y"}}};
+                                                         {"NAND2x1_ASAP7_75t_L", {"vdd", "vss", "a", "b", "y"}},
+                                                         {"AOI21x1_ASAP7_75t_L", {"vdd", "vss", "a1", "a2", "b", "y"}}};
   TimedPath path{1, 20, {{"a", true, 0}, {"u1/A", true, 0}, {"u1/Y", false, 10}, {"u2/A", false, 10},
                          {"u2/Y", true, 20}, {"y", true, 20}}};
   std::vector<Stage> stages{{"u1", "INVx8_ASAP7_75t_L", "A", "Y", true, false, {}},
@@ -331,10 +339,17 @@ TEST_CASE("a path deck names its fanout copies XF<stage>_<copy>, counted from 1 
   std::istringstream lines(circuit);
   for (std::string line; std::getline(lines, line);)
     if (!line.empty() && line[0] != '*') instances.push_back(line.substr(0, line.find(' ')));
-  CHECK(instances == std::vector<std::string>{"XS1", "XF1_1", "XF1_2", "XF1_3", "XS2", "XF2_1", "CPORT2_1"});
-  CHECK_THAT(circuit, ContainsSubstring("XF1_1 vdd vss vss path_n0 open_XF1_1_y NAND2x1_ASAP7_75t_L\n"));
+  CHECK(instances ==
+        std::vector<std::string>{"XS1", "XF1_1", "XF1_2", "XF1_3", "XF1_4", "XS2", "XF2_1", "CPORT2_1"});
+  // NAND2x1 B moves Y with A high; AOI21x1 A1 with A2 high and B low, not with every other input at one level
+  CHECK_THAT(circuit, ContainsSubstring("* fanout u5/B, held A=1\n"
+                                        "XF1_1 vdd vss vdd path_n0 open_XF1_1_y NAND2x1_ASAP7_75t_L\n"));
+  CHECK_THAT(circuit, ContainsSubstring("* fanout u8/A1, held A2=1 B=0\n"
+                                        "XF1_4 vdd vss path_n0 vdd vss open_XF1_4_y AOI21x1_ASAP7_75t_L\n"));
+  CHECK_THAT(circuit, ContainsSubstring("* fanout u6/A\nXF1_2 vdd vss path_n0 open_XF1_2_y INVx8_ASAP7_75t_L\n"));
   CHECK_THAT(circuit, ContainsSubstring("CPORT2_1 path_n1 0 5.76f"));
-  CHECK(used == std::set<std::string>{"BUFx2_ASAP7_75t_L", "INVx8_ASAP7_75t_L", "NAND2x1_ASAP7_75t_L"});
+  CHECK(used == std::set<std::string>{"AOI21x1_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "INVx8_ASAP7_75t_L",
+                                      "NAND2x1_ASAP7_75t_L"});
 }
 
 TEST_CASE("the retiming run takes the set-up's slew and load to nine significant digits", "[paths]") {

@@ -68,6 +68,8 @@ A drop writes the library, `corner.json` and the files beside them next to their
 
 Each cell carries NLDM delay and slew, internal power per arc and rail, hidden power on input pins whose toggle leaves the output still (split by state), leakage per input state and pin capacitance. Each rail's energy is half of that rail's charge times VDD over the window, less its leakage over the same window, less C_load VDD^2 on the edge where that rail moves the load, as the shipped tables book it. The window opens when the input leaves its rail and closes once the integrated energy moves less than 0.005 fJ over one input slew, or at the last 90 % crossing plus 20 slews.
 
+An input's pin capacitance is the charge it draws until the cell's output crosses its delay threshold, over the voltage the input has moved by then (`rise_capacitance` on a rising input, `fall_capacitance` on a falling one, `capacitance` their mean), at the middle slew of the shipped grid and the cell's least load, in the first state that lets the input move an output. The arrival at the output depends only on the charge drawn until then, and the rest of the gate's Miller charge comes later. A net still draws the whole charge over a cycle: signoff's arcs check measures it, and in CI it is up to 1.125 times the booked value (INVx8 A at R TT, 4.522 against 4.021 fF), so switching power taken from pin capacitance reads low by up to that share.
+
 Each cell's function, pins, area and index grids are read from the shipped Liberty in `$FLOW_HOME/platforms/asap7/lib/NLDM`, and the function is confirmed by a DC truth table from the solver before any arc is measured. A corner does not depend on `--jobs`. The DC truth table solves every input state once, in a fixed order and each from the nearest state before it, and every arc, pin capacitance and hidden-power transient then runs on a fresh bench that starts from those operating points, so one worker and four write the same library and the same `corner.json` apart from its seconds and worker count. Inputs are driven by the header's normalized driver waveform (PreDriver20.5). A grid interval whose centre the table misses by more than 2.5 % or 1 ps (0.05 fJ for energy) gains a midpoint, for at most two rounds. A missed BUFx2 or NAND2x1 is replaced by the first passing stand-in from the kit (NAND2xp5, NAND2x1p5, NAND2x2, then BUFx3, BUFx4), because Yosys's ABC cannot map without a buffer and a two-input NAND.
 
 ## Checking a corner
@@ -146,7 +148,7 @@ Each of these is refused with exit status 3 and one line, before anything is wri
 `--paths N` replays the N worst paths of the mapped design at transistor level and holds them to 10 % of OpenSTA, the specification's bound on whole timed paths:
 
 - Each path is timed again in an OpenSTA run of its own (`templates/sta/retime.tcl`) with the default arc beside a stage's `when` arcs off and case analysis on every side input, at the levels that make each stage follow the edges OpenSTA timed (decided from the cell's function; the first such state of the arc). A stage input left without a case fails the run. The defaults go stage by stage because OpenSTA 3.1's global switch (`set_cond_default_arcs_enabled 0`) also turns off an arc without `when` that has no `when` sibling, such as AO21x1 A1 to Y.
-- The ngspice deck (`templates/ngspice/path.sp`) includes the corner netlists of the stages, holds their side inputs at the rails, and loads each stage with its real fanout: every other load pin of its net is a copy of that cell with its other inputs low, and every output port on it the set-up's load. The start is driven by the header's driver waveform at the set-up's slew, and the delay runs between the 50 % crossings.
+- The ngspice deck (`templates/ngspice/path.sp`) includes the corner netlists of the stages, holds their side inputs at the rails, and loads each stage with its real fanout: every other load pin of its net is a copy of that cell held in the first state that lets that pin move an output, the state its capacitance is measured in, and every output port on it the set-up's load. The start is driven by the header's driver waveform at the set-up's slew, and the delay runs between the 50 % crossings.
 - `weigh/paths.csv` holds path, start, end, edges, stages, the OpenSTA and ngspice delays and the error; the report adds the design's own arrival with default arcs. weigh exits 1 when the worst error misses 10 %. A path that cannot be sensitised, does not converge or that ngspice refuses fails the run; none is dropped or replaced.
 
 ### What weigh and map refuse
@@ -228,11 +230,11 @@ Each evaluation is a child `refin evaluate --reference REF --set ... -o search/c
 | `corners/`, `logs/`, `jobs/` | one corner folder and one log an evaluation, and the command lines of each phase |
 | `best/` | the best corner with the reference's cell list, its `check/` and its `weigh/` (`--fixed` against the reference, `--paths 10`) |
 
-A failed evaluation (exit 2 or 3, or no readable `evaluation.json`) is recorded with its reason, gets no y and stays out of training. The search stops with status 1 when more than a quarter of a phase's evaluations fail and at least two do. A best corner that misses its check is named in the report with the check's error, and the next best is built in its place. A best corner whose ten worst paths miss 10 % in ngspice is reported with its worst error and does not stop the search, because the y it is chosen by comes from the evaluation. The bound is held in CI on mac4 over the CI corners. A design mapped onto NAND and inverter cells alone misses it in the NLDM format itself: adder4 on INVx8, BUFx2 and NAND2x1 reads its ten worst paths 11.8 to 17.4 % slow in OpenSTA, on INVx1, BUFx2 and NAND2x1 15.7 to 18.2 %, and on the 24 cells 2.5 % at worst, because each gate's Miller charge arrives after its driver's 50 % crossing while OpenSTA counts the whole pin capacitance (design review P1). The CI search's best corner is such a case. A search that cannot run exits 3.
+A failed evaluation (exit 2 or 3, or no readable `evaluation.json`) is recorded with its reason, gets no y and stays out of training. The search stops with status 1 when more than a quarter of a phase's evaluations fail and at least two do. A best corner that misses its check is named in the report with the check's error, and the next best is built in its place. A best corner whose ten worst paths miss 10 % in ngspice is reported with its worst error, and the search ends with status 1, as `refin weigh --paths` does. A search that cannot run exits 3.
 
 `-o` takes a folder that does not exist or an earlier search's folder, and a lock beside it (`.search.lock`) keeps a second search out. Run again on the same folder, the search reads `samples.csv` and `state.json`, refuses other settings, reference or design by name, and takes up the first phase not finished, reusing every evaluation that passed in `corners/`. Each phase draws from its own random stream, so a search stopped after phase 1 and run again ends with the same `samples.csv` as one that ran through, apart from the seconds. `--phases N` stops after phase N (1 is the hypercube), for a user who wants to look at the initial samples first. `--history FILE` adds the passed points of an earlier search's `samples.csv` to the training set and to the distance penalty, and is refused, naming the field, when its `state.json` names another reference, design, lambda or weights. The result is taken from this search's own evaluations.
 
-`tests/search` runs a three-cell search of `tests/cases/adder4.v` (N = 6, one iteration, s_top 2, s_pop 20, n_gen 5, `--refine-rounds 0`) and checks its files, its best corner's three cells and check, a second run that changes nothing, the refusals of another seed, another history and a user's folder, and a search stopped after phase 1 whose `samples.csv` then equals the first one's. `tests/run` runs it after the weighs of the two L TT corners.
+`tests/search` runs a three-cell search of `tests/cases/adder4.v` (N = 6, one iteration, s_top 2, s_pop 20, n_gen 5, `--refine-rounds 0`) and checks its files, its best corner's three cells, check and ten worst paths (through the search's status), a second run that changes nothing, the refusals of another seed, another history and a user's folder, and a search stopped after phase 1 whose `samples.csv` then equals the first one's. `tests/run` runs it after the weighs of the two L TT corners.
 
 A worked example on mac4 against the 24-cell L TT reference (Results, section A search of mac4):
 
