@@ -70,4 +70,10 @@ Plan plan_cell(const std::vector<std::string>& inputs, const std::map<std::strin
   return plan;
 }
 
+const Arc* first_arc(const Plan& plan, const std::string& input) {
+  for (const Arc& arc : plan.arcs)
+    if (arc.input == input && !arc.states.empty()) return &arc;
+  return nullptr;
+}
+
 }  // namespace refin::cell

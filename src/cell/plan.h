@@ -39,4 +39,8 @@ struct Plan {
 // Plans arcs, hidden-power states and leakage states from the output functions.
 Plan plan_cell(const std::vector<std::string>& inputs, const std::map<std::string, Function>& outputs);
 
+// The first arc from an input, null when the input moves no output. refin corner measures the input's capacitance
+// in its first state, and a path deck holds fanout copies there.
+const Arc* first_arc(const Plan& plan, const std::string& input);
+
 }  // namespace refin::cell

@@ -363,6 +363,7 @@ double Bench::pin_charge(const std::string& input, const std::string& output, bo
   double threshold = output_rises ? conditions_.output_threshold_rise : conditions_.output_threshold_fall;
   double output_crossing = crossing(run.trace.time, run.trace.voltages[0], threshold * vdd, output_rises, 0);
   double moved = std::fabs(run.edge.source.at(output_crossing) - run.edge.source.at(0)) / vdd;
+  if (!(moved > 0)) throw std::runtime_error("output " + output + " crossed before input " + input + " moved");
   return integral(run.trace.time, into_pin, 0, output_crossing) / moved;
 }
 

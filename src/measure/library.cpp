@@ -330,12 +330,7 @@ CellOutcome characterise_cell(const CellSpec& spec, const BenchMaker& make_bench
                           run::fixed(cap_slew, 2) + " ps and " + run::fixed(cap_load, 3) +
                           " fF, in the first sensitising state of each input");
   for (const std::string& input : spec.inputs) {
-    const cell::Arc* arc = nullptr;
-    for (const auto& candidate : plan.arcs)
-      if (candidate.input == input) {
-        arc = &candidate;
-        break;
-      }
+    const cell::Arc* arc = cell::first_arc(plan, input);
     if (!arc) throw std::runtime_error("cell " + spec.name + ": input " + input + " moves no output");
     const cell::ArcState& state = arc->states.front();
     auto charge = [&](bool rises) {

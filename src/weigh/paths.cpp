@@ -64,9 +64,9 @@ const std::vector<Value>& entries(const std::map<std::string, std::vector<Value>
 // the first state that lets the pin move an output, the state refin corner measures its capacitance in
 cell::State sensitising_state(const std::string& cell, const CellPins& pins, const std::string& input) {
   cell::Plan plan = cell::plan_cell(pins.inputs, pins.functions);
-  for (const cell::Arc& arc : plan.arcs)
-    if (arc.input == input && !arc.states.empty()) return arc.states.front().side;
-  throw std::runtime_error("cell " + cell + ": input " + input + " moves no output");
+  const cell::Arc* arc = cell::first_arc(plan, input);
+  if (!arc) throw std::runtime_error("cell " + cell + ": input " + input + " moves no output");
+  return arc->states.front().side;
 }
 
 }  // namespace

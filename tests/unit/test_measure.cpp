@@ -190,6 +190,21 @@ TEST_CASE("XOR2 arcs have states of opposite sense and MAJ arcs two of one sense
   CHECK_THROWS_WITH(cell::plan_cell({"A"}, exclusive), ContainsSubstring("not an input"));
 }
 
+TEST_CASE("the first arc from an input is the one its capacitance is measured on, and none for an idle input") {
+  std::map<std::string, cell::Function> majority{{"Y", cell::Function::parse("(A * B) + (A * C) + (B * C)")}};
+  cell::Plan plan = cell::plan_cell({"A", "B", "C"}, majority);
+  const cell::Arc* arc = cell::first_arc(plan, "B");
+  REQUIRE(arc);
+  CHECK(arc->input == "B");
+  CHECK(arc->states.front().side == plan.arcs[1].states.front().side);
+
+  std::map<std::string, cell::Function> buffer{{"Y", cell::Function::parse("A")}};
+  plan = cell::plan_cell({"A", "B"}, buffer);
+  CHECK(cell::first_arc(plan, "A"));
+  CHECK_FALSE(cell::first_arc(plan, "B"));
+  CHECK_FALSE(cell::first_arc(plan, "Z"));
+}
+
 // BENCH ON THE KIT
 TEST_CASE("driver waveform and straight ramp give different tables") {
   KitCell kit("INVx8_ASAP7_75t_L");
