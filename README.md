@@ -68,7 +68,7 @@ A drop writes the library, `corner.json` and the files beside them next to their
 
 Each cell carries NLDM delay and slew, internal power per arc and rail, hidden power on input pins whose toggle leaves the output still (split by state), leakage per input state and pin capacitance. Each rail's energy is half of that rail's charge times VDD over the window, less its leakage over the same window, less C_load VDD^2 on the edge where that rail moves the load, as the shipped tables book it. The window opens when the input leaves its rail and closes once the integrated energy moves less than 0.005 fJ over one input slew, or at the last 90 % crossing plus 20 slews.
 
-An input's pin capacitance is the charge it draws until the cell's output crosses its delay threshold, over the voltage the input has moved by then (`rise_capacitance` on a rising input, `fall_capacitance` on a falling one, `capacitance` their mean), at the middle slew of the shipped grid and the cell's least load, in the first state that lets the input move an output. The arrival at the output depends only on the charge drawn until then, and the rest of the gate's Miller charge comes later. A net still draws the whole charge over a cycle: signoff's arcs check measures it, and in CI it is up to 1.125 times the booked value (INVx8 A at R TT, 4.522 against 4.021 fF), so switching power taken from pin capacitance reads low by up to that share.
+An input's pin capacitance is the charge it draws until the cell's output crosses its delay threshold, over the voltage the input has moved by then (`rise_capacitance` on a rising input, `fall_capacitance` on a falling one, `capacitance` their mean), at the middle slew of the shipped grid and the cell's least load, in the first state that lets the input move an output. The arrival at the output depends only on the charge drawn until then, and the rest of the gate's Miller charge comes later. A net still draws the whole charge over a cycle: signoff's arcs check measures it, and in the CI run at commit 40d0f13 it is up to 1.125 times the booked value (INVx8 A at R TT, 4.522 against 4.021 fF), so switching power taken from pin capacitance reads low by up to that share.
 
 Each cell's function, pins, area and index grids are read from the shipped Liberty in `$FLOW_HOME/platforms/asap7/lib/NLDM`, and the function is confirmed by a DC truth table from the solver before any arc is measured. A corner does not depend on `--jobs`. The DC truth table solves every input state once, in a fixed order and each from the nearest state before it, and every arc, pin capacitance and hidden-power transient then runs on a fresh bench that starts from those operating points, so one worker and four write the same library and the same `corner.json` apart from its seconds and worker count. Inputs are driven by the header's normalized driver waveform (PreDriver20.5). A grid interval whose centre the table misses by more than 2.5 % or 1 ps (0.05 fJ for energy) gains a midpoint, for at most two rounds. A missed BUFx2 or NAND2x1 is replaced by the first passing stand-in from the kit (NAND2xp5, NAND2x1p5, NAND2x2, then BUFx3, BUFx4), because Yosys's ABC cannot map without a buffer and a two-input NAND.
 
@@ -230,7 +230,7 @@ Each evaluation is a child `refin evaluate --reference REF --set ... -o search/c
 | `corners/`, `logs/`, `jobs/` | one corner folder and one log an evaluation, and the command lines of each phase |
 | `best/` | the best corner with the reference's cell list, its `check/` and its `weigh/` (`--fixed` against the reference, `--paths 10`) |
 
-A failed evaluation (exit 2 or 3, or no readable `evaluation.json`) is recorded with its reason, gets no y and stays out of training. The search stops with status 1 when more than a quarter of a phase's evaluations fail and at least two do. A best corner that misses its check is named in the report with the check's error, and the next best is built in its place. A best corner whose ten worst paths miss 10 % in ngspice is reported with its worst error, and the search ends with status 1, as `refin weigh --paths` does. A search that cannot run exits 3.
+A failed evaluation (exit 2 or 3, or no readable `evaluation.json`) is recorded with its reason, gets no y and stays out of training. The search stops with status 1 when more than a quarter of a phase's evaluations fail and at least two do. A best corner that misses its check is named in the report with the check's error, and the next best is built in its place. A best corner whose ten worst paths miss 10 % in ngspice is reported with its worst error, and the search ends with status 1, as `refin weigh --paths` does. The search of `tests/search`, run by hand at commit 40d0f13, ended with its best corner's ten worst adder4 paths 2.0 to 6.4 % slow in OpenSTA. A search that cannot run exits 3.
 
 `-o` takes a folder that does not exist or an earlier search's folder, and a lock beside it (`.search.lock`) keeps a second search out. Run again on the same folder, the search reads `samples.csv` and `state.json`, refuses other settings, reference or design by name, and takes up the first phase not finished, reusing every evaluation that passed in `corners/`. Each phase draws from its own random stream, so a search stopped after phase 1 and run again ends with the same `samples.csv` as one that ran through, apart from the seconds. `--phases N` stops after phase N (1 is the hypercube), for a user who wants to look at the initial samples first. `--history FILE` adds the passed points of an earlier search's `samples.csv` to the training set and to the distance penalty, and is refused, naming the field, when its `state.json` names another reference, design, lambda or weights. The result is taken from this search's own evaluations.
 

@@ -5,6 +5,7 @@ The figures come from these runs on this machine (an 8-core 2.0 GHz Xeon). Each 
 - **CI**: `.ci/run` on a clean clone of commit 96b0dc8, the release commit of 1.0.0, with an empty HOME, on all eight cores. The clone sat beside the shared folder, so signoff compared the lock. It passed.
 - **Release**: `tests/release` in the same clone right after it, on all eight cores, with `signoff run --release` on every configuration.
 - **CI on two cores**: `.ci/run` on clean clones of commits 0afc47e and 5ac4f22, with an empty HOME, pinned to cores 0 and 1 (section CI time).
+- **Figures at 40d0f13**: `.ci/run` on a clean clone of commit 40d0f13, with an empty HOME, pinned to cores 0 and 1 while `tests/release` ran on cores 2 to 7. It passed in 4,178 s, a time that the other run inflated, so it stands for figures only: the mac4 and `L_tt_first` figures below come from it.
 - **Evaluation**: `refin evaluate` at commit 0afc47e (section One evaluation of mac4).
 - **Bench**: `tests/bench --core 7` at commit ebf97d1, a branch commit to be merged, three rounds. Builds and unit tests of this and other branches ran on cores 0 to 5 during the run. The refin totals before the solver work come from the earlier bench script at commit f42ba81, pinned to core 6, and after it from the same script at e7e0113, pinned to core 7.
 - **Probes before**: `refin corner` at commit f42ba81 on the eight cells at L TT, on cores 2 to 5.
@@ -24,7 +25,7 @@ L TT and the user's corner (phig_n 4.310 V, lg 18 nm) hold the 24 cells of `test
 | L_ff | 8 | 1.67 % | cell_fall unate, 3.41 % | 4.65 % | 36.46 % |
 | L_ss | 8 | 4.26 % | cell_fall unate, 6.54 % | 10.76 % | 24.99 % |
 
-The user's corner is not compared with the kit, because phig_n at 4.31 V and an 18 nm gate move every delay off the kit's TT tables by design. Signoff ended SIGNOFF PASS on all four configurations, with the lock compared in each. On the two 24-cell corners its arcs check passed 1,851 of 1,851 items, and all four planted faults were caught.
+The user's corner is not compared with the kit, because phig_n at 4.31 V and an 18 nm gate move every delay off the kit's TT tables by design. Signoff ended SIGNOFF PASS on all four configurations, with the lock compared in each. Since commit 52c663b CI also builds `L_tt_first`, the three cells of `tests/cases/first_cells.txt` at L TT, with a configuration of its own. In the two-core run at 40d0f13 its kit median of delay and slew was 2.52 % (largest class median cell_fall unate, 6.26 %), internal power 5.11 % and leakage 39.12 % against the kit, and every gated class of its check held. On the two 24-cell corners its arcs check passed 1,851 of 1,851 items, and all four planted faults were caught.
 
 Among the 24 cells at L TT, INVx1 is the furthest from the kit in internal power (median 7.32 %). Hidden power has no bound against the kit. At L TT the median absolute difference is 0.0013 fJ and the worst is 0.186 fJ (NAND3x1 A with B high and C low, VDD rise_power at 320 ps). On the other corners the worst is between 0.024 and 0.064 fJ, always NAND2x1 B with A low.
 
@@ -140,37 +141,41 @@ The transients and steps are unchanged, and the Newton iterations fell by 4,816 
 
 ## mac4 on the paper's cells
 
-`refin weigh --design tests/cases/mac4.v --lambda 10 --paths 10` ran in CI on both 24-cell corners. The L TT corner is its own reference and the reference for the user's corner. Yosys and ABC mapped mac4 into 81 instances of 12 cell types. The set-up uses an input slew of 20 ps and an output load of 11.52 fF, the third slew and fourth load of the reference's BUFx2 grid, with an input activity of 0.1 and duty 0.5. Power is taken at the reference's critical path delay.
+`refin weigh --design tests/cases/mac4.v --lambda 10 --paths 10` ran in CI at 40d0f13 on both 24-cell corners. The L TT corner is its own reference and the reference for the user's corner. Yosys and ABC mapped mac4 into 81 instances of 12 cell types. The set-up uses an input slew of 20 ps and an output load of 11.52 fF, the third slew and fourth load of the reference's BUFx2 grid, with an input activity of 0.1 and duty 0.5. Power is taken at the reference's critical path delay.
 
 | figure | L_tt | L_tt_phign4p31_lg18 |
 |---|--:|--:|
-| critical path delay (ps) | 320.774 | 304.865 |
-| power at 320.774 ps (uW) | 140.3551 | 138.8757 |
-| power at its own critical path delay (uW), reported only | 140.3551 | 146.1165 |
-| Delay(C) | 1 | 0.951909 |
-| Power(C) | 1 | 0.989476 |
-| y | 1 | 0.970693 |
+| critical path delay (ps) | 319.232 | 303.483 |
+| power at 319.232 ps (uW) | 140.8012 | 139.3449 |
+| power at its own critical path delay (uW), reported only | 140.8012 | 146.5701 |
+| Delay(C) | 1 | 0.952323 |
+| Power(C) | 1 | 0.989674 |
+| y | 1 | 0.970998 |
 
 The critical path is the same 12 stages in both corners. It runs from b[0] through AND2x2, six exclusive-or stages (four XNOR2x2 and two XOR2x2), OR3x1, AO21x1, NAND2x1 and AO21x1 to XNOR2x2 at y[7]. The per-cell contributions on L TT and the normalised figures of the user's corner are:
 
 | cell | instances | w_c delay | w_c power | norm delay | norm power |
 |---|--:|--:|--:|--:|--:|
-| AND2x2 | 10 | 0.1293 | 0.0227 | 0.9548 | 0.9812 |
-| AND3x1 | 2 | 0.0086 | 0.0078 | 0.9514 | 0.9817 |
-| AO21x1 | 2 | 0.0399 | 0.0164 | 0.9466 | 0.9792 |
-| AOI21x1 | 1 | 0.0068 | 0.0035 | 0.9468 | 0.9789 |
-| INVx1 | 3 | 0.0280 | 0.0034 | 0.9535 | 0.9807 |
-| MAJx2 | 11 | 0.1212 | 0.0776 | 0.9497 | 0.9867 |
-| NAND2x1 | 10 | 0.1308 | 0.0282 | 0.9545 | 0.9800 |
-| NOR2x1 | 1 | 0.0070 | 0.0068 | 0.9485 | 0.9796 |
-| OR2x2 | 5 | 0.0521 | 0.0180 | 0.9475 | 0.9813 |
-| OR3x1 | 2 | 0.0302 | 0.0024 | 0.9500 | 0.9832 |
-| XNOR2x2 | 22 | 0.2992 | 0.4462 | 0.9519 | 0.9885 |
-| XOR2x2 | 12 | 0.1470 | 0.3671 | 0.9524 | 0.9938 |
+| AND2x2 | 10 | 0.1292 | 0.0226 | 0.9551 | 0.9816 |
+| AND3x1 | 2 | 0.0087 | 0.0076 | 0.9518 | 0.9813 |
+| AO21x1 | 2 | 0.0399 | 0.0161 | 0.9474 | 0.9792 |
+| AOI21x1 | 1 | 0.0068 | 0.0034 | 0.9480 | 0.9797 |
+| INVx1 | 3 | 0.0279 | 0.0033 | 0.9543 | 0.9817 |
+| MAJx2 | 11 | 0.1211 | 0.0774 | 0.9501 | 0.9869 |
+| NAND2x1 | 10 | 0.1307 | 0.0281 | 0.9553 | 0.9808 |
+| NOR2x1 | 1 | 0.0070 | 0.0068 | 0.9492 | 0.9801 |
+| OR2x2 | 5 | 0.0522 | 0.0178 | 0.9482 | 0.9825 |
+| OR3x1 | 2 | 0.0301 | 0.0024 | 0.9506 | 0.9840 |
+| XNOR2x2 | 22 | 0.2993 | 0.4467 | 0.9521 | 0.9887 |
+| XOR2x2 | 12 | 0.1471 | 0.3677 | 0.9526 | 0.9939 |
 
-The Orthrus paper shows per-cell contributions only in a figure (section III-C, "Cell Contribution Analysis") whose values its text does not give, so no row has a figure of the paper beside it. Its nearest quantity is in section IV-B, "Result Analysis": full and half adders carry 53.1 % of the delay and 65.2 % of the power of its MAC arrays. ABC leaves no adder cell in mac4. The majority and exclusive-or cells that the carry and sum bits map onto carry 56.7 % of w_c delay here, and 89.1 % of w_c power (89.2 % in the user's corner). The paper's figure comes from a placed and routed 8x8 systolic array and ours from one unplaced MAC, so the two are compared only.
+The Orthrus paper shows per-cell contributions only in a figure (section III-C, "Cell Contribution Analysis") whose values its text does not give, so no row has a figure of the paper beside it. Its nearest quantity is in section IV-B, "Result Analysis": full and half adders carry 53.1 % of the delay and 65.2 % of the power of its MAC arrays. ABC leaves no adder cell in mac4. The majority and exclusive-or cells that the carry and sum bits map onto carry 56.8 % of w_c delay here, and 89.2 % of w_c power (89.3 % in the user's corner). The paper's figure comes from a placed and routed 8x8 systolic array and ours from one unplaced MAC, so the two are compared only.
 
-The ten worst paths of each corner were replayed in ngspice. All are 12 stages long. All read slower in OpenSTA than in ngspice, by 4.91 to 5.24 % on L TT and by 4.96 to 5.28 % on the user's corner, against the bound of 10 %. On every path, the replayed state read the same as the design's arrival with default arcs. The steady 5 % on the slow side is of the kind that design review rows P1 and P2 describe: a lumped pin capacitance, and NLDM slews standing for real edges, over 12 stages. We have not split it between the two on these paths.
+The ten worst paths of each corner were replayed in ngspice. All are 12 stages long. All read slower in OpenSTA than in ngspice, by 3.51 to 3.70 % on L TT and by 3.58 to 3.77 % on the user's corner, against the bound of 10 %. On every path, the replayed state read the same as the design's arrival with default arcs. The rest of the error is of the kind that design review row P2 describes, NLDM slews standing for real edges over 12 stages.
+
+## mac4 on three cells
+
+The same weigh ran in CI at 40d0f13 on `L_tt_first`, the L TT corner of INVx8, BUFx2 and NAND2x1 that the README's first command builds. mac4 maps onto 72 INVx8 and 136 NAND2x1 there, and its ten worst paths run 30 or 31 stages of NAND2x1 and INVx8, each gate loading its driver through its pin capacitance (design review P1). They read 5.83 to 6.60 % slower in OpenSTA than in ngspice, against the bound of 10 %. The critical path delay is 511.721 ps.
 
 ## One evaluation of mac4
 
@@ -214,7 +219,7 @@ The paper's search ran with its own initial samples on its own library, so its f
 
 The best corner of this run was rebuilt with the evaluations' `--refine-rounds 0`. Since commit 6c3274d the best corner is rebuilt with refin corner's default refinement whatever the evaluations took.
 
-`tests/search`, the CI search on three cells (N = 6, one iteration, s_top 2, s_pop 20, n_gen 5, `--refine-rounds 0`) with its refusals and its search stopped after phase 1 and resumed, took 140 s on two cores (`taskset -c 2,3`) with the best corner rebuilt at the default refinement. The whole-path replay of its best corner misses the 10 % bound, as adder4 on NAND and inverter cells alone does in the NLDM format at any refinement (design review P1), so the search reports that figure and does not stop on it.
+`tests/search`, the CI search on three cells (N = 6, one iteration, s_top 2, s_pop 20, n_gen 5, `--refine-rounds 0`), fails when its search does, so its best corner's ten worst paths of adder4 are held to 10 %. The same search run by hand at 40d0f13 with four jobs on cores 2 to 7 ended with status 0, and its best corner's ten worst paths read 2.02 to 6.43 % slower in OpenSTA than in ngspice.
 
 ## CI time
 
