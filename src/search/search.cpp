@@ -896,12 +896,14 @@ int run_search(const SearchOptions& options) {
   }
   std::cout << "best " << best.best->candidate.corner << "\ny " << shortest(*best.best->y) << "\ndelay "
             << shortest(*best.best->delay) << "\npower " << shortest(*best.best->power) << "\n";
-  // a replay that missed its bound fails the search as it fails refin weigh; one that could not run is status 3
-  if (best.weigh_status == 1) {
+  if (best.weigh_status == 1)
     std::cerr << "refin search: the best corner's timed paths miss their bound: " << best.weigh_error << "\n";
-    return 1;
-  }
-  return best.weigh_status == 0 ? 0 : 3;
+  return best_corner_status(best.weigh_status);
+}
+
+int best_corner_status(int weigh_status) {
+  if (weigh_status == 0 || weigh_status == 1) return weigh_status;
+  return 3;
 }
 
 }  // namespace refin::search

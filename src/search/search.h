@@ -36,9 +36,13 @@ struct SearchOptions {
   std::string binary;           // the refin that runs each evaluation
 };
 
-// Runs or resumes the search. Returns 0, or 1 when too many evaluations of a phase failed or no best corner
-// passed its check.
+// Runs or resumes the search. Returns 0, or 1 when too many evaluations of a phase failed, no best corner
+// passed its check or the best corner's replayed paths missed their bound.
 int run_search(const SearchOptions& options);
+
+// The search's status from the best corner's refin weigh --paths status: its miss (1) is the search's, and any
+// other failure means the replay could not run (3)
+int best_corner_status(int weigh_status);
 
 // CANDIDATES
 // The five searched parameters, in the order of a point's axes

@@ -95,6 +95,14 @@ TEST_CASE("a phase stops when more than a quarter of it fails and at least two d
   CHECK(too_many_failures(2, 2));
 }
 
+TEST_CASE("a best corner whose paths miss fails the search, and a replay that could not run is status 3", "[search]") {
+  CHECK(best_corner_status(0) == 0);
+  CHECK(best_corner_status(1) == 1);
+  CHECK(best_corner_status(2) == 3);
+  CHECK(best_corner_status(3) == 3);
+  CHECK(best_corner_status(-1) == 3);
+}
+
 // SAMPLES
 namespace {
 
