@@ -250,6 +250,24 @@ TEST_CASE("three INVx8 stages in ngspice take the sum of the library's arc delay
   CHECK(row.ngspice_stage_ps.back() == Approx(row.ngspice_ps));
 }
 
+// Listed miss: 18.15 ps in OpenSTA against 15.12 ps in ngspice (20 %) on the CI L TT corner. INVx8 drives the next
+// INVx8 with an edge of about 10 ps, faster than the 40 ps at which the pin's charge is measured, so less of that
+// charge comes before the crossing; the loads also lie below INVx8's least grid load of 5.76 fF.
+TEST_CASE("three INVx8 stages loaded by the next gate alone hold the path bound", "[library][!mayfail]") {
+  // design review P1 at its sharpest: with no port load, each stage's load is the next gate alone
+  ScratchFolder scratch("paths_gate_loads");
+  PathRequest request = path_request(scratch, "three_inverters.v", "three_inverters", 2);
+  request.setup.output_load_ff = 0;
+  PathOutcome outcome = replay_paths(request);
+  REQUIRE(outcome.rows.size() == 2);
+  for (const PathRow& row : outcome.rows) {
+    INFO("start " << (row.start_rises ? "rise" : "fall") << " to " << row.end << ": OpenSTA " << row.sta_ps
+                  << " ps, ngspice " << row.ngspice_ps << " ps");
+    CHECK(row.stages == 3);
+    CHECK(std::fabs(row.error_percent) <= kPathBoundPercent);
+  }
+}
+
 TEST_CASE("a path through MAJx2 B is timed and replayed in one state with its default arc off", "[library]") {
   ScratchFolder scratch("paths_majority");
   PathRequest request = path_request(scratch, "majority_path.v", "majority_path", 3);
